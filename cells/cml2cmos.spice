@@ -1,0 +1,70 @@
+* ============================================================================
+* cml2cmos.spice : CML-to-CMOS output buffer with tap
+* ============================================================================
+* The input sits at the tank level (vdd), so the pair works with its gates up to 0.45 V
+* above the supply. Both CML outputs are AC-coupled into inverters held at their own trip
+* point, which sets the duty cycle without any matching between stages.
+
+.subckt cml2cmos inp inn out tap ib en vdd vss
+
+* tail mirror, 50 uA in, 0.5 mA out
+* 2 um finger, long channel for matching
+xmd    ib    ib    vss   vss  sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmt    tail  tg    vss   vss  sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=10 ad=2.9 as=2.9 pd=22.9 ps=22.9
+* en low grounds the tail gate
+xmg    tg    en    ib    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmo    tg    enb   vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmen   enb   en    vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmep   enb   en    vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* input pair and loads
+* fixed by the ring's tank load budget
+xm1    cn    inp   tail  vss  sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm2    cp    inn   tail  vss  sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 2.0 kohm: 1.0 V swing at 0.5 mA, enough to switch the first inverters fully
+xr1    vdd   cn    vss  sky130_fd_pr__res_high_po w=1.41 l=7.5
+xr2    vdd   cp    vss  sky130_fd_pr__res_high_po w=1.41 l=7.5
+* wire load, 2.5 fF of it the coupling capacitors' bottom plates
+cwn    cn    vss   4.5f
+cwp    cp    vss   4.5f
+
+* coupling and self-biased inverters
+* 50 fF against about 9 fF of inverter input: 85 % of the swing passes
+xca    ga    cn    sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcb    gb    cp    sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* 100 kohm with 50 fF: corner far below 2.4 GHz even after the Miller division
+xra    a1    ga    vss  sky130_fd_pr__res_high_po w=0.35 l=99.5
+xrb    b1    gb    vss  sky130_fd_pr__res_high_po w=0.35 l=99.5
+* en low parks the two sides at opposite levels, so out rests high
+xmza   ga    enb   vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmzb   gb    en    vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 2.4/6 um: fast enough edges at a1 for the 1 ps matching target
+xm1an  a1    ga    vss   vss  sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xm1ap  a1    ga    vdd   vdd  sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm1bn  b1    gb    vss   vss  sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xm1bp  b1    gb    vdd   vdd  sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* second inverters
+* p/n ratio trims the duty cycle to 50 % at tt
+xm2an  a2    a1    vss   vss  sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xm2ap  a2    a1    vdd   vdd  sky130_fd_pr__pfet_01v8 w=6.8 l=0.15 nf=1 ad=1.972 as=1.972 pd=14.18 ps=14.18
+xm2bn  b2    b1    vss   vss  sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xm2bp  b2    b1    vdd   vdd  sky130_fd_pr__pfet_01v8 w=6.8 l=0.15 nf=1 ad=1.972 as=1.972 pd=14.18 ps=14.18
+
+* cross-coupled keepers
+* about a third of the second inverter: pulls a2 and b2 apart without slowing them
+xmkan  b2    a2    vss   vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmkap  b2    a2    vdd   vdd  sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xmkbn  a2    b2    vss   vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmkbp  a2    b2    vdd   vdd  sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
+
+* output and tap, equal inverters on a2
+* 3.5/8.5 um: 65 to 80 ps edges (10 to 90 %) into 50 fF
+xmon   out   a2    vss   vss  sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
+xmop   out   a2    vdd   vdd  sky130_fd_pr__pfet_01v8 w=8.5 l=0.15 nf=1 ad=2.465 as=2.465 pd=17.58 ps=17.58
+xmtn   tap   a2    vss   vss  sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
+xmtp   tap   a2    vdd   vdd  sky130_fd_pr__pfet_01v8 w=8.5 l=0.15 nf=1 ad=2.465 as=2.465 pd=17.58 ps=17.58
+* wire load
+cwa    a2    vss   3f
+cwb    b2    vss   2f
+.ends cml2cmos

@@ -1,0 +1,95 @@
+* ============================================================================
+* cp.spice : current-steering charge pump with driven dump node
+* ============================================================================
+
+.subckt cp up upb dn dnb out ib en vdd vss
+
+* ----------------------------------------------------------------------------
+* Enable
+* ----------------------------------------------------------------------------
+* minimum inverter for the enable
+xen_p      enb      en       vdd      vdd   sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xen_n      enb      en       vss      vss   sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* ----------------------------------------------------------------------------
+* Input reference, low-voltage cascode
+* ----------------------------------------------------------------------------
+* 50 uA unit, main at 0.2 V so the pump reaches 0.45 V
+xref_c     ib       vcn      refmid   vss   sky130_fd_pr__nfet_01v8 w=16 l=0.25 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16
+xref_m     refmid   ib       vss      vss   sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16
+
+* ----------------------------------------------------------------------------
+* Cascode gate bias
+* ----------------------------------------------------------------------------
+* 10 uA branches for the cascode gates
+xvcp_n     vcp      ib       vss      vss   sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* long diode puts vcp near 0.45 V
+xvcp_p     vcp      vcp      vdd      vdd   sky130_fd_pr__pfet_01v8 w=3 l=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xvcn_p     vcn      vcp      vdd      vdd   sky130_fd_pr__pfet_01v8 w=3 l=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* long diode puts vcn near 0.93 V
+xvcn_n     vcn      vcn      vss      vss   sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ----------------------------------------------------------------------------
+* PMOS reference
+* ----------------------------------------------------------------------------
+* NMOS copy of ib feeds the PMOS reference
+xpref_nc   pgate    vcn      prmid    vss   sky130_fd_pr__nfet_01v8 w=16 l=0.25 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16
+xpref_nm   prmid    ib       vss      vss   sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16
+* 50 uA unit at 1.15 V source-gate
+xpref_pc   pgate    vcp      ppmid    vdd   sky130_fd_pr__pfet_01v8 w=20 l=0.25 nf=4 ad=2.9 as=2.9 pd=21.16 ps=21.16
+xpref_pm   ppmid    pgate    vdd      vdd   sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=2.9 pd=21.16 ps=21.16
+
+* ----------------------------------------------------------------------------
+* Up source and steering
+* ----------------------------------------------------------------------------
+* 8 units, 400 uA
+xup_m      upmid    pgate    vdd      vdd   sky130_fd_pr__pfet_01v8 w=160 l=0.5 nf=32 ad=23.2 as=23.2 pd=169.28 ps=169.28
+xup_c      psw      vcp      upmid    vdd   sky130_fd_pr__pfet_01v8 w=160 l=0.25 nf=32 ad=23.2 as=23.2 pd=169.28 ps=169.28
+* body on psw, because the well at vdd leaves 0.25 V across the switch
+xup_out    out      upb      psw      psw   sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=5.8 pd=42.32 ps=42.32
+xup_dump   dump     up       psw      psw   sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=5.8 pd=42.32 ps=42.32
+
+* ----------------------------------------------------------------------------
+* Down sink and steering
+* ----------------------------------------------------------------------------
+* 8 units, 400 uA
+xdn_m      dnmid    ib       vss      vss   sky130_fd_pr__nfet_01v8 w=128 l=0.5 nf=32 ad=18.56 as=18.56 pd=137.28 ps=137.28
+xdn_c      nsw      vcn      dnmid    vss   sky130_fd_pr__nfet_01v8 w=128 l=0.25 nf=32 ad=18.56 as=18.56 pd=137.28 ps=137.28
+* 40 mV at 400 uA
+xdn_out    out      dn       nsw      vss   sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16
+xdn_dump   dump     dnb      nsw      vss   sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16
+
+* ----------------------------------------------------------------------------
+* Dump follower, NMOS and PMOS pairs in parallel
+* ----------------------------------------------------------------------------
+* NMOS pair serves out above 0.75 V, 25 uA tail
+xfn_tail   fntail   ib       vss      vss   sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xfn_inp    fnload   out      fntail   vss   sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xfn_inn    dump     dump     fntail   vss   sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xfn_ld     fnload   fnload   vdd      vdd   sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xfn_lo     dump     fnload   vdd      vdd   sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* PMOS pair serves out below 0.85 V, 25 uA tail
+xfp_tail   fptail   pgate    vdd      vdd   sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xfp_inp    fpload   out      fptail   vdd   sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xfp_inn    dump     dump     fptail   vdd   sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xfp_ld     fpload   fpload   vss      vss   sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfp_lo     dump     fpload   vss      vss   sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 1.8 pF holds dump while one current is on out alone
+xdump_c    dump     vss      sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* ----------------------------------------------------------------------------
+* Disable
+* ----------------------------------------------------------------------------
+* minimum switches, they only hold gates
+xoff_ib    ib       enb      vss      vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoff_vcn   vcn      enb      vss      vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoff_pg    pgate    en       vdd      vdd   sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoff_vcp   vcp      en       vdd      vdd   sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* wire load, with the MIM bottom plate on dump
+cw_dump    dump     vss      90f
+cw_psw     psw      vss      5f
+cw_nsw     nsw      vss      5f
+cw_out     out      vss      10f
+
+.ends cp

@@ -1,0 +1,49 @@
+* ============================================================================
+* lf.spice : third-order passive loop filter with hold switch
+* ============================================================================
+
+.subckt lf cpo vctrl hold holdb vmid vss
+
+* ----------------------------------------------------------------------------
+* Filter values
+* ----------------------------------------------------------------------------
+.param r1 = 10k
+.param c1 = 24p
+.param c2 = 0.7p
+.param r3 = 2k
+.param c3 = 0.5p
+
+* res_high_po at w = 1 um, and MIM at 2 fF/um^2
+.param rsheet = 325
+.param rend   = 380
+.param cmim   = 2e-15
+
+* ----------------------------------------------------------------------------
+* Filter
+* ----------------------------------------------------------------------------
+* MIM bottom plates sit on vss, so their parasitic needs no wire load
+xr1        cpo      zero     vss   sky130_fd_pr__res_high_po w=1 l={(r1-rend)/rsheet}
+xc1        zero     vss      sky130_fd_pr__cap_mim_m3_1 w={sqrt(c1/cmim)} l={sqrt(c1/cmim)}
+xc2        cpo      vss      sky130_fd_pr__cap_mim_m3_1 w={sqrt(c2/cmim)} l={sqrt(c2/cmim)}
+xr3        cpo      vctrl    vss   sky130_fd_pr__res_high_po w=1 l={(r3-rend)/rsheet}
+xc3        vctrl    vss      sky130_fd_pr__cap_mim_m3_1 w={sqrt(c3/cmim)} l={sqrt(c3/cmim)}
+
+* ----------------------------------------------------------------------------
+* Hold switches
+* ----------------------------------------------------------------------------
+* Low-threshold devices, because a mid-rail switch of standard ones opens at ss -40 C.
+* wide on cpo, because C1 charges through R1 and this switch
+xhc_n      cpo      hold     vmid     vss   sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xhc_p      cpo      holdb    vmid     well  sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xhv_n      vctrl    hold     vmid     vss   sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhv_p      vctrl    holdb    vmid     well  sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* The cell has no supply pin, so the switch well follows whichever of hold and holdb is high.
+xwell_a    well     holdb    hold     well  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xwell_b    well     hold     holdb    well  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* wire load
+cw_cpo     cpo      vss      10f
+cw_vctrl   vctrl    vss      10f
+
+.ends lf

@@ -1,0 +1,158 @@
+* ============================================================================
+* ring_element.spice : tuned-ring element, pair, bank and varactor
+* ============================================================================
+
+.subckt ring_element inp inn outp outn vctrl b0 b1 b2 b3 ib en vdd vss
+
+* ----------------------------------------------------------------------------
+* Transconductor
+* ----------------------------------------------------------------------------
+
+* 80 um, l 0.25: gm 13 mS at 1.25 mA, and ro 4 kohm, which at l 0.15 would
+* fall to 1.5 kohm and take a third off the tank's parallel resistance
+xpair1 outn inp tail vss sky130_fd_pr__nfet_01v8 w=80 l=0.25 nf=8 ad=11.6 as=11.6 pd=82.32 ps=82.32
+xpair2 outp inn tail vss sky130_fd_pr__nfet_01v8 w=80 l=0.25 nf=8 ad=11.6 as=11.6 pd=82.32 ps=82.32
+* wire load
+ctail  tail vss 5f
+
+* tail mirror, 100 uA in, 2.5 mA out
+xdiode ib   ib   dsrc vss sky130_fd_pr__nfet_01v8 w=2  l=0.5  nf=1  ad=0.58 as=0.58 pd=4.58  ps=4.58
+xtail  tail ib   tsrc vss sky130_fd_pr__nfet_01v8 w=50 l=0.5  nf=25 ad=7.54 as=7.54 pd=59.54 ps=59.54
+
+* enable in series with the tail, and its always-on replica under the diode
+xdsw   dsrc vdd  vss  vss sky130_fd_pr__nfet_01v8 w=1  l=0.15 nf=1  ad=0.29 as=0.29 pd=2.58  ps=2.58
+* 25 um: 50 mV at 2.5 mA
+xen    tsrc en   vss  vss sky130_fd_pr__nfet_01v8 w=25 l=0.15 nf=5  ad=4.35 as=4.35 pd=31.74 ps=31.74
+
+* 0.5 pF: with the diode's 1/gm, filters its noise above about 100 MHz
+xcib   ib   vss  sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+* wire load
+cib    ib   vss 5f
+ctsrc  tsrc vss 3f
+
+* ----------------------------------------------------------------------------
+* Band bank
+* ----------------------------------------------------------------------------
+
+* A set bit takes its capacitors out (switch off, plates lifted to vdd), so the
+* code rises with frequency. Each bit has its own pair of minimum inverters,
+* which only hold DC: sw turns the switch on, and lift biases the bottom plates
+* through 41 kohm resistors, far above the plates' reactance.
+
+* bit 0, 36 fF a side
+xb0n   sw0   b0   vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xb0p   sw0   b0   vdd vdd sky130_fd_pr__pfet_01v8 w=1.3  l=0.15 nf=1 ad=0.377  as=0.377  pd=3.18 ps=3.18
+xl0n   lift0 sw0  vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xl0p   lift0 sw0  vdd vdd sky130_fd_pr__pfet_01v8 w=1.3  l=0.15 nf=1 ad=0.377  as=0.377  pd=3.18 ps=3.18
+xc0p   outp  bp0  sky130_fd_pr__cap_mim_m3_1 w=4.1 l=4.1
+xc0n   outn  bn0  sky130_fd_pr__cap_mim_m3_1 w=4.1 l=4.1
+* 6 um a unit: 127 ohm, bank Q about 30, each bit scaled alike
+xs0    bp0   sw0  bn0 vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xr0p   bp0   lift0 vss sky130_fd_pr__res_high_po w=0.35 l=40
+xr0n   bn0   lift0 vss sky130_fd_pr__res_high_po w=0.35 l=40
+* wire load
+cb0p   bp0   vss 4f
+cb0n   bn0   vss 4f
+
+* bit 1, 72 fF a side
+xb1n   sw1   b1   vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xb1p   sw1   b1   vdd vdd sky130_fd_pr__pfet_01v8 w=1.3  l=0.15 nf=1 ad=0.377  as=0.377  pd=3.18 ps=3.18
+xl1n   lift1 sw1  vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xl1p   lift1 sw1  vdd vdd sky130_fd_pr__pfet_01v8 w=1.3  l=0.15 nf=1 ad=0.377  as=0.377  pd=3.18 ps=3.18
+xc1p   outp  bp1  sky130_fd_pr__cap_mim_m3_1 w=4.1 l=8.35
+xc1n   outn  bn1  sky130_fd_pr__cap_mim_m3_1 w=4.1 l=8.35
+xs1    bp1   sw1  bn1 vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xr1p   bp1   lift1 vss sky130_fd_pr__res_high_po w=0.35 l=40
+xr1n   bn1   lift1 vss sky130_fd_pr__res_high_po w=0.35 l=40
+* wire load
+cb1p   bp1   vss 6f
+cb1n   bn1   vss 6f
+
+* bit 2, 144 fF a side
+xb2n   sw2   b2   vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xb2p   sw2   b2   vdd vdd sky130_fd_pr__pfet_01v8 w=1.3  l=0.15 nf=1 ad=0.377  as=0.377  pd=3.18 ps=3.18
+xl2n   lift2 sw2  vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xl2p   lift2 sw2  vdd vdd sky130_fd_pr__pfet_01v8 w=1.3  l=0.15 nf=1 ad=0.377  as=0.377  pd=3.18 ps=3.18
+xc2p   outp  bp2  sky130_fd_pr__cap_mim_m3_1 w=8.35 l=8.35
+xc2n   outn  bn2  sky130_fd_pr__cap_mim_m3_1 w=8.35 l=8.35
+xs2    bp2   sw2  bn2 vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=3.48 pd=25.16 ps=25.16
+xr2p   bp2   lift2 vss sky130_fd_pr__res_high_po w=0.35 l=40
+xr2n   bn2   lift2 vss sky130_fd_pr__res_high_po w=0.35 l=40
+* wire load
+cb2p   bp2   vss 10f
+cb2n   bn2   vss 10f
+
+* bit 3, 289 fF a side
+xb3n   sw3   b3   vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xb3p   sw3   b3   vdd vdd sky130_fd_pr__pfet_01v8 w=1.3  l=0.15 nf=1 ad=0.377  as=0.377  pd=3.18 ps=3.18
+xl3n   lift3 sw3  vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xl3p   lift3 sw3  vdd vdd sky130_fd_pr__pfet_01v8 w=1.3  l=0.15 nf=1 ad=0.377  as=0.377  pd=3.18 ps=3.18
+xc3p   outp  bp3  sky130_fd_pr__cap_mim_m3_1 w=8.35 l=16.85
+xc3n   outn  bn3  sky130_fd_pr__cap_mim_m3_1 w=8.35 l=16.85
+xs3    bp3   sw3  bn3 vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=8 ad=6.96 as=6.96 pd=50.32 ps=50.32
+xr3p   bp3   lift3 vss sky130_fd_pr__res_high_po w=0.35 l=40
+xr3n   bn3   lift3 vss sky130_fd_pr__res_high_po w=0.35 l=40
+* wire load
+cb3p   bp3   vss 17f
+cb3n   bn3   vss 17f
+
+* ----------------------------------------------------------------------------
+* Fixed tank capacitance
+* ----------------------------------------------------------------------------
+
+* Split between vss and across the tank. This places the common-mode resonance
+* near 3.7 GHz, away from both the oscillation and its second harmonic.
+xfixp  outp  vss  sky130_fd_pr__cap_mim_m3_1 w=8.1 l=8.1
+xfixn  outn  vss  sky130_fd_pr__cap_mim_m3_1 w=8.1 l=8.1
+xfixd1 outp  outn sky130_fd_pr__cap_mim_m3_1 w=9.3 l=9.3
+xfixd2 outn  outp sky130_fd_pr__cap_mim_m3_1 w=9.3 l=9.3
+* wire load
+cfixp  outp  vss 9f
+cfixn  outn  vss 9f
+
+* ----------------------------------------------------------------------------
+* Varactor
+* ----------------------------------------------------------------------------
+
+* The gated slice sees the tank's DC level (vdd) and tunes the upper half of
+* vctrl. The coupled slice is biased at 4/7 vdd (1.03 V), which moves its C-V
+* step about 0.7 V lower, so the two slopes add to a gain that stays within
+* 6 % over 0.45 to 1.25 V. Both are sized for about 130 MHz/V at 2.4 GHz.
+
+* gated slice
+xvap   vctrl outp vctrl vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=5.8 pd=42.32 ps=42.32
+xvan   vctrl outn vctrl vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=5.8 pd=42.32 ps=42.32
+
+* coupled slice, 0.8 pF is four times the slice at its largest
+xccp   gp    outp sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85
+xccn   gn    outn sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85
+xvbp   vctrl gp   vctrl vss sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=8 ad=6.96 as=6.96 pd=50.32 ps=50.32
+xvbn   vctrl gn   vctrl vss sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=8 ad=6.96 as=6.96 pd=50.32 ps=50.32
+* 41 kohm, 20 times the tank's reactance at 2.4 GHz
+xrgp   gp    vbias vss sky130_fd_pr__res_high_po w=0.35 l=40
+xrgn   gn    vbias vss sky130_fd_pr__res_high_po w=0.35 l=40
+* wire load
+cccp   outp  vss 40f
+cccn   outn  vss 40f
+cgp    gp    vss 3f
+cgn    gn    vss 3f
+
+* bias divider, 4 of 7 units of 21 kohm to vss, 12 uA
+xrd1   vdd   vd1   vss sky130_fd_pr__res_high_po w=0.35 l=20
+xrd2   vd1   vd2   vss sky130_fd_pr__res_high_po w=0.35 l=20
+xrd3   vd2   vbias vss sky130_fd_pr__res_high_po w=0.35 l=20
+xrd4   vbias vd4   vss sky130_fd_pr__res_high_po w=0.35 l=20
+xrd5   vd4   vd5   vss sky130_fd_pr__res_high_po w=0.35 l=20
+xrd6   vd5   vd6   vss sky130_fd_pr__res_high_po w=0.35 l=20
+xrd7   vd6   vss   vss sky130_fd_pr__res_high_po w=0.35 l=20
+* 0.2 pF: holds vbias against the gates' second-harmonic current
+xcbias vbias vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* wire load
+cbias  vbias vss 3f
+
+* local tank wiring
+* wire load
+coutp  outp  vss 5f
+coutn  outn  vss 5f
+
+.ends ring_element

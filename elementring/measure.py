@@ -1,0 +1,187 @@
+# ============================================================================
+# measure.py : waveform measurements for the benches
+# ============================================================================
+"""Edge times, frequency, lock error, power and band overlap.
+
+Every function raises MeasureError on input it cannot measure, so a bench
+that calls it fails instead of printing a stale or empty figure.
+"""
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# input checks
+# ----------------------------------------------------------------------------
+
+def _waveform(t, v):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or v.shape != t.shape:
+        raise MeasureError("time and value differ in shape")
+    if t.size < 3:
+        raise MeasureError("waveform has fewer than three points")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise MeasureError("waveform holds NaN or infinity")
+    if np.any(np.diff(t) <= 0):
+        raise MeasureError("time does not increase")
+    return t, v
+
+
+# ----------------------------------------------------------------------------
+# edges
+# ----------------------------------------------------------------------------
+
+def crossings(t, v, level, edge="rise"):
+    """Times at which v crosses level, linearly interpolated."""
+    t, v = _waveform(t, v)
+    above = v > level
+    if edge == "rise":
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    elif edge == "fall":
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    else:
+        raise MeasureError(f"unknown edge {edge!r}")
+    v0, v1 = v[index], v[index + 1]
+    t0, t1 = t[index], t[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def frequency(t, v, level, cycles=20, after=0.0):
+    """Mean frequency over the last `cycles` rising crossings after `after`."""
+    edges = crossings(t, v, level, "rise")
+    edges = edges[edges >= after]
+    if edges.size < cycles + 1:
+        raise MeasureError(f"{edges.size} rising edges, {cycles + 1} needed")
+    edges = edges[-(cycles + 1):]
+    return cycles / (edges[-1] - edges[0])
+
+
+def lock_error(t, ref, div, level, cycles=10):
+    """Worst |t_div - t_ref| over the last `cycles` reference rising edges.
+
+    Each reference edge is paired with the nearest divider rising edge, so the
+    sign of the error does not matter.
+    """
+    ref_edges = crossings(t, ref, level, "rise")
+    div_edges = crossings(t, div, level, "rise")
+    if ref_edges.size < cycles or div_edges.size < cycles:
+        raise MeasureError(
+            f"{ref_edges.size} reference and {div_edges.size} divider edges, {cycles} needed")
+    ref_edges = ref_edges[-cycles:]
+    nearest = np.searchsorted(div_edges, ref_edges)
+    errors = []
+    for edge, position in zip(ref_edges, nearest):
+        candidates = div_edges[max(position - 1, 0):position + 1]
+        errors.append(np.min(np.abs(candidates - edge)))
+    return float(np.max(errors))
+
+
+def phase_errors(t, ref, div, level):
+    """Signed divider-minus-reference time of every reference rising edge."""
+    ref_edges = crossings(t, ref, level, "rise")
+    div_edges = crossings(t, div, level, "rise")
+    if ref_edges.size == 0 or div_edges.size == 0:
+        raise MeasureError("no reference or divider edges")
+    position = np.clip(np.searchsorted(div_edges, ref_edges), 1, div_edges.size - 1) \
+        if div_edges.size > 1 else np.zeros(ref_edges.size, dtype=int)
+    before = div_edges[np.maximum(position - 1, 0)]
+    after = div_edges[position]
+    pick = np.where(np.abs(after - ref_edges) < np.abs(before - ref_edges), after, before)
+    return ref_edges, pick - ref_edges
+
+
+def peak(x, y):
+    """Abscissa of the largest sample, refined by a parabola through its neighbours."""
+    x, y = _waveform(x, y)
+    index = int(np.argmax(y))
+    if index == 0 or index == y.size - 1:
+        raise MeasureError("the peak lies at the edge of the sweep")
+    y0, y1, y2 = y[index - 1:index + 2]
+    shift = 0.5 * (y0 - y2) / (y0 - 2 * y1 + y2)
+    return float(x[index] + shift * (x[index + 1] - x[index]))
+
+
+# ----------------------------------------------------------------------------
+# power
+# ----------------------------------------------------------------------------
+
+def average_power(t, supply_current, vdd, start, stop):
+    """Mean power drawn from a supply over [start, stop].
+
+    ngspice reports the current of a voltage source flowing into its positive
+    node, so a supply that delivers power shows a negative current.
+    """
+    t, i = _waveform(t, supply_current)
+    if not (t[0] <= start < stop <= t[-1]):
+        raise MeasureError(f"window {start}..{stop} lies outside the run {t[0]}..{t[-1]}")
+    grid = np.linspace(start, stop, 20001)
+    current = np.interp(grid, t, i)
+    return float(-vdd * np.trapezoid(current, grid) / (stop - start))
+
+
+# ----------------------------------------------------------------------------
+# bands
+# ----------------------------------------------------------------------------
+
+def band_figures(table, lower=2.35e9, upper=2.45e9):
+    """Range and least overlap of a band table.
+
+    table maps a band code to its frequencies at the low and high ends of the
+    control range, (f_at_vctrl_low, f_at_vctrl_high).
+    Returns (f_low, f_high, overlap_min); overlap_min is the least of
+    f_high(k) - f_low(k+1) over neighbours whose union meets [lower, upper],
+    in band-code order.
+    """
+    if not table:
+        raise MeasureError("empty band table")
+    codes = sorted(table)
+    if codes != list(range(codes[0], codes[0] + len(codes))):
+        raise MeasureError("band codes are not consecutive")
+    for code in codes:
+        low, high = table[code]
+        if not (np.isfinite(low) and np.isfinite(high)) or low >= high:
+            raise MeasureError(f"band {code}: frequency does not rise with vctrl")
+    f_low = min(table[code][0] for code in codes)
+    f_high = max(table[code][1] for code in codes)
+    overlaps = []
+    for code, following in zip(codes[:-1], codes[1:]):
+        union_low = min(table[code][0], table[following][0])
+        union_high = max(table[code][1], table[following][1])
+        if union_high < lower or union_low > upper:
+            continue
+        overlaps.append(table[code][1] - table[following][0])
+    if not overlaps:
+        raise MeasureError("no pair of bands reaches the range")
+    return f_low, f_high, min(overlaps)
+
+
+def pick_band(table, target=2.4e9):
+    """Band whose middle frequency lies nearest the target.
+
+    table maps a band code to a list of (vctrl, frequency) points.
+    Returns (band, vctrl) with vctrl interpolated on that band's curve.
+    """
+    if not table:
+        raise MeasureError("empty band table")
+    best = None
+    for code, points in table.items():
+        points = sorted(points)
+        if len(points) < 2:
+            raise MeasureError(f"band {code}: fewer than two points")
+        volts = np.array([p[0] for p in points])
+        freqs = np.array([p[1] for p in points])
+        if np.any(np.diff(freqs) <= 0):
+            raise MeasureError(f"band {code}: frequency does not rise with vctrl")
+        middle = np.interp(0.5 * (volts[0] + volts[-1]), volts, freqs)
+        if freqs[0] <= target <= freqs[-1]:
+            score = abs(middle - target)
+            if best is None or score < best[0]:
+                best = (score, code, float(np.interp(target, freqs, volts)))
+    if best is None:
+        raise MeasureError(f"no band reaches {target / 1e9:.3f} GHz")
+    return best[1], best[2]
