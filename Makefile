@@ -5,7 +5,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/pll.toml
 CORNER  ?= tt
 
-.PHONY: all build unit signoff pending test loop vco clean
+.PHONY: all build unit signoff pending test loop vco design clean
 
 all: build
 
@@ -26,13 +26,20 @@ signoff: build
 
 test: build pending unit signoff pending
 
-# ---- main job: the loop on transistors at one corner ----
+# ---- main job: the whole loop on transistors at one corner ----
 loop: build
-	signoff sim $(CONFIG) loop --corner $(CORNER)
-	cp build/signoff/pll.sim.loop/spec/loop/$(CORNER)/lock_transient.png doc/img/lock_transient_$(CORNER).png
+	signoff sim benches/design/design.toml loop_full --corner $(CORNER)
+	mkdir -p doc/img
+	cp build/signoff/design.sim.loop_full/spec/loop_full/$(CORNER)/lock_transient.png doc/img/lock_transient_$(CORNER).png
+
+# ---- one design bench of a block ----
+design: build
+	signoff sim benches/design/design.toml $(BENCH) --corner $(CORNER) -j 2
 
 vco: build
 	signoff sim $(CONFIG) vco --corner $(CORNER)
+	mkdir -p doc/img
+	cp build/signoff/pll.sim.vco/spec/vco/$(CORNER)/tuning.png doc/img/tuning_$(CORNER).png
 
 clean:
 	rm -rf build

@@ -42,40 +42,41 @@ xpref_pm   ppmid    pgate    vdd      vdd   sky130_fd_pr__pfet_01v8 w=20 l=0.5 n
 * ----------------------------------------------------------------------------
 * Up source and steering
 * ----------------------------------------------------------------------------
-* 8 units, 400 uA
-xup_m      upmid    pgate    vdd      vdd   sky130_fd_pr__pfet_01v8 w=160 l=0.5 nf=32 ad=23.2 as=23.2 pd=169.28 ps=169.28
-xup_c      psw      vcp      upmid    vdd   sky130_fd_pr__pfet_01v8 w=160 l=0.25 nf=32 ad=23.2 as=23.2 pd=169.28 ps=169.28
+* 32 units, 1.6 mA
+xup_m      upmid    pgate    vdd      vdd   sky130_fd_pr__pfet_01v8 w=640 l=0.5 nf=128 ad=92.8 as=92.8 pd=677.12 ps=677.12
+xup_c      psw      vcp      upmid    vdd   sky130_fd_pr__pfet_01v8 w=640 l=0.25 nf=128 ad=92.8 as=92.8 pd=677.12 ps=677.12
 * body on psw, because the well at vdd leaves 0.25 V across the switch
-xup_out    out      upb      psw      psw   sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=5.8 pd=42.32 ps=42.32
-xup_dump   dump     up       psw      psw   sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=5.8 pd=42.32 ps=42.32
+xup_out    out      upb      psw      psw   sky130_fd_pr__pfet_01v8 w=160 l=0.15 nf=32 ad=23.2 as=23.2 pd=169.28 ps=169.28
+xup_dump   dump     up       psw      psw   sky130_fd_pr__pfet_01v8 w=160 l=0.15 nf=32 ad=23.2 as=23.2 pd=169.28 ps=169.28
 
 * ----------------------------------------------------------------------------
 * Down sink and steering
 * ----------------------------------------------------------------------------
-* 8 units, 400 uA
-xdn_m      dnmid    ib       vss      vss   sky130_fd_pr__nfet_01v8 w=128 l=0.5 nf=32 ad=18.56 as=18.56 pd=137.28 ps=137.28
-xdn_c      nsw      vcn      dnmid    vss   sky130_fd_pr__nfet_01v8 w=128 l=0.25 nf=32 ad=18.56 as=18.56 pd=137.28 ps=137.28
-* 40 mV at 400 uA
-xdn_out    out      dn       nsw      vss   sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16
-xdn_dump   dump     dnb      nsw      vss   sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16
+* 32 units, 1.6 mA
+xdn_m      dnmid    ib       vss      vss   sky130_fd_pr__nfet_01v8 w=512 l=0.5 nf=128 ad=74.24 as=74.24 pd=549.12 ps=549.12
+xdn_c      nsw      vcn      dnmid    vss   sky130_fd_pr__nfet_01v8 w=512 l=0.25 nf=128 ad=74.24 as=74.24 pd=549.12 ps=549.12
+* 40 mV at 1.6 mA
+xdn_out    out      dn       nsw      vss   sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=16 ad=9.28 as=9.28 pd=68.64 ps=68.64
+xdn_dump   dump     dnb      nsw      vss   sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=16 ad=9.28 as=9.28 pd=68.64 ps=68.64
 
 * ----------------------------------------------------------------------------
 * Dump follower, NMOS and PMOS pairs in parallel
 * ----------------------------------------------------------------------------
-* NMOS pair serves out above 0.75 V, 25 uA tail
-xfn_tail   fntail   ib       vss      vss   sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xfn_inp    fnload   out      fntail   vss   sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xfn_inn    dump     dump     fntail   vss   sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xfn_ld     fnload   fnload   vdd      vdd   sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xfn_lo     dump     fnload   vdd      vdd   sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* PMOS pair serves out below 0.85 V, 25 uA tail
-xfp_tail   fptail   pgate    vdd      vdd   sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xfp_inp    fpload   out      fptail   vdd   sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xfp_inn    dump     dump     fptail   vdd   sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xfp_ld     fpload   fpload   vss      vss   sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xfp_lo     dump     fpload   vss      vss   sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 1.8 pF holds dump while one current is on out alone
-xdump_c    dump     vss      sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* NMOS pair serves out above 0.75 V, 100 uA tail, four times the up/down
+* mismatch current that dump must absorb
+xfn_tail   fntail   ib       vss      vss   sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=8 ad=4.64 as=4.64 pd=34.32 ps=34.32
+xfn_inp    fnload   out      fntail   vss   sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16
+xfn_inn    dump     dump     fntail   vss   sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16
+xfn_ld     fnload   fnload   vdd      vdd   sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16
+xfn_lo     dump     fnload   vdd      vdd   sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16
+* PMOS pair serves out below 0.85 V, 100 uA tail
+xfp_tail   fptail   pgate    vdd      vdd   sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=5.8 pd=42.32 ps=42.32
+xfp_inp    fpload   out      fptail   vdd   sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=4.64 pd=34.32 ps=34.32
+xfp_inn    dump     dump     fptail   vdd   sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=4.64 pd=34.32 ps=34.32
+xfp_ld     fpload   fpload   vss      vss   sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=4 ad=1.16 as=1.16 pd=9.16 ps=9.16
+xfp_lo     dump     fpload   vss      vss   sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=4 ad=1.16 as=1.16 pd=9.16 ps=9.16
+* 7.2 pF holds dump within 0.1 V while one current is on out alone for 0.5 ns
+xdump_c    dump     vss      sky130_fd_pr__cap_mim_m3_1 w=60 l=60
 
 * ----------------------------------------------------------------------------
 * Disable

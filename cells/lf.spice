@@ -5,13 +5,16 @@
 .subckt lf cpo vctrl hold holdb vmid vss
 
 * ----------------------------------------------------------------------------
-* Filter values
+* Filter values, sized by elementring.loopfilter at 1.6 mA for 3.2 to 4.5 MHz and
+* 55 degrees or more with 1.3 to 2.6 pF of varactors on vctrl
 * ----------------------------------------------------------------------------
-.param r1 = 10k
-.param c1 = 24p
-.param c2 = 0.7p
-.param r3 = 2k
+.param r1 = 2.95k
+.param c1 = 170p
+.param c2 = 1.18p
+.param r3 = 335
 .param c3 = 0.5p
+* R3 is short, so it is drawn 4 um wide to keep its heads below its value
+.param w3 = 4
 
 * res_high_po at w = 1 um, and MIM at 2 fF/um^2
 .param rsheet = 325
@@ -25,7 +28,7 @@
 xr1        cpo      zero     vss   sky130_fd_pr__res_high_po w=1 l={(r1-rend)/rsheet}
 xc1        zero     vss      sky130_fd_pr__cap_mim_m3_1 w={sqrt(c1/cmim)} l={sqrt(c1/cmim)}
 xc2        cpo      vss      sky130_fd_pr__cap_mim_m3_1 w={sqrt(c2/cmim)} l={sqrt(c2/cmim)}
-xr3        cpo      vctrl    vss   sky130_fd_pr__res_high_po w=1 l={(r3-rend)/rsheet}
+xr3        cpo      vctrl    vss   sky130_fd_pr__res_high_po w={w3} l={(r3-rend/w3)*w3/rsheet}
 xc3        vctrl    vss      sky130_fd_pr__cap_mim_m3_1 w={sqrt(c3/cmim)} l={sqrt(c3/cmim)}
 
 * ----------------------------------------------------------------------------

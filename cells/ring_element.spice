@@ -128,7 +128,7 @@ xccp   gp    outp sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85
 xccn   gn    outn sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85
 xvbp   vctrl gp   vctrl vss sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=8 ad=6.96 as=6.96 pd=50.32 ps=50.32
 xvbn   vctrl gn   vctrl vss sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=8 ad=6.96 as=6.96 pd=50.32 ps=50.32
-* 41 kohm, 20 times the tank's reactance at 2.4 GHz
+* 41 kohm, several hundred times the gate node's reactance, so no Q is lost
 xrgp   gp    vbias vss sky130_fd_pr__res_high_po w=0.35 l=40
 xrgn   gn    vbias vss sky130_fd_pr__res_high_po w=0.35 l=40
 * wire load
@@ -150,8 +150,7 @@ xcbias vbias vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * wire load
 cbias  vbias vss 3f
 
-* local tank wiring
-* wire load
+* wire load, local tank wiring
 coutp  outp  vss 5f
 coutn  outn  vss 5f
 

@@ -3,6 +3,8 @@
 # ============================================================================
 import math
 
+from .spice import ROOT
+
 REF_HZ = 100e6
 F_TARGET = 2.4e9
 DIVIDE = 24
@@ -78,91 +80,54 @@ def oscillator(setting, band, vctrl, stop=30e-9, reverse=False, step=STEP_FREQUE
     return "\n".join(lines)
 
 
+def _analysis(ics, save, step, stop, extra=()):
+    lines = [".ic " + " ".join(f"v({net})={value:.6f}" for net, value in ics.items()),
+             ".option method=trap",
+             ".save " + " ".join(save),
+             ".control",
+             "set wr_singlescale", "set wr_vecnames",
+             f"tran {step:.4e} {stop:.4e} 0 {step:.4e}",
+             f"wrdata {WAVE_OUT} " + " ".join(save)]
+    lines += list(extra)
+    return lines + [".endc", ".end", ""]
+
+
 def loop(setting, band, vctrl, stop, ref_delay, enable_at, initial=None, step=STEP_FREQUENCY,
          save=("v(ref)", "v(div)", "v(vctrl)", "i(vdd)")):
-    """Whole transistor loop: pll_top with its reference, loads and controls.
+    """Whole transistor loop of benches/loop.sp from a preset band and vctrl.
 
-    The pump is enabled at enable_at, so until then the oscillator runs from the
-    preset band and vctrl with the loop open. initial maps nets to .ic values.
+    The pump is enabled at enable_at, so until then the oscillator runs with
+    the loop open. initial maps nets to .ic values.
     """
     from .spice import prolog
     vdd = setting["vdd"]
-    period = 1 / REF_HZ
-    edge = 30e-12
-    outputs = " ".join(f"out{k}" for k in range(8))
+    bits = " ".join(f"bit{index}={bit}" for index, bit in enumerate(band_bits(band)))
     lines = [f"* whole loop at band {band}, vctrl {vctrl:.4f} V",
              prolog(setting, levels=("osc_ring.spice", "div24.spice", "pll_top.spice")),
-             "vdd vdd 0 {vdd}",
-             # reference through a 100 ohm source impedance with 30 ps edges
-             f"vref ref_src 0 pulse(0 {vdd} {ref_delay:.6e} {edge} {edge} {period / 2 - edge:.6e} {period:.6e})",
-             "rref ref_src ref 100",
-             f"xpll ref {outputs} vctrl b0 b1 b2 b3 hold cp_en osc_en bias_en div rev vdd 0 pll_top"]
-    lines += [f"cout{k} out{k} 0 {OUTPUT_LOAD}" for k in range(8)]
-    lines += _controls(vdd, band)
-    for name, value in (("hold", 0), ("osc_en", vdd), ("bias_en", vdd)):
-        lines += [f"v{name} {name}_src 0 {value}", f"r{name} {name}_src {name} 1k"]
-    lines += [f"vcp_en cp_en_src 0 pwl(0 0 {enable_at:.6e} 0 {enable_at + 100e-12:.6e} {vdd})",
-              "rcp_en cp_en_src cp_en 1k"]
+             f".param {bits} ref_delay={ref_delay:.6e} enable_at={enable_at:.6e}",
+             f".include {ROOT / 'benches' / 'loop.sp'}"]
     ics = {f"xpll.ph{k}": vdd + 0.2 * math.cos(-math.radians(45 * k)) for k in range(8)}
     ics["vctrl"] = vctrl
     ics.update(initial or {})
-    lines.append(".ic " + " ".join(f"v({net})={value:.5f}" for net, value in ics.items()))
-    lines += [".option method=trap",
-              ".save " + " ".join(save),
-              ".control",
-              "set wr_singlescale", "set wr_vecnames",
-              f"tran {step:.4e} {stop:.4e} 0 {step:.4e}",
-              f"wrdata {WAVE_OUT} " + " ".join(save),
-              "rusage totcputime",
-              ".endc", ".end", ""]
-    return "\n".join(lines)
+    return "\n".join(lines + _analysis(ics, save, step, stop))
 
 
 def behavioural_loop(setting, fit, c_vctrl, vctrl, stop, ref_delay, enable_at, theta0=0.0,
                      initial=None, step=20e-12, save=("v(ref)", "v(div)", "v(vctrl)")):
-    """Loop with a behavioural oscillator and divider around the transistor pump.
+    """Settling run of benches/loop_settling.sp with the fitted oscillator.
 
-    fit holds (v0, f0, k1, k2): f = f0 + k1 (v - v0) + k2 (v - v0)^2, fitted to the
-    oscillator bench at the corner; c_vctrl is the varactors' capacitance on vctrl.
-    The divider's phase (in reference cycles) is integrated on a 1 F capacitor.
+    fit holds (v0, f0, k1, k2) and c_vctrl is the varactors' capacitance.
     """
     from .spice import prolog
-    vdd = setting["vdd"]
     v0, f0, k1, k2 = fit
-    period = 1 / REF_HZ
-    edge = 30e-12
-    frequency = f"({f0:.6e}+{k1:.6e}*(v(vctrl)-{v0:.5f})+{k2:.6e}*(v(vctrl)-{v0:.5f})**2)"
-    lines = [f"* loop with behavioural oscillator and divider, vctrl {vctrl:.4f} V",
+    lines = [f"* settling run, behavioural oscillator, vctrl {vctrl:.4f} V",
              prolog(setting),
-             "vdd vdd 0 {vdd}",
-             f"vref ref_src 0 pulse(0 {vdd} {ref_delay:.6e} {edge} {edge} {period / 2 - edge:.6e} {period:.6e})",
-             "rref ref_src ref 100",
-             "xbias vdd 0 vdd ib0 ib1 ib2 ib3 ibuf icp imon bias",
-             "rb0 ib0 0 7k", "rb1 ib1 0 7k", "rb2 ib2 0 7k", "rb3 ib3 0 7k", "rbuf ibuf 0 1.7k",
-             "cimon imon 0 1f",
-             "xpfd ref div up upb dn dnb vdd 0 pfd",
-             "xcp up upb dn dnb cpo icp cp_en vdd 0 cp",
-             "xlf cpo vctrl 0 vdd vmid 0 lf",
-             "vvmid vmid 0 0.85",
-             f"cvar vctrl 0 {c_vctrl:.4e}",
-             f"bphase 0 theta i={frequency}/{DIVIDE}",
-             "ctheta theta 0 1",
-             f"bdiv div_src 0 v={vdd}/2*(1+tanh(30*sin(6.283185307*v(theta))))",
-             "rdiv div_src div 200",
-             "cdiv div 0 10f",
-             f"vcp_en cp_en_src 0 pwl(0 0 {enable_at:.6e} 0 {enable_at + 100e-12:.6e} {vdd})",
-             "rcp_en cp_en_src cp_en 1k"]
+             f".param v0={v0:.6f} f0={f0:.6e} k1={k1:.6e} k2={k2:.6e} cvar={c_vctrl:.4e}",
+             f".param ref_delay={ref_delay:.6e} enable_at={enable_at:.6e}",
+             f".include {ROOT / 'benches' / 'loop_settling.sp'}"]
     ics = {"vctrl": vctrl, "cpo": vctrl, "theta": theta0}
     ics.update(initial or {})
-    lines.append(".ic " + " ".join(f"v({net})={value:.6f}" for net, value in ics.items()))
-    lines += [".option method=trap",
-              ".save " + " ".join(save),
-              ".control",
-              "set wr_singlescale", "set wr_vecnames",
-              f"tran {step:.4e} {stop:.4e} 0 {step:.4e}",
-              f"wrdata {WAVE_OUT} " + " ".join(save),
-              ".endc", ".end", ""]
-    return "\n".join(lines)
+    return "\n".join(lines + _analysis(ics, save, step, stop))
 
 
 def tank(setting, band, vctrl, start=1.6e9, stop=3.2e9, points=1601):
@@ -198,5 +163,23 @@ def tank(setting, band, vctrl, start=1.6e9, stop=3.2e9, points=1601):
               "let z = mag(v(p)-v(n))",
               "set wr_singlescale", "set wr_vecnames",
               f"wrdata {WAVE_OUT} z",
+              ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def vctrl_load(setting, band, vctrl, frequency=1e6):
+    """AC run of the oscillator at its bias point, seen from vctrl."""
+    from .spice import prolog
+    vdd = setting["vdd"]
+    lines = [f"* vctrl load at band {band}, vctrl {vctrl:.4f} V",
+             prolog(setting, levels=("osc_ring.spice", "div24.spice"))]
+    lines += oscillator_core(vdd)
+    lines += _controls(vdd, band)
+    lines += [f"vvctrl vctrl 0 dc {vctrl:.5f} ac 1",
+              ".control",
+              f"ac lin 3 {frequency / 2:.4e} {frequency * 2:.4e}",
+              "let c = abs(imag(i(vvctrl)))/(2*pi*real(frequency))",
+              "let c_vctrl = mean(c)",
+              "print c_vctrl",
               ".endc", ".end", ""]
     return "\n".join(lines)

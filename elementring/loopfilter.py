@@ -37,7 +37,9 @@ def impedance(f, lf, c_var=0.0):
 def open_loop(f, lf, icp, kvco, c_var=0.0, divide=24, ref_hz=100e6):
     s = 2j * np.pi * np.asarray(f, dtype=float)
     delay = np.exp(-s / (2 * ref_hz))
-    return icp * impedance(f, lf, c_var) * kvco * 2 * np.pi / s / divide * delay
+    detector = icp / (2 * np.pi)
+    oscillator = 2 * np.pi * kvco / s
+    return detector * impedance(f, lf, c_var) * oscillator / divide * delay
 
 
 def margin(lf, icp, kvco, c_var=0.0, divide=24, ref_hz=100e6):

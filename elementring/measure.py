@@ -106,6 +106,32 @@ def peak(x, y):
     return float(x[index] + shift * (x[index + 1] - x[index]))
 
 
+def spacings(t, outputs, level, start, stop):
+    """Mean adjacent spacing, in degrees, of rising edges over [start, stop].
+
+    outputs holds the eight waveforms out0..out7. Spacing k runs from output k
+    to output k+1 (out7 to out0 for the last), and is positive when k+1 lags.
+    Each output's edges are reduced to one mean phase against out0's period.
+    """
+    if len(outputs) != 8:
+        raise MeasureError(f"{len(outputs)} outputs, eight needed")
+    edges = [crossings(t, v, level, "rise") for v in outputs]
+    edges = [e[(e >= start) & (e <= stop)] for e in edges]
+    if min(e.size for e in edges) < 3:
+        raise MeasureError("fewer than three edges on an output in the window")
+    period = float(np.mean(np.diff(edges[0])))
+    reference = edges[0]
+    phases = []
+    for e in edges:
+        nearest = reference[np.clip(np.searchsorted(reference, e) - 1, 0, reference.size - 1)]
+        offset = np.mod(e - nearest, period)
+        # unwrap around the mean so a phase near 0 or 360 does not split
+        angle = np.angle(np.mean(np.exp(2j * np.pi * offset / period)))
+        phases.append(np.degrees(angle) % 360)
+    phases = np.array(phases)
+    return np.mod(np.diff(np.append(phases, phases[0] + 360)), 360)
+
+
 # ----------------------------------------------------------------------------
 # power
 # ----------------------------------------------------------------------------

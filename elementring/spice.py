@@ -83,7 +83,12 @@ def read_table(path):
         raise MeasureError(f"{path}: unreadable line ({error})") from None
     if data.ndim != 2 or data.shape[1] != len(names):
         raise MeasureError(f"{path}: columns do not match the header")
-    return {name: data[:, index] for index, name in enumerate(names)}
+    # ngspice can write a breakpoint twice at the same time; keep the later row
+    step = np.diff(data[:, 0])
+    if np.any(step < 0):
+        raise MeasureError(f"{path}: the scale runs backwards")
+    keep = np.append(step > 0, True)
+    return {name: data[keep, index] for index, name in enumerate(names)}
 
 
 def measures(log_text, names):

@@ -25,7 +25,7 @@ def equation_1_ratio(q):
 def point(args):
     """Frequency of the differential tank ph0-ph4 at one band and vctrl."""
     setting, band, vctrl, folder = args
-    deck = decks.oscillator(setting, band, vctrl, stop=SETTLE + 9e-9)
+    deck = decks.oscillator(setting, band, vctrl, stop=SETTLE + 10.5e-9)
     spice.run(deck, folder)
     wave = spice.read_table(Path(folder) / decks.WAVE_OUT)
     differential = wave["v(ph0)"] - wave["v(ph4)"]
@@ -91,6 +91,23 @@ def tune(setting, workers=3, target=decks.F_TARGET):
     return band, vctrl, frequency, table
 
 
+def plot(result, corner, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    figure, axis = plt.subplots(figsize=(5.5, 4))
+    for band in range(16):
+        axis.plot(VCTRL_POINTS, [result[(band, v)] / 1e9 for v in VCTRL_POINTS], ".-", lw=0.8)
+    axis.axhspan(2.35, 2.45, color="0.85", zorder=0)
+    axis.set_xlabel("vctrl (V)")
+    axis.set_ylabel("frequency (GHz)")
+    axis.set_title(f"Tuning curves, 16 bands, osc_ring with buffers at {corner} (schematic)")
+    axis.title.set_fontsize(9)
+    axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="oscillator bench")
     parser.add_argument("--workers", type=int, default=4)
@@ -123,6 +140,7 @@ def main(argv=None):
     for code in range(16):
         row = " ".join(f"{result[(code, v)] / 1e9:.5f}" for v in VCTRL_POINTS)
         print(f"# band {code:2d}: {row} GHz at vctrl {VCTRL_POINTS}")
+    plot(result, setting["name"], setting["dir"] / "tuning.png")
     return 0
 
 

@@ -33,8 +33,13 @@ xload7 tap7 vdd vss div_load
 xorder out0 out2 rev vdd vss order_det
 
 * detector, pump and filter
-xpfd ref div_clk up upb dn dnb vdd vss pfd
-xcp up upb dn dnb cpo icp cp_en vdd vss cp
+* cp_en gates the detector's inputs, so an open loop leaves both pump currents
+* on the dump node. The pump's own enable follows the bias, because its mirrors
+* take about 40 ns to wake and would kick vctrl if they were enabled with the loop.
+xgref ref cp_en vss vss vdd vdd ref_g sky130_fd_sc_hd__and2_1
+xgdiv div_clk cp_en vss vss vdd vdd div_g sky130_fd_sc_hd__and2_1
+xpfd ref_g div_g up upb dn dnb vdd vss pfd
+xcp up upb dn dnb cpo icp bias_en vdd vss cp
 xlf cpo vctrl hold holdb vmid vss lf
 xholdb hold vss vss vdd vdd holdb sky130_fd_sc_hd__inv_1
 

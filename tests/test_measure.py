@@ -179,6 +179,21 @@ def test_read_table_garbled_fails(tmp_path, text):
         read_table(path)
 
 
+def test_read_table_drops_repeated_time(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text("time v(a)\n0 1\n1e-9 2\n1e-9 3\n2e-9 4\n")
+    table = read_table(path)
+    assert list(table["time"]) == [0, 1e-9, 2e-9]
+    assert list(table["v(a)"]) == [1, 3, 4]
+
+
+def test_read_table_backwards_time_fails(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text("time v(a)\n0 1\n2e-9 2\n1e-9 3\n3e-9 4\n")
+    with pytest.raises(MeasureError):
+        read_table(path)
+
+
 def test_read_table_missing_fails(tmp_path):
     with pytest.raises(MeasureError):
         read_table(tmp_path / "none.txt")
@@ -195,3 +210,40 @@ def test_peak_at_sweep_edge_fails():
     f = np.linspace(2.0e9, 2.6e9, 601)
     with pytest.raises(MeasureError):
         measure.peak(f, f)
+
+
+# ----------------------------------------------------------------------------
+# phase spacing
+# ----------------------------------------------------------------------------
+
+def eight_phases(t, skew):
+    period = 1 / 2.4e9
+    return [square(t, period, k * period / 8 + skew.get(k, 0.0), edge=15e-12) for k in range(8)]
+
+
+def test_spacings_of_ideal_phases():
+    t = np.linspace(0, 10e-9, 200001)
+    spacing = measure.spacings(t, eight_phases(t, {}), 0.9, 2e-9, 10e-9)
+    assert np.allclose(spacing, 45.0, atol=0.02)
+
+
+def test_spacings_of_late_output_zero():
+    t = np.linspace(0, 10e-9, 200001)
+    late = 3e-12 * 2.4e9 * 360
+    spacing = measure.spacings(t, eight_phases(t, {0: 3e-12}), 0.9, 2e-9, 10e-9)
+    assert spacing[0] == pytest.approx(45 - late, abs=0.03)
+    assert spacing[7] == pytest.approx(45 + late, abs=0.03)
+    assert np.allclose(spacing[1:7], 45.0, atol=0.03)
+
+
+def test_spacings_of_reversed_ring():
+    t = np.linspace(0, 10e-9, 200001)
+    period = 1 / 2.4e9
+    outputs = [square(t, period, -k * period / 8, edge=15e-12) for k in range(8)]
+    assert np.allclose(measure.spacings(t, outputs, 0.9, 2e-9, 10e-9), 315.0, atol=0.03)
+
+
+def test_spacings_need_eight_outputs():
+    t = np.linspace(0, 10e-9, 20001)
+    with pytest.raises(MeasureError):
+        measure.spacings(t, eight_phases(t, {})[:7], 0.9, 2e-9, 10e-9)

@@ -54,7 +54,7 @@ print reset_ps up_on_ps dn_on_ps up_skew_rise_ps up_skew_fall_ps dn_skew_rise_ps
 let iout = -i(vout)
 meas tran q_cycle integ iout from=31n to=41n
 let charge_fc = 1e15*q_cycle
-let offset_ps = 1e12*q_cycle/400u
+let offset_ps = 1e12*q_cycle/1.6m
 let avg_supply_ua = 0
 meas tran i_supply avg i(vdd) from=31n to=41n
 let power_mw = -1e3*i_supply*v(vdd)[0]

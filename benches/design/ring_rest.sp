@@ -1,6 +1,7 @@
 * ============================================================================
 * ring_rest.sp : osc_ring from rest, started by rounding alone
 * ============================================================================
+
 .include levels/osc_ring.spice
 
 * ============================================================================
@@ -51,10 +52,11 @@ cl7 ph7 0 5f
 
 vdd  vdd  0 {vdd}
 vddl vddl 0 {vdd}
-iib0 vdd ib0 100u
-iib1 vdd ib1 100u
-iib2 vdd ib2 100u
-iib3 vdd ib3 100u
+vddb vddb 0 {vdd}
+iib0 vddb ib0 100u
+iib1 vddb ib1 100u
+iib2 vddb ib2 100u
+iib3 vddb ib3 100u
 
 ven  enx 0 pulse(0 {vdd} 1n 50p 50p 1u 2u)
 ren  enx en 200

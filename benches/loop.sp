@@ -1,0 +1,48 @@
+* ============================================================================
+* loop.sp : whole loop on transistors, reference, loads and controls
+* ============================================================================
+* Included by elementring.loop, which sets the parameters, the initial
+* conditions and the analysis. Parameters: band bits bit0..bit3, ref_delay,
+* enable_at (pump enable edge).
+
+* ----------------------------------------------------------------------------
+* Supply and reference
+* ----------------------------------------------------------------------------
+vdd     vdd     0   {vdd}
+* 100 MHz through a 100 ohm source impedance with 30 ps edges
+vref    ref_src 0   pulse(0 {vdd} {ref_delay} 30p 30p {5n-30p} 10n)
+rref    ref_src ref 100
+
+* ----------------------------------------------------------------------------
+* Loop and output loads
+* ----------------------------------------------------------------------------
+xpll ref out0 out1 out2 out3 out4 out5 out6 out7 vctrl b0 b1 b2 b3
++    hold cp_en osc_en bias_en div rev vdd 0 pll_top
+cout0   out0    0   50f
+cout1   out1    0   50f
+cout2   out2    0   50f
+cout3   out3    0   50f
+cout4   out4    0   50f
+cout5   out5    0   50f
+cout6   out6    0   50f
+cout7   out7    0   50f
+
+* ----------------------------------------------------------------------------
+* Controls, as from logic outputs through 1 kohm
+* ----------------------------------------------------------------------------
+vb0     b0_src  0   {bit0*vdd}
+rb0     b0_src  b0  1k
+vb1     b1_src  0   {bit1*vdd}
+rb1     b1_src  b1  1k
+vb2     b2_src  0   {bit2*vdd}
+rb2     b2_src  b2  1k
+vb3     b3_src  0   {bit3*vdd}
+rb3     b3_src  b3  1k
+vhold   hold_src 0  0
+rhold   hold_src hold 1k
+vosc_en osc_en_src 0 {vdd}
+rosc_en osc_en_src osc_en 1k
+vbias_en bias_en_src 0 {vdd}
+rbias_en bias_en_src bias_en 1k
+vcp_en  cp_en_src 0 pwl(0 0 {enable_at} 0 {enable_at+100p} {vdd})
+rcp_en  cp_en_src cp_en 1k

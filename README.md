@@ -1,0 +1,65 @@
+# elementring
+
+elementring is an eight-phase 2.4 GHz integer-N clock generator for the LO path of a phased-array
+receiver, designed in SKY130 (sky130_fd_pr devices, sky130_fd_sc_hd cells) for 1.8 V +-5 % and -40 to
+125 C. It locks a four-element tuned ring oscillator at 24 times a 100 MHz reference and drives eight
+CMOS outputs 45 degrees apart.
+
+Each ring element is an NMOS differential transconductor driving an LC tank (a 6 nH centre-tapped
+coil, a 4-bit cap_mim_m3_1 bank and an nfet_01v8 varactor). The last element is cross-wired into the
+first, so each element shifts 45 degrees and the ring runs above the tank centre by
+x = (1/Q + sqrt(1/Q^2 + 4))/2, after "A Rigorous Phase Noise Analysis of Tuned Ring Oscillators"
+(Krishnaswamy and Hashemi, section II, equation 1).
+
+```
+ ref --> pfd --up/dn--> cp --> lf --vctrl--+
+          ^                                |    osc_ring: 4 x ring_element, 4 x coil_pi
+          |                                +--> E0 -> E1 -> E2 -> E3 --(crossed)--> E0
+          |                                       ph0..ph7, 45 degrees apart
+        div24 <-- tap0                            |
+ (3 x div2_tspc, div3_tspc)                 8 x cml2cmos --> out0..out7, tap0..tap7
+                                                  |          tap1..tap7 --> div_load
+                                                  +--> order_det (out0 samples out2)
+ bias (beta multiplier with a Vgs/R term, cascoded mirrors) feeds the ring, buffers and pump
+```
+
+## 1 Results
+
+The table gives the figures that stand now, at the typical corner (tt, 1.8 V, 27 C, coil Q 11). Each
+names the run that made it; all come from schematics with estimated wire loads. Rows that are not
+met or not built yet are listed in `signoff/pending`, which CI prints.
+
+RESULTS_TABLE
+
+## 2 Use
+
+The sign-off command `signoff` must be installed; it is the project's sign-off, and only a last line
+of SIGNOFF PASS is signed off. ngspice 45 and Python 3.11 with the packages in `requirements.txt` are
+needed too.
+
+Main job, the whole loop on transistors at the typical corner (about 40 minutes on one core). It writes
+the lock transient to `doc/img/lock_transient_tt.png`:
+
+    make loop
+
+Tests: the measurement code's unit tests and `signoff run signoff/pll.toml`, whole, with the pending list
+printed before and after (about 45 minutes on 8 cores):
+
+    make test
+
+Design benches of single blocks run one at a time, for example
+`signoff sim benches/design/design.toml ring_bands --corner tt -j 2`.
+
+## 3 Contents
+
+The repository holds the following.
+
+| Path | Content |
+|---|---|
+| `cells/` | one leaf block a file, hand-written SPICE with the reason for each size |
+| `levels/` | osc_ring, div24 and pll_top, included by the benches |
+| `elementring/` | bench scripts, measurements, loop filter sizing |
+| `benches/` | sign-off decks; `benches/design/` holds the blocks' design benches |
+| `signoff/` | `pll.toml`, the locked `pll.limits.toml` and `pending` |
+| `doc/` | datasheet, design review, design notes and plots |
+| `tests/` | unit tests of the measurement code |
