@@ -5,9 +5,13 @@ PYTHON  ?= python3
 CONFIG  := signoff/pll.toml
 CORNER  ?= tt
 
-.PHONY: all build unit signoff pending test loop vco design clean
+.PHONY: all setup build unit signoff pending test loop vco design clean
 
 all: build
+
+# ---- python packages ----
+setup:
+	$(PYTHON) -m pip install -q -r requirements.txt
 
 # ---- build from source ----
 build:

@@ -168,8 +168,9 @@ capacitance at the bias point, where the AC run takes the tank centre.
 
 The tuning curves are plotted in ``img/tuning_tt.png`` (vco bench at tt,
 schematic). The design bench ring_ends gives 2.107 to 2.535 GHz at ss and
-2.306 to 2.751 GHz at ff for bands 0 and 15; the sign-off run of the vco bench
-at ss and ff is recorded in section 6.
+2.306 to 2.751 GHz at ff for bands 0 and 15 with an ideal 100 uA bias. With
+the bias block's 119 uA at ff the ring fell into the reversed mode at vctrl
+1.25 V in a trial run (section 6).
 
 The reversed mode (each element +45 degrees, below the tank centre) sustains
 itself when it is started at every corner (ring_mode: 2.176 GHz at tt, band 8,
@@ -178,9 +179,117 @@ itself when it is started at every corner (ring_mode: 2.176 GHz at tt, band 8,
 5 Loop
 ==============================================================================
 
-LOOP_SECTION
+The loop bench (``signoff sim signoff/pll.toml loop --corner tt``) first
+finds the band and vctrl for 2.4 GHz on the transistor oscillator with its
+buffers and loads. The whole transistor loop runs more than 25 minutes on one
+core, so the bench takes the two-run route: a settling run with the oscillator
+and divider fitted to those oscillator runs (bias, detector, pump and filter
+on transistors), then ten reference cycles of the whole transistor loop
+started in lock. The transistor run starts 15 ps nearer zero error than the
+settled offset, so the direction of the pump's correction shows in its first
+cycles. Its figures at tt are below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Limit
+     - Run
+   * - Band and vctrl for 2.4 GHz
+     - band 7, 0.933 V (2.4002 GHz)
+     -
+     - oscillator runs of the loop bench
+   * - Fitted oscillator gain
+     - 131.1 MHz/V
+     -
+     - oscillator runs of the loop bench
+   * - Varactors' capacitance on vctrl (AC at the bias point)
+     - 1.87 pF
+     -
+     - loop bench
+   * - Lock error, last 10 reference cycles
+     - 3.2 ps
+     -
+     - settling run, from a 0.5 ns error
+   * - Static phase offset, settled
+     - +3.0 ps
+     -
+     - settling run
+   * - Lock error, 10 reference cycles
+     - 26.7 ps
+     - at most 50 ps
+     - transistor run, started in lock
+   * - Oscillator cycles in each reference cycle
+     - 24 in every cycle
+     - 24
+     - transistor run
+   * - Correction of the right sign
+     - yes (-26.7 ps to -6.9 ps)
+     -
+     - transistor run
+   * - Power, locked, eight outputs on 50 fF
+     - 42.1 mW
+     - at most 60 mW
+     - transistor run
+   * - Locked vctrl against the tuned vctrl
+     - -7.8 mV
+     - within 20 mV (review R5)
+     - transistor run
+   * - Worst adjacent output spacing error, locked
+     - 0.63 degree
+     -
+     - transistor run, T/50 steps
+   * - out0 against its neighbours
+     - 0.63 degree late
+     -
+     - transistor run, T/50 steps
+   * - CPU time of the bench
+     - 1294 s
+     - 25 minutes
+     - loop bench
+
+The lock figure of the specification's row is the worse of the two runs'.
+The spacing figures come from 8.3 ps steps and mean edge phases over 240
+oscillator cycles; they show that tap0's divider and the replicas on the
+other taps load the phases alike within about 0.7 ps, and they are no
+substitute for the phases bench at T/200, which is not built yet.
+
+The filter was sized by ``elementring.loopfilter`` from the exact impedance,
+with the pump's sampling delay and the varactors' load: 1.6 mA, R1
+2.95 kohm, C1 170 pF, C2 1.18 pF, R3 335 ohm, C3 0.5 pF. That calculation
+gives 3.2 to 4.5 MHz and at least 57 degrees for Kvco +-12 %, Icp R1 +-5 %
+and 1.3 to 2.6 pF on vctrl. These are calculations, not the model bench's
+figures, which are pending.
+
+The whole transistor loop was also run once from the tuned band and vctrl
+with the reference 0.5 ns ahead (``make loop``, route full, at tt). It
+brought the error from 485 ps to zero in about 0.1 us, undershot to -39 ps,
+and crept back to -17 ps by 0.5 us, holding lock to the end of the run. Over
+the last 10 reference cycles its lock error was 19.9 ps, its power 42.1 mW,
+and its locked vctrl 4.8 mV below the tuned one. The closed run took 2498 s
+of CPU (3253 s of wall time on a loaded machine). Its lock transient is
+plotted in ``img/lock_transient_tt.png``. The per-cycle sawtooth of 10 to
+20 mV on vctrl in that plot is the pump's ripple, which the spur bench (not
+built yet) must bound.
+
+The pump's current times a res_high_po resistor, which sets the bandwidth,
+stays within 1.0, 3.5 and 0.8 % of its design value (0.497 V) at tt, ss and
+ff over -40 to 125 C (``benches/bias.sp``, run by the loop bench at each
+corner and held to 10 % by a goal).
 
 6 Sign-off status
 ==============================================================================
 
-SIGNOFF_SECTION
+``make test`` runs the unit tests and ``signoff run signoff/pll.toml`` at
+tt, ss and ff. The rows for lock on transistors at tt and for power are met
+(26.7 ps and 42.1 mW, loop bench on the two-run route). The range rows are
+met on the schematic at tt but stay open, because they are judged on the
+extracted ring element, which is not drawn yet. Every other row, and every
+block, model, layout and fault not built yet, stands in ``signoff/pending``
+with its reason, which CI prints before and after the sign-off run. The
+verdict is therefore SIGNOFF OPEN, and only SIGNOFF PASS is signed off.
+
+In a trial sign-off run the loop bench at ss locked with a lock error of
+42 ps (two-run route, 35.6 mW), and at ff it failed because the ring fell
+into the reversed mode at vctrl 1.25 V (design notes 4.9).

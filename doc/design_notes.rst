@@ -162,3 +162,38 @@ named.
    a settling run with the oscillator and divider fitted to the oscillator
    bench at the corner, and ten reference cycles on transistors started in
    lock. The whole transistor run stays as ``make loop``.
+
+4.5 Pump wake-up pulled vctrl down by 0.4 V
+   In the first transistor run started in lock, vctrl fell from 0.94 V to
+   0.58 V 43 ns after the pump was enabled. The pump's enable grounded its
+   mirror reference, and on enable 50 uA had to charge about 3 pF of mirror
+   gates while the cascode biases, derived from the same reference, came up
+   late. The dn mirror overshot to 2.3 mA and dragged the dump node and then
+   vctrl down (design bench pump_dump). The pump's enable now follows the
+   bias, and cp_en gates the detector's inputs with two and2 cells in
+   pll_top, so an open loop leaves both currents on the dump node.
+
+4.6 Band walk failed at ff
+   The band search of the loop bench clipped its first guess to band 0 when
+   band 3 already lay above 2.4 GHz, then walked one band a step and gave up
+   after three. The guess now comes from a line through three bands, and the
+   walk steps by the estimated number of bands, four steps at most.
+
+4.7 Oscillator bench over its time limit in sign-off
+   The 48 oscillator runs of one corner took more than 20 minutes with three
+   corners and three loops sharing eight cores. The bench's limit is now
+   60 minutes.
+
+4.8 A goal on a bench that no row uses
+   The sign-off command runs only the benches that rows use, so a goal on a
+   separate bias bench found no figure. The loop bench now runs
+   ``benches/bias.sp`` itself and prints cp_ir_dev_pct.
+
+4.9 Reversed mode at ff (open)
+   In a trial of the loop bench at ff the ring, started in the wanted mode,
+   ran at 2.22 GHz in band 3 at vctrl 1.25 V against 2.41 GHz at 0.85 V,
+   which is the reversed mode's frequency. At ff the bias gives 119 uA to
+   each element, so the tails carry about 3 mA and the swing grows. The band
+   walk then found no band and the bench failed. The oscillator runs do not
+   yet check the mode, and the fix (the mode seed and a check of the phase
+   order in every oscillator run) is listed as open.

@@ -44,9 +44,10 @@ The table below lists the first review's findings.
      - high
      - Every buffer has an equal tap; tap0 drives div24 and taps 1 to 7 drive
        div_load, its input replica.
-     - ``loop`` prints out_spacing_err_deg and out0_early_deg from the locked
-       transistor outputs; design bench div_tran gives tap1 - tap0 of -0.06
-       and +0.21 ps. phases.spacing_err_deg: pending.
+     - ``loop`` at tt, locked transistor outputs at T/50: worst adjacent
+       spacing error 0.63 degree, out0 0.63 degree late (0.7 ps, against
+       2.2 to 3.3 ps without the taps). Design bench div_tran: tap1 - tap0 of
+       -0.06 and +0.21 ps. phases.spacing_err_deg at T/200: pending.
    * - R4
      - The reversed mode sustains itself and locks at ff in the top bands.
      - high
@@ -54,15 +55,19 @@ The table below lists the first review's findings.
        ring.
      - order_det decides both modes with 56 ps or more of margin at every
        corner (design bench buf_order); the reversed mode sustains itself at
-       every corner (ring_mode). phases.order_errors and the sequencer:
-       pending.
+       every corner (ring_mode), and at ff with the bias's current the ring
+       fell into it at vctrl 1.25 V from a wanted-mode start (loop bench
+       trial). phases.order_errors, the mode seed and the sequencer: pending.
    * - R5
      - A 3 us loop at 8.3 ps steps exceeds the 30-minute bench limit.
      - high
      - The loop starts from the vco bench's band and vctrl, prints its CPU
        time and its locked vctrl beside the tuned one; over 25 minutes the
        two-run route is used.
-     - ``loop`` prints cpu_s and vctrl_offset_v at tt (see the datasheet).
+     - ``loop`` at tt: 1294 s of CPU on the two-run route, locked vctrl
+       7.8 mV below the tuned one. The whole transistor loop took 2498 s for
+       its closed run alone, so the two-run route is used. ss and ff:
+       pending with lock_corners.
    * - R6
      - 32 monitor conversions at 200 steps a cycle take hours.
      - high
@@ -159,7 +164,7 @@ each case with the state reached in this design step.
      - medium
      - ib_cp sums a PTAT beta-multiplier current with a Vgs-over-res_high_po
        current.
-     - Fixed. The ``bias`` bench of ``signoff/pll.toml`` prints
-       cp_ir_dev_pct, the worst deviation of Icp R from 0.497 V at the corner
-       and at -40 and 125 C, held to 10 % by a goal: 1.0, 3.5 and 0.8 % at
-       tt, ss and ff.
+     - Fixed. The loop bench runs ``benches/bias.sp`` at each corner and
+       prints cp_ir_dev_pct, the worst deviation of Icp R from 0.497 V at the
+       corner's temperature and at -40 and 125 C, held to 10 % by a goal of
+       ``signoff/pll.toml``: 1.0, 3.5 and 0.8 % at tt, ss and ff.

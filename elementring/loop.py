@@ -4,11 +4,11 @@
 """Loop bench.
 
 Route "full" runs the whole transistor loop from the preset band and vctrl
-with the reference 0.5 ns ahead until it has settled. Route "two-run" takes
-the specification's place for a loop that runs too long: a settling run
-with a behavioural oscillator and divider fitted to the oscillator bench at
-the corner (bias, detector, pump and filter on transistors), then ten
-reference cycles on transistors alone, started in lock.
+with the reference 0.5 ns ahead until it has settled. Route "two-run" stands
+in for a whole loop that runs too long: a settling run with a behavioural
+oscillator and divider fitted to the oscillator runs at the corner (bias,
+detector, pump and filter on transistors), then ten reference cycles on
+transistors alone, started in lock.
 """
 import argparse
 import json
@@ -205,6 +205,15 @@ def plot(wave, align, corner, title, path):
     figure.savefig(path, dpi=90)
 
 
+def bias_spread(setting):
+    """Worst deviation of Icp x R from its design value, from benches/bias.sp."""
+    folder = setting["dir"] / "bias"
+    deck = "* bias currents and Icp x R over temperature\n" + spice.prolog(setting) \
+        + (spice.ROOT / "benches" / "bias.sp").read_text()
+    spice.run(deck, folder)
+    return spice.measures((folder / "run.log").read_text(), ["cp_ir_dev_pct"])["cp_ir_dev_pct"]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="whole loop on transistors")
     parser.add_argument("--route", choices=("full", "two-run"), default="full")
@@ -228,6 +237,7 @@ def main(argv=None):
         values, wave = two_run(setting, band, vctrl, table, frequency)
         align = 1e-9
         title = "Lock transient, settling run with fitted oscillator (schematic pump)"
+    values["cp_ir_dev_pct"] = bias_spread(setting)
     print(f"# route {options.route}")
     for name, value in values.items():
         print(f"{name} = {value:.4f}")

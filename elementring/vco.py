@@ -52,9 +52,10 @@ def sweep(setting, points, workers=4, tag="pt"):
 def tune(setting, workers=3, target=decks.F_TARGET):
     """Band and vctrl for the target frequency at this corner.
 
-    Three bands at mid vctrl place the target on the band scale, the nearest
-    band's curve is run at both ends, and at most two secant steps follow; the returned
-    frequency is the one measured at the returned vctrl.
+    Three bands at mid vctrl place the target on the band scale by a line
+    fit, the nearest band's curve is run at both ends, and at most two secant
+    steps follow. The returned frequency is the one measured at the returned
+    vctrl.
     """
     middle = VCTRL_POINTS[1]
     coarse = sweep(setting, [(band, middle) for band in (3, 8, 13)], workers, "coarse")
@@ -62,10 +63,12 @@ def tune(setting, workers=3, target=decks.F_TARGET):
     freqs = np.array([coarse[(band, middle)] for band in codes])
     if np.any(np.diff(freqs) <= 0):
         raise measure.MeasureError("frequency does not rise with the band code")
-    guess = int(np.clip(np.rint(np.interp(target, freqs, codes, left=0, right=15)), 0, 15))
+    slope, offset = np.polyfit(codes, freqs, 1)
+    guess = int(np.clip(np.rint((target - offset) / slope), 0, 15))
 
+    # walk by the estimated number of bands, four steps at most
     table = {}
-    for attempt in range(3):
+    for attempt in range(4):
         known = {(guess, middle): coarse[(guess, middle)]} if (guess, middle) in coarse else {}
         wanted = [(guess, v) for v in VCTRL_POINTS if (guess, v) not in known]
         known.update(sweep(setting, wanted, workers, f"band{attempt}"))
@@ -73,9 +76,13 @@ def tune(setting, workers=3, target=decks.F_TARGET):
         low, high = table[guess][0][1], table[guess][-1][1]
         if low <= target <= high:
             break
-        guess = guess + 1 if target > high else guess - 1
-        if not 0 <= guess <= 15:
+        step = int(np.rint((target - known[(guess, middle)]) / slope)) or (1 if target > high else -1)
+        following = int(np.clip(guess + step, 0, 15))
+        if following == guess:
             raise measure.MeasureError("no band reaches the target")
+        guess = following
+    else:
+        raise measure.MeasureError("no band reaches the target after four bands")
     band, vctrl = measure.pick_band({guess: table[guess]}, target)
 
     curve = sorted(table[band])

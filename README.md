@@ -26,10 +26,29 @@ x = (1/Q + sqrt(1/Q^2 + 4))/2, after "A Rigorous Phase Noise Analysis of Tuned R
 ## 1 Results
 
 The table gives the figures that stand now, at the typical corner (tt, 1.8 V, 27 C, coil Q 11). Each
-names the run that made it; all come from schematics with estimated wire loads. Rows that are not
-met or not built yet are listed in `signoff/pending`, which CI prints.
+names the run that made it; all come from schematics with estimated wire loads. The specification holds
+the range rows to the extracted ring element, which is not drawn yet, so those rows stay open. Rows that
+are not met or not built yet are listed in `signoff/pending`, which CI prints.
 
-RESULTS_TABLE
+| Figure | Value | Limit | Run |
+|---|---|---|---|
+| Frequency range, 16 bands, vctrl 0.45 to 1.25 V | 2.205 to 2.650 GHz | covers 2.35 to 2.45 GHz | vco bench, schematic |
+| Least overlap of neighbouring bands | 74.0 MHz | at least 10 MHz | vco bench, schematic |
+| Oscillator gain at 2.4 GHz (band 7, 0.933 V) | 128.8 MHz/V | | vco bench, schematic |
+| Oscillation over tank centre (equation 1: 1.0465) | 1.073 | | vco bench, schematic |
+| Lock error, last 10 reference cycles | 26.7 ps | at most 50 ps | loop bench, two-run route: 3.2 ps settling run, 26.7 ps transistor run |
+| Power, locked, outputs on 50 fF | 42.1 mW | at most 60 mW | loop bench, transistor run |
+| Locked vctrl against tuned vctrl | -7.8 mV | within 20 mV | loop bench, transistor run |
+| Adjacent output spacing error, locked, no mismatch | 0.63 degree | | loop bench, transistor run at T/50 |
+| CPU time of the loop bench | 1294 s | 25 minutes | loop bench |
+| Icp x R against its design value, -40 to 125 C | 1.0 / 3.5 / 0.8 % (tt / ss / ff) | 10 % (own goal) | benches/bias.sp in the loop bench, schematic |
+| Whole transistor loop from a 0.5 ns error: lock error after 0.5 us | 19.9 ps | | `make loop` at tt, schematic (2498 s of CPU for the closed run) |
+| Whole transistor loop: power, locked vctrl against tuned | 42.1 mW, -4.8 mV | | `make loop` at tt, schematic |
+
+The oscillator's tuning curves are in `doc/img/tuning_tt.png` and the lock transient of the whole
+transistor loop in `doc/img/lock_transient_tt.png`. The datasheet is `doc/datasheet.rst`; the design
+review's findings and their state are in `doc/design_review.rst`, and the failures met in design, with
+their causes and fixes, in `doc/design_notes.rst`.
 
 ## 2 Use
 
@@ -37,10 +56,10 @@ The sign-off command `signoff` must be installed; it is the project's sign-off, 
 of SIGNOFF PASS is signed off. ngspice 45 and Python 3.11 with the packages in `requirements.txt` are
 needed too.
 
-Main job, the whole loop on transistors at the typical corner (about 40 minutes on one core). It writes
-the lock transient to `doc/img/lock_transient_tt.png`:
+Main job, the whole loop on transistors at the typical corner, after installing the Python packages
+(about 50 minutes on one core). It writes the lock transient to `doc/img/lock_transient_tt.png`:
 
-    make loop
+    make setup loop
 
 Tests: the measurement code's unit tests and `signoff run signoff/pll.toml`, whole, with the pending list
 printed before and after (about 45 minutes on 8 cores):
