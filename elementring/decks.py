@@ -9,7 +9,6 @@ REF_HZ = 100e6
 F_TARGET = 2.4e9
 DIVIDE = 24
 STEP_FREQUENCY = 1 / F_TARGET / 50     # trap, 50 steps a cycle
-STEP_SPACING = 1 / F_TARGET / 200      # trap, 200 steps a cycle
 OUTPUT_LOAD = "50f"
 WAVE_OUT = "wave.txt"
 
@@ -29,12 +28,11 @@ def _controls(vdd, band, names=("b0", "b1", "b2", "b3")):
     return lines
 
 
-def _kick(vdd, amplitude=0.2, reverse=False):
+def _kick(vdd, amplitude=0.2):
     # seed the wanted mode, ph(k+1) lagging ph(k) by 45 degrees
-    sign = 1 if reverse else -1
     nodes = []
     for k in range(8):
-        value = vdd + amplitude * math.cos(sign * math.radians(45 * k))
+        value = vdd + amplitude * math.cos(-math.radians(45 * k))
         nodes.append(f"v(ph{k})={value:.4f}")
     return ".ic " + " ".join(nodes)
 
@@ -61,7 +59,7 @@ def oscillator_core(vdd):
     return lines
 
 
-def oscillator(setting, band, vctrl, stop=30e-9, reverse=False, step=STEP_FREQUENCY,
+def oscillator(setting, band, vctrl, stop=30e-9, step=STEP_FREQUENCY,
                save=("v(ph0)", "v(ph4)")):
     from .spice import prolog
     vdd = setting["vdd"]
@@ -69,7 +67,7 @@ def oscillator(setting, band, vctrl, stop=30e-9, reverse=False, step=STEP_FREQUE
              prolog(setting, levels=("osc_ring.spice", "div24.spice"))]
     lines += oscillator_core(vdd)
     lines += _controls(vdd, band)
-    lines += [f"vvctrl vctrl 0 {vctrl:.5f}", _kick(vdd, reverse=reverse),
+    lines += [f"vvctrl vctrl 0 {vctrl:.5f}", _kick(vdd),
               ".option method=trap",
               ".save " + " ".join(save),
               ".control",
@@ -80,7 +78,7 @@ def oscillator(setting, band, vctrl, stop=30e-9, reverse=False, step=STEP_FREQUE
     return "\n".join(lines)
 
 
-def _analysis(ics, save, step, stop, extra=()):
+def _analysis(ics, save, step, stop):
     lines = [".ic " + " ".join(f"v({net})={value:.6f}" for net, value in ics.items()),
              ".option method=trap",
              ".save " + " ".join(save),
@@ -88,7 +86,6 @@ def _analysis(ics, save, step, stop, extra=()):
              "set wr_singlescale", "set wr_vecnames",
              f"tran {step:.4e} {stop:.4e} 0 {step:.4e}",
              f"wrdata {WAVE_OUT} " + " ".join(save)]
-    lines += list(extra)
     return lines + [".endc", ".end", ""]
 
 
