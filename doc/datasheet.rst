@@ -276,7 +276,7 @@ built yet) must bound.
 The pump's current times a res_high_po resistor, which sets the bandwidth,
 stays within 1.0, 3.5 and 0.8 % of its design value (0.497 V) at tt, ss and
 ff over -40 to 125 C (``benches/bias.sp``, run by the loop bench at each
-corner and held to 10 % by a goal).
+corner and held to 10 % by the project's own row icp_r_temperature).
 
 6 Sign-off status
 ==============================================================================

@@ -184,10 +184,11 @@ named.
    corners and three loops sharing eight cores. The bench's limit is now
    60 minutes.
 
-4.8 A goal on a bench that no row uses
-   The sign-off command runs only the benches that rows use, so a goal on a
-   separate bias bench found no figure. The loop bench now runs
-   ``benches/bias.sp`` itself and prints cp_ir_dev_pct.
+4.8 A goal on a figure that no row judges
+   The sign-off command runs only the benches that rows use, and its goals
+   see only the rows' figures, so a goal on cp_ir_dev_pct found no figure
+   and failed the run. The loop bench now runs ``benches/bias.sp`` itself,
+   and the figure is judged by the project's own row icp_r_temperature.
 
 4.9 Reversed mode at ff (open)
    In a trial of the loop bench at ff the ring, started in the wanted mode,

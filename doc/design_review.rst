@@ -166,5 +166,7 @@ each case with the state reached in this design step.
        current.
      - Fixed. The loop bench runs ``benches/bias.sp`` at each corner and
        prints cp_ir_dev_pct, the worst deviation of Icp R from 0.497 V at the
-       corner's temperature and at -40 and 125 C, held to 10 % by a goal of
-       ``signoff/pll.toml``: 1.0, 3.5 and 0.8 % at tt, ss and ff.
+       corner's temperature and at -40 and 125 C, held to 10 % by the
+       project's own row icp_r_temperature in ``signoff/pll.toml``: 1.0, 3.5
+       and 0.8 % at tt, ss and ff (design runs); in sign-off ff gives no
+       value yet, because the loop bench fails there first.

@@ -41,7 +41,7 @@ are not met or not built yet are listed in `signoff/pending`, which CI prints.
 | Locked vctrl against tuned vctrl | -7.8 mV | within 20 mV | loop bench, transistor run |
 | Adjacent output spacing error, locked, no mismatch | 0.63 degree | | loop bench, transistor run at T/50 |
 | CPU time of the loop bench | 1294 s | 25 minutes | loop bench |
-| Icp x R against its design value, -40 to 125 C | 1.0 / 3.5 / 0.8 % (tt / ss / ff) | 10 % (own goal) | benches/bias.sp in the loop bench, schematic |
+| Icp x R against its design value, -40 to 125 C | 1.0 / 3.5 / 0.8 % (tt / ss / ff) | 10 % (own row) | benches/bias.sp in the loop bench, schematic |
 | Whole transistor loop from a 0.5 ns error: lock error after 0.5 us | 19.9 ps | | `make loop` at tt, schematic (2498 s of CPU for the closed run) |
 | Whole transistor loop: power, locked vctrl against tuned | 42.1 mW, -4.8 mV | | `make loop` at tt, schematic |
 
