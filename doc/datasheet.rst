@@ -245,7 +245,7 @@ cycles. Its figures at tt are below.
      -
      - transistor run, T/50 steps
    * - CPU time of the bench
-     - 1294 s
+     - 1227 to 1294 s (two runs)
      - 25 minutes
      - loop bench
 
@@ -290,6 +290,7 @@ block, model, layout and fault not built yet, stands in ``signoff/pending``
 with its reason, which CI prints before and after the sign-off run. The
 verdict is therefore SIGNOFF OPEN, and only SIGNOFF PASS is signed off.
 
-In a trial sign-off run the loop bench at ss locked with a lock error of
-42 ps (two-run route, 35.6 mW), and at ff it failed because the ring fell
-into the reversed mode at vctrl 1.25 V (design notes 4.9).
+In the sign-off run the loop bench at ss locked with a lock error of 42 ps
+(two-run route, 35.6 mW), and at ff it failed because the ring fell into the
+reversed mode at vctrl 1.25 V (design notes 4.9). The whole ``.ci/run`` took
+2074 s on 8 cores.

@@ -40,7 +40,7 @@ are not met or not built yet are listed in `signoff/pending`, which CI prints.
 | Power, locked, outputs on 50 fF | 42.1 mW | at most 60 mW | loop bench, transistor run |
 | Locked vctrl against tuned vctrl | -7.8 mV | within 20 mV | loop bench, transistor run |
 | Adjacent output spacing error, locked, no mismatch | 0.63 degree | | loop bench, transistor run at T/50 |
-| CPU time of the loop bench | 1294 s | 25 minutes | loop bench |
+| CPU time of the loop bench | 1227 to 1294 s | 25 minutes | loop bench, two runs at tt |
 | Icp x R against its design value, -40 to 125 C | 1.0 / 3.5 / 0.8 % (tt / ss / ff) | 10 % (own row) | benches/bias.sp in the loop bench, schematic |
 | Whole transistor loop from a 0.5 ns error: lock error after 0.5 us | 19.9 ps | | `make loop` at tt, schematic (2498 s of CPU for the closed run) |
 | Whole transistor loop: power, locked vctrl against tuned | 42.1 mW, -4.8 mV | | `make loop` at tt, schematic |
