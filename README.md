@@ -62,7 +62,7 @@ Main job, the whole loop on transistors at the typical corner, after installing 
     make setup loop
 
 Tests: the measurement code's unit tests and `signoff run signoff/pll.toml`, whole, with the pending list
-printed before and after (about 45 minutes on 8 cores):
+printed before and after (about 35 minutes on 8 cores):
 
     make test
 
