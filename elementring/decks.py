@@ -100,7 +100,7 @@ def loop(setting, band, vctrl, stop, ref_delay, enable_at, initial=None, step=ST
     vdd = setting["vdd"]
     bits = " ".join(f"bit{index}={bit}" for index, bit in enumerate(band_bits(band)))
     lines = [f"* whole loop at band {band}, vctrl {vctrl:.4f} V",
-             prolog(setting, levels=("osc_ring.spice", "div24.spice", "pll_top.spice")),
+             prolog(setting, levels=("osc_ring.spice", "div24.spice", "oscillator.spice", "pll_top.spice")),
              f".param {bits} ref_delay={ref_delay:.6e} enable_at={enable_at:.6e}",
              f".include {ROOT / 'benches' / 'loop.sp'}"]
     ics = {f"xpll.ph{k}": vdd + 0.2 * math.cos(-math.radians(45 * k)) for k in range(8)}
