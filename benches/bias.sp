@@ -22,7 +22,7 @@ xd1    d1     d1     0      0     sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=2.3
 xd2    d2     d2     0      0     sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16
 xd3    d3     d3     0      0     sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16
 xdbuf  dbuf   dbuf   0      0     sky130_fd_pr__nfet_01v8 w=64 l=0.5 nf=16 ad=9.28 as=9.28 pd=68.64 ps=68.64
-xdcp   dcp    dcp    0      0     sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdcp   dcp    dcp    0      0     sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16
 xdmon  dmon   dmon   0      0     sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ----------------------------------------------------------------------------
@@ -61,10 +61,10 @@ set ir_hot = "$&cp_ir_hot_v"
 let ib_cp_hot_ua = 1e6*i(vmcp)
 print cp_ir_hot_v ib_cp_hot_ua
 
-* Icp x R against its design value at tt 27 C, 0.497 V, which sets the loop bandwidth
-let dev_cold = abs($ir_cold/0.497 - 1)
-let dev_hot = abs($ir_hot/0.497 - 1)
-let dev_mid = abs($ir_mid/0.497 - 1)
+* Icp x R against its design value at tt 27 C, 0.995 V, which sets the loop bandwidth
+let dev_cold = abs($ir_cold/0.995 - 1)
+let dev_hot = abs($ir_hot/0.995 - 1)
+let dev_mid = abs($ir_mid/0.995 - 1)
 let cp_ir_dev_pct = 100*max(max(dev_cold, dev_hot), dev_mid)
 print cp_ir_dev_pct
 

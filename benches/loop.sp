@@ -1,9 +1,10 @@
 * ============================================================================
 * loop.sp : whole loop on transistors, reference, loads and controls
 * ============================================================================
-* Included by elementring.loop, which sets the parameters, the initial
-* conditions and the analysis. Parameters: band bits bit0..bit3, ref_delay,
-* enable_at (pump enable edge).
+* Included by elementring.loopdecks, which sets the parameters, the initial
+* charges and the analysis. The ring starts from rest when osc_en rises. The
+* reference and cp_en edges are moved by the analysis once the divider's own
+* phase is known, so vref and vcp_en keep these names.
 
 * ----------------------------------------------------------------------------
 * Supply and reference
@@ -17,7 +18,7 @@ rref    ref_src ref 100
 * Loop and output loads
 * ----------------------------------------------------------------------------
 xpll ref out0 out1 out2 out3 out4 out5 out6 out7 vctrl b0 b1 b2 b3
-+    hold cp_en osc_en bias_en div rev vdd 0 pll_top
++    hold cp_en osc_en bias_en div rev inwin vdd 0 pll_top
 cout0   out0    0   50f
 cout1   out1    0   50f
 cout2   out2    0   50f
@@ -40,9 +41,11 @@ vb3     b3_src  0   {bit3*vdd}
 rb3     b3_src  b3  1k
 vhold   hold_src 0  0
 rhold   hold_src hold 1k
-vosc_en osc_en_src 0 {vdd}
-rosc_en osc_en_src osc_en 1k
 vbias_en bias_en_src 0 {vdd}
 rbias_en bias_en_src bias_en 1k
-vcp_en  cp_en_src 0 pwl(0 0 {enable_at} 0 {enable_at+100p} {vdd})
+* ring from rest, 100 ps edge
+vosc_en osc_en_src 0 pulse(0 {vdd} {osc_at} 100p 100p 1 2)
+rosc_en osc_en_src osc_en 1k
+* loop closed on one rising edge
+vcp_en  cp_en_src 0 pulse(0 {vdd} {enable_at} 100p 100p 1 2)
 rcp_en  cp_en_src cp_en 1k

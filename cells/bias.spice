@@ -64,6 +64,18 @@ xcas_p     pcas     pcas     vdd      vdd   sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1
 xcas_n     pcas     nbias    vss      vss   sky130_fd_pr__nfet_01v8 w=40 l=2 nf=4 ad=5.8 as=5.8 pd=41.16 ps=41.16
 
 * ----------------------------------------------------------------------------
+* Ring reference
+* ----------------------------------------------------------------------------
+* The ring tails mirror the core's PTAT current, not sum. The 1/R current of
+* sum is 19 % higher at ff and drove the gated varactor over 1.98 V there.
+* PTAT falls when cold and rises at 125 C, where start-up gain is lowest.
+* 25 uA at tt, 2.6 times the core diode
+xring_n    ring     nbias    vss      vss   sky130_fd_pr__nfet_01v8 w=105 l=2 nf=10 ad=15.225 as=15.225 pd=107.9 ps=107.9
+* same unit and cascode as the sum reference
+xring_m    ringmid  ring     vdd      vdd   sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xring_c    ring     pcas     ringmid  vdd   sky130_fd_pr__pfet_01v8 w=5 l=0.25 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* ----------------------------------------------------------------------------
 * Disable
 * ----------------------------------------------------------------------------
 * minimum switches, they only hold gates
@@ -71,25 +83,26 @@ xoff_n     nbias    enb      vss      vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 n
 xoff_p1    pbias    en       vdd      vdd   sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xoff_p2    sum      en       vdd      vdd   sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xoff_p3    pcas     en       vdd      vdd   sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoff_p4    ring     en       vdd      vdd   sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ----------------------------------------------------------------------------
 * Outputs
 * ----------------------------------------------------------------------------
-* 4 units, 100 uA each
-xosc0_m    osc0m    sum      vdd      vdd   sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=2.9 pd=21.16 ps=21.16
+* 4 units, 100 uA each, from the ring reference
+xosc0_m    osc0m    ring     vdd      vdd   sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=2.9 pd=21.16 ps=21.16
 xosc0_c    ib_osc0  pcas     osc0m    vdd   sky130_fd_pr__pfet_01v8 w=20 l=0.25 nf=4 ad=2.9 as=2.9 pd=21.16 ps=21.16
-xosc1_m    osc1m    sum      vdd      vdd   sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=2.9 pd=21.16 ps=21.16
+xosc1_m    osc1m    ring     vdd      vdd   sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=2.9 pd=21.16 ps=21.16
 xosc1_c    ib_osc1  pcas     osc1m    vdd   sky130_fd_pr__pfet_01v8 w=20 l=0.25 nf=4 ad=2.9 as=2.9 pd=21.16 ps=21.16
-xosc2_m    osc2m    sum      vdd      vdd   sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=2.9 pd=21.16 ps=21.16
+xosc2_m    osc2m    ring     vdd      vdd   sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=2.9 pd=21.16 ps=21.16
 xosc2_c    ib_osc2  pcas     osc2m    vdd   sky130_fd_pr__pfet_01v8 w=20 l=0.25 nf=4 ad=2.9 as=2.9 pd=21.16 ps=21.16
-xosc3_m    osc3m    sum      vdd      vdd   sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=2.9 pd=21.16 ps=21.16
+xosc3_m    osc3m    ring     vdd      vdd   sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=2.9 pd=21.16 ps=21.16
 xosc3_c    ib_osc3  pcas     osc3m    vdd   sky130_fd_pr__pfet_01v8 w=20 l=0.25 nf=4 ad=2.9 as=2.9 pd=21.16 ps=21.16
 * 16 units, 400 uA
 xbuf_m     bufm     sum      vdd      vdd   sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=11.6 pd=84.64 ps=84.64
 xbuf_c     ib_buf   pcas     bufm     vdd   sky130_fd_pr__pfet_01v8 w=80 l=0.25 nf=16 ad=11.6 as=11.6 pd=84.64 ps=84.64
-* 2 units, 50 uA
-xcp_m      cpm      sum      vdd      vdd   sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xcp_c      ib_cp    pcas     cpm      vdd   sky130_fd_pr__pfet_01v8 w=10 l=0.25 nf=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* 4 units, 100 uA
+xcp_m      cpm      sum      vdd      vdd   sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=2.9 pd=21.16 ps=21.16
+xcp_c      ib_cp    pcas     cpm      vdd   sky130_fd_pr__pfet_01v8 w=20 l=0.25 nf=4 ad=2.9 as=2.9 pd=21.16 ps=21.16
 * 2 units, 50 uA
 xmon_m     monm     sum      vdd      vdd   sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xmon_c     ib_mon   pcas     monm     vdd   sky130_fd_pr__pfet_01v8 w=10 l=0.25 nf=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -97,5 +110,6 @@ xmon_c     ib_mon   pcas     monm     vdd   sky130_fd_pr__pfet_01v8 w=10 l=0.25 
 * wire load
 cw_sum     sum      vss      10f
 cw_pcas    pcas     vss      10f
+cw_ring    ring     vss      10f
 
 .ends bias

@@ -14,14 +14,15 @@ xen_n      enb      en       vss      vss   sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
 * ----------------------------------------------------------------------------
 * Input reference, low-voltage cascode
 * ----------------------------------------------------------------------------
-* 50 uA unit, main at 0.2 V so the pump reaches 0.45 V
-xref_c     ib       vcn      refmid   vss   sky130_fd_pr__nfet_01v8 w=16 l=0.25 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16
-xref_m     refmid   ib       vss      vss   sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16
+* 100 uA unit at 20:1, main at 0.2 V so the pump reaches 0.45 V. The
+* reference has twice the first cut's gate area, for up/down matching.
+xref_c     ib       vcn      refmid   vss   sky130_fd_pr__nfet_01v8 w=32 l=0.25 nf=8 ad=4.64 as=4.64 pd=34.32 ps=34.32
+xref_m     refmid   ib       vss      vss   sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=8 ad=4.64 as=4.64 pd=34.32 ps=34.32
 
 * ----------------------------------------------------------------------------
 * Cascode gate bias
 * ----------------------------------------------------------------------------
-* 10 uA branches for the cascode gates
+* 12 uA branches for the cascode gates
 xvcp_n     vcp      ib       vss      vss   sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * long diode puts vcp near 0.45 V
 xvcp_p     vcp      vcp      vdd      vdd   sky130_fd_pr__pfet_01v8 w=3 l=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -32,19 +33,19 @@ xvcn_n     vcn      vcn      vss      vss   sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1
 * ----------------------------------------------------------------------------
 * PMOS reference
 * ----------------------------------------------------------------------------
-* NMOS copy of ib feeds the PMOS reference
-xpref_nc   pgate    vcn      prmid    vss   sky130_fd_pr__nfet_01v8 w=16 l=0.25 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16
-xpref_nm   prmid    ib       vss      vss   sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16
-* 50 uA unit at 1.15 V source-gate
-xpref_pc   pgate    vcp      ppmid    vdd   sky130_fd_pr__pfet_01v8 w=20 l=0.25 nf=4 ad=2.9 as=2.9 pd=21.16 ps=21.16
-xpref_pm   ppmid    pgate    vdd      vdd   sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=2.9 pd=21.16 ps=21.16
+* NMOS copy of ib feeds the PMOS reference, sized as the reference
+xpref_nc   pgate    vcn      prmid    vss   sky130_fd_pr__nfet_01v8 w=32 l=0.25 nf=8 ad=4.64 as=4.64 pd=34.32 ps=34.32
+xpref_nm   prmid    ib       vss      vss   sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=8 ad=4.64 as=4.64 pd=34.32 ps=34.32
+* 100 uA unit at 1.15 V source-gate, 20 um^2
+xpref_pc   pgate    vcp      ppmid    vdd   sky130_fd_pr__pfet_01v8 w=40 l=0.25 nf=8 ad=5.8 as=5.8 pd=42.32 ps=42.32
+xpref_pm   ppmid    pgate    vdd      vdd   sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=5.8 pd=42.32 ps=42.32
 
 * ----------------------------------------------------------------------------
 * Up source and steering
 * ----------------------------------------------------------------------------
-* 32 units, 1.6 mA
-xup_m      upmid    pgate    vdd      vdd   sky130_fd_pr__pfet_01v8 w=640 l=0.5 nf=128 ad=92.8 as=92.8 pd=677.12 ps=677.12
-xup_c      psw      vcp      upmid    vdd   sky130_fd_pr__pfet_01v8 w=640 l=0.25 nf=128 ad=92.8 as=92.8 pd=677.12 ps=677.12
+* 20 units, 2.0 mA
+xup_m      upmid    pgate    vdd      vdd   sky130_fd_pr__pfet_01v8 w=800 l=0.5 nf=160 ad=116 as=116 pd=846.4 ps=846.4
+xup_c      psw      vcp      upmid    vdd   sky130_fd_pr__pfet_01v8 w=800 l=0.25 nf=160 ad=116 as=116 pd=846.4 ps=846.4
 * body on psw, because the well at vdd leaves 0.25 V across the switch
 xup_out    out      upb      psw      psw   sky130_fd_pr__pfet_01v8 w=160 l=0.15 nf=32 ad=23.2 as=23.2 pd=169.28 ps=169.28
 xup_dump   dump     up       psw      psw   sky130_fd_pr__pfet_01v8 w=160 l=0.15 nf=32 ad=23.2 as=23.2 pd=169.28 ps=169.28
@@ -52,31 +53,32 @@ xup_dump   dump     up       psw      psw   sky130_fd_pr__pfet_01v8 w=160 l=0.15
 * ----------------------------------------------------------------------------
 * Down sink and steering
 * ----------------------------------------------------------------------------
-* 32 units, 1.6 mA
-xdn_m      dnmid    ib       vss      vss   sky130_fd_pr__nfet_01v8 w=512 l=0.5 nf=128 ad=74.24 as=74.24 pd=549.12 ps=549.12
-xdn_c      nsw      vcn      dnmid    vss   sky130_fd_pr__nfet_01v8 w=512 l=0.25 nf=128 ad=74.24 as=74.24 pd=549.12 ps=549.12
-* 40 mV at 1.6 mA
+* 20 units, 2.0 mA
+xdn_m      dnmid    ib       vss      vss   sky130_fd_pr__nfet_01v8 w=640 l=0.5 nf=160 ad=92.8 as=92.8 pd=686.4 ps=686.4
+xdn_c      nsw      vcn      dnmid    vss   sky130_fd_pr__nfet_01v8 w=640 l=0.25 nf=160 ad=92.8 as=92.8 pd=686.4 ps=686.4
+* 50 mV at 2.0 mA
 xdn_out    out      dn       nsw      vss   sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=16 ad=9.28 as=9.28 pd=68.64 ps=68.64
 xdn_dump   dump     dnb      nsw      vss   sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=16 ad=9.28 as=9.28 pd=68.64 ps=68.64
 
 * ----------------------------------------------------------------------------
 * Dump follower, NMOS and PMOS pairs in parallel
 * ----------------------------------------------------------------------------
-* NMOS pair serves out above 0.75 V, 100 uA tail, four times the up/down
-* mismatch current that dump must absorb
-xfn_tail   fntail   ib       vss      vss   sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=8 ad=4.64 as=4.64 pd=34.32 ps=34.32
-xfn_inp    fnload   out      fntail   vss   sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16
-xfn_inn    dump     dump     fntail   vss   sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16
-xfn_ld     fnload   fnload   vdd      vdd   sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16
-xfn_lo     dump     fnload   vdd      vdd   sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16
-* PMOS pair serves out below 0.85 V, 100 uA tail
-xfp_tail   fptail   pgate    vdd      vdd   sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=5.8 pd=42.32 ps=42.32
-xfp_inp    fpload   out      fptail   vdd   sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=4.64 pd=34.32 ps=34.32
-xfp_inn    dump     dump     fptail   vdd   sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=4.64 pd=34.32 ps=34.32
-xfp_ld     fpload   fpload   vss      vss   sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=4 ad=1.16 as=1.16 pd=9.16 ps=9.16
-xfp_lo     dump     fpload   vss      vss   sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=4 ad=1.16 as=1.16 pd=9.16 ps=9.16
-* 7.2 pF holds dump within 0.1 V while one current is on out alone for 0.5 ns
-xdump_c    dump     vss      sky130_fd_pr__cap_mim_m3_1 w=60 l=60
+* NMOS pair serves out above 0.75 V. Its 200 uA tail lets dump absorb an
+* up/down mismatch of several percent.
+xfn_tail   fntail   ib       vss      vss   sky130_fd_pr__nfet_01v8 w=64 l=0.5 nf=16 ad=9.28 as=9.28 pd=68.64 ps=68.64
+xfn_inp    fnload   out      fntail   vss   sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=8 ad=4.64 as=4.64 pd=34.32 ps=34.32
+xfn_inn    dump     dump     fntail   vss   sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=8 ad=4.64 as=4.64 pd=34.32 ps=34.32
+xfn_ld     fnload   fnload   vdd      vdd   sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=4.64 pd=34.32 ps=34.32
+xfn_lo     dump     fnload   vdd      vdd   sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=4.64 pd=34.32 ps=34.32
+* PMOS pair serves out below 0.85 V, 200 uA tail. Its devices are long,
+* because with short ones dump sat 37 mV above out at 0.45 V.
+xfp_tail   fptail   pgate    vdd      vdd   sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=16 ad=11.6 as=11.6 pd=84.64 ps=84.64
+xfp_inp    fpload   out      fptail   vdd   sky130_fd_pr__pfet_01v8 w=128 l=0.5 nf=32 ad=18.56 as=18.56 pd=137.28 ps=137.28
+xfp_inn    dump     dump     fptail   vdd   sky130_fd_pr__pfet_01v8 w=128 l=0.5 nf=32 ad=18.56 as=18.56 pd=137.28 ps=137.28
+xfp_ld     fpload   fpload   vss      vss   sky130_fd_pr__nfet_01v8 w=16 l=1 nf=8 ad=2.32 as=2.32 pd=18.32 ps=18.32
+xfp_lo     dump     fpload   vss      vss   sky130_fd_pr__nfet_01v8 w=16 l=1 nf=8 ad=2.32 as=2.32 pd=18.32 ps=18.32
+* 9 pF holds dump within 0.1 V while one current is on out alone for 0.45 ns
+xdump_c    dump     vss      sky130_fd_pr__cap_mim_m3_1 w=67 l=67
 
 * ----------------------------------------------------------------------------
 * Disable
@@ -88,7 +90,7 @@ xoff_pg    pgate    en       vdd      vdd   sky130_fd_pr__pfet_01v8 w=1 l=0.15 n
 xoff_vcp   vcp      en       vdd      vdd   sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * wire load, with the MIM bottom plate on dump
-cw_dump    dump     vss      90f
+cw_dump    dump     vss      110f
 cw_psw     psw      vss      5f
 cw_nsw     nsw      vss      5f
 cw_out     out      vss      10f

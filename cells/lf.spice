@@ -5,12 +5,13 @@
 .subckt lf cpo vctrl hold holdb vmid vss
 
 * ----------------------------------------------------------------------------
-* Filter values, sized by elementring.loopfilter at 1.6 mA for 3.2 to 4.5 MHz and
-* 55 degrees or more with 1.3 to 2.6 pF of varactors on vctrl
+* Filter values for 2.0 mA, checked with elementring.loopfilter: 3.5 to 4.2 MHz
+* and 60 degrees or more at every corner, with 1.3 to 2.6 pF of varactors on
+* vctrl and the pump's 0.4 pF on cpo
 * ----------------------------------------------------------------------------
-.param r1 = 2.95k
-.param c1 = 170p
-.param c2 = 1.18p
+.param r1 = 2.36k
+.param c1 = 212p
+.param c2 = 1.0p
 .param r3 = 335
 .param c3 = 0.5p
 * R3 is short, so it is drawn 4 um wide to keep its heads below its value
@@ -35,9 +36,12 @@ xc3        vctrl    vss      sky130_fd_pr__cap_mim_m3_1 w={sqrt(c3/cmim)} l={sqr
 * Hold switches
 * ----------------------------------------------------------------------------
 * Low-threshold devices, because a mid-rail switch of standard ones opens at ss -40 C.
-* wide on cpo, because C1 charges through R1 and this switch
-xhc_n      cpo      hold     vmid     vss   sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xhc_p      cpo      holdb    vmid     well  sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* C1 has its own wide switch, so it precharges without R1
+xh1_n      zero     hold     vmid     vss   sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16
+xh1_p      zero     holdb    vmid     well  sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
+* small on cpo, whose junctions count against the phase margin
+xhc_n      cpo      hold     vmid     vss   sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhc_p      cpo      holdb    vmid     well  sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xhv_n      vctrl    hold     vmid     vss   sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xhv_p      vctrl    holdb    vmid     well  sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -47,6 +51,7 @@ xwell_b    well     hold     holdb    well  sky130_fd_pr__pfet_01v8 w=0.42 l=0.1
 
 * wire load
 cw_cpo     cpo      vss      10f
+cw_zero    zero     vss      10f
 cw_vctrl   vctrl    vss      10f
 
 .ends lf

@@ -34,16 +34,18 @@ ctsrc  tsrc vss 3f
 * Band bank
 * ----------------------------------------------------------------------------
 
-* A set bit takes its capacitors out (switch off, plates lifted to vdd), so the
-* code rises with frequency. Each bit has its own pair of minimum inverters,
-* which only hold DC: sw turns the switch on, and lift biases the bottom plates
-* through 41 kohm resistors, far above the plates' reactance.
+* A set bit takes its capacitors out (switch off), so the code rises with
+* frequency. Each bit has its own pair of minimum inverters, which only hold
+* DC: sw turns the switch on, and lift biases the bottom plates through 41 kohm
+* resistors, far above the plates' reactance. The lift inverter's pfet sits on
+* vmid (3/7 vdd, own n-well) instead of vdd, because off plates lifted to vdd
+* carry the tank swing and put 2.4 V across the off switch's gate at ff.
 
 * bit 0, 36 fF a side
 xb0n   sw0   b0   vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 xb0p   sw0   b0   vdd vdd sky130_fd_pr__pfet_01v8 w=1.3  l=0.15 nf=1 ad=0.377  as=0.377  pd=3.18 ps=3.18
 xl0n   lift0 sw0  vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-xl0p   lift0 sw0  vdd vdd sky130_fd_pr__pfet_01v8 w=1.3  l=0.15 nf=1 ad=0.377  as=0.377  pd=3.18 ps=3.18
+xl0p   lift0 sw0  vmid vmid sky130_fd_pr__pfet_01v8 w=1.3  l=0.15 nf=1 ad=0.377  as=0.377  pd=3.18 ps=3.18
 xc0p   outp  bp0  sky130_fd_pr__cap_mim_m3_1 w=4.1 l=4.1
 xc0n   outn  bn0  sky130_fd_pr__cap_mim_m3_1 w=4.1 l=4.1
 * 6 um a unit: 127 ohm, bank Q about 30, each bit scaled alike
@@ -58,7 +60,7 @@ cb0n   bn0   vss 4f
 xb1n   sw1   b1   vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 xb1p   sw1   b1   vdd vdd sky130_fd_pr__pfet_01v8 w=1.3  l=0.15 nf=1 ad=0.377  as=0.377  pd=3.18 ps=3.18
 xl1n   lift1 sw1  vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-xl1p   lift1 sw1  vdd vdd sky130_fd_pr__pfet_01v8 w=1.3  l=0.15 nf=1 ad=0.377  as=0.377  pd=3.18 ps=3.18
+xl1p   lift1 sw1  vmid vmid sky130_fd_pr__pfet_01v8 w=1.3  l=0.15 nf=1 ad=0.377  as=0.377  pd=3.18 ps=3.18
 xc1p   outp  bp1  sky130_fd_pr__cap_mim_m3_1 w=4.1 l=8.35
 xc1n   outn  bn1  sky130_fd_pr__cap_mim_m3_1 w=4.1 l=8.35
 xs1    bp1   sw1  bn1 vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
@@ -72,7 +74,7 @@ cb1n   bn1   vss 6f
 xb2n   sw2   b2   vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 xb2p   sw2   b2   vdd vdd sky130_fd_pr__pfet_01v8 w=1.3  l=0.15 nf=1 ad=0.377  as=0.377  pd=3.18 ps=3.18
 xl2n   lift2 sw2  vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-xl2p   lift2 sw2  vdd vdd sky130_fd_pr__pfet_01v8 w=1.3  l=0.15 nf=1 ad=0.377  as=0.377  pd=3.18 ps=3.18
+xl2p   lift2 sw2  vmid vmid sky130_fd_pr__pfet_01v8 w=1.3  l=0.15 nf=1 ad=0.377  as=0.377  pd=3.18 ps=3.18
 xc2p   outp  bp2  sky130_fd_pr__cap_mim_m3_1 w=8.35 l=8.35
 xc2n   outn  bn2  sky130_fd_pr__cap_mim_m3_1 w=8.35 l=8.35
 xs2    bp2   sw2  bn2 vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=3.48 pd=25.16 ps=25.16
@@ -86,7 +88,7 @@ cb2n   bn2   vss 10f
 xb3n   sw3   b3   vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 xb3p   sw3   b3   vdd vdd sky130_fd_pr__pfet_01v8 w=1.3  l=0.15 nf=1 ad=0.377  as=0.377  pd=3.18 ps=3.18
 xl3n   lift3 sw3  vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-xl3p   lift3 sw3  vdd vdd sky130_fd_pr__pfet_01v8 w=1.3  l=0.15 nf=1 ad=0.377  as=0.377  pd=3.18 ps=3.18
+xl3p   lift3 sw3  vmid vmid sky130_fd_pr__pfet_01v8 w=1.3  l=0.15 nf=1 ad=0.377  as=0.377  pd=3.18 ps=3.18
 xc3p   outp  bp3  sky130_fd_pr__cap_mim_m3_1 w=8.35 l=16.85
 xc3n   outn  bn3  sky130_fd_pr__cap_mim_m3_1 w=8.35 l=16.85
 xs3    bp3   sw3  bn3 vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=8 ad=6.96 as=6.96 pd=50.32 ps=50.32
@@ -137,18 +139,19 @@ cccn   outn  vss 40f
 cgp    gp    vss 3f
 cgn    gn    vss 3f
 
-* bias divider, 4 of 7 units of 21 kohm to vss, 12 uA
+* bias divider, 12 uA: vbias at 4 of 7 units of 21 kohm, vmid at 3
 xrd1   vdd   vd1   vss sky130_fd_pr__res_high_po w=0.35 l=20
 xrd2   vd1   vd2   vss sky130_fd_pr__res_high_po w=0.35 l=20
 xrd3   vd2   vbias vss sky130_fd_pr__res_high_po w=0.35 l=20
-xrd4   vbias vd4   vss sky130_fd_pr__res_high_po w=0.35 l=20
-xrd5   vd4   vd5   vss sky130_fd_pr__res_high_po w=0.35 l=20
+xrd4   vbias vmid  vss sky130_fd_pr__res_high_po w=0.35 l=20
+xrd5   vmid  vd5   vss sky130_fd_pr__res_high_po w=0.35 l=20
 xrd6   vd5   vd6   vss sky130_fd_pr__res_high_po w=0.35 l=20
 xrd7   vd6   vss   vss sky130_fd_pr__res_high_po w=0.35 l=20
 * 0.2 pF: holds vbias against the gates' second-harmonic current
 xcbias vbias vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * wire load
 cbias  vbias vss 3f
+cmid   vmid  vss 3f
 
 * wire load, local tank wiring
 coutp  outp  vss 5f

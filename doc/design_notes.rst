@@ -54,6 +54,72 @@ named.
    Without ``wr_singlescale``, wrdata writes time and value pairs, and a
    differential signal was read as a common-mode one. Every bench sets it.
 
+1.11 Off bank switches near 2.4 V
+   With the lift inverters on vdd, an off bit's plates sat at vdd and
+   carried most of the tank swing, which the first loop's review put at
+   about 2.4 V gate-drain on the off switch at ff. The lift inverters' pfets
+   now sit on vmid (3/7 vdd, from the element's own bias divider, with their
+   n-well on vmid), so the off plates swing about vmid (0.25 to 1.35 V at
+   ff, band 15, 0.45 V). The worst bank switch at ff is now an on switch,
+   1.93 V from its gate at vdd to plates a little below 0 V.
+
+1.12 Saved node names are the wrdata column names
+   The vco bench saved bare node names (xosc.ph0) and then looked for
+   v(xosc.ph0), which wrdata does not write; the analysis stopped with a
+   KeyError. The columns are now read by the saved names.
+
+1.13 No "stop at" in ngspice
+   A pause at a computed time written as ``stop at`` gave "Syntax error
+   parsing breakpoint specification", and the run went on to its end. The
+   bench clears the first condition with ``delete all`` and sets ``stop when
+   time > $&finish`` before ``resume``.
+
+1.14 Start from rest is slow and costs most of the CPU
+   Without a seed the ring grows from rounding alone, about 36 e-foldings,
+   so ph0 first swings 0.1 V after 13 ns at tt and 28 ns at ss in band 0. A
+   larger maximum step cannot be used for the start alone, because ngspice
+   keeps tmax for the whole transient. The bench reads the netlist once for
+   all its runs, pauses each run when the ring is running and measures a few
+   nanoseconds after that, instead of running every point for a fixed 22 ns.
+
+1.15 Frequency still settling after the start
+   After the ring first swings 0.1 V the frequency falls by about 4 MHz in
+   the first 2 ns and by 0.3 MHz more over the next 6 ns; the coupled
+   varactor slice's gate (41 kohm to vbias with about 1 pF) then moves it
+   another 0.1 MHz over 70 ns (tt, band 9, 0.85 V). Band-table points
+   therefore read about 1 MHz high, and tuning points wait 9 ns and use ten
+   cycles.
+
+1.16 A vctrl step inside a run is no shortcut
+   Both vctrl ends are not measured after one start, because by calculation
+   a vctrl step couples about a fifth of itself into the coupled slice's
+   gate, which recovers with about 41 ns, so the second end would read
+   several MHz off. Every point starts from its own operating point.
+
+1.17 Looser tolerances cost more
+   reltol of 2e-3 or 3e-3 made the oscillator transient 40 % slower than the
+   default, with more iterations for each step. The default is kept, with
+   KLU, which saved 25 % on the first 10 ns of a start.
+
+1.18 Gated varactor at 2.09 V at ff
+   With the off plates on vmid the bank switches stay below 1.93 V, but the
+   gated varactor slice, whose gate is the tank, reaches 2.09 V gate-source
+   at ff in band 15 at vctrl 0.45 V, over the 1.98 V ceiling. The ff swing
+   (1.40 V differential peak against 1.10 V at tt) comes mostly from the
+   bias, whose oscillator currents follow 1/R of res_high_po for a flat Icp
+   R and are 19 % higher at ff. Two remedies were run at that point and not
+   kept. A 20 um pfet clamp from each tank node to vdd lowered the figure to
+   2.08 V (2.04 V with an lvt device), too little for its load on the tank.
+   A swing limit of two 4 um lvt pfet detectors whose current, mirrored 1:2,
+   is taken from the tail mirror's input held the peak at 2.38 V (1.93 V on
+   the varactor), but it also acts at tt and ss, where the peaks sit as far
+   above vdd, and the ring then needs about 6 ns more after it starts before
+   its frequency is settled, which the vco bench's CPU budget does not
+   allow. A ring bias that does not follow 1/R, or a limit referred to a
+   fixed level instead of vdd, is still needed.
+
+   Fixed by the bias (note 3.16): the ring tails now take a PTAT current.
+
 2 Output buffer, dividers and order detector
 ==============================================================================
 
@@ -129,6 +195,112 @@ named.
    ``reset`` reapplies ``.temp`` after ``option temp``. The temperature is set
    after the reset, and runs that need it are not reset between.
 
+3.7 Detector frozen with the loop open
+   cp_en gated the clocks of the pfd flip-flops, so a high Q left at power-
+   up or when the loop opened was never cleared. The and2 gates are gone and
+   cp_en now holds both flip-flops in reset through the nor2 of the reset
+   path. Design bench pump_open (divider stopped, cp_en dropped with up
+   high) gives 5 to 10 fC into cpo over the next three reference cycles
+   against 6.9 to 9.4 pC while the loop was closed, and up stays below 1 mV.
+
+3.8 Pump charge of 40 fC a cycle in lock at 2.0 mA
+   With the pump raised to 2.0 mA the old output stage (inverter on up, pass
+   gate on upb) gave -40 fC a cycle at tt with coincident edges (design
+   bench pump_lock, 0.85 V). upb fell about 150 ps after up rose, so both
+   PMOS switches were off together, psw rose to 1.5 V and the stored charge
+   came out as a 2.2 mA burst. Sweeping the pass gate only moved the error
+   between -40 and -620 fC. Each pair is now driven make-before-break: a
+   buf_2 copy of Q and nand2 or nor2 gates keep the out switch closed while
+   the dump switch changes, so psw and nsw no longer float.
+
+3.9 Dump node 37 mV off at 0.45 V
+   At low control voltage only the PMOS half of the dump follower works, and
+   with its short devices dump sat 37 mV above out. The down current then
+   changed when it was steered, and the net charge at 0.45 V was +55 fC. The
+   PMOS pair is now 0.5 um long and its loads 1 um, which gives 4 to 11 mV.
+   Lengthening the NMOS half as well made the 1.25 V end worse (+24 fC) and
+   was undone.
+
+3.10 Net charge still over 20 fC at ss (open)
+   After 3.8 and 3.9 the net charge a cycle (design bench pump_lock, last of
+   six cycles) is -4, +16 and 0 fC at tt, +33, +44 and +11 fC at ss and -21,
+   +5 and -5 fC at ff for vctrl 0.45, 0.85 and 1.25 V. Switch currents
+   probed at ss show the PMOS pair steering over 0.76 ns against 0.74 ns for
+   the NMOS pair, because up/upb cross near 0.2 V and dn/dnb near 1.5 V, and
+   those crossings move differently with the corner. A slower delay copy on
+   the down side, a reset pulse shorter by one buffer, and bypass capacitors
+   on the mirror and cascode gates each moved the figures by 3 fC or less.
+   Note that two netlists that differ only by 0 V current probes in series
+   with the switches gave 42 and 50 fC at ss, each unchanged at 1 ps steps
+   and reltol 1e-4, so figures of this size carry a numerical spread of
+   several fC.
+
+3.11 Hold level from a resistor divider
+   vmid came from a 30 kohm divider, so C1 settled in microseconds. vmid_buf
+   is a class-AB follower pair biased from level-shift diodes around the
+   divider node. It draws 0.14 to 0.23 mW and sources 0.54 mA or more and
+   sinks 0.27 mA or more at 0.2 V off its level (design bench pump_vmid). C1
+   has its own hold switch. Hold settling of cpo, C1 and vctrl to 5 mV
+   (pump_lf) is 0.52 and 0.74 us at tt, 0.82 and 1.12 us at ss and 0.33 and
+   0.48 us at ff, from vss and from vdd.
+
+3.12 Divider ratio 1 % low
+   With the res_high_po lengths 200 and 178 um the divider gave 0.4646 vdd,
+   because the kit's end resistance differs from the estimate. The lower
+   resistor is now 179 um, with the enable switch below it, which gives
+   0.469 to 0.471 vdd over the corners.
+
+3.13 Hold level drew 19 uA when disabled
+   With the divider switched at the top, ref fell to vss while the gate of
+   the PMOS follower was pulled to vdd, so the drain of the PMOS level-shift
+   diode forward-biased its well, which sits on ref. The divider is now
+   switched at the bottom, so ref rises to vdd, and the cell draws under 10
+   nA when disabled.
+
+3.14 Filter values printed as garbage
+   The first pump_parts bench took R1 from the real part of the cpo
+   admittance and read 299 ohm, because R3 to the grounded vctrl lies in
+   parallel. 1/R3 is now subtracted. Vectors of an earlier ac run were also
+   lost when the next analysis opened a new plot, and are carried in set
+   variables.
+
+3.15 Lock window
+   lock_det samples each clock on the other's edge delayed by buf_1 and
+   dlygate4sd1_1. The window is +-150 to 170 ps at tt, +-210 ps at ss and
+   +-130 ps at ff (lockdet_window), narrower than the 0.3 ns delay by the
+   flip-flops' setup time. An inwin edge measured with fall=1 caught the
+   flip-flops' start-up state; the bench now takes the last edges.
+
+3.16 Gated varactor over 1.98 V at ff from the ring's 1/R bias
+   The ring tails mirrored sum. Its current follows 1/R of res_high_po to
+   keep the pump's Icp R flat, so at ff (res low, -40 C) each element got
+   119.1 uA against 99.5 uA at tt. The gated varactor slice reached 2.0875 V
+   in the vco bench (band 15, vctrl 0.45 V) and 2.092 V once settled in a 45
+   ns run. The ring tails now mirror a PTAT copy of the beta multiplier's
+   core current, taken into its own cascoded 25 uA reference. That current
+   falls when cold and rises at 125 C. Per element this gives 99.3 / 108.8 /
+   96.4 uA at tt / ss / ff, and the varactor reads 1.9701 V in the vco bench
+   at ff and 1.974 V settled. The pump and buffers stay on sum, so Icp R is
+   unchanged.
+
+3.17 Fast process at 125 C is not covered (open)
+   No corner combines fast devices, low resistors and 125 C. There the PTAT
+   ring current is 148.6 uA (109.4 uA from sum before), and a 45 ns run at
+   1.89 V, band 15 and vctrl 0.45 V puts 2.181 V on the gated varactor with
+   coil Q 12, or 2.088 V with coil Q 10. The present bias gave 2.021 V there
+   with Q 12, so that case was already over the ceiling. Any current derived
+   from res_high_po is about 16 % high at low resistors, so only an
+   amplitude limit referred to a fixed level can hold both temperature ends.
+
+3.18 Hand runs without the bench's .spiceinit read 70 mV high
+   A deck copied out of the vco bench's run folder and run by hand gave
+   2.043 V on the varactor at ff where the bench gave 1.970 V. The DC
+   operating point already differed by 2 mV on the tail mirror. The bench's
+   runs carry a .spiceinit with ``set ngbehavior=hsa``, which the hand runs
+   lacked. With the same .spiceinit the hand run agrees with the bench,
+   apart from the last 4 mV of settling. Hand runs of kit decks must copy
+   the bench's .spiceinit.
+
 4 Loop
 ==============================================================================
 
@@ -190,7 +362,7 @@ named.
    and failed the run. The loop bench now runs ``benches/bias.sp`` itself,
    and the figure is judged by the project's own row icp_r_temperature.
 
-4.9 Reversed mode at ff (open)
+4.9 Reversed mode at ff
    In a trial of the loop bench at ff the ring, started in the wanted mode,
    ran at 2.22 GHz in band 3 at vctrl 1.25 V against 2.41 GHz at 0.85 V,
    which is the reversed mode's frequency. At ff the bias gives 119 uA to
@@ -198,3 +370,357 @@ named.
    walk then found no band and the bench failed. The oscillator runs do not
    yet check the mode, and the fix (the mode seed and a check of the phase
    order in every oscillator run) is listed as open.
+
+   Fixed in the next step: the reversal came from the benches' ``.ic``
+   kick (design review, L1). Started from rest, every
+   oscillator point at every corner comes up in the wanted mode, and the
+   oscillator runs now check the phase order of every point.
+
+4.10 Transistor run aligned by a second deck
+   The old route ran a 60 ns open deck to find the divider's phase and then
+   the closed deck from time zero, repeating the start. The closed deck now
+   stops before closing, reads the reference's own lag (15.1 ps at tt) and
+   the last divider edge with meas, moves the reference and the cp_en edge
+   with alter, and resumes. The 30 degree step is applied by a second alter
+   after ten locked cycles.
+
+4.11 Reference cut while high
+   The first version stopped the run at 55 ns, while the reference was high,
+   and the alter dropped it to zero with ringing on ref. The stop is now at
+   58 ns, and the schedule refuses a stop that meets the reference high.
+
+4.12 Open-loop frequency read during the start
+   Read from 30 to 62 ns after osc_en, pll_top's ring seemed 0.12 MHz fast
+   at the tuned vctrl, although its last divider cycle was 0.06 MHz fast.
+   The start kicks vctrl up by 11 mV through the varactors with the pump
+   held off, and the charge takes about 40 ns to spread into C1. The open-
+   loop drift is now read from 45 ns only.
+
+4.13 Settling run inaccurate at a 50 ps step
+   With a maximum step of 50 ps the behavioural settling run jumped by 1 to
+   2 ps between cycles and settled 10 ps away from the 20 ps run. The run
+   keeps 20 ps.
+
+4.14 Settling run's set error left a long tail
+   From a 0.5 ns error the settling run overshot to -74 ps and then crept
+   back by about 0.3 ps a cycle for more than 1 us, because the error
+   charges C1 (212 pF) through R1. After 90 cycles it still moved 2.4 ps in
+   ten cycles and the bench stopped. The settling run now starts 0.1 ns from
+   lock. The 0.5 ns error stays for the whole transistor loop of make loop.
+
+4.15 Transistor run started 0.2 MHz fast
+   Even from 0.1 ns, C1 in the settling run sat 1.9 mV above the mean of cpo
+   after 60 cycles and was still draining through R1 (about 0.8 uA). With
+   the pump held off the filter evened out near C1, so the transistor run's
+   ring ran 0.23 MHz fast before closing and the error walked from -37 to
+   -48 ps over the ten locked cycles. C1 is now started at the mean of cpo
+   over the settling run's last ten cycles, where the settled loop holds it.
+   The ring then ran 0.07 MHz slow before closing and the error walked from
+   -36 to -44 ps.
+
+4.16 Model twice as fast as the transistors on the 30 degree step
+   The model recovered from the step in about 6 reference cycles and the
+   transistors in about 15, in both runs: 23 and 24 % of the step at tt, 27
+   at ss, 31 and 21 at ff. In one tt run the filter's charge after the first
+   stepped cycle of the transistor run rose by 0.96 pC, against 1.75 pC for
+   the pump's DC currents over the measured pulse. cpo falls to 0.31 V
+   during the pulse and the down current starts about 0.43 ns after the
+   divider edge. Adding the pump's DC output range to the model changed
+   nothing, because the DC current holds down to 0.2 V. Fixed in note 4.18.
+
+4.17 Static phase error of 36 to 73 ps (not fixed)
+   With the pump's net charge cut to 15 to 18 fC at tt and ff, the loop
+   still settles with the divider 36 ps (tt), 62 ps (ff) and 73 ps (ss,
+   where the net charge is 43 fC) ahead of the reference at vdd/2, against
+   the 10 ps budget. The divider's output edge is 94 to 116 ps (20 to 80 %)
+   against 18 ps on ref, which may move the detector's lock point away from
+   vdd/2; no run has checked that yet. The behavioural divider of the
+   settling run (75 ps edge at tt) settles 8 ps (tt) to more than 20 ps (ff)
+   away from the transistor loop, which then walks during its ten locked
+   cycles. lock_corners fails at ss (75.7 ps) and ff (58.7 ps).
+
+4.18 Model twice as fast as the transistors after the step
+   The model recovered from the 833 ps reference step in about 6 reference
+   cycles and both transistor runs in about 15, so model_agreement read 24.3
+   % at tt (23.1 % settling run, 24.3 % transistor run). In a rerun of the
+   tt settling deck with the pump's inner nodes saved, the current into lf
+   during the lone down pulse of the first stepped cycle was about 1.3 mA
+   against the 2.0 mA of the DC sweep, and the cycle left 0.99 pC in the
+   filter against 1.64 pC in the model. cpo and nsw fall by about 0.45 V
+   within 0.9 ns, the cascode gate vcn droops by 85 mV and dnmid falls from
+   0.17 to 0.11 V, and the pump's own capacitance on out and nsw is
+   discharged with them. A DC sweep holds cpo still and sees none of this,
+   which is why adding the pump's DC range to the model changed nothing. The
+   later stepped cycles also gave the filter about 60 % of the DC charge of
+   their pulses. Fix: the model bench runs pfd, cp, lf and vmid_buf (with
+   the detector's kit buffers and lock_det as in pll_top, and the corner's
+   varactor load) from lock and measures the charge of lone up and down
+   pulses of 0.3, 0.6 and 0.9 ns (0.42, 0.80 and 1.14 pC down at tt). Within
+   those widths the Plant's pump current is the slope of that charge against
+   the time since the pulse began; beyond them the DC current and its range
+   serve. Offline, with the saved runs of the earlier loop bench, the step
+   error fell from 24.3 to 3.3 % at tt, 27.3 to 5.9 % at ss and 31.0 to 8.4
+   % at ff.
+
+4.19 Small-signal pump gain not measured on short pulses (open)
+   The first 0.3 ns of a lone pulse delivers 1.4 mA on average at tt, not
+   2.0 mA. The bandwidth and phase margin rows still use the DC current, and
+   no run has yet measured the charge of pulses of a few tens of ps. In lock
+   both currents are on through the reset pulse, so a small phase error
+   lengthens a pulse whose current is already established, where the DC
+   current applies; the slow start of a lone pulse matters for large errors,
+   which the pulse table covers.
+
+5 Logic and its bench
+==============================================================================
+
+5.1 Neighbour count skipped one count off
+   With the band offset 0.2 of a step (case band_offset_020) the search kept
+   band 8, 16.1 MHz fast, over band 7, 6.8 MHz slow. The neighbour was
+   counted only when the chosen band's 256-cycle count was more than one
+   count off, but the band step near 2.4 GHz is only 2.5 counts, so a true
+   error of 1.7 counts can read as 1. The neighbour is now counted whenever
+   the chosen count is not exact.
+
+5.2 osc_en raised before the bias at ss
+   The bias wait of 50 reference cycles raised osc_en at 0.49 us against a
+   bias settling of 0.5 us in the provisional ss parameters. The wait is now
+   64 cycles (0.64 us). The parts bench measured 150 ns at tt.
+
+5.3 Cold start near the 20 us limit
+   Counting the chosen band once more after the search, then its neighbour,
+   took six counts of 128 or 256 cycles and locked at 17.9 us at tt. When
+   the last search step kept its bit, its 256-cycle count is the chosen
+   band's and is now reused, so one count after the search is the usual case
+   (12 to 15 us over the band-offset sweep). Two counts remain when the
+   chosen count is fast or the last bit was kept short of the target.
+
+5.4 Bench thirty times slower than the model
+   A cold start took 35 s under Icarus although the plant and the bench used
+   2.2 s of Python. The embedded interpreter's threaded BLAS spun between
+   the plant's small matrix exponentials. The runner sets
+   OPENBLAS_NUM_THREADS and OMP_NUM_THREADS to 1, and the cold start takes
+   1.2 s.
+
+5.5 Reset test counted every output unknown
+   rst_n held low by its declaration from time zero gives the asynchronous
+   reset no falling edge, so every flip-flop stayed unknown until the first
+   clock. The test now asserts rst_n 1 ns after start, between clock edges,
+   and checks from then on.
+
+5.6 Stale snapshot after a count timeout
+   A request left unanswered by a dead div_clk is answered later, when the
+   ring runs again, and a new request toggled back to the old level would
+   read that old snapshot as fresh. The counter now waits for the open
+   request to be answered (with the same timeout) before it toggles again.
+
+5.7 Bench gaps found by edited copies of the RTL
+   Copies of the RTL with one change each were run on the relevant cases.
+   Removing the handshake timeout passed div_dies_in_search, because div_clk
+   stopped before a count and a first-answer guard caught it, so the case
+   now stops div_clk inside the gate. A loss-of-lock filter of 8 cycles
+   instead of 4 passed, so the pump-failure case now checks that lock drops
+   4 to 7 cycles after inwin falls and is kept through 3 cycles out of
+   window. Lock after 16 cycles, a monitor wait of 8 cycles, three restarts,
+   a doubled deviation scale, no drift count, no final window, no neighbour
+   count and a 0.4 us precharge wait each fail at least one check.
+
+6 Model and model bench
+==============================================================================
+
+6.1 Reference edge counted twice
+   The model's 30 degree step first diverged, the error growing to a full
+   cycle slip. The cycle's end was computed as start plus one period, which
+   rounds below ``(k + 1) T``, so the next cycle's reference edge fell
+   inside the present cycle and the detector saw it twice. Cycle ends and
+   reference edges are now both taken as whole multiples of the period.
+
+6.2 Divider edge rounded past the cycle end
+   A divider edge that falls on the reference edge was found by the Newton
+   search a few 1e-24 s past the cycle's end and was returned in the wrong
+   cycle, with up left on for a whole period in the next. An edge that
+   rounds onto the end of an interval is now carried into the next one at
+   zero time.
+
+6.3 Restart from rest missed by rounding
+   osc_en low for two cycles measured 19.999 ns against the 20 ns rest time,
+   so a restart kept the reversed mode. The comparison now allows for
+   rounding.
+
+6.4 Model slowed tenfold on a loaded machine
+   Each interval of the filter was advanced by scipy's matrix exponential,
+   whose small LAPACK solves took about 7 ms each while the other benches
+   loaded every core, so 300 reference cycles took 21 s. The filter is now
+   diagonalised once through its symmetric form and stepped in its
+   eigenmodes, which needs no LAPACK call per step (0.13 s for the same run,
+   equal to the matrix exponential within 1e-9 in a unit test).
+
+6.5 Start run stopped on a missing node
+   The oscillator deck now pauses until ph0 first swings, and its stop
+   condition reads v(xosc.ph0), which the model bench did not save, so
+   ngspice failed on every step. The start run saves that node too.
+
+6.6 Phase margin wrapped by 360 degrees
+   loopfilter.margin takes 180 degrees plus the principal angle of the loop
+   gain, so a loop whose phase has passed -180 degrees at the crossing reads
+   as a large positive margin (a unit test gives 360 degrees more than the
+   true, negative margin). The model unwraps the phase from low frequencies,
+   where the loop is two integrators, and loopfilter.margin now does the
+   same; a unit test holds both to the negative margin.
+
+6.7 Acquisition the long way round after the loop closed
+   In the first cold start through cocotb the divider was 3.3 ns early when
+   cp_en rose, yet vctrl ran up to 1.5 V before the loop pulled in. The
+   model let the detector see the reference edge at which the logic raised
+   cp_en, so the first up pulse lasted 6.7 ns and every later pairing went
+   the long way round. cp_en follows that edge by the logic's clock-to-
+   output delay, so the model's detector now misses the edge that releases
+   it, and a unit test holds the first pulse to down for an early divider.
+
+6.8 Search band at ff outside the measured bands
+   At ff the tuned band was 4 at 0.637 V, 1.6 band steps below vmid, and the
+   logic's search through cocotb chose band 2, whose curve the model had
+   only extrapolated from bands 3 and 5. The lock point (about 0.95 V) lay
+   inside the landing window, but the choice rested on an extrapolation. The
+   bench now also measures, at vmid, the band that the model predicts the
+   search will pick and that band's neighbours, and fills the other bands
+   between measured ones by interpolation.
+
+6.9 Oscillator gain from two points 14 mV apart
+   At tt the tuned band held a secant point at 0.9287 V and the tuned point
+   at 0.9426 V, and the model's curve took its slope there from those two,
+   134 MHz/V against about 129 MHz/V from the band's ends. Each frequency is
+   good to about 0.1 MHz, so two points that close carry a slope error of
+   about 14 MHz/V. The curve now keeps the tuned point and drops any other
+   point within 50 mV of a kept one.
+
+6.10 Bandwidth at ff read off a curve with no point near one end
+   With close points dropped, band 4 at ff kept only 0.45, 0.637 (tuned) and
+   1.25 V, and the monotone cubic gave 112 MHz/V at 0.637 V, where the
+   secants on either side are 102 and 131 MHz/V and a point 32 mV away had
+   shown about 124 MHz/V. The varactor's gain bends there, so the bench now
+   also runs the tuned band at each end of the landing window that lies 50
+   mV or more from its points.
+
+7 Noise estimate
+==============================================================================
+
+7.1 ISF kicks of one sign
+   With 24 kicks of +10 fC into ph0 the fitted ISF held a DC term of 0.030
+   (Gamma, against an rms of 0.099). A second run with -10 fC kicks gave the
+   same fundamental but a DC term of -0.030, so the term was no linear
+   response. Every kick left a timing shift of about -25 fs whatever its
+   sign, from the drift of the start-up and from even-order effects. The
+   kicks now alternate in sign, so such a shift falls at the Nyquist
+   harmonic of the 24 samples and leaves the fitted series (Gamma DC 0.0003
+   afterwards).
+
+7.2 Fit window too early after the kick
+   With alternating kicks and a window 2 to 4 ns after each kick, the
+   responses to positive and negative kicks at neighbouring phases differed
+   by a factor of two, and the fitted Gamma fell from 0.099 to 0.053 rms. A
+   run of two copies of the oscillator in one deck, one of them kicked once,
+   showed why: the edges jump by about 290 fs at the kick, come back to zero
+   within 1.5 ns, and then swing about the final shift (45 fs) with a period
+   near 4.5 ns for another 6 ns. The kick excites the ring's other modes,
+   and their beat with the wanted mode moves the edges until it has died
+   down. The later window now runs from 5.8 to 7.45 ns after each kick, with
+   20 kicks 18 cycles apart (the most that the four-minute budget allows at
+   ss), and a test with a decaying extra shift after each kick covers the
+   fit. The beat has not quite died down at 5.8 ns, so the step can read
+   about 15 % low. After the beat the two copies still drift apart by about
+   1 fs/ns, which the fit's common slope takes up.
+
+7.3 Kicks that missed part of the cycle at ss
+   The kicks were placed from the 2.4 GHz target period and stepped through
+   one cycle of phase. At ss the oscillator level ran at 2.3985 GHz, 0.06 %
+   below the target (the lock point is tuned only to 1 MHz, and the ring's
+   frequency still falls by about 0.05 % over the run), so the 20 kicks
+   covered only 266 degrees. The series fitted to them gave a DC term of
+   0.096 and an ISF largest 67 degrees away from the input's zero crossing,
+   and the oscillator's bias noise came out at 2.65 ps. The kicks now step
+   through 1.45 cycles, which covers the cycle for a period error of up to
+   0.12 %, and a gap of more than three spacings fails the estimate. A short
+   run to measure the period first was tried and dropped: its period, taken
+   before the ring has settled, was no nearer than the target, and it cost
+   25 s of the four-minute budget.
+
+7.4 Too few bias points
+   With 12 bias points a cycle, the element's pair was fully switched at
+   every point: all of the tail current, and all of its noise, went to one
+   side. The balanced window near the input's zero crossing, where the
+   pair's own noise peaks, fell between points. The estimate now uses 24
+   points.
+
+7.5 Pump noise scaled by its duty
+   The first estimate scaled the pump's on-state noise by the duty (reset
+   pulse 0.51 ns in 10 ns) at every offset. That is right for white noise
+   but overstates slow noise, whose charge a cycle scales with the duty
+   itself, by 1/duty (13 dB). The pump's noise is dominated by flicker of
+   its reference device (xpref_nm, whose current the PMOS mirror multiplies
+   into the up source), so the in-band estimate was 11 dB too high. The
+   gated noise now keeps duty^2 of the noise at the offset and adds the
+   noise folded from the multiples of the reference.
+
+7.6 Sign of the cross-spectrum
+   Taking the currents into ph0 and ph4 of one device as fully correlated,
+   with the sign of their cross-spectrum, put steps into the estimate where
+   that sign changes with frequency (near 30 MHz). The current into ph4 is
+   now split by the correlation coefficient into a correlated part and a
+   remainder.
+
+7.7 Pump on-time from the wrong node
+   The first on-time was the width of up and dn. The up current reaches the
+   output through the switch driven by upb, which the detector's pass gate
+   delays, so the width is now that of upb low and dn high.
+
+7.8 Tests that passed a factor of two
+   The first known-answer tests of the jitter integral, the gated pump
+   noise, the kick charge and equation 9 compared values near 1e-13 s, 1e-22
+   A^2/Hz and 1e-14 C with pytest.approx, whose default absolute tolerance
+   of 1e-12 accepted any of them. A copy of the module that dropped the
+   factor of two in the integrated phase noise still passed. Every
+   comparison now sets abs=0, and each of sixteen planted slips (that factor
+   of two, 1 - G for 1 + G, the sign of the sensitivity, the duty in place
+   of its square, and others) fails the tests.
+
+8 Measurement code
+==============================================================================
+
+8.1 Band overlap positive across a gap
+   band_figures took f_high(k) - f_low(k+1) in code order, so a table whose
+   bands fell with the code read +200 MHz of overlap where 20 MHz were
+   missing. A table must now rise with the code at both band ends and is
+   refused otherwise, because the band search assumes a rising code and
+   sorting would hide a bank fault.
+
+8.2 Stale value after a failed meas
+   measures() read the first ``name = number`` line, so a value printed
+   after a failed meas (which keeps its old value) was accepted, ``1.2V``
+   read as 1.2, and ``-nan`` raised a bare ValueError. A log with any
+   failed-meas line is now refused whole by measures() and by run(), and a
+   value must be printed once as a finite number with nothing attached. The
+   failed-meas lines were taken from ngspice's source, and no ngspice run
+   was made to confirm them.
+
+8.3 NaN rows accepted from wrdata files
+   read_table parsed ``nan`` and ``inf`` as numbers. Rows with NaN or
+   infinity, a short row, a repeated column name and a missing header are
+   now refused, each with the line number.
+
+8.4 Power needed numpy 2
+   average_power called np.trapezoid, which numpy 1.26 (allowed by
+   requirements.txt) does not have. The trapezoid sum is now written out and
+   integrates exactly over the simulator's samples instead of a 20001-point
+   grid.
+
+8.5 Negative phase margin read above 180 degrees
+   loopfilter.margin returns 180 plus np.angle of the open-loop gain, which
+   wraps at -180 degrees. A loop with its zero at 100 MHz and its crossing
+   at 10 MHz has -12.3 degrees of margin by hand and reads 347.7 degrees,
+   which passes any lower limit. The fix is to take the phase in (-360, 0]
+   before adding 180. test_negative_margin_by_hand is kept as a strict
+   expected failure until then.
+
+   Fixed: margin() now unwraps the phase from low frequencies, where the
+   loop is two integrators, and the test is an ordinary one.

@@ -30,15 +30,17 @@ The table below lists the first review's findings.
      - Filter sized from the exact impedance with the varactors' measured
        capacitance on vctrl (1.3 to 2.6 pF over the landing window): pump
        1.6 mA, R1 2.95 kohm, C1 170 pF, C2 1.18 pF, R3 335 ohm, C3 0.5 pF.
-     - model.bandwidth_mhz and model.phase_margin_deg: pending, the model is
-       not built. The transistor loop carries the real varactor load.
+     - ``model``: 3.46 to 3.98 MHz and 61.8 to 66.3 degrees at both ends of
+       the landing window at tt, ss and ff, with the pump resized to 2.0 mA
+       (P4). Closed.
    * - R2
      - Landing up to a band step off moves Kvco by 20 % and the crossover to
        2.6 MHz.
      - high
      - Bandwidth taken as the open-loop unity-gain frequency; Kvco held
        within +-6 % over 0.45 to 1.25 V by the two-slice varactor.
-     - model bench at both ends of the landing window: pending.
+     - ``model`` prints both figures at both ends of the window at every
+       corner. Closed.
    * - R3
      - The divider's input on out0 alone makes out0 2.2 to 3.3 ps late.
      - high
@@ -51,13 +53,13 @@ The table below lists the first review's findings.
    * - R4
      - The reversed mode sustains itself and locks at ff in the top bands.
      - high
-     - order_det samples out2 on out0; the sequencer restarts a reversed
-       ring.
+     - order_det samples tap2 on tap0; the sequencer restarts a reversed
+       ring from rest at most twice, then reports rev_fail.
      - order_det decides both modes with 56 ps or more of margin at every
-       corner (design bench buf_order); the reversed mode sustains itself at
-       every corner (ring_mode), and at ff with the bias's current the ring
-       fell into it at vctrl 1.25 V from a wanted-mode start (loop bench
-       trial). phases.order_errors, the mode seed and the sequencer: pending.
+       corner (design bench buf_order, on the outputs before the move to the
+       taps). The reversal at ff came from the benches' ``.ic`` (L1); from
+       rest every ``vco`` point at every corner is wanted. The logic bench's
+       reversed cases pass. phases.order_errors: pending.
    * - R5
      - A 3 us loop at 8.3 ps steps exceeds the 30-minute bench limit.
      - high
@@ -77,12 +79,15 @@ The table below lists the first review's findings.
      - A brick-wall jitter estimate hides 3 to 4 dB of peaking.
      - high
      - In-band and oscillator noise budgets tightened.
-     - model.jitter_rms_ps: pending.
+     - ``model``: 0.42 / 0.54 / 0.34 ps at tt / ss / ff (estimate). The
+       pump's reference flicker gives -103 dBc/Hz at 10 kHz, over the
+       -113 dBc/Hz in-band budget, although the total meets 0.85 ps.
    * - R8
      - A dead ring or a dropped enable hangs the count handshake.
      - medium
      - Timeouts in the reference domain and a cal_fail state.
-     - logic bench: pending, the logic is not built.
+     - ``logic``: cases div_dead, div_dies_in_search, no_band_fast,
+       no_band_slow and reset_mid_count pass. Closed.
    * - R9
      - 1 ps sigma per output fails the spacing row one seed set in twelve.
      - medium
@@ -124,7 +129,8 @@ each case with the state reached in this design step.
      - Lock is declared from the phase error at the detector staying inside a
        small window for many cycles, and lost when it leaves it or when a
        running divider-minus-reference count moves.
-     - Logic bench with a dead pump: pending, the logic is not built.
+     - ``logic``: dead_pump and dead_pump_close never declare lock;
+       pump_failure_relock raises loss of lock and relocks. Closed.
    * - S2
      - The varactors put about 2 pF on vctrl, several times C2, and the
        margin falls to about 36 degrees.
@@ -141,8 +147,9 @@ each case with the state reached in this design step.
      - high
      - Seed the wanted mode at each start (a pulse into element 0 and a
        copy a quarter period later into element 2).
-     - Restart bench on a ring biased towards reversal: pending, the seed
-       and the sequencer are not built.
+     - Superseded by L1 and P5: no seed; the ring starts from rest, and the
+       sequencer restarts from rest at most twice (logic cases
+       reversed_once, reversed_always). The phases bench: pending.
    * - S4
      - A binary search can reject the band 1 MHz off and end a full step
        away.
@@ -150,7 +157,7 @@ each case with the state reached in this design step.
      - After the search, count the chosen band and its neighbours for 256
        cycles and keep the nearest; the counting error is part of the landing
        window.
-     - Logic bench sweeping band offsets: pending.
+     - ``logic``: band_offset_020 to 080 keep the nearest band. Closed.
    * - S5
      - Exchanging paths does not cancel mismatch of the monitor's own input
        legs (about 2 degrees).
@@ -167,6 +174,161 @@ each case with the state reached in this design step.
      - Fixed. The loop bench runs ``benches/bias.sp`` at each corner and
        prints cp_ir_dev_pct, the worst deviation of Icp R from 0.497 V at the
        corner's temperature and at -40 and 125 C, held to 10 % by the
-       project's own row icp_r_temperature in ``signoff/pll.toml``: 1.0, 3.5
-       and 0.8 % at tt, ss and ff (design runs); in sign-off ff gives no
-       value yet, because the loop bench fails there first.
+       project's own row icp_r_temperature in ``signoff/pll.toml``, with
+       the design value now 0.995 V for the 2.0 mA pump: 0.94, 3.23 and
+       0.42 % at tt, ss and ff (``loop``).
+
+3 Review of the first loop
+==============================================================================
+
+The first transistor loop was reviewed by reading its netlists, benches and
+measurement code, by a whole sign-off run and by a few single-block runs. The
+table below gives each finding with the state reached in this design step.
+Figures are from the schematic; runs are sign-off benches (``vco``, ``model``,
+``loop``, ``logic``) or design benches under ``benches/design/``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, state
+   * - L1
+     - The ring is bistable; the benches' ``.ic`` kick, even in k, let the
+       reversed mode win at ff.
+     - high
+     - Every bench starts the ring from rest through osc_en and the bias;
+       the element keeps a wanted-to-reversed gain ratio of 1.2 or more with
+       no gate resistor; order_det and the restart from rest stay as guards.
+     - ``ring_gain``: ratio 1.27 to 1.74 at tt, ss and ff, bands 0 and 15,
+       both vctrl ends. ``vco``: every point at every corner started from
+       rest in the wanted mode (each element 45 degrees late, order_det
+       low); a reversed point fails the bench. mode_start and
+       mode_start_mismatch: pending, the phases bench is not built.
+   * - L2
+     - cp_en gated the detector's clocks, so a lone high Q froze the pump on
+       through the band search.
+     - high
+     - cp_en holds both flip-flops of the pfd in reset; the and2 gates are
+       gone.
+     - ``pump_open``: with the loop opened while up is high, up stays below
+       1 mV and 5 to 10 fC reaches cpo over three cycles (the pump's own
+       capacitance following cpo). Closed.
+   * - L3
+     - vmid from a 30 kohm divider settles C1 in 29 us.
+     - high
+     - Cell vmid_buf (class-AB follower, 0.54 mA source and 0.27 mA sink at
+       0.2 V off), hold switch on C1, hold engaged from reset.
+     - ``pump_lf``: cpo, C1 and vctrl within 5 mV of vmid 0.52 to 1.12 us
+       after a rail. The model's cold start uses the measured settling.
+       Closed.
+   * - L4
+     - order_det loaded out0 and out2 alone.
+     - medium
+     - order_det on tap0 and tap2; three equal dummies put a clock or data
+       pin on every other tap.
+     - In the oscillator level. phases.spacing_err_deg: pending.
+   * - L5
+     - Buffer delay mismatch 1.45 ps sigma against 0.8 ps.
+     - high
+     - Later stages to be scaled about three times in area.
+     - Not built in this step; spacing_mismatch pending.
+   * - L6
+     - Ring gate oxides near 2.4 V at ff.
+     - medium
+     - Off bank plates lifted to 3/7 vdd from the element's own divider.
+     - Own row device_voltage (``vco.device_v_max``, 1.98 V): 1.84 V at tt,
+       1.76 V at ss, 2.09 V at ff on the gated varactor in band 15 at
+       0.45 V. Open at ff (two attempts recorded in the design notes).
+   * - L7
+     - Pump up/down mismatch never simulated; follower tails too small.
+     - medium
+     - Reference devices of twice the gate area, 200 uA follower tails,
+       make-before-break switch drive.
+     - ``pump_lock``: net charge a cycle within 20 fC at tt and at ff above
+       0.45 V; 33 to 44 fC at ss and -21 fC at ff, 0.45 V (open). Spur bench
+       under mismatch: pending.
+   * - L8
+     - The two-run route's evidence gated nothing, and its lock figure
+       measured the bench's own start.
+     - high
+     - Rows lock_count_min, lock_count_max and lock_sign; the transistor run
+       starts from the waveform's own reference crossing with the
+       oscillator tuned to 0.1 MHz; the sign is judged against the drift
+       with the pump held off.
+     - ``loop`` prints the three figures at every corner; see the datasheet.
+   * - L9
+     - The band overlap assumed a rising code.
+     - medium
+     - measure.band_figures refuses a code whose bands do not rise.
+     - tests/test_measure.py, both orders and a gap. Closed.
+   * - L10
+     - Tests that could not fail.
+     - medium
+     - Known-answer tests for the filter's delay and margin, the cycle
+       count, the measure reader and the tuning walk.
+     - tests/test_loopfilter.py, test_measure.py, test_spice.py,
+       test_vco.py; each was checked against planted slips. The margin's
+       wrap at -180 degrees, found this way, is fixed. Closed.
+   * - L11
+     - Figures that no run made; the pending list printed once.
+     - medium
+     - Every figure names its run; ``make test`` prints the list before and
+       after through two targets.
+     - README and datasheet. Closed.
+   * - L12
+     - The oscillator was written three times.
+     - medium
+     - levels/oscillator.spice (ring, buffers, equal tap loads, order_det),
+       used by pll_top and by the vco, model, noise and loop benches.
+     - Closed.
+
+4 Review of the revised plan
+==============================================================================
+
+The plan revised after the first loop was reviewed once more by reading and
+calculation. The table below gives the state of each finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, state
+   * - P1
+     - Extraction lowers the range by a few percent.
+     - high
+     - Bands re-centred on the extracted element in the layout step.
+     - ``vco`` (schematic): 2.207 to 2.647 GHz at tt, 2.106 to 2.539 GHz at
+       ss, 2.309 to 2.738 GHz at ff. The plan's 2.55 GHz at ss and 2.25 GHz
+       at ff are not reached by the schematic. The range rows stay pending
+       until the extracted element exists.
+   * - P2
+     - The monitor bench cannot fit its CPU budget as planned.
+     - high
+     - Time one conversion first.
+     - Pending, the monitor is not built.
+   * - P3
+     - The C1 precharge was missing from the cold-start budget.
+     - medium
+     - Hold engaged from reset, vmid_buf, first count 1.6 us after reset.
+     - ``model``: cold start 17.0 / 14.2 / 14.7 us at tt / ss / ff with the
+       measured hold settling; ``logic`` sweeps the band offset. Closed.
+   * - P4
+     - Margin near 55 degrees at ss with the first filter.
+     - medium
+     - Icp 2.0 mA, R1 2.36 kohm, C1 212 pF, C2 1.0 pF.
+     - ``model``: 61.8 to 66.3 degrees over the landing window at every
+       corner. Closed.
+   * - P5
+     - Mode margin at ff and repeated restarts.
+     - medium
+     - No seed and no large lag; the restart drops osc_en for 40 ns.
+     - ``ring_gain`` ratios above; the logic bench's reversed cases. The
+       phases bench rows mode_start and mode_start_mismatch: pending.

@@ -1,15 +1,19 @@
 # ============================================================================
-# decks.py : bench decks around the oscillator and the loop
+# decks.py : bench decks around the oscillator level
 # ============================================================================
-import math
 
-from .spice import ROOT
 
 REF_HZ = 100e6
 F_TARGET = 2.4e9
 DIVIDE = 24
 STEP_FREQUENCY = 1 / F_TARGET / 50     # trap, 50 steps a cycle
 OUTPUT_LOAD = "50f"
+EDGE = 50e-12
+ENABLE_AT = 0.2e-9
+# a ring that has not swung ARM_SWING above vdd by START_LIMIT did not start
+START_LIMIT = 80e-9
+ARM_SWING = 0.1
+OSCILLATOR_LEVELS = ("osc_ring.spice", "oscillator.spice")
 WAVE_OUT = "wave.txt"
 
 
@@ -28,111 +32,110 @@ def _controls(vdd, band, names=("b0", "b1", "b2", "b3")):
     return lines
 
 
-def _kick(vdd, amplitude=0.2):
-    # seed the wanted mode, ph(k+1) lagging ph(k) by 45 degrees
-    nodes = []
-    for k in range(8):
-        value = vdd + amplitude * math.cos(-math.radians(45 * k))
-        nodes.append(f"v(ph{k})={value:.4f}")
-    return ".ic " + " ".join(nodes)
+def _vctrl_source(vctrl):
+    # held through 100 ohm, so the varactors' 1.3 to 2.6 pF settle within 0.3 ns
+    return [f"vvctrl vctrl_src 0 {vctrl:.5f}", "rvctrl vctrl_src vctrl 100"]
 
 
-def oscillator_core(vdd):
-    """osc_ring, bias, eight buffers, div24 on tap0, div_load on taps 1 to 7."""
+def oscillator_core(vdd, enable_at=ENABLE_AT):
+    """The oscillator level fed by the bias, started from rest by osc_en.
+
+    tap0 carries a div_load in place of the divider and every output 50 fF,
+    so each tap and output is loaded as in pll_top. enable_at None holds
+    osc_en high from the start, for AC runs at the bias point.
+    """
     lines = [
         "vdd vdd 0 {vdd}",
-        "ven en_src 0 {vdd}",
-        "ren en_src en 1k",
-        "xbias vdd 0 en ib0 ib1 ib2 ib3 ibuf icp imon bias",
-        "xosc ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vctrl b0 b1 b2 b3 ib0 ib1 ib2 ib3 en vdd 0 osc_ring",
+        "vben bias_en_src 0 {vdd}",
+        "rben bias_en_src bias_en 1k",
+        "xbias vdd 0 bias_en ib0 ib1 ib2 ib3 ibuf icp imon bias",
+        # pump and monitor legs are not part of this bench
+        "cicp icp 0 1f",
+        "cimon imon 0 1f",
+        f"vosc osc_en_src 0 {vdd}" if enable_at is None else
+        f"vosc osc_en_src 0 pulse(0 {vdd} {enable_at:.4e} {EDGE:.4e} {EDGE:.4e} 1 2)",
+        "rosc osc_en_src osc_en 1k",
+        "xosc " + " ".join(f"out{k}" for k in range(8))
+        + " tap0 rev vctrl b0 b1 b2 b3 ib0 ib1 ib2 ib3 ibuf osc_en vdd 0 oscillator",
+        "xload0 tap0 vdd 0 div_load",
     ]
-    for k in range(8):
-        lines.append(f"xbuf{k} ph{k} ph{(k + 4) % 8} out{k} tap{k} ibuf en vdd 0 cml2cmos")
-        lines.append(f"cout{k} out{k} 0 {OUTPUT_LOAD}")
-    lines.append("xdiv tap0 div vdd 0 div24")
-    lines.append("cdiv div 0 5f")
-    for k in range(1, 8):
-        lines.append(f"xload{k} tap{k} vdd 0 div_load")
-    # the monitor's bias leg is unused until the monitor is built
-    lines.append("cimon imon 0 1f")
-    lines.append("cicp icp 0 1f")
+    lines += [f"cout{k} out{k} 0 {OUTPUT_LOAD}" for k in range(8)]
     return lines
 
 
-def oscillator(setting, band, vctrl, stop=30e-9, step=STEP_FREQUENCY,
-               save=("v(ph0)", "v(ph4)")):
+def oscillator_runs(setting, points, after, save, outputs, step=STEP_FREQUENCY,
+                    start_limit=START_LIMIT):
+    """Transients of the oscillator from rest, one for each (band, vctrl) point.
+
+    Each run pauses when ph0 first rises ARM_SWING above vdd and then goes on
+    for `after` seconds; a ring that never gets there ends at start_limit.
+    Run k writes outputs[k]. One deck holds every run, so the netlist is read
+    once; each tran starts again from its own operating point.
+    """
     from .spice import prolog
     vdd = setting["vdd"]
-    lines = [f"* oscillator at band {band}, vctrl {vctrl:.4f} V",
-             prolog(setting, levels=("osc_ring.spice", "div24.spice"))]
+    band, vctrl = points[0]
+    lines = [f"* oscillator from rest, {len(points)} runs from band {band}, vctrl {vctrl:.4f} V",
+             prolog(setting, levels=OSCILLATOR_LEVELS)]
     lines += oscillator_core(vdd)
     lines += _controls(vdd, band)
-    lines += [f"vvctrl vctrl 0 {vctrl:.5f}", _kick(vdd),
-              ".option method=trap",
+    lines += _vctrl_source(vctrl)
+    lines += [".option method=trap klu",
               ".save " + " ".join(save),
               ".control",
-              "set wr_singlescale", "set wr_vecnames",
-              f"tran {step:.4e} {stop:.4e} 0 {step:.4e}",
-              f"wrdata {WAVE_OUT} " + " ".join(save),
-              ".endc", ".end", ""]
+              "set wr_singlescale", "set wr_vecnames"]
+    for (band, vctrl), output in zip(points, outputs):
+        lines += [f"* band {band}, vctrl {vctrl:.5f} V"]
+        lines += [f"alter vb{bit} dc = {vdd if value else 0}"
+                  for bit, value in enumerate(band_bits(band))]
+        lines += [f"alter vvctrl dc = {vctrl:.5f}",
+                  f"stop when v(xosc.ph0) > {vdd + ARM_SWING:.4f}",
+                  f"tran {step:.4e} {start_limit + after:.4e} 0 {step:.4e}",
+                  "let armed = time[length(time) - 1]",
+                  f"let finish = armed + {after:.4e}",
+                  # the first condition still holds, so it is cleared before the second
+                  "delete all",
+                  "stop when time > $&finish",
+                  "resume",
+                  f"wrdata {output} " + " ".join(save),
+                  "delete all",
+                  "destroy all"]
+    lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def _analysis(ics, save, step, stop):
-    lines = [".ic " + " ".join(f"v({net})={value:.6f}" for net, value in ics.items()),
-             ".option method=trap",
-             ".save " + " ".join(save),
-             ".control",
-             "set wr_singlescale", "set wr_vecnames",
-             f"tran {step:.4e} {stop:.4e} 0 {step:.4e}",
-             f"wrdata {WAVE_OUT} " + " ".join(save)]
-    return lines + [".endc", ".end", ""]
+def oscillator(setting, band, vctrl, after, save, step=STEP_FREQUENCY, start_limit=START_LIMIT):
+    """One run of oscillator_runs, written to WAVE_OUT."""
+    return oscillator_runs(setting, [(band, vctrl)], after, save, [WAVE_OUT], step, start_limit)
 
 
-def loop(setting, band, vctrl, stop, ref_delay, enable_at, initial=None, step=STEP_FREQUENCY,
-         save=("v(ref)", "v(div)", "v(vctrl)", "i(vdd)")):
-    """Whole transistor loop of benches/loop.sp from a preset band and vctrl.
-
-    The pump is enabled at enable_at, so until then the oscillator runs with
-    the loop open. initial maps nets to .ic values.
-    """
-    from .spice import prolog
-    vdd = setting["vdd"]
-    bits = " ".join(f"bit{index}={bit}" for index, bit in enumerate(band_bits(band)))
-    lines = [f"* whole loop at band {band}, vctrl {vctrl:.4f} V",
-             prolog(setting, levels=("osc_ring.spice", "div24.spice", "oscillator.spice", "pll_top.spice")),
-             f".param {bits} ref_delay={ref_delay:.6e} enable_at={enable_at:.6e}",
-             f".include {ROOT / 'benches' / 'loop.sp'}"]
-    ics = {f"xpll.ph{k}": vdd + 0.2 * math.cos(-math.radians(45 * k)) for k in range(8)}
-    ics["vctrl"] = vctrl
-    ics.update(initial or {})
-    return "\n".join(lines + _analysis(ics, save, step, stop))
-
-
-def behavioural_loop(setting, fit, c_vctrl, vctrl, stop, ref_delay, enable_at, theta0=0.0,
-                     initial=None, step=20e-12, save=("v(ref)", "v(div)", "v(vctrl)")):
-    """Settling run of benches/loop_settling.sp with the fitted oscillator.
-
-    fit holds (v0, f0, k1, k2) and c_vctrl is the varactors' capacitance.
-    """
-    from .spice import prolog
-    v0, f0, k1, k2 = fit
-    lines = [f"* settling run, behavioural oscillator, vctrl {vctrl:.4f} V",
-             prolog(setting),
-             f".param v0={v0:.6f} f0={f0:.6e} k1={k1:.6e} k2={k2:.6e} cvar={c_vctrl:.4e}",
-             f".param ref_delay={ref_delay:.6e} enable_at={enable_at:.6e}",
-             f".include {ROOT / 'benches' / 'loop_settling.sp'}"]
-    ics = {"vctrl": vctrl, "cpo": vctrl, "theta": theta0}
-    ics.update(initial or {})
-    return "\n".join(lines + _analysis(ics, save, step, stop))
+def _element_loads():
+    """One element's outputs p and n loaded as in the ring, with the bias's other loads."""
+    lines = ["xcoil p n vdd coil_pi",
+             "xnext p n q r vctrl b0 b1 b2 b3 ib1 en vdd 0 ring_element",
+             "xcoil1 q r vdd coil_pi",
+             # idle elements keep the bias's own load on ib2 and ib3
+             "xidle2 vdd vdd q2 r2 vctrl b0 b1 b2 b3 ib2 en vdd 0 ring_element",
+             "xcoil2 q2 r2 vdd coil_pi",
+             "xidle3 vdd vdd q3 r3 vctrl b0 b1 b2 b3 ib3 en vdd 0 ring_element",
+             "xcoil3 q3 r3 vdd coil_pi",
+             "xbuf0 p n out0 tap0 ibuf en vdd 0 cml2cmos",
+             "xbuf4 n p out4 tap4 ibuf en vdd 0 cml2cmos"]
+    # the other six buffers share ibuf, inputs at the tank level
+    for k in (1, 2, 3, 5, 6, 7):
+        lines.append(f"xbuf{k} vdd vdd out{k} tap{k} ibuf en vdd 0 cml2cmos")
+    for k in range(8):
+        lines += [f"cout{k} out{k} 0 {OUTPUT_LOAD}", f"xload{k} tap{k} vdd 0 div_load"]
+    # wire load, phase nets and crossing as in osc_ring
+    lines += ["cwp p 0 15f", "cwn n 0 15f", "cx p n 1f", "cwv vctrl 0 20f"]
+    return lines
 
 
-def tank(setting, band, vctrl, start=1.6e9, stop=3.2e9, points=1601):
+def tank(setting, band, vctrl, start=1.6e9, stop=3.4e9, points=1801):
     """AC impedance of one element's tank at its bias point, loaded as in the ring.
 
     The element's inputs sit at the tank's DC level, so its pair adds only its
-    own capacitance and output conductance. The next element's pair and two
-    buffers load each output, as in the ring.
+    own capacitance and output conductance.
     """
     from .spice import prolog
     vdd = setting["vdd"]
@@ -141,20 +144,12 @@ def tank(setting, band, vctrl, start=1.6e9, stop=3.2e9, points=1601):
              "vdd vdd 0 {vdd}",
              "ven en_src 0 {vdd}", "ren en_src en 1k",
              "xbias vdd 0 en ib0 ib1 ib2 ib3 ibuf icp imon bias",
-             "cimon imon 0 1f", "cicp icp 0 1f", "cib2 ib2 0 1f", "cib3 ib3 0 1f",
-             "xdut vdd vdd p n vctrl b0 b1 b2 b3 ib0 en vdd 0 ring_element",
-             "xcoil p n vdd coil_pi",
-             "xnext p n q r vctrl b0 b1 b2 b3 ib1 en vdd 0 ring_element",
-             "xcoil2 q r vdd coil_pi",
-             "xbufp p n outp tapp ibuf en vdd 0 cml2cmos",
-             "xbufn n p outn tapn ibuf en vdd 0 cml2cmos",
-             f"coutp outp 0 {OUTPUT_LOAD}", f"coutn outn 0 {OUTPUT_LOAD}",
-             "xloadp tapp vdd 0 div_load", "xloadn tapn vdd 0 div_load",
-             # the other six buffers of ib_buf, idle, keep its current share
-             "rbuf ibuf 0 2.2k"]
+             "cimon imon 0 1f", "cicp icp 0 1f",
+             "xdut vdd vdd p n vctrl b0 b1 b2 b3 ib0 en vdd 0 ring_element"]
+    lines += _element_loads()
     lines += _controls(vdd, band)
-    lines += [f"vvctrl vctrl 0 {vctrl:.5f}",
-              "iinj n p dc 0 ac 1",
+    lines += _vctrl_source(vctrl)
+    lines += ["iinj n p dc 0 ac 1",
               ".control",
               f"ac lin {points} {start:.4e} {stop:.4e}",
               "let z = mag(v(p)-v(n))",
@@ -169,8 +164,8 @@ def vctrl_load(setting, band, vctrl, frequency=1e6):
     from .spice import prolog
     vdd = setting["vdd"]
     lines = [f"* vctrl load at band {band}, vctrl {vctrl:.4f} V",
-             prolog(setting, levels=("osc_ring.spice", "div24.spice"))]
-    lines += oscillator_core(vdd)
+             prolog(setting, levels=OSCILLATOR_LEVELS)]
+    lines += oscillator_core(vdd, enable_at=None)
     lines += _controls(vdd, band)
     lines += [f"vvctrl vctrl 0 dc {vctrl:.5f} ac 1",
               ".control",

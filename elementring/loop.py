@@ -1,209 +1,416 @@
 # ============================================================================
-# loop.py : whole loop on transistors at one corner
+# loop.py : loop bench, two-run route and whole transistor loop
 # ============================================================================
-"""Loop bench.
-
-Route "full" runs the whole transistor loop from the preset band and vctrl
-with the reference 0.5 ns ahead until it has settled. Route "two-run" stands
-in for a whole loop that runs too long: a settling run with a behavioural
-oscillator and divider fitted to the oscillator runs at the corner (bias,
-detector, pump and filter on transistors), then ten reference cycles on
-transistors alone, started in lock.
-"""
 import argparse
 import json
-import resource
+import math
 import sys
 import time
 
 import numpy as np
 
-from . import decks, measure, spice, vco
+from . import decks, loopdecks, measure, model, modelbench, spice, vco
 
-PHASE_ERROR = 0.5e-9
-OPEN_RUN = 60e-9
-SETTLE_RUN = 0.5e-6
-BEHAVIOURAL_RUN = 1.5e-6
-LOCK_CYCLES = 10
-# extra reference lead of the transistor run, towards zero error, so its
-# first cycles show the direction of the pump's correction
-NUDGE = 15e-12
-# internal net of lf that holds charge
-LF_NODES = ("zero",)
+TARGET         = decks.F_TARGET
+PERIOD         = 1 / decks.REF_HZ
+TOLERANCE      = 0.1e6
+STEP           = PERIOD / 12
+PHASE_ERROR    = 0.5e-9
+# A larger set error charges C1 and leaves a tail of about 1 us, which the
+# settling run cannot afford before its step. The behavioural divider's kit
+# buffer adds 70 to 125 ps over the corners, so the run starts that far from lock.
+SETTLING_ERROR = 0.0
+
+# cycles of each segment
+LOCK_CYCLES    = 10
+STEP_CYCLES    = 9
+SETTLE_CYCLES  = 60
+SETTLING_AFTER = 80
+FULL_CYCLES    = 150
+# the settling run counts as settled when its last ten errors lie this close
+SETTLED_SPREAD = 2e-12
+
+# After a start from rest the ring's bank plates and vctrl settle for about
+# 45 ns, so the open-loop drift is read from 45 ns and the loop closes after 60 ns.
+RING_SETTLED   = 45e-9
+PROBE          = 58e-9
+
 SAVE = ("v(ref)", "v(div)", "v(vctrl)", "v(xpll.cpo)", "v(xpll.xlf.zero)", "i(vdd)") \
     + tuple(f"v(out{k})" for k in range(8))
+SETTLING_SAVE = ("v(ref)", "v(div)", "v(vctrl)", "v(cpo)", "v(xlf.zero)")
 
 
-def _cpu():
-    return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+class LoopError(measure.MeasureError):
+    pass
 
 
-def divider_edges(setting, band, vctrl, initial):
-    """Divider rising edges of the open loop from the preset state."""
-    folder = setting["dir"] / "open"
-    deck = decks.loop(setting, band, vctrl, OPEN_RUN, ref_delay=1e-9, enable_at=1.0,
-                      initial=initial)
-    spice.run(deck, folder)
-    wave = spice.read_table(folder / decks.WAVE_OUT)
-    edges = measure.crossings(wave["time"], wave["v(div)"], setting["vdd"] / 2, "rise")
-    edges = edges[edges > 25e-9]
-    if edges.size < 2:
-        raise measure.MeasureError("the open loop gave no divider edge after 25 ns")
-    return edges
+class Clock:
+    def __init__(self):
+        self.last = spice.cpu_seconds()
+
+    def lap(self, name):
+        now = spice.cpu_seconds()
+        print(f"# {name}: {now - self.last:.0f} s of CPU", flush=True)
+        self.last = now
 
 
-def transistor_run(setting, band, vctrl, initial, error, length, name):
-    """Transistor loop, enabled with the divider `error` seconds after the reference."""
-    period = 1 / decks.REF_HZ
-    align = divider_edges(setting, band, vctrl, initial)[0]
-    deck = decks.loop(setting, band, vctrl, align + length, ref_delay=np.mod(align - error, period),
-                      enable_at=align - 3e-9, initial=initial, save=SAVE)
-    folder = setting["dir"] / name
-    spice.run(deck, folder)
-    return spice.read_table(folder / decks.WAVE_OUT), align
+# ----------------------------------------------------------------------------
+# arithmetic of the bench
+# ----------------------------------------------------------------------------
+
+def _series(values, name, least=1):
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size < least:
+        raise LoopError(f"{name}: {values.size} values, {least} needed")
+    if not np.all(np.isfinite(values)):
+        raise LoopError(f"{name} holds NaN or infinity")
+    return values
+
+
+def step_error_pct(measured, predicted, step):
+    """Worst difference between two responses to a step, in percent of the step.
+
+    measured and predicted are divider-minus-reference times at the same
+    reference edges after the step.
+    """
+    measured = _series(measured, "measured response", 2)
+    predicted = _series(predicted, "model response", 2)
+    if measured.size != predicted.size:
+        raise LoopError(f"{measured.size} measured edges against {predicted.size} from the model")
+    if not (math.isfinite(step) and step != 0):
+        raise LoopError(f"step {step!r} cannot scale the error")
+    return float(np.max(np.abs(measured - predicted)) / abs(step) * 100)
+
+
+def drift_per_cycle(div_edges, period=PERIOD):
+    """Change of divider-minus-reference time a reference cycle, pump held off."""
+    edges = _series(div_edges, "open-loop divider edges", 2)
+    intervals = np.diff(edges)
+    if np.any(intervals <= 0) or np.any(np.abs(intervals - period) > 0.1 * period):
+        raise LoopError("open-loop divider edges are not one reference period apart")
+    return float(np.mean(intervals) - period)
+
+
+def correction_sign(errors, drift):
+    """1 when a set phase error shrinks by more than the open-loop drift would move it.
+
+    errors holds divider-minus-reference times relative to the locked value,
+    from the first edge with the set error on; drift is the open-loop change
+    a reference cycle.
+    """
+    errors = _series(errors, "errors after the set error", 2)
+    if not math.isfinite(drift):
+        raise LoopError("drift is not a number")
+    if errors[0] == 0:
+        raise LoopError("no set phase error to correct")
+    reduction = (errors[0] - errors[-1]) * np.sign(errors[0])
+    return int(reduction > abs(drift) * (errors.size - 1))
+
+
+# ----------------------------------------------------------------------------
+# waveform readings
+# ----------------------------------------------------------------------------
+
+def edge_errors(wave, level, first, count):
+    """Reference edges and divider-minus-reference times from the edge at `first` on."""
+    t = wave["time"]
+    ref, errors = measure.phase_errors(t, wave["v(ref)"], wave["v(div)"], level)
+    start = int(np.searchsorted(ref, first - 1e-12))
+    if ref.size < start + count:
+        raise LoopError(f"{ref.size - start} reference edges after {first * 1e9:.2f} ns, {count} needed")
+    ref, errors = ref[start:start + count], errors[start:start + count]
+    if abs(ref[0] - first) > 0.2e-9:
+        raise LoopError(f"first reference edge at {ref[0] * 1e9:.3f} ns, expected {first * 1e9:.3f} ns")
+    return ref, errors
+
+
+def values_at(wave, nets, when):
+    return {net: float(np.interp(when, wave["time"], wave[f"v({net})"])) for net in nets}
+
+
+def time_mean(t, v, start, stop):
+    inside = (t > start) & (t < stop)
+    grid = np.concatenate(([start], t[inside], [stop]))
+    values = np.interp(grid, t, v)
+    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(grid)) / (stop - start))
 
 
 def locked_figures(setting, wave, start, stop):
     vdd = setting["vdd"]
     t = wave["time"]
-    window = (t >= start) & (t <= stop)
     spacing = measure.spacings(t, [wave[f"v(out{k})"] for k in range(8)], vdd / 2, start, stop)
+    counts = measure.cycle_counts(t, wave["v(ref)"], wave["v(out0)"], vdd / 2, start - 1e-12, stop + 1e-12)
     return {
+        "cycles_per_ref_min": int(counts.min()),
+        "cycles_per_ref_max": int(counts.max()),
         "power_mw": measure.average_power(t, wave["i(vdd)"], vdd, start, stop) * 1e3,
-        "vctrl_v": float(np.mean(wave["v(vctrl)"][window])),
+        "vctrl_v": time_mean(t, wave["v(vctrl)"], start, stop),
         "out_spacing_err_deg": float(np.max(np.abs(spacing - 45))),
-        "out0_early_deg": float((spacing[0] - spacing[7]) / 2),
     }
 
 
-def cycle_counts(wave, vdd, start, stop):
-    """Oscillator cycles (out0 rising edges) in each reference cycle of the window."""
-    t = wave["time"]
-    ref = measure.crossings(t, wave["v(ref)"], vdd / 2, "rise")
-    ref = ref[(ref >= start - 1e-12) & (ref <= stop)]
-    out = measure.crossings(t, wave["v(out0)"], vdd / 2, "rise")
-    if ref.size < 2:
-        raise measure.MeasureError("fewer than two reference edges in the window")
-    return np.array([np.count_nonzero((out >= a) & (out < b)) for a, b in zip(ref[:-1], ref[1:])])
+# ----------------------------------------------------------------------------
+# oscillator fit
+# ----------------------------------------------------------------------------
+
+def oscillator_fit(points, vctrl, frequency):
+    """f = f0 + k1 (v - vctrl) + k2 (v - vctrl)^2, shaped by the band's points, f0 at vctrl."""
+    volts = np.array([p[0] for p in points])
+    freqs = np.array([p[1] for p in points])
+    if volts.size < 3:
+        raise LoopError(f"{volts.size} tuning points, three needed")
+    k2, k1, _ = np.polyfit(volts - vctrl, freqs, 2)
+    return vctrl, frequency, k1, k2
+
+
+def fitted(fit, v):
+    v0, f0, k1, k2 = fit
+    return f0 + k1 * (v - v0) + k2 * (v - v0) ** 2
+
+
+# ----------------------------------------------------------------------------
+# model
+# ----------------------------------------------------------------------------
+
+def model_params(setting, band, vctrl, points, c_vctrl):
+    """The model's parameters at the corner, from the model bench's block runs.
+
+    Start and bias times do not enter a run started from set_state, so they
+    are left at zero.
+    """
+    pump, filter_values, hold, window = modelbench.pump_blocks(setting)
+    charge = pump.charge(setting, vctrl)
+    compliance = modelbench.pump_compliance(setting)
+    # the step's long pulses take the charge that a lone pulse delivers
+    pulses = modelbench.pump_pulses(setting, vctrl, c_vctrl, filter_values["c_cpo"])
+    return model.Params(
+        setting["name"], tuning={band: points}, icp_up=charge["icp_up"], icp_dn=charge["icp_dn"],
+        q_net=charge["q_net"], t_reset=charge["t_reset"],
+        filter={key: filter_values[key] for key in model.FILTER_KEYS}, c_vctrl=c_vctrl,
+        c_cpo=filter_values["c_cpo"], vmid=hold["vmid"], hold_tau=modelbench.hold_constant(hold),
+        window=window, t_start=0.0, t_bias=0.0, supply=setting["vdd"], band_tuned=band,
+        vctrl_tuned=vctrl, pump_iv=compliance, pump_pulse=pulses)
+
+
+def model_step(params, band, state, step, cycles, band_offset_hz=0.0):
+    """The model's divider-minus-reference times at the `cycles` edges after a step.
+
+    state holds cpo, c1, vctrl and phase_error at the last reference edge
+    before the step.
+    """
+    plant = model.Plant(params, band_offset_hz=band_offset_hz)
+    plant.set_state(state["cpo"], state["c1"], state["vctrl"], state["phase_error"], band=band)
+    plant.cycle(band, hold=False, cp_en=True, osc_en=True)
+    plant.step_reference(step)
+    errors = [plant.cycle(band, hold=False, cp_en=True, osc_en=True).phase_error for _ in range(cycles)]
+    return _series(errors, "model response", cycles)
+
+
+# ----------------------------------------------------------------------------
+# settling run
+# ----------------------------------------------------------------------------
+
+def settling(setting, fit, c_vctrl, clock):
+    """Settling run from SETTLING_ERROR, then the step: figures, settled state and edges."""
+    vdd = setting["vdd"]
+    v0 = fit[0]
+    first_ref = 1e-9
+    deck = loopdecks.behavioural_loop(setting, fit, c_vctrl, {"vctrl": v0, "cpo": v0, "xlf.zero": v0},
+                                      SETTLING_ERROR, SETTLE_CYCLES, STEP, SETTLING_AFTER, SETTLING_SAVE,
+                                      first_ref=first_ref)
+    folder = setting["dir"] / "settling"
+    spice.run(deck, folder)
+    clock.lap("settling run")
+    wave = spice.read_table(folder / decks.WAVE_OUT)
+
+    ref, errors = edge_errors(wave, vdd / 2, first_ref, SETTLE_CYCLES + 1 + SETTLING_AFTER)
+    before = errors[SETTLE_CYCLES - LOCK_CYCLES + 1:SETTLE_CYCLES + 1]
+    if np.ptp(before) > SETTLED_SPREAD:
+        raise LoopError(f"the settling run moved {np.ptp(before) * 1e12:.2f} ps in its last ten cycles")
+    nets = values_at(wave, ("cpo", "xlf.zero", "vctrl"), ref[SETTLE_CYCLES])
+    state = {"cpo": nets["cpo"], "c1": nets["xlf.zero"], "vctrl": nets["vctrl"],
+             "phase_error": float(errors[SETTLE_CYCLES])}
+    mean_cpo = time_mean(wave["time"], wave["v(cpo)"], ref[SETTLE_CYCLES - LOCK_CYCLES], ref[SETTLE_CYCLES])
+    figures = {"settling_lock_err_ps": float(np.max(np.abs(before))) * 1e12,
+               "settling_offset_ps": state["phase_error"] * 1e12,
+               "settling_vctrl_v": state["vctrl"],
+               "settling_c1_excess_mv": (state["c1"] - mean_cpo) * 1e3}
+    return figures, state, mean_cpo, (wave, ref, errors)
+
+
+# ----------------------------------------------------------------------------
+# transistor run
+# ----------------------------------------------------------------------------
+
+def transistor(setting, band, charges, schedule, name, clock):
+    """Whole transistor loop; the wave, the first closed reference edge and the printed times."""
+    folder = setting["dir"] / name
+    spice.run(loopdecks.transistor_loop(setting, band, charges, schedule, SAVE), folder)
+    clock.lap(f"transistor run {name}")
+    printed = spice.measures((folder / "run.log").read_text(), ["ref_lag", "closes", "ref_td"])
+    wave = spice.read_table(folder / decks.WAVE_OUT)
+    # the waveform's own crossing, which lags the source's delay
+    ref = measure.crossings(wave["time"], wave["v(ref)"], setting["vdd"] / 2, "rise")
+    after = ref[ref >= printed["ref_td"]]
+    if after.size == 0 or after[0] - printed["ref_td"] > 0.1e-9:
+        raise LoopError("no reference crossing where the loop was closed")
+    return wave, float(after[0]), printed
+
+
+def two_run(setting, band, vctrl_tuned, frequency, table, clock, values):
+    """Both runs and their comparison with the model; figures go into values as they come."""
+    level = setting["vdd"] / 2
+
+    # behavioural oscillator through the tuned point
+    points = modelbench.merge_points(table[band], (vctrl_tuned, frequency))
+    fit = oscillator_fit(points, vctrl_tuned, frequency)
+    c_vctrl = modelbench.varactor_load(setting, band, vctrl_tuned)
+    values["fit_kvco_mhz_per_v"] = fit[2] / 1e6
+    values["c_vctrl_pf"] = c_vctrl * 1e12
+
+    figures, state, mean_cpo, settling_data = settling(setting, fit, c_vctrl, clock)
+    values.update(figures)
+
+    # transistor run, started in lock with the settled charges and offset
+    # C1 still drains through R1 in the settling run's slow tail, so it starts
+    # at the mean of cpo, where it settles and where the oscillator is locked.
+    charges = {"vctrl": state["vctrl"], "xpll.cpo": state["cpo"], "xpll.xlf.zero": mean_cpo}
+    schedule = loopdecks.Schedule(probe=PROBE, cycles=LOCK_CYCLES, offset=state["phase_error"],
+                                  step=STEP, after=STEP_CYCLES)
+    wave, first, printed = transistor(setting, band, charges, schedule, "locked", clock)
+    ref, errors = edge_errors(wave, level, first, LOCK_CYCLES + 1 + STEP_CYCLES)
+    values["start_err_ps"] = errors[0] * 1e12
+    values["lock_err_ps"] = float(np.max(np.abs(errors[1:LOCK_CYCLES + 1]))) * 1e12
+    values.update(locked_figures(setting, wave, ref[0], ref[LOCK_CYCLES]))
+    values["vctrl_offset_v"] = values["vctrl_v"] - vctrl_tuned
+
+    # open-loop drift from the divider edges before the pump acts
+    div = measure.crossings(wave["time"], wave["v(div)"], level, "rise")
+    drift = drift_per_cycle(div[(div >= RING_SETTLED) & (div <= printed["closes"] + 1e-12)])
+    values["open_drift_ps_per_cycle"] = drift * 1e12
+    values["open_freq_err_mhz"] = -drift / PERIOD * TARGET / 1e6
+    locked = errors[LOCK_CYCLES]
+    measured = errors[LOCK_CYCLES + 1:]
+    values["correction_sign"] = correction_sign(measured - locked, drift)
+
+    # the model at the corner
+    params = model_params(setting, band, vctrl_tuned, points, c_vctrl)
+    clock.lap("block runs for the model")
+    values["q_net_fc"] = params.q_net * 1e15
+    for width, q_up, q_dn in params.pump_pulse:
+        print(f"# lone pulse of {width * 1e12:.0f} ps from lock: up {q_up * 1e12:.3f} pC, "
+              f"down {q_dn * 1e12:.3f} pC", flush=True)
+    curve = model.Curve(params.tuning[band])
+
+    # settling run's step, the model's band moved onto the fitted oscillator
+    _, s_ref, s_errors = settling_data
+    offset = fitted(fit, state["vctrl"]) - curve(state["vctrl"])
+    s_predicted = model_step(params, band, state, STEP, SETTLING_AFTER, offset)
+    values["settling_step_err_pct"] = step_error_pct(s_errors[SETTLE_CYCLES + 1:], s_predicted, STEP)
+
+    # transistor run's step, the model's band moved onto the locked vctrl
+    nets = values_at(wave, ("xpll.cpo", "xpll.xlf.zero", "vctrl"), ref[LOCK_CYCLES])
+    start = {"cpo": nets["xpll.cpo"], "c1": nets["xpll.xlf.zero"], "vctrl": nets["vctrl"],
+             "phase_error": float(locked)}
+    offset = TARGET - curve(values["vctrl_v"])
+    predicted = model_step(params, band, start, STEP, STEP_CYCLES, offset)
+    values["transistor_step_err_pct"] = step_error_pct(measured, predicted, STEP)
+    values["model_step_err_pct"] = max(values["settling_step_err_pct"],
+                                       values["transistor_step_err_pct"])
+    return settling_data + (s_predicted,), (wave, ref, errors, predicted)
 
 
 # ----------------------------------------------------------------------------
 # route full
 # ----------------------------------------------------------------------------
 
-def full(setting, band, vctrl):
-    initial = {"xpll.cpo": vctrl, **{f"xpll.xlf.{net}": vctrl for net in LF_NODES}}
-    started = _cpu()
-    wave, align = transistor_run(setting, band, vctrl, initial, PHASE_ERROR, SETTLE_RUN, "closed")
-    values = {"cpu_s": _cpu() - started}
-    t = wave["time"]
-    stop = t[-1]
-    start = stop - LOCK_CYCLES / decks.REF_HZ
-    values["lock_err_ps"] = measure.lock_error(t, wave["v(ref)"], wave["v(div)"],
-                                               setting["vdd"] / 2, LOCK_CYCLES) * 1e12
-    values.update(locked_figures(setting, wave, start, stop))
+def full(setting, band, vctrl, clock, values):
+    level = setting["vdd"] / 2
+    charges = {"vctrl": vctrl, "xpll.cpo": vctrl, "xpll.xlf.zero": vctrl}
+    schedule = loopdecks.Schedule(probe=PROBE, cycles=FULL_CYCLES, offset=PHASE_ERROR)
+    wave, first, _ = transistor(setting, band, charges, schedule, "closed", clock)
+    ref, errors = edge_errors(wave, level, first, FULL_CYCLES + 1)
+    values["start_err_ps"] = errors[0] * 1e12
+    values["lock_err_ps"] = float(np.max(np.abs(errors[-LOCK_CYCLES:]))) * 1e12
+    values.update(locked_figures(setting, wave, ref[-LOCK_CYCLES - 1], ref[-1]))
     values["vctrl_offset_v"] = values["vctrl_v"] - vctrl
-    return values, wave, align
+    return wave, ref, errors
 
 
 # ----------------------------------------------------------------------------
-# route two-run
+# plots
 # ----------------------------------------------------------------------------
 
-def oscillator_fit(setting, band, table, vctrl, frequency):
-    points = sorted(table[band] + [(vctrl, frequency)])
-    volts = np.array([p[0] for p in points])
-    freqs = np.array([p[1] for p in points])
-    k2, k1, f0 = np.polyfit(volts - vctrl, freqs, 2)
-    folder = setting["dir"] / "vctrl_load"
-    spice.run(decks.vctrl_load(setting, band, vctrl), folder)
-    c_var = spice.measures((folder / "run.log").read_text(), ["c_vctrl"])["c_vctrl"]
-    return (vctrl, f0, k1, k2), c_var
-
-
-def behavioural(setting, fit, c_var):
-    """Settling run with the fitted oscillator and divider, from a 0.5 ns error."""
-    vctrl, f0, _, _ = fit
-    first_ref = 1e-9
-    # divider edges fall on whole turns of theta, so start it PHASE_ERROR late
-    theta0 = 1 - (first_ref + PHASE_ERROR) * f0 / decks.DIVIDE
-    deck = decks.behavioural_loop(setting, fit, c_var, vctrl, BEHAVIOURAL_RUN, ref_delay=first_ref,
-                                  enable_at=0.2e-9, theta0=theta0,
-                                  save=("v(ref)", "v(div)", "v(vctrl)", "v(cpo)", "v(xlf.zero)"))
-    folder = setting["dir"] / "settling"
-    spice.run(deck, folder)
-    return spice.read_table(folder / decks.WAVE_OUT)
-
-
-def two_run(setting, band, vctrl, table, frequency):
-    vdd = setting["vdd"]
-    period = 1 / decks.REF_HZ
-    values = {}
-    started = _cpu()
-
-    fit, c_var = oscillator_fit(setting, band, table, vctrl, frequency)
-    values["fit_kvco_mhz_per_v"] = fit[2] / 1e6
-    values["fit_c_vctrl_pf"] = c_var * 1e12
-    settle = behavioural(setting, fit, c_var)
-    t = settle["time"]
-    values["settling_lock_err_ps"] = measure.lock_error(t, settle["v(ref)"], settle["v(div)"],
-                                                        vdd / 2, LOCK_CYCLES) * 1e12
-    _, errors = measure.phase_errors(t, settle["v(ref)"], settle["v(div)"], vdd / 2)
-    offset = float(np.mean(errors[-LOCK_CYCLES:]))
-    tail = t >= t[-1] - LOCK_CYCLES * period
-    held = {net: float(np.mean(settle[f"v({net})"][tail])) for net in ("vctrl", "cpo", "xlf.zero")}
-    values["settling_vctrl_v"] = held["vctrl"]
-    values["settling_offset_ps"] = offset * 1e12
-
-    # transistor run, started in lock with the settled charges and offset
-    initial = {"xpll.cpo": held["cpo"], "xpll.xlf.zero": held["xlf.zero"]}
-    nudge = NUDGE if offset < 0 else -NUDGE
-    wave, align = transistor_run(setting, band, held["vctrl"], initial, offset + nudge,
-                                 (LOCK_CYCLES - 0.5) * period, "locked")
-    t = wave["time"]
-    stop = t[-1]
-    start = align - 1e-12
-    values["transistor_lock_err_ps"] = measure.lock_error(t, wave["v(ref)"], wave["v(div)"],
-                                                          vdd / 2, LOCK_CYCLES) * 1e12
-    counts = cycle_counts(wave, vdd, start, stop)
-    values["count_min"] = int(counts.min())
-    values["count_max"] = int(counts.max())
-    ref_edges, errors = measure.phase_errors(t, wave["v(ref)"], wave["v(div)"], vdd / 2)
-    errors = errors[ref_edges >= start]
-    # the nudge must shrink, so the pump corrects in the right direction
-    values["correction_right"] = int(abs(errors[-1] - offset) < 0.7 * abs(errors[0] - offset))
-    values["first_error_ps"] = errors[0] * 1e12
-    values["last_error_ps"] = errors[-1] * 1e12
-    values.update(locked_figures(setting, wave, start, stop))
-    values["vctrl_offset_v"] = values["vctrl_v"] - vctrl
-    values["lock_err_ps"] = max(values["settling_lock_err_ps"], values["transistor_lock_err_ps"])
-    values["cpu_s"] = _cpu() - started
-    return values, settle
-
-
-# ----------------------------------------------------------------------------
-# plot
-# ----------------------------------------------------------------------------
-
-def plot(wave, align, corner, title, path):
+def _axes(rows):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
+    figure, axes = plt.subplots(rows, 1, figsize=(7, 2.4 * rows))
+    return plt, figure, axes
+
+
+def plot_two_run(corner, settling_data, transistor_data, path):
+    plt, figure, (top, middle, bottom) = _axes(3)
+    wave, ref, errors, predicted = settling_data
+    begin = ref[0]
+    top.plot((ref - begin) * 1e6, errors * 1e12, ".-", ms=2, lw=0.6, label="settling run")
+    top.plot((ref[SETTLE_CYCLES + 1:] - begin) * 1e6, predicted * 1e12, lw=0.8, label="model")
+    top.set_xlabel("time after the first reference edge (us)")
+    top.set_title(f"Settling run, behavioural oscillator, transistor pump, at {corner}", fontsize=9)
+
+    wave, ref, errors, predicted = transistor_data
+    cycles = np.arange(errors.size)
+    middle.plot(cycles[:LOCK_CYCLES + 1], errors[:LOCK_CYCLES + 1] * 1e12, "o-", ms=3, lw=0.8)
+    for limit in (-50, 50):
+        middle.axhline(limit, color="r", lw=0.6, ls="--")
+    reach = max(60.0, 1.2 * float(np.max(np.abs(errors[:LOCK_CYCLES + 1]))) * 1e12)
+    middle.set_ylim(-reach, reach)
+    middle.set_xlabel("reference cycle of the transistor run")
+    middle.set_title("Transistor run in lock (limit 50 ps dashed)", fontsize=9)
+
+    bottom.plot(cycles[LOCK_CYCLES:], errors[LOCK_CYCLES:] * 1e12, "o-", ms=3, lw=0.8, label="transistors")
+    bottom.plot(cycles[LOCK_CYCLES + 1:], predicted * 1e12, "s--", ms=3, lw=0.8, label="model")
+    bottom.set_xlabel("reference cycle of the transistor run")
+    bottom.set_title("30 degree reference step, transistors and model", fontsize=9)
+    for axis in (top, middle, bottom):
+        axis.set_ylabel("div - ref (ps)")
+        axis.grid(alpha=0.3)
+    top.legend(fontsize=8)
+    bottom.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+    plt.close(figure)
+
+
+def plot_full(corner, data, path):
+    plt, figure, (top, middle, bottom) = _axes(3)
+    wave, ref, errors = data
     t = wave["time"]
-    ref_edges, error = measure.phase_errors(t, wave["v(ref)"], wave["v(div)"], 0.9)
-    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True)
-    top.plot((t - align) * 1e6, wave["v(vctrl)"], lw=0.8)
+    top.plot((t - ref[0]) * 1e6, wave["v(vctrl)"], lw=0.8)
     top.set_ylabel("vctrl (V)")
-    keep = ref_edges > align - 10e-9
-    bottom.plot((ref_edges[keep] - align) * 1e6, error[keep] * 1e12, ".-", ms=2, lw=0.6)
+    top.set_title(f"Lock transient, whole transistor loop (schematic) at {corner}", fontsize=9)
+    middle.plot((ref - ref[0]) * 1e6, errors * 1e12, ".-", ms=2, lw=0.6)
+    middle.set_ylabel("div - ref (ps)")
+
+    last = slice(-2 * LOCK_CYCLES, None)
+    bottom.plot((ref[last] - ref[0]) * 1e6, errors[last] * 1e12, "o-", ms=3, lw=0.8)
+    for limit in (-50, 50):
+        bottom.axhline(limit, color="r", lw=0.6, ls="--")
+    reach = max(60.0, 1.2 * float(np.max(np.abs(errors[last]))) * 1e12)
+    bottom.set_ylim(-reach, reach)
     bottom.set_ylabel("div - ref (ps)")
-    bottom.set_xlabel("time after loop enable (us)")
-    top.set_title(f"{title} at {corner}")
-    for axis in (top, bottom):
+    bottom.set_title("Last 20 reference cycles (limit 50 ps dashed)", fontsize=9)
+    for axis in (top, middle, bottom):
+        axis.set_xlabel("time after the loop is closed (us)")
         axis.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(path, dpi=90)
+    plt.close(figure)
 
+
+# ----------------------------------------------------------------------------
+# bench
+# ----------------------------------------------------------------------------
 
 def bias_spread(setting):
     """Worst deviation of Icp x R from its design value, from benches/bias.sp."""
@@ -214,37 +421,51 @@ def bias_spread(setting):
     return spice.measures((folder / "run.log").read_text(), ["cp_ir_dev_pct"])["cp_ir_dev_pct"]
 
 
+def report(values):
+    for name, value in values.items():
+        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="whole loop on transistors")
+    parser = argparse.ArgumentParser(description="loop bench")
     parser.add_argument("--route", choices=("full", "two-run"), default="full")
-    parser.add_argument("--workers", type=int, default=3)
+    parser.add_argument("--workers", type=int, default=2)
     parser.add_argument("--plot", help="PNG of the lock transient")
     options = parser.parse_args(argv)
     setting = spice.corner()
     wall = time.time()
-    started = _cpu()
+    started = spice.cpu_seconds()
+    clock = Clock()
+    path = options.plot or setting["dir"] / "lock_transient.png"
+    values = {}
 
-    band, vctrl, frequency, table = vco.tune(setting, options.workers)
-    print(f"band_2g4 = {band}")
-    print(f"vctrl_2g4_v = {vctrl:.4f}")
-    print(f"f_tuned_ghz = {frequency / 1e9:.5f}")
-    print(f"tune_cpu_s = {_cpu() - started:.1f}")
+    try:
+        band, vctrl, frequency, table = vco.tune(setting, options.workers, target=TARGET,
+                                                 tolerance=TOLERANCE)
+        clock.lap("tuning")
+        print(f"band_2g4 = {band}")
+        print(f"vctrl_2g4_v = {vctrl:.4f}")
+        print(f"f_tuned_ghz = {frequency / 1e9:.6f}")
+        if options.route == "full":
+            data = full(setting, band, vctrl, clock, values)
+            plot_full(setting["name"], data, path)
+        else:
+            settling_data, transistor_data = two_run(setting, band, vctrl, frequency, table, clock,
+                                                     values)
+            plot_two_run(setting["name"], settling_data, transistor_data, path)
+        values["cp_ir_dev_pct"] = bias_spread(setting)
+        clock.lap("bias")
+    except Exception:
+        # what was measured is still printed, and the bench fails
+        report(values)
+        print(f"cpu_s = {spice.cpu_seconds() - started:.1f}")
+        raise
 
-    if options.route == "full":
-        values, wave, align = full(setting, band, vctrl)
-        title = "Lock transient, transistor loop (schematic)"
-    else:
-        values, wave = two_run(setting, band, vctrl, table, frequency)
-        align = 1e-9
-        title = "Lock transient, settling run with fitted oscillator (schematic pump)"
-    values["cp_ir_dev_pct"] = bias_spread(setting)
+    values["cpu_s"] = spice.cpu_seconds() - started
     print(f"# route {options.route}")
-    for name, value in values.items():
-        print(f"{name} = {value:.4f}")
+    report(values)
     print(f"# wall time {time.time() - wall:.0f} s")
     (setting["dir"] / "loop.json").write_text(json.dumps(values, indent=1))
-    plot(wave, align, setting["name"], title,
-         options.plot or setting["dir"] / "lock_transient.png")
     return 0
 
 

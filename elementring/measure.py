@@ -1,7 +1,7 @@
 # ============================================================================
 # measure.py : waveform measurements for the benches
 # ============================================================================
-"""Edge times, frequency, lock error, power and band overlap.
+"""Edge times, frequency, cycle counts, lock error, spacing, power and bands.
 
 Every function raises MeasureError on input it cannot measure, so a bench
 that calls it fails instead of printing a stale or empty figure.
@@ -81,6 +81,25 @@ def lock_error(t, ref, div, level, cycles=10):
     return float(np.max(errors))
 
 
+def cycle_counts(t, ref, out, level, start, stop):
+    """Rising edges of out in each reference cycle between start and stop.
+
+    A reference cycle runs from one rising edge of ref to the next, and both
+    must lie in [start, stop]. An out edge on the opening reference edge
+    counts in that cycle. A flat out gives zero counts, not an error, so a
+    dead oscillator reaches the count rows.
+    """
+    t = np.asarray(t, dtype=float)
+    if not (t.size and t[0] <= start < stop <= t[-1]):
+        raise MeasureError(f"window {start}..{stop} lies outside the run")
+    ref_edges = crossings(t, ref, level, "rise")
+    ref_edges = ref_edges[(ref_edges >= start) & (ref_edges <= stop)]
+    if ref_edges.size < 2:
+        raise MeasureError(f"{ref_edges.size} reference edges in the window, two needed")
+    out_edges = crossings(t, out, level, "rise")
+    return np.diff(np.searchsorted(out_edges, ref_edges, side="left"))
+
+
 def phase_errors(t, ref, div, level):
     """Signed divider-minus-reference time of every reference rising edge."""
     ref_edges = crossings(t, ref, level, "rise")
@@ -145,9 +164,12 @@ def average_power(t, supply_current, vdd, start, stop):
     t, i = _waveform(t, supply_current)
     if not (t[0] <= start < stop <= t[-1]):
         raise MeasureError(f"window {start}..{stop} lies outside the run {t[0]}..{t[-1]}")
-    grid = np.linspace(start, stop, 20001)
+    inside = (t > start) & (t < stop)
+    grid = np.concatenate(([start], t[inside], [stop]))
     current = np.interp(grid, t, i)
-    return float(-vdd * np.trapezoid(current, grid) / (stop - start))
+    # exact for the simulator's piecewise-linear waveform; np.trapezoid needs numpy 2
+    charge = np.sum(0.5 * (current[1:] + current[:-1]) * np.diff(grid))
+    return float(-vdd * charge / (stop - start))
 
 
 # ----------------------------------------------------------------------------
@@ -158,10 +180,15 @@ def band_figures(table, lower=2.35e9, upper=2.45e9):
     """Range and least overlap of a band table.
 
     table maps a band code to its frequencies at the low and high ends of the
-    control range, (f_at_vctrl_low, f_at_vctrl_high).
-    Returns (f_low, f_high, overlap_min); overlap_min is the least of
-    f_high(k) - f_low(k+1) over neighbours whose union meets [lower, upper],
-    in band-code order.
+    control range, (f_at_vctrl_low, f_at_vctrl_high). Returns (f_low, f_high,
+    overlap_min), where overlap_min is the least f_high(k) - f_low(k+1) over
+    neighbouring codes whose union meets [lower, upper]. A gap between two
+    bands gives a negative overlap.
+
+    Both ends of every band must rise with the code, and a table that falls
+    anywhere is refused rather than sorted by frequency. The band search
+    assumes a rising code, so a falling step is a fault of the bank (a bit
+    weight out of order, for example) that sorting would hide.
     """
     if not table:
         raise MeasureError("empty band table")
@@ -172,13 +199,15 @@ def band_figures(table, lower=2.35e9, upper=2.45e9):
         low, high = table[code]
         if not (np.isfinite(low) and np.isfinite(high)) or low >= high:
             raise MeasureError(f"band {code}: frequency does not rise with vctrl")
-    f_low = min(table[code][0] for code in codes)
-    f_high = max(table[code][1] for code in codes)
+    for code, following in zip(codes[:-1], codes[1:]):
+        if not (table[following][0] > table[code][0] and table[following][1] > table[code][1]):
+            raise MeasureError(f"bands {code} and {following}: frequency does not rise with the code")
+
+    f_low = table[codes[0]][0]
+    f_high = table[codes[-1]][1]
     overlaps = []
     for code, following in zip(codes[:-1], codes[1:]):
-        union_low = min(table[code][0], table[following][0])
-        union_high = max(table[code][1], table[following][1])
-        if union_high < lower or union_low > upper:
+        if table[following][1] < lower or table[code][0] > upper:
             continue
         overlaps.append(table[code][1] - table[following][0])
     if not overlaps:

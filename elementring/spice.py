@@ -2,6 +2,7 @@
 # spice.py : compose, run and read ngspice decks
 # ============================================================================
 import os
+import resource
 import re
 import subprocess
 from pathlib import Path
@@ -22,6 +23,13 @@ set ngbehavior=hsa
 # ngspice goes on after many faults, so its log is read as well as its exit code
 FATAL = re.compile(r"^(error|fatal|.*\berror:|.*timestep too small|.*singular matrix|"
                    r".*no such vector|.*could not find)", re.IGNORECASE | re.MULTILINE)
+
+# ngspice keeps the old value of a failed meas, and a later print shows it as
+# if it were fresh. A log with any of these lines is therefore refused whole.
+MEASURE_FAILED = re.compile(r"^(?:.*\bmeas(?:ure)?\b.*\bfailed\b|\s*error:\s*meas|"
+                            r"[ \t]*\S+[ \t]*=[ \t]*failed\b).*$", re.IGNORECASE | re.MULTILINE)
+
+NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 
 
 class SimulationError(RuntimeError):
@@ -61,7 +69,7 @@ def run(deck, folder, name="run"):
         result = subprocess.run(["ngspice", "-b", path.name], cwd=folder,
                                 stdout=stream, stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
-    fault = FATAL.search(text)
+    fault = FATAL.search(text) or MEASURE_FAILED.search(text)
     if result.returncode != 0 or fault:
         where = fault.group(0).strip() if fault else f"exit code {result.returncode}"
         raise SimulationError(f"{path}: {where}")
@@ -73,16 +81,30 @@ def read_table(path):
     path = Path(path)
     if not path.exists():
         raise MeasureError(f"{path} is missing")
-    lines = path.read_text().splitlines()
+    lines = path.read_text(errors="replace").rstrip().splitlines()
     if len(lines) < 4:
         raise MeasureError(f"{path} holds no data")
+
     names = lines[0].split()
-    try:
-        data = np.array([[float(x) for x in line.split()] for line in lines[1:]])
-    except ValueError as error:
-        raise MeasureError(f"{path}: unreadable line ({error})") from None
-    if data.ndim != 2 or data.shape[1] != len(names):
-        raise MeasureError(f"{path}: columns do not match the header")
+    if any(NUMBER.fullmatch(name) for name in names):
+        raise MeasureError(f"{path}: the first line is data, not a header")
+    if len(set(names)) != len(names):
+        raise MeasureError(f"{path}: a column name is repeated")
+
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(names):
+            raise MeasureError(f"{path}, line {number}: {len(fields)} values under {len(names)} names")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError as error:
+            raise MeasureError(f"{path}, line {number}: {error}") from None
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        row = int(np.nonzero(~np.all(np.isfinite(data), axis=1))[0][0])
+        raise MeasureError(f"{path}, line {row + 2}: NaN or infinity")
+
     # ngspice can write a breakpoint twice at the same time; keep the later row
     step = np.diff(data[:, 0])
     if np.any(step < 0):
@@ -92,11 +114,33 @@ def read_table(path):
 
 
 def measures(log_text, names):
-    """Values printed as `name = number` in a log."""
+    """Values printed once each as `name = number` in a log.
+
+    A log in which any measure failed is refused as a whole, and so is a
+    value that is printed twice, is not a finite number, or carries a unit.
+    """
+    failed = MEASURE_FAILED.search(log_text)
+    if failed:
+        raise MeasureError(f"a measure failed in this log: {failed.group(0).strip()}")
+
     values = {}
     for name in names:
-        match = re.search(rf"^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)", log_text, re.MULTILINE)
-        if not match:
+        found = re.findall(rf"^[ \t]*{re.escape(name)}[ \t]*=[ \t]*(\S*)", log_text, re.MULTILINE)
+        if not found:
             raise MeasureError(f"{name} was not printed")
-        values[name] = float(match.group(1))
+        if len(found) > 1:
+            raise MeasureError(f"{name} was printed {len(found)} times")
+        text = found[0]
+        if not NUMBER.fullmatch(text) or not np.isfinite(float(text)):
+            raise MeasureError(f"{name} = {text!r} is not a number")
+        values[name] = float(text)
     return values
+
+
+def cpu_seconds():
+    """CPU time of this process and of every finished child, ngspice included."""
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total

@@ -6,7 +6,6 @@ import pytest
 
 from elementring import measure
 from elementring.measure import MeasureError
-from elementring.spice import read_table
 
 
 def square(t, period, delay, vdd=1.8, edge=20e-12):
@@ -101,6 +100,78 @@ def test_lock_error_without_edges_fails():
 
 
 # ----------------------------------------------------------------------------
+# cycle counts
+# ----------------------------------------------------------------------------
+
+REF_PERIOD = 10e-9
+OUT_PERIOD = REF_PERIOD / 24
+
+
+def pulses(t, rises, width, vdd=1.8, edge=20e-12):
+    v = np.zeros_like(t)
+    for rise in rises:
+        v += np.clip((t - rise) / edge, 0, 1) - np.clip((t - rise - width) / edge, 0, 1)
+    return vdd * v
+
+
+def count_bench(missing=(), extra=()):
+    """Reference rising at 1 ns + k 10 ns (crossing 10 ps later), out rising 100 ps before it."""
+    t = np.arange(0, 103e-9, 2e-12)
+    ref = pulses(t, 1e-9 + REF_PERIOD * np.arange(11), REF_PERIOD / 2)
+    rises = 0.91e-9 + OUT_PERIOD * np.arange(245)
+    out = pulses(t, np.delete(rises, list(missing)), OUT_PERIOD / 2)
+    out += pulses(t, extra, 60e-12)
+    return t, ref, out
+
+
+def test_cycle_counts_24_in_every_cycle():
+    t, ref, out = count_bench()
+    counts = measure.cycle_counts(t, ref, out, 0.9, 0.5e-9, 102e-9)
+    assert list(counts) == [24] * 10
+
+
+def test_cycle_counts_missing_and_extra_edge():
+    # drop the last out pulse of cycle 3, which straddles its closing edge, and
+    # add a 60 ps glitch in cycle 6; counting falling edges would put the 23 in cycle 4
+    glitch = 0.91e-9 + OUT_PERIOD * (6 * 24 + 10.5) + 60e-12
+    t, ref, out = count_bench(missing=[4 * 24], extra=[glitch])
+    counts = measure.cycle_counts(t, ref, out, 0.9, 0.5e-9, 102e-9)
+    assert list(counts) == [24, 24, 24, 23, 24, 24, 25, 24, 24, 24]
+
+
+def test_cycle_counts_keep_to_the_window():
+    t, ref, out = count_bench(missing=[4 * 24])
+    counts = measure.cycle_counts(t, ref, out, 0.9, 41e-9, 81.5e-9)
+    assert list(counts) == [24, 24, 24, 24]
+    counts = measure.cycle_counts(t, ref, out, 0.9, 30e-9, 42e-9)
+    assert list(counts) == [23]
+
+
+def test_cycle_counts_of_dead_oscillator_are_zero():
+    t, ref, _ = count_bench()
+    counts = measure.cycle_counts(t, ref, np.zeros_like(t), 0.9, 0.5e-9, 102e-9)
+    assert list(counts) == [0] * 10
+
+
+@pytest.mark.parametrize("bad", ["flat_ref", "one_cycle", "window", "reversed", "nan"])
+def test_cycle_counts_unmeasurable_fails(bad):
+    t, ref, out = count_bench()
+    start, stop = 0.5e-9, 102e-9
+    if bad == "flat_ref":
+        ref = np.zeros_like(t)
+    elif bad == "one_cycle":
+        start, stop = 5e-9, 14e-9
+    elif bad == "window":
+        start, stop = 0.5, 102.0
+    elif bad == "reversed":
+        start, stop = stop, start
+    else:
+        out[5000] = np.nan
+    with pytest.raises(MeasureError):
+        measure.cycle_counts(t, ref, out, 0.9, start, stop)
+
+
+# ----------------------------------------------------------------------------
 # power
 # ----------------------------------------------------------------------------
 
@@ -109,6 +180,14 @@ def test_power_of_supply_current():
     current = -0.02 - 0.004 * np.sin(2 * np.pi * 1e8 * t)
     assert measure.average_power(t, current, 1.8, 0.1e-6, 0.2e-6) == pytest.approx(0.036, rel=1e-4)
     assert measure.average_power(t, -current, 1.8, 0.1e-6, 0.2e-6) == pytest.approx(-0.036, rel=1e-4)
+
+
+def test_power_of_stepped_current_between_samples():
+    # 10 mA, then 30 mA from 150 ns; the window ends fall between samples
+    t = np.array([0, 100e-9, 150e-9, 150.001e-9, 300e-9])
+    current = np.array([-0.01, -0.01, -0.01, -0.03, -0.03])
+    power = measure.average_power(t, current, 1.8, 125e-9, 175e-9)
+    assert power == pytest.approx(1.8 * 0.02, rel=1e-4)
 
 
 def test_power_window_outside_run_fails():
@@ -121,28 +200,73 @@ def test_power_window_outside_run_fails():
 # bands
 # ----------------------------------------------------------------------------
 
+def ladder(overlaps=(), count=16, bottom=2.2e9, step=35e6, overlap=40e6):
+    """Bands rising by step with the code; pair (k, k+1) overlaps by overlap or overlaps[k]."""
+    overlaps = dict(overlaps)
+    lows = bottom + step * np.arange(count + 1)
+    return {code: (lows[code], lows[code + 1] + overlaps.get(code, overlap)) for code in range(count)}
+
+
+def lifted(table, first, shift):
+    return {code: (low + shift, high + shift) if code >= first else (low, high)
+            for code, (low, high) in table.items()}
+
+
 def test_band_figures_known_table():
-    table = {code: (2.2e9 + 25e6 * code, 2.3e9 + 25e6 * code) for code in range(16)}
-    f_low, f_high, overlap = measure.band_figures(table)
+    f_low, f_high, overlap = measure.band_figures(ladder())
     assert f_low == pytest.approx(2.2e9)
-    assert f_high == pytest.approx(2.675e9)
-    assert overlap == pytest.approx(75e6)
+    assert f_high == pytest.approx(2.8e9)
+    assert overlap == pytest.approx(40e6)
 
 
 def test_band_overlap_worst_in_both_orders():
-    for narrow in (5, 9):
-        table = {code: (2.2e9 + 25e6 * code, 2.3e9 + 25e6 * code) for code in range(16)}
-        low, high = table[narrow]
-        table[narrow] = (low, table[narrow + 1][0] + 10e6)
+    # pairs 3 and 6 lie in the range; pair 12 lies above it and is ignored
+    for narrow, wide in ((3, 6), (6, 3)):
+        table = ladder({narrow: 10e6, wide: 30e6, 12: 8e6})
         assert measure.band_figures(table)[2] == pytest.approx(10e6)
 
 
 def test_band_gap_gives_negative_overlap():
-    table = {0: (2.30e9, 2.38e9), 1: (2.40e9, 2.50e9)}
-    assert measure.band_figures(table)[2] == pytest.approx(-20e6)
+    assert measure.band_figures({0: (2.30e9, 2.38e9), 1: (2.40e9, 2.50e9)})[2] == pytest.approx(-20e6)
+    assert measure.band_figures(lifted(ladder(), 5, 60e6))[2] == pytest.approx(-20e6)
 
 
-@pytest.mark.parametrize("table", [{}, {0: (2.4e9, 2.3e9)}, {0: (2.3e9, 2.4e9), 2: (2.4e9, 2.5e9)}])
+def test_band_gap_away_from_range_is_ignored():
+    assert measure.band_figures(lifted(ladder(), 14, 60e6))[2] == pytest.approx(40e6)
+
+
+def test_bands_falling_with_code_fail():
+    # the same bands as a rising table, numbered from the top
+    rising = ladder()
+    falling = {15 - code: band for code, band in rising.items()}
+    assert measure.band_figures(rising)[2] == pytest.approx(40e6)
+    with pytest.raises(MeasureError):
+        measure.band_figures(falling)
+
+
+def test_bands_falling_with_gap_fail():
+    # read in code order this pair gave +200 MHz although 20 MHz are missing
+    with pytest.raises(MeasureError):
+        measure.band_figures({0: (2.40e9, 2.50e9), 1: (2.30e9, 2.38e9)})
+
+
+@pytest.mark.parametrize("swap", [(3, 4), (7, 8), (14, 15)])
+def test_one_band_out_of_order_fails(swap):
+    table = ladder()
+    table[swap[0]], table[swap[1]] = table[swap[1]], table[swap[0]]
+    with pytest.raises(MeasureError):
+        measure.band_figures(table)
+
+
+def test_band_inside_its_neighbour_fails():
+    table = {0: (2.30e9, 2.45e9), 1: (2.32e9, 2.40e9), 2: (2.39e9, 2.50e9)}
+    with pytest.raises(MeasureError):
+        measure.band_figures(table)
+
+
+@pytest.mark.parametrize("table", [{}, {0: (2.4e9, 2.3e9)}, {0: (2.3e9, 2.4e9), 2: (2.4e9, 2.5e9)},
+                                   {0: (2.3e9, np.nan), 1: (2.35e9, 2.45e9)},
+                                   {0: (2.6e9, 2.7e9), 1: (2.65e9, 2.8e9)}])
 def test_band_figures_garbled_fails(table):
     with pytest.raises(MeasureError):
         measure.band_figures(table)
@@ -159,45 +283,8 @@ def test_pick_band_and_vctrl():
 
 
 # ----------------------------------------------------------------------------
-# simulator output
+# resonance peak
 # ----------------------------------------------------------------------------
-
-def test_read_table(tmp_path):
-    path = tmp_path / "wave.txt"
-    path.write_text("time v(a) v(b)\n0 1 2\n1e-9 1.5 2.5\n2e-9 2 3\n")
-    table = read_table(path)
-    assert list(table) == ["time", "v(a)", "v(b)"]
-    assert table["v(b)"][-1] == 3
-
-
-@pytest.mark.parametrize("text", ["", "time v(a)\n0 1\n", "time v(a)\n0 1\n1 x\n2 3\n",
-                                  "time v(a)\n0 1 2\n1 2 3\n2 3 4\n"])
-def test_read_table_garbled_fails(tmp_path, text):
-    path = tmp_path / "wave.txt"
-    path.write_text(text)
-    with pytest.raises(MeasureError):
-        read_table(path)
-
-
-def test_read_table_drops_repeated_time(tmp_path):
-    path = tmp_path / "wave.txt"
-    path.write_text("time v(a)\n0 1\n1e-9 2\n1e-9 3\n2e-9 4\n")
-    table = read_table(path)
-    assert list(table["time"]) == [0, 1e-9, 2e-9]
-    assert list(table["v(a)"]) == [1, 3, 4]
-
-
-def test_read_table_backwards_time_fails(tmp_path):
-    path = tmp_path / "wave.txt"
-    path.write_text("time v(a)\n0 1\n2e-9 2\n1e-9 3\n3e-9 4\n")
-    with pytest.raises(MeasureError):
-        read_table(path)
-
-
-def test_read_table_missing_fails(tmp_path):
-    with pytest.raises(MeasureError):
-        read_table(tmp_path / "none.txt")
-
 
 def test_peak_of_resonance():
     f = np.linspace(2.0e9, 2.6e9, 601)

@@ -22,7 +22,7 @@ xd1    d1     d1     0      0     sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=2.3
 xd2    d2     d2     0      0     sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16
 xd3    d3     d3     0      0     sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16
 xdbuf  dbuf   dbuf   0      0     sky130_fd_pr__nfet_01v8 w=64 l=0.5 nf=16 ad=9.28 as=9.28 pd=68.64 ps=68.64
-xdcp   dcp    dcp    0      0     sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdcp   dcp    dcp    0      0     sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16
 xdmon  dmon   dmon   0      0     sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ----------------------------------------------------------------------------
@@ -51,12 +51,14 @@ option temp=-40
 op
 let cp_ir_cold_v = -i(vmcp)/i(vrt)
 let ib_cp_cold_ua = 1e6*i(vmcp)
-print cp_ir_cold_v ib_cp_cold_ua
+let ib_osc_cold_ua = 1e6*(i(vm0)+i(vm1)+i(vm2)+i(vm3))/4
+print cp_ir_cold_v ib_cp_cold_ua ib_osc_cold_ua
 option temp=125
 op
 let cp_ir_hot_v = -i(vmcp)/i(vrt)
 let ib_cp_hot_ua = 1e6*i(vmcp)
-print cp_ir_hot_v ib_cp_hot_ua
+let ib_osc_hot_ua = 1e6*(i(vm0)+i(vm1)+i(vm2)+i(vm3))/4
+print cp_ir_hot_v ib_cp_hot_ua ib_osc_hot_ua
 
 * enable low
 option temp=27

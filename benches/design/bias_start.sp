@@ -19,7 +19,7 @@ xd1    o1     o1     0      0     sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=1.1
 xd2    o2     o2     0      0     sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xd3    o3     o3     0      0     sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdbuf  dbuf   dbuf   0      0     sky130_fd_pr__nfet_01v8 w=64 l=0.5 nf=16 ad=4.64 as=4.64 pd=34.32 ps=34.32
-xdcp   dcp    dcp    0      0     sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdcp   dcp    dcp    0      0     sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16
 xdmon  omon   omon   0      0     sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 .control

@@ -10,7 +10,7 @@
 vdd    vdd    0      {vdd}
 ven    en_s   0      {vdd}
 ren    en_s   en     1k
-iib    vdd    ib     50u
+iib    vdd    ib     100u
 
 * ----------------------------------------------------------------------------
 * Clocks, 40 ps edges through 200 ohm
@@ -25,7 +25,7 @@ cdiv   div    0      5f
 * ----------------------------------------------------------------------------
 * Detector, pump, filter and the varactors' load
 * ----------------------------------------------------------------------------
-xpfd   ref div up upb dn dnb vdd 0 pfd
+xpfd   ref div en up upb dn dnb vdd 0 pfd
 xcp    up upb dn dnb cpo ib en vdd 0 cp
 xlf    cpo vctrl 0 vdd vmid 0 lf
 vmid   vmid   0      0.85

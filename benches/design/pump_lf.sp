@@ -1,62 +1,72 @@
-* pump_lf : loop filter hold switch settling and leakage
+* pump_lf : hold settling of the filter on the real hold level
 * ============================================================================
-* pump_lf.sp : hold settling from the range ends, leakage when open
+* pump_lf.sp : cpo, C1 and vctrl from a rail to vmid with hold engaged
+* vstart picks the rail: 0 for vss, 1 for vdd
 * ============================================================================
 
-.param vstart = 0.45
-.param thold = 100n
+.param vstart = 0
+.param tbias  = 10n
 
+* ----------------------------------------------------------------------------
+* Supply and controls, as from logic outputs through 1 kohm
+* ----------------------------------------------------------------------------
 vdd    vdd    0      {vdd}
-vmids  vmids  0      0.85
-rmid   vmids  vmid   500
-vhold  holds  0      pwl(0 0 {thold} 0 {thold+50p} {vdd})
-vholdb holdbs 0      pwl(0 {vdd} {thold} {vdd} {thold+50p} 0)
-rhold  holds  hold   100
-rholdb holdbs holdb  100
+vbias  bias_s 0      pwl(0 0 {tbias} 0 {tbias+100p} {vdd})
+rbias  bias_s bias_en 1k
+vhold  hold_s 0      {vdd}
+rhold  hold_s hold   1k
+vcpen  cp_en  0      0
+xbias  vdd 0 bias_en ib0 ib1 ib2 ib3 ibuf icp imon bias
+rb0    ib0    0      7k
+rb1    ib1    0      7k
+rb2    ib2    0      7k
+rb3    ib3    0      7k
+rbuf   ibuf   0      1.7k
+rmon   imon   0      7k
+
+* ----------------------------------------------------------------------------
+* Detector held in reset, pump, filter, hold level and the varactors
+* ----------------------------------------------------------------------------
+vref   ref    0      0
+vdiv   div    0      0
+xpfd   ref div cp_en up upb dn dnb vdd 0 pfd
+xcp    up upb dn dnb cpo icp bias_en vdd 0 cp
 xlf    cpo vctrl hold holdb vmid 0 lf
-* varactor load of the oscillator
-cvar   vctrl  0      1.5p
+xholdb hold 0 0 vdd vdd holdb sky130_fd_sc_hd__inv_1
+xvmid  vdd 0 bias_en vmid vmid_buf
+* largest varactor load
+cvar   vctrl  0      2.6p
 
-* pump switches left open, about 20 fF
-ccp    cpo    0      20f
-
-.ic v(cpo)={vstart} v(vctrl)={vstart} v(xlf.zero)={vstart}
+.ic v(cpo)={vstart*vdd} v(vctrl)={vstart*vdd} v(xlf.zero)={vstart*vdd} v(xcp.dump)={vstart*vdd}
 
 .control
 set num_threads=1
 
-* hold closes at 100 ns, from the low end
-tran 1n 1.1u
-let err = abs(v(vctrl)-0.85)*1e3
-meas tran settle_low_mv find err at=1.1u
-meas tran t_low when err=5 fall=1
-let settle_low_ns = (t_low - 100n)*1e9
-print settle_low_ns
+* from vss, as at power-up
+tran 1n 3u 0 1n
+meas tran vmid_low find v(vmid) at=2.99u
+let e_cpo = abs(v(cpo) - vmid_low)
+let e_zero = abs(v(xlf.zero) - vmid_low)
+let e_vctrl = abs(v(vctrl) - vmid_low)
+meas tran t_cpo when e_cpo=5m cross=last
+meas tran t_zero when e_zero=5m cross=last
+meas tran t_vctrl when e_vctrl=5m cross=last
+let settle_low_ns = 1e9*(max(max(t_cpo, t_zero), t_vctrl) - 10n)
+meas tran i_hold avg i(vdd) from=2.5u to=2.99u
+print settle_low_ns vmid_low
 
-* from the high end
-alterparam vstart = 1.25
+* from vdd
+alterparam vstart = 1
 reset
-tran 1n 1.1u
-let err = abs(v(vctrl)-0.85)*1e3
-meas tran settle_high_mv find err at=1.1u
-meas tran t_high when err=5 fall=1
-let settle_high_ns = (t_high - 100n)*1e9
-print settle_high_ns
-
-* cold end
-option temp=-40
-tran 1n 1.1u
-let err = abs(v(vctrl)-0.85)*1e3
-meas tran settle_cold_mv find err at=1.1u
-
-* leakage with the hold open, 0.4 V across the switch
-alterparam thold = 10u
-reset
-option temp=125
-tran 2n 2u
-meas tran v_a find v(vctrl) at=1u
-meas tran v_b find v(vctrl) at=2u
-let leak_hot_mv_per_us = 1e3*(v_b - v_a)
-print leak_hot_mv_per_us
+tran 1n 3u 0 1n
+meas tran vmid_high find v(vmid) at=2.99u
+let e_cpo = abs(v(cpo) - vmid_high)
+let e_zero = abs(v(xlf.zero) - vmid_high)
+let e_vctrl = abs(v(vctrl) - vmid_high)
+meas tran t_cpo_h when e_cpo=5m cross=last
+meas tran t_zero_h when e_zero=5m cross=last
+meas tran t_vctrl_h when e_vctrl=5m cross=last
+let settle_high_ns = 1e9*(max(max(t_cpo_h, t_zero_h), t_vctrl_h) - 10n)
+print settle_high_ns vmid_high
 .endc
 .end

@@ -8,7 +8,7 @@
 
 vdd    vdd    0      {vdd}
 ven    en     0      {vdd}
-iib    vdd    ib     50u
+iib    vdd    ib     100u
 
 * ----------------------------------------------------------------------------
 * Reference and divider clocks, 40 ps edges through 200 ohm
@@ -20,7 +20,7 @@ rdiv   divs   div    200
 cref   ref    0      5f
 cdiv   div    0      5f
 
-xpfd   ref div up upb dn dnb vdd 0 pfd
+xpfd   ref div en up upb dn dnb vdd 0 pfd
 xcp    up upb dn dnb out ib en vdd 0 cp
 vout   out    0      {vout}
 
@@ -54,7 +54,7 @@ print reset_ps up_on_ps dn_on_ps up_skew_rise_ps up_skew_fall_ps dn_skew_rise_ps
 let iout = -i(vout)
 meas tran q_cycle integ iout from=31n to=41n
 let charge_fc = 1e15*q_cycle
-let offset_ps = 1e12*q_cycle/1.6m
+let offset_ps = 1e12*q_cycle/2m
 let avg_supply_ua = 0
 meas tran i_supply avg i(vdd) from=31n to=41n
 let power_mw = -1e3*i_supply*v(vdd)[0]

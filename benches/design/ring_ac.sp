@@ -1,48 +1,92 @@
+* ring_ac : element gain, tank centre and common-mode impedance
 * ============================================================================
 * ring_ac.sp : element gain, tank centre and common-mode impedance
 * ============================================================================
 
 * ============================================================================
-* Element under test, loaded by the next element and two buffer pairs
+* Element under test, loaded as in the ring
 * ============================================================================
 
-xdut inp inn op on vctrl b0 b1 b2 b3 ib0 vdd vdd 0 ring_element
-xl0  op on vdd coil_pi
-xnxt op on np nn vctrl b0 b1 b2 b3 ib1 vdd vdd 0 ring_element
-xl1  np nn vdd coil_pi
+xdut  inp inn op on vctrl b0 b1 b2 b3 ib0 en vdd 0 ring_element
+xl0   op  on  vdd coil_pi
 
-xbi0 vdd op s0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbj0 vdd on s0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbi4 vdd on s4 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbj4 vdd op s4 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-it0 s0 0 0.8m
-it4 s4 0 0.8m
+* next element and its tank
+xnext op  on  np nn vctrl b0 b1 b2 b3 ib1 en vdd 0 ring_element
+xl1   np  nn  vdd coil_pi
 
-* ring wiring, as in osc_ring
-cwp op 0 20f
-cwn on 0 20f
-cx  op on 1f
+* the other two elements, idle, so that the bias sees its own load
+xe2   vdd vdd p2 n2 vctrl b0 b1 b2 b3 ib2 en vdd 0 ring_element
+xl2   p2  n2  vdd coil_pi
+xe3   vdd vdd p3 n3 vctrl b0 b1 b2 b3 ib3 en vdd 0 ring_element
+xl3   p3  n3  vdd coil_pi
+
+* two buffer inputs on each output
+xbuf0 op  on  out0 tap0 ibuf en vdd 0 cml2cmos
+xbuf4 on  op  out4 tap4 ibuf en vdd 0 cml2cmos
+
+* the other six buffers, inputs at the tank level, share ibuf as in the oscillator
+xbuf1 vdd vdd out1 tap1 ibuf en vdd 0 cml2cmos
+xbuf2 vdd vdd out2 tap2 ibuf en vdd 0 cml2cmos
+xbuf3 vdd vdd out3 tap3 ibuf en vdd 0 cml2cmos
+xbuf5 vdd vdd out5 tap5 ibuf en vdd 0 cml2cmos
+xbuf6 vdd vdd out6 tap6 ibuf en vdd 0 cml2cmos
+xbuf7 vdd vdd out7 tap7 ibuf en vdd 0 cml2cmos
+
+* output and tap loads
+cout0 out0 0 50f
+cout1 out1 0 50f
+cout2 out2 0 50f
+cout3 out3 0 50f
+cout4 out4 0 50f
+cout5 out5 0 50f
+cout6 out6 0 50f
+cout7 out7 0 50f
+xld0  tap0 vdd 0 div_load
+xld1  tap1 vdd 0 div_load
+xld2  tap2 vdd 0 div_load
+xld3  tap3 vdd 0 div_load
+xld4  tap4 vdd 0 div_load
+xld5  tap5 vdd 0 div_load
+xld6  tap6 vdd 0 div_load
+xld7  tap7 vdd 0 div_load
+
+* wire load, phase nets and their crossing as in osc_ring
+cwp   op  0  15f
+cwn   on  0  15f
+cx    op  on 1f
+cwv   vctrl 0 20f
 
 * ============================================================================
-* Drive and bias
+* Bias, drive and controls
 * ============================================================================
 
-vdd  vdd 0 {vdd}
-icmp 0 op dc 0 ac 0
-icmn 0 on dc 0 ac 0
-vip  inp 0 dc {vdd} ac 0.5
-vin  inn 0 dc {vdd} ac 0.5 180
-iib0 vdd ib0 100u
-iib1 vdd ib1 100u
-vctl vctrl 0 0.85
-vb0 b0 0 0
-vb1 b1 0 0
-vb2 b2 0 0
-vb3 b3 0 {vdd}
+vdd   vdd 0 {vdd}
+ven   en_src 0 {vdd}
+ren   en_src en 1k
+xbias vdd 0 en ib0 ib1 ib2 ib3 ibuf icp imon bias
+cicp  icp 0 1f
+cimon imon 0 1f
+
+* differential drive of 1 V at the tank level, and a common-mode drive
+vip   inp 0 dc {vdd} ac 0.5
+vin   inn 0 dc {vdd} ac 0.5 180
+icmp  0 op dc 0 ac 0
+icmn  0 on dc 0 ac 0
+
+vctl  vctrl_src 0 0.85
+rctl  vctrl_src vctrl 100
+vb0   b0_src 0 0
+vb1   b1_src 0 0
+vb2   b2_src 0 0
+vb3   b3_src 0 {vdd}
+rb0   b0_src b0 1k
+rb1   b1_src b1 1k
+rb2   b2_src b2 1k
+rb3   b3_src b3 1k
 
 .control
 set num_threads=1
-ac lin 2001 1.6e9 3.2e9
+ac lin 1801 1.6e9 3.4e9
 let h = v(op)-v(on)
 let ph = 180/pi*cph(h)
 let mag = abs(h)

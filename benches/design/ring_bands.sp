@@ -1,91 +1,64 @@
+* ring_bands : oscillator frequency over all bands and vctrl
 * ============================================================================
-* ring_bands.sp : osc_ring frequency over all bands and vctrl
+* ring_bands.sp : oscillator frequency over all bands and vctrl
 * ============================================================================
 
 .include levels/osc_ring.spice
+.include levels/oscillator.spice
 
 * ============================================================================
-* Ring and its loads
+* Oscillator of pll_top, fed by the bias, loaded as in pll_top
 * ============================================================================
 
-xring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vctrl b0 b1 b2 b3 ib0 ib1 ib2 ib3 en vdd 0 osc_ring
+xosc  out0 out1 out2 out3 out4 out5 out6 out7 tap0 rev vctrl b0 b1 b2 b3
++     ib0 ib1 ib2 ib3 ibuf osc_en vdd 0 oscillator
+* divider replica in place of div24
+xld0  tap0 vdd 0 div_load
+cout0 out0 0 50f
+cout1 out1 0 50f
+cout2 out2 0 50f
+cout3 out3 0 50f
+cout4 out4 0 50f
+cout5 out5 0 50f
+cout6 out6 0 50f
+cout7 out7 0 50f
 
-* buffer input pairs, 0.8 mA tail each
-xbi0 vddl ph0 s0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbj0 vddl ph4 s0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbi1 vddl ph1 s1 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbj1 vddl ph5 s1 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbi2 vddl ph2 s2 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbj2 vddl ph6 s2 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbi3 vddl ph3 s3 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbj3 vddl ph7 s3 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbi4 vddl ph4 s4 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbj4 vddl ph0 s4 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbi5 vddl ph5 s5 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbj5 vddl ph1 s5 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbi6 vddl ph6 s6 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbj6 vddl ph2 s6 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbi7 vddl ph7 s7 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbj7 vddl ph3 s7 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-it0 s0 0 0.8m
-it1 s1 0 0.8m
-it2 s2 0 0.8m
-it3 s3 0 0.8m
-it4 s4 0 0.8m
-it5 s5 0 0.8m
-it6 s6 0 0.8m
-it7 s7 0 0.8m
-
-* buffer wiring
-cl0 ph0 0 5f
-cl1 ph1 0 5f
-cl2 ph2 0 5f
-cl3 ph3 0 5f
-cl4 ph4 0 5f
-cl5 ph5 0 5f
-cl6 ph6 0 5f
-cl7 ph7 0 5f
+xbias vdd 0 bias_en ib0 ib1 ib2 ib3 ibuf icp imon bias
+cicp  icp  0 1f
+cimon imon 0 1f
 
 * ============================================================================
-* Supplies, bias and controls
+* Supply, enables and controls
 * ============================================================================
 
-vdd  vdd  0 {vdd}
-vddl vddl 0 {vdd}
-vddb vddb 0 {vdd}
-iib0 vddb ib0 100u
-iib1 vddb ib1 100u
-iib2 vddb ib2 100u
-iib3 vddb ib3 100u
+vdd   vdd 0 {vdd}
+vben  bias_en_src 0 {vdd}
+rben  bias_en_src bias_en 1k
+* the ring starts from rest when osc_en rises
+vosc  osc_en_src 0 pulse(0 {vdd} 0.2n 50p 50p 1 2)
+rosc  osc_en_src osc_en 1k
 
-ven  enx 0 pulse(0 {vdd} 1n 50p 50p 1u 2u)
-ren  enx en 200
+vctl  vctrl_src 0 0.85
+rctl  vctrl_src vctrl 100
 
-* start kick, 10 fC into ph0
-ikick 0 ph0 pulse(0 100u 1.1n 20p 20p 100p 1u)
+vb0   b0_src 0 0
+vb1   b1_src 0 0
+vb2   b2_src 0 0
+vb3   b3_src 0 {vdd}
+rb0   b0_src b0 1k
+rb1   b1_src b1 1k
+rb2   b2_src b2 1k
+rb3   b3_src b3 1k
 
-vctl vcx 0 0.85
-rctl vcx vctrl 1k
-cctl vctrl 0 2p
-
-vb0 bx0 0 0
-vb1 bx1 0 0
-vb2 bx2 0 0
-vb3 bx3 0 {vdd}
-rb0 bx0 b0 1k
-rb1 bx1 b1 1k
-rb2 bx2 b2 1k
-rb3 bx3 b3 1k
-
-.options method=trap
+.options method=trap klu
 .csparam vsup = {vdd}
 
 .control
 set num_threads=1
-let bands = vector(16)
+let varm = vsup + 0.1
 let k = 0
 while k < 16
-  let band = bands[k]
+  let band = k
   alter vb0 dc = (band - 2*floor(band/2))*vsup
   alter vb1 dc = (floor(band/2) - 2*floor(band/4))*vsup
   alter vb2 dc = (floor(band/4) - 2*floor(band/8))*vsup
@@ -94,13 +67,22 @@ while k < 16
   while j < 3
     let vc = 0.45 + 0.4*j
     alter vctl dc = vc
-    tran 1p 32n 0 8.3p
-    let d0 = v(ph0)-v(ph4)
-    meas tran ta when d0=0 rise=1 td=12n
-    meas tran tb when d0=0 rise=41 td=12n
-    let fghz = 40/(tb-ta)/1e9
+    stop when v(xosc.ph0) > $&varm
+    tran 8.33p 80n 0 8.33p
+    let armed = time[length(time)-1]
+    let finish = armed + 13n
+    let from = armed + 7n
+    delete all
+    stop when time > $&finish
+    resume
+    delete all
+    let d0 = v(xosc.ph0)-v(xosc.ph4)
+    meas tran ta when d0=0 rise=1 td=$&from
+    meas tran tb when d0=0 rise=11 td=$&from
+    let fghz = 10/(tb-ta)/1e9
     let vmv = 45 + 40*j
     echo "f_b{$&band}_v{$&vmv} = $&fghz"
+    destroy all
     let j = j + 1
   end
   let k = k + 1

@@ -1,68 +1,63 @@
+* ring_mode : wanted and reversed modes from patterned currents
 * ============================================================================
-* ring_mode.sp : wanted and reversed modes from patterned kicks
+* ring_mode.sp : wanted and reversed modes from patterned currents
 * ============================================================================
 
 .include levels/osc_ring.spice
 
 * ============================================================================
-* Ring and its loads
+* Contents of the oscillator level, written out so the tank nodes can be driven
 * ============================================================================
 
-xring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vctrl b0 b1 b2 b3 ib0 ib1 ib2 ib3 en vdd 0 osc_ring
+xring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vctrl b0 b1 b2 b3 ib0 ib1 ib2 ib3 osc_en vdd 0 osc_ring
+xbuf0 ph0 ph4 out0 tap0 ibuf osc_en vdd 0 cml2cmos
+xbuf1 ph1 ph5 out1 tap1 ibuf osc_en vdd 0 cml2cmos
+xbuf2 ph2 ph6 out2 tap2 ibuf osc_en vdd 0 cml2cmos
+xbuf3 ph3 ph7 out3 tap3 ibuf osc_en vdd 0 cml2cmos
+xbuf4 ph4 ph0 out4 tap4 ibuf osc_en vdd 0 cml2cmos
+xbuf5 ph5 ph1 out5 tap5 ibuf osc_en vdd 0 cml2cmos
+xbuf6 ph6 ph2 out6 tap6 ibuf osc_en vdd 0 cml2cmos
+xbuf7 ph7 ph3 out7 tap7 ibuf osc_en vdd 0 cml2cmos
+xld0  tap0 vdd 0 div_load
+xld1  tap1 vdd 0 div_load
+xld2  tap2 vdd 0 div_load
+xld3  tap3 vdd 0 div_load
+xld4  tap4 vdd 0 div_load
+xld5  tap5 vdd 0 div_load
+xld6  tap6 vdd 0 div_load
+xld7  tap7 vdd 0 div_load
+xord  tap0 tap2 rev   vdd 0 order_det
+xdm1  tap1 tap3 revd1 vdd 0 order_det
+xdm2  tap4 tap6 revd2 vdd 0 order_det
+xdm3  tap5 tap7 revd3 vdd 0 order_det
+cout0 out0 0 50f
+cout1 out1 0 50f
+cout2 out2 0 50f
+cout3 out3 0 50f
+cout4 out4 0 50f
+cout5 out5 0 50f
+cout6 out6 0 50f
+cout7 out7 0 50f
+* wire load
+cwrev rev 0 5f
 
-* buffer input pairs, 0.8 mA tail each
-xbi0 vddl ph0 s0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbj0 vddl ph4 s0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbi1 vddl ph1 s1 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbj1 vddl ph5 s1 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbi2 vddl ph2 s2 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbj2 vddl ph6 s2 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbi3 vddl ph3 s3 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbj3 vddl ph7 s3 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbi4 vddl ph4 s4 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbj4 vddl ph0 s4 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbi5 vddl ph5 s5 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbj5 vddl ph1 s5 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbi6 vddl ph6 s6 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbj6 vddl ph2 s6 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbi7 vddl ph7 s7 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbj7 vddl ph3 s7 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-it0 s0 0 0.8m
-it1 s1 0 0.8m
-it2 s2 0 0.8m
-it3 s3 0 0.8m
-it4 s4 0 0.8m
-it5 s5 0 0.8m
-it6 s6 0 0.8m
-it7 s7 0 0.8m
-
-* buffer wiring
-cl0 ph0 0 5f
-cl1 ph1 0 5f
-cl2 ph2 0 5f
-cl3 ph3 0 5f
-cl4 ph4 0 5f
-cl5 ph5 0 5f
-cl6 ph6 0 5f
-cl7 ph7 0 5f
+xbias vdd 0 bias_en ib0 ib1 ib2 ib3 ibuf icp imon bias
+cicp  icp  0 1f
+cimon imon 0 1f
 
 * ============================================================================
-* Supplies, bias and controls
+* Supply, enables, controls and the patterned currents
 * ============================================================================
 
-vdd  vdd  0 {vdd}
-vddl vddl 0 {vdd}
-vddb vddb 0 {vdd}
-iib0 vddb ib0 100u
-iib1 vddb ib1 100u
-iib2 vddb ib2 100u
-iib3 vddb ib3 100u
+vdd   vdd 0 {vdd}
+vben  bias_en_src 0 {vdd}
+rben  bias_en_src bias_en 1k
+vosc  osc_en_src 0 pulse(0 {vdd} 0.2n 50p 50p 1 2)
+rosc  osc_en_src osc_en 1k
 
-ven  enx 0 pulse(0 {vdd} 0.5n 50p 50p 1u 2u)
-ren  enx en 200
-
-* Patterned kick, 0.5 mA into every node for 2 ns. A dir of +1 sets up the
-* reversed pattern (ph1 leading ph0), -1 the wanted one.
+* Patterned current, 0.5 mA into every node for 2 ns. A dir of +1 sets up the
+* reversed pattern (ph1 leading ph0), -1 the wanted one. This bench sets up
+* each mode on purpose; it is no start from rest.
 vdir dir 0 1
 vfk  fk  0 2.2
 bk0 0 ph0 i = 0.5m*sin(2*pi*v(fk)*1e9*time + v(dir)*0*pi/4)*(time > 1n)*(time < 3n)
@@ -74,20 +69,19 @@ bk5 0 ph5 i = 0.5m*sin(2*pi*v(fk)*1e9*time + v(dir)*5*pi/4)*(time > 1n)*(time < 
 bk6 0 ph6 i = 0.5m*sin(2*pi*v(fk)*1e9*time + v(dir)*6*pi/4)*(time > 1n)*(time < 3n)
 bk7 0 ph7 i = 0.5m*sin(2*pi*v(fk)*1e9*time + v(dir)*7*pi/4)*(time > 1n)*(time < 3n)
 
-vctl vcx 0 0.85
-rctl vcx vctrl 1k
-cctl vctrl 0 2p
+vctl  vctrl_src 0 0.85
+rctl  vctrl_src vctrl 100
 
-vb0 bx0 0 0
-vb1 bx1 0 0
-vb2 bx2 0 0
-vb3 bx3 0 {vdd}
-rb0 bx0 b0 1k
-rb1 bx1 b1 1k
-rb2 bx2 b2 1k
-rb3 bx3 b3 1k
+vb0   b0_src 0 0
+vb1   b1_src 0 0
+vb2   b2_src 0 0
+vb3   b3_src 0 {vdd}
+rb0   b0_src b0 1k
+rb1   b1_src b1 1k
+rb2   b2_src b2 1k
+rb3   b3_src b3 1k
 
-.options method=trap
+.options method=trap klu
 
 .control
 set num_threads=1
@@ -100,7 +94,7 @@ while n < 2
     alter vdir dc = -1
     alter vfk dc = 2.4
   end
-  tran 1p 40n 0 8.3p
+  tran 8.33p 40n 0 8.33p
   let d0 = v(ph0)-v(ph4)
   let d1 = v(ph1)-v(ph5)
   meas tran ta when d0=0 rise=1 td=18n
@@ -129,6 +123,7 @@ while n < 2
     echo "f0_ghz = $&f0"
     echo "x_meas = $&x"
   end
+  destroy all
   let n = n + 1
 end
 .endc

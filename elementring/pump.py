@@ -1,0 +1,275 @@
+# ============================================================================
+# pump.py : pump charge, hold settling, lock window, filter values
+# ============================================================================
+"""Block measurements of the detector, pump, filter, hold level and lock
+detector at one corner, for the model bench.
+
+Each function takes the circuit of its design bench under benches/design,
+replaces the bench's analysis with its own and runs it in its own folder
+under setting["dir"].
+"""
+import re
+
+import numpy as np
+
+from . import spice
+from .measure import MeasureError
+
+BENCHES = spice.ROOT / "benches" / "design"
+WAVE = "wave.txt"
+REF_PERIOD = 10e-9
+
+# lock deck: reference edges at 3 ns plus whole periods, last cycle measured
+LOCK_STOP = 64e-9
+LOCK_CYCLE = (51e-9, 61e-9)
+LOCK_STEP = 4e-12
+
+# window deck, the divider sliding past the reference
+WINDOW_PERIOD = 5e-9
+WINDOW_START = -0.7e-9
+WINDOW_SLIDE = 20e-12
+WINDOW_CYCLES = 70
+
+PARTS = {"r1_ohm": ("r1", 1.0), "c1_pf": ("c1", 1e-12), "c2_pf": ("c2", 1e-12),
+         "r3_ohm": ("r3", 1.0), "c3_pf": ("c3", 1e-12), "c_cpo_pf": ("c_cpo", 1e-12)}
+
+# KLU cuts the transient decks' CPU by about a quarter; no deck here runs .noise
+TRANSIENT = (".options klu",)
+
+HOLD_START = 10e-9
+HOLD_STOP = 3e-6
+HOLD_BAND = 5e-3
+
+
+# ----------------------------------------------------------------------------
+# Deck assembly
+# ----------------------------------------------------------------------------
+
+def circuit(text, params=None):
+    """Circuit lines of a bench deck: no title, analysis or .end.
+
+    params replaces the values of the bench's own .param lines; a name that
+    the bench does not define raises.
+    """
+    lines = text.splitlines()[1:]
+    kept = []
+    inside = False
+    for line in lines:
+        word = line.strip().lower()
+        if word.startswith(".control"):
+            inside = True
+        elif word.startswith(".endc"):
+            inside = False
+        elif not inside and not word.startswith(".end"):
+            kept.append(line)
+    body = "\n".join(kept)
+    for name, value in (params or {}).items():
+        pattern = re.compile(rf"^(\.param\s+{re.escape(name)}\s*=\s*)\S+\s*$", re.MULTILINE)
+        body, count = pattern.subn(lambda match: f"{match.group(1)}{value:.6g}", body)
+        if count != 1:
+            raise ValueError(f"the bench defines .param {name} {count} times, not once")
+    return body + "\n"
+
+
+def deck(setting, bench, analysis, params=None, options=()):
+    text = (BENCHES / f"{bench}.sp").read_text()
+    title = f"* {bench} at {setting.get('name', 'corner')} for elementring.pump"
+    control = ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    return "\n".join([title, spice.prolog(setting), circuit(text, params), *options]
+                     + control + analysis + [".endc", ".end", ""])
+
+
+# ----------------------------------------------------------------------------
+# Measurements
+# ----------------------------------------------------------------------------
+
+def cycle_charge(t, current, start, stop):
+    """Charge (C) of a current over [start, stop], trapezoids on the samples."""
+    t = np.asarray(t, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if t.shape != current.shape or t.ndim != 1:
+        raise MeasureError("time and current differ in shape")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(current))):
+        raise MeasureError("waveform holds NaN or infinity")
+    if np.any(np.diff(t) <= 0):
+        raise MeasureError("time does not increase")
+    if start < t[0] or stop > t[-1] or stop <= start:
+        raise MeasureError(f"window {start:.3e} to {stop:.3e} s lies outside the run")
+    inside = (t > start) & (t < stop)
+    grid = np.concatenate(([start], t[inside], [stop]))
+    values = np.interp(grid, t, current)
+    return float(np.sum(np.diff(grid) * (values[1:] + values[:-1]) / 2))
+
+
+def low_pulse(t, v, level, after):
+    """Width (s) of the first low pulse of v that starts after `after`."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.shape != v.shape or t.size < 3:
+        raise MeasureError("waveform too short or misshapen")
+    above = v > level
+    falls = np.nonzero(above[:-1] & ~above[1:])[0]
+    rises = np.nonzero(~above[:-1] & above[1:])[0]
+
+    def when(index):
+        return t[index] + (level - v[index]) * (t[index + 1] - t[index]) / (v[index + 1] - v[index])
+
+    falls = [when(i) for i in falls if when(i) > after]
+    if not falls:
+        raise MeasureError("no falling edge after the given time")
+    rises = [when(i) for i in rises if when(i) > falls[0]]
+    if not rises:
+        raise MeasureError("the pulse never ends")
+    return float(rises[0] - falls[0])
+
+
+def window_edges(t, inwin, level, first_edge, period, start, slide, cycles, delay=4e-9):
+    """Lead and lag (s) of the divider at which inwin still reads high.
+
+    inwin is sampled `delay` after each reference edge; in cycle k the divider
+    edge sits start + k slide after the reference edge. The edges are taken
+    halfway between the last cycle out and the first cycle in.
+    """
+    t = np.asarray(t, dtype=float)
+    inwin = np.asarray(inwin, dtype=float)
+    times = first_edge + period * np.arange(cycles) + delay
+    if times[-1] > t[-1]:
+        raise MeasureError("the run ends before the last cycle")
+    high = np.interp(times, t, inwin) > level
+    offset = start + slide * np.arange(cycles)
+    if not high.any():
+        raise MeasureError("inwin is never high")
+    if high[0] or high[-1]:
+        raise MeasureError("inwin is high at an end of the sweep, so the window is wider")
+    inside = np.nonzero(high)[0]
+    if np.any(np.diff(inside) != 1):
+        raise MeasureError("inwin is high in more than one stretch")
+    lead = -(offset[inside[0]] - slide / 2)
+    lag = offset[inside[-1]] + slide / 2
+    return float(lead), float(lag)
+
+
+def settling(t, waves, final, band, start):
+    """Time after `start` at which every wave has last left final +- band."""
+    t = np.asarray(t, dtype=float)
+    latest = start
+    for wave in waves:
+        outside = np.abs(np.asarray(wave, dtype=float) - final) > band
+        if outside[-1]:
+            raise MeasureError("a node has not settled by the end of the run")
+        if outside.any():
+            latest = max(latest, t[np.nonzero(outside)[0][-1] + 1])
+    return float(latest - start)
+
+
+def tail_constant(t, wave, final, high, low):
+    """Time constant (s) of the approach to final between errors high and low."""
+    t = np.asarray(t, dtype=float)
+    error = np.abs(np.asarray(wave, dtype=float) - final)
+    above_high = np.nonzero(error > high)[0]
+    above_low = np.nonzero(error > low)[0]
+    if above_high.size == 0 or above_low.size == 0:
+        raise MeasureError("the error never reaches the fitting band")
+    first, last = above_high[-1] + 1, above_low[-1] + 1
+    if last - first < 3:
+        raise MeasureError("too few points in the fitting band")
+    slope = np.polyfit(t[first:last], np.log(error[first:last]), 1)[0]
+    if slope >= 0:
+        raise MeasureError("the error does not decay")
+    return float(-1 / slope)
+
+
+# ----------------------------------------------------------------------------
+# Block runs
+# ----------------------------------------------------------------------------
+
+def currents(setting, vctrl):
+    """Up and down currents (A) into a held output at vctrl, from the bias."""
+    vdd = setting["vdd"]
+    analysis = [
+        f"alter vout dc={vctrl:.5f}",
+        f"alter vup dc={vdd}", "alter vupb dc=0",
+        "op", "let icp_up = i(vout)", "print icp_up",
+        "alter vup dc=0", f"alter vupb dc={vdd}",
+        f"alter vdn dc={vdd}", "alter vdnb dc=0",
+        "op", "let icp_dn = -i(vout)", "print icp_dn",
+    ]
+    folder = spice.run(deck(setting, "pump_iv", analysis), setting["dir"] / f"pump_iv_{vctrl * 1e3:.0f}mv")
+    values = spice.measures((folder / "run.log").read_text(errors="replace"), ("icp_up", "icp_dn"))
+    for name, value in values.items():
+        if not 0.5e-3 < value < 5e-3:
+            raise MeasureError(f"{name} = {value:.3e} A is no pump current")
+    return values["icp_up"], values["icp_dn"]
+
+
+def charge(setting, vctrl):
+    """Pump currents, net charge a cycle in lock and reset pulse at vctrl."""
+    icp_up, icp_dn = currents(setting, vctrl)
+
+    analysis = [f"tran {LOCK_STEP:.3e} {LOCK_STOP:.3e} 0 {LOCK_STEP:.3e}",
+                f"wrdata {WAVE} i(vprobe) v(xpfd.rstb)"]
+    folder = setting["dir"] / f"pump_lock_{vctrl * 1e3:.0f}mv"
+    params = {"vpoint": vctrl, "tref": REF_PERIOD}
+    spice.run(deck(setting, "pump_lock", analysis, params, TRANSIENT), folder)
+    wave = spice.read_table(folder / WAVE)
+    q_net = cycle_charge(wave["time"], wave["i(vprobe)"], *LOCK_CYCLE)
+    t_reset = low_pulse(wave["time"], wave["v(xpfd.rstb)"], setting["vdd"] / 2, LOCK_CYCLE[0])
+    return {"icp_up": icp_up, "icp_dn": icp_dn, "q_net": q_net, "t_reset": t_reset}
+
+
+def hold(setting):
+    """Settling of cpo, C1 and vctrl from vss to vmid with hold engaged."""
+    analysis = [f"tran 1n {HOLD_STOP:.3e} 0 1n",
+                f"wrdata {WAVE} v(cpo) v(xlf.zero) v(vctrl) v(vmid)"]
+    folder = spice.run(deck(setting, "pump_lf", analysis, {"vstart": 0.0}, TRANSIENT),
+                       setting["dir"] / "pump_hold")
+    wave = spice.read_table(folder / WAVE)
+    vmid = float(wave["v(vmid)"][-1])
+    if not 0.4 * setting["vdd"] < vmid < 0.55 * setting["vdd"]:
+        raise MeasureError(f"vmid = {vmid:.3f} V is not a hold level")
+    nodes = [wave[name] for name in ("v(cpo)", "v(xlf.zero)", "v(vctrl)")]
+    t_5mv = settling(wave["time"], nodes, vmid, HOLD_BAND, HOLD_START)
+    tau = tail_constant(wave["time"], wave["v(xlf.zero)"], vmid, 4 * HOLD_BAND, HOLD_BAND)
+    return {"tau": tau, "t_5mv": t_5mv, "vmid": vmid}
+
+
+def window(setting):
+    """Half-width (s) of lock_det's window, the smaller of lead and lag."""
+    stop = 3e-9 + (WINDOW_PERIOD + WINDOW_SLIDE) * (WINDOW_CYCLES + 0.5)
+    params = {"tref": WINDOW_PERIOD, "slide": WINDOW_SLIDE, "start": WINDOW_START}
+    analysis = [f"tran 20p {stop:.4e} 0 20p", f"wrdata {WAVE} v(inwin)"]
+    folder = spice.run(deck(setting, "lockdet_window", analysis, params, TRANSIENT),
+                       setting["dir"] / "lock_det")
+    wave = spice.read_table(folder / WAVE)
+    lead, lag = window_edges(wave["time"], wave["v(inwin)"], setting["vdd"] / 2, 3e-9,
+                             WINDOW_PERIOD, WINDOW_START, WINDOW_SLIDE, WINDOW_CYCLES,
+                             delay=WINDOW_PERIOD / 2)
+    return min(lead, lag)
+
+
+def _own_analysis(bench):
+    """The .control lines of a bench, for a function that needs its printed figures."""
+    text = (BENCHES / f"{bench}.sp").read_text()
+    match = re.search(r"^\.control\s*\n(.*?)^\.endc", text, re.MULTILINE | re.DOTALL)
+    if not match:
+        raise ValueError(f"{bench}.sp has no .control block")
+    return [line for line in match.group(1).splitlines() if "num_threads" not in line]
+
+
+def filter_values(setting):
+    """The lf cell's R and C values at the corner and the pump's capacitance on cpo.
+
+    C2 takes in the cpo side's switch junctions and wiring, C3 the vctrl side's.
+    """
+    analysis = _own_analysis("pump_parts")
+    folder = spice.run(deck(setting, "pump_parts", analysis), setting["dir"] / "pump_parts")
+    return parts((folder / "run.log").read_text(errors="replace"))
+
+
+def parts(log_text):
+    printed = spice.measures(log_text, PARTS)
+    values = {name: printed[key] * scale for key, (name, scale) in PARTS.items()}
+    for name, value in values.items():
+        if not value > 0:
+            raise MeasureError(f"{name} = {value} is not a positive value")
+    return values

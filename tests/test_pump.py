@@ -1,0 +1,236 @@
+# ============================================================================
+# test_pump.py : known-answer tests of the pump measurements
+# ============================================================================
+import numpy as np
+import pytest
+
+from elementring import pump
+from elementring.measure import MeasureError
+
+BENCH = """* title line
+.param vpoint = 0.85
+.param tref   = 10n
+vdd vdd 0 {vdd}
+.ic v(cpo)={vpoint}
+.control
+tran 1p 10n
+print something
+.endc
+.end
+"""
+
+
+# ----------------------------------------------------------------------------
+# Deck assembly
+# ----------------------------------------------------------------------------
+
+def test_circuit_drops_title_and_analysis():
+    body = pump.circuit(BENCH)
+    assert "title line" not in body
+    assert "tran" not in body and ".control" not in body and ".end" not in body
+    assert "vdd vdd 0 {vdd}" in body
+
+
+def test_circuit_sets_parameters():
+    body = pump.circuit(BENCH, {"vpoint": 0.45})
+    assert ".param vpoint = 0.45\n" in body
+    assert ".param tref   = 10n" in body
+
+
+def test_unknown_parameter_fails():
+    with pytest.raises(ValueError):
+        pump.circuit(BENCH, {"vstart": 0.0})
+
+
+# ----------------------------------------------------------------------------
+# Charge and reset pulse
+# ----------------------------------------------------------------------------
+
+def test_charge_of_two_pulses():
+    # 2 mA for 0.5 ns up and 1.9 mA for 0.5 ns down: +50 fC net
+    t = np.linspace(0, 20e-9, 20001)
+    current = np.where((t > 5e-9) & (t < 5.5e-9), 2e-3, 0.0)
+    current -= np.where((t > 6e-9) & (t < 6.5e-9), 1.9e-3, 0.0)
+    assert pump.cycle_charge(t, current, 2e-9, 12e-9) == pytest.approx(50e-15, rel=1e-2)
+    assert pump.cycle_charge(t, -current, 2e-9, 12e-9) == pytest.approx(-50e-15, rel=1e-2)
+
+
+def test_charge_window_between_samples():
+    t = np.array([0.0, 1.0, 2.0, 3.0])
+    current = np.array([1.0, 1.0, 1.0, 1.0])
+    assert pump.cycle_charge(t, current, 0.5, 2.25) == pytest.approx(1.75)
+
+
+def test_charge_window_outside_run_fails():
+    t = np.linspace(0, 10e-9, 101)
+    with pytest.raises(MeasureError):
+        pump.cycle_charge(t, np.zeros_like(t), 5e-9, 12e-9)
+
+
+def test_charge_of_garbled_wave_fails():
+    t = np.linspace(0, 10e-9, 101)
+    current = np.zeros_like(t)
+    current[50] = np.nan
+    with pytest.raises(MeasureError):
+        pump.cycle_charge(t, current, 1e-9, 9e-9)
+
+
+def test_reset_pulse_width():
+    t = np.linspace(0, 10e-9, 10001)
+    v = np.where((t > 2e-9) & (t < 2.4e-9), 0.0, 1.8)
+    v = np.where((t > 7e-9) & (t < 7.9e-9), 0.0, v)
+    assert pump.low_pulse(t, v, 0.9, 1e-9) == pytest.approx(0.4e-9, abs=2e-12)
+    assert pump.low_pulse(t, v, 0.9, 5e-9) == pytest.approx(0.9e-9, abs=2e-12)
+
+
+def test_reset_pulse_that_never_ends_fails():
+    t = np.linspace(0, 10e-9, 1001)
+    v = np.where(t > 8e-9, 0.0, 1.8)
+    with pytest.raises(MeasureError):
+        pump.low_pulse(t, v, 0.9, 1e-9)
+
+
+# ----------------------------------------------------------------------------
+# Lock window
+# ----------------------------------------------------------------------------
+
+def _window_wave(lead, lag, period=5e-9, start=-0.7e-9, slide=20e-12, cycles=70):
+    t = np.linspace(0, 3e-9 + period * (cycles + 1), 200001)
+    v = np.zeros_like(t)
+    for k in range(cycles):
+        offset = start + k * slide
+        if -lead < offset < lag:
+            edge = 3e-9 + k * period
+            v[(t > edge + 1e-9) & (t < edge + period)] = 1.8
+    return t, v
+
+
+def test_window_edges_known_answer():
+    t, v = _window_wave(0.31e-9, 0.25e-9)
+    lead, lag = pump.window_edges(t, v, 0.9, 3e-9, 5e-9, -0.7e-9, 20e-12, 70, delay=2.5e-9)
+    assert lead == pytest.approx(0.31e-9, abs=11e-12)
+    assert lag == pytest.approx(0.25e-9, abs=11e-12)
+
+
+def test_window_edges_not_swapped():
+    t, v = _window_wave(0.15e-9, 0.45e-9)
+    lead, lag = pump.window_edges(t, v, 0.9, 3e-9, 5e-9, -0.7e-9, 20e-12, 70, delay=2.5e-9)
+    assert lead < 0.2e-9 < 0.4e-9 < lag
+
+
+def test_window_wider_than_sweep_fails():
+    t, v = _window_wave(0.9e-9, 0.3e-9)
+    with pytest.raises(MeasureError):
+        pump.window_edges(t, v, 0.9, 3e-9, 5e-9, -0.7e-9, 20e-12, 70, delay=2.5e-9)
+
+
+def test_window_never_high_fails():
+    t, v = _window_wave(-1.0, -1.0)
+    with pytest.raises(MeasureError):
+        pump.window_edges(t, v, 0.9, 3e-9, 5e-9, -0.7e-9, 20e-12, 70, delay=2.5e-9)
+
+
+# ----------------------------------------------------------------------------
+# Hold settling
+# ----------------------------------------------------------------------------
+
+def test_settling_of_an_exponential():
+    # 0.85 V step with a 100 ns time constant reaches 5 mV after ln(170) tau
+    t = np.linspace(0, 2e-6, 20001)
+    start = 10e-9
+    wave = np.where(t < start, 0.0, 0.85 * (1 - np.exp(-(t - start) / 100e-9)))
+    expected = 100e-9 * np.log(0.85 / 5e-3)
+    assert pump.settling(t, [wave], 0.85, 5e-3, start) == pytest.approx(expected, rel=1e-3)
+    assert pump.tail_constant(t, wave, 0.85, 20e-3, 5e-3) == pytest.approx(100e-9, rel=1e-3)
+
+
+def test_settling_takes_the_slowest_node():
+    t = np.linspace(0, 2e-6, 20001)
+    fast = 0.85 * (1 - np.exp(-t / 50e-9))
+    slow = 0.85 * (1 - np.exp(-t / 150e-9))
+    one = pump.settling(t, [fast, slow], 0.85, 5e-3, 0.0)
+    other = pump.settling(t, [slow, fast], 0.85, 5e-3, 0.0)
+    assert one == other == pytest.approx(150e-9 * np.log(170), rel=1e-3)
+
+
+def test_unsettled_node_fails():
+    t = np.linspace(0, 1e-6, 1001)
+    wave = 0.85 * (1 - np.exp(-t / 500e-9))
+    with pytest.raises(MeasureError):
+        pump.settling(t, [wave], 0.85, 5e-3, 0.0)
+
+
+# ----------------------------------------------------------------------------
+# Filter values
+# ----------------------------------------------------------------------------
+
+PARTS_LOG = """
+r1_ohm = 2.360000e+03
+r3_ohm = 3.350000e+02
+c1_pf = 2.120000e+02
+c2_pf = 1.050000e+00
+c3_pf = 5.200000e-01
+c_cpo_pf = 6.000000e-01
+"""
+
+
+def test_parts_scaled_to_si():
+    values = pump.parts(PARTS_LOG)
+    assert values["r1"] == pytest.approx(2360.0)
+    assert values["c1"] == pytest.approx(212e-12)
+    assert values["c2"] == pytest.approx(1.05e-12)
+    assert values["c_cpo"] == pytest.approx(0.6e-12)
+
+
+def test_parts_missing_value_fails():
+    with pytest.raises(MeasureError):
+        pump.parts(PARTS_LOG.replace("c3_pf = 5.200000e-01\n", ""))
+
+
+def test_parts_garbled_value_fails():
+    with pytest.raises(MeasureError):
+        pump.parts(PARTS_LOG.replace("2.120000e+02", "2.12e+0z"))
+
+
+def test_parts_negative_value_fails():
+    with pytest.raises(MeasureError):
+        pump.parts(PARTS_LOG.replace("c_cpo_pf = 6.000000e-01", "c_cpo_pf = -6.000000e-01"))
+
+
+# ----------------------------------------------------------------------------
+# The benches that the functions reuse
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("bench, params", [
+    ("pump_lock", {"vpoint": 0.45, "tref": 10e-9}),
+    ("pump_lf", {"vstart": 0.0}),
+    ("lockdet_window", {"tref": pump.WINDOW_PERIOD, "slide": pump.WINDOW_SLIDE,
+                        "start": pump.WINDOW_START}),
+])
+def test_benches_define_the_parameters(bench, params):
+    text = (pump.BENCHES / f"{bench}.sp").read_text()
+    body = pump.circuit(text, params)
+    assert ".control" not in body
+
+
+def test_parts_analysis_prints_every_value():
+    lines = "\n".join(pump._own_analysis("pump_parts"))
+    for name in pump.PARTS:
+        assert name in lines
+    assert "num_threads" not in lines
+
+
+# ----------------------------------------------------------------------------
+# Pump capacitance in the loop gain
+# ----------------------------------------------------------------------------
+
+def test_pump_capacitance_adds_to_c2():
+    from elementring import loopfilter
+    from elementring.loopfilter import Filter
+    bare = Filter(r1=2.36e3, c1=212e-12, c2=1.0e-12, r3=335.0, c3=0.5e-12)
+    merged = Filter(r1=2.36e3, c1=212e-12, c2=1.4e-12, r3=335.0, c3=0.5e-12)
+    _, with_pump = loopfilter.margin(bare, 2e-3, 129e6, 2.6e-12, c_cpo=0.4e-12)
+    _, by_hand = loopfilter.margin(merged, 2e-3, 129e6, 2.6e-12)
+    _, without = loopfilter.margin(bare, 2e-3, 129e6, 2.6e-12)
+    assert with_pump == pytest.approx(by_hand, abs=1e-6)
+    assert with_pump < without - 1

@@ -3,7 +3,7 @@
 elementring is an eight-phase 2.4 GHz integer-N clock generator for the LO path of a phased-array
 receiver, designed in SKY130 (sky130_fd_pr devices, sky130_fd_sc_hd cells) for 1.8 V +-5 % and -40 to
 125 C. It locks a four-element tuned ring oscillator at 24 times a 100 MHz reference and drives eight
-CMOS outputs 45 degrees apart.
+CMOS outputs 45 degrees apart. Its logic calibrates the band, guards the ring's mode and declares lock.
 
 Each ring element is an NMOS differential transconductor driving an LC tank (a 6 nH centre-tapped
 coil, a 4-bit cap_mim_m3_1 bank and an nfet_01v8 varactor). The last element is cross-wired into the
@@ -12,73 +12,107 @@ x = (1/Q + sqrt(1/Q^2 + 4))/2, after "A Rigorous Phase Noise Analysis of Tuned R
 (Krishnaswamy and Hashemi, section II, equation 1).
 
 ```
- ref --> pfd --up/dn--> cp --> lf --vctrl--+
-          ^                                |    osc_ring: 4 x ring_element, 4 x coil_pi
-          |                                +--> E0 -> E1 -> E2 -> E3 --(crossed)--> E0
-          |                                       ph0..ph7, 45 degrees apart
-        div24 <-- tap0                            |
- (3 x div2_tspc, div3_tspc)                 8 x cml2cmos --> out0..out7, tap0..tap7
-                                                  |          tap1..tap7 --> div_load
-                                                  +--> order_det (out0 samples out2)
- bias (beta multiplier with a Vgs/R term, cascoded mirrors) feeds the ring, buffers and pump
+             +------------------------- pll_ctrl (SystemVerilog, ref_clk) -------------------------+
+             | sequencer, band search, lock detection, registers, monitor SAR                      |
+             +---+----------+----------+----------+-------------------------^--------^--------^----+
+            band[3:0]     hold       cp_en      osc_en                    div_clk    rev     inwin
+                 |          |          |          |                          |        |        |
+ ref --buf--> pfd (held in reset while cp_en is low) --up/dn--> cp --> lf --vctrl--+  |        |
+        ^                                                vmid_buf --hold--^         |  |        |
+        |                                  +--------------------------------------+  |        |
+        |                                  v vctrl and band[3:0] to all four elements |        |
+        |                      +--> E0 --> E1 --> E2 --> E3 --(crossed)--> E0         |        |
+        |                      |    ph0..ph7, 45 degrees apart (osc_ring)             |        |
+        |                      +--> 8 x cml2cmos --> out0..out7                      |        |
+        |                               tap1..tap7 --> div_load                      |        |
+        |                               tap0, tap2 --> order_det --------------------|--------+
+ div_clk <--buf-- div24 <-- tap0 (3 x div2_tspc, div3_tspc)                           |
+   |                                                                                  |
+   +--buf--> pfd, lock_det (ref against div_clk) --> inwin ----------------------------+
+ bias (beta multiplier with a Vgs/R term, mirrors) feeds the ring tails, buffers and pump
 ```
 
-## 1 Results
+## 1 Status
 
-The table gives the figures that stand now, at the typical corner (tt, 1.8 V, 27 C, coil Q 11). Each
-names the run that made it; all come from schematics with estimated wire loads. The specification holds
-the range rows to the extracted ring element, which is not drawn yet, so those rows stay open. Rows that
-are not met or not built yet are listed in `signoff/pending`, which CI prints.
+The last sign-off run ends SIGNOFF OPEN: every row that fails is on the pending list
+(`signoff/pending`, printed by CI before and after the run), and nothing is signed off until the last
+line reads SIGNOFF PASS. Met at every corner: transistor lock at tt, the lock count and correction sign,
+power, the model's cold start, bandwidth, margin and jitter, the logic's bench and reset test, and
+Icp x R over temperature. Open: transistor lock at ss and ff (static phase error of the pump, over
+50 ps), the ring's gate voltage at ff (own row), the range rows (judged on the extracted element, not
+drawn yet), and every bench not built yet (phases, spur, monitor, the logic's OpenROAD flow), the
+layout, the four faults and the crossing runs.
 
-| Figure | Value | Limit | Run |
-|---|---|---|---|
-| Frequency range, 16 bands, vctrl 0.45 to 1.25 V | 2.205 to 2.650 GHz | covers 2.35 to 2.45 GHz | vco bench, schematic |
-| Least overlap of neighbouring bands | 74.0 MHz | at least 10 MHz | vco bench, schematic |
-| Oscillator gain at 2.4 GHz (band 7, 0.933 V) | 128.8 MHz/V | | vco bench, schematic |
-| Oscillation over tank centre (equation 1: 1.0465) | 1.073 | | vco bench, schematic |
-| Lock error, last 10 reference cycles | 26.7 ps | at most 50 ps | loop bench, two-run route: 3.2 ps settling run, 26.7 ps transistor run |
-| Power, locked, outputs on 50 fF | 42.1 mW | at most 60 mW | loop bench, transistor run |
-| Locked vctrl against tuned vctrl | -7.8 mV | within 20 mV | loop bench, transistor run |
-| Adjacent output spacing error, locked, no mismatch | 0.63 degree | | loop bench, transistor run at T/50 |
-| CPU time of the loop bench | 1227 to 1294 s | 25 minutes | loop bench, two runs at tt |
-| Icp x R against its design value, -40 to 125 C | 1.0 / 3.5 / 0.8 % (tt / ss / ff) | 10 % (own row) | benches/bias.sp in the loop bench, schematic |
-| Whole transistor loop from a 0.5 ns error: lock error after 0.5 us | 19.9 ps | | `make loop` at tt, schematic (2498 s of CPU for the closed run) |
-| Whole transistor loop: power, locked vctrl against tuned | 42.1 mW, -4.8 mV | | `make loop` at tt, schematic |
+## 2 Results
 
-The oscillator's tuning curves are in `doc/img/tuning_tt.png` and the lock transient of the whole
-transistor loop in `doc/img/lock_transient_tt.png`. The datasheet is `doc/datasheet.rst`; the design
-review's findings and their state are in `doc/design_review.rst`, and the failures met in design, with
-their causes and fixes, in `doc/design_notes.rst`.
+Every figure below comes from the schematic with estimated wire loads, or from the edge-by-edge model
+built from block runs of that schematic, as the last column says. Each is the worst of tt, ss and ff
+unless a corner is named. The datasheet (`doc/datasheet.rst`) gives every corner and every run.
 
-## 2 Use
+| Figure | Definition | Value | Limit | Run |
+|---|---|---|---|---|
+| Range | lowest band at vctrl 0.45 V to highest band at 1.25 V | 2.309 to 2.539 GHz (tightest ends, ff and ss) | covers 2.35 to 2.45 GHz | vco, schematic |
+| Band overlap | least overlap of neighbouring bands across 2.35 to 2.45 GHz | 71.8 MHz (ss) | at least 10 MHz | vco, schematic |
+| Lock error | worst \|div - ref\| at vdd/2 over ten reference cycles of the transistor loop in lock, before the step | LOCK_TT ps at tt, LOCK_SS ps at ss, LOCK_FF ps at ff | at most 50 ps | loop, transistor run |
+| Cycles per reference | oscillator cycles in each of those ten reference cycles | 24 in every cycle | 24 | loop, transistor run |
+| Correction sign | 1 when the loop reduces a set error by more than the open oscillator would drift | 1 | 1 | loop, transistor run |
+| Step agreement | worst model-minus-transistor difference after a 30 degree reference step, in % of the step | STEP_PCT % | at most 20 % | loop, both runs |
+| Power | supply power in lock, eight outputs on 50 fF, tt | POWER mW | at most 60 mW | loop, transistor run |
+| Cold start | reset to lock declared, band search included, logic through cocotb | 17.3 us (tt) | at most 20 us | model |
+| Bandwidth | open-loop unity-gain frequency at both ends of the landing window | 3.46 to 3.98 MHz | 3 to 5 MHz | model |
+| Phase margin | at the same points, sampling delay included | 61.8 degrees (ss) | at least 55 degrees | model |
+| Jitter | 10 kHz to 50 MHz, estimate from the ISF and .noise | 0.54 ps rms (ss) | at most 1.5 ps | model, estimate |
+| Phase noise | at 1 MHz offset, estimate | -112.9 dBc/Hz (ss) | -105 dBc/Hz (stretch) | model, estimate |
+| Gate voltage | worst gate-drain or gate-source voltage of a 1.8 V ring device | 2.09 V (ff) | 1.98 V (own row) | vco, schematic |
+| Icp x R | deviation from its design value over -40 to 125 C | 3.2 % (ss) | 10 % (own row) | loop, bias deck |
+| Logic | failed checks in 21 cases; unknown outputs after reset | 0; 0 | 0; 0 | logic |
+
+The tuning curves at each corner are in `doc/img/tuning_tt.png`, `tuning_ss.png` and `tuning_ff.png`,
+the lock transient and step at tt in `doc/img/lock_transient_tt.png`, and the phase noise by source
+at tt in `doc/img/phase_noise_tt.png`. The design review's findings and their state are in
+`doc/design_review.rst`, and the failures met in design, with their causes and fixes, in
+`doc/design_notes.rst`.
+
+## 3 Use
 
 The sign-off command `signoff` must be installed; it is the project's sign-off, and only a last line
-of SIGNOFF PASS is signed off. ngspice 45 and Python 3.11 with the packages in `requirements.txt` are
-needed too.
+of SIGNOFF PASS is signed off. The project also needs ngspice 45, Icarus Verilog 13 (iverilog, vvp),
+Yosys with read_slang, Python 3.11 with the packages in `requirements.txt` (cocotb among them), and the
+SKY130 kit under `$PDK_ROOT` (`$PDK_ROOT/sky130A`, with sky130_fd_pr and sky130_fd_sc_hd).
 
-Main job, the whole loop on transistors at the typical corner, after installing the Python packages
-(about 50 minutes on one core). It writes the lock transient to `doc/img/lock_transient_tt.png`:
+Tests: the unit tests and `signoff run signoff/pll.toml`, whole, with the pending list printed before
+and after (`make test`, about CI_MIN minutes on 8 cores):
 
-    make setup loop
+    make setup test
 
-Tests: the measurement code's unit tests and `signoff run signoff/pll.toml`, whole, with the pending list
-printed before and after (about 35 minutes on 8 cores):
+The benches run at tt, ss and ff at once, one worker each. Their CPU time a corner is in the
+datasheet's run-time table; the loop bench is the longest at about 18 to 20 minutes.
 
-    make test
+One bench at one corner, while designing:
+
+    make vco CORNER=ss        # or model, or: signoff sim signoff/pll.toml loop --corner tt
+    make vco-images CORNER=ss # copies its tuning plot to doc/img
+
+The whole transistor loop from a 0.5 ns error at one corner is a longer job outside CI (about 40
+minutes of CPU at tt). It prints each run as it starts and its CPU time as it ends, and writes its plot
+under `build/signoff/design.sim.loop_full/`; `make loop-images` copies it to doc/img:
+
+    make loop CORNER=tt
 
 Design benches of single blocks run one at a time, for example
-`signoff sim benches/design/design.toml ring_bands --corner tt -j 2`.
+`make design BENCH=ring_gain CORNER=ff`.
 
-## 3 Contents
+## 4 Contents
 
 The repository holds the following.
 
 | Path | Content |
 |---|---|
 | `cells/` | one leaf block a file, hand-written SPICE with the reason for each size |
-| `levels/` | osc_ring, div24 and pll_top, included by the benches |
-| `elementring/` | bench scripts, measurements, loop filter sizing |
+| `levels/` | osc_ring, oscillator (ring, buffers, tap loads), div24 and pll_top |
+| `rtl/` | pll_ctrl and its submodules, synthesisable SystemVerilog |
+| `elementring/` | bench scripts, measurements, the edge-by-edge model, the noise estimate, the logic bench's runner |
 | `benches/` | sign-off decks; `benches/design/` holds the blocks' design benches |
-| `signoff/` | `pll.toml`, the locked `pll.limits.toml` and `pending` |
+| `signoff/` | `pll.toml`, the locked limits and `pending` |
+| `tests/` | unit tests; `tests/logic/` the cocotb bench and reset test; `tests/cases/` its cases |
 | `doc/` | datasheet, design review, design notes and plots |
-| `tests/` | unit tests of the measurement code |
