@@ -39,13 +39,17 @@ signoff: build
 test: pending-before build unit signoff pending-after
 
 # ---- main job: the whole loop on transistors at one corner ----
+# The bench writes a line with each run's CPU time as the run ends; tail shows them.
+LOOP_DIR := $(RUNS)/design.sim.loop_full/spec/loop_full/$(CORNER)
+
 loop: build
-	signoff sim benches/design/design.toml loop_full --corner $(CORNER)
-	@echo "plot: $(RUNS)/design.sim.loop_full/spec/loop_full/$(CORNER)/lock_transient.png"
+	signoff sim benches/design/design.toml loop_full --corner $(CORNER) & pid=$$!; \
+	  sleep 5; tail -n +1 -F --pid=$$pid $(LOOP_DIR)/command.log 2>/dev/null; wait $$pid
+	@echo "plot: $(LOOP_DIR)/lock_transient.png"
 
 loop-images:
 	mkdir -p doc/img
-	cp $(RUNS)/design.sim.loop_full/spec/loop_full/$(CORNER)/lock_transient.png doc/img/lock_transient_$(CORNER).png
+	cp $(LOOP_DIR)/lock_transient.png doc/img/lock_full_$(CORNER).png
 
 # ---- oscillator and model benches at one corner ----
 vco: build

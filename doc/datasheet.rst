@@ -9,13 +9,17 @@ elementring is an eight-phase 2.4 GHz integer-N clock generator in SKY130 for
 1.8 V +-5 % and -40 to 125 C. A four-element tuned ring with boundary
 inversion is locked at 24 times a 100 MHz reference by a tristate detector, a
 current-steering pump and a passive third-order filter. Eight CML-to-CMOS
-buffers give outputs 45 degrees apart, each with an equal tap, so the divider
-and its replicas load every phase alike.
+buffers give outputs 45 degrees apart, each with an equal tap, so the divider,
+its replicas and the order detector load every phase alike. The logic
+(pll_ctrl) starts the ring, checks its mode, searches the band, closes the
+loop and declares lock.
 
-Every figure in this datasheet comes from the schematic with estimated wire
-loads, at the typical corner (tt, 1.8 V, 27 C, coil Q 11) unless a corner is
-named, and names the run that made it. No figure here comes from an extracted
-layout or from the edge-by-edge model, which are not built yet.
+Every figure here names the run that made it and comes from the schematic
+with estimated wire loads, from the edge-by-edge model built from block runs
+of that schematic, or from an estimate, as each table says. No figure comes
+from an extracted layout. Sign-off figures are from the sign-off run of this
+design step (``make test``) at tt (1.8 V, 27 C, coil Q 11), ss (1.71 V,
+125 C, resistors and capacitors high, Q 10) and ff (1.89 V, -40 C, low, Q 12).
 
 2 Ports
 ==============================================================================
@@ -42,255 +46,594 @@ The analog top level ``pll_top`` has the ports below.
      - band code; a higher code gives a higher frequency
    * - hold
      - in
-     - ties vctrl to vmid (0.85 V at tt) during the band search
+     - ties cpo, C1 and vctrl to vmid (0.47 vdd) through the hold switches
    * - cp_en
      - in
-     - passes the reference and the divided clock to the detector
+     - high closes the loop; low holds both detector flip-flops in reset
    * - osc_en
      - in
-     - enables the ring and the buffers
+     - enables the ring and the buffers; the ring starts from rest
    * - bias_en
      - in
-     - enables the bias and the pump's mirrors
+     - enables the bias, the pump's mirrors and vmid_buf
    * - div_clk
      - out
      - divided clock, 100 MHz in lock
    * - rev
      - out
-     - high when the ring runs in the reversed mode
+     - order_det, high when the ring runs in the reversed mode
+   * - inwin
+     - out
+     - lock_det, high while the divider is within the lock window of ref
    * - vdd, vss
      - supply
      - 1.8 V and ground
 
-The pump's mirrors follow bias_en rather than cp_en. They take about 40 ns to
-wake, and a wake-up with the loop closed pulled vctrl down by 0.4 V, so the
-loop is opened and closed at the detector's inputs instead. cp_en must change
-while both ref and div_clk are low (for example on the falling edge of ref) to
-avoid a spurious edge at the detector.
+The logic ``pll_ctrl`` runs from ref_clk and has the ports below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - ref_clk, rst_n
+     - in
+     - 100 MHz reference clock, active-low asynchronous reset
+   * - div_clk, rev, inwin, mon_q
+     - in
+     - from pll_top and the monitor, each behind a two-flop synchroniser
+   * - band[3:0], hold, cp_en, osc_en
+     - out
+     - to pll_top
+   * - mon_sel[2:0], mon_far, mon_swap, mon_dac[7:0]
+     - out
+     - to the monitor (not built yet)
+   * - reg_addr[4:0], reg_wdata[15:0], reg_we, reg_rdata[15:0]
+     - in, out
+     - register port, synchronous to ref_clk
 
 3 Blocks
 ==============================================================================
 
-The table below gives each block's main sizes and its supply current, from
-the design benches named.
+The table below gives each block's main sizes, from the cells and the design
+benches named.
 
 .. list-table::
    :header-rows: 1
 
    * - Block
      - Content
-     - Current
      - Run
    * - ring_element (x4)
-     - NMOS pair 80/0.25 um, 2.5 mA tail, bank of 36 to 289 fF a side,
-       two varactor slices
-     - 2.5 mA each
-     - ring_tran
+     - NMOS pair 80/0.25 um, 2.5 mA tail, bank of 36 to 289 fF a side with
+       off plates lifted to 3/7 vdd, two varactor slices
+     - ring_gain, ring_tran
    * - coil_pi (x4)
-     - 3 nH a half, Q from the corner, 20 fF shunt an end
-     - none
-     - model
+     - 3 nH a half, series resistance for Q from the corner, 20 fF an end
+     - model of the coil
    * - cml2cmos (x8)
-     - fixed input pair 4/0.15, 0.54 mA tail, self-biased inverters, equal
-       out and tap inverters
-     - 1.35 mA each
+     - input pair 4/0.15 um, 0.5 mA tail, self-biased inverters, equal out
+       and tap inverters
      - buf_tran
-   * - div24
-     - three div2_tspc and one div3_tspc
-     - 0.1 mA
+   * - div24, div_load (x7)
+     - three div2_tspc and one div3_tspc; a replica of the first stage's
+       clock load on taps 1 to 7
      - div_tran
    * - order_det
-     - one dfxtp_1, out2 sampled on out0
-     - 29 uA
+     - one dfxtp_1, tap2 sampled on tap0, with three equal dummies
      - buf_order
+   * - lock_det
+     - two dfxtp_1, each clock sampled on the other delayed by buf_1 and
+       dlygate4sd1_1; window +-150 ps at tt, +-210 ps at ss, +-130 ps at ff
+     - lockdet_window
    * - pfd
-     - two dfrtp_4, and2 reset with a buf/inv delay, inv_12 drivers
-     - see pump
-     - pump_pfd
+     - two dfrtp_4 with a buf/nor reset path held by cp_en,
+       make-before-break switch drive, inv_12 drivers; equal buf_2 on ref
+       and div_clk, buf_4 on the divider's output
+     - pump_lock, pump_open
    * - cp
-     - 1.6 mA cascoded mirrors, 160/64 um switches, dump node held by NMOS
-       and PMOS followers and 7.2 pF
-     - 1.9 mA with the detector
-     - pump_pfd
+     - 2.0 mA cascoded mirrors at 20:1, 160/64 um switches, dump node held by
+       NMOS and PMOS followers with 200 uA tails
+     - pump_lock, pump_iv
    * - lf
-     - R1 2.95 kohm, C1 170 pF, C2 1.18 pF, R3 335 ohm, C3 0.5 pF,
-       low-threshold hold switches
-     - none
+     - R1 2.36 kohm, C1 212 pF, C2 1.0 pF, R3 335 ohm, C3 0.5 pF, low-
+       threshold hold switches on cpo, C1 and vctrl
      - pump_lf
+   * - vmid_buf
+     - class-AB follower at 0.47 vdd, 0.54 mA source and 0.27 mA sink at
+       0.2 V off its level, 0.14 to 0.23 mW
+     - pump_vmid
    * - bias
-     - beta multiplier with a Vgs/R term, cascoded PMOS mirrors
-     - 62 uA own
-     - bias_dc
+     - beta multiplier with a Vgs/R term for the pump and buffers (flat
+       Icp R), and its PTAT core current for the ring tails
+     - bias_dc, bias_start
 
 4 Oscillator
 ==============================================================================
 
-The oscillator bench runs osc_ring with its bias, eight buffers, the divider
-on tap0 and replicas on taps 1 to 7, every band at vctrl 0.45, 0.85 and
-1.25 V, with trap at a maximum step of T/50. Its figures at tt are below
-(``signoff sim signoff/pll.toml vco --corner tt``, schematic).
+The oscillator bench runs the oscillator level of pll_top (ring, eight
+buffers on 50 fF, divider replicas, order_det and its dummies, tap0 on a
+divider replica) fed by the bias cell. Every point starts from rest through
+osc_en, is measured once the ring runs, and fails the bench if the ring comes
+up reversed or order_det disagrees. Its figures are below (``vco`` bench of
+the sign-off run, schematic).
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Value
+     - tt
+     - ss
+     - ff
      - Limit
-   * - Lowest frequency (band 0, 0.45 V)
-     - 2.205 GHz
-     - at most 2.35 GHz
-   * - Highest frequency (band 15, 1.25 V)
-     - 2.650 GHz
-     - at least 2.45 GHz
-   * - Least overlap of neighbouring bands
-     - 74.0 MHz
-     - at least 10 MHz
+   * - Lowest frequency (band 0, 0.45 V), GHz
+     - 2.207
+     - 2.110
+     - 2.309
+     - at most 2.35
+   * - Highest frequency (band 15, 1.25 V), GHz
+     - 2.648
+     - 2.535
+     - 2.757
+     - at least 2.45
+   * - Least overlap of neighbouring bands, MHz
+     - 74.46
+     - 69.81
+     - 80.30
+     - at least 10
    * - Band and vctrl for 2.4 GHz
-     - band 7, 0.933 V
+     - band 7, 0.943 V
+     - band 12, 0.819 V
+     - band 2, 0.925 V
      -
-   * - Oscillator gain at 2.4 GHz
-     - 128.8 MHz/V
+   * - Oscillator gain there, MHz/V
+     - 131.3
+     - 128.9
+     - 129.9
      -
-   * - Tank centre of one loaded element (AC)
-     - 2.236 GHz
-     -
-   * - Oscillation over tank centre, measured
-     - 1.073
-     -
-   * - Equation 1 of the tuned-ring paper at Q 11
-     - 1.0465
-     -
+   * - Worst gate voltage of a 1.8 V ring device, V
+     - 1.843
+     - 1.763
+     - 1.970
+     - at most 1.98 (own row)
 
-The measured ratio is above equation 1 because the element's loaded Q is
-lower than the coil's (about 9.7 at tt, mostly bank switch loss) and because
-the varactors' capacitance averaged over the swing differs from their
-capacitance at the bias point, where the AC run takes the tank centre.
+The sign-off judges the range rows on the schematic, where they are met. The
+specification holds them to the extracted element, which is not drawn yet,
+so the project keeps them open in its own pending item until the layout step
+re-centres the bands on it. The tuning curves, with
+the bands labelled and the lock point marked, are in ``img/tuning_tt.png``,
+``img/tuning_ss.png`` and ``img/tuning_ff.png``.
 
-The tuning curves are plotted in ``img/tuning_tt.png`` (vco bench at tt,
-schematic). The design bench ring_ends gives 2.107 to 2.535 GHz at ss and
-2.306 to 2.751 GHz at ff for bands 0 and 15 with an ideal 100 uA bias. With
-the bias block's 119 uA at ff the ring fell into the reversed mode at vctrl
-1.25 V in a trial run (section 6).
+The ring has a reversed mode (each element +45 degrees, below the tank
+centre) that sustains itself once established. From rest the mode with the
+larger small-signal gain wins, so the element keeps the wanted mode's gain at
+least 1.2 times the reversed one's. The table below gives that ratio and the
+start-up gain (the element's gain at the -45 degree point), from an AC run of
+one element loaded as in the ring (design bench ``ring_gain``, schematic).
 
-The reversed mode (each element +45 degrees, below the tank centre) sustains
-itself when it is started at every corner (ring_mode: 2.176 GHz at tt, band 8,
-0.85 V). A ring started from rest settles in the wanted mode (ring_rest).
+.. list-table::
+   :header-rows: 1
 
-5 Loop
+   * - Corner
+     - band 0, 0.45 V
+     - band 0, 1.25 V
+     - band 15, 0.45 V
+     - band 15, 1.25 V
+   * - tt
+     - 1.267 / 3.68
+     - 1.310 / 4.18
+     - 1.503 / 6.54
+     - 1.593 / 8.25
+   * - ss
+     - 1.255 / 2.37
+     - 1.253 / 2.55
+     - 1.419 / 4.05
+     - 1.490 / 4.85
+   * - ff
+     - 1.385 / 6.40
+     - 1.456 / 7.68
+     - 1.612 / 11.27
+     - 1.721 / 15.46
+
+The ring tails take the bias's PTAT core current (99, 109 and 96 uA a tail
+unit at tt, ss and ff), so the swing at ff, where the pump's 1/R current is
+19 % high, stays within the gate-voltage ceiling. Note that no corner
+combines fast devices, low resistors and 125 C; there the gated varactor
+reads about 2.18 V (a 45 ns run with coil Q 12), which the crossing runs must
+cover.
+
+5 Detector, pump, filter and hold level
 ==============================================================================
 
-The loop bench (``signoff sim signoff/pll.toml loop --corner tt``) first
-finds the band and vctrl for 2.4 GHz on the transistor oscillator with its
-buffers and loads. The whole transistor loop runs more than 25 minutes on one
-core, so the bench takes the two-run route: a settling run with the oscillator
-and divider fitted to those oscillator runs (bias, detector, pump and filter
-on transistors), then ten reference cycles of the whole transistor loop
-started in lock. The transistor run starts 15 ps nearer zero error than the
-settled offset, so the direction of the pump's correction shows in its first
-cycles. Its figures at tt are below.
+The net charge that the pump puts into cpo in one locked cycle, with the
+reference and divider edges coincident at the detector, sets the static
+phase error (charge over Icp). The table gives it with the up and down
+currents (design bench ``pump_lock``, last of six cycles, schematic).
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
-     - Value
-     - Limit
-     - Run
-   * - Band and vctrl for 2.4 GHz
-     - band 7, 0.933 V (2.4002 GHz)
-     -
-     - oscillator runs of the loop bench
-   * - Fitted oscillator gain
-     - 131.1 MHz/V
-     -
-     - oscillator runs of the loop bench
-   * - Varactors' capacitance on vctrl (AC at the bias point)
-     - 1.87 pF
-     -
-     - loop bench
-   * - Lock error, last 10 reference cycles
-     - 3.2 ps
-     -
-     - settling run, from a 0.5 ns error
-   * - Static phase offset, settled
-     - +3.0 ps
-     -
-     - settling run
-   * - Lock error, 10 reference cycles
-     - 26.7 ps
-     - at most 50 ps
-     - transistor run, started in lock
-   * - Oscillator cycles in each reference cycle
-     - 24 in every cycle
-     - 24
-     - transistor run
-   * - Correction of the right sign
-     - yes (-26.7 ps to -6.9 ps)
-     -
-     - transistor run
-   * - Power, locked, eight outputs on 50 fF
-     - 42.1 mW
-     - at most 60 mW
-     - transistor run
-   * - Locked vctrl against the tuned vctrl
-     - -7.8 mV
-     - within 20 mV (review R5)
-     - transistor run
-   * - Worst adjacent output spacing error, locked
-     - 0.63 degree
-     -
-     - transistor run, T/50 steps
-   * - out0 against its neighbours
-     - 0.63 degree late
-     -
-     - transistor run, T/50 steps
-   * - CPU time of the bench
-     - 1227 to 1294 s (two runs)
-     - 25 minutes
-     - loop bench
+   * - Corner
+     - 0.45 V
+     - 0.85 V
+     - 1.25 V
+     - up / down at 0.85 V
+     - reset pulse
+   * - tt
+     - -3.6 fC
+     - +15.9 fC
+     - +0.3 fC
+     - 1.986 / 1.994 mA
+     - 540 ps
+   * - ss
+     - +32.8 fC
+     - +44.1 fC
+     - +10.9 fC
+     - 1.674 / 1.680 mA
+     - 730 ps
+   * - ff
+     - -21.3 fC
+     - +5.4 fC
+     - -5.1 fC
+     - 2.373 / 2.382 mA
+     - 419 ps
 
-The lock figure of the specification's row is the worse of the two runs'.
-The spacing figures come from 8.3 ps steps and mean edge phases over 240
-oscillator cycles; they show that tap0's divider and the replicas on the
-other taps load the phases alike within about 0.7 ps, and they are no
-substitute for the phases bench at T/200, which is not built yet.
+The 20 fC budget is missed at ss and at ff, 0.45 V (design notes 3.10). With
+cp_en low both detector flip-flops are held in reset: opening the loop with
+up high leaves up and down below 1 mV (design bench ``pump_open``).
 
-The filter was sized by ``elementring.loopfilter`` from the exact impedance,
-with the pump's sampling delay and the varactors' load: 1.6 mA, R1
-2.95 kohm, C1 170 pF, C2 1.18 pF, R3 335 ohm, C3 0.5 pF. That calculation
-gives 3.2 to 4.5 MHz and at least 57 degrees for Kvco +-12 %, Icp R1 +-5 %
-and 1.3 to 2.6 pF on vctrl. These are calculations, not the model bench's
-figures, which are pending.
-
-The whole transistor loop was also run once from the tuned band and vctrl
-with the reference 0.5 ns ahead (``make loop``, route full, at tt). It
-brought the error from 485 ps to zero in about 0.1 us, undershot to -39 ps,
-and crept back to -17 ps by 0.5 us, holding lock to the end of the run. Over
-the last 10 reference cycles its lock error was 19.9 ps, its power 42.1 mW,
-and its locked vctrl 4.8 mV below the tuned one. The closed run took 2498 s
-of CPU (3253 s of wall time on a loaded machine). Its lock transient is
-plotted in ``img/lock_transient_tt.png``. The per-cycle sawtooth of 10 to
-20 mV on vctrl in that plot is the pump's ripple, which the spur bench (not
-built yet) must bound.
+vmid_buf holds vmid at 0.469 to 0.471 vdd. With hold engaged, cpo, C1 and
+vctrl settle to within 5 mV of vmid from a rail in 0.52 / 0.74 us at tt,
+0.82 / 1.12 us at ss and 0.33 / 0.48 us at ff, from vss and from vdd (design
+bench ``pump_lf``). The logic engages hold from reset, so C1 is precharged
+during the bias wait and the first count starts 1.6 us after reset.
 
 The pump's current times a res_high_po resistor, which sets the bandwidth,
-stays within 1.0, 3.5 and 0.8 % of its design value (0.497 V) at tt, ss and
-ff over -40 to 125 C (``benches/bias.sp``, run by the loop bench at each
-corner and held to 10 % by the project's own row icp_r_temperature).
+stays within 0.94 / 3.23 /
+0.42 % of its design value (0.995 V) at tt / ss / ff over
+-40 to 125 C (``benches/bias.sp`` in the loop bench, own row
+icp_r_temperature, limit 10 %).
 
-6 Sign-off status
+6 Logic
 ==============================================================================
 
-``make test`` runs the unit tests and ``signoff run signoff/pll.toml`` at
-tt, ss and ff. The rows for lock on transistors at tt and for power are met
-(26.7 ps and 42.1 mW, loop bench on the two-run route). The range rows are
-met on the schematic at tt but stay open, because they are judged on the
-extracted ring element, which is not drawn yet. Every other row, and every
-block, model, layout and fault not built yet, stands in ``signoff/pending``
-with its reason, which CI prints before and after the sign-off run. The
-verdict is therefore SIGNOFF OPEN, and only SIGNOFF PASS is signed off.
+pll_ctrl holds the sequencer, the band search with its frequency counter (in
+the div_clk domain behind two-flop synchronisers and a toggle handshake), the
+lock detector, the register block and the monitor's successive
+approximation. Synthesised by Yosys it has 3405 generic cells, 565 of them
+flip-flops. The sequence from reset is below; every count is in reference
+cycles.
 
-In the sign-off run the loop bench at ss locked with a lock error of 42 ps
-(two-run route, 35.6 mW), and at ff it failed because the ring fell into the
-reversed mode at vctrl 1.25 V (design notes 4.9). The whole ``.ci/run`` took
-2074 s on 8 cores.
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Action
+     - Count
+   * - bias
+     - hold high, cp_en and osc_en low, wait for the bias
+     - 64
+   * - start
+     - osc_en high, wait, then count div_clk to see the ring run
+     - 20, then 16 (12 or more, 4 tries)
+   * - mode
+     - read rev; if high drop osc_en and restart from rest, at most twice,
+       then rev_fail
+     - osc_en low for 4
+   * - search
+     - first count 160 or more after reset; bits 3 to 0 from the top, 128
+       cycles (256 in the last two); 20 cycles after every band change
+     - 128, 256
+   * - neighbour
+     - count the chosen band for 256 cycles (reused from the last step when
+       it kept its bit) and its neighbour when the count is not exact; keep
+       the nearer; a final count more than 3 off its window gives cal_fail
+     - 256
+   * - close
+     - hold low, cp_en high; lock after inwin high for 64 cycles; loss of
+       lock after 4 cycles low or a drift of 2 counts in 256
+     - 64, 4, 256
+
+Every wait on the div_clk domain has a timeout of 32 reference cycles, and a
+dead div_clk or a count that never completes gives cal_fail with the loop
+open. The registers are below; a write takes effect at the ref_clk edge with
+reg_we high, and reg_rdata shows the addressed register one cycle later.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Name
+     - Access
+     - Bits
+   * - 0x00
+     - STATUS
+     - R
+     - 0 lock, 1 loss of lock (held until cleared), 2 cal_fail, 3 rev_fail,
+       4 mon_busy, 5 mon_done, 6 mon_fail, 9:8 restarts, 15:12 state
+   * - 0x01
+     - BAND
+     - R
+     - 3:0 band driven, 7:4 band from the search, 15:8 final count error
+   * - 0x02
+     - FORCE
+     - R/W
+     - 0 force enable, 7:4 forced band
+   * - 0x03
+     - COMMAND
+     - W
+     - 0 start a monitor reading, 1 clear loss of lock
+   * - 0x04, 0x05
+     - MON_NEAR, MON_FAR
+     - R
+     - 11:0 sums of the 16 adjacent and 16 far reads
+   * - 0x06
+     - COUNT
+     - R
+     - 9:0 last div_clk count, 14:12 search step
+   * - 0x08 to 0x0F
+     - MON_DEV0 to MON_DEV7
+     - R
+     - spacing k as 45 (r_k - mean r) / (mean r90 - mean r), signed, LSB
+       1/256 degree
+
+The state codes are 0 bias, 1 start, 2 run check, 3 restart, 4 settle,
+5 search, 6 close wait, 7 closed, 8 cal_fail and 9 rev_fail.
+
+The logic bench (``logic``, cocotb on Icarus around the edge-by-edge model)
+runs 21 named cases: cold start with each corner's parameters, a band offset
+swept across one band step, no band reaching (fast and slow), div_clk dead
+and dying inside a count, a ring reversed once and always, reset in the
+middle of a count, a dead pump (twice), a pump failure after lock with
+recovery, a drift with inwin stuck high, register writes, reads and band
+force, and the SAR against a comparator model with known spacings, offset
+and path skew. The last sign-off run printed 0 failed checks,
+and the Icarus reset test 0 unknown outputs. The corner
+parameter files in ``tests/cases`` are typed in from the model bench's runs
+and say which. The bench takes about 20 s.
+
+7 Model
+==============================================================================
+
+The model bench measures the blocks at its corner (tuning of the chosen band
+and its neighbours, Kvco, the varactor load on vctrl, pump currents, net
+charge and the charge of lone pulses, hold settling, the lock window), builds
+the edge-by-edge model from them and runs a cold start with the logic through
+cocotb. Bandwidth and margin are taken at both ends of the landing window (the
+search lands within 0.6 of a band step). Its figures are below (``model``
+bench of the sign-off run).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - Cold-start lock time, us
+     - 17.75
+     - 14.07
+     - 15.07
+     - at most 20
+   * - Bandwidth at the window ends, MHz
+     - 3.76 / 3.96
+     - 3.74 / 3.78
+     - 3.74 / 4.10
+     - 3 to 5
+   * - Phase margin at the window ends, degrees
+     - 64.65 / 64.97
+     - 62.19 / 64.89
+     - 65.89 / 65.43
+     - at least 55
+   * - Jitter 10 kHz to 50 MHz, ps rms (estimate)
+     - 0.53
+     - 0.56
+     - 0.66
+     - at most 1.5
+   * - Phase noise at 1 MHz, dBc/Hz (estimate)
+     - -111.9
+     - -112.5
+     - -109.5
+     - -105 (stretch)
+
+8 Phase noise and jitter
+==============================================================================
+
+ngspice has no periodic noise analysis and its devices are silent in
+transient, so every phase-noise and jitter figure is an estimate. The
+oscillator's impulse sensitivity function comes from 20 alternating 10 fC
+kicks into ph0 in one transient of the oscillator level, and its noise
+sources from .noise at 24 bias points of the cycle; the pump, filter and bias
+noise from .noise at the locked point, gated by the pump's on-time and shaped
+by the loop. Reference noise lies outside the IP and is excluded, and so are
+the divider, detector and output buffers. The table gives the integrated
+jitter by source at each corner (model bench of the sign-off run, estimate).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - tt, ps
+     - ss, ps
+     - ff, ps
+   * - Pump
+     - 0.341
+     - 0.461
+     - 0.255
+   * - Oscillator bias
+     - 0.339
+     - 0.048
+     - 0.577
+   * - Pump bias
+     - 0.223
+     - 0.304
+     - 0.149
+   * - Oscillator tail
+     - 0.047
+     - 0.022
+     - 0.085
+   * - Filter R1
+     - 0.036
+     - 0.045
+     - 0.028
+   * - Oscillator pair
+     - 0.028
+     - 0.038
+     - 0.023
+   * - Oscillator coil
+     - 0.019
+     - 0.023
+     - 0.019
+   * - Total
+     - 0.535
+     - 0.559
+     - 0.655
+
+Every other source is 0.017 ps or less. The ISF's fundamental is 0.145 / 0.148 / 0.183 at tt / ss / ff for a kick
+into one tank node, largest 303 to 318 degrees into the cycle, against
+1/(2 N cos 45) = 0.177, largest at the input's zero crossing (315 degrees),
+from the paper's equations 5 and 6. Equation 1 gives 1.0465 / 1.0512 /
+1.0425. The pair's own noise by equations 8 and 9 is -125.1 / -123.4 /
+-127.3 dBc/Hz at 1 MHz, against -128.0 / -125.5 / -129.5 dBc/Hz from the ISF
+and .noise. The free-running oscillator reads -102.8 / -118.1 / -98.8 dBc/Hz
+at 1 MHz. Its noise is set by the bias shared by the four tails, and since
+the ring tails moved to the bias's PTAT core current (for the gate-voltage
+row) that current's noise misses the plan's -106 dBc/Hz oscillator budget at
+tt and ff; filtering the tail mirror's gate is the next step. In band the
+pump's reference flicker gives about -103 dBc/Hz at 10 kHz, over the plan's
+-113 dBc/Hz. The totals meet the specification's 1.5 ps and the stretch row.
+The locked phase noise by source at tt is plotted in
+``img/phase_noise_tt.png``.
+
+9 Loop
+==============================================================================
+
+The whole transistor loop costs about 4.7 s of CPU for each simulated ns, so
+the loop bench takes the two-run route. The settling run has bias, detector,
+pump, filter and hold level on transistors, with the oscillator and divider
+replaced by a behavioural phase integrator fitted to the oscillator runs at
+the corner; it settles from near lock, then takes a 30 degree reference step
+(833 ps). The transistor run is the whole of pll_top: the ring starts from
+rest, the loop closes at 60 ns with the charges of the settling run and the
+reference aligned on its own measured crossing, ten reference cycles run in
+lock, and then the same step. Both steps are compared edge by edge with the
+model started from the same state. The figures are below (``loop`` bench of
+the sign-off run).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - Tuned band, vctrl, frequency
+     - 7, 0.943 V, 2.39999 GHz
+     - 11, 1.010 V, 2.40002 GHz
+     - 3, 0.778 V, 2.39996 GHz
+     - within 0.1 MHz
+   * - Settled offset, div - ref, ps (settling run)
+     - -28.98
+     - -69.03
+     - -33.21
+     -
+   * - Lock error, ten cycles in lock, ps (transistor run)
+     - 28.93
+     - 66.43
+     - 32.34
+     - at most 50
+   * - Oscillator cycles per reference cycle
+     - 24 to 24
+     - 24 to 24
+     - 24 to 24
+     - 24
+   * - Correction sign
+     - 1
+     - 1
+     - 1
+     - 1
+   * - Step error, settling / transistor run, % of the step
+     - 2.3 / 1.9
+     - 5.9 / 9.0
+     - 4.0 / 1.5
+     - at most 20
+   * - Power in lock, mW
+     - 43.55
+     - 40.30
+     - 48.34
+     - at most 60 at tt
+   * - Locked vctrl against tuned, mV
+     - 0.1
+     - 0.0
+     - -0.4
+     - within 20
+   * - Worst adjacent output spacing error, degrees (T/50)
+     - 0.040
+     - 0.019
+     - 0.011
+     -
+
+The static phase error comes from two sources that this design step found.
+The pump's down switch turns on about 60 ps before the up switch for
+coincident detector inputs and turns off about 45 ps before it, so the net
+charge of a locked cycle is the difference of two packets of about 150 fC
+and moves with the corner. The detector's input buffer is about 19 ps slower
+on div_clk's edge than on the reference's sharper edge at ss (a probe rerun
+of the ss settling deck). The spacing figure comes from 8.3 ps steps and mean
+edge phases; the phases bench at T/200 is not built yet. The lock transient
+and step at tt are in ``img/lock_transient_tt.png``.
+
+The whole transistor loop from a 0.5 ns error (``make loop``) was run once at
+tt in this design step, before the pump's detector buffers and the ring's
+PTAT bias: after 0.5 us it was still settling, at 75 ps.
+
+10 Run time
+==============================================================================
+
+The sign-off run starts every bench at every corner at once on eight cores,
+one worker each. The table gives each bench's CPU time a corner as it printed
+(cpu_s, children included).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt, s
+     - ss, s
+     - ff, s
+     - Budget a corner
+   * - vco
+     - 430
+     - 444
+     - 423
+     - 8 min
+   * - model
+     - 559
+     - 571
+     - 640
+     - 10 min
+   * - loop
+     - 1195
+     - 1201
+     - 1430
+     - 25 min
+   * - logic
+     - about 20 (no corners)
+     -
+     -
+     - 3 min
+
+The model bench at ff took 640 s, 40 s over its 10 minute budget, in the
+sign-off run where every bench shares the machine; no run on an idle machine
+was made to compare. The whole ``.ci/run`` took WALL s on 8 cores.
+
+11 Sign-off status
+==============================================================================
+
+The last sign-off run ends SIGNOFF OPEN, and only SIGNOFF PASS is signed off.
+The rows met are listed in the README. The rows that fail, and every bench,
+cell, layout and fault not built yet, stand in ``signoff/pending`` with their
+reasons, which CI prints before and after the run.

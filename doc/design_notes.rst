@@ -301,6 +301,16 @@ named.
    apart from the last 4 mV of settling. Hand runs of kit decks must copy
    the bench's .spiceinit.
 
+3.19 Ring bias noise after the PTAT change (open)
+   With the ring tails on the bias's PTAT core current (note 3.16) the
+   free-running oscillator reads -102.8 / -118.1 / -98.8 dBc/Hz at 1 MHz at
+   tt / ss / ff in the sign-off run's noise estimate, against -111.5 /
+   -112.6 / -110.6 dBc/Hz before, and the oscillator bias is now the largest
+   jitter source at ff (0.58 ps of 0.66 ps). The core's 10 uA, mirrored ten
+   times into each tail, carries the weak-inversion pair's noise. Jitter and
+   the 1 MHz stretch row are still met, but the plan's -106 dBc/Hz oscillator
+   budget is not. An RC on the tail mirrors' gate line is the next step.
+
 4 Loop
 ==============================================================================
 
@@ -428,16 +438,23 @@ named.
    divider edge. Adding the pump's DC output range to the model changed
    nothing, because the DC current holds down to 0.2 V. Fixed in note 4.18.
 
-4.17 Static phase error of 36 to 73 ps (not fixed)
+4.17 Static phase error of 36 to 73 ps (open at ss)
    With the pump's net charge cut to 15 to 18 fC at tt and ff, the loop
-   still settles with the divider 36 ps (tt), 62 ps (ff) and 73 ps (ss,
+   still settled with the divider 36 ps (tt), 62 ps (ff) and 73 ps (ss,
    where the net charge is 43 fC) ahead of the reference at vdd/2, against
-   the 10 ps budget. The divider's output edge is 94 to 116 ps (20 to 80 %)
-   against 18 ps on ref, which may move the detector's lock point away from
-   vdd/2; no run has checked that yet. The behavioural divider of the
-   settling run (75 ps edge at tt) settles 8 ps (tt) to more than 20 ps (ff)
-   away from the transistor loop, which then walks during its ten locked
-   cycles. lock_corners fails at ss (75.7 ps) and ff (58.7 ps).
+   the 10 ps budget, and lock_corners failed at ss (75.7 ps) and ff
+   (58.7 ps). The divider's output edge is 94 to 116 ps against 18 ps on
+   ref. A kit buffer now drives div_clk, and equal buf_2 cells feed both
+   detector inputs. A rerun of the ss settling deck with the switch gates
+   saved then showed two causes. The down switch turns on about 60 ps before
+   the up switch for coincident detector inputs and off about 45 ps before
+   it, so the locked cycle's net charge is the difference of two packets of
+   about 150 fC and moves with the corner. The detector's input buffer is
+   still 19 ps slower on div_clk's buffered edge than on the reference's
+   30 ps edge. With the buffers and the PTAT ring bias the loop bench gives
+   28.9 / 66.4 / 32.3 ps at tt / ss / ff. At ss the transistor run starts at
+   the settling run's -69 ps and walks towards about -48 ps in its ten
+   cycles. The pump's switch timing is the next fix.
 
 4.18 Model twice as fast as the transistors after the step
    The model recovered from the 833 ps reference step in about 6 reference

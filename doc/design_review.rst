@@ -30,7 +30,7 @@ The table below lists the first review's findings.
      - Filter sized from the exact impedance with the varactors' measured
        capacitance on vctrl (1.3 to 2.6 pF over the landing window): pump
        1.6 mA, R1 2.95 kohm, C1 170 pF, C2 1.18 pF, R3 335 ohm, C3 0.5 pF.
-     - ``model``: 3.46 to 3.98 MHz and 61.8 to 66.3 degrees at both ends of
+     - ``model``: 3.74 to 4.10 MHz and 62.2 to 65.9 degrees at both ends of
        the landing window at tt, ss and ff, with the pump resized to 2.0 mA
        (P4). Closed.
    * - R2
@@ -66,10 +66,9 @@ The table below lists the first review's findings.
      - The loop starts from the vco bench's band and vctrl, prints its CPU
        time and its locked vctrl beside the tuned one; over 25 minutes the
        two-run route is used.
-     - ``loop`` at tt: 1294 s of CPU on the two-run route, locked vctrl
-       7.8 mV below the tuned one. The whole transistor loop took 2498 s for
-       its closed run alone, so the two-run route is used. ss and ff:
-       pending with lock_corners.
+     - ``loop`` on the two-run route at tt, ss and ff: 1087 to 1300 s of
+       CPU a corner (1195 to 1430 s in the sign-off run), locked vctrl within
+       0.4 mV of the tuned one. The whole transistor loop stays a make target.
    * - R6
      - 32 monitor conversions at 200 steps a cycle take hours.
      - high
@@ -79,9 +78,11 @@ The table below lists the first review's findings.
      - A brick-wall jitter estimate hides 3 to 4 dB of peaking.
      - high
      - In-band and oscillator noise budgets tightened.
-     - ``model``: 0.42 / 0.54 / 0.34 ps at tt / ss / ff (estimate). The
-       pump's reference flicker gives -103 dBc/Hz at 10 kHz, over the
-       -113 dBc/Hz in-band budget, although the total meets 0.85 ps.
+     - ``model``: 0.53 / 0.56 / 0.66 ps at tt / ss / ff (estimate). The
+       pump's reference flicker gives about -103 dBc/Hz at 10 kHz, over the
+       -113 dBc/Hz in-band budget, and the PTAT ring bias misses the
+       -106 dBc/Hz oscillator budget at tt and ff (design notes 3.19),
+       although the total meets 0.85 ps.
    * - R8
      - A dead ring or a dropped enable hangs the count handshake.
      - medium
@@ -203,7 +204,7 @@ Figures are from the schematic; runs are sign-off benches (``vco``, ``model``,
      - Every bench starts the ring from rest through osc_en and the bias;
        the element keeps a wanted-to-reversed gain ratio of 1.2 or more with
        no gate resistor; order_det and the restart from rest stay as guards.
-     - ``ring_gain``: ratio 1.27 to 1.74 at tt, ss and ff, bands 0 and 15,
+     - ``ring_gain``: ratio 1.25 to 1.72 at tt, ss and ff, bands 0 and 15,
        both vctrl ends. ``vco``: every point at every corner started from
        rest in the wanted mode (each element 45 degrees late, order_det
        low); a reversed point fails the bench. mode_start and
@@ -240,9 +241,11 @@ Figures are from the schematic; runs are sign-off benches (``vco``, ``model``,
      - Ring gate oxides near 2.4 V at ff.
      - medium
      - Off bank plates lifted to 3/7 vdd from the element's own divider.
-     - Own row device_voltage (``vco.device_v_max``, 1.98 V): 1.84 V at tt,
-       1.76 V at ss, 2.09 V at ff on the gated varactor in band 15 at
-       0.45 V. Open at ff (two attempts recorded in the design notes).
+     - Own row device_voltage (``vco.device_v_max``, 1.98 V): 2.09 V at ff
+       on the gated varactor until the ring tails took the bias's PTAT core
+       current; now 1.84 / 1.76 / 1.97 V at tt / ss / ff. Fast process at
+       125 C is not a corner and reads about 2.18 V (crossing runs,
+       pending).
    * - L7
      - Pump up/down mismatch never simulated; follower tails too small.
      - medium
@@ -259,7 +262,10 @@ Figures are from the schematic; runs are sign-off benches (``vco``, ``model``,
        starts from the waveform's own reference crossing with the
        oscillator tuned to 0.1 MHz; the sign is judged against the drift
        with the pump held off.
-     - ``loop`` prints the three figures at every corner; see the datasheet.
+     - ``loop``: 24 cycles in every reference cycle and correction sign 1
+       at tt, ss and ff. The lock error counts from the measured crossing:
+       28.9 / 66.4 / 32.3 ps at tt / ss / ff; ss is open (net pump charge
+       and the detector's input timing, design notes 4.17).
    * - L9
      - The band overlap assumed a rising code.
      - medium
@@ -305,10 +311,10 @@ calculation. The table below gives the state of each finding.
      - Extraction lowers the range by a few percent.
      - high
      - Bands re-centred on the extracted element in the layout step.
-     - ``vco`` (schematic): 2.207 to 2.647 GHz at tt, 2.106 to 2.539 GHz at
-       ss, 2.309 to 2.738 GHz at ff. The plan's 2.55 GHz at ss and 2.25 GHz
-       at ff are not reached by the schematic. The range rows stay pending
-       until the extracted element exists.
+     - ``vco`` (schematic): 2.207 to 2.648 GHz at tt, 2.110 to 2.535 GHz at
+       ss, 2.309 to 2.757 GHz at ff, so the rows are met on the schematic.
+       The plan's 2.55 GHz at ss and 2.25 GHz at ff are not reached. The
+       range on the extracted element stays open with the layout.
    * - P2
      - The monitor bench cannot fit its CPU budget as planned.
      - high
@@ -318,13 +324,13 @@ calculation. The table below gives the state of each finding.
      - The C1 precharge was missing from the cold-start budget.
      - medium
      - Hold engaged from reset, vmid_buf, first count 1.6 us after reset.
-     - ``model``: cold start 17.0 / 14.2 / 14.7 us at tt / ss / ff with the
+     - ``model``: cold start 17.8 / 14.1 / 15.1 us at tt / ss / ff with the
        measured hold settling; ``logic`` sweeps the band offset. Closed.
    * - P4
      - Margin near 55 degrees at ss with the first filter.
      - medium
      - Icp 2.0 mA, R1 2.36 kohm, C1 212 pF, C2 1.0 pF.
-     - ``model``: 61.8 to 66.3 degrees over the landing window at every
+     - ``model``: 62.2 to 65.9 degrees over the landing window at every
        corner. Closed.
    * - P5
      - Mode margin at ff and repeated restarts.
