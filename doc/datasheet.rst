@@ -391,7 +391,7 @@ force, and the SAR against a comparator model with known spacings, offset
 and path skew. The last sign-off run printed 0 failed checks,
 and the Icarus reset test 0 unknown outputs. The corner
 parameter files in ``tests/cases`` are typed in from the model bench's runs
-and say which. The bench takes about 20 s.
+and say which. The bench took 62 s in the sign-off run.
 
 7 Model
 ==============================================================================
@@ -606,29 +606,30 @@ one worker each. The table gives each bench's CPU time a corner as it printed
      - ff, s
      - Budget a corner
    * - vco
-     - 430
-     - 444
-     - 423
+     - 372
+     - 415
+     - 391
      - 8 min
    * - model
-     - 559
-     - 571
-     - 640
+     - 467
+     - 490
+     - 604
      - 10 min
    * - loop
-     - 1195
-     - 1201
-     - 1430
+     - 1126
+     - 1220
+     - 1368
      - 25 min
    * - logic
-     - about 20 (no corners)
+     - 62 (no corners, wall time)
      -
      -
      - 3 min
 
-The model bench at ff took 640 s, 40 s over its 10 minute budget, in the
-sign-off run where every bench shares the machine; no run on an idle machine
-was made to compare. The whole ``.ci/run`` took WALL s on 8 cores.
+The model bench at ff took 604 s, just over its 10 minute budget (640 s in
+an earlier sign-off run of the same circuits), with every bench sharing the
+machine; no run on an idle machine was made to compare. The whole
+``.ci/run`` took 1386 s on 8 cores, on a clean clone.
 
 11 Sign-off status
 ==============================================================================

@@ -83,12 +83,12 @@ Yosys with read_slang, Python 3.11 with the packages in `requirements.txt` (coco
 SKY130 kit under `$PDK_ROOT` (`$PDK_ROOT/sky130A`, with sky130_fd_pr and sky130_fd_sc_hd).
 
 Tests: the unit tests and `signoff run signoff/pll.toml`, whole, with the pending list printed before
-and after (`make test`, about 28 minutes on 8 cores):
+and after (`make test`, about 23 minutes on 8 cores):
 
     make setup test
 
 The benches run at tt, ss and ff at once, one worker each. Their CPU time a corner is in the
-datasheet's run-time table; the loop bench is the longest at about 18 to 20 minutes.
+datasheet's run-time table; the loop bench is the longest at 19 to 23 minutes.
 
 One bench at one corner, while designing:
 
