@@ -12,23 +12,17 @@ x = (1/Q + sqrt(1/Q^2 + 4))/2, after "A Rigorous Phase Noise Analysis of Tuned R
 (Krishnaswamy and Hashemi, section II, equation 1).
 
 ```
-             +------------------------- pll_ctrl (SystemVerilog, ref_clk) -------------------------+
-             | sequencer, band search, lock detection, registers, monitor SAR                      |
-             +---+----------+----------+----------+-------------------------^--------^--------^----+
-            band[3:0]     hold       cp_en      osc_en                    div_clk    rev     inwin
-                 |          |          |          |                          |        |        |
- ref --buf--> pfd (held in reset while cp_en is low) --up/dn--> cp --> lf --vctrl--+  |        |
-        ^                                                vmid_buf --hold--^         |  |        |
-        |                                  +--------------------------------------+  |        |
-        |                                  v vctrl and band[3:0] to all four elements |        |
-        |                      +--> E0 --> E1 --> E2 --> E3 --(crossed)--> E0         |        |
-        |                      |    ph0..ph7, 45 degrees apart (osc_ring)             |        |
-        |                      +--> 8 x cml2cmos --> out0..out7                      |        |
-        |                               tap1..tap7 --> div_load                      |        |
-        |                               tap0, tap2 --> order_det --------------------|--------+
- div_clk <--buf-- div24 <-- tap0 (3 x div2_tspc, div3_tspc)                           |
-   |                                                                                  |
-   +--buf--> pfd, lock_det (ref against div_clk) --> inwin ----------------------------+
+ ref --buf--+--> pfd --up/dn--> cp --> lf --vctrl--> osc_ring: E0 -> E1 -> E2 -> E3 --(crossed)--> E0
+            |     ^ held in reset      ^ hold       vctrl, band[3:0] and osc_en reach all four elements
+            |     | while cp_en low    |                |
+            |     |                 vmid_buf            ph0..ph7 --> 8 x cml2cmos --> out0..out7
+            |     |                                     tap0 --> div24 --buf--> div_clk
+            +--> lock_det --> inwin                     tap1..tap7 --> div_load
+                  ^                                     tap0, tap2 --> order_det --> rev
+                  +--buf-- div_clk (also into the pfd)
+
+ pll_ctrl (SystemVerilog, ref_clk domain): sequencer, band search, lock detection, registers and the
+ monitor SAR; reads div_clk, rev and inwin, drives band[3:0], hold, cp_en, osc_en and the monitor lines
  bias (beta multiplier with a Vgs/R term, mirrors) feeds the ring tails, buffers and pump
 ```
 
