@@ -587,7 +587,7 @@ edge phases; the phases bench at T/200 is not built yet. The lock transient
 and step at tt are in ``img/lock_transient_tt.png``.
 
 The whole transistor loop from a 0.5 ns error (``make loop``) was run once at
-tt in this design step, before the pump's detector buffers and the ring's
+tt in this design step (schematic), before the pump's detector buffers and the ring's
 PTAT bias: after 0.5 us it was still settling, at 75 ps.
 
 10 Run time

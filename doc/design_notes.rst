@@ -488,6 +488,14 @@ named.
    current applies; the slow start of a lone pulse matters for large errors,
    which the pulse table covers.
 
+4.20 Settling run stopped after the detector buffers went in
+   With the kit buffer added after the behavioural divider, the settling run
+   at ss and ff started about 0.2 ns from lock instead of 0.1 ns and had not
+   settled after 60 cycles (2.35 and 2.95 ps of spread in its last ten
+   against 2 ps), so the loop bench stopped there. The buffer adds 70 to
+   125 ps over the corners, so the divider is now placed on the reference
+   and the buffer's own delay sets the start.
+
 5 Logic and its bench
 ==============================================================================
 
