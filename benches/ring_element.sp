@@ -1,6 +1,6 @@
-* ring_gain : wanted-to-reversed gain ratio of one loaded element
+* ring_element : start-up gain of one loaded element
 * ============================================================================
-* ring_gain.sp : element gain at -45 and +45 degrees, bands 0 and 15
+* ring_element.sp : element gain at -45 and +45 degrees, bands 0 and 15
 * ============================================================================
 
 * ============================================================================
