@@ -7,7 +7,7 @@ CORNER  ?= tt
 RUNS    := build/signoff
 
 .PHONY: all setup build rtl unit signoff pending-before pending-after test \
-        loop loop-images vco vco-images model design clean
+        loop loop-images vco vco-images model design layout layout-image clean
 
 all: build
 
@@ -16,7 +16,7 @@ setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
 
 # ---- build from source ----
-build: rtl
+build: rtl layout
 	$(PYTHON) -m compileall -q elementring
 
 rtl:
@@ -33,7 +33,9 @@ pending-before pending-after:
 	@echo "---- signoff/pending ($@): rows, cells and faults not met or not built ----"
 	@cat signoff/pending
 
+# The element's own configuration runs first: its layout is the one the loop simulates.
 signoff: build
+	signoff run signoff/ring_element.toml
 	signoff run $(CONFIG)
 
 test: pending-before build unit signoff pending-after
@@ -65,6 +67,20 @@ model: build
 # ---- one design bench of a block ----
 design: build
 	signoff sim benches/design/design.toml $(BENCH) --corner $(CORNER) -j 2
+
+# ---- ring element layout ----
+# Magic writes the kit's devices into build/layout, which starts empty each time.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout:
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/devices.tcl > devices.log 2>&1
+	@test -s build/layout/devices.gds || { tail -20 build/layout/devices.log; exit 1; }
+	$(PYTHON) layout/ring_element.py
+
+layout-image:
+	mkdir -p doc/img
+	$${PYTHON_EXE:-python3} layout/image.py build/gds/ring_element.gds doc/img/ring_element_layout.png
 
 clean:
 	rm -rf build

@@ -7,6 +7,13 @@
 * Element under test, loaded as in the ring
 * ============================================================================
 
+* The neighbours are loads from their own schematics: the coil is never drawn,
+* and the sign-off would hold a listed cell without layout to its row.
+.include $ROOT/cells/coil_pi.spice
+.include $ROOT/cells/cml2cmos.spice
+.include $ROOT/cells/div_load.spice
+.include $ROOT/cells/bias.spice
+
 xdut  inp inn op on vctrl b0 b1 b2 b3 ib0 en vdd 0 ring_element
 xl0   op  on  vdd coil_pi
 

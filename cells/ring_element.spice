@@ -12,8 +12,6 @@
 * fall to 1.5 kohm and take a third off the tank's parallel resistance
 xpair1 outn inp tail vss sky130_fd_pr__nfet_01v8 w=80 l=0.25 nf=8 ad=11.6 as=11.6 pd=82.32 ps=82.32
 xpair2 outp inn tail vss sky130_fd_pr__nfet_01v8 w=80 l=0.25 nf=8 ad=11.6 as=11.6 pd=82.32 ps=82.32
-* wire load
-ctail  tail vss 5f
 
 * tail mirror, 100 uA in, 2.5 mA out
 xdiode ib   ib   dsrc vss sky130_fd_pr__nfet_01v8 w=2  l=0.5  nf=1  ad=0.58 as=0.58 pd=4.58  ps=4.58
@@ -21,14 +19,11 @@ xtail  tail ib   tsrc vss sky130_fd_pr__nfet_01v8 w=50 l=0.5  nf=25 ad=7.54 as=7
 
 * enable in series with the tail, and its always-on replica under the diode
 xdsw   dsrc vdd  vss  vss sky130_fd_pr__nfet_01v8 w=1  l=0.15 nf=1  ad=0.29 as=0.29 pd=2.58  ps=2.58
-* 25 um: 50 mV at 2.5 mA
-xen    tsrc en   vss  vss sky130_fd_pr__nfet_01v8 w=25 l=0.15 nf=5  ad=4.35 as=4.35 pd=31.74 ps=31.74
+* 25 um: 50 mV at 2.5 mA; ten fingers keep each drawn stripe under 1 mA/um
+xen    tsrc en   vss  vss sky130_fd_pr__nfet_01v8 w=25 l=0.15 nf=10 ad=3.625 as=3.625 pd=27.9 ps=27.9
 
 * 0.5 pF: with the diode's 1/gm, filters its noise above about 100 MHz
 xcib   ib   vss  sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-* wire load
-cib    ib   vss 5f
-ctsrc  tsrc vss 3f
 
 * ----------------------------------------------------------------------------
 * Band bank
@@ -52,9 +47,6 @@ xc0n   outn  bn0  sky130_fd_pr__cap_mim_m3_1 w=4.1 l=4.1
 xs0    bp0   sw0  bn0 vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xr0p   bp0   lift0 vss sky130_fd_pr__res_high_po w=0.35 l=40
 xr0n   bn0   lift0 vss sky130_fd_pr__res_high_po w=0.35 l=40
-* wire load
-cb0p   bp0   vss 4f
-cb0n   bn0   vss 4f
 
 * bit 1, 72 fF a side
 xb1n   sw1   b1   vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
@@ -66,9 +58,6 @@ xc1n   outn  bn1  sky130_fd_pr__cap_mim_m3_1 w=4.1 l=8.35
 xs1    bp1   sw1  bn1 vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xr1p   bp1   lift1 vss sky130_fd_pr__res_high_po w=0.35 l=40
 xr1n   bn1   lift1 vss sky130_fd_pr__res_high_po w=0.35 l=40
-* wire load
-cb1p   bp1   vss 6f
-cb1n   bn1   vss 6f
 
 * bit 2, 144 fF a side
 xb2n   sw2   b2   vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
@@ -80,9 +69,6 @@ xc2n   outn  bn2  sky130_fd_pr__cap_mim_m3_1 w=8.35 l=8.35
 xs2    bp2   sw2  bn2 vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=3.48 pd=25.16 ps=25.16
 xr2p   bp2   lift2 vss sky130_fd_pr__res_high_po w=0.35 l=40
 xr2n   bn2   lift2 vss sky130_fd_pr__res_high_po w=0.35 l=40
-* wire load
-cb2p   bp2   vss 10f
-cb2n   bn2   vss 10f
 
 * bit 3, 289 fF a side
 xb3n   sw3   b3   vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
@@ -94,9 +80,6 @@ xc3n   outn  bn3  sky130_fd_pr__cap_mim_m3_1 w=8.35 l=16.85
 xs3    bp3   sw3  bn3 vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=8 ad=6.96 as=6.96 pd=50.32 ps=50.32
 xr3p   bp3   lift3 vss sky130_fd_pr__res_high_po w=0.35 l=40
 xr3n   bn3   lift3 vss sky130_fd_pr__res_high_po w=0.35 l=40
-* wire load
-cb3p   bp3   vss 17f
-cb3n   bn3   vss 17f
 
 * ----------------------------------------------------------------------------
 * Fixed tank capacitance
@@ -106,11 +89,10 @@ cb3n   bn3   vss 17f
 * near 3.7 GHz, away from both the oscillation and its second harmonic.
 xfixp  outp  vss  sky130_fd_pr__cap_mim_m3_1 w=8.1 l=8.1
 xfixn  outn  vss  sky130_fd_pr__cap_mim_m3_1 w=8.1 l=8.1
-xfixd1 outp  outn sky130_fd_pr__cap_mim_m3_1 w=9.3 l=9.3
-xfixd2 outn  outp sky130_fd_pr__cap_mim_m3_1 w=9.3 l=9.3
-* wire load
-cfixp  outp  vss 9f
-cfixn  outn  vss 9f
+* 9.0 um, re-centred on the extracted tank: the range sits midway between
+* the slow corner's top and the fast corner's bottom
+xfixd1 outp  outn sky130_fd_pr__cap_mim_m3_1 w=9.0 l=9.0
+xfixd2 outn  outp sky130_fd_pr__cap_mim_m3_1 w=9.0 l=9.0
 
 * ----------------------------------------------------------------------------
 * Varactor
@@ -133,11 +115,6 @@ xvbn   vctrl gn   vctrl vss sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=8 ad=6.96 as=6
 * 41 kohm, several hundred times the gate node's reactance, so no Q is lost
 xrgp   gp    vbias vss sky130_fd_pr__res_high_po w=0.35 l=40
 xrgn   gn    vbias vss sky130_fd_pr__res_high_po w=0.35 l=40
-* wire load
-cccp   outp  vss 40f
-cccn   outn  vss 40f
-cgp    gp    vss 3f
-cgn    gn    vss 3f
 
 * bias divider, 12 uA: vbias at 4 of 7 units of 21 kohm, vmid at 3
 xrd1   vdd   vd1   vss sky130_fd_pr__res_high_po w=0.35 l=20
@@ -149,12 +126,5 @@ xrd6   vd5   vd6   vss sky130_fd_pr__res_high_po w=0.35 l=20
 xrd7   vd6   vss   vss sky130_fd_pr__res_high_po w=0.35 l=20
 * 0.2 pF: holds vbias against the gates' second-harmonic current
 xcbias vbias vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-* wire load
-cbias  vbias vss 3f
-cmid   vmid  vss 3f
-
-* wire load, local tank wiring
-coutp  outp  vss 5f
-coutn  outn  vss 5f
 
 .ends ring_element

@@ -256,6 +256,75 @@ def bias_points(wave, rise, period, before, points=BIAS_POINTS):
     return theta, voltages
 
 
+# ============================================================================
+# element devices by role
+# ============================================================================
+
+# The extracted element splits every finger into its own device and renumbers
+# them, so each device is placed in its group by the nets it connects.
+_TAIL_NETS = {"tail", "tsrc", "dsrc", "ib"}
+
+
+def element_roles(netlist):
+    """Group of every device of ring_element in a netlist: pair, tail, or bank and varactor."""
+    text = Path(netlist).read_text(errors="replace")
+    lines, inside = [], False
+    for raw in text.splitlines():
+        line = raw.strip()
+        if line.startswith("+") and lines and inside:
+            lines[-1] += " " + line[1:]
+            continue
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == "ring_element":
+            inside = True
+            continue
+        if inside and words[0].lower() == ".ends":
+            break
+        if inside and not line.startswith("*"):
+            lines.append(line)
+    roles = {}
+    for line in lines:
+        words = line.split()
+        name = words[0].lower()
+        if not name.startswith("x") or "sky130_fd_pr__nfet_01v8" not in words:
+            if name.startswith("x"):
+                roles[name] = "bank and varactor"
+            continue
+        drain, gate, source = words[1:4]
+        if gate in ("inp", "inn"):
+            roles[name] = "pair"
+        elif {drain, gate, source} & _TAIL_NETS or gate == "en":
+            roles[name] = "tail"
+        else:
+            roles[name] = "bank and varactor"
+    if "pair" not in roles.values() or "tail" not in roles.values():
+        raise MeasureError(f"{netlist}: no pair or tail devices found in ring_element")
+    return roles
+
+
+def tail_mirror(roles, netlist):
+    """Devices of ring_element that carry the tail current (drain on tail, gate on ib)."""
+    names = []
+    text = Path(netlist).read_text(errors="replace")
+    inside = False
+    for raw in text.splitlines():
+        words = raw.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == "ring_element":
+            inside = True
+            continue
+        if inside and words[0].lower() == ".ends":
+            break
+        if inside and roles.get(words[0].lower()) == "tail" and words[1:3] in (["tail", "ib"], ["tsrc", "ib"]):
+            names.append(words[0].lower())
+    if not names:
+        raise MeasureError(f"{netlist}: no tail mirror device in ring_element")
+    return names
+
+
 def element_deck(setting, band, vctrl, voltages, points):
     """Element 0 with its coil and the bias, tank and inputs held at each bias point.
 
@@ -287,6 +356,7 @@ def element_deck(setting, band, vctrl, voltages, points):
               "rnin nin 0 1k noisy=0",
               f"vvctrl vctrl 0 {vctrl:.5f}"]
     lines += _controls(vdd, band)
+    tails = tail_mirror(element_roles(setting["netlist"]), setting["netlist"])
     lines += [".control", "set filetype=binary"]
     for j in range(points):
         lines += [f"alter vop dc={voltages['outp'][j]:.6f}",
@@ -294,7 +364,9 @@ def element_deck(setting, band, vctrl, voltages, points):
                   f"alter vip dc={voltages['inp'][j]:.6f}",
                   f"alter vin dc={voltages['inn'][j]:.6f}",
                   "op",
-                  f"echo \"tail_{j} = $&@m.xe0.xtail.msky130_fd_pr__nfet_01v8[id]\"",
+                  "let itail = 0"]
+        lines += [f"let itail = itail + abs(@m.xe0.{name}.msky130_fd_pr__nfet_01v8[id])" for name in tails]
+        lines += [f"echo \"tail_{j} = $&itail\"",
                   "destroy all"]
         for name, output in (("p", "v(senp)"), ("n", "v(senn)"), ("d", "v(senp,senn)")):
             lines += [f"noise {output} vnin {NOISE_SWEEP} 1",
@@ -360,20 +432,19 @@ def device_spectra(vectors):
     return np.asarray(vectors["frequency"], dtype=float), spectra
 
 
-def oscillator_group(device):
+def oscillator_group(device, roles):
     """Source group of an element-deck device, and whether the four elements share it."""
     if device.startswith("xl0."):
         return "coil", False
-    if device.startswith("xe0.xpair"):
-        return "pair", False
-    if device.startswith(("xe0.xtail", "xe0.xdiode", "xe0.xen", "xe0.xdsw")):
-        return "tail", False
     if device.startswith(("xbias.xosc0_", "xdiode")):
         return "bias", False
     if device.startswith("xbias."):
         return "bias", True
     if device.startswith("xe0."):
-        return "bank and varactor", False
+        name = device.split(".")[1]
+        if name not in roles:
+            raise MeasureError(f"noise source {device} is not a device of ring_element")
+        return roles[name], False
     return "other", False
 
 
@@ -680,9 +751,10 @@ def estimate(setting, band, vctrl, loop):
     s_n = series(coefficients, theta + np.pi)
     offsets = np.logspace(np.log10(PLOT_SPAN[0]), np.log10(PLOT_SPAN[1]), 121)
     devices = sorted(spectra[(0, "p")])
+    roles = element_roles(setting["netlist"])
     groups = {}
     for device in devices:
-        group, shared = oscillator_group(device)
+        group, shared = oscillator_group(device, roles)
         picks = [[(lambda at, j=j, name=name: _loglog(frequency, spectra[(j, name)][device], at))
                   for j in range(theta.size)] for name in ("p", "n", "d")]
         rate = phase_rate(offsets, f_osc, theta, *picks, s_p, s_n, shared)
@@ -732,7 +804,8 @@ def estimate(setting, band, vctrl, loop):
 
     # ---- the paper's equations 8 and 9, the pair alone ----
     capacitance = c_node / 2
-    pair = [spectra[(j, "d")].get("xe0.xpair1", 0) + spectra[(j, "d")].get("xe0.xpair2", 0)
+    pair = [sum(density for device, density in spectra[(j, "d")].items()
+                if device.startswith("xe0.") and roles.get(device.split(".")[1]) == "pair")
             for j in range(theta.size)]
     pair_white = np.array([_loglog(frequency, density, np.array([f_osc]))[0] for density in pair])
     # differential current (i_p - i_n)/2, two-sided

@@ -267,3 +267,51 @@ def test_klu_header_is_refused(tmp_path):
     with pytest.raises(noise.NoiseError):
         noise.estimate({"header": header, "netlist": netlist, "dir": tmp_path}, 7, 0.9,
                        loop_at_unity())
+
+
+# ============================================================================
+# element devices by role
+# ============================================================================
+
+EXTRACTED = """* ring_element, extracted
+.subckt ring_element inp inn outp outn vctrl b0 b1 b2 b3 ib en vdd vss
+X0 vctrl gp vctrl vss sky130_fd_pr__nfet_01v8 ad=0.87 pd=6.29 as=0 ps=0 w=6 l=0.5
+X1 outn inp tail vss sky130_fd_pr__nfet_01v8 ad=1.45 pd=10.29 as=1.45 ps=10.29 w=10 l=0.25
+X2 tail ib tsrc vss sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.29 as=0.29 ps=2.29 w=2 l=0.5
+X3 tsrc ib tail vss sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.29 as=0.29 ps=2.29 w=2 l=0.5
+X4 tsrc en vss vss sky130_fd_pr__nfet_01v8 ad=0.41 pd=2.83 as=0.41 ps=2.83 w=2.5 l=0.15
+X5 outp bp0 sky130_fd_pr__cap_mim_m3_1 l=4.1 w=4.1
+X6 tail inn
++ outp vss sky130_fd_pr__nfet_01v8 ad=1.45 pd=10.29 as=1.45 ps=10.29 w=10 l=0.25
+X7 sw0 b0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15
+C0 outp vss 35.3f
+.ends
+"""
+
+
+def test_roles_of_extracted_fingers(tmp_path):
+    path = tmp_path / "ring_element.spice"
+    path.write_text(EXTRACTED)
+    roles = noise.element_roles(path)
+    assert roles["x1"] == roles["x6"] == "pair"
+    assert roles["x2"] == roles["x3"] == roles["x4"] == "tail"
+    assert roles["x0"] == roles["x5"] == roles["x7"] == "bank and varactor"
+    assert "c0" not in roles
+    assert noise.tail_mirror(roles, path) == ["x2", "x3"]
+    assert noise.oscillator_group("xe0.x6", roles) == ("pair", False)
+    with pytest.raises(MeasureError):
+        noise.oscillator_group("xe0.x99", roles)
+
+
+def test_roles_of_the_schematic():
+    roles = noise.element_roles(noise.spice.ROOT / "cells" / "ring_element.spice")
+    assert roles["xpair1"] == roles["xpair2"] == "pair"
+    assert {roles[name] for name in ("xtail", "xdiode", "xen", "xdsw")} == {"tail"}
+    assert roles["xvap"] == roles["xs3"] == roles["xc0p"] == "bank and varactor"
+
+
+def test_roles_refuse_a_netlist_without_the_element(tmp_path):
+    path = tmp_path / "other.spice"
+    path.write_text(".subckt other a b\nR1 a b 1k\n.ends\n")
+    with pytest.raises(MeasureError):
+        noise.element_roles(path)
