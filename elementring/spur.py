@@ -1,0 +1,568 @@
+# ============================================================================
+# spur.py : reference spur of the loop in lock
+# ============================================================================
+import argparse
+import json
+import math
+import sys
+import time
+
+import numpy as np
+
+from . import decks, loop, loopdecks, measure, modelbench, pump, spice, vco
+
+TARGET          = decks.F_TARGET
+PERIOD          = 1 / decks.REF_HZ
+
+# ---- oscillator ----
+FIRST_BAND      = 8
+# the band search counts at the hold level, 0.47 vdd
+HOLD_SHARE      = 0.47
+# 1/f^2 falls by 1.6 to 1.9 % a band (oscillator bench band tables, all corners)
+BAND_SHARE      = 0.018
+VCTRL_RANGE     = (0.45, 1.25)
+# +-0.15 V covers the lock point even when the predicted band's centre is 0.15 V off
+KVCO_SPAN       = 0.15
+# the varactors are sized for about 130 MHz/V; only the second run's centre uses it
+KVCO_GUESS      = 130e6
+# After its start the ring is held for WARM_UP (mode checked), and vctrl then
+# steps up, down and back. Each level settles for STEP_SETTLE and counts
+# COUNT_CYCLES cycles, a cycle and a half more allowed at 2.1 GHz. The
+# frequency still falls by about 3 MHz from 3 to 5.5 ns after the start, and
+# settles to 0.05 MHz within 1 ns of a step.
+WARM_UP         = 5.5e-9
+# the first run only picks the band, so 2 MHz high is close enough
+FIRST_WARM_UP   = 3e-9
+STEP_SETTLE     = 1.2e-9
+COUNT_CYCLES    = 4
+SLOWEST         = 2.1e9
+OSCILLATOR_RUNS = 3
+OSC_SAVE        = ("vctrl",) + tuple(f"xosc.ph{k}" for k in range(8))
+
+# ---- loop ----
+# The divider's kit buffer puts its edge 70 to 125 ps after the phase's, and
+# the loop settles within about 60 ps of the reference, so the probe run starts
+# the phase this far early to land near lock. Its last ESTIMATE_CYCLES cycles
+# give the offset.
+ERROR_GUESS     = -120e-12
+PROBE_CYCLES    = 8
+ESTIMATE_CYCLES = 3
+SETTLE_CYCLES   = 1
+WINDOW_CYCLES   = 10
+LOOP_RUNS       = 3
+# At ff a 40 ps step made the divider edge jitter by 5 ps and read V1 17 % high;
+# 20 and 10 ps agree within 0.1 %.
+MAX_STEP        = 20e-12
+LOOP_SAVE       = ("v(ref)", "v(div)", "v(vctrl)", "v(cpo)", "v(xlf.zero)")
+# nodes whose starting point shows that both loop runs drew the same mismatch
+SAME_DRAW       = ("v(icp)", "v(vmid)", "v(xcp.pgate)")
+
+# ---- settling ----
+# A net charge left in C1 drains through R1 as a sawtooth on vctrl at the
+# reference rate, which reads as ripple. 3 fC a cycle moves V1 by about 0.08 mV.
+Q_SETTLED       = 3e-15
+DRIFT_LIMIT     = 0.2e-3
+HARMONICS       = (1, 2, 3, 4, 5)
+
+
+class SpurError(measure.MeasureError):
+    pass
+
+
+class Unsettled(SpurError):
+    pass
+
+
+class OutOfReach(SpurError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# spectrum
+# ----------------------------------------------------------------------------
+
+def sideband_dbc(kvco, amplitude, f_mod=decks.REF_HZ):
+    """Sideband of narrow-band FM by a tone of `amplitude` volts at f_mod, in dBc."""
+    for name, value in (("Kvco", kvco), ("amplitude", amplitude), ("modulation frequency", f_mod)):
+        if not (math.isfinite(value) and value > 0):
+            raise SpurError(f"{name} {value!r} gives no sideband")
+    beta = kvco * amplitude / f_mod
+    if beta > 0.2:
+        raise SpurError(f"modulation index {beta:.3f} is not narrow-band")
+    return 20 * math.log10(beta / 2)
+
+
+def whole_cycles(start, stop, period):
+    cycles = (stop - start) / period
+    count = round(cycles)
+    if count < 1 or abs(cycles - count) > 1e-6 * max(count, 1):
+        raise SpurError(f"window of {cycles:.6f} periods is not a whole number of cycles")
+    return count
+
+
+def ripple(t, v, start, stop, period, harmonics=HARMONICS, drift_limit=DRIFT_LIMIT):
+    """Amplitudes of the reference harmonics of v over [start, stop], and its drift.
+
+    The window must hold a whole number of periods. The mean of each cycle is
+    taken, and a line through those means is removed before the transform. A
+    drift of the means beyond drift_limit (volts a cycle) is refused, because
+    a settling tail that is not a line leaks into every harmonic.
+    Returns ({harmonic: amplitude}, drift in volts a cycle).
+    """
+    t, v = measure._waveform(t, v)
+    count = whole_cycles(start, stop, period)
+    if start < t[0] or stop > t[-1]:
+        raise SpurError(f"window {start:.4e} to {stop:.4e} s lies outside the run")
+
+    edges = start + period * np.arange(count + 1)
+    means = np.array([loop.time_mean(t, v, a, b) for a, b in zip(edges[:-1], edges[1:])])
+    centres = edges[:-1] + period / 2
+    slope, intercept = np.polyfit(centres - start, means, 1) if count > 1 else (0.0, means[0])
+    drift = slope * period
+    if abs(drift) > drift_limit:
+        raise Unsettled(f"the cycle mean drifts {drift * 1e3:.3f} mV a cycle, "
+                        f"{drift_limit * 1e3:.3f} mV allowed")
+
+    inside = (t > start) & (t < stop)
+    grid = np.concatenate(([start], t[inside], [stop]))
+    values = np.interp(grid, t, v) - (intercept + slope * (grid - start))
+    amplitudes = {}
+    for harmonic in harmonics:
+        product = values * np.exp(-2j * np.pi * harmonic * (grid - start) / period)
+        integral = np.sum(np.diff(grid) * (product[1:] + product[:-1]) / 2)
+        amplitudes[harmonic] = float(2 * abs(integral) / (stop - start))
+    return amplitudes, float(drift)
+
+
+# ----------------------------------------------------------------------------
+# oscillator
+# ----------------------------------------------------------------------------
+
+def levels(centre):
+    """vctrl of the warm-up and of the three counted steps, within the control range."""
+    low, high = VCTRL_RANGE
+    centre = min(max(centre, low + KVCO_SPAN), high - KVCO_SPAN)
+    return [centre, centre + KVCO_SPAN, centre - KVCO_SPAN, centre]
+
+
+def segments(count, warm_up=WARM_UP):
+    return [warm_up] + [STEP_SETTLE + (COUNT_CYCLES + 1.5) / SLOWEST] * (count - 1)
+
+
+def stepped_deck(setting, band, volts, warm_up=WARM_UP, save=OSC_SAVE):
+    """The oscillator from rest at volts[0], then vctrl stepped to each further value.
+
+    The ring starts from rest through osc_en. Each level is held for its
+    length from segments(), counted from the first 0.1 V swing, and the run
+    prints that time as armed.
+    """
+    vdd = setting["vdd"]
+    lengths = segments(len(volts), warm_up)
+    lines = [f"* oscillator at band {band}, vctrl stepped from {volts[0]:.4f} V",
+             spice.prolog(setting, levels=decks.OSCILLATOR_LEVELS)]
+    lines += decks.oscillator_core(vdd)
+    lines += decks._controls(vdd, band)
+    lines += decks._vctrl_source(volts[0])
+    lines += [".option method=trap klu",
+              ".save " + " ".join(save),
+              ".control",
+              "set wr_singlescale", "set wr_vecnames",
+              f"stop when v(xosc.ph0) > {vdd + decks.ARM_SWING:.4f}",
+              f"tran {decks.STEP_FREQUENCY:.4e} {decks.START_LIMIT + sum(lengths):.4e} 0 "
+              f"{decks.STEP_FREQUENCY:.4e}",
+              "let armed = time[length(time) - 1]",
+              "print armed",
+              "delete all"]
+    held = 0.0
+    for index, (level, length) in enumerate(zip(volts, lengths)):
+        if index:
+            lines.append(f"alter vvctrl dc = {level:.5f}")
+        held += length
+        lines += [f"let mark = armed + {held:.4e}",
+                  "stop when time > $&mark",
+                  "resume",
+                  "delete all"]
+    lines += [f"wrdata {decks.WAVE_OUT} " + " ".join(save), ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def _mode_check(wave, start, stop, where):
+    """The element lags decide the mode; order_det is judged by the oscillator benches."""
+    t = wave["time"]
+    tanks = [wave[f"xosc.ph{k}"] - wave[f"xosc.ph{k + 4}"] for k in range(4)]
+    lags = vco.phase_lags(t, tanks, start, stop)
+    low, high = vco.LAG_WINDOW
+    if np.all((lags > -high) & (lags < -low)):
+        raise SpurError(f"{where}: reversed mode, each element leads by {-lags.mean():.1f} degrees")
+    if not np.all((lags > low) & (lags < high)):
+        raise SpurError(f"{where}: phase order unclear, element lags {np.round(lags, 1)}")
+
+
+def segment_frequencies(t, tank, armed, count, warm_up=WARM_UP):
+    """Frequency over the counted part of every segment after the warm-up."""
+    bounds = armed + np.cumsum(segments(count, warm_up))
+    edges = measure.crossings(t, tank, 0.0, "rise")
+    frequencies = []
+    for begin, end in zip(bounds[:-1] + STEP_SETTLE, bounds[1:]):
+        inside = edges[(edges >= begin) & (edges <= end)]
+        if inside.size < COUNT_CYCLES + 1:
+            raise SpurError(f"{inside.size} edges between {begin * 1e9:.2f} and "
+                            f"{end * 1e9:.2f} ns, {COUNT_CYCLES + 1} needed")
+        frequencies.append((inside.size - 1) / (inside[-1] - inside[0]))
+    return frequencies
+
+
+def stepped_run(setting, band, volts, name, warm_up=WARM_UP):
+    """(vctrl, frequency) of each counted step of one run, the wanted mode checked."""
+    folder = setting["dir"] / name
+    spice.run(stepped_deck(setting, band, volts, warm_up), folder)
+    armed = spice.measures((folder / "run.log").read_text(errors="replace"), ["armed"])["armed"]
+    wave = spice.read_table(folder / decks.WAVE_OUT)
+    t = wave["time"]
+    where = f"band {band}, vctrl {volts[0]:.4f} V"
+    bounds = armed + np.cumsum(segments(len(volts), warm_up))
+    if armed >= decks.START_LIMIT or t[-1] < bounds[-1] - 1e-12:
+        raise SpurError(f"{where}: the ring did not start, or the run ended early")
+    _mode_check(wave, armed + warm_up / 3, bounds[0], where)
+
+    # each point takes the mean vctrl that it was counted at
+    frequencies = segment_frequencies(t, wave["xosc.ph0"] - wave["xosc.ph4"], armed, len(volts),
+                                      warm_up)
+    held = [loop.time_mean(t, wave["vctrl"], begin + STEP_SETTLE, end)
+            for begin, end in zip(bounds[:-1], bounds[1:])]
+    for level, mean in zip(volts[1:], held):
+        if abs(mean - level) > 5e-3:
+            raise SpurError(f"{where}: vctrl held {mean:.4f} V, not {level:.4f} V")
+    return list(zip(held, frequencies))
+
+
+def quadratic(points):
+    """(centre, a0, a1, a2) of f = a0 + a1 (v - centre) + a2 (v - centre)^2 through the points."""
+    volts = np.array([p[0] for p in points], dtype=float)
+    freqs = np.array([p[1] for p in points], dtype=float)
+    if volts.size < 3 or np.unique(np.round(volts, 6)).size < 3:
+        raise SpurError(f"{volts.size} tuning points at {np.unique(volts).size} voltages, "
+                        "three needed")
+    if not (np.all(np.isfinite(volts)) and np.all(np.isfinite(freqs))):
+        raise SpurError("a tuning point is not a number")
+    centre = float(np.mean(volts))
+    a2, a1, a0 = np.polyfit(volts - centre, freqs, 2)
+    return centre, float(a0), float(a1), float(a2)
+
+
+def lock_point(points, target=TARGET, reach=0.05):
+    """vctrl where the band's curve meets the target, with its gain and curvature there.
+
+    The target must lie within `reach` volts of the measured points, and the
+    gain there must be positive. Returns (v_lock, k1, k2).
+    """
+    centre, a0, a1, a2 = quadratic(points)
+    if abs(a2) < 1e-9 * abs(a1):
+        roots = [(target - a0) / a1]
+    else:
+        discriminant = a1 ** 2 - 4 * a2 * (a0 - target)
+        if discriminant < 0:
+            raise SpurError(f"the band's curve never reaches {target / 1e9:.4f} GHz")
+        roots = [(-a1 + sign * math.sqrt(discriminant)) / (2 * a2) for sign in (1, -1)]
+    x = min(roots, key=abs)
+    volts = [p[0] for p in points]
+    if not min(volts) - reach <= centre + x <= max(volts) + reach:
+        raise OutOfReach(f"{target / 1e9:.4f} GHz lies at {centre + x:.4f} V, "
+                        f"outside {min(volts):.3f} to {max(volts):.3f} V")
+    k1 = a1 + 2 * a2 * x
+    if k1 <= 0:
+        raise SpurError(f"frequency does not rise with vctrl at {centre + x:.4f} V")
+    return centre + x, k1, a2
+
+
+def predicted_band(band, frequency, target=TARGET, share=BAND_SHARE):
+    """Band whose frequency at the same vctrl lies nearest the target.
+
+    A band step adds bank capacitance, so 1/f^2 moves by `share` of itself
+    a band.
+    """
+    if not (math.isfinite(frequency) and frequency > 0):
+        raise SpurError(f"frequency {frequency!r} predicts no band")
+
+    def at(code):
+        scale = 1 - share * (code - band)
+        return frequency / math.sqrt(scale) if scale > 0 else math.inf
+
+    code = min(range(16), key=lambda code: abs(at(code) - target))
+    return code, at(code)
+
+
+def oscillator(setting):
+    """Band, lock point, gain and curvature of the oscillator at the corner.
+
+    One point of FIRST_BAND at the hold level predicts the band that holds
+    the target nearest there. That band is stepped around the predicted
+    vctrl, and once more if the target lies outside its points. The steps
+    are much shorter than the coupled varactor's 41 ns bias constant, so the
+    gain is the one that the reference ripple sees.
+    Returns (band, v_lock, k1, k2).
+    """
+    hold = HOLD_SHARE * setting["vdd"]
+    (_, first), = stepped_run(setting, FIRST_BAND, [hold, hold], "osc_first", FIRST_WARM_UP)
+    band, predicted = predicted_band(FIRST_BAND, first)
+    centre = hold + (TARGET - predicted) / KVCO_GUESS
+    print(f"# band {FIRST_BAND}: {hold:.3f} V {first / 1e9:.5f} GHz, band {band} predicted",
+          flush=True)
+
+    for attempt in range(OSCILLATOR_RUNS - 1):
+        points = stepped_run(setting, band, levels(centre), f"osc_{attempt + 1}")
+        print(f"# band {band}: " + ", ".join(f"{v:.3f} V {f / 1e9:.5f} GHz" for v, f in points),
+              flush=True)
+        try:
+            return (band,) + lock_point(points)
+        except OutOfReach as error:
+            print(f"# {error}", flush=True)
+
+        # around the target in this band, or in its neighbour past a range end,
+        # which lies about half the band share of the frequency away
+        middle, a0, a1, _ = quadratic(points)
+        centre = middle + (TARGET - a0) / a1
+        low, high = VCTRL_RANGE
+        if not low <= centre <= high:
+            step = 1 if centre > high else -1
+            band += step
+            centre -= step * TARGET * BAND_SHARE / 2 / a1
+            if not 0 <= band <= 15:
+                raise SpurError(f"no band reaches {TARGET / 1e9:.4f} GHz")
+    raise SpurError(f"{OSCILLATOR_RUNS} oscillator runs did not bracket {TARGET / 1e9:.4f} GHz")
+
+
+# ----------------------------------------------------------------------------
+# loop in lock
+# ----------------------------------------------------------------------------
+
+def locked_run(setting, fit, c_vctrl, error, cycles, name):
+    """Settling deck of the loop bench from lock, divider `error` after the reference.
+
+    Returns the wave, the reference edges and divider-minus-reference times.
+    """
+    v_lock = fit[0]
+    charges = {"vctrl": v_lock, "cpo": v_lock, "xlf.zero": v_lock}
+    deck = loopdecks.behavioural_loop(setting, fit, c_vctrl, charges, error, cycles, 0.0, 0,
+                                      LOOP_SAVE + SAME_DRAW, max_step=MAX_STEP)
+    folder = setting["dir"] / name
+    spice.run(deck, folder)
+    wave = spice.read_table(folder / decks.WAVE_OUT)
+    ref, errors = measure.phase_errors(wave["time"], wave["v(ref)"], wave["v(div)"],
+                                       setting["vdd"] / 2)
+    if ref.size < cycles + 1:
+        raise SpurError(f"{name}: {ref.size} reference edges, {cycles + 1} needed")
+    if np.any(np.abs(errors) > 0.25 * PERIOD):
+        raise SpurError(f"{name}: the divider lies {np.max(np.abs(errors)) * 1e12:.0f} ps "
+                        "from the reference, so the loop is not in lock")
+    return wave, ref, errors
+
+
+def cycle_charges(t, c1_volts, ref, c1):
+    """Charge (C) into C1 over each cycle, mid-cycle to mid-cycle.
+
+    Entry k spans reference edge k + 1 and its pump pulse.
+    """
+    middles = ref + PERIOD / 2
+    middles = middles[middles <= t[-1]]
+    if middles.size < 2:
+        raise SpurError("fewer than two whole cycles for the charge into C1")
+    return c1 * np.diff(np.interp(middles, t, c1_volts))
+
+
+def lock_offset(errors, charges, icp):
+    """Divider-minus-reference time at which the pump leaves no net charge a cycle.
+
+    errors[k + 1] is the time of the pulse that puts charges[k] into C1.
+    Near lock the net charge moves by icp a second of offset.
+    """
+    errors = np.asarray(errors, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if charges.size < 1 or errors.size < charges.size + 1:
+        raise SpurError(f"{errors.size} edges for {charges.size} cycle charges")
+    if not (math.isfinite(icp) and icp > 0):
+        raise SpurError(f"pump current {icp!r} scales no charge")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(charges))):
+        raise SpurError("an edge time or charge is not a number")
+    return errors[1:charges.size + 1] - charges / icp
+
+
+def same_draw(first, second):
+    """Both loop runs must start from the same operating point, so the same mismatch."""
+    for net in SAME_DRAW:
+        if abs(first[net][0] - second[net][0]) > 1e-6:
+            raise SpurError(f"{net} starts at {first[net][0]:.6f} V and {second[net][0]:.6f} V, "
+                            "so the runs drew different mismatch")
+
+
+def window(ref):
+    """The last WINDOW_CYCLES cycles, mid-cycle to mid-cycle, after SETTLE_CYCLES or more."""
+    stop = ref[-1] - PERIOD / 2
+    start = stop - WINDOW_CYCLES * PERIOD
+    if start < ref[0] + SETTLE_CYCLES * PERIOD - 1e-12:
+        raise SpurError("the run is too short for its settling and window")
+    return start, stop
+
+
+def window_charge(wave, start, stop, c1):
+    """Net charge a cycle into C1 over the window."""
+    c1_start, c1_stop = np.interp([start, stop], wave["time"], wave["v(xlf.zero)"])
+    return c1 * (c1_stop - c1_start) / whole_cycles(start, stop, PERIOD)
+
+
+def locked_figures(wave, ref, errors, c1, kvco):
+    """Figures of the window of a run in lock."""
+    t = wave["time"]
+    start, stop = window(ref)
+    amplitudes, drift = ripple(t, wave["v(vctrl)"], start, stop, PERIOD)
+    inside = (t >= start) & (t <= stop)
+    edges = (ref > start) & (ref < stop)
+    figures = {
+        "ref_spur_dbc": sideband_dbc(kvco, amplitudes[1]),
+        "ref_spur2_dbc": sideband_dbc(kvco, amplitudes[2], 2 * decks.REF_HZ),
+        "ripple_v1_mv": amplitudes[1] * 1e3,
+        "ripple_v2_mv": amplitudes[2] * 1e3,
+        "ripple_pp_mv": float(np.ptp(wave["v(vctrl)"][inside])) * 1e3,
+        "vctrl_drift_mv": drift * 1e3,
+        "q_net_fc": window_charge(wave, start, stop, c1) * 1e15,
+        "static_offset_ps": float(np.mean(errors[edges])) * 1e12,
+        "vctrl_mean_v": loop.time_mean(t, wave["v(vctrl)"], start, stop),
+    }
+    return figures, amplitudes, (start, stop)
+
+
+def lock(setting, fit, c_vctrl, c1, icp, clock):
+    """Runs from lock until one holds no more than Q_SETTLED a cycle over its window.
+
+    The probe run starts near lock and finds the offset at which the pump
+    leaves no net charge. Every later run starts at that offset, so that C1
+    carries no settling charge into the window, and a run that is still
+    settling gives the next one a better offset.
+    """
+    error = ERROR_GUESS
+    wave, ref, errors = locked_run(setting, fit, c_vctrl, error, PROBE_CYCLES, "lock_probe")
+    clock.lap("loop probe run")
+    first = wave
+    offsets = lock_offset(errors, cycle_charges(wave["time"], wave["v(xlf.zero)"], ref, c1), icp)
+    target = float(np.mean(offsets[-ESTIMATE_CYCLES:]))
+    print(f"# probe run: started at {errors[0] * 1e12:.2f} ps, lock offset {target * 1e12:.2f} ps",
+          flush=True)
+
+    for attempt in range(1, LOOP_RUNS):
+        error += target - errors[0]
+        wave, ref, errors = locked_run(setting, fit, c_vctrl, error, SETTLE_CYCLES + WINDOW_CYCLES,
+                                       f"lock_{attempt}")
+        clock.lap(f"loop run {attempt}")
+        same_draw(first, wave)
+        start, stop = window(ref)
+        q_net = window_charge(wave, start, stop, c1)
+        print(f"# run {attempt}: started at {errors[0] * 1e12:.2f} ps, "
+              f"net charge {q_net * 1e15:.2f} fC a cycle", flush=True)
+        if abs(q_net) <= Q_SETTLED:
+            try:
+                figures, amplitudes, span = locked_figures(wave, ref, errors, c1, fit[2])
+                return figures, amplitudes, (wave, ref, errors, span)
+            except Unsettled as refusal:
+                reason = str(refusal)
+        else:
+            reason = f"{q_net * 1e15:.2f} fC a cycle left in C1, {Q_SETTLED * 1e15:.1f} fC allowed"
+        print(f"# run {attempt} refused: {reason}", flush=True)
+        charges = cycle_charges(wave["time"], wave["v(xlf.zero)"], ref, c1)
+        target = float(np.mean(lock_offset(errors, charges, icp)[-WINDOW_CYCLES:]))
+    raise SpurError(f"no run from lock settled: {reason}")
+
+
+# ----------------------------------------------------------------------------
+# plot
+# ----------------------------------------------------------------------------
+
+def plot(corner, data, amplitudes, figures, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    wave, ref, errors, (start, stop) = data
+    t = wave["time"]
+    figure, (top, middle, bottom) = plt.subplots(3, 1, figsize=(7, 7.5))
+
+    top.plot((t - ref[0]) * 1e9, wave["v(vctrl)"] * 1e3, lw=0.6, label="vctrl")
+    top.plot((t - ref[0]) * 1e9, wave["v(xlf.zero)"] * 1e3, lw=0.8, label="C1")
+    top.axvspan((start - ref[0]) * 1e9, (stop - ref[0]) * 1e9, color="0.9", zorder=0)
+    top.set_xlabel("time after the first reference edge (ns)")
+    top.set_ylabel("mV")
+    top.set_title(f"Loop in lock at {corner}, behavioural oscillator, transistor pump and "
+                  f"filter (window shaded)", fontsize=9)
+    top.legend(fontsize=8)
+
+    zoom = (t >= stop - 2 * PERIOD) & (t <= stop)
+    middle.plot((t[zoom] - stop) * 1e9, wave["v(vctrl)"][zoom] * 1e3, lw=0.8, label="vctrl")
+    twin = middle.twinx()
+    twin.plot((t[zoom] - stop) * 1e9, wave["v(cpo)"][zoom] * 1e3, lw=0.5, color="C3", label="cpo")
+    twin.set_ylabel("cpo (mV)", color="C3")
+    middle.set_xlabel("time before the end of the window (ns)")
+    middle.set_ylabel("vctrl (mV)")
+    middle.set_title(f"Last two cycles: ripple {figures['ripple_pp_mv']:.2f} mV peak to peak",
+                     fontsize=9)
+
+    orders = sorted(amplitudes)
+    bottom.bar(orders, [amplitudes[k] * 1e3 for k in orders], width=0.5)
+    bottom.set_xticks(orders)
+    bottom.set_xlabel("harmonic of the reference")
+    bottom.set_ylabel("amplitude (mV)")
+    bottom.set_title(f"vctrl harmonics over {WINDOW_CYCLES} cycles: spur "
+                     f"{figures['ref_spur_dbc']:.1f} dBc at 100 MHz", fontsize=9)
+    for axis in (top, middle, bottom):
+        axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+    plt.close(figure)
+
+
+# ----------------------------------------------------------------------------
+# bench
+# ----------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="reference spur bench")
+    parser.add_argument("--workers", type=int, default=1,
+                        help="every run is sequential, so one ngspice runs at a time")
+    parser.parse_args(argv)
+    setting = spice.corner()
+    wall = time.time()
+    started = spice.cpu_seconds()
+    clock = loop.Clock()
+    values = {}
+
+    try:
+        # oscillator at the corner
+        band, v_lock, k1, k2 = oscillator(setting)
+        clock.lap("oscillator runs")
+        values.update({"band": band, "vctrl_lock_v": v_lock, "kvco_mhz_per_v": k1 / 1e6})
+        c_vctrl = modelbench.varactor_load(setting, band, v_lock)
+        values["c_vctrl_pf"] = c_vctrl * 1e12
+
+        # Pump current and C1 only scale the offset estimate. Their decks draw
+        # their own mismatch, so the sample's pump is measured in the loop deck.
+        icp_up, icp_dn = pump.currents(setting, v_lock)
+        c1 = pump.filter_values(setting)["c1"]
+        clock.lap("varactor, pump and filter")
+
+        fit = (v_lock, TARGET, k1, k2)
+        figures, amplitudes, data = lock(setting, fit, c_vctrl, c1, (icp_up + icp_dn) / 2, clock)
+        values.update(figures)
+        for harmonic in sorted(amplitudes):
+            print(f"# harmonic {harmonic}: {amplitudes[harmonic] * 1e3:.4f} mV")
+        plot(setting["name"], data, amplitudes, figures, setting["dir"] / "spur.png")
+    except Exception:
+        loop.report(values)
+        print(f"cpu_s = {spice.cpu_seconds() - started:.1f}")
+        raise
+
+    values["cpu_s"] = spice.cpu_seconds() - started
+    loop.report(values)
+    print(f"# wall time {time.time() - wall:.0f} s")
+    (setting["dir"] / "spur.json").write_text(json.dumps(values, indent=1))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

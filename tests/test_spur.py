@@ -1,0 +1,356 @@
+# ============================================================================
+# test_spur.py : known-answer tests of the spur bench's arithmetic
+# ============================================================================
+import math
+
+import numpy as np
+import pytest
+
+from elementring import spur
+from elementring.measure import MeasureError
+
+PERIOD = 10e-9
+RNG = np.random.default_rng(7)
+
+
+def uneven_grid(start, stop, points=20000):
+    """Time points at uneven spacing, as a transient writes them."""
+    steps = RNG.uniform(0.3, 1.7, points)
+    grid = start + np.concatenate(([0.0], np.cumsum(steps))) * (stop - start) / steps.sum()
+    grid[-1] = stop
+    return grid
+
+
+# ----------------------------------------------------------------------------
+# sideband
+# ----------------------------------------------------------------------------
+
+def test_sideband_of_one_millivolt_at_130_mhz_per_volt():
+    # beta = 130e6 * 1e-3 / 100e6 = 1.3e-3, sideband beta / 2
+    assert spur.sideband_dbc(130e6, 1e-3) == pytest.approx(-63.742, abs=1e-3)
+
+
+def test_sideband_rises_6_db_for_twice_the_ripple_or_gain():
+    base = spur.sideband_dbc(130e6, 1e-3)
+    assert spur.sideband_dbc(130e6, 2e-3) - base == pytest.approx(6.0206, abs=1e-4)
+    assert spur.sideband_dbc(260e6, 1e-3) - base == pytest.approx(6.0206, abs=1e-4)
+    # the second harmonic's sideband at 200 MHz is 6 dB lower for the same ripple
+    assert spur.sideband_dbc(130e6, 1e-3, 200e6) - base == pytest.approx(-6.0206, abs=1e-4)
+
+
+@pytest.mark.parametrize("kvco, amplitude", [(0.0, 1e-3), (-130e6, 1e-3), (130e6, 0.0),
+                                             (130e6, float("nan")), (float("inf"), 1e-3)])
+def test_sideband_refuses_what_gives_none(kvco, amplitude):
+    with pytest.raises(MeasureError):
+        spur.sideband_dbc(kvco, amplitude)
+
+
+def test_sideband_refuses_wide_band_modulation():
+    # 130 MHz/V on 0.2 V is a modulation index of 0.26
+    with pytest.raises(MeasureError):
+        spur.sideband_dbc(130e6, 0.2)
+
+
+# ----------------------------------------------------------------------------
+# harmonics of vctrl
+# ----------------------------------------------------------------------------
+
+def tones(t, first=1e-3, second=0.4e-3, drift=0.0, start=0.0):
+    cycles = (t - start) / PERIOD
+    return (0.9 + first * np.sin(2 * np.pi * cycles + 0.7)
+            + second * np.cos(4 * np.pi * cycles - 1.1) + drift * cycles)
+
+
+def test_amplitudes_of_known_tones_over_whole_cycles():
+    t = uneven_grid(0.0, 12 * PERIOD)
+    start = 1.3 * PERIOD
+    amplitudes, drift = spur.ripple(t, tones(t), start, start + 10 * PERIOD, PERIOD)
+    assert amplitudes[1] == pytest.approx(1e-3, rel=1e-3)
+    assert amplitudes[2] == pytest.approx(0.4e-3, rel=1e-3)
+    assert amplitudes[3] < 1e-6
+    assert drift == pytest.approx(0.0, abs=1e-7)
+
+
+def test_a_linear_drift_is_removed_and_reported():
+    t = uneven_grid(0.0, 12 * PERIOD)
+    amplitudes, drift = spur.ripple(t, tones(t, drift=0.1e-3), PERIOD, 11 * PERIOD, PERIOD)
+    assert drift == pytest.approx(0.1e-3, rel=1e-6)
+    # left in, the ramp would add about 1 mV / (10 pi) to the first harmonic
+    assert amplitudes[1] == pytest.approx(1e-3, rel=1e-3)
+
+
+def test_a_pulse_train_gives_twice_its_area_over_the_period():
+    # Gaussian pulses of area 5 pV s a cycle: amplitude 2 A / T exp(-(2 pi h s / T)^2 / 2)
+    t = uneven_grid(0.0, 12 * PERIOD, 60000)
+    width, area = 0.1e-9, 5e-12
+    centres = (np.arange(13) + 0.4) * PERIOD
+    v = 0.9 + sum(area / (width * math.sqrt(2 * math.pi)) * np.exp(-0.5 * ((t - c) / width) ** 2)
+                  for c in centres)
+    amplitudes, _ = spur.ripple(t, v, PERIOD, 11 * PERIOD, PERIOD)
+    for harmonic in (1, 2, 5):
+        spread = 2 * math.pi * harmonic * width / PERIOD
+        expected = 2 * area / PERIOD * math.exp(-0.5 * spread ** 2)
+        assert amplitudes[harmonic] == pytest.approx(expected, rel=2e-3)
+
+
+@pytest.mark.parametrize("cycles", [9.5, 10.02, 0.5])
+def test_a_window_of_part_cycles_is_refused(cycles):
+    t = uneven_grid(0.0, 12 * PERIOD)
+    with pytest.raises(MeasureError, match="whole number"):
+        spur.ripple(t, tones(t), PERIOD, PERIOD + cycles * PERIOD, PERIOD)
+
+
+def test_a_drifting_average_is_refused():
+    t = uneven_grid(0.0, 12 * PERIOD)
+    with pytest.raises(MeasureError, match="drifts"):
+        spur.ripple(t, tones(t, drift=1e-3), PERIOD, 11 * PERIOD, PERIOD)
+    # the same drift falling
+    with pytest.raises(MeasureError, match="drifts"):
+        spur.ripple(t, tones(t, drift=-1e-3), PERIOD, 11 * PERIOD, PERIOD)
+
+
+@pytest.mark.parametrize("bad", ["outside", "nan", "backwards", "shape"])
+def test_ripple_refuses_garbled_input(bad):
+    t = uneven_grid(0.0, 12 * PERIOD)
+    v = tones(t)
+    start, stop = PERIOD, 11 * PERIOD
+    if bad == "outside":
+        start, stop = 3 * PERIOD, 13 * PERIOD
+    elif bad == "nan":
+        v[500] = np.nan
+    elif bad == "backwards":
+        t[500], t[501] = t[501], t[500]
+    else:
+        v = v[:-1]
+    with pytest.raises(MeasureError):
+        spur.ripple(t, v, start, stop, PERIOD)
+
+
+# ----------------------------------------------------------------------------
+# oscillator
+# ----------------------------------------------------------------------------
+
+def curve(v, centre=0.85, gain=130e6, bow=20e6, at_centre=2.39e9):
+    return at_centre + gain * (v - centre) + bow * (v - centre) ** 2
+
+
+@pytest.mark.parametrize("bow", [20e6, -20e6, 0.0])
+def test_lock_point_of_a_known_curve(bow):
+    points = [(v, curve(v, bow=bow)) for v in (0.95, 0.75, 0.85)]
+    v_lock, k1, k2 = spur.lock_point(points)
+    assert curve(v_lock, bow=bow) == pytest.approx(2.4e9, abs=1.0)
+    assert k1 == pytest.approx(130e6 + 2 * bow * (v_lock - 0.85), rel=1e-6)
+    assert k2 == pytest.approx(bow, abs=1e3)
+
+
+def test_lock_point_refuses_a_target_beyond_the_points():
+    points = [(v, curve(v, at_centre=2.36e9)) for v in (0.95, 0.75, 0.85)]
+    with pytest.raises(MeasureError, match="outside"):
+        spur.lock_point(points)
+
+
+def test_lock_point_refuses_a_falling_curve_and_too_few_points():
+    with pytest.raises(MeasureError):
+        spur.lock_point([(v, curve(v, gain=-130e6, at_centre=2.41e9)) for v in (0.95, 0.75, 0.85)])
+    with pytest.raises(MeasureError):
+        spur.lock_point([(0.95, 2.4e9), (0.75, 2.38e9)])
+    with pytest.raises(MeasureError):
+        spur.lock_point([(0.95, 2.4e9), (0.95, 2.4e9), (0.75, 2.38e9)])
+
+
+def bands(first=8, at_first=2.3e9, share=spur.BAND_SHARE):
+    return {code: at_first / math.sqrt(1 - share * (code - first)) for code in range(16)}
+
+
+@pytest.mark.parametrize("at_first, expected", [(2.30e9, 13), (2.40e9, 8), (2.48e9, 4)])
+def test_predicted_band_in_both_directions(at_first, expected):
+    table = bands(at_first=at_first)
+    band, frequency = spur.predicted_band(8, at_first)
+    assert band == min(table, key=lambda code: abs(table[code] - 2.4e9)) == expected
+    assert frequency == pytest.approx(table[band], rel=1e-12)
+
+
+def test_predicted_band_refuses_no_frequency():
+    with pytest.raises(MeasureError):
+        spur.predicted_band(8, float("nan"))
+
+
+def test_levels_stay_within_the_control_range():
+    span = spur.KVCO_SPAN
+    assert spur.levels(0.85) == pytest.approx([0.85, 0.85 + span, 0.85 - span, 0.85])
+    assert spur.levels(0.40) == pytest.approx([0.45 + span, 0.45 + 2 * span, 0.45, 0.45 + span])
+    assert spur.levels(1.30) == pytest.approx([1.25 - span, 1.25, 1.25 - 2 * span, 1.25 - span])
+
+
+def test_segment_frequencies_of_a_stepped_sine():
+    armed = 20e-9
+    lengths = spur.segments(4)
+    bounds = armed + np.cumsum(lengths)
+    freqs = [2.390e9, 2.4035e9, 2.3775e9, 2.3905e9]
+    t = np.arange(0.0, bounds[-1] + 0.2e-9, 1e-12)
+    frequency = np.select([t < bounds[0], t < bounds[1], t < bounds[2]], freqs[:3], freqs[3])
+    phase = 2 * np.pi * np.cumsum(frequency) * 1e-12
+    found = spur.segment_frequencies(t, np.sin(phase), armed, 4)
+    assert found == pytest.approx(freqs[1:], abs=0.05e6)
+
+
+def test_segment_frequencies_refuse_a_dead_ring():
+    t = np.arange(0.0, 60e-9, 1e-12)
+    with pytest.raises(MeasureError, match="edges"):
+        spur.segment_frequencies(t, np.full_like(t, 1e-3), 20e-9, 4)
+
+
+def test_stepped_deck_holds_each_level_in_order(tmp_path):
+    setting = {"vdd": 1.8, "header": tmp_path / "h.spice", "netlist": tmp_path / "n.spice"}
+    deck = spur.stepped_deck(setting, 7, [0.85, 0.95, 0.75, 0.85])
+    alters = [line for line in deck.splitlines() if line.startswith("alter vvctrl")]
+    assert alters == ["alter vvctrl dc = 0.95000", "alter vvctrl dc = 0.75000",
+                      "alter vvctrl dc = 0.85000"]
+    assert deck.count("\ntran ") == 1
+    assert "vvctrl vctrl_src 0 0.85000" in deck
+    assert "vb0 b0_src 0 1.8" in deck and "vb3 b3_src 0 0" in deck
+
+
+# ----------------------------------------------------------------------------
+# lock offset and settling
+# ----------------------------------------------------------------------------
+
+def test_lock_offset_from_errors_and_charges():
+    icp, lock = 2e-3, -22e-12
+    errors = lock + 40e-12 * 0.6 ** np.arange(12)
+    # the pulse at edge k + 1 puts icp (e - lock) into C1 in cycle k
+    charges = icp * (errors[1:] - lock)
+    assert spur.lock_offset(errors, charges, icp) == pytest.approx(np.full(11, lock), abs=1e-16)
+    # pairing each charge with its own cycle's opening edge would miss by the decay
+    shifted = errors[:-1] - charges / icp
+    assert not np.allclose(shifted, lock, atol=1e-12)
+
+
+@pytest.mark.parametrize("bad", ["short", "nan", "icp"])
+def test_lock_offset_refuses_garbled_input(bad):
+    errors, charges, icp = np.zeros(5), np.zeros(4), 2e-3
+    if bad == "short":
+        errors = errors[:4]
+    elif bad == "nan":
+        charges[2] = np.nan
+    else:
+        icp = 0.0
+    with pytest.raises(MeasureError):
+        spur.lock_offset(errors, charges, icp)
+
+
+def test_cycle_charges_of_a_steady_ramp():
+    t = np.linspace(0.0, 125e-9, 12501)
+    ref = 1e-9 + PERIOD * np.arange(13)
+    c1 = 212e-12
+    # 0.1 mV a cycle into 212 pF is 21.2 fC a cycle
+    charges = spur.cycle_charges(t, 0.9 + 0.1e-3 * t / PERIOD, ref, c1)
+    assert charges.size == 11
+    assert charges == pytest.approx(np.full(11, 21.2e-15), rel=1e-9)
+
+
+def test_same_draw_refuses_different_starts():
+    first = {net: np.array([0.5, 0.6]) for net in spur.SAME_DRAW}
+    spur.same_draw(first, {net: value.copy() for net, value in first.items()})
+    second = {net: value.copy() for net, value in first.items()}
+    second[spur.SAME_DRAW[-1]][0] += 1e-3
+    with pytest.raises(MeasureError, match="mismatch"):
+        spur.same_draw(first, second)
+
+
+def locked_wave(tone=1e-3, ramp=0.0):
+    t = uneven_grid(0.0, 131e-9, 30000)
+    ref = 1e-9 + PERIOD * np.arange(14)
+    errors = np.full(ref.size, -20e-12)
+    wave = {"time": t, "v(vctrl)": tones(t, first=tone, second=0.0),
+            "v(cpo)": np.full_like(t, 0.9), "v(xlf.zero)": 0.9 + ramp * t / PERIOD}
+    return wave, ref, errors
+
+
+def test_locked_figures_of_a_known_tone():
+    wave, ref, errors = locked_wave(tone=1e-3, ramp=0.01e-3)
+    figures, amplitudes, (start, stop) = spur.locked_figures(wave, ref, errors, 212e-12, 130e6)
+    assert stop - start == pytest.approx(10 * PERIOD)
+    assert figures["ripple_v1_mv"] == pytest.approx(1.0, rel=1e-3)
+    assert figures["ref_spur_dbc"] == pytest.approx(-63.742, abs=0.01)
+    assert figures["q_net_fc"] == pytest.approx(2.12, rel=1e-6)
+    assert figures["static_offset_ps"] == pytest.approx(-20.0)
+
+
+def test_locked_figures_refuse_a_run_without_settling():
+    wave, ref, errors = locked_wave()
+    with pytest.raises(MeasureError, match="too short"):
+        spur.locked_figures(wave, ref[:11], errors[:11], 212e-12, 130e6)
+
+
+# ----------------------------------------------------------------------------
+# band walk
+# ----------------------------------------------------------------------------
+
+def synthetic_ring(share, at_band8=2.5e9, gain=130e6, bow=15e6):
+    """f(band, v): 1/f^2 moves by share a band, and the band's curve bows slightly."""
+    def frequency(band, v):
+        base = at_band8 / math.sqrt(1 - share * (band - 8))
+        return base + gain * (v - 0.846) + bow * (v - 0.846) ** 2
+    return frequency
+
+
+@pytest.fixture
+def walk(monkeypatch, tmp_path):
+    runs = []
+
+    def use(frequency):
+        def stepped_run(setting, band, volts, name, warm_up=spur.WARM_UP):
+            runs.append((band, round(volts[0], 4)))
+            return [(v, frequency(band, v)) for v in volts[1:]]
+        monkeypatch.setattr(spur, "stepped_run", stepped_run)
+        return {"vdd": 1.8, "dir": tmp_path, "name": "test"}
+
+    return use, runs
+
+
+@pytest.mark.parametrize("at_band8", [2.50e9, 2.33e9])
+def test_band_walk_takes_two_runs_when_the_band_share_holds(walk, at_band8):
+    use, runs = walk
+    frequency = synthetic_ring(spur.BAND_SHARE, at_band8)
+    band, v_lock, k1, k2 = spur.oscillator(use(frequency))
+    assert len(runs) == 2
+    assert frequency(band, v_lock) == pytest.approx(2.4e9, abs=10.0)
+    assert k1 == pytest.approx(130e6 + 2 * 15e6 * (v_lock - 0.846), rel=1e-6)
+    # the band nearest the target at the hold level, 0.846 V
+    assert band == min(range(16), key=lambda code: abs(frequency(code, 0.846) - 2.4e9))
+
+
+# 2.05 % a band is what the ring without wire loads gave at ff; the span still covers it
+@pytest.mark.parametrize("share, at_band8, count", [(0.0205, 2.586e9, 2), (0.026, 2.58e9, 3),
+                                                   (0.014, 2.25e9, 3)])
+def test_band_walk_recentres_when_the_share_is_off(walk, share, at_band8, count):
+    use, runs = walk
+    frequency = synthetic_ring(share, at_band8)
+    band, v_lock, _, _ = spur.oscillator(use(frequency))
+    assert len(runs) == count
+    assert frequency(band, v_lock) == pytest.approx(2.4e9, abs=10.0)
+    assert spur.VCTRL_RANGE[0] <= v_lock <= spur.VCTRL_RANGE[1]
+
+
+def test_band_walk_gives_up_after_three_runs(walk):
+    use, runs = walk
+    # a ring whose bands are all far above the target
+    with pytest.raises(MeasureError):
+        spur.oscillator(use(synthetic_ring(0.0, 3.0e9)))
+    assert len(runs) <= spur.OSCILLATOR_RUNS
+
+
+def test_window_is_the_last_ten_cycles_mid_cycle_to_mid_cycle():
+    ref = 1e-9 + PERIOD * np.arange(14)
+    start, stop = spur.window(ref)
+    assert stop == pytest.approx(ref[-1] - PERIOD / 2)
+    assert stop - start == pytest.approx(spur.WINDOW_CYCLES * PERIOD)
+    with pytest.raises(MeasureError):
+        spur.window(ref[:12])
+
+
+def test_a_drift_refusal_is_a_settling_refusal():
+    t = uneven_grid(0.0, 12 * PERIOD)
+    with pytest.raises(spur.Unsettled):
+        spur.ripple(t, tones(t, drift=1e-3), PERIOD, 11 * PERIOD, PERIOD)
