@@ -749,3 +749,113 @@ named.
 
    Fixed: margin() now unwraps the phase from low frequencies, where the
    loop is two integrators, and the test is an ordinary one.
+
+9 Ring element layout (layout/ring_element.py)
+==============================================================================
+
+9.1 Devices drawn over stale ones
+   A second run of the device script in the same folder gave the interleaved
+   switches and the enable hundreds of mcon, licon and diffusion errors,
+   because Magic's load reopened the .mag of the first run and the generator
+   drew on top of it. Each .mag is now deleted before its cell is loaded, and
+   ``make layout`` starts from an empty build/layout.
+
+9.2 One row of gate contacts at l 0.15
+   With the kit's alternating gate contacts turned off, the enable and the
+   bank switches broke poly.2 and li.3 (0.33 um contacts at a 0.48 um finger
+   pitch). The l 0.15 devices keep the alternation, and a second gate bar at
+   the far end is joined outside the device. The pair at l 0.25 keeps one row.
+
+9.3 Gate contacts taken for source and drain stripes
+   The enable's lower gate contacts were read as stripes, and a via on one
+   tied en to vss (LVS: en and vss shorted). Stripes are now only the met1
+   that lies within the diffusion.
+
+9.4 Via1 pads too close on 0.23 um stripes
+   An enclosure of 0.085 um on every side gave 0.32 um pads on stripes
+   0.44 um apart (met1.2, met2.2). Stripe vias now take 0.055 um across the
+   stripe and 0.085 um along it.
+
+9.5 Switch gate lines open
+   The bank's column lines ended 0.025 um short of the gate bars, whose exit
+   was measured from the n-well instead of the tap ring, and LVS found the sw
+   nets split. The lines now sit on the measured exits.
+
+9.6 inp and inn shorted
+   The n half's gate label was written at the p half's coordinates, because
+   the port boxes of a half were kept before its mirror. Both labels now take
+   the mirror explicitly.
+
+9.7 Supply line too near the coupling capacitor
+   A met3 vss line 0.7 um from the coupling capacitor broke capm.2b_a and
+   capm.11, and the bias capacitor's via2 sat under its capm (capm.8). The
+   supply lines moved out, and the via lands on the plate's contact side.
+
+9.8 Enable stripes over 1 mA/um
+   Drawn as five fingers of 5 um, each inner stripe of the enable carried
+   about 0.5 mA in 0.23 um of met1. The enable is now ten fingers of 2.5 um
+   (same W and L) with 0.30 um stripes, below 1 mA/um. The start-up gain at
+   ss fell from 2.279 to 2.256.
+
+9.9 Start-up row held to the schematic
+   With coil_pi, cml2cmos, div_load and bias listed as cells without a
+   layout in the element's configuration, the sign-off held the start-up row
+   to the schematic although the element was extracted. The deck now
+   includes those schematics as loads, and the configuration lists the
+   element alone.
+
+9.10 Range lower on the extracted element
+   Each tank node carries 136 fF of extracted capacitance, of which about
+   80 fF lies between the plates of the element's own MIMs (Magic gives the
+   19.85 um coupling capacitor 35 fF between its plates besides the device,
+   4.5 % of its value; whether this repeats the model's perimeter term was not
+   checked). Against the schematic with its estimated wire loads, the range
+   fell about 2 % (vco bench, extracted, 9.3 um cross capacitors: 2.168 to
+   2.586 GHz at tt, 2.075 to 2.477 GHz at ss, 2.264 to 2.692 GHz at ff), so
+   the slow corner's top sat 1.1 % above 2.45 GHz and the fast corner's
+   bottom 3.7 % below 2.35 GHz. The cross capacitors went from 9.3 to 9.0 um
+   to centre the range between the two.
+
+9.11 The noise estimate named schematic devices
+   The model bench's noise deck probed xe0.xtail and grouped sources by the
+   schematic's names, which the extracted netlist renumbers finger by finger.
+   Devices are now grouped by the nets they connect (gate on inp or inn: pair;
+   on the tail, ib, tsrc or en: tail; the rest: bank and varactor), read from
+   the netlist that the bench includes.
+
+10 Spur bench (elementring/spur.py)
+==============================================================================
+
+10.1 Settling tail of C1 read as ripple
+   Started as the loop bench's settling run (divider phase at the reference),
+   the loop left C1 3.4 mV above the mean of cpo, draining through R1 as a
+   sawtooth at the reference rate that a linear detrend does not remove. V1
+   read 3.3 dB high at tt. The bench now takes the offset at which the pump
+   leaves no charge in C1 from a short probe run, starts the measured run
+   there, and refuses a window with more than 3 fC a cycle into C1.
+
+10.2 Time step of 40 ps too coarse at ff
+   The divider edge jumped by 5 ps from cycle to cycle and V1 read 17 % high.
+   At 20 ps and 10 ps V1 agreed within 0.1 %; both loop runs use 20 ps.
+
+10.3 Mismatch draws differ between decks
+   The same seed draws other values for the same devices in another deck,
+   because they are drawn in netlist order. Offset and ripple are therefore
+   measured in the loop deck alone, and the bench checks that its probe and
+   measured runs start from the same operating point.
+
+10.4 Frequency still falling after the start
+   With 3 ns after the first swing, the first step's frequency fell by
+   2.8 MHz while it was counted, and the gain read 138 MHz/V at tt. The
+   stepped run now waits 5.5 ns before its first step.
+
+10.5 Gain at the reference rate
+   The coupled varactor slice's gate returns to its bias through 41 kohm in
+   about 41 ns, so at 100 MHz the slice sees most of vctrl's ripple. The gain
+   is therefore read within 4.6 ns of each vctrl step (132 MHz/V at tt,
+   against 131 MHz/V from the oscillator bench's points).
+
+10.6 Band predicted off at ff
+   One point in band 8 predicted the lock band with 1/f^2 falling 1.8 % a
+   band, which missed by 0.16 V at ff. The steps now span +-0.15 V around the
+   predicted point.

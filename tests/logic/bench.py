@@ -407,12 +407,16 @@ def lock_record(h):
 def check_lock_window(h, lock):
     records = h.since_release()
     index = next(i for i, r in enumerate(records) if r["cycle"] == lock["cycle"])
-    run = 0
+    # The detector counts only while the loop is closed; inwin may already be
+    # high for a few cycles of close_wait, which the upper bound must not see.
+    run = armed = 0
     for record in reversed(records[:index]):
         if not record.get("inwin"):
             break
         run += 1
-    h.check("lock after 64 consecutive cycles in window", 64 <= run <= 68, f"{run} cycles")
+        armed += record["state"] == 7
+    h.check("lock after 64 consecutive cycles in window", run >= 64 and 64 <= armed <= 68,
+            f"{run} cycles in window, {armed} of them closed")
 
 
 async def check_status(h, lock, cal_fail, rev_fail, state):
