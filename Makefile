@@ -7,7 +7,7 @@ CORNER  ?= tt
 RUNS    := build/signoff
 
 .PHONY: all setup build rtl unit signoff pending-before pending-after test \
-        loop loop-images vco vco-images model design layout layout-image clean
+        loop loop-images vco vco-images model design layout extract layout-image clean
 
 all: build
 
@@ -16,7 +16,7 @@ setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
 
 # ---- build from source ----
-build: rtl layout
+build: rtl extract
 	$(PYTHON) -m compileall -q elementring
 
 rtl:
@@ -77,6 +77,11 @@ layout:
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/devices.tcl > devices.log 2>&1
 	@test -s build/layout/devices.gds || { tail -20 build/layout/devices.log; exit 1; }
 	$(PYTHON) layout/ring_element.py
+
+# The benches simulate Magic's extraction with its parallel fingers merged.
+extract: layout
+	signoff extract layout/extract.toml ring_element
+	$(PYTHON) layout/merge_fingers.py build/extracted/ring_element.spice build/layout/ring_element_merged.spice
 
 layout-image:
 	mkdir -p doc/img
