@@ -13,6 +13,9 @@ xmd    ib    ib    vss   vss  sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=
 xmt    tail  tg    vss   vss  sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=10 ad=2.9 as=2.9 pd=22.9 ps=22.9
 * en low grounds the tail gate
 xmg    tg    en    ib    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* A pfet beside the enable switch holds tg on ib. The nfet alone sits near cut-off with its
+* source on the 0.95 V bias line, and the tail's ripple then pumps tg down.
+xmgp   tg    enb   ib    vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmo    tg    enb   vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmen   enb   en    vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmep   enb   en    vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -29,34 +32,35 @@ cwn    cn    vss   4.5f
 cwp    cp    vss   4.5f
 
 * coupling and self-biased inverters
-* 50 fF against about 9 fF of inverter input: 85 % of the swing passes
+* 50 fF against about 30 fF of inverter input: 60 % of the swing passes
 xca    ga    cn    sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcb    gb    cp    sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-* 100 kohm with 50 fF: corner far below 2.4 GHz even after the Miller division
+* 100 kohm with 80 fF: corner far below 2.4 GHz even after the Miller division
 xra    a1    ga    vss  sky130_fd_pr__res_high_po w=0.35 l=99.5
 xrb    b1    gb    vss  sky130_fd_pr__res_high_po w=0.35 l=99.5
 * en low parks the two sides at opposite levels, so out rests high
 xmza   ga    enb   vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmzb   gb    en    vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 2.4/6 um: fast enough edges at a1 for the 1 ps matching target
-xm1an  a1    ga    vss   vss  sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
-xm1ap  a1    ga    vdd   vdd  sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm1bn  b1    gb    vss   vss  sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
-xm1bp  b1    gb    vdd   vdd  sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* 9.6/24 um: the first inverters set most of the delay mismatch, so they are the largest
+xm1an  a1    ga    vss   vss  sky130_fd_pr__nfet_01v8 w=9.6 l=0.15 nf=4 ad=1.392 as=2.088 pd=10.76 ps=16.14
+xm1ap  a1    ga    vdd   vdd  sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+xm1bn  b1    gb    vss   vss  sky130_fd_pr__nfet_01v8 w=9.6 l=0.15 nf=4 ad=1.392 as=2.088 pd=10.76 ps=16.14
+xm1bp  b1    gb    vdd   vdd  sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
 
 * second inverters
-* p/n ratio trims the duty cycle to 50 % at tt
-xm2an  a2    a1    vss   vss  sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xm2ap  a2    a1    vdd   vdd  sky130_fd_pr__pfet_01v8 w=6.8 l=0.15 nf=1 ad=1.972 as=1.972 pd=14.18 ps=14.18
-xm2bn  b2    b1    vss   vss  sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xm2bp  b2    b1    vdd   vdd  sky130_fd_pr__pfet_01v8 w=6.8 l=0.15 nf=1 ad=1.972 as=1.972 pd=14.18 ps=14.18
+* p/n ratio 2.7 centres the duty cycle between ss and ff
+xm2an  a2    a1    vss   vss  sky130_fd_pr__nfet_01v8 w=5.5 l=0.15 nf=2 ad=0.7975 as=1.595 pd=6.08 ps=12.16
+xm2ap  a2    a1    vdd   vdd  sky130_fd_pr__pfet_01v8 w=15 l=0.15 nf=2 ad=2.175 as=4.35 pd=15.58 ps=31.16
+xm2bn  b2    b1    vss   vss  sky130_fd_pr__nfet_01v8 w=5.5 l=0.15 nf=2 ad=0.7975 as=1.595 pd=6.08 ps=12.16
+xm2bp  b2    b1    vdd   vdd  sky130_fd_pr__pfet_01v8 w=15 l=0.15 nf=2 ad=2.175 as=4.35 pd=15.58 ps=31.16
 
 * cross-coupled keepers
-* about a third of the second inverter: pulls a2 and b2 apart without slowing them
-xmkan  b2    a2    vss   vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmkap  b2    a2    vdd   vdd  sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
-xmkbn  a2    b2    vss   vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmkbp  a2    b2    vdd   vdd  sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
+* about a third of the second inverter: they pull one side's edge towards the other's, which
+* cancels part of a trip-point shift common to both sides
+xmkan  b2    a2    vss   vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmkap  b2    a2    vdd   vdd  sky130_fd_pr__pfet_01v8 w=4.8 l=0.15 nf=1 ad=1.392 as=1.392 pd=10.18 ps=10.18
+xmkbn  a2    b2    vss   vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmkbp  a2    b2    vdd   vdd  sky130_fd_pr__pfet_01v8 w=4.8 l=0.15 nf=1 ad=1.392 as=1.392 pd=10.18 ps=10.18
 
 * output and tap, equal inverters on a2
 * 3.5/8.5 um: 65 to 80 ps edges (10 to 90 %) into 50 fF

@@ -240,3 +240,96 @@ def pick_band(table, target=2.4e9):
     if best is None:
         raise MeasureError(f"no band reaches {target / 1e9:.3f} GHz")
     return best[1], best[2]
+
+
+# ----------------------------------------------------------------------------
+# output phases and duty cycle
+# ----------------------------------------------------------------------------
+
+def fundamental_phases(t, waves, start, stop, frequency, points=512):
+    """Phase in degrees of each wave's fundamental over [start, stop].
+
+    The window must hold a whole number of periods of `frequency`, to 1 %
+    of a period, so that the DFT has no leakage. A wave whose fundamental
+    is under a tenth of its peak-to-peak swing is refused as garbled.
+    """
+    t = np.asarray(t, dtype=float)
+    if not (np.isfinite(frequency) and frequency > 0):
+        raise MeasureError(f"frequency {frequency} is not positive")
+    if not (t.size and t[0] <= start < stop <= t[-1]):
+        raise MeasureError(f"window {start}..{stop} lies outside the run")
+    cycles = (stop - start) * frequency
+    if cycles < 3 or abs(cycles - round(cycles)) > 0.01:
+        raise MeasureError(f"window holds {cycles:.3f} periods, a whole number of three or more needed")
+    grid = start + (stop - start) * np.arange(points * round(cycles)) / (points * round(cycles))
+    carrier = np.exp(-2j * np.pi * frequency * (grid - start))
+    phases = []
+    for index, wave in enumerate(waves):
+        _, v = _waveform(t, wave)
+        sample = np.interp(grid, t, v)
+        component = 2 * np.mean(sample * carrier)
+        swing = np.ptp(sample)
+        if swing <= 0 or abs(component) < 0.1 * swing:
+            raise MeasureError(f"wave {index} has no fundamental at {frequency / 1e9:.4f} GHz")
+        phases.append(np.degrees(np.angle(component)))
+    return np.array(phases)
+
+
+def adjacent_spacings(phases):
+    """Lag of wave k+1 behind wave k in degrees, wrapped to (-180, 180].
+
+    The last entry is the lag of wave 0 behind the last wave.
+    """
+    phases = np.asarray(phases, dtype=float)
+    if phases.ndim != 1 or phases.size < 2 or not np.all(np.isfinite(phases)):
+        raise MeasureError("two or more finite phases needed")
+    lag = phases - np.roll(phases, -1)
+    return 180.0 - np.mod(180.0 - lag, 360.0)
+
+
+def spacing_error(spacings, nominal=45.0):
+    """Worst |spacing - nominal|; a reversed ring of eight reads 90 degrees."""
+    spacings = np.asarray(spacings, dtype=float)
+    if spacings.size == 0 or not np.all(np.isfinite(spacings)):
+        raise MeasureError("no finite spacings")
+    return float(np.max(np.abs(spacings - nominal)))
+
+
+def ring_mode(spacings, nominal=45.0, margin=30.0):
+    """'wanted' if every spacing lies within margin of +nominal, 'reversed' if of -nominal."""
+    spacings = np.asarray(spacings, dtype=float)
+    if spacings.size == 0 or not np.all(np.isfinite(spacings)):
+        raise MeasureError("no finite spacings")
+    if np.all(np.abs(spacings - nominal) < margin):
+        return "wanted"
+    if np.all(np.abs(spacings + nominal) < margin):
+        return "reversed"
+    raise MeasureError(f"phase order unclear, spacings {np.round(spacings, 1)} degrees")
+
+
+def duty_cycles(t, waves, level, start, stop):
+    """Mean duty cycle in % of each wave over the whole cycles in [start, stop].
+
+    A cycle runs from one rising crossing of level to the next, and its high
+    time ends at the falling crossing between them. Cycles that differ by
+    more than 10 % from the median are refused as a glitch.
+    """
+    duties = []
+    for index, wave in enumerate(waves):
+        rises = crossings(t, wave, level, "rise")
+        falls = crossings(t, wave, level, "fall")
+        rises = rises[(rises >= start) & (rises <= stop)]
+        if rises.size < 4:
+            raise MeasureError(f"wave {index}: {rises.size} rising edges in the window, four needed")
+        periods = np.diff(rises)
+        if np.any(np.abs(periods - np.median(periods)) > 0.1 * np.median(periods)):
+            raise MeasureError(f"wave {index}: cycles differ by more than 10 %, a glitch or a missed edge")
+        values = []
+        for opening, closing in zip(rises[:-1], rises[1:]):
+            inside = falls[(falls > opening) & (falls < closing)]
+            if inside.size != 1:
+                raise MeasureError(f"wave {index}: {inside.size} falling edges in the cycle at "
+                                   f"{opening * 1e9:.4f} ns")
+            values.append((inside[0] - opening) / (closing - opening))
+        duties.append(100.0 * float(np.mean(values)))
+    return np.array(duties)
