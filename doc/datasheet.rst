@@ -243,7 +243,88 @@ combines fast devices, low resistors and 125 C; there the gated varactor
 reads about 2.18 V (a 45 ns run with coil Q 12), which the crossing runs must
 cover.
 
-5 Detector, pump, filter and hold level
+5 Ring element layout
+==============================================================================
+
+One ring element (pair, tail and enable, the four-bit bank with its switches
+and lift resistors, both varactor slices, the coupling capacitors and the
+bias divider) is drawn by layout/ring_element.py with gdstk, from device cells
+that the kit's own Magic generators write (layout/devices.tcl). The two
+halves are mirror images about the cell's vertical axis. The coils stay pi
+models outside the cell, and the pair has no gate resistors, because the
+wanted mode's gain is 1.26 times the reversed one's or more without them. The
+cell is 108.3 by 158.3 um (17,147 um2), and the layout is shown in
+``img/ring_element_layout.png``.
+
+``make layout`` builds build/gds/ring_element.gds, and ``make extract`` has
+Magic extract it (capacitance only) and merges the parallel fingers of each
+transistor into one device with nf fingers, as in the schematic, leaving every
+capacitance in place. The element's configuration checks DRC (KLayout deck and
+Magic's full rules), LVS (63 devices and 13 ports match) and the extraction,
+and every loop bench simulates the merged netlist in all four positions of
+the ring. The table below gives the extracted capacitance of the main nets
+(``signoff extract``, 591.7 fF of wiring in all).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Total, fF
+     - To vss, fF
+   * - outp / outn
+     - 135.63 / 135.61
+     - 35.29 / 35.19
+   * - inp / inn
+     - 6.12 / 6.12
+     - 1.43 / 1.43
+   * - gp / gn (coupled varactor gates)
+     - 51.39 / 51.37
+     - 11.12 / 11.06
+   * - vctrl
+     - 39.61
+     - 21.97
+   * - tail
+     - 52.26
+     - 7.69
+   * - ib
+     - 42.66
+     - 34.08
+   * - bank plates, bit 0 / 3 (p side)
+     - 7.85 / 37.41
+     - 3.22 / 9.04
+
+About 80 fF of each tank node's capacitance lies between the plates of the
+element's own MIM capacitors, on top of the kit's capacitor model. The
+table below gives the start-up gain of the extracted element, loaded as in
+the ring, followed by its wanted-to-reversed gain ratio (``element`` bench of
+``signoff run signoff/ring_element.toml``, extracted; the row holds the gain
+to 2 or more).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - band 0, 0.45 V
+     - band 0, 1.25 V
+     - band 15, 0.45 V
+     - band 15, 1.25 V
+   * - tt
+     - 3.65 / 1.280
+     - 4.15 / 1.326
+     - 6.69 / 1.535
+     - 8.50 / 1.630
+   * - ss
+     - 2.31 / 1.258
+     - 2.48 / 1.260
+     - 4.07 / 1.448
+     - 4.90 / 1.522
+   * - ff
+     - 6.35 / 1.405
+     - 7.63 / 1.477
+     - 11.60 / 1.649
+     - 16.14 / 1.763
+
+6 Detector, pump, filter and hold level
 ==============================================================================
 
 The net charge that the pump puts into cpo in one locked cycle, with the
@@ -295,7 +376,7 @@ stays within 0.94 / 3.23 /
 -40 to 125 C (``benches/bias.sp`` in the loop bench, own row
 icp_r_temperature, limit 10 %).
 
-6 Logic
+7 Logic
 ==============================================================================
 
 pll_ctrl holds the sequencer, the band search with its frequency counter (in
@@ -393,7 +474,7 @@ and the Icarus reset test 0 unknown outputs. The corner
 parameter files in ``tests/cases`` are typed in from the model bench's runs
 and say which. The bench took 62 s in the sign-off run.
 
-7 Model
+8 Model
 ==============================================================================
 
 The model bench measures the blocks at its corner (tuning of the chosen band
@@ -438,7 +519,7 @@ bench of the sign-off run).
      - -109.5
      - -105 (stretch)
 
-8 Phase noise and jitter
+9 Phase noise and jitter
 ==============================================================================
 
 ngspice has no periodic noise analysis and its devices are silent in
@@ -507,7 +588,7 @@ pump's reference flicker gives about -103 dBc/Hz at 10 kHz, over the plan's
 The locked phase noise by source at tt is plotted in
 ``img/phase_noise_tt.png``.
 
-9 Loop
+10 Loop
 ==============================================================================
 
 The whole transistor loop costs about 4.7 s of CPU for each simulated ns, so
@@ -590,7 +671,7 @@ The whole transistor loop from a 0.5 ns error (``make loop``) was run once at
 tt in this design step (schematic), before the pump's detector buffers and the ring's
 PTAT bias: after 0.5 us it was still settling, at 75 ps.
 
-10 Run time
+11 Run time
 ==============================================================================
 
 The sign-off run starts every bench at every corner at once on eight cores,
@@ -631,7 +712,7 @@ an earlier sign-off run of the same circuits), with every bench sharing the
 machine; no run on an idle machine was made to compare. The whole
 ``.ci/run`` took 1386 s on 8 cores, on a clean clone.
 
-11 Sign-off status
+12 Sign-off status
 ==============================================================================
 
 The last sign-off run ends SIGNOFF OPEN, and only SIGNOFF PASS is signed off.
