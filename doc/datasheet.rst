@@ -262,7 +262,8 @@ transistor into one device with nf fingers, as in the schematic, leaving every
 capacitance in place. The element's configuration checks DRC (KLayout deck and
 Magic's full rules), LVS (63 devices and 13 ports match) and the extraction,
 and every loop bench simulates the merged netlist in all four positions of
-the ring. The table below gives the extracted capacitance of the main nets
+the ring. Antenna and density rules were not run, and wire resistance is not
+extracted. The table below gives the extracted capacitance of the main nets
 (``signoff extract``, 591.7 fF of wiring in all).
 
 .. list-table::

@@ -550,6 +550,13 @@ named.
    a doubled deviation scale, no drift count, no final window, no neighbour
    count and a 0.4 us precharge wait each fail at least one check.
 
+5.8 Lock window counted from before the loop closed
+   On the extracted element the model bench's cold start at tt failed "lock
+   after 64 consecutive cycles in window" with 70 cycles, because inwin was
+   already high for six cycles of close_wait, before lock_detect counts. The
+   check now holds the cycles counted while the loop is closed to 64 to 68
+   and the whole run in window to 64 or more.
+
 6 Model and model bench
 ==============================================================================
 
@@ -859,3 +866,69 @@ named.
    One point in band 8 predicted the lock band with 1/f^2 falling 1.8 % a
    band, which missed by 0.16 V at ff. The steps now span +-0.15 V around the
    predicted point.
+
+11 Output buffer, order detector and phases bench (elementring/phases.py)
+==============================================================================
+
+11.1 Delay mismatch read on a buffer that the ring does not have
+   The single-buffer bench gave 1.17 ps sigma, 1.08 ps of it from the
+   buffer's own tail diode. In the oscillator the eight diodes sit in
+   parallel on ibuf, so that part moves no spacing. Design bench buf_match
+   holds eight buffers on one bias line with the oscillator's loads and
+   reads the spread of their delays: 0.956 ps sigma before the resize.
+
+11.2 Delay mismatch of 0.96 ps sigma (review L5)
+   With mismatch on one device group at a time, the first inverters gave
+   0.62 ps, the second 0.37 ps and the output inverters 0.26 ps. The first
+   inverters four times and the second twice their old area give 0.535 ps
+   (buf_match, 10 samples, tt) for 0.5 mA more a buffer (1.807 mA against
+   1.309 mA).
+
+11.3 Duty cycle read before the buffers had settled
+   Measured 3 ns after the ring first swung, the duty cycle read 52.7 to
+   54.7 %, because the buffers' self-bias follows the growing swing with
+   about 3 ns. The window now opens 12 ns after the start.
+
+11.4 Maximum step fixed for a whole transient
+   ngspice keeps the maximum step through stop and resume, so the bench
+   makes two runs in one deck: the start from rest at 200 steps a cycle for
+   spacing and duty, and the reversed mode and the restart at 50 steps a
+   cycle, which read only the mode and rev.
+
+11.5 Duty cycle over 53 % at ss after the resize
+   With the larger inverters and the old keepers the duty cycle read 53.35 %
+   at ss. Keepers twice as wide (2/4.8 um) and a second-inverter p/n ratio
+   of 2.7 bring every corner within 47 to 53 %.
+
+11.6 Spacing error of 5.5 to 12.8 degrees under mismatch
+   The tank spacings were within 0.2 degree of 45, but in one sample buffer
+   7's tail gate sat 67 mV below ibuf and out7 was 12.7 degrees late. The
+   nfet switch between ib and the tail gate (gate at vdd, source at 0.95 V)
+   is near cut-off through body effect and let the tail's ripple pump the
+   gate down. A 1/0.15 um pfet in parallel, driven by enb, gives 0.83
+   degree for the same sample.
+
+11.7 order_det reads the wanted mode as reversed at ss
+   The kit's dfxtp_1 sampling tap2 on tap0 at 2.29 GHz, 1.71 V and 125 C
+   swung its master node to about 0.9 V only. In two of eight mismatch
+   samples at ss rev stayed high through the whole run in the wanted mode,
+   and in the others it fell up to 12 ns after the start. order_det is now a
+   true single-phase flip-flop of the divider's kind, with an equal gate
+   load on its data pin so that every tap is loaded alike; the same eight
+   samples at ss read rev low within 11 ns of the start and high in the
+   reversed mode.
+
+11.8 rev judged over a whole window
+   The bench first required rev to hold its level through the whole
+   measurement window, which opens 12 ns after the start, although the
+   sequencer reads it some 200 ns later. rev is now judged over the
+   window's last cycle, and the time of its last change is printed.
+
+11.9 Bench over its CPU budget on the extracted element
+   Magic extracts every finger as its own device, and the extracted element
+   cost about 2.3 times as much a time point as the schematic. The phases
+   bench took 280 to 310 s a run, the vco bench 600 to 700 s and the loop
+   bench 1557 s at ss. The parallel fingers are now merged into one device
+   each (layout/merge_fingers.py) with every capacitance kept: 63 devices
+   in place of 149, the element's frequencies within 0.01 % and its gain
+   within 0.3 %, and the loop bench back to 1192 s at tt.

@@ -23,6 +23,9 @@ TUNE_SETTLE, TUNE_CYCLES = 8.5e-9, 8
 
 # a wanted-mode element lags by 45 degrees; anything outside this band is refused
 LAG_WINDOW = (25.0, 65.0)
+# order_det reads true only once the buffers' self-bias has settled, about
+# 10 ns after the start at ss (phases bench), so shorter runs leave rev unjudged
+ORDER_SETTLE = 12e-9
 
 
 # ----------------------------------------------------------------------------
@@ -101,7 +104,8 @@ def analyse(setting, band, vctrl, path, settle, cycles):
             f"{-lags.mean():.1f} degrees")
     if not np.all((lags > LAG_WINDOW[0]) & (lags < LAG_WINDOW[1])):
         raise measure.MeasureError(f"{where}: phase order unclear, element lags {np.round(lags, 1)}")
-    if wave["rev"][-1] > vdd / 2:
+    rev_judged = t[-1] - t[running[0]] >= ORDER_SETTLE
+    if rev_judged and wave["rev"][-1] > vdd / 2:
         raise measure.MeasureError(f"{where}: order_det reads reversed in the wanted mode")
 
     window = t >= start
@@ -111,7 +115,7 @@ def analyse(setting, band, vctrl, path, settle, cycles):
         worst = max(np.max(np.abs(g - _vector(wave, drain))), np.max(np.abs(g - _vector(wave, source))))
         stress[kind] = max(stress.get(kind, 0.0), float(worst))
     return {"band": band, "vctrl": vctrl, "frequency": frequency, "lag": float(lags.mean()),
-            "swing": float(np.max(np.abs(tanks[0][window]))), "stress": stress,
+            "swing": float(np.max(np.abs(tanks[0][window]))), "stress": stress, "rev_judged": rev_judged,
             "path": str(path)}
 
 

@@ -144,3 +144,40 @@ def test_reversed_mode_leads():
     # d(k+1) leads d(k): element lags of -45 degrees, the crossing included
     t, d = tanks(-45.0)
     assert vco.phase_lags(t, d, 0.5e-9, 5e-9) == pytest.approx([-45.0] * 4, abs=0.2)
+
+
+# ----------------------------------------------------------------------------
+# order_det reading
+# ----------------------------------------------------------------------------
+
+def ring_wave(path, stop, rev_level, vdd=1.8, frequency=2.4e9):
+    """A wanted-mode run written as the oscillator bench's table, rev held at one level."""
+    t = np.linspace(0, stop, int(stop * frequency * 100))
+    amplitude = 0.5 * np.minimum(t / 1e-9, 1.0)
+    columns = {net: np.full_like(t, 0.9) for net in vco.SAVE}
+    for k in range(8):
+        columns[f"xosc.ph{k}"] = vdd + amplitude * np.sin(2 * np.pi * frequency * t - np.radians(45 * k))
+    columns["rev"] = np.full_like(t, rev_level)
+    names = ["time"] + sorted(columns)
+    rows = [" ".join(f"{value:.9e}" for value in row)
+            for row in zip(t, *(columns[name] for name in names[1:]))]
+    Path(path).write_text(" ".join(names) + "\n" + "\n".join(rows) + "\n")
+    return path
+
+
+SETTING = {"vdd": 1.8}
+
+
+def test_rev_is_judged_after_the_buffers_settle(tmp_path):
+    path = ring_wave(tmp_path / "long_low.txt", 14e-9, 0.0)
+    assert vco.analyse(SETTING, 8, 0.85, path, 3e-9, 4)["rev_judged"]
+    path = ring_wave(tmp_path / "long_high.txt", 14e-9, 1.8)
+    with pytest.raises(MeasureError):
+        vco.analyse(SETTING, 8, 0.85, path, 3e-9, 4)
+
+
+def test_rev_of_a_short_run_is_not_judged(tmp_path):
+    path = ring_wave(tmp_path / "short_high.txt", 10e-9, 1.8)
+    result = vco.analyse(SETTING, 8, 0.85, path, 3e-9, 4)
+    assert not result["rev_judged"]
+    assert result["lag"] == pytest.approx(45.0, abs=1.0)
