@@ -14,10 +14,11 @@ its replicas and the order detector load every phase alike. The logic
 (pll_ctrl) starts the ring, checks its mode, searches the band, closes the
 loop and declares lock.
 
-Every figure here names the run that made it and comes from the schematic
-with estimated wire loads, from the edge-by-edge model built from block runs
-of that schematic, or from an estimate, as each table says. No figure comes
-from an extracted layout. Sign-off figures are from the sign-off run of this
+Every figure here names the run that made it and says whether it comes from
+the extracted layout, the schematic with estimated wire loads, the
+edge-by-edge model built from block runs, or an estimate. The ring element is
+drawn, and every loop bench simulates its extracted netlist in all four
+positions; the other blocks are schematics. Sign-off figures are from the sign-off run of this
 design step (``make test``) at tt (1.8 V, 27 C, coil Q 11), ss (1.71 V,
 125 C, resistors and capacitors high, Q 10) and ff (1.89 V, -40 C, low, Q 12).
 
@@ -107,22 +108,23 @@ benches named.
      - Run
    * - ring_element (x4)
      - NMOS pair 80/0.25 um, 2.5 mA tail, bank of 36 to 289 fF a side with
-       off plates lifted to 3/7 vdd, two varactor slices
-     - ring_gain, ring_tran
+       off plates lifted to 3/7 vdd, two varactor slices; drawn (section 5)
+     - ring_gain, ring_tran, element
    * - coil_pi (x4)
      - 3 nH a half, series resistance for Q from the corner, 20 fF an end
      - model of the coil
    * - cml2cmos (x8)
-     - input pair 4/0.15 um, 0.5 mA tail, self-biased inverters, equal out
-       and tap inverters
-     - buf_tran
+     - input pair 4/0.15 um, 0.5 mA tail, self-biased inverters of 9.6/24
+       and 5.5/15 um, equal out and tap inverters, 1.81 mA at tt
+     - buf_tran, buf_match
    * - div24, div_load (x7)
      - three div2_tspc and one div3_tspc; a replica of the first stage's
        clock load on taps 1 to 7
      - div_tran
    * - order_det
-     - one dfxtp_1, tap2 sampled on tap0, with three equal dummies
-     - buf_order
+     - true single-phase flip-flop, tap2 sampled on tap0, with three equal
+       dummies
+     - phases
    * - lock_det
      - two dfxtp_1, each clock sampled on the other delayed by buf_1 and
        dlygate4sd1_1; window +-150 ps at tt, +-210 ps at ss, +-130 ps at ff
@@ -156,8 +158,9 @@ The oscillator bench runs the oscillator level of pll_top (ring, eight
 buffers on 50 fF, divider replicas, order_det and its dummies, tap0 on a
 divider replica) fed by the bias cell. Every point starts from rest through
 osc_en, is measured once the ring runs, and fails the bench if the ring comes
-up reversed or order_det disagrees. Its figures are below (``vco`` bench of
-the sign-off run, schematic).
+up reversed, or if order_det reads reversed at the end of a run of 12 ns or
+more. Its figures are below (``vco`` bench of the sign-off run, extracted ring
+element).
 
 .. list-table::
    :header-rows: 1
@@ -168,40 +171,41 @@ the sign-off run, schematic).
      - ff
      - Limit
    * - Lowest frequency (band 0, 0.45 V), GHz
-     - 2.207
-     - 2.110
-     - 2.309
+     - 2.194
+     - 2.100
+     - 2.292
      - at most 2.35
    * - Highest frequency (band 15, 1.25 V), GHz
-     - 2.648
-     - 2.535
-     - 2.757
+     - 2.630
+     - 2.521
+     - 2.738
      - at least 2.45
    * - Least overlap of neighbouring bands, MHz
-     - 74.46
-     - 69.81
-     - 80.30
+     - 72.05
+     - 72.11
+     - 78.09
      - at least 10
    * - Band and vctrl for 2.4 GHz
-     - band 7, 0.943 V
-     - band 12, 0.819 V
-     - band 2, 0.925 V
+     - band 8, 0.881 V
+     - band 12, 0.928 V
+     - band 3, 0.942 V
      -
    * - Oscillator gain there, MHz/V
-     - 131.3
-     - 128.9
-     - 129.9
+     - 129.3
+     - 127.0
+     - 129.7
      -
    * - Worst gate voltage of a 1.8 V ring device, V
-     - 1.843
-     - 1.763
-     - 1.970
+     - 1.849
+     - 1.771
+     - 1.935
      - at most 1.98 (own row)
 
-The sign-off judges the range rows on the schematic, where they are met. The
-specification holds them to the extracted element, which is not drawn yet,
-so the project keeps them open in its own pending item until the layout step
-re-centres the bands on it. The tuning curves, with
+The range rows are met on the extracted element. Its own wiring lowered the
+range by about 2 % against the schematic with estimated wire loads, and the
+cross capacitors were trimmed from 9.3 to 9.0 um to centre it between the
+slow corner's top (2.9 % above 2.45 GHz) and the fast corner's bottom (2.5 %
+below 2.35 GHz). The tuning curves, with
 the bands labelled and the lock point marked, are in ``img/tuning_tt.png``,
 ``img/tuning_ss.png`` and ``img/tuning_ff.png``.
 
@@ -210,7 +214,8 @@ centre) that sustains itself once established. From rest the mode with the
 larger small-signal gain wins, so the element keeps the wanted mode's gain at
 least 1.2 times the reversed one's. The table below gives that ratio and the
 start-up gain (the element's gain at the -45 degree point), from an AC run of
-one element loaded as in the ring (design bench ``ring_gain``, schematic).
+one element loaded as in the ring (design bench ``ring_gain``, schematic
+before the layout; the extracted element's figures are in section 5).
 
 .. list-table::
    :header-rows: 1
@@ -325,7 +330,136 @@ to 2 or more).
      - 11.60 / 1.649
      - 16.14 / 1.763
 
-6 Detector, pump, filter and hold level
+6 Output phases
+==============================================================================
+
+Each output buffer takes one tank pair differentially and AC-couples both CML
+outputs into self-biased inverters, so the duty cycle needs no matching
+between stages. The stages after the coupling capacitors are sized for a
+delay mismatch of 0.535 ps sigma (eight buffers on one bias line, design bench
+``buf_match``, 10 samples at tt, schematic), and each buffer draws 1.81 mA at
+tt. order_det is a true single-phase flip-flop that samples tap2 on tap0's
+rising edge, with a gate load on its data pin equal to its clock pin's, and
+three dummies put the same load on every other tap.
+
+The phases bench starts the oscillator of pll_top from rest through the bias
+and osc_en, in band 8 at vctrl 0.85 V, and measures the eight outputs over
+eight whole periods from 12 ns after the start, at 200 steps a cycle. It then
+establishes the reversed mode with a stimulus of its own (sources in the
+reversed order through 10 fF on every tank node, removed before the mode is
+checked), shows that it holds alone and that rev is high, drops osc_en for
+40 ns and restarts. Spacing is the difference of the outputs' fundamental
+phases. The figures below are from the ``phases`` bench of the sign-off run
+(extracted ring element, schematic buffers).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - tt, 10 samples
+     - Limit
+   * - Frequency, GHz
+     - 2.392
+     - 2.292
+     - 2.493
+     - 2.389 to 2.392
+     -
+   * - Worst adjacent spacing error, degrees
+     - 0.037
+     - 0.077
+     - 0.011
+     - 0.74 to 1.63
+     - at most 4
+   * - Lowest duty cycle, %
+     - 49.37
+     - 51.48
+     - 48.55
+     - 48.87
+     - at least 47
+   * - Highest duty cycle, %
+     - 49.41
+     - 51.60
+     - 48.56
+     - 50.05
+     - at most 53
+   * - Starts in the reversed mode (from rest, restart)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - order_det errors (from rest, reversed, restart)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - rev settled after the start, ns
+     - 5.7
+     - 9.8
+     - 3.7
+     - 5.3 to 6.9
+     -
+
+The spacing at tt with no mismatch is within 0.04 degree at every output, so
+order_det and its dummies add no systematic error. rev is judged over the last
+cycle of each window, because the sequencer reads it about 200 ns after the
+start. Until the buffers' self-bias has settled the duty cycle is far from
+50 %, and rev settles up to 10 ns after the start at ss. The oscillator bench
+therefore judges rev only on runs that last 12 ns or more after the start.
+In the wanted mode rev carries charge-sharing glitches of up to 0.30 V at ss
+(0.11 V at tt) each cycle, well below the synchroniser's threshold.
+
+7 Reference spur
+==============================================================================
+
+The spur bench locks the detector, pump, filter, hold level and bias on
+transistors around the loop bench's behavioural oscillator and divider. The
+oscillator's gain at the reference rate is measured first, by stepping vctrl
+by 0.15 V either side of the lock point in the band that holds 2.4 GHz and
+reading each level within 4.6 ns, before the coupled varactor slice's bias
+follows. The measured run starts at the offset where the pump leaves no net
+charge in C1, and its last ten reference cycles give vctrl's component V1 at
+100 MHz. The spur is 20 log10(Kvco V1 / (2 f_ref)). The figures below are
+from the ``spur`` bench of the sign-off run (schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - tt, 10 samples
+   * - Oscillator gain, MHz/V
+     - 128.1
+     - 133.9
+     - 122.9
+     - 127.5 to 130.0
+   * - V1 at 100 MHz, mV
+     - 0.876
+     - 0.200
+     - 0.976
+     - 0.281 to 2.07
+   * - Static offset, div minus ref, ps
+     - -22.2
+     - -61.5
+     - -9.8
+     - -46.4 to 55.6
+   * - Reference spur, dBc
+     - -65.0
+     - -77.5
+     - -64.4
+     - -74.9 to -57.6
+
+The limit is -40 dBc at every corner (row ref_spur) and under mismatch (the
+project's row ref_spur_mismatch). The spur grows with the static offset,
+because the longer of the two pump pulses sets the ripple.
+
+8 Detector, pump, filter and hold level
 ==============================================================================
 
 The net charge that the pump puts into cpo in one locked cycle, with the
@@ -377,7 +511,7 @@ stays within 0.94 / 3.23 /
 -40 to 125 C (``benches/bias.sp`` in the loop bench, own row
 icp_r_temperature, limit 10 %).
 
-7 Logic
+9 Logic
 ==============================================================================
 
 pll_ctrl holds the sequencer, the band search with its frequency counter (in
@@ -475,7 +609,7 @@ and the Icarus reset test 0 unknown outputs. The corner
 parameter files in ``tests/cases`` are typed in from the model bench's runs
 and say which. The bench took 62 s in the sign-off run.
 
-8 Model
+10 Model
 ==============================================================================
 
 The model bench measures the blocks at its corner (tuning of the chosen band
@@ -484,7 +618,7 @@ charge and the charge of lone pulses, hold settling, the lock window), builds
 the edge-by-edge model from them and runs a cold start with the logic through
 cocotb. Bandwidth and margin are taken at both ends of the landing window (the
 search lands within 0.6 of a band step). Its figures are below (``model``
-bench of the sign-off run).
+bench of the sign-off run, extracted ring element).
 
 .. list-table::
    :header-rows: 1
@@ -495,32 +629,32 @@ bench of the sign-off run).
      - ff
      - Limit
    * - Cold-start lock time, us
-     - 17.75
-     - 14.07
-     - 15.07
+     - 14.49
+     - 14.66
+     - 17.88
      - at most 20
    * - Bandwidth at the window ends, MHz
-     - 3.76 / 3.96
-     - 3.74 / 3.78
-     - 3.74 / 4.10
+     - 3.66 / 3.93
+     - 3.68 / 3.80
+     - 3.60 / 4.01
      - 3 to 5
    * - Phase margin at the window ends, degrees
-     - 64.65 / 64.97
-     - 62.19 / 64.89
-     - 65.89 / 65.43
+     - 63.91 / 63.92
+     - 61.04 / 62.38
+     - 65.38 / 64.78
      - at least 55
    * - Jitter 10 kHz to 50 MHz, ps rms (estimate)
-     - 0.53
-     - 0.56
-     - 0.66
+     - 0.49
+     - 0.59
+     - 0.76
      - at most 1.5
    * - Phase noise at 1 MHz, dBc/Hz (estimate)
-     - -111.9
-     - -112.5
-     - -109.5
+     - -113.2
+     - -111.8
+     - -108.0
      - -105 (stretch)
 
-9 Phase noise and jitter
+11 Phase noise and jitter
 ==============================================================================
 
 ngspice has no periodic noise analysis and its devices are silent in
@@ -541,45 +675,46 @@ jitter by source at each corner (model bench of the sign-off run, estimate).
      - ss, ps
      - ff, ps
    * - Pump
-     - 0.341
-     - 0.461
-     - 0.255
+     - 0.337
+     - 0.464
+     - 0.252
    * - Oscillator bias
-     - 0.339
-     - 0.048
-     - 0.577
+     - 0.267
+     - 0.189
+     - 0.697
    * - Pump bias
-     - 0.223
-     - 0.304
-     - 0.149
+     - 0.218
+     - 0.306
+     - 0.147
    * - Oscillator tail
-     - 0.047
-     - 0.022
-     - 0.085
+     - 0.041
+     - 0.028
+     - 0.102
    * - Filter R1
      - 0.036
      - 0.045
      - 0.028
    * - Oscillator pair
-     - 0.028
-     - 0.038
-     - 0.023
+     - 0.031
+     - 0.037
+     - 0.026
    * - Oscillator coil
-     - 0.019
+     - 0.025
      - 0.023
-     - 0.019
+     - 0.022
    * - Total
-     - 0.535
-     - 0.559
-     - 0.655
+     - 0.487
+     - 0.591
+     - 0.764
 
-Every other source is 0.017 ps or less. The ISF's fundamental is 0.145 / 0.148 / 0.183 at tt / ss / ff for a kick
-into one tank node, largest 303 to 318 degrees into the cycle, against
+Every other source is 0.018 ps or less. The ISF's fundamental is 0.161 /
+0.150 / 0.192 at tt / ss / ff for a kick into one tank node, largest 301 to
+317 degrees into the cycle, against
 1/(2 N cos 45) = 0.177, largest at the input's zero crossing (315 degrees),
 from the paper's equations 5 and 6. Equation 1 gives 1.0465 / 1.0512 /
-1.0425. The pair's own noise by equations 8 and 9 is -125.1 / -123.4 /
--127.3 dBc/Hz at 1 MHz, against -128.0 / -125.5 / -129.5 dBc/Hz from the ISF
-and .noise. The free-running oscillator reads -102.8 / -118.1 / -98.8 dBc/Hz
+1.0425. The pair's own noise by equations 8 and 9 is -125.1 / -123.2 /
+-126.8 dBc/Hz at 1 MHz, against -127.2 / -125.8 / -128.9 dBc/Hz from the ISF
+and .noise. The free-running oscillator reads -105.9 / -108.3 / -97.4 dBc/Hz
 at 1 MHz. Its noise is set by the bias shared by the four tails, and since
 the ring tails moved to the bias's PTAT core current (for the gate-voltage
 row) that current's noise misses the plan's -106 dBc/Hz oscillator budget at
@@ -589,7 +724,7 @@ pump's reference flicker gives about -103 dBc/Hz at 10 kHz, over the plan's
 The locked phase noise by source at tt is plotted in
 ``img/phase_noise_tt.png``.
 
-10 Loop
+12 Loop
 ==============================================================================
 
 The whole transistor loop costs about 4.7 s of CPU for each simulated ns, so
@@ -602,7 +737,7 @@ rest, the loop closes at 60 ns with the charges of the settling run and the
 reference aligned on its own measured crossing, ten reference cycles run in
 lock, and then the same step. Both steps are compared edge by edge with the
 model started from the same state. The figures are below (``loop`` bench of
-the sign-off run).
+the sign-off run, extracted ring element).
 
 .. list-table::
    :header-rows: 1
@@ -613,19 +748,19 @@ the sign-off run).
      - ff
      - Limit
    * - Tuned band, vctrl, frequency
-     - 7, 0.943 V, 2.39999 GHz
-     - 11, 1.010 V, 2.40002 GHz
-     - 3, 0.778 V, 2.39996 GHz
+     - 8, 0.881 V, 2.39999 GHz
+     - 12, 0.928 V, 2.40001 GHz
+     - 4, 0.760 V, 2.39995 GHz
      - within 0.1 MHz
    * - Settled offset, div - ref, ps (settling run)
-     - -28.98
-     - -69.03
-     - -33.21
+     - -29.48
+     - -65.85
+     - -39.08
      -
    * - Lock error, ten cycles in lock, ps (transistor run)
-     - 28.93
-     - 66.43
-     - 32.34
+     - 29.34
+     - 64.63
+     - 36.98
      - at most 50
    * - Oscillator cycles per reference cycle
      - 24 to 24
@@ -638,24 +773,24 @@ the sign-off run).
      - 1
      - 1
    * - Step error, settling / transistor run, % of the step
-     - 2.3 / 1.9
-     - 5.9 / 9.0
-     - 4.0 / 1.5
+     - 2.5 / 3.0
+     - 2.9 / 5.0
+     - 4.5 / 1.4
      - at most 20
    * - Power in lock, mW
-     - 43.55
-     - 40.30
-     - 48.34
-     - at most 60 at tt
+     - 50.83
+     - 47.14
+     - 58.03
+     - at most 60
    * - Locked vctrl against tuned, mV
-     - 0.1
      - 0.0
-     - -0.4
+     - -0.9
+     - -0.5
      - within 20
    * - Worst adjacent output spacing error, degrees (T/50)
-     - 0.040
+     - 0.026
+     - 0.027
      - 0.019
-     - 0.011
      -
 
 The static phase error comes from two sources that this design step found.
@@ -665,14 +800,16 @@ charge of a locked cycle is the difference of two packets of about 150 fC
 and moves with the corner. The detector's input buffer is about 19 ps slower
 on div_clk's edge than on the reference's sharper edge at ss (a probe rerun
 of the ss settling deck). The spacing figure comes from 8.3 ps steps and mean
-edge phases; the phases bench at T/200 is not built yet. The lock transient
-and step at tt are in ``img/lock_transient_tt.png``.
+edge phases; section 6 gives the phases bench's figures at T/200. The larger
+output buffers added about 7 mW, and power at ff (58.0 mW) is near the 60 mW
+limit. The lock transient and step at tt are in
+``img/lock_transient_tt.png``, from an earlier run on the schematic.
 
 The whole transistor loop from a 0.5 ns error (``make loop``) was run once at
 tt in this design step (schematic), before the pump's detector buffers and the ring's
 PTAT bias: after 0.5 us it was still settling, at 75 ps.
 
-11 Run time
+13 Run time
 ==============================================================================
 
 The sign-off run starts every bench at every corner at once on eight cores,
@@ -688,35 +825,49 @@ one worker each. The table gives each bench's CPU time a corner as it printed
      - ff, s
      - Budget a corner
    * - vco
-     - 372
-     - 415
-     - 391
+     - 249
+     - 235
+     - 251
      - 8 min
    * - model
+     - 458
      - 467
-     - 490
-     - 604
+     - 575
      - 10 min
    * - loop
-     - 1126
-     - 1220
-     - 1368
+     - 1242
+     - 1146
+     - 1304
      - 25 min
+   * - phases
+     - 118 (samples 88 to 105)
+     - 113
+     - 113
+     - 3 min a run
+   * - spur
+     - 88 (samples 73 to 106)
+     - 86
+     - 91
+     - 2 min a run
    * - logic
-     - 62 (no corners, wall time)
+     - no corners
      -
      -
      - 3 min
 
-The model bench at ff took 604 s, just over its 10 minute budget (640 s in
-an earlier sign-off run of the same circuits), with every bench sharing the
-machine; no run on an idle machine was made to compare. The whole
-``.ci/run`` took 1386 s on 8 cores, on a clean clone.
+The extracted element's fingers are merged before the benches simulate it
+(section 5); with each finger as its own device the vco bench took 600 to
+710 s and the loop bench 1557 s at ss. The element's own configuration
+(DRC, LVS, extraction, its fault and the start-up bench) runs first and takes
+about a minute. The whole ``.ci/run`` took 1343 s on 8 cores, on a clean
+clone.
 
-12 Sign-off status
+14 Sign-off status
 ==============================================================================
 
-The last sign-off run ends SIGNOFF OPEN, and only SIGNOFF PASS is signed off.
-The rows met are listed in the README. The rows that fail, and every bench,
-cell, layout and fault not built yet, stand in ``signoff/pending`` with their
-reasons, which CI prints before and after the run.
+The element's configuration (``signoff/ring_element.toml``) ends SIGNOFF
+PASS. The loop's (``signoff/pll.toml``) ends SIGNOFF OPEN, and only SIGNOFF
+PASS is signed off. The rows met are listed in the README. The rows that
+fail, and every bench, cell and fault not built yet, stand in
+``signoff/pending`` with their reasons, which CI prints before and after the
+run.

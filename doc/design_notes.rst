@@ -821,7 +821,9 @@ named.
    2.586 GHz at tt, 2.075 to 2.477 GHz at ss, 2.264 to 2.692 GHz at ff), so
    the slow corner's top sat 1.1 % above 2.45 GHz and the fast corner's
    bottom 3.7 % below 2.35 GHz. The cross capacitors went from 9.3 to 9.0 um
-   to centre the range between the two.
+   to centre the range between the two: 2.100 to 2.521 GHz at ss and 2.292
+   to 2.738 GHz at ff (sign-off run, extracted), 2.9 % and 2.5 % inside the
+   limits.
 
 9.11 The noise estimate named schematic devices
    The model bench's noise deck probed xe0.xtail and grouped sources by the
@@ -932,3 +934,12 @@ named.
    each (layout/merge_fingers.py) with every capacitance kept: 63 devices
    in place of 149, the element's frequencies within 0.01 % and its gain
    within 0.3 %, and the loop bench back to 1192 s at tt.
+
+11.10 order_det judged on runs too short for it
+   With the resized buffers and the new order_det, the sign-off run failed
+   the oscillator, model and loop benches with "order_det reads reversed in
+   the wanted mode" at a few points, whose runs end about 10 ns after the
+   start, where rev settles (6 ns at tt, 10 ns at ss in the phases bench).
+   The oscillator bench now judges rev only on runs of 12 ns or more after
+   the start (its tuning runs, 13 ns), and the phases bench judges order_det
+   at every corner and sample.

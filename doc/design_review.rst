@@ -206,9 +206,10 @@ Figures are from the schematic; runs are sign-off benches (``vco``, ``model``,
        no gate resistor; order_det and the restart from rest stay as guards.
      - ``ring_gain``: ratio 1.25 to 1.72 at tt, ss and ff, bands 0 and 15,
        both vctrl ends. ``vco``: every point at every corner started from
-       rest in the wanted mode (each element 45 degrees late, order_det
-       low); a reversed point fails the bench. mode_start and
-       mode_start_mismatch: pending, the phases bench is not built.
+       rest in the wanted mode (each element 45 degrees late); a reversed
+       point fails the bench. ``phases``: no reversed start from rest or
+       after a restart from an established reversed mode at tt, ss, ff and
+       in 10 samples at tt (rows mode_start and mode_start_mismatch met).
    * - L2
      - cp_en gated the detector's clocks, so a lone high Q froze the pump on
        through the band search.
@@ -231,12 +232,17 @@ Figures are from the schematic; runs are sign-off benches (``vco``, ``model``,
      - medium
      - order_det on tap0 and tap2; three equal dummies put a clock or data
        pin on every other tap.
-     - In the oscillator level. phases.spacing_err_deg: pending.
+     - ``phases``: spacing within 0.04 degree at every output at tt with no
+       mismatch, 0.08 degree at ss. order_det became a true single-phase
+       flip-flop with an equal gate load on its data pin. Closed.
    * - L5
      - Buffer delay mismatch 1.45 ps sigma against 0.8 ps.
      - high
-     - Later stages to be scaled about three times in area.
-     - Not built in this step; spacing_mismatch pending.
+     - First inverters four times and second inverters twice their area;
+       a pfet beside the tail-gate enable switch.
+     - ``buf_match``: 0.535 ps sigma (10 samples, tt). ``phases``: worst
+       spacing error 0.74 to 1.63 degrees over 10 samples at tt (row
+       spacing_mismatch met). Closed.
    * - L6
      - Ring gate oxides near 2.4 V at ff.
      - medium
@@ -252,8 +258,10 @@ Figures are from the schematic; runs are sign-off benches (``vco``, ``model``,
      - Reference devices of twice the gate area, 200 uA follower tails,
        make-before-break switch drive.
      - ``pump_lock``: net charge a cycle within 20 fC at tt and at ff above
-       0.45 V; 33 to 44 fC at ss and -21 fC at ff, 0.45 V (open). Spur bench
-       under mismatch: pending.
+       0.45 V; 33 to 44 fC at ss and -21 fC at ff, 0.45 V (open). ``spur``:
+       -57.6 dBc worst over 10 samples at tt (own row ref_spur_mismatch,
+       -40 dBc), but the static offset spans -46 to +56 ps over the samples
+       (pending item lock_offset_mismatch).
    * - L8
      - The two-run route's evidence gated nothing, and its lock figure
        measured the bench's own start.
@@ -311,10 +319,17 @@ calculation. The table below gives the state of each finding.
      - Extraction lowers the range by a few percent.
      - high
      - Bands re-centred on the extracted element in the layout step.
-     - ``vco`` (schematic): 2.207 to 2.648 GHz at tt, 2.110 to 2.535 GHz at
-       ss, 2.309 to 2.757 GHz at ff, so the rows are met on the schematic.
-       The plan's 2.55 GHz at ss and 2.25 GHz at ff are not reached. The
-       range on the extracted element stays open with the layout.
+     - The extracted element ran about 2 % below the schematic with its
+       estimated wire loads (2.075 to 2.477 GHz at ss, 2.264 to 2.692 GHz
+       at ff). The cross capacitors went from 9.3 to 9.0 um, which centres
+       the range between the two. ``vco`` (extracted, sign-off run): 2.194
+       to 2.630 GHz at tt, 2.100 to 2.521 GHz at ss, 2.292 to 2.738 GHz at
+       ff, least overlap 72 MHz; freq_low, freq_high and band_overlap met
+       at every corner. The plan's 2.55 GHz at ss and
+       2.25 GHz at ff are not both reachable with this bank's span (the
+       ratio of the slow corner's top to the fast corner's bottom is 1.10,
+       against 1.13 for both). Kvco 127 to 130 MHz/V; the model's margin
+       and bandwidth are met with it, so Icp R1 was not resized.
    * - P2
      - The monitor bench cannot fit its CPU budget as planned.
      - high
@@ -336,5 +351,7 @@ calculation. The table below gives the state of each finding.
      - Mode margin at ff and repeated restarts.
      - medium
      - No seed and no large lag; the restart drops osc_en for 40 ns.
-     - ``ring_gain`` ratios above; the logic bench's reversed cases. The
-       phases bench rows mode_start and mode_start_mismatch: pending.
+     - ``ring_gain`` and ``element`` ratios (1.26 or more, extracted); the
+       logic bench's reversed cases; ``phases``: the restart after an
+       established reversed mode came up wanted at every corner and in
+       every sample. Closed.

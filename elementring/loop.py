@@ -382,13 +382,13 @@ def plot_two_run(corner, settling_data, transistor_data, path):
     plt.close(figure)
 
 
-def plot_full(corner, data, path):
+def plot_full(corner, data, path, source="schematic"):
     plt, figure, (top, middle, bottom) = _axes(3)
     wave, ref, errors = data
     t = wave["time"]
     top.plot((t - ref[0]) * 1e6, wave["v(vctrl)"], lw=0.8)
     top.set_ylabel("vctrl (V)")
-    top.set_title(f"Lock transient, whole transistor loop (schematic) at {corner}", fontsize=9)
+    top.set_title(f"Lock transient, whole transistor loop ({source}) at {corner}", fontsize=9)
     middle.plot((ref - ref[0]) * 1e6, errors * 1e12, ".-", ms=2, lw=0.6)
     middle.set_ylabel("div - ref (ps)")
 
@@ -448,7 +448,7 @@ def main(argv=None):
         print(f"f_tuned_ghz = {frequency / 1e9:.6f}")
         if options.route == "full":
             data = full(setting, band, vctrl, clock, values)
-            plot_full(setting["name"], data, path)
+            plot_full(setting["name"], data, path, spice.netlist_source(setting["netlist"]))
         else:
             settling_data, transistor_data = two_run(setting, band, vctrl, frequency, table, clock,
                                                      values)

@@ -663,7 +663,7 @@ def plot_step(times, errors, linear, vctrl, corner, path):
     plt.close(figure)
 
 
-def plot_blocks(params, waves, corner, path):
+def plot_blocks(params, waves, corner, path, source="schematic"):
     """Tuning used by the model, pump compliance, bias start and ring start."""
     import matplotlib
     matplotlib.use("Agg")
@@ -714,7 +714,7 @@ def plot_blocks(params, waves, corner, path):
 
     for axis in axes.flat:
         axis.grid(alpha=0.3)
-    figure.suptitle(f"Model bench blocks at {corner} (schematic)", fontsize=9)
+    figure.suptitle(f"Model bench blocks at {corner} ({source})", fontsize=9)
     figure.tight_layout()
     figure.savefig(path, dpi=90)
     plt.close(figure)
@@ -823,7 +823,8 @@ def main(argv=None):
               f"down {q_dn * 1e12:.3f} pC, DC currents {params.icp_up * width * 1e12:.3f} "
               f"and {params.icp_dn * width * 1e12:.3f} pC")
 
-    draw("block plot", lambda: plot_blocks(params, waves, setting["name"], folder / "blocks.png"))
+    draw("block plot", lambda: plot_blocks(params, waves, setting["name"], folder / "blocks.png",
+                                            spice.netlist_source(setting["netlist"])))
 
     # small-signal loop at both ends of the landing window
     rows = attempt("margins", lambda: loop_figures(params))

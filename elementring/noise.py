@@ -265,11 +265,10 @@ def bias_points(wave, rise, period, before, points=BIAS_POINTS):
 _TAIL_NETS = {"tail", "tsrc", "dsrc", "ib"}
 
 
-def element_roles(netlist):
-    """Group of every device of ring_element in a netlist: pair, tail, or bank and varactor."""
-    text = Path(netlist).read_text(errors="replace")
+def element_lines(netlist):
+    """Device lines of the ring_element subcircuit in a netlist, continuations joined."""
     lines, inside = [], False
-    for raw in text.splitlines():
+    for raw in Path(netlist).read_text(errors="replace").splitlines():
         line = raw.strip()
         if line.startswith("+") and lines and inside:
             lines[-1] += " " + line[1:]
@@ -279,18 +278,23 @@ def element_roles(netlist):
             continue
         if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == "ring_element":
             inside = True
-            continue
-        if inside and words[0].lower() == ".ends":
+        elif inside and words[0].lower() == ".ends":
             break
-        if inside and not line.startswith("*"):
+        elif inside and not line.startswith("*"):
             lines.append(line)
+    return lines
+
+
+def element_roles(netlist):
+    """Group of every device of ring_element in a netlist: pair, tail, or bank and varactor."""
     roles = {}
-    for line in lines:
+    for line in element_lines(netlist):
         words = line.split()
         name = words[0].lower()
-        if not name.startswith("x") or "sky130_fd_pr__nfet_01v8" not in words:
-            if name.startswith("x"):
-                roles[name] = "bank and varactor"
+        if not name.startswith("x"):
+            continue
+        if "sky130_fd_pr__nfet_01v8" not in words:
+            roles[name] = "bank and varactor"
             continue
         drain, gate, source = words[1:4]
         if gate in ("inp", "inn"):
@@ -306,20 +310,9 @@ def element_roles(netlist):
 
 def tail_mirror(roles, netlist):
     """Devices of ring_element that carry the tail current (drain on tail, gate on ib)."""
-    names = []
-    text = Path(netlist).read_text(errors="replace")
-    inside = False
-    for raw in text.splitlines():
-        words = raw.split()
-        if not words:
-            continue
-        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == "ring_element":
-            inside = True
-            continue
-        if inside and words[0].lower() == ".ends":
-            break
-        if inside and roles.get(words[0].lower()) == "tail" and words[1:3] in (["tail", "ib"], ["tsrc", "ib"]):
-            names.append(words[0].lower())
+    names = [line.split()[0].lower() for line in element_lines(netlist)
+             if roles.get(line.split()[0].lower()) == "tail"
+             and line.split()[1:3] in (["tail", "ib"], ["tsrc", "ib"])]
     if not names:
         raise MeasureError(f"{netlist}: no tail mirror device in ring_element")
     return names
@@ -826,7 +819,7 @@ def estimate(setting, band, vctrl, loop):
         "label": "estimate from the kicked ISF and .noise at bias points, not a measured jitter",
         "excluded": "reference, divider, detector and output buffers",
         "corner": setting.get("name", ""),
-        "band": band, "vctrl_v": vctrl,
+        "band": band, "vctrl_v": vctrl, "source": spice.netlist_source(setting["netlist"]),
         "f_osc_hz": f_osc,
         "amplitude_v": kicked["amplitude"],
         "element_current_ma": tail * 1e3,
@@ -913,7 +906,7 @@ def plot(result, corner, path):
     axis.set_xlabel("offset frequency (Hz)")
     axis.set_ylabel("L(f) (dBc/Hz)")
     axis.set_title(f"Locked phase noise by source at {corner}, an estimate (no periodic noise analysis)\n"
-                   f"run: elementring.noise, schematic, band {result['band']}, "
+                   f"run: elementring.noise, {result.get('source', 'schematic')}, band {result['band']}, "
                    f"vctrl {result['vctrl_v']:.3f} V, {result['f_osc_hz'] / 1e9:.4f} GHz; "
                    f"jitter band 10 kHz to 50 MHz shaded", fontsize=8)
     axis.legend(fontsize=7, loc="upper left", bbox_to_anchor=(1.01, 1.0))

@@ -36,6 +36,12 @@ class SimulationError(RuntimeError):
     pass
 
 
+def netlist_source(path):
+    """How the ring element of a cell netlist was made, for plot titles."""
+    text = Path(path).read_text(errors="replace")
+    return "extracted ring element" if re.search(r"ring_element, extracted", text) else "schematic"
+
+
 def corner():
     """Corner settings from the sign-off environment."""
     try:

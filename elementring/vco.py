@@ -301,7 +301,7 @@ def tank_centre(setting, band, vctrl):
     return measure.peak(wave["frequency"], wave["z"])
 
 
-def plot(table, lock, corner, path):
+def plot(table, lock, corner, path, source="schematic"):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -321,7 +321,7 @@ def plot(table, lock, corner, path):
     axis.set_xlim(VCTRL_ENDS[0] - 0.05, VCTRL_ENDS[1] + 0.12)
     axis.set_xlabel("vctrl (V)")
     axis.set_ylabel("frequency (GHz)")
-    axis.set_title(f"Oscillator tuning, 16 bands, from rest at {corner} (schematic)", fontsize=9)
+    axis.set_title(f"Oscillator tuning, 16 bands, from rest at {corner} ({source})", fontsize=9)
     axis.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(path, dpi=90)
@@ -381,7 +381,8 @@ def main(argv=None):
     for code in range(16):
         row = "  ".join(f"{f / 1e9:.5f}" for _, f in sorted(table[code]))
         print(f"# band {code:2d}: {row} GHz")
-    plot(table, (band, vctrl, frequency), setting["name"], setting["dir"] / "tuning.png")
+    plot(table, (band, vctrl, frequency), setting["name"], setting["dir"] / "tuning.png",
+         spice.netlist_source(setting["netlist"]))
     print(f"cpu_s = {spice.cpu_seconds():.1f}")
     return 0
 

@@ -206,3 +206,13 @@ def test_corner_needs_the_signoff_variables(monkeypatch):
     monkeypatch.delenv("SIGNOFF_NETLIST")
     with pytest.raises(SimulationError, match="SIGNOFF_NETLIST"):
         spice.corner()
+
+
+def test_netlist_source_names_the_extracted_element(tmp_path):
+    extracted = tmp_path / "cells.spice"
+    extracted.write_text("* The cells of bench vco\n* ring_element, extracted by the project\n"
+                         ".subckt ring_element a b\n.ends\n")
+    plain = tmp_path / "plain.spice"
+    plain.write_text("* The cells of bench vco\n* ring_element\n.subckt ring_element a b\n.ends\n")
+    assert spice.netlist_source(extracted) == "extracted ring element"
+    assert spice.netlist_source(plain) == "schematic"

@@ -28,44 +28,53 @@ x = (1/Q + sqrt(1/Q^2 + 4))/2, after "A Rigorous Phase Noise Analysis of Tuned R
 
 ## 1 Status
 
-The last sign-off run ends SIGNOFF OPEN: every row that fails is on the pending list
+The ring element is drawn, and its own configuration (`signoff/ring_element.toml`: DRC, LVS,
+extraction, its start-up gain and a layout fault) ends SIGNOFF PASS. The loop's configuration
+(`signoff/pll.toml`) ends SIGNOFF OPEN: every row that fails is on the pending list
 (`signoff/pending`, printed by CI before and after the run), and nothing is signed off until the last
-line reads SIGNOFF PASS. Met at every corner: transistor lock at tt, the lock count and correction sign,
+line reads SIGNOFF PASS. Every loop bench simulates the extracted element in all four positions. Met at
+every corner: the range and band overlap, transistor lock at tt, the lock count and correction sign,
 power, the model's agreement with the transistors on a 30 degree step, the model's cold start,
-bandwidth, margin and jitter, the logic's bench and reset test, and the project's own rows on Icp x R
-over temperature and the ring's gate voltage. The range rows are met on the schematic; the
-specification holds them to the extracted element, which is not drawn yet. Open: transistor lock at ss
-(66.4 ps against 50 ps, static phase error of the pump and detector, after three recorded attempts),
-every bench not built yet (phases, spur, monitor, the logic's OpenROAD flow), the layout, the four
+bandwidth, margin and jitter, the outputs' spacing and duty cycle (also under mismatch), the mode from
+rest and after a restart, the order detector, the reference spur (also under mismatch), the logic's
+bench and reset test, and the project's own rows on Icp x R over temperature and the ring's gate
+voltage. Open: transistor lock at ss (64.6 ps against 50 ps, static phase error of the pump and
+detector, after three recorded attempts), the monitor and its bench, the logic's OpenROAD flow, three
 faults and the crossing runs.
 
 ## 2 Results
 
-Every figure below was printed by the sign-off run of this design step (`make test`) and comes from the
-schematic with estimated wire loads, or from the edge-by-edge model built from block runs of that
-schematic, as the last column says. Each is the worst of tt, ss and ff unless a corner is named. The datasheet (`doc/datasheet.rst`) gives every corner and every run.
+Every figure below was printed by the sign-off run of this design step (`make test`). The ring
+element is its extracted layout in every bench; the other blocks are schematics with estimated wire
+loads; the model is built from block runs at the corner. The last column names the run. Each is the worst of tt, ss and ff unless a corner is named. The datasheet (`doc/datasheet.rst`) gives every corner and every run.
 
 | Figure | Definition | Value | Limit | Run |
 |---|---|---|---|---|
-| Range | lowest band at vctrl 0.45 V to highest band at 1.25 V | lowest 2.309 GHz at ff, highest 2.535 GHz at ss, the tightest ends | covers 2.35 to 2.45 GHz | vco, schematic |
-| Band overlap | least overlap of neighbouring bands across 2.35 to 2.45 GHz | 69.8 MHz (ss) | at least 10 MHz | vco, schematic |
-| Lock error | worst \|div - ref\| at vdd/2 over ten reference cycles of the transistor loop in lock, before the step | 28.9 ps at tt, 66.4 ps at ss, 32.3 ps at ff | at most 50 ps | loop, transistor run |
+| Range | lowest band at vctrl 0.45 V to highest band at 1.25 V | lowest 2.292 GHz at ff, highest 2.521 GHz at ss, the tightest ends | covers 2.35 to 2.45 GHz | vco |
+| Band overlap | least overlap of neighbouring bands across 2.35 to 2.45 GHz | 72.1 MHz (tt) | at least 10 MHz | vco |
+| Start-up gain | one element with its coil, loaded as in the ring, at its -45 degree point | 2.31 (ss, band 0, 0.45 V) | at least 2 | element, extracted |
+| Lock error | worst \|div - ref\| at vdd/2 over ten reference cycles of the transistor loop in lock, before the step | 29.3 ps at tt, 64.6 ps at ss, 37.0 ps at ff | at most 50 ps | loop, transistor run |
 | Cycles per reference | oscillator cycles in each of those ten reference cycles | 24 in every cycle | 24 | loop, transistor run |
 | Correction sign | 1 when the loop reduces a set error by more than the open oscillator would drift | 1 | 1 | loop, transistor run |
-| Step agreement | worst model-minus-transistor difference after a 30 degree reference step, in % of the step | 9.0 % (ss) | at most 20 % | loop, both runs |
-| Power | supply power in lock, eight outputs on 50 fF, tt | 43.5 mW | at most 60 mW | loop, transistor run |
-| Cold start | reset to lock declared, band search included, logic through cocotb | 17.8 us (tt) | at most 20 us | model |
-| Bandwidth | open-loop unity-gain frequency at both ends of the landing window | 3.74 to 4.10 MHz | 3 to 5 MHz | model |
-| Phase margin | at the same points, sampling delay included | 62.2 degrees (ss) | at least 55 degrees | model |
-| Jitter | 10 kHz to 50 MHz, estimate from the ISF and .noise | 0.66 ps rms (ff) | at most 1.5 ps | model, estimate |
-| Phase noise | at 1 MHz offset, estimate | -109.5 dBc/Hz (ff) | -105 dBc/Hz (stretch) | model, estimate |
-| Gate voltage | worst gate-drain or gate-source voltage of a 1.8 V ring device | 1.97 V (ff) | at most 1.98 V (own row) | vco, schematic |
+| Step agreement | worst model-minus-transistor difference after a 30 degree reference step, in % of the step | 5.0 % (ss) | at most 20 % | loop, both runs |
+| Power | supply power in lock, eight outputs on 50 fF | 50.8 mW at tt, 58.0 mW at ff | at most 60 mW | loop, transistor run |
+| Spacing | worst adjacent error of the outputs' fundamental phases | 0.08 degree (ss); 1.63 degrees over 10 samples at tt | at most 4 degrees | phases |
+| Duty cycle | lowest and highest of the eight outputs | 48.55 to 51.60 %; 48.87 to 50.05 % over 10 samples | 47 to 53 % | phases |
+| Mode | starts from rest or restarts in the reversed mode; order_det disagreeing with the mode | 0; 0 | 0; 0 | phases |
+| Reference spur | from vctrl's 100 MHz ripple and the measured gain | -64.4 dBc (ff); -57.6 dBc over 10 samples at tt | at most -40 dBc | spur |
+| Cold start | reset to lock declared, band search included, logic through cocotb | 17.9 us (ff) | at most 20 us | model |
+| Bandwidth | open-loop unity-gain frequency at both ends of the landing window | 3.60 to 4.01 MHz | 3 to 5 MHz | model |
+| Phase margin | at the same points, sampling delay included | 61.0 degrees (ss) | at least 55 degrees | model |
+| Jitter | 10 kHz to 50 MHz, estimate from the ISF and .noise | 0.76 ps rms (ff) | at most 1.5 ps | model, estimate |
+| Phase noise | at 1 MHz offset, estimate | -108.0 dBc/Hz (ff) | -105 dBc/Hz (stretch) | model, estimate |
+| Gate voltage | worst gate-drain or gate-source voltage of a 1.8 V ring device | 1.94 V (ff) | at most 1.98 V (own row) | vco |
 | Icp x R | deviation from its design value over -40 to 125 C | 3.2 % (ss) | 10 % (own row) | loop, bias deck |
 | Logic | failed checks in 21 cases; unknown outputs after reset | 0; 0 | 0; 0 | logic |
 
 The tuning curves at each corner are in `doc/img/tuning_tt.png`, `tuning_ss.png` and `tuning_ff.png`,
-the lock transient and step at tt in `doc/img/lock_transient_tt.png`, and the phase noise by source
-at tt in `doc/img/phase_noise_tt.png`. The design review's findings and their state are in
+the lock transient and step at tt in `doc/img/lock_transient_tt.png` and the phase noise by source at
+tt in `doc/img/phase_noise_tt.png` (these five plots are from the previous step's runs on the
+schematic), and the element's layout in `doc/img/ring_element_layout.png`. The design review's findings and their state are in
 `doc/design_review.rst`, and the failures met in design, with their causes and fixes, in
 `doc/design_notes.rst`.
 
@@ -73,16 +82,20 @@ at tt in `doc/img/phase_noise_tt.png`. The design review's findings and their st
 
 The sign-off command `signoff` must be installed; it is the project's sign-off, and only a last line
 of SIGNOFF PASS is signed off. The project also needs ngspice 45, Icarus Verilog 13 (iverilog, vvp),
-Yosys with read_slang, Python 3.11 with the packages in `requirements.txt` (cocotb among them), and the
-SKY130 kit under `$PDK_ROOT` (`$PDK_ROOT/sky130A`, with sky130_fd_pr and sky130_fd_sc_hd).
+Yosys with read_slang, Magic (the element's device cells), Python 3.11 with the packages in
+`requirements.txt` (cocotb and gdstk among them), and the SKY130 kit under `$PDK_ROOT`
+(`$PDK_ROOT/sky130A`, with sky130_fd_pr, sky130_fd_sc_hd and Magic's sky130A tech). The layout plot
+(`make layout-image`) needs the klayout Python module.
 
-Tests: the unit tests and `signoff run signoff/pll.toml`, whole, with the pending list printed before
-and after (`make test`, about 23 minutes on 8 cores):
+Tests: the unit tests, then `signoff run signoff/ring_element.toml` and `signoff run signoff/pll.toml`,
+whole, with the pending list printed before and after (`make test`, about 23 minutes on 8 cores). The
+build draws the element (`make layout`, gdstk on the kit's Magic device generators) and extracts it
+(`make extract`):
 
     make setup test
 
-The benches run at tt, ss and ff at once, one worker each. Their CPU time a corner is in the
-datasheet's run-time table; the loop bench is the longest at 19 to 23 minutes.
+The benches run at tt, ss and ff at once, one worker each, and the mismatch samples at tt. Their CPU
+time a corner is in the datasheet's run-time table; the loop bench is the longest at 19 to 22 minutes.
 
 One bench at one corner, while designing:
 
@@ -106,9 +119,10 @@ The repository holds the following.
 |---|---|
 | `cells/` | one leaf block a file, hand-written SPICE with the reason for each size |
 | `levels/` | osc_ring, oscillator (ring, buffers, tap loads), div24 and pll_top |
+| `layout/` | the ring element's layout script, its device cells, the finger merge of its extraction and the plot |
 | `rtl/` | pll_ctrl and its submodules, synthesisable SystemVerilog |
 | `elementring/` | bench scripts, measurements, the edge-by-edge model, the noise estimate, the logic bench's runner |
 | `benches/` | sign-off decks; `benches/design/` holds the blocks' design benches |
-| `signoff/` | `pll.toml`, the locked limits and `pending` |
-| `tests/` | unit tests; `tests/logic/` the cocotb bench and reset test; `tests/cases/` its cases |
+| `signoff/` | `pll.toml`, `ring_element.toml`, the locked limits and `pending` |
+| `tests/` | unit tests; `tests/logic/` the cocotb bench and reset test; `tests/cases/` its cases; `tests/faults/` the planted faults |
 | `doc/` | datasheet, design review, design notes and plots |
