@@ -803,7 +803,7 @@ of the ss settling deck). The spacing figure comes from 8.3 ps steps and mean
 edge phases; section 6 gives the phases bench's figures at T/200. The larger
 output buffers added about 7 mW, and power at ff (58.0 mW) is near the 60 mW
 limit. The lock transient and step at tt are in
-``img/lock_transient_tt.png``, from an earlier run on the schematic.
+``img/lock_transient_tt.png``, from the sign-off run.
 
 The whole transistor loop from a 0.5 ns error (``make loop``) was run once at
 tt in this design step (schematic), before the pump's detector buffers and the ring's
@@ -859,7 +859,7 @@ The extracted element's fingers are merged before the benches simulate it
 (section 5); with each finger as its own device the vco bench took 600 to
 710 s and the loop bench 1557 s at ss. The element's own configuration
 (DRC, LVS, extraction, its fault and the start-up bench) runs first and takes
-about a minute. The whole ``.ci/run`` took 1343 s on 8 cores, on a clean
+about a minute. The whole ``.ci/run`` took 1343 s and 1471 s in two runs on 8 cores, on a clean
 clone.
 
 14 Sign-off status

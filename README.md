@@ -73,8 +73,8 @@ loads; the model is built from block runs at the corner. The last column names t
 
 The tuning curves at each corner are in `doc/img/tuning_tt.png`, `tuning_ss.png` and `tuning_ff.png`,
 the lock transient and step at tt in `doc/img/lock_transient_tt.png` and the phase noise by source at
-tt in `doc/img/phase_noise_tt.png` (these five plots are from the previous step's runs on the
-schematic), and the element's layout in `doc/img/ring_element_layout.png`. The design review's findings and their state are in
+tt in `doc/img/phase_noise_tt.png` (all five from the sign-off run, extracted ring element), and the
+element's layout in `doc/img/ring_element_layout.png`. The design review's findings and their state are in
 `doc/design_review.rst`, and the failures met in design, with their causes and fixes, in
 `doc/design_notes.rst`.
 
