@@ -18,7 +18,8 @@ class MeasureError(ValueError):
 # input checks
 # ----------------------------------------------------------------------------
 
-def _waveform(t, v):
+def waveform(t, v):
+    """Time and value as arrays, refused where they can't be measured."""
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
     if t.ndim != 1 or v.shape != t.shape:
@@ -38,7 +39,7 @@ def _waveform(t, v):
 
 def crossings(t, v, level, edge="rise"):
     """Times at which v crosses level, linearly interpolated."""
-    t, v = _waveform(t, v)
+    t, v = waveform(t, v)
     above = v > level
     if edge == "rise":
         index = np.nonzero(~above[:-1] & above[1:])[0]
@@ -116,7 +117,7 @@ def phase_errors(t, ref, div, level):
 
 def peak(x, y):
     """Abscissa of the largest sample, refined by a parabola through its neighbours."""
-    x, y = _waveform(x, y)
+    x, y = waveform(x, y)
     index = int(np.argmax(y))
     if index == 0 or index == y.size - 1:
         raise MeasureError("the peak lies at the edge of the sweep")
@@ -161,7 +162,7 @@ def average_power(t, supply_current, vdd, start, stop):
     ngspice reports the current of a voltage source flowing into its positive
     node, so a supply that delivers power shows a negative current.
     """
-    t, i = _waveform(t, supply_current)
+    t, i = waveform(t, supply_current)
     if not (t[0] <= start < stop <= t[-1]):
         raise MeasureError(f"window {start}..{stop} lies outside the run {t[0]}..{t[-1]}")
     inside = (t > start) & (t < stop)
@@ -246,32 +247,44 @@ def pick_band(table, target=2.4e9):
 # output phases and duty cycle
 # ----------------------------------------------------------------------------
 
-def fundamental_phases(t, waves, start, stop, frequency, points=512):
+def component(t, v, start, stop, frequency):
+    """Complex amplitude of v at `frequency` over [start, stop], phase from start.
+
+    Trapezoidal integral over the run's own points, with both window ends
+    interpolated; the caller makes the window a whole number of periods.
+    """
+    t, v = waveform(t, v)
+    if not (np.isfinite(frequency) and frequency > 0):
+        raise MeasureError(f"frequency {frequency} is not positive")
+    if not t[0] <= start < stop <= t[-1]:
+        raise MeasureError(f"window {start}..{stop} lies outside the run")
+    inside = (t > start) & (t < stop)
+    grid = np.concatenate(([start], t[inside], [stop]))
+    product = np.interp(grid, t, v) * np.exp(-2j * np.pi * frequency * (grid - start))
+    integral = np.sum(np.diff(grid) * (product[1:] + product[:-1]) / 2)
+    return 2 * integral / (stop - start)
+
+
+def fundamental_phases(t, waves, start, stop, frequency):
     """Phase in degrees of each wave's fundamental over [start, stop].
 
     The window must hold a whole number of periods of `frequency`, to 1 %
     of a period, so that the DFT has no leakage. A wave whose fundamental
     is under a tenth of its peak-to-peak swing is refused as garbled.
     """
-    t = np.asarray(t, dtype=float)
     if not (np.isfinite(frequency) and frequency > 0):
         raise MeasureError(f"frequency {frequency} is not positive")
-    if not (t.size and t[0] <= start < stop <= t[-1]):
-        raise MeasureError(f"window {start}..{stop} lies outside the run")
     cycles = (stop - start) * frequency
     if cycles < 3 or abs(cycles - round(cycles)) > 0.01:
         raise MeasureError(f"window holds {cycles:.3f} periods, a whole number of three or more needed")
-    grid = start + (stop - start) * np.arange(points * round(cycles)) / (points * round(cycles))
-    carrier = np.exp(-2j * np.pi * frequency * (grid - start))
     phases = []
     for index, wave in enumerate(waves):
-        _, v = _waveform(t, wave)
-        sample = np.interp(grid, t, v)
-        component = 2 * np.mean(sample * carrier)
-        swing = np.ptp(sample)
-        if swing <= 0 or abs(component) < 0.1 * swing:
+        t, v = waveform(t, wave)
+        fundamental = component(t, v, start, stop, frequency)
+        swing = np.ptp(v[(t >= start) & (t <= stop)])
+        if swing <= 0 or abs(fundamental) < 0.1 * swing:
             raise MeasureError(f"wave {index} has no fundamental at {frequency / 1e9:.4f} GHz")
-        phases.append(np.degrees(np.angle(component)))
+        phases.append(np.degrees(np.angle(fundamental)))
     return np.array(phases)
 
 

@@ -109,7 +109,7 @@ def ripple(t, v, start, stop, period, harmonics=HARMONICS, drift_limit=DRIFT_LIM
     a settling tail that is not a line leaks into every harmonic.
     Returns ({harmonic: amplitude}, drift in volts a cycle).
     """
-    t, v = measure._waveform(t, v)
+    t, v = measure.waveform(t, v)
     count = whole_cycles(start, stop, period)
     if start < t[0] or stop > t[-1]:
         raise SpurError(f"window {start:.4e} to {stop:.4e} s lies outside the run")
@@ -123,14 +123,9 @@ def ripple(t, v, start, stop, period, harmonics=HARMONICS, drift_limit=DRIFT_LIM
         raise Unsettled(f"the cycle mean drifts {drift * 1e3:.3f} mV a cycle, "
                         f"{drift_limit * 1e3:.3f} mV allowed")
 
-    inside = (t > start) & (t < stop)
-    grid = np.concatenate(([start], t[inside], [stop]))
-    values = np.interp(grid, t, v) - (intercept + slope * (grid - start))
-    amplitudes = {}
-    for harmonic in harmonics:
-        product = values * np.exp(-2j * np.pi * harmonic * (grid - start) / period)
-        integral = np.sum(np.diff(grid) * (product[1:] + product[:-1]) / 2)
-        amplitudes[harmonic] = float(2 * abs(integral) / (stop - start))
+    detrended = v - (intercept + slope * (t - start))
+    amplitudes = {harmonic: float(abs(measure.component(t, detrended, start, stop, harmonic / period)))
+                  for harmonic in harmonics}
     return amplitudes, float(drift)
 
 

@@ -334,3 +334,18 @@ def test_spacings_need_eight_outputs():
     t = np.linspace(0, 10e-9, 20001)
     with pytest.raises(MeasureError):
         measure.spacings(t, eight_phases(t, {})[:7], 0.9, 2e-9, 10e-9)
+
+
+def test_component_of_a_known_tone():
+    t = np.linspace(0, 12e-9, 2401)
+    v = 0.3 + 2e-3 * np.cos(2 * np.pi * 1e9 * t - 0.7) + 1e-3 * np.cos(2 * np.pi * 2e9 * t)
+    first = measure.component(t, v, 1e-9, 11e-9, 1e9)
+    assert abs(first) == pytest.approx(2e-3, rel=1e-3)
+    assert np.angle(first) == pytest.approx(-0.7, abs=2e-3)
+    assert abs(measure.component(t, v, 1e-9, 11e-9, 2e9)) == pytest.approx(1e-3, rel=1e-3)
+
+
+def test_component_refuses_a_window_outside_the_run():
+    t = np.linspace(0, 5e-9, 101)
+    with pytest.raises(MeasureError):
+        measure.component(t, np.sin(t * 1e9), 1e-9, 6e-9, 1e9)
