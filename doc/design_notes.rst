@@ -760,6 +760,10 @@ named.
 9 Ring element layout (layout/ring_element.py)
 ==============================================================================
 
+Figures in this section are from the element's own configuration
+(``signoff run signoff/ring_element.toml``, extracted) or from the oscillator
+bench on the extracted element, as each note says.
+
 9.1 Devices drawn over stale ones
    A second run of the device script in the same folder gave the interleaved
    switches and the enable hundreds of mcon, licon and diffusion errors,
@@ -835,6 +839,10 @@ named.
 10 Spur bench (elementring/spur.py)
 ==============================================================================
 
+Figures in this section are from development runs of the spur bench at tt
+and ff (pump, filter and bias on their schematics), made before the sign-off
+run.
+
 10.1 Settling tail of C1 read as ripple
    Started as the loop bench's settling run (divider phase at the reference),
    the loop left C1 3.4 mV above the mean of cpo, draining through R1 as a
@@ -864,13 +872,23 @@ named.
    is therefore read within 4.6 ns of each vctrl step (132 MHz/V at tt,
    against 131 MHz/V from the oscillator bench's points).
 
-10.6 Band predicted off at ff
+10.6 vctrl off its source after the start
+   In one sample at tt the check that vctrl had reached its level failed at
+   2.1 mV, because the varactors' charge drew vctrl away through its source
+   resistance during the start. Each tuning point now takes the mean vctrl
+   over the cycles that it counts.
+
+10.7 Band predicted off at ff
    One point in band 8 predicted the lock band with 1/f^2 falling 1.8 % a
    band, which missed by 0.16 V at ff. The steps now span +-0.15 V around the
    predicted point.
 
 11 Output buffer, order detector and phases bench (elementring/phases.py)
 ==============================================================================
+
+Figures in this section are from development runs of the phases bench and
+design bench buf_match (buffers on their schematics, the ring element
+extracted from 11.6 on), made before the sign-off run unless named.
 
 11.1 Delay mismatch read on a buffer that the ring does not have
    The single-buffer bench gave 1.17 ps sigma, 1.08 ps of it from the
@@ -943,3 +961,9 @@ named.
    The oscillator bench now judges rev only on runs of 12 ns or more after
    the start (its tuning runs, 13 ns), and the phases bench judges order_det
    at every corner and sample.
+
+11.11 Window times lost from the log
+   ``print`` of vectors made in different plots wrote names such as
+   ``tran1.rest_start``, which the log reader did not find, and the bench
+   failed to read its own window times. The times are now vectors made
+   before the first run and written with ``echo``.

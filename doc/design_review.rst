@@ -49,7 +49,8 @@ The table below lists the first review's findings.
      - ``loop`` at tt, locked transistor outputs at T/50: worst adjacent
        spacing error 0.63 degree, out0 0.63 degree late (0.7 ps, against
        2.2 to 3.3 ps without the taps). Design bench div_tran: tap1 - tap0 of
-       -0.06 and +0.21 ps. phases.spacing_err_deg at T/200: pending.
+       -0.06 and +0.21 ps. ``phases`` at T/200 (sign-off run, extracted
+       element): 0.037 degree at tt with no mismatch. Closed.
    * - R4
      - The reversed mode sustains itself and locks at ff in the top bands.
      - high
@@ -59,7 +60,10 @@ The table below lists the first review's findings.
        corner (design bench buf_order, on the outputs before the move to the
        taps). The reversal at ff came from the benches' ``.ic`` (L1); from
        rest every ``vco`` point at every corner is wanted. The logic bench's
-       reversed cases pass. phases.order_errors: pending.
+       reversed cases pass. ``phases``: no order_det error from rest, in the
+       established reversed mode or after the restart, at every corner and
+       in 10 samples, after order_det became a single-phase flip-flop
+       (design notes 11.7). Closed.
    * - R5
      - A 3 us loop at 8.3 ps steps exceeds the 30-minute bench limit.
      - high
@@ -67,8 +71,10 @@ The table below lists the first review's findings.
        time and its locked vctrl beside the tuned one; over 25 minutes the
        two-run route is used.
      - ``loop`` on the two-run route at tt, ss and ff: 1087 to 1300 s of
-       CPU a corner (1195 to 1430 s in the sign-off run), locked vctrl within
-       0.4 mV of the tuned one. The whole transistor loop stays a make target.
+       CPU a corner (1146 to 1304 s in the layout step's sign-off run, on
+       the extracted element with its fingers merged), locked vctrl within
+       0.9 mV of the tuned one. The whole transistor loop stays a make
+       target.
    * - R6
      - 32 monitor conversions at 200 steps a cycle take hours.
      - high
@@ -78,11 +84,13 @@ The table below lists the first review's findings.
      - A brick-wall jitter estimate hides 3 to 4 dB of peaking.
      - high
      - In-band and oscillator noise budgets tightened.
-     - ``model``: 0.53 / 0.56 / 0.66 ps at tt / ss / ff (estimate). The
+     - ``model``: 0.49 / 0.59 / 0.76 ps at tt / ss / ff (estimate,
+       extracted ring element). The
        pump's reference flicker gives about -103 dBc/Hz at 10 kHz, over the
        -113 dBc/Hz in-band budget, and the PTAT ring bias misses the
        -106 dBc/Hz oscillator budget at tt and ff (design notes 3.19),
-       although the total meets 0.85 ps.
+       although the total meets 0.85 ps. Open (pending item
+       osc_bias_noise).
    * - R8
      - A dead ring or a dropped enable hangs the count handshake.
      - medium
@@ -93,14 +101,15 @@ The table below lists the first review's findings.
      - 1 ps sigma per output fails the spacing row one seed set in twelve.
      - medium
      - 0.8 ps sigma per output, equal crossings.
-     - phases.spacing_err_deg under mismatch: pending. The buffer alone gives
-       1.45 ps sigma of delay (design bench buf_tran), over the budget.
+     - Buffers resized (L5): 0.535 ps sigma in design bench buf_match.
+       ``phases``: 0.74 to 1.63 degrees over 10 samples at tt. Closed.
    * - R10
      - The kit flip-flops' reset pulse is 0.8 ns at ss.
      - medium
      - Pulse budgeted per corner, pump up and down within 2 %.
      - Reset pulse 0.31 / 0.43 / 0.23 ns and mismatch 0.73 / 1.46 / 0.55 %
-       at tt / ss / ff (pump_pfd, pump_iv). spur bench: pending.
+       at tt / ss / ff (pump_pfd, pump_iv). ``spur``: -64.4 dBc worst at the
+       corners, -57.6 dBc over 10 samples. Closed.
    * - R11
      - Calibrated cold and warmed to 125 C, vctrl leaves the pump's range.
      - medium
@@ -140,8 +149,9 @@ each case with the state reached in this design step.
        1.3 to 2.6 pF over the landing window) and the pump raised from
        400 uA to 1.6 mA: 57 degrees or more and 3.2 to 4.5 MHz over Kvco
        +-12 % and Icp R1 +-5 % (elementring.loopfilter, calculation).
-     - Fixed in the filter values. The model's bandwidth and margin rows,
-       with the load measured at each corner: pending.
+     - Fixed in the filter values, then P4. ``model``: bandwidth 3.60 to
+       4.01 MHz and margin 61.0 degrees or more with the load measured at
+       each corner. Closed.
    * - S3
      - A restart repeats the same start, so a reversed ring can reverse
        every time.
@@ -150,7 +160,9 @@ each case with the state reached in this design step.
        copy a quarter period later into element 2).
      - Superseded by L1 and P5: no seed; the ring starts from rest, and the
        sequencer restarts from rest at most twice (logic cases
-       reversed_once, reversed_always). The phases bench: pending.
+       reversed_once, reversed_always). ``phases``: the restart after an
+       established reversed mode came up wanted at every corner and in
+       every sample. Closed.
    * - S4
      - A binary search can reject the band 1 MHz off and end a full step
        away.
