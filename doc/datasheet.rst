@@ -369,7 +369,7 @@ phases. The figures below are from the ``phases`` bench of the sign-off run
      -
    * - Worst adjacent spacing error, degrees
      - 0.037
-     - 0.077
+     - 0.076
      - 0.011
      - 0.74 to 1.63
      - at most 4
@@ -859,7 +859,7 @@ The extracted element's fingers are merged before the benches simulate it
 (section 5); with each finger as its own device the vco bench took 600 to
 710 s and the loop bench 1557 s at ss. The element's own configuration
 (DRC, LVS, extraction, its fault and the start-up bench) runs first and takes
-about a minute. The whole ``.ci/run`` took 1343 s and 1471 s in two runs on 8 cores, on a clean
+about a minute. The whole ``.ci/run`` took 1343 s, 1471 s and 1606 s in three runs on 8 cores, on a clean
 clone.
 
 14 Sign-off status
