@@ -14,6 +14,7 @@ module mon_sar #(
     output logic          mon_far,
     output logic          mon_swap,
     output logic [7:0]    mon_dac,
+    output logic          mon_en,
 
     output logic          busy,
     output logic          reads_done,
@@ -64,6 +65,7 @@ module mon_sar #(
             mon_far    <= 1'b0;
             mon_swap   <= 1'b0;
             mon_dac    <= '0;
+            mon_en     <= 1'b0;
             reads_done <= 1'b0;
             near_sums  <= '0;
             near_total <= '0;
@@ -82,6 +84,7 @@ module mon_sar #(
                         mon_far    <= 1'b0;
                         mon_swap   <= 1'b0;
                         mon_dac    <= '0;
+                        mon_en     <= 1'b1;
                         timer      <= 5'(SETTLE_CYCLES);
                         state      <= SETTLE;
                     end
@@ -117,6 +120,7 @@ module mon_sar #(
                             mon_dac <= '0;
                             if (read_index == 5'd31) begin
                                 reads_done <= 1'b1;
+                                mon_en     <= 1'b0;
                                 mon_sel    <= '0;
                                 mon_far    <= 1'b0;
                                 mon_swap   <= 1'b0;

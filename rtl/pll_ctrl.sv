@@ -17,6 +17,7 @@ module pll_ctrl (
     output logic        mon_far,
     output logic        mon_swap,
     output logic [7:0]  mon_dac,
+    output logic        mon_en,
 
     input  logic [4:0]  reg_addr,
     input  logic [15:0] reg_wdata,
@@ -162,6 +163,7 @@ module pll_ctrl (
         .mon_far    (mon_far),
         .mon_swap   (mon_swap),
         .mon_dac    (mon_dac),
+        .mon_en     (mon_en),
         .busy       (reads_busy),
         .reads_done (reads_done),
         .near_sums  (near_sums),

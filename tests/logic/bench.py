@@ -152,6 +152,7 @@ class Harness:
                 "osc_en": self._read(dut.osc_en),
                 "mon": (self._read(dut.mon_sel), self._read(dut.mon_far),
                         self._read(dut.mon_swap), self._read(dut.mon_dac)),
+                "mon_en": self._read(dut.mon_en),
                 "state": self._read(dut.u_sequencer.state),
                 "step": self._read(dut.u_search.phase),
                 "search_count": self._read(dut.u_search.count_start),
@@ -719,8 +720,8 @@ async def run_monitor(h, spacings, offset, skew, limit=2500):
     h.comparator = Comparator(spacings, offset, skew)
     h.pending_mon = None
     begin = h.cycle
-    idle = all(r["mon"] == (0, 0, 0, 0) for r in h.log[-20:])
-    h.check("monitor idle until started", idle)
+    idle = all(r["mon"] == (0, 0, 0, 0) and r["mon_en"] == 0 for r in h.log[-20:])
+    h.check("monitor idle and disabled until started", idle)
     await h.write(COMMAND, 0x1)
     await h.cycles(2)
     status = await h.read(STATUS)
@@ -759,6 +760,10 @@ async def run_monitor(h, spacings, offset, skew, limit=2500):
             seen.add(mux)
             change = None
     h.check("every pair read near and far, both ways", len(seen) == 32, f"{len(seen)} settings")
+    reading = [r for r in records if r["mon_en"] == 1]
+    h.check("monitor enabled through every trial code",
+            all(r["mon_en"] == 1 for r in records if r["mon"][3]), f"{len(reading)} enabled cycles")
+    h.check("monitor disabled after the reading", records[-1]["mon_en"] == 0)
     h.check("at least 24 cycles after every mux or swap change", bool(waits) and min(waits) >= 24,
             f"least {min(waits) if waits else None}")
     h.comparator = None

@@ -24,10 +24,11 @@ module reset_tb;
     logic        mon_far;
     logic        mon_swap;
     logic [7:0]  mon_dac;
+    logic        mon_en;
     logic [15:0] reg_rdata;
 
-    logic [35:0] outputs;
-    logic [35:0] unknown = '0;
+    logic [36:0] outputs;
+    logic [36:0] unknown = '0;
     logic        checking = 1'b0;
     integer      count;
     integer      index;
@@ -47,13 +48,14 @@ module reset_tb;
         .mon_far   (mon_far),
         .mon_swap  (mon_swap),
         .mon_dac   (mon_dac),
+        .mon_en    (mon_en),
         .reg_addr  (reg_addr),
         .reg_wdata (reg_wdata),
         .reg_we    (reg_we),
         .reg_rdata (reg_rdata)
     );
 
-    assign outputs = {band, hold, cp_en, osc_en, mon_sel, mon_far, mon_swap, mon_dac, reg_rdata};
+    assign outputs = {band, hold, cp_en, osc_en, mon_sel, mon_far, mon_swap, mon_dac, mon_en, reg_rdata};
 
     // clocks
     always #5 ref_clk = ~ref_clk;
@@ -63,7 +65,7 @@ module reset_tb;
     // every output bit, at every edge and between them, from reset on
     always @(ref_clk or outputs) begin
         if (checking)
-            for (index = 0; index < 36; index = index + 1)
+            for (index = 0; index < 37; index = index + 1)
                 if (outputs[index] === 1'bx || outputs[index] === 1'bz)
                     unknown[index] = 1'b1;
     end
@@ -100,7 +102,7 @@ module reset_tb;
         repeat (600) @(posedge ref_clk);
 
         count = 0;
-        for (index = 0; index < 36; index = index + 1)
+        for (index = 0; index < 37; index = index + 1)
             count = count + unknown[index];
         $display("unknown_outputs = %0d", count);
         $finish;
