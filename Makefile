@@ -87,5 +87,57 @@ layout-image:
 	mkdir -p doc/img
 	$${PYTHON_EXE:-python3} layout/image.py build/gds/ring_element.gds doc/img/ring_element_layout.png
 
+# ---- crossings: each block's shortest bench at the crossings ----
+# Not part of CI. Every run gets its own folder under build/crossings, with
+# its printout (.log), exit code (.rc) and CPU seconds (.time) beside it.
+CROSSINGS        := ss_cold ff_hot_low ff_rc_high ss_rc_low
+CROSSING_BENCHES := vco phases spur div_tran element div_fmax bias
+# The monitor bench is still being written, so it has no run here yet.
+# CROSSING_BENCHES += monitor
+CROSSING_DIR     := build/crossings
+CROSSING_CORES   ?= 2
+CROSSING_RUNS    := $(foreach bench,$(CROSSING_BENCHES),$(foreach crossing,$(CROSSINGS),$(CROSSING_DIR)/$(crossing)/$(bench).rc))
+
+crossing_config = $(if $(filter element,$(1)),benches/crossings/element.toml,benches/crossings/crossings.toml)
+
+.PHONY: crossings
+
+# A run that fails leaves its exit code for the collector, which records it.
+crossings:
+	rm -rf $(CROSSING_DIR)
+	$(MAKE) --no-print-directory -j $(CROSSING_CORES) $(CROSSING_RUNS)
+	$(PYTHON) -m elementring.crossings --runs $(CROSSING_DIR) --crossings "$(CROSSINGS)" \
+	  --benches "$(CROSSING_BENCHES)" --out doc/crossings.csv
+
+$(CROSSING_DIR)/%.rc:
+	@mkdir -p $(@D)
+	/usr/bin/time -f "%U %S %e" -o $(CROSSING_DIR)/$*.time \
+	  signoff sim $(call crossing_config,$(*F)) $(*F) --corner $(*D) --samples 0 -j 1 \
+	  --out $(CROSSING_DIR)/$* > $(CROSSING_DIR)/$*.log 2>&1; echo $$? > $@
+
+# ---- logic: stock OpenROAD flow on sky130hd ----
+.PHONY: flow flow-image
+
+flow:
+	$(PYTHON) -m elementring.flow
+
+flow-image:
+	@test -s build/flow/logic_routed.png || { echo "no build/flow/logic_routed.png: run make flow first"; exit 1; }
+	mkdir -p doc/img
+	cp build/flow/logic_routed.png doc/img/logic_routed.png
+
+# ---- monitor: the logic's reading on transistor decisions ----
+MONITOR_DIR := $(RUNS)/pll.sim.monitor/spec/monitor/tt
+
+.PHONY: monitor monitor-images
+
+monitor:
+	signoff sim $(CONFIG) monitor --corner tt --samples 0 -j 1
+
+monitor-images:
+	@test -s $(MONITOR_DIR)/monitor_transfer.png || { echo "no $(MONITOR_DIR)/monitor_transfer.png: run make monitor first"; exit 1; }
+	mkdir -p doc/img
+	cp $(MONITOR_DIR)/monitor_transfer.png doc/img/monitor_transfer.png
+
 clean:
 	rm -rf build

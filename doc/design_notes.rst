@@ -479,14 +479,24 @@ named.
    error fell from 24.3 to 3.3 % at tt, 27.3 to 5.9 % at ss and 31.0 to 8.4
    % at ff.
 
-4.19 Small-signal pump gain not measured on short pulses (open)
+4.19 Small-signal pump gain below the DC current (open)
    The first 0.3 ns of a lone pulse delivers 1.4 mA on average at tt, not
-   2.0 mA. The bandwidth and phase margin rows still use the DC current, and
-   no run has yet measured the charge of pulses of a few tens of ps. In lock
-   both currents are on through the reset pulse, so a small phase error
-   lengthens a pulse whose current is already established, where the DC
-   current applies; the slow start of a lone pulse matters for large errors,
-   which the pulse table covers.
+   2.0 mA, and the bandwidth and phase margin rows use the DC current. The
+   expectation was that a small phase error lengthens a pulse whose current
+   is already established. Design bench ``pump_gain`` (schematic pump,
+   detector, filter and bias, divider 20 ps early and late around 0.85 V)
+   shows otherwise: the charge a cycle moves by 1.26 / 1.15 / 1.11 mA times
+   the error at tt / ss / ff, 55 to 65 % of the DC current. With 0 V probes
+   on the switches at tt, the up switch passes 2.2 mA on its plateau, but
+   the reset edge that moves with the error falls in the make-before-break
+   overlap, where the dump switch already carries about half of the current.
+   A longer reset pulse (clkdlybuf4s25_1 in its delay) gave 1.22 / 1.10 mA
+   and 2 pF on the cascode gates 1.32 mA at tt, so neither is the cause. By
+   ``elementring.loopfilter`` with 1.1 to 1.3 mA the unity-gain frequency
+   is about 2.0 to 2.6 MHz, under the 3 MHz limit that the model meets with
+   the DC current. The mend is a drive whose turn-off overlap is short
+   against the pulse, or a pump current raised to match; it is not made in
+   this step (pending item small_pulse_gain).
 
 4.20 Settling run stopped after the detector buffers went in
    With the kit buffer added after the behavioural divider, the settling run
