@@ -28,6 +28,9 @@ rbuf    ibuf    0   1.7k
 cimon   imon    0   1f
 * cp_en holds the detector in reset, as in pll_top
 xrefbuf ref     0 0 vdd vdd ref_d sky130_fd_sc_hd__buf_2
+* the monitor's comparator clock buffer also hangs on ref in pll_top
+xmonclk ref     0 0 vdd vdd mon_clk sky130_fd_sc_hd__buf_1
+cw_mclk mon_clk 0   5f
 xdivd   div     0 0 vdd vdd div_d sky130_fd_sc_hd__buf_2
 cw_refd ref_d   0   5f
 cw_divd div_d   0   5f

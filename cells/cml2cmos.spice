@@ -9,14 +9,17 @@
 
 * tail mirror, 50 uA in, 0.5 mA out
 * 2 um finger, long channel for matching
-xmd    ib    ib    vss   vss  sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmt    tail  tg    vss   vss  sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=10 ad=2.9 as=2.9 pd=22.9 ps=22.9
-* en low grounds the tail gate
-xmg    tg    en    ib    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* A pfet beside the enable switch holds tg on ib. The nfet alone sits near cut-off with its
-* source on the 0.95 V bias line, and the tail's ripple then pumps tg down.
-xmgp   tg    enb   ib    vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmo    tg    enb   vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmd    ib    ib    ds    vss  sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmt    tail  ib    ts    vss  sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=10 ad=2.9 as=2.9 pd=22.9 ps=22.9
+* The tail is switched at its source and its gate stays on ib. A switch between ib and the gate
+* sits near cut-off at ss and -40 C (source at 0.96 V), and left the tail short for over 60 ns
+* after en rose.
+* 20 um: 13 to 30 mV across it at 0.5 mA
+xms    ts    en    vss   vss  sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=10 ad=2.9 as=2.9 pd=22.9 ps=22.9
+* always-on tenth of the switch under the diode, so the ratio stays 1:10
+xmds   ds    vdd   vss   vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* enable inverter
 xmen   enb   en    vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmep   enb   en    vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
@@ -62,10 +65,12 @@ xmkap  b2    a2    vdd   vdd  sky130_fd_pr__pfet_01v8 w=4.8 l=0.15 nf=1 ad=1.392
 xmkbn  a2    b2    vss   vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmkbp  a2    b2    vdd   vdd  sky130_fd_pr__pfet_01v8 w=4.8 l=0.15 nf=1 ad=1.392 as=1.392 pd=10.18 ps=10.18
 
-* output and tap, equal inverters on a2
-* 3.5/8.5 um: 65 to 80 ps edges (10 to 90 %) into 50 fF
-xmon   out   a2    vss   vss  sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
-xmop   out   a2    vdd   vdd  sky130_fd_pr__pfet_01v8 w=8.5 l=0.15 nf=1 ad=2.465 as=2.465 pd=17.58 ps=17.58
+* output and tap inverters on a2
+* 7/18 um, twice the tap's: the pfet is weakest against the nfet at ss and -40 C, and with the
+* tap's size out's slow rise into 50 fF took its duty cycle down to 46.5 % there
+xmon   out   a2    vss   vss  sky130_fd_pr__nfet_01v8 w=7 l=0.15 nf=2 ad=1.015 as=2.03 pd=7.58 ps=15.16
+xmop   out   a2    vdd   vdd  sky130_fd_pr__pfet_01v8 w=18 l=0.15 nf=2 ad=2.61 as=5.22 pd=18.58 ps=37.16
+* 3.5/8.5 um into div_load and order_det
 xmtn   tap   a2    vss   vss  sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
 xmtp   tap   a2    vdd   vdd  sky130_fd_pr__pfet_01v8 w=8.5 l=0.15 nf=1 ad=2.465 as=2.465 pd=17.58 ps=17.58
 * wire load

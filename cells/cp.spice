@@ -56,9 +56,12 @@ xup_dump   dump     up       psw      psw   sky130_fd_pr__pfet_01v8 w=160 l=0.15
 * 20 units, 2.0 mA
 xdn_m      dnmid    ib       vss      vss   sky130_fd_pr__nfet_01v8 w=640 l=0.5 nf=160 ad=92.8 as=92.8 pd=686.4 ps=686.4
 xdn_c      nsw      vcn      dnmid    vss   sky130_fd_pr__nfet_01v8 w=640 l=0.25 nf=160 ad=92.8 as=92.8 pd=686.4 ps=686.4
-* 50 mV at 2.0 mA
-xdn_out    out      dn       nsw      vss   sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=16 ad=9.28 as=9.28 pd=68.64 ps=68.64
-xdn_dump   dump     dnb      nsw      vss   sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=16 ad=9.28 as=9.28 pd=68.64 ps=68.64
+* 70 mV at 2.0 mA and 0.45 V. Both switches run in triode at low out, so in the
+* make-before-break overlap they tie out to the 9 pF on dump. At twice this
+* width the tie cut the pump's gain at ss -40 C and 0.6 V to 0.26 mA, and the
+* loop did not settle there.
+xdn_out    out      dn       nsw      vss   sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=4.64 pd=34.32 ps=34.32
+xdn_dump   dump     dnb      nsw      vss   sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=4.64 pd=34.32 ps=34.32
 
 * ----------------------------------------------------------------------------
 * Dump follower, NMOS and PMOS pairs in parallel
@@ -68,15 +71,22 @@ xdn_dump   dump     dnb      nsw      vss   sky130_fd_pr__nfet_01v8 w=64 l=0.15 
 xfn_tail   fntail   ib       vss      vss   sky130_fd_pr__nfet_01v8 w=64 l=0.5 nf=16 ad=9.28 as=9.28 pd=68.64 ps=68.64
 xfn_inp    fnload   out      fntail   vss   sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=8 ad=4.64 as=4.64 pd=34.32 ps=34.32
 xfn_inn    dump     dump     fntail   vss   sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=8 ad=4.64 as=4.64 pd=34.32 ps=34.32
-xfn_ld     fnload   fnload   vdd      vdd   sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=4.64 pd=34.32 ps=34.32
-xfn_lo     dump     fnload   vdd      vdd   sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=4.64 pd=34.32 ps=34.32
+* Loads at l=0.5, because at l=0.15 xfn_lo copied several times the current
+* of xfn_ld in weak inversion and held dump 40 mV above out at ff 125 C. Four
+* times wider, so that fnload keeps the short loads' headroom at ss -40 C.
+xfn_ld     fnload   fnload   vdd      vdd   sky130_fd_pr__pfet_01v8 w=128 l=0.5 nf=32 ad=18.56 as=18.56 pd=137.28 ps=137.28
+xfn_lo     dump     fnload   vdd      vdd   sky130_fd_pr__pfet_01v8 w=128 l=0.5 nf=32 ad=18.56 as=18.56 pd=137.28 ps=137.28
 * PMOS pair serves out below 0.85 V, 200 uA tail. Its devices are long,
 * because with short ones dump sat 37 mV above out at 0.45 V.
 xfp_tail   fptail   pgate    vdd      vdd   sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=16 ad=11.6 as=11.6 pd=84.64 ps=84.64
-xfp_inp    fpload   out      fptail   vdd   sky130_fd_pr__pfet_01v8 w=128 l=0.5 nf=32 ad=18.56 as=18.56 pd=137.28 ps=137.28
-xfp_inn    dump     dump     fptail   vdd   sky130_fd_pr__pfet_01v8 w=128 l=0.5 nf=32 ad=18.56 as=18.56 pd=137.28 ps=137.28
-xfp_ld     fpload   fpload   vss      vss   sky130_fd_pr__nfet_01v8 w=16 l=1 nf=8 ad=2.32 as=2.32 pd=18.32 ps=18.32
-xfp_lo     dump     fpload   vss      vss   sky130_fd_pr__nfet_01v8 w=16 l=1 nf=8 ad=2.32 as=2.32 pd=18.32 ps=18.32
+* Low-threshold pair. The standard PMOS needs 1.1 V source-gate at ss -40 C,
+* which left the tail 26 mV at 1.71 V and dump 30 mV below out at 0.6 V.
+xfp_inp    fpload   out      fptail   vdd   sky130_fd_pr__pfet_01v8_lvt w=128 l=0.5 nf=32 ad=18.56 as=18.56 pd=137.28 ps=137.28
+xfp_inn    dump     dump     fptail   vdd   sky130_fd_pr__pfet_01v8_lvt w=128 l=0.5 nf=32 ad=18.56 as=18.56 pd=137.28 ps=137.28
+* Load four times wider, so that fpload stays low enough to keep xfp_inp
+* saturated when the low-threshold pair brings fptail down to 1.0 V at ff 125 C.
+xfp_ld     fpload   fpload   vss      vss   sky130_fd_pr__nfet_01v8 w=64 l=1 nf=16 ad=9.28 as=9.28 pd=68.64 ps=68.64
+xfp_lo     dump     fpload   vss      vss   sky130_fd_pr__nfet_01v8 w=64 l=1 nf=16 ad=9.28 as=9.28 pd=68.64 ps=68.64
 * 9 pF holds dump within 0.1 V while one current is on out alone for 0.45 ns
 xdump_c    dump     vss      sky130_fd_pr__cap_mim_m3_1 w=67 l=67
 

@@ -10,8 +10,10 @@
 .subckt order_det clk d rev vdd vss
 
 * p latch, transparent while clk is low: x = not d
-xm1    s1    d     vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xm2    x     clk   s1    vdd  sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+* The series pfets are 1.2 um, because at 0.6 um the latch missed its setup at
+* ss, 1.71 V and -40 C. Both grew alike, so d and clk keep equal loads.
+xm1    s1    d     vdd   vdd  sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xm2    x     clk   s1    vdd  sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xm3    x     d     vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * precharged while clk is low, evaluated on its rising edge

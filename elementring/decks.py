@@ -40,8 +40,9 @@ def _vctrl_source(vctrl):
 def oscillator_core(vdd, enable_at=ENABLE_AT):
     """The oscillator level fed by the bias, started from rest by osc_en.
 
-    tap0 carries a div_load in place of the divider and every output 50 fF,
-    so each tap and output is loaded as in pll_top. enable_at None holds
+    tap0 carries a div_load in place of the divider, every tap the disabled
+    monitor's load and every output 50 fF, so each tap and output is loaded as
+    in pll_top. enable_at None holds
     osc_en high from the start, for AC runs at the bias point.
     """
     lines = [
@@ -49,15 +50,17 @@ def oscillator_core(vdd, enable_at=ENABLE_AT):
         "vben bias_en_src 0 {vdd}",
         "rben bias_en_src bias_en 1k",
         "xbias vdd 0 bias_en ib0 ib1 ib2 ib3 ibuf icp imon bias",
-        # pump and monitor legs are not part of this bench
+        # the pump leg is not part of this bench; the monitor is off, as in lock
         "cicp icp 0 1f",
-        "cimon imon 0 1f",
         f"vosc osc_en_src 0 {vdd}" if enable_at is None else
         f"vosc osc_en_src 0 pulse(0 {vdd} {enable_at:.4e} {EDGE:.4e} {EDGE:.4e} 1 2)",
         "rosc osc_en_src osc_en 1k",
         "xosc " + " ".join(f"out{k}" for k in range(8))
-        + " tap0 rev vctrl b0 b1 b2 b3 ib0 ib1 ib2 ib3 ibuf osc_en vdd 0 oscillator",
+        + " " + " ".join(f"tap{k}" for k in range(8))
+        + " rev vctrl b0 b1 b2 b3 ib0 ib1 ib2 ib3 ibuf osc_en vdd 0 oscillator",
         "xload0 tap0 vdd 0 div_load",
+        # no reference here, so the monitor's clock pin sits low
+        "xmonload " + " ".join(f"tap{k}" for k in range(8)) + " 0 imon vdd 0 mon_load",
     ]
     lines += [f"cout{k} out{k} 0 {OUTPUT_LOAD}" for k in range(8)]
     return lines

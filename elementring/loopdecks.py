@@ -6,7 +6,7 @@ from dataclasses import dataclass
 from . import decks
 from .spice import ROOT, prolog
 
-LEVELS      = ("osc_ring.spice", "div24.spice", "oscillator.spice", "pll_top.spice")
+LEVELS      = ("osc_ring.spice", "div24.spice", "oscillator.spice", "pll_core.spice")
 REF_EDGE    = 30e-12
 REF_WIDTH   = 0.5 / decks.REF_HZ - REF_EDGE
 ENABLE_EDGE = 100e-12

@@ -128,7 +128,8 @@ def isf_deck(setting, band, vctrl, times, charges, period):
              # the ring starts from rest when osc_en rises, after the bias
              "vosc osc_src 0 pwl(0 0 2n 0 2.1n {vdd})",
              "rosc osc_src osc_en 1k",
-             "xo out0 out1 out2 out3 out4 out5 out6 out7 tap0 rev vctrl b0 b1 b2 b3",
+             "xo out0 out1 out2 out3 out4 out5 out6 out7 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7",
+             "+ rev vctrl b0 b1 b2 b3",
              "+ ib0 ib1 ib2 ib3 ibuf osc_en vdd 0 oscillator",
              "xtap0 tap0 vdd 0 div_load"]
     lines += [f"cout{k} out{k} 0 50f" for k in range(8)]

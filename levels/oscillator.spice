@@ -2,10 +2,11 @@
 * oscillator.spice : ring, output buffers and equal tap loads
 * ============================================================================
 * tap0 leaves the level for the divider (pll_top) or its replica (oscillator
-* benches), so every tap carries the same load in both.
+* benches), so every tap carries the same load in both. All eight taps also
+* leave the level for the monitor's input legs in pll_top.
 
-.subckt oscillator out0 out1 out2 out3 out4 out5 out6 out7 tap0 rev vctrl b0 b1 b2 b3
-+ ib0 ib1 ib2 ib3 ibuf osc_en vdd vss
+.subckt oscillator out0 out1 out2 out3 out4 out5 out6 out7 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7
++ rev vctrl b0 b1 b2 b3 ib0 ib1 ib2 ib3 ibuf osc_en vdd vss
 
 * ring
 xosc ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vctrl b0 b1 b2 b3 ib0 ib1 ib2 ib3 osc_en vdd vss osc_ring

@@ -3,49 +3,20 @@
 * ============================================================================
 
 .subckt pll_top ref out0 out1 out2 out3 out4 out5 out6 out7 vctrl b0 b1 b2 b3
-+ hold cp_en osc_en bias_en div_clk rev inwin vdd vss
++ hold cp_en osc_en bias_en div_clk rev inwin
++ mon_sel0 mon_sel1 mon_sel2 mon_far mon_swap mon_en
++ mon_d0 mon_d1 mon_d2 mon_d3 mon_d4 mon_d5 mon_d6 mon_d7 mon_q vdd vss
 
-* bias
-xbias vdd vss bias_en ib0 ib1 ib2 ib3 ibuf icp imon bias
-* monitor leg, unused until the monitor is built
-cimon imon vss 1f
+* loop, oscillator and bias
+xcore ref out0 out1 out2 out3 out4 out5 out6 out7 vctrl b0 b1 b2 b3
++ hold cp_en osc_en bias_en div_clk rev inwin
++ tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 mon_clk imon vdd vss pll_core
 
-* oscillator with its buffers and tap loads, divider on tap0
-xosc out0 out1 out2 out3 out4 out5 out6 out7 tap0 rev vctrl b0 b1 b2 b3
-+ ib0 ib1 ib2 ib3 ibuf osc_en vdd vss oscillator
-xdiv tap0 div_out vdd vss div24
-* The divider's last stage gives a 95 to 115 ps edge. A kit buffer gives
-* div_clk an edge like the reference's, so the detector buffers below see
-* equal edges and the loop locks with div_clk on ref.
-xdivbuf div_out vss vss vdd vdd div_clk sky130_fd_sc_hd__buf_4
+* phase-spacing monitor on all eight taps
+xmon tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 mon_sel0 mon_sel1 mon_sel2 mon_far mon_swap
++ mon_d0 mon_d1 mon_d2 mon_d3 mon_d4 mon_d5 mon_d6 mon_d7 mon_clk mon_q imon mon_en
++ mon_avgp mon_avgn vdd vss monitor
 
-* detector, pump and filter
-* The pump's own enable follows the bias, because its mirrors take about 40 ns
-* to wake and would kick vctrl if they were enabled with the loop. cp_en holds
-* the detector in reset, so an open loop leaves both currents on the dump node.
-* equal buffers and loads on both detector inputs
-xrefbuf ref     vss vss vdd vdd ref_d sky130_fd_sc_hd__buf_2
-xdivd   div_clk vss vss vdd vdd div_d sky130_fd_sc_hd__buf_2
-xpfd ref_d div_d cp_en up upb dn dnb vdd vss pfd
-xcp up upb dn dnb cpo icp bias_en vdd vss cp
-xlf cpo vctrl hold holdb vmid vss lf
-xholdb hold vss vss vdd vdd holdb sky130_fd_sc_hd__inv_1
-
-* hold level, on with the bias so that C1 precharges during the bias wait
-xvmid vdd vss bias_en vmid vmid_buf
-
-* lock window
-xlock ref_d div_d inwin vdd vss lock_det
-
-* wire loads
-cw_div  div_clk vss 10f
-cw_dout div_out vss 3f
-cw_refd ref_d   vss 5f
-cw_divd div_d   vss 5f
-cw_vc   vctrl   vss 20f
-cw_cpo  cpo     vss 10f
-cw_up   up      vss 3f
-cw_dn   dn      vss 3f
-cw_vmid vmid    vss 20f
-cw_win  inwin   vss 5f
+* wire load
+cw_monq mon_q   vss 5f
 .ends pll_top

@@ -10,7 +10,7 @@
 * Oscillator of pll_top, fed by the bias, loaded as in pll_top
 * ============================================================================
 
-xosc  out0 out1 out2 out3 out4 out5 out6 out7 tap0 rev vctrl b0 b1 b2 b3
+xosc  out0 out1 out2 out3 out4 out5 out6 out7 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 rev vctrl b0 b1 b2 b3
 +     ib0 ib1 ib2 ib3 ibuf osc_en vdd 0 oscillator
 * divider replica in place of div24
 xld0  tap0 vdd 0 div_load

@@ -1,0 +1,853 @@
+# ============================================================================
+# monitor.py : spacing monitor bench, logic reading transistor decisions
+# ============================================================================
+import argparse
+import csv
+import json
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import decks, logicbench, measure, spice
+
+ROOT          = Path(__file__).resolve().parent.parent
+CASE          = ROOT / "tests" / "cases" / "monitor" / "spacings.json"
+LEVEL         = ROOT / "levels" / "monitor.spice"
+
+PERIOD        = 1 / decks.F_TARGET
+STEP          = PERIOD / 200             # trap, 200 steps a cycle
+SOURCE_EDGE   = 25e-12
+TAP_WIRE      = "3f"
+Q_LOAD        = "2f"
+CLOCK_EDGE    = 50e-12
+
+# Bench-only switches hold avgp and avgn at a preset level: from the start
+# until HOLD, and for RESET_WIDTH at the start of every later window pair
+# until the average is confirmed. They stand in for .ic, which a running
+# ngspice process cannot change, and are open for every measurement and decision.
+# The mux passes its first tap edge after about 0.5 ns and its delay settles
+# to 0.1 ps from the third edge on, about 1.3 ns after the start.
+# Every release and every clock edge falls at the same phase of the taps,
+# because the settled start of the average depends on the ripple's phase.
+HOLD          = 0.6e-9
+GAP           = 20e-12
+RESET_AT      = 5e-12
+RESET_WIDTH   = 20e-12
+CYCLE         = 2 * PERIOD
+WINDOW        = CYCLE - PERIOD - RESET_AT - RESET_WIDTH - GAP
+PAIR          = PERIOD + WINDOW
+FIRST_END     = HOLD + GAP + PAIR
+CLOCK_DELAY   = 20e-12
+CLOCK_PERIOD  = 2 * PERIOD
+CLOCK_HIGH    = 0.25e-9
+READ_AFTER    = 0.3e-9
+READ_AGAIN    = 0.12e-9
+PAIR_LIMIT    = 8
+DECISION_LIMIT = 24
+RUN_LIMIT     = FIRST_END + PAIR_LIMIT * CYCLE + DECISION_LIMIT * CLOCK_PERIOD + 1e-9
+
+# settled average: Newton steps on the drift over one whole cycle, taken
+# between two equal windows at the same phase of the taps
+TRIAL_STEP    = 0.02
+TOLERANCE_V   = 100e-6
+NEWTON_LIMIT  = 3
+SECANT_MIN    = 1e-3
+TOLERANCE_LSB = 0.05
+
+# DAC window: 256 codes over XOR duty 0.15 to 0.65, that is 90 degrees
+CODES_PER_DEG = 256 / 90
+
+CONTROLS      = ["sel0", "sel1", "sel2", "far", "swap", "en"] + [f"d{bit}" for bit in range(8)]
+TAPS          = [f"in{k}" for k in range(8)]
+SAVE          = ["avgp", "avgn", "q", "clk"] + TAPS
+WAVE          = "settle.txt"
+# in pipe mode a missing vector is only a warning
+MISSING       = re.compile(r"^.*(?:checkvalid|is not available|no such vector).*$",
+                           re.IGNORECASE | re.MULTILINE)
+
+# the logic reads 32 settings: pair k near, near swapped, far, far swapped
+SETTINGS      = [(pair, far, swap) for pair in range(8) for far in (0, 1) for swap in (0, 1)]
+
+
+class MonitorError(RuntimeError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# case and stimulus
+# ----------------------------------------------------------------------------
+
+def load_spacings(path=CASE):
+    """Eight set spacings in degrees, 41 to 49, summing to 360."""
+    try:
+        data = json.loads(Path(path).read_text())
+    except (OSError, ValueError) as error:
+        raise MonitorError(f"case file {path}: {error}") from None
+    values = data.get("spacings_deg") if isinstance(data, dict) else None
+    if not isinstance(values, list) or len(values) != 8:
+        raise MonitorError(f"{path}: spacings_deg must hold eight values")
+    values = [float(value) for value in values]
+    if any(not 41.0 <= value <= 49.0 for value in values):
+        raise MonitorError(f"{path}: a spacing lies outside 41 to 49 degrees")
+    if abs(sum(values) - 360.0) > 1e-6:
+        raise MonitorError(f"{path}: spacings sum to {sum(values)}, not 360")
+    if min(values) > 41.5 or max(values) < 48.5:
+        raise MonitorError(f"{path}: the spacings do not reach both ends of 41 to 49 degrees")
+    return values
+
+
+def tap_phases(spacings):
+    """Lag of each tap behind tap 0 in degrees."""
+    return [float(sum(spacings[:k])) for k in range(8)]
+
+
+def square_points(lag, period, edge, high, stop):
+    """PWL (time, value) of a square wave of 50 % duty that rises at lag + n period.
+
+    The wave is periodic from t = 0, so a run sees no start-up step.
+    """
+    if not (period > 0 and 0 < edge < period / 2 and stop > 0):
+        raise MonitorError("square wave needs 0 < edge < period / 2 and a positive stop")
+
+    def level(t):
+        phase = (t - lag) % period
+        if phase < edge / 2:
+            return high * (0.5 + phase / edge)
+        if phase < period / 2 - edge / 2:
+            return high
+        if phase < period / 2 + edge / 2:
+            return high * (0.5 - (phase - period / 2) / edge)
+        if phase < period - edge / 2:
+            return 0.0
+        return high * (phase - period + edge / 2) / edge
+
+    corners = []
+    first = int(np.floor((0 - lag) / period)) - 1
+    last = int(np.ceil((stop - lag) / period)) + 1
+    for n in range(first, last + 1):
+        start = lag + n * period
+        for offset in (-edge / 2, edge / 2, period / 2 - edge / 2, period / 2 + edge / 2):
+            time = start + offset
+            if 0 < time < stop:
+                corners.append(time)
+    times = [0.0] + sorted(corners) + [stop]
+    return [(time, level(time)) for time in times]
+
+
+def pwl_of_time(points):
+    return "pwl(time, " + ", ".join(f"{t:.6e}, {v:.6g}" for t, v in points) + ")"
+
+
+# ----------------------------------------------------------------------------
+# deck
+# ----------------------------------------------------------------------------
+
+def deck(setting, spacings, level=LEVEL):
+    """The sample's one netlist: taps, bias, controls and the monitor level.
+
+    Every run of a sample is a tran of this netlist in one process, so all
+    of them see the same devices and the same mismatch draw.
+    """
+    vdd = setting["vdd"]
+    phases = tap_phases(spacings)
+    lines = [f"* monitor bench, taps at {decks.F_TARGET / 1e9:.1f} GHz, spacings "
+             + " ".join(f"{value:g}" for value in spacings) + " degrees",
+             spice.prolog(setting),
+             f".include {level}",
+             "vdd vdd 0 {vdd}",
+             "",
+             "* bias, ib_mon into the monitor",
+             "vben bias_en_src 0 {vdd}",
+             "rben bias_en_src bias_en 1k",
+             "xbias vdd 0 bias_en ib0 ib1 ib2 ib3 ibuf icp imon bias"]
+    lines += [f"c{name} {name} 0 1f" for name in ("ib0", "ib1", "ib2", "ib3", "ibuf", "icp")]
+
+    # Ideal squares drive the tap inverter of cml2cmos, so every input sees a
+    # real source impedance and real edges. The inverter flips every tap alike.
+    # Each square is a table of time in a B source because the corners of a
+    # pwl source are breakpoints, and 32 of them a cycle add half the time points.
+    lines += ["", "* taps"]
+    for k, lag in enumerate(phases):
+        source_lag = (lag / 360 * PERIOD + PERIOD / 2) % PERIOD
+        points = square_points(source_lag, PERIOD, SOURCE_EDGE, vdd, RUN_LIMIT)
+        lines += [f"bsrc{k} src{k} 0 v = {pwl_of_time(points)}",
+                  f"xtn{k} in{k} src{k} 0 0 sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 nf=1 "
+                  "ad=1.015 as=1.015 pd=7.58 ps=7.58",
+                  f"xtp{k} in{k} src{k} vdd vdd sky130_fd_pr__pfet_01v8 w=8.5 l=0.15 nf=1 "
+                  "ad=2.465 as=2.465 pd=17.58 ps=17.58",
+                  f"xload{k} in{k} vdd 0 div_load",
+                  f"cwire{k} in{k} 0 {TAP_WIRE}"]
+
+    # logic outputs reach the monitor through 1 kohm
+    lines += ["", "* controls"]
+    for name in CONTROLS:
+        lines += [f"v{name} {name}_src 0 0", f"r{name} {name}_src {name} 1k"]
+    lines += [f"vclk clk_src 0 {clock_pulse(0, 1e-9)}",
+              "rclk clk_src clk 1k",
+              f"cq q 0 {Q_LOAD}",
+              "",
+              "* preset of the average, bench only",
+              f"vpreset_p preset_p 0 {vdd / 2:.4f}",
+              f"vpreset_n preset_n 0 {vdd / 2:.4f}",
+              f"vhold hold 0 pwl(0 {vdd} {HOLD:.4e} {vdd} {HOLD + 5e-12:.4e} 0)",
+              f"vreset reset 0 {reset_pulse(vdd)}",
+              "spreset_p avgp preset_p hold 0 preset_switch",
+              "spreset_n avgn preset_n hold 0 preset_switch",
+              "sreset_p avgp preset_p reset 0 preset_switch",
+              "sreset_n avgn preset_n reset 0 preset_switch",
+              f".model preset_switch sw vt={vdd / 2:.4f} vh=0 ron=0.1 roff=1e12",
+              "",
+              "xdut " + " ".join(TAPS) + " sel0 sel1 sel2 far swap "
+              + " ".join(f"d{bit}" for bit in range(8)) + " clk q imon en avgp avgn vdd 0 monitor",
+              ".option method=trap klu",
+              ".save " + " ".join(SAVE),
+              ".end", ""]
+    return "\n".join(lines)
+
+
+def reset_pulse(high):
+    return (f"pulse(0 {high:.6g} {FIRST_END + RESET_AT:.4e} 2e-12 2e-12 {RESET_WIDTH - 4e-12:.4e} "
+            f"{CYCLE:.4e})")
+
+
+def clock_pulse(high, delay):
+    return (f"pulse(0 {high:.6g} {delay:.4e} {CLOCK_EDGE:.4e} {CLOCK_EDGE:.4e} {CLOCK_HIGH:.4e} "
+            f"{CLOCK_PERIOD:.4e})")
+
+
+def control_levels(vdd, select, far, swap, code, enable=1):
+    levels = {"sel0": select & 1, "sel1": (select >> 1) & 1, "sel2": (select >> 2) & 1,
+              "far": far, "swap": swap, "en": enable}
+    levels.update({f"d{bit}": (code >> bit) & 1 for bit in range(8)})
+    return {name: vdd * value for name, value in levels.items()}
+
+
+# ----------------------------------------------------------------------------
+# ngspice session
+# ----------------------------------------------------------------------------
+
+class Session:
+    """One ngspice process in pipe mode that holds the sample's netlist.
+
+    Separate ngspice processes with the same header and seed do give the same
+    device parameters (the operating points of two runs of one deck agree to
+    the last digit), but only while their netlists list the same devices in
+    the same order, because the kit draws mismatch per instance as the
+    netlist is expanded. One process for the whole sample, with only alter
+    and tran between runs, keeps one draw by construction and reads the kit
+    and the standard cells once.
+    """
+
+    def __init__(self, text, folder, vdd):
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.vdd = vdd
+        (self.folder / ".spiceinit").write_text(spice.SPICEINIT)
+        (self.folder / "monitor.sp").write_text(text)
+        self.log = open(self.folder / "session.log", "w")
+        self.batches = 0
+        self.runs = 0
+        self.pairs = 0
+        self.decisions = 0
+        self.now = 0.0
+        self.dac = 0
+        self.window_start = None
+        self.clock_at = None
+        self.clocks = 0
+        self.process = subprocess.Popen(["ngspice", "-p", "monitor.sp"], cwd=self.folder,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                        stderr=subprocess.STDOUT, text=True, bufsize=1)
+        self.command(["set wr_singlescale", "set wr_vecnames"])
+
+    def command(self, lines):
+        """Send lines, return what ngspice printed until the batch's marker."""
+        if self.process is None:
+            raise spice.SimulationError("the ngspice session is closed")
+        self.batches += 1
+        marker = f"batch_done_{self.batches}"
+        try:
+            self.process.stdin.write("\n".join(list(lines) + [f"echo {marker}"]) + "\n")
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            raise spice.SimulationError("ngspice exited; see session.log") from None
+        printed = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                self.log.write("".join(printed))
+                self.log.flush()
+                raise spice.SimulationError("ngspice exited in the middle of a batch; see session.log")
+            if line.strip() == marker:
+                break
+            printed.append(line)
+        text = "".join(printed)
+        self.log.write(text)
+        self.log.flush()
+        fault = spice.FATAL.search(text) or spice.MEASURE_FAILED.search(text) or MISSING.search(text)
+        if fault:
+            raise spice.SimulationError(f"ngspice: {fault.group(0).strip()}")
+        return text
+
+    def _pulse(self, name, text):
+        return f"alter @{name}[pulse] = [ " + text[len("pulse("):-1] + " ]"
+
+    def _presets(self, preset):
+        return [f"alter vpreset_p dc = {preset[0]:.9f}", f"alter vpreset_n dc = {preset[1]:.9f}"]
+
+    def _code(self, code):
+        self.dac = code
+        return [f"alter vd{bit} dc = {self.vdd * ((code >> bit) & 1):.6g}" for bit in range(8)]
+
+    def _until(self, time, start=False):
+        self.now = time
+        return ["delete all", f"stop when time > {time:.6e}",
+                f"tran {STEP:.4e} {RUN_LIMIT:.4e} 0 {STEP:.4e}" if start else "resume"]
+
+    def _wave(self):
+        self.command([f"wrdata {WAVE} " + " ".join(SAVE)])
+        return spice.read_table(self.folder / WAVE)
+
+    def begin(self, preset, key, code):
+        """A new run for one setting, held at the preset, up to the end of its first window pair."""
+        self.runs += 1
+        self.pairs += 1
+        self.window_start = HOLD + GAP
+        self.clock_at = None
+        lines = self._presets(preset)
+        lines += [f"alter v{name} dc = {value:.6g}"
+                  for name, value in control_levels(self.vdd, *key, code).items()]
+        self.dac = code
+        lines += [self._pulse("vreset", reset_pulse(self.vdd)), self._pulse("vclk", clock_pulse(0, 1e-9))]
+        self.command(lines + self._until(FIRST_END, start=True))
+        return self._wave()
+
+    def preset_again(self, preset, code):
+        """The next window pair, started from another preset."""
+        self.pairs += 1
+        self.window_start = self.now + RESET_AT + RESET_WIDTH + GAP
+        self.command(self._presets(preset) + self._code(code) + self._until(self.now + CYCLE))
+        return self._wave()
+
+    def start_clock(self):
+        """No more presets; the comparator is clocked every CLOCK_PERIOD from now on."""
+        self.clock_at = self.now + CLOCK_DELAY
+        self.clocks = 0
+        self.command([self._pulse("vreset", reset_pulse(0)),
+                      self._pulse("vclk", clock_pulse(self.vdd, self.clock_at))])
+
+    def decision(self, code):
+        """q of the next clock with the DAC at code, set at least 0.45 ns before it."""
+        if self.clock_at is None:
+            raise MonitorError("the comparator clock has not been started")
+        self.decisions += 1
+        edge = self.clock_at + self.clocks * CLOCK_PERIOD
+        self.clocks += 1
+        lines = self._code(code) if code != self.dac else []
+        level = None
+        for read in (edge + READ_AFTER, edge + READ_AFTER + READ_AGAIN):
+            text = self.command(lines + self._until(read)
+                                + [f"meas tran q_level find v(q) at={read:.6e}"])
+            level = spice.measures(text, ["q_level"])["q_level"]
+            lines = []
+            # a decision at a small overdrive can take longer
+            if decide(level, self.vdd) is not None:
+                break
+        return level
+
+    def close(self, check=True):
+        if self.process is None:
+            return
+        process, self.process = self.process, None
+        try:
+            process.stdin.write("quit\n")
+            process.stdin.close()
+        except BrokenPipeError:
+            pass
+        process.stdout.read()
+        code = process.wait()
+        self.log.close()
+        if check and code != 0:
+            raise spice.SimulationError(f"ngspice ended with exit code {code}; see session.log")
+
+
+def decide(level, vdd):
+    """q as a bit, or None for a level between the rails."""
+    if level > 0.9 * vdd:
+        return 1
+    if level < 0.1 * vdd:
+        return 0
+    return None
+
+
+# ----------------------------------------------------------------------------
+# settled average
+# ----------------------------------------------------------------------------
+
+def window_mean(t, v, start, stop):
+    """Mean of the piecewise-linear v over [start, stop]."""
+    t, v = measure.waveform(t, v)
+    if not t[0] <= start < stop <= t[-1]:
+        raise measure.MeasureError(f"window {start}..{stop} lies outside the run")
+    inside = (t > start) & (t < stop)
+    grid = np.concatenate(([start], t[inside], [stop]))
+    values = np.interp(grid, t, v)
+    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(grid)) / (stop - start))
+
+
+def drift(wave, start, period=PERIOD, width=WINDOW):
+    """Rise of (avgp, avgn) over one whole cycle, in volts.
+
+    The two windows lie at the same phase of the taps, so the ripple
+    cancels and a settled average shows no rise.
+    """
+    t = wave["time"]
+    result = []
+    for node in ("avgp", "avgn"):
+        first = window_mean(t, wave[node], start, start + width)
+        second = window_mean(t, wave[node], start + period, start + period + width)
+        result.append(second - first)
+    return np.array(result)
+
+
+def jacobian(base, stepped, step):
+    """Drift per volt of preset on each node, from one base run and one run per stepped node."""
+    matrix = np.column_stack([(np.asarray(moved) - np.asarray(base)) / step for moved in stepped])
+    if not np.all(np.isfinite(matrix)) or abs(np.linalg.det(matrix)) < 1e-12:
+        raise MonitorError("the average does not respond to its preset")
+    return matrix
+
+
+def newton_step(preset, rise, matrix):
+    """Preset at which the affine drift vanishes."""
+    return np.asarray(preset, dtype=float) - np.linalg.solve(matrix, np.asarray(rise, dtype=float))
+
+
+def secant_update(matrix, step, change):
+    """Broyden's update of the drift map from one more pair of runs."""
+    step = np.asarray(step, dtype=float)
+    change = np.asarray(change, dtype=float)
+    size = float(step @ step)
+    if size == 0:
+        return matrix
+    return matrix + np.outer(change - matrix @ step, step) / size
+
+
+def start_offset(rise, matrix):
+    """How far a preset lies from the settled average, per node, in volts."""
+    return -np.linalg.solve(matrix, np.asarray(rise, dtype=float))
+
+
+def edge_phases(t, waves, level, start, stop, period):
+    """Phase in degrees of each wave's 50 % crossings against the period.
+
+    Rising and falling crossings weigh equally (a falling one half a period
+    late), so a spacing is the mean of the two edges' spacings. Returns one
+    phasor per wave, to be summed over runs.
+    """
+    sums = []
+    for index, wave in enumerate(waves):
+        rising = measure.crossings(t, wave, level, "rise")
+        falling = measure.crossings(t, wave, level, "fall")
+        rising = rising[(rising >= start) & (rising <= stop)]
+        falling = falling[(falling >= start) & (falling <= stop)]
+        if rising.size == 0 or falling.size == 0:
+            raise measure.MeasureError(f"wave {index} has no rising or no falling edge in the window")
+        sums.append(np.mean(np.exp(2j * np.pi * rising / period))
+                    + np.mean(np.exp(2j * np.pi * (falling - period / 2) / period)))
+    return np.array(sums)
+
+
+def pooled_spacings(phasors):
+    """Adjacent spacings in degrees from the runs' phasors, tap k+1 lagging tap k."""
+    phases = np.degrees(np.angle(np.sum(np.atleast_2d(phasors), axis=0)))
+    return np.mod(np.roll(phases, -1) - phases, 360.0)
+
+
+def differential_lsb(starts):
+    """Volts of (avgp - avgn) for one LSB of the model window, from the settled averages.
+
+    starts maps (select, far, swap) to the settled (avgp, avgn). The mean of
+    the far pairs lies exactly 45 degrees above that of the near pairs,
+    because the spacings sum to 360.
+    """
+    near = [start[0] - start[1] for key, start in starts.items() if key[1] == 0]
+    far = [start[0] - start[1] for key, start in starts.items() if key[1] == 1]
+    if len(near) != 16 or len(far) != 16:
+        raise MonitorError("16 near and 16 far settings are needed")
+    slope = (np.mean(far) - np.mean(near)) / 45.0
+    if not np.isfinite(slope) or slope <= 0:
+        raise MonitorError(f"the average falls or stays flat from near to far pairs ({slope:.3g} V/deg)")
+    return slope / CODES_PER_DEG
+
+
+# ----------------------------------------------------------------------------
+# one read
+# ----------------------------------------------------------------------------
+
+def pair_angle(spacings, key):
+    select, far, _ = key
+    return spacings[select] + (spacings[(select + 1) % 8] if far else 0.0)
+
+
+class Bracket:
+    """Comparator answers of one setting, from decisions on each side of the flip.
+
+    Codes up to low answered 1 and codes from high on answered 0 on
+    transistors, with high = low + 1. Any other code is answered from the
+    DAC's monotonic transfer.
+    """
+
+    def __init__(self):
+        self.probes = {}
+
+    def add(self, code, answer):
+        self.probes[int(code)] = int(answer)
+        ones = [c for c, q in self.probes.items() if q == 1]
+        zeros = [c for c, q in self.probes.items() if q == 0]
+        if ones and zeros and max(ones) > min(zeros):
+            raise MonitorError(f"q is 1 at code {max(ones)} but 0 at code {min(zeros)}: "
+                               "the decisions are not monotonic")
+
+    @property
+    def low(self):
+        ones = [c for c, q in self.probes.items() if q == 1]
+        return max(ones) if ones else (-1 if 0 in self.probes else None)
+
+    @property
+    def high(self):
+        zeros = [c for c, q in self.probes.items() if q == 0]
+        return min(zeros) if zeros else (256 if 255 in self.probes else None)
+
+    @property
+    def closed(self):
+        return self.low is not None and self.high is not None and self.high == self.low + 1
+
+    def next_code(self, stride):
+        low, high = self.low, self.high
+        if low is not None and high is not None:
+            return (low + high) // 2
+        if high is None:
+            return min(low + stride, 255)
+        return max(high - stride, 0)
+
+    def answer(self, code):
+        """(q, simulated) for a code; raises where the bracket says nothing."""
+        if not self.closed:
+            raise MonitorError("the bracket is open")
+        if code <= self.low:
+            return 1, code in self.probes
+        if code >= self.high:
+            return 0, code in self.probes
+        raise MonitorError(f"code {code} lies inside the bracket {self.low}..{self.high}")
+
+
+class Reader:
+    """Settled average and comparator bracket of each of the 32 settings.
+
+    Each setting is one run. The average is an RC filter, so its drift over
+    a whole cycle is affine in the preset. The first window pair of a run
+    measures the drift at a predicted preset, a Newton step gives the next
+    preset, and its window pair confirms it. The comparator is then clocked
+    from the settled average until two adjacent codes decide differently.
+    The first run also steps each node once, which gives the map.
+    """
+
+    def __init__(self, session, spacings, vdd):
+        self.session = session
+        self.spacings = spacings
+        self.vdd = vdd
+        self.matrix = None
+        self.settled = {}
+        self.offsets = {}
+        self.steps = {}
+        self.drifts = {}
+        self.brackets = {}
+        self.taps = []
+
+    def predict_preset(self, key):
+        done = list(self.settled)
+        if not done:
+            return np.array([self.vdd / 2, self.vdd / 2])
+        angles = np.array([pair_angle(self.spacings, other) for other in done])
+        presets = np.array([self.settled[other] for other in done])
+        if np.ptp(angles) < 1.0:
+            return presets[-1].copy()
+        fits = [np.polyfit(angles, presets[:, node], 1) for node in range(2)]
+        return np.array([np.polyval(fit, pair_angle(self.spacings, key)) for fit in fits])
+
+    def predict_code(self, key, preset):
+        done = [other for other in self.brackets if other in self.settled]
+        if not done:
+            return 128
+        thresholds = np.array([self.brackets[other].low + 0.5 for other in done])
+        differences = np.array([self.settled[other][0] - self.settled[other][1] for other in done])
+        difference = preset[0] - preset[1]
+        if len(done) >= 2 and np.ptp(differences) > 1e-3:
+            fit = np.polyfit(differences, thresholds, 1)
+            threshold = np.polyval(fit, difference)
+        else:
+            angles = [pair_angle(self.spacings, other) for other in done]
+            threshold = thresholds[-1] + (pair_angle(self.spacings, key) - angles[-1]) * CODES_PER_DEG
+        return int(np.clip(np.round(threshold - 0.5), 0, 255))
+
+    def _pair(self, preset, code):
+        wave = self.session.preset_again(preset, code)
+        return wave, drift(wave, self.session.window_start)
+
+    def read(self, key):
+        """One run: settle the average by Newton steps, then clock the comparator."""
+        session = self.session
+        preset = self.predict_preset(key)
+        code = self.predict_code(key, preset)
+        wave = session.begin(preset, key, code)
+        rise = drift(wave, session.window_start)
+
+        if self.matrix is None:
+            stepped = []
+            for node in range(2):
+                moved = np.array(preset, dtype=float)
+                moved[node] += TRIAL_STEP
+                wave, moved_rise = self._pair(moved, code)
+                stepped.append(moved_rise)
+            self.matrix = jacobian(rise, stepped, TRIAL_STEP)
+            preset, rise = moved, stepped[-1]
+
+        # A one-cycle drift carries a few uV of integration noise, which is
+        # worth about 0.6 mV of preset, so the steps stop at NEWTON_LIMIT and
+        # the last pair must show a drift below TOLERANCE_LSB.
+        offset = start_offset(rise, self.matrix)
+        steps = 0
+        while abs(offset[0] - offset[1]) > TOLERANCE_V and steps < NEWTON_LIMIT:
+            steps += 1
+            target = newton_step(preset, rise, self.matrix)
+            code = self.predict_code(key, target)
+            wave, target_rise = self._pair(target, code)
+            if np.max(np.abs(target - preset)) > SECANT_MIN:
+                self.matrix = secant_update(self.matrix, target - preset, target_rise - rise)
+            preset, rise = target, target_rise
+            offset = start_offset(rise, self.matrix)
+        self.drifts[key] = rise
+        self.settled[key], self.offsets[key], self.steps[key] = preset, offset, steps
+        self.taps.append(edge_phases(wave["time"], [wave[name] for name in TAPS], self.vdd / 2,
+                                     HOLD, session.now, PERIOD))
+
+        session.start_clock()
+        bracket = Bracket()
+        # with no read done yet the first code is a guess, so the search halves from it
+        stride = 1 if self.brackets else 64
+        for _ in range(DECISION_LIMIT):
+            level = session.decision(code)
+            answer = decide(level, self.vdd)
+            if answer is None:
+                raise MonitorError(f"setting {key}, code {code}: q at {level:.3f} V, no decision")
+            bracket.add(code, answer)
+            if bracket.closed:
+                break
+            code = bracket.next_code(stride)
+            stride *= 2
+        else:
+            raise MonitorError(f"setting {key}: no bracket after {DECISION_LIMIT} decisions")
+        self.brackets[key] = bracket
+        return bracket
+
+
+# ----------------------------------------------------------------------------
+# results
+# ----------------------------------------------------------------------------
+
+def to_degrees(raw):
+    """A MON_DEV register, two's complement in 1/256 degree."""
+    if not 0 <= raw <= 0xFFFF:
+        raise MonitorError(f"register value {raw} is not 16 bits")
+    return (raw - 0x10000 if raw & 0x8000 else raw) / 256
+
+
+def readings(raw_deviations):
+    if len(raw_deviations) != 8:
+        raise MonitorError(f"{len(raw_deviations)} deviations, eight needed")
+    return np.array([45.0 + to_degrees(raw) for raw in raw_deviations])
+
+
+def reading_error(reading, measured):
+    reading = np.asarray(reading, dtype=float)
+    measured = np.asarray(measured, dtype=float)
+    if reading.shape != (8,) or measured.shape != (8,):
+        raise MonitorError("eight readings and eight measured spacings are needed")
+    if not (np.all(np.isfinite(reading)) and np.all(np.isfinite(measured))):
+        raise MonitorError("a reading or a measured spacing is not finite")
+    return float(np.max(np.abs(reading - measured)))
+
+
+def write_reads(path, rows):
+    columns = ["read", "sel", "far", "swap", "avgp_v", "avgn_v", "offset_lsb", "newton_steps",
+               "simulated", "bracket", "trials", "code"]
+    with open(path, "w", newline="") as stream:
+        writer = csv.writer(stream)
+        writer.writerow(columns)
+        for row in rows:
+            writer.writerow([row[column] for column in columns])
+
+
+def write_readings(path, spacings, measured, reading):
+    with open(path, "w", newline="") as stream:
+        writer = csv.writer(stream)
+        writer.writerow(["pair", "set_deg", "measured_deg", "reading_deg", "error_deg"])
+        for k in range(8):
+            writer.writerow([k, f"{spacings[k]:.4f}", f"{measured[k]:.4f}", f"{reading[k]:.4f}",
+                             f"{reading[k] - measured[k]:.4f}"])
+
+
+def plot(measured, reading, title, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    figure, axis = plt.subplots(figsize=(6, 5))
+    axis.plot([41, 49], [41, 49], color="0.5", lw=1, label="ideal")
+    axis.plot(measured, reading, "o", color="C0", label="reading")
+    for k, (x, y) in enumerate(zip(measured, reading)):
+        axis.annotate(f"{k}", (x, y), textcoords="offset points", xytext=(5, -10), fontsize=8)
+    axis.set_xlim(40.5, 49.5)
+    axis.set_ylim(40.5, 49.5)
+    axis.set_xlabel("spacing measured at the monitor inputs (deg)")
+    axis.set_ylabel("monitor reading, 45 + deviation (deg)")
+    axis.set_title(title, fontsize=9)
+    axis.grid(alpha=0.3)
+    axis.legend(loc="upper left", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+    plt.close(figure)
+
+
+# ----------------------------------------------------------------------------
+# bench
+# ----------------------------------------------------------------------------
+
+def key_name(key):
+    return "{}.{}.{}".format(*key)
+
+
+def run_logic(job, folder):
+    """The cocotb reading on Icarus; returns the results that the test wrote."""
+    folder = Path(folder).resolve()
+    job_path = folder / "job.json"
+    results = folder / "results.json"
+    job["results"] = str(results)
+    job_path.write_text(json.dumps(job, indent=1))
+    if results.exists():
+        results.unlink()
+    get_runner = logicbench.tools()
+    build_dir = logicbench.build(folder)
+    env = {"MONITOR_JOB": str(job_path),
+           "COCOTB_RANDOM_SEED": "1",
+           "OPENBLAS_NUM_THREADS": "1",
+           "OMP_NUM_THREADS": "1"}
+    log = folder / "logic.log"
+    try:
+        get_runner("icarus").test(test_module="elementring.monitor_cocotb", hdl_toplevel=logicbench.TOP,
+                                  hdl_toplevel_lang="verilog", build_dir=build_dir,
+                                  test_dir=folder / "logic", extra_env=env, seed=1,
+                                  results_xml=str(folder / "cocotb.xml"), log_file=log)
+    except (RuntimeError, SystemExit) as failure:
+        raise MonitorError(f"the logic simulation failed ({failure}); see {log}") from None
+    if not results.exists():
+        raise MonitorError(f"the cocotb test wrote no results; see {log}")
+    data = json.loads(results.read_text())
+    if data.get("error"):
+        raise MonitorError(f"the reading failed: {data['error']}")
+    return data
+
+
+def analog(setting, spacings, level, folder):
+    """Settled averages, brackets and tap phases of the 32 settings, in one ngspice process."""
+    session = Session(deck(setting, spacings, level), folder / "spice", setting["vdd"])
+    try:
+        reader = Reader(session, spacings, setting["vdd"])
+        for key in SETTINGS:
+            reader.read(key)
+    except BaseException:
+        session.close(check=False)
+        raise
+    session.close()
+    return reader, session
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="spacing monitor bench")
+    parser.add_argument("--workers", type=int, default=1, choices=[1],
+                        help="a sample runs in one ngspice process")
+    parser.add_argument("--level", default=str(LEVEL), help="monitor level file")
+    parser.add_argument("--case", default=str(CASE))
+    options = parser.parse_args(argv)
+
+    try:
+        setting = spice.corner()
+        spacings = load_spacings(options.case)
+        level = Path(options.level).resolve()
+        if not level.is_file():
+            raise MonitorError(f"no monitor level at {level}")
+        folder = setting["dir"]
+        folder.mkdir(parents=True, exist_ok=True)
+
+        reader, session = analog(setting, spacings, level, folder)
+        measured = pooled_spacings(reader.taps)
+        per_run = np.array([pooled_spacings(phasors) for phasors in reader.taps])
+        lsb = differential_lsb(reader.settled)
+        offsets = {key: abs(offset[0] - offset[1]) / lsb for key, offset in reader.offsets.items()}
+        drifts = {key: abs(rise[0] - rise[1]) / lsb for key, rise in reader.drifts.items()}
+        if max(drifts.values()) > TOLERANCE_LSB:
+            raise MonitorError(f"the average drifts {max(drifts.values()):.3f} LSB a cycle from a preset")
+
+        job = {"brackets": {key_name(key): bracket.probes for key, bracket in reader.brackets.items()}}
+        data = run_logic(job, folder)
+
+        reading = readings(data["deviations_raw"])
+        error = reading_error(reading, measured)
+        spread = float(np.max(np.abs(measured - np.asarray(spacings))))
+
+        rows = []
+        for index, read in enumerate(data["reads"]):
+            key = tuple(read["key"])
+            bracket = reader.brackets[key]
+            rows.append({"read": index, "sel": key[0], "far": key[1], "swap": key[2],
+                         "avgp_v": f"{reader.settled[key][0]:.7f}", "avgn_v": f"{reader.settled[key][1]:.7f}",
+                         "offset_lsb": f"{offsets[key]:.4f}", "newton_steps": reader.steps[key],
+                         "simulated": " ".join(f"{code}:{q}" for code, q in sorted(bracket.probes.items())),
+                         "bracket": f"{bracket.low}/{bracket.high}",
+                         "trials": " ".join(f"{code}:{q}" for code, q in read["trials"]),
+                         "code": read["code"]})
+        write_reads(folder / "monitor_reads.csv", rows)
+        write_readings(folder / "monitor_readings.csv", spacings, measured, reading)
+        seed = os.environ.get("SIGNOFF_SEED")
+        sample = f"mismatch sample {seed}" if seed else "no mismatch"
+        plot(measured, reading, f"monitor transfer at {setting['name']}, {sample}",
+             folder / "monitor_transfer.png")
+    except (MonitorError, spice.SimulationError, measure.MeasureError, logicbench.LogicBenchError,
+            OSError, KeyError, ValueError) as failure:
+        print(f"monitor bench cannot run: {failure}", file=sys.stderr)
+        return 2
+
+    print("#   pair      set   measured  reading    error")
+    for k in range(8):
+        print(f"#   {k:>4} {spacings[k]:8.3f} {measured[k]:10.3f} {reading[k]:8.3f} "
+              f"{reading[k] - measured[k]:8.3f}")
+    print(f"# taps measured over {len(reader.taps)} runs, largest spread between runs "
+          f"{float(np.max(np.ptp(per_run, axis=0))):.4f} deg")
+    print(f"# presets: drift at most {max(drifts.values()):.4f} LSB a cycle, estimated offset from the "
+          f"settled average at most {max(offsets.values()):.4f} LSB (LSB {lsb * 1e3:.4f} mV of avgp - avgn)")
+    print(f"reading_err_deg = {error:.4f}")
+    print(f"spacing_err_max_deg = {spread:.4f}")
+    print(f"decks = {session.runs}")
+    print(f"window_pairs = {session.pairs}")
+    print(f"decisions = {session.decisions}")
+    print(f"decisions_simulated = {data['simulated']}")
+    print(f"decisions_inferred = {data['inferred']}")
+    print(f"cpu_s = {spice.cpu_seconds():.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
