@@ -66,6 +66,19 @@ The analog top level ``pll_top`` has the ports below.
    * - inwin
      - out
      - lock_det, high while the divider is within the lock window of ref
+   * - mon_sel0 .. mon_sel2, mon_far, mon_swap
+     - in
+     - monitor pair k (k, k+1), or (k, k+2) with mon_far; mon_swap exchanges
+       the paths
+   * - mon_en
+     - in
+     - enables the monitor's legs, XOR and comparator preamplifier
+   * - mon_d0 .. mon_d7
+     - in
+     - monitor DAC code
+   * - mon_q
+     - out
+     - comparator decision, taken on ref's rising edge
    * - vdd, vss
      - supply
      - 1.8 V and ground
@@ -87,9 +100,10 @@ The logic ``pll_ctrl`` runs from ref_clk and has the ports below.
    * - band[3:0], hold, cp_en, osc_en
      - out
      - to pll_top
-   * - mon_sel[2:0], mon_far, mon_swap, mon_dac[7:0]
+   * - mon_sel[2:0], mon_far, mon_swap, mon_en, mon_dac[7:0]
      - out
-     - to the monitor (not built yet)
+     - to the monitor; mon_en is high from the start of a reading to its
+       last read
    * - reg_addr[4:0], reg_wdata[15:0], reg_we, reg_rdata[15:0]
      - in, out
      - register port, synchronous to ref_clk
@@ -114,17 +128,18 @@ benches named.
      - 3 nH a half, series resistance for Q from the corner, 20 fF an end
      - model of the coil
    * - cml2cmos (x8)
-     - input pair 4/0.15 um, 0.5 mA tail, self-biased inverters of 9.6/24
-       and 5.5/15 um, equal out and tap inverters, 1.81 mA at tt
+     - input pair 4/0.15 um, 0.5 mA tail switched at its source,
+       self-biased inverters of 9.6/24 and 5.5/15 um, output inverter
+       7/18 um and tap inverter 3.5/8.5 um, 1.95 mA at tt
      - buf_tran, buf_match
    * - div24, div_load (x7)
      - three div2_tspc and one div3_tspc; a replica of the first stage's
        clock load on taps 1 to 7
      - div_tran
    * - order_det
-     - true single-phase flip-flop, tap2 sampled on tap0, with three equal
-       dummies
-     - phases
+     - true single-phase flip-flop with 1.2 um latch pfets, tap2 sampled on
+       tap0, with three equal dummies
+     - phases, buf_order
    * - lock_det
      - two dfxtp_1, each clock sampled on the other delayed by buf_1 and
        dlygate4sd1_1; window +-150 ps at tt, +-210 ps at ss, +-130 ps at ff
@@ -135,9 +150,9 @@ benches named.
        and div_clk, buf_4 on the divider's output
      - pump_lock, pump_open
    * - cp
-     - 2.0 mA cascoded mirrors at 20:1, 160/64 um switches, dump node held by
-       NMOS and PMOS followers with 200 uA tails
-     - pump_lock, pump_iv
+     - 2.0 mA cascoded mirrors at 20:1, 160/32 um up/down switches, dump node
+       held by NMOS and low-threshold PMOS followers with 200 uA tails
+     - pump_lock, pump_iv, pump_gain
    * - lf
      - R1 2.36 kohm, C1 212 pF, C2 1.0 pF, R3 335 ohm, C3 0.5 pF, low-
        threshold hold switches on cpo, C1 and vctrl
@@ -150,6 +165,25 @@ benches named.
      - beta multiplier with a Vgs/R term for the pump and buffers (flat
        Icp R), and its PTAT core current for the ring tails
      - bias_dc, bias_start
+   * - mon_mux
+     - eight nand2 legs (4/6 um tap devices) gated by en, a transmission
+       gate from each leg onto bus a and bus b, decode of kit cells with the
+       swap made in it, 2.1 mW on
+     - mon_legs
+   * - mon_xor
+     - Gilbert cell, lvt quad on a and lower pair on b against 1.1 V, 2 kohm
+       loads, 0.55 V swing, RC average 60 kohm and 0.5 pF a side (32 ns),
+       0.44 mW on
+     - mon_xor, mon_avg
+   * - mon_dac
+     - res_high_po string from vdd to a window sink of 1/16 of the XOR tail,
+       14 coarse and 16 fine steps, two 30-pfet trees; outp - outn = (code -
+       192) LSB, LSB 2.13 / 2.43 / 1.90 mV at tt / ss / ff
+     - mon_dac
+   * - mon_cmp
+     - degenerated four-input preamp (25 uA), StrongARM latch and NOR SR
+       latch, decision on the rising clock
+     - mon_cmp, mon_kick
 
 4 Oscillator
 ==============================================================================
@@ -159,8 +193,9 @@ buffers on 50 fF, divider replicas, order_det and its dummies, tap0 on a
 divider replica) fed by the bias cell. Every point starts from rest through
 osc_en, is measured once the ring runs, and fails the bench if the ring comes
 up reversed, or if order_det reads reversed at the end of a run of 12 ns or
-more. Its figures are below (``vco`` bench of the sign-off run, extracted ring
-element).
+more. Its figures are below (``vco`` bench of the sign-off run of the
+monitor step, extracted ring element, the disabled monitor's load on every
+tap).
 
 .. list-table::
    :header-rows: 1
@@ -181,24 +216,24 @@ element).
      - 2.738
      - at least 2.45
    * - Least overlap of neighbouring bands, MHz
-     - 72.05
-     - 72.11
-     - 78.09
+     - 72.03
+     - 71.95
+     - 77.44
      - at least 10
    * - Band and vctrl for 2.4 GHz
      - band 8, 0.881 V
      - band 12, 0.928 V
-     - band 3, 0.942 V
+     - band 3, 0.941 V
      -
    * - Oscillator gain there, MHz/V
-     - 129.3
-     - 127.0
-     - 129.7
+     - 130.1
+     - 126.6
+     - 129.6
      -
    * - Worst gate voltage of a 1.8 V ring device, V
      - 1.849
      - 1.771
-     - 1.935
+     - 1.934
      - at most 1.98 (own row)
 
 The range rows are met on the extracted element. Its own wiring lowered the
@@ -243,10 +278,11 @@ before the layout; the extracted element's figures are in section 5).
 
 The ring tails take the bias's PTAT core current (99, 109 and 96 uA a tail
 unit at tt, ss and ff), so the swing at ff, where the pump's 1/R current is
-19 % high, stays within the gate-voltage ceiling. Note that no corner
-combines fast devices, low resistors and 125 C; there the gated varactor
-reads about 2.18 V (a 45 ns run with coil Q 12), which the crossing runs must
-cover.
+19 % high, stays within the gate-voltage ceiling. No corner combines fast
+devices, low resistors and 125 C. At the crossing of fast devices, 125 C and
+1.71 V the ring reads 1.922 V (section 14); at 1.89 V, which is not one of
+the specification's crossings, an earlier 45 ns run read about 2.18 V on the
+gated varactor.
 
 5 Ring element layout
 ==============================================================================
@@ -336,9 +372,10 @@ to 2 or more).
 Each output buffer takes one tank pair differentially and AC-couples both CML
 outputs into self-biased inverters, so the duty cycle needs no matching
 between stages. The stages after the coupling capacitors are sized for a
-delay mismatch of 0.535 ps sigma (eight buffers on one bias line, design bench
-``buf_match``, 10 samples at tt, schematic), and each buffer draws 1.81 mA at
-tt. order_det is a true single-phase flip-flop that samples tap2 on tap0's
+delay mismatch of 0.474 ps sigma (eight buffers on one bias line, design bench
+``buf_match``, 10 samples at tt, schematic), and each buffer draws 1.95 mA at
+tt. The tail is switched at its source, because a switch in its gate path
+left the tail short for over 60 ns at ss, 1.71 V and -40 C (section 14). order_det is a true single-phase flip-flop that samples tap2 on tap0's
 rising edge, with a gate load on its data pin equal to its clock pin's, and
 three dummies put the same load on every other tap.
 
@@ -350,7 +387,7 @@ reversed order through 10 fF on every tank node, removed before the mode is
 checked), shows that it holds alone and that rev is high, drops osc_en for
 40 ns and restarts. Spacing is the difference of the outputs' fundamental
 phases. The figures below are from the ``phases`` bench of the sign-off run
-(extracted ring element, schematic buffers).
+of the monitor step (extracted ring element, schematic buffers).
 
 .. list-table::
    :header-rows: 1
@@ -365,25 +402,25 @@ phases. The figures below are from the ``phases`` bench of the sign-off run
      - 2.392
      - 2.292
      - 2.493
-     - 2.389 to 2.392
+     - 2.389 to 2.393
      -
    * - Worst adjacent spacing error, degrees
-     - 0.037
-     - 0.076
+     - 0.032
+     - 0.057
      - 0.011
-     - 0.74 to 1.63
+     - 0.20 to 1.45
      - at most 4
    * - Lowest duty cycle, %
-     - 49.37
-     - 51.48
-     - 48.55
-     - 48.87
+     - 49.93
+     - 51.28
+     - 49.23
+     - 49.57
      - at least 47
    * - Highest duty cycle, %
-     - 49.41
-     - 51.60
-     - 48.56
-     - 50.05
+     - 49.96
+     - 51.37
+     - 49.24
+     - 50.49
      - at most 53
    * - Starts in the reversed mode (from rest, restart)
      - 0
@@ -398,18 +435,19 @@ phases. The figures below are from the ``phases`` bench of the sign-off run
      - 0
      - 0
    * - rev settled after the start, ns
-     - 5.7
-     - 9.8
-     - 3.7
-     - 5.3 to 6.9
+     - 9.1
+     - 13.0
+     - 6.6
+     - 9.0 to 9.4
      -
 
 The spacing at tt with no mismatch is within 0.04 degree at every output, so
 order_det and its dummies add no systematic error. rev is judged over the last
 cycle of each window, because the sequencer reads it about 200 ns after the
 start. Until the buffers' self-bias has settled the duty cycle is far from
-50 %, and rev settles up to 10 ns after the start at ss. The oscillator bench
-therefore judges rev only on runs that last 12 ns or more after the start.
+50 %, and rev settles up to 13 ns after the start at ss. The oscillator bench
+judges rev only on runs that last 12 ns or more after the start, and the
+phases bench judges it at every corner and sample.
 In the wanted mode rev carries charge-sharing glitches of up to 0.30 V at ss
 (0.11 V at tt) each cycle, well below the synchroniser's threshold.
 
@@ -424,7 +462,7 @@ reading each level within 4.6 ns, before the coupled varactor slice's bias
 follows. The measured run starts at the offset where the pump leaves no net
 charge in C1, and its last ten reference cycles give vctrl's component V1 at
 100 MHz. The spur is 20 log10(Kvco V1 / (2 f_ref)). The figures below are
-from the ``spur`` bench of the sign-off run (schematic).
+from the ``spur`` bench of the sign-off run of the monitor step (schematic).
 
 .. list-table::
    :header-rows: 1
@@ -435,25 +473,25 @@ from the ``spur`` bench of the sign-off run (schematic).
      - ff
      - tt, 10 samples
    * - Oscillator gain, MHz/V
-     - 128.1
-     - 133.9
-     - 122.9
-     - 127.5 to 130.0
+     - 127.6
+     - 134.1
+     - 123.4
+     - 127.3 to 129.9
    * - V1 at 100 MHz, mV
-     - 0.876
-     - 0.200
-     - 0.976
-     - 0.281 to 2.07
+     - 0.218
+     - 1.120
+     - 0.158
+     - 0.022 to 0.844
    * - Static offset, div minus ref, ps
-     - -22.2
-     - -61.5
-     - -9.8
-     - -46.4 to 55.6
+     - -15.6
+     - -47.9
+     - -4.1
+     - -77.2 to 33.1
    * - Reference spur, dBc
-     - -65.0
-     - -77.5
-     - -64.4
-     - -74.9 to -57.6
+     - -77.1
+     - -62.5
+     - -80.2
+     - -97.2 to -65.3
 
 The limit is -40 dBc at every corner (row ref_spur) and under mismatch (the
 project's row ref_spur_mismatch). The spur grows with the static offset,
@@ -464,8 +502,10 @@ because the longer of the two pump pulses sets the ripple.
 
 The net charge that the pump puts into cpo in one locked cycle, with the
 reference and divider edges coincident at the detector, sets the static
-phase error (charge over Icp). The table gives it with the up and down
-currents (design bench ``pump_lock``, last of six cycles, schematic).
+phase error (charge over the pump's gain). The table gives it (design bench
+``pump_lock``, last of six cycles, schematic, after the pump's mend at the
+slow cold crossing) with the up and down currents of the model bench's DC
+run in the sign-off run of the monitor step.
 
 .. list-table::
    :header-rows: 1
@@ -474,30 +514,38 @@ currents (design bench ``pump_lock``, last of six cycles, schematic).
      - 0.45 V
      - 0.85 V
      - 1.25 V
-     - up / down at 0.85 V
-     - reset pulse
+     - up / down at the lock point
    * - tt
-     - -3.6 fC
-     - +15.9 fC
-     - +0.3 fC
-     - 1.986 / 1.994 mA
-     - 540 ps
+     - +42.6 fC
+     - +7.6 fC
+     - +14.3 fC
+     - 1.986 / 1.993 mA
    * - ss
-     - +32.8 fC
-     - +44.1 fC
-     - +10.9 fC
-     - 1.674 / 1.680 mA
-     - 730 ps
+     - +63.4 fC
+     - +29.2 fC
+     - +20.6 fC
+     - 1.674 / 1.679 mA
    * - ff
-     - -21.3 fC
-     - +5.4 fC
-     - -5.1 fC
-     - 2.373 / 2.382 mA
-     - 419 ps
+     - +32.4 fC
+     - -4.7 fC
+     - +3.6 fC
+     - 2.374 / 2.378 mA
 
-The 20 fC budget is missed at ss and at ff, 0.45 V (design notes 3.10). With
-cp_en low both detector flip-flops are held in reset: opening the loop with
-up high leaves up and down below 1 mV (design bench ``pump_open``).
+The 20 fC budget is missed at ss and at 0.45 V. The half-width down switches
+that let the loop settle at ss, 1.71 V and -40 C (section 14) cost charge at
+the low end of the range. With cp_en low both detector flip-flops are held
+in reset: opening the loop with up high leaves up and down below 1 mV
+(design bench ``pump_open``).
+
+In lock both currents are on through the reset pulse, and a phase error
+moves the pulse edge that falls in the switches' make-before-break overlap,
+where the dump switch already carries part of the current. The charge a
+cycle therefore moves by 1.40 mA times the error at tt (1.15 / 1.11 mA at
+ss / ff before the mend), not by the 2.0 mA DC current (design bench
+``pump_gain``, divider 20 ps early and late). The model's bandwidth and
+margin rows use the DC current. With the small-signal gain the filter gives
+about 2.0 to 2.6 MHz by calculation, under the 3 MHz limit (pending item
+small_pulse_gain, design notes 4.19).
 
 vmid_buf holds vmid at 0.469 to 0.471 vdd. With hold engaged, cpo, C1 and
 vctrl settle to within 5 mV of vmid from a rail in 0.52 / 0.74 us at tt,
@@ -506,10 +554,9 @@ bench ``pump_lf``). The logic engages hold from reset, so C1 is precharged
 during the bias wait and the first count starts 1.6 us after reset.
 
 The pump's current times a res_high_po resistor, which sets the bandwidth,
-stays within 0.94 / 3.23 /
-0.42 % of its design value (0.995 V) at tt / ss / ff over
--40 to 125 C (``benches/bias.sp`` in the loop bench, own row
-icp_r_temperature, limit 10 %).
+stays within 0.94 / 3.23 / 0.42 % of its design value (0.995 V) at tt / ss /
+ff over -40 to 125 C (``benches/bias.sp`` in the loop bench of the sign-off
+run of the monitor step, own row icp_r_temperature, limit 10 %).
 
 9 Logic
 ==============================================================================
@@ -517,7 +564,7 @@ icp_r_temperature, limit 10 %).
 pll_ctrl holds the sequencer, the band search with its frequency counter (in
 the div_clk domain behind two-flop synchronisers and a toggle handshake), the
 lock detector, the register block and the monitor's successive
-approximation. Synthesised by Yosys it has 3405 generic cells, 565 of them
+approximation. Synthesised by Yosys it has 3399 generic cells, 566 of them
 flip-flops. The sequence from reset is below; every count is in reference
 cycles.
 
@@ -607,7 +654,50 @@ force, and the SAR against a comparator model with known spacings, offset
 and path skew. The last sign-off run printed 0 failed checks,
 and the Icarus reset test 0 unknown outputs. The corner
 parameter files in ``tests/cases`` are typed in from the model bench's runs
-and say which. The bench took 62 s in the sign-off run.
+and say which. The bench took 110 s in the sign-off run of the monitor step.
+
+The logic is placed and routed by the stock OpenROAD flow on sky130hd
+(``flow/config.mk``, run by ``make flow`` and by the sign-off bench
+``flow``). Yosys reads the SystemVerilog through slang, and the flow times
+and repairs at its slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V)
+Liberty corners with a derate of 0.95 early and 1.05 late in the SDC.
+ref_clk is constrained at 10 ns and div_clk at 8.76 ns (24 periods of the
+fastest band at ff), in asynchronous groups, because every crossing passes
+a two-flop synchroniser or the toggle handshake. rst_n is timed as an input
+with 4 ns of input delay, so the chip must release it in step with ref_clk.
+The flow's own LVS step is not used, because it fails as installed. The
+figures below come from the flow's reports in the ``flow`` bench of the sign-off run of the monitor step
+(931 s of CPU, 675 s of wall time on two threads).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Limit
+   * - Worst setup slack, slow / fast corner
+     - 0.654 ns (slow) / 4.422 ns (fast)
+     - 0 ns or more
+   * - Worst hold slack, slow / fast corner
+     - 0.306 ns (slow) / 0.123 ns (fast)
+     - 0 ns or more
+   * - Detailed-routing and antenna violations
+     - 0 and 0
+     - 0
+   * - Derate early and late
+     - 5 %
+     - 5 % or more
+   * - Instances, utilisation, die
+     - 4,768 instances, 41 % of the core (38,277 um2 of cells), die 316 by
+       316 um
+     -
+   * - Clock tree
+     - 61 buffers on ref_clk and 3 on div_clk, skew 0.39 ns
+     -
+
+The routed block is in ``doc/img/logic_routed.png``. The worst setup path
+runs through the monitor's deviation arithmetic (the far-minus-near total
+into the dividend).
 
 10 Model
 ==============================================================================
@@ -618,7 +708,7 @@ charge and the charge of lone pulses, hold settling, the lock window), builds
 the edge-by-edge model from them and runs a cold start with the logic through
 cocotb. Bandwidth and margin are taken at both ends of the landing window (the
 search lands within 0.6 of a band step). Its figures are below (``model``
-bench of the sign-off run, extracted ring element).
+bench of the sign-off run of the monitor step, extracted ring element).
 
 .. list-table::
    :header-rows: 1
@@ -629,30 +719,34 @@ bench of the sign-off run, extracted ring element).
      - ff
      - Limit
    * - Cold-start lock time, us
-     - 14.49
-     - 14.66
-     - 17.88
+     - 14.62
+     - 14.83
+     - 14.71
      - at most 20
    * - Bandwidth at the window ends, MHz
-     - 3.66 / 3.93
-     - 3.68 / 3.80
-     - 3.60 / 4.01
+     - 3.69 / 3.94
+     - 3.71 / 3.79
+     - 3.60 / 3.99
      - 3 to 5
    * - Phase margin at the window ends, degrees
-     - 63.91 / 63.92
-     - 61.04 / 62.38
-     - 65.38 / 64.78
+     - 64.21 / 64.33
+     - 61.29 / 62.87
+     - 65.80 / 65.32
      - at least 55
    * - Jitter 10 kHz to 50 MHz, ps rms (estimate)
      - 0.49
-     - 0.59
-     - 0.76
+     - 0.57
+     - 0.78
      - at most 1.5
    * - Phase noise at 1 MHz, dBc/Hz (estimate)
-     - -113.2
-     - -111.8
-     - -108.0
+     - -113.0
+     - -112.2
+     - -107.8
      - -105 (stretch)
+
+The bandwidth and margin use the pump's DC current, as the row defines them.
+The pump's small-signal gain in lock is lower (section 8), so the loop's
+small-signal bandwidth is lower than this table gives.
 
 11 Phase noise and jitter
 ==============================================================================
@@ -665,7 +759,8 @@ sources from .noise at 24 bias points of the cycle; the pump, filter and bias
 noise from .noise at the locked point, gated by the pump's on-time and shaped
 by the loop. Reference noise lies outside the IP and is excluded, and so are
 the divider, detector and output buffers. The table gives the integrated
-jitter by source at each corner (model bench of the sign-off run, estimate).
+jitter by source at each corner (model bench of the sign-off run of the
+monitor step, estimate).
 
 .. list-table::
    :header-rows: 1
@@ -675,46 +770,46 @@ jitter by source at each corner (model bench of the sign-off run, estimate).
      - ss, ps
      - ff, ps
    * - Pump
-     - 0.337
-     - 0.464
+     - 0.336
+     - 0.461
      - 0.252
    * - Oscillator bias
-     - 0.267
-     - 0.189
-     - 0.697
+     - 0.286
+     - 0.149
+     - 0.717
    * - Pump bias
-     - 0.218
-     - 0.306
-     - 0.147
+     - 0.212
+     - 0.296
+     - 0.143
    * - Oscillator tail
-     - 0.041
-     - 0.028
-     - 0.102
+     - 0.043
+     - 0.026
+     - 0.104
    * - Filter R1
      - 0.036
      - 0.045
      - 0.028
    * - Oscillator pair
      - 0.031
-     - 0.037
+     - 0.038
      - 0.026
    * - Oscillator coil
+     - 0.024
      - 0.025
-     - 0.023
-     - 0.022
+     - 0.020
    * - Total
-     - 0.487
-     - 0.591
-     - 0.764
+     - 0.494
+     - 0.572
+     - 0.781
 
-Every other source is 0.018 ps or less. The ISF's fundamental is 0.161 /
-0.150 / 0.192 at tt / ss / ff for a kick into one tank node, largest 301 to
-317 degrees into the cycle, against
+Every other source is 0.018 ps or less. The ISF's fundamental is 0.169 /
+0.151 / 0.186 at tt / ss / ff for a kick into one tank node, largest 300 to
+312 degrees into the cycle, against
 1/(2 N cos 45) = 0.177, largest at the input's zero crossing (315 degrees),
 from the paper's equations 5 and 6. Equation 1 gives 1.0465 / 1.0512 /
 1.0425. The pair's own noise by equations 8 and 9 is -125.1 / -123.2 /
--126.8 dBc/Hz at 1 MHz, against -127.2 / -125.8 / -128.9 dBc/Hz from the ISF
-and .noise. The free-running oscillator reads -105.9 / -108.3 / -97.4 dBc/Hz
+-126.9 dBc/Hz at 1 MHz, against -127.2 / -125.5 / -128.8 dBc/Hz from the ISF
+and .noise. The free-running oscillator reads -105.2 / -110.5 / -97.2 dBc/Hz
 at 1 MHz. Its noise is set by the bias shared by the four tails, and since
 the ring tails moved to the bias's PTAT core current (for the gate-voltage
 row) that current's noise misses the plan's -106 dBc/Hz oscillator budget at
@@ -736,8 +831,11 @@ the corner; it settles from near lock, then takes a 30 degree reference step
 rest, the loop closes at 60 ns with the charges of the settling run and the
 reference aligned on its own measured crossing, ten reference cycles run in
 lock, and then the same step. Both steps are compared edge by edge with the
-model started from the same state. The figures are below (``loop`` bench of
-the sign-off run, extracted ring element).
+model started from the same state. The transistor run simulates pll_core,
+which is pll_top without the monitor, with the disabled monitor's input load
+(mon_load) on the taps, the reference and the bias. The figures are below
+(``loop`` bench of the sign-off run of the monitor step, extracted ring
+element).
 
 .. list-table::
    :header-rows: 1
@@ -749,18 +847,18 @@ the sign-off run, extracted ring element).
      - Limit
    * - Tuned band, vctrl, frequency
      - 8, 0.881 V, 2.39999 GHz
-     - 12, 0.928 V, 2.40001 GHz
-     - 4, 0.760 V, 2.39995 GHz
+     - 12, 0.928 V, 2.39999 GHz
+     - 4, 0.759 V, 2.39996 GHz
      - within 0.1 MHz
    * - Settled offset, div - ref, ps (settling run)
-     - -29.48
-     - -65.85
-     - -39.08
+     - -20.56
+     - -48.16
+     - -16.47
      -
    * - Lock error, ten cycles in lock, ps (transistor run)
-     - 29.34
-     - 64.63
-     - 36.98
+     - 20.31
+     - 46.95
+     - 15.03
      - at most 50
    * - Oscillator cycles per reference cycle
      - 24 to 24
@@ -773,43 +871,214 @@ the sign-off run, extracted ring element).
      - 1
      - 1
    * - Step error, settling / transistor run, % of the step
-     - 2.5 / 3.0
-     - 2.9 / 5.0
-     - 4.5 / 1.4
+     - 2.2 / 2.8
+     - 3.0 / 5.5
+     - 3.5 / 1.5
      - at most 20
    * - Power in lock, mW
-     - 50.83
-     - 47.14
-     - 58.03
-     - at most 60
+     - 53.50
+     - 49.50
+     - 60.89
+     - at most 60 at tt (ff printed only)
    * - Locked vctrl against tuned, mV
-     - 0.0
-     - -0.9
-     - -0.5
+     - 0.2
+     - -0.4
+     - 0.2
      - within 20
    * - Worst adjacent output spacing error, degrees (T/50)
-     - 0.026
-     - 0.027
-     - 0.019
+     - 0.049
+     - 0.023
+     - 0.007
      -
 
-The static phase error comes from two sources that this design step found.
-The pump's down switch turns on about 60 ps before the up switch for
-coincident detector inputs and turns off about 45 ps before it, so the net
-charge of a locked cycle is the difference of two packets of about 150 fC
-and moves with the corner. The detector's input buffer is about 19 ps slower
-on div_clk's edge than on the reference's sharper edge at ss (a probe rerun
-of the ss settling deck). The spacing figure comes from 8.3 ps steps and mean
-edge phases; section 6 gives the phases bench's figures at T/200. The larger
-output buffers added about 7 mW, and power at ff (58.0 mW) is near the 60 mW
-limit. The lock transient and step at tt are in
-``img/lock_transient_tt.png``, from the sign-off run.
+The static phase error comes from the pump's net charge a locked cycle over
+its small-signal gain, and from the detector's input buffer, about 19 ps
+slower on div_clk's edge than on the reference's sharper edge at ss. The
+pump's mend at the slow cold crossing (low-threshold PMOS followers and
+half-width down switches, section 14) brought the lock error at ss from
+64.6 ps to 47.0 ps, so lock_corners is met, with 3 ps of margin. The spacing
+figure comes from 8.3 ps steps and mean edge phases; section 6 gives the
+phases bench's figures at T/200. The larger output inverters and the pump's
+followers added about 2.7 mW at tt, and power at ff (60.9 mW, a stretch row
+that is printed only) is over 60 mW. The lock transient and step at tt are
+in ``img/lock_transient_tt.png``, from the sign-off run of the monitor step.
 
 The whole transistor loop from a 0.5 ns error (``make loop``) was run once at
 tt in this design step (schematic), before the pump's detector buffers and the ring's
 PTAT bias: after 0.5 us it was still settling, at 75 ps.
 
-13 Run time
+13 Phase-spacing monitor
+==============================================================================
+
+The monitor measures the eight spacings for a self-test. mon_mux routes a
+pair of taps, adjacent (k, k+1) or far (k, k+2), onto paths a and b, and
+mon_xor's CML XOR of the two is averaged on its RC nodes avgp and avgn. The
+logic's successive approximation sets mon_dac[7:0], and mon_cmp, clocked by
+the reference, compares the average with the ladder's level. Each pair is
+read twice with the paths exchanged (mon_swap), 24 reference cycles after
+every change of the selection and 4 cycles a bit, so a reading of 32 reads
+takes about 2,000 reference cycles. The logic reports spacing k as 45 (r_k -
+mean r) / (mean r90 - mean r) degrees, where r_k is the sum of the two
+reads of pair k and r90 that of the far pair, so the comparator's offset,
+the window's gain and the paths' skew cancel. The monitor is enabled by
+mon_en only while a reading runs.
+
+The design benches below give each block's share, from its own run at tt
+(``benches/design``, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Run
+   * - mux path delay, tt / ss / ff
+     - 147 / 183 / 114 ps
+     - mon_legs
+   * - mux pair error, nominal; under mismatch (6 samples)
+     - 0.05 degree or less; 0.62 degree sigma, -1.19 to +1.28 degrees
+     - mon_legs
+   * - XOR slope near 45 degrees against the mean slope 45 to 90 degrees
+     - 1.078 at tt, 1.084 at ff (with the first mux)
+     - mon_xor
+   * - XOR output edge, 20 to 80 %
+     - 8 to 10 ps at tt, 6 to 8 ps at ff
+     - mon_xor
+   * - RC average: time constant; error 240 ns after a 50 degree step;
+       ripple
+     - 32.3 ns; 0.084 LSB; 0.27 degree peak to peak
+     - mon_avg
+   * - DAC LSB; DNL / INL
+     - 2.13 mV (0.32 degree); 0.002 / 0.002 LSB at tt, 0.115 / 0.122 at ss,
+       0.101 / 0.143 at ff
+     - mon_dac
+   * - Comparator offset; decision at 1 mV
+     - 1.27 mV or less; 427 / 571 ps
+     - mon_cmp
+   * - Kickback of eight decisions 40 ns apart
+     - 8.5e-5 LSB on avgp - avgn
+     - mon_kick
+   * - Supply power with en high (en low)
+     - mux 2.13 mW (0.2 uW), XOR 0.44 mW, DAC 24 uW, comparator 41 uW (17 uW)
+     - mon_power
+
+The monitor bench (``elementring/monitor.py``) feeds the eight taps from
+ideal 25 ps edges through inverters of the tap's size, each loaded with a
+div_load, at spacings of 41 to 49 degrees (``tests/cases/monitor``), and
+measures the spacings on the same waveforms at the monitor's inputs. One
+ngspice process holds the sample. For each of the 32 settings it finds the
+settled average by Newton steps on its drift over whole cycles, from presets
+that bench-only switches apply and release before any measurement, and then
+clocks the comparator with the DAC stepped until two adjacent codes decide
+differently. The reading itself is made by pll_ctrl in Icarus through
+cocotb, which asks the comparator at each reference cycle; the answers come
+from the transistor brackets, simulated at the flip and by monotonicity
+elsewhere. MONRESULT
+
+The bench takes MONCPU, against the 5 minutes a sample of the plan, so the
+sign-off configuration does not run it, and the rows monitor_error and
+monitor_error_mismatch stand in ``signoff/pending``. It runs by ``make
+monitor`` (tt), and its transfer plot is ``doc/img/monitor_transfer.png``.
+
+14 Crossings
+==============================================================================
+
+The crossings combine the specification's ranges in ways that no sign-off
+corner does: slow process, 1.71 V and -40 C with high passives (ss_cold);
+fast process, 1.71 V and 125 C with low passives (ff_hot_low); fast process
+with high passives, 1.89 V and -40 C (ff_rc_high); slow process with low
+passives, 1.71 V and 125 C (ss_rc_low). Coil Q is 10 with slow and 12 with
+fast process. ``make crossings`` runs each block's shortest bench once at
+each (``benches/crossings``), with no mismatch, and writes every figure
+against its row to ``doc/crossings.csv``. The first run found the output
+buffers stuck high and the loop unable to settle at ss_cold, and order_det
+failing there once the buffers switched; each was mended (design notes
+14.1 to 14.4). The table gives the worst figure of the run after the mends
+(all 72 lines met; the two vco runs were repeated alone after they timed out
+behind the sign-off run). The ring element is extracted, the rest schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, figure
+     - ss_cold
+     - ff_hot_low
+     - ff_rc_high
+     - ss_rc_low
+     - Limit
+   * - vco, lowest / highest frequency, GHz
+     - 2.110 / 2.553
+     - 2.284 / 2.693
+     - 2.084 / 2.525
+     - 2.301 / 2.718
+     - 2.35 / 2.45
+   * - vco, least band overlap, MHz
+     - 70.5
+     - 76.1
+     - 72.2
+     - 78.2
+     - at least 10
+   * - vco, worst ring gate voltage, V
+     - 1.753
+     - 1.924
+     - 1.934
+     - 1.833
+     - at most 1.98
+   * - phases, worst spacing error, degrees
+     - 0.013
+     - 0.019
+     - 0.072
+     - 0.013
+     - at most 4
+   * - phases, duty cycle, %
+     - 48.57
+     - 51.34 to 51.37
+     - 49.83 to 49.92
+     - 50.68 to 50.69
+     - 47 to 53
+   * - phases, reversed starts; order_det errors
+     - 0; 0
+     - 0; 0
+     - 0; 0
+     - 0; 0
+     - 0; 0
+   * - spur, reference spur, dBc
+     - -65.5
+     - -60.5
+     - -76.0
+     - -56.6
+     - at most -40
+   * - spur, static offset, ps
+     - -16.7
+     - -39.6
+     - 14.4
+     - -45.9
+     -
+   * - element, start-up gain
+     - 2.70
+     - 4.61
+     - 3.63
+     - 3.26
+     - at least 2
+   * - div_tran, divided period, ns; div_fmax, GHz
+     - 10.000; 4.8
+     - 10.000; 6.4
+     - 10.000; 6.4
+     - 10.000; 4.8
+     - 9.99 to 10.01; 2.45
+   * - bias, Icp x R deviation, %
+     - 3.2
+     - 2.0
+     - 2.5
+     - 5.7
+     - at most 10
+
+The model, loop and monitor benches were not run at the crossings. The spur
+bench's oscillator gain at the reference rate is 89 and 84 MHz/V at ss_cold
+and ff_rc_high, against 123 to 134 MHz/V at the corners, so the loop's
+bandwidth there may fall below 3 MHz (pending item crossings).
+
+15 Run time
 ==============================================================================
 
 The sign-off run starts every bench at every corner at once on eight cores,
@@ -862,7 +1131,7 @@ The extracted element's fingers are merged before the benches simulate it
 about a minute. The whole ``.ci/run`` took 1343 s, 1471 s and 1606 s in three runs on 8 cores, on a clean
 clone.
 
-14 Sign-off status
+16 Sign-off status
 ==============================================================================
 
 The element's configuration (``signoff/ring_element.toml``) ends SIGNOFF

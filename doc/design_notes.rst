@@ -485,8 +485,9 @@ named.
    expectation was that a small phase error lengthens a pulse whose current
    is already established. Design bench ``pump_gain`` (schematic pump,
    detector, filter and bias, divider 20 ps early and late around 0.85 V)
-   shows otherwise: the charge a cycle moves by 1.26 / 1.15 / 1.11 mA times
-   the error at tt / ss / ff, 55 to 65 % of the DC current. With 0 V probes
+   shows otherwise: the charge a cycle moved by 1.26 / 1.15 / 1.11 mA times
+   the error at tt / ss / ff, 55 to 65 % of the DC current (1.40 mA at tt
+   after the mend of 14.4). With 0 V probes
    on the switches at tt, the up switch passes 2.2 mA on its plateau, but
    the reset edge that moves with the error falls in the make-before-break
    overlap, where the dump switch already carries about half of the current.
@@ -977,3 +978,108 @@ extracted from 11.6 on), made before the sign-off run unless named.
    ``tran1.rest_start``, which the log reader did not find, and the bench
    failed to read its own window times. The times are now vectors made
    before the first run and written with ``echo``.
+
+12 Phase-spacing monitor (mon_mux, mon_xor, mon_dac, mon_cmp)
+==============================================================================
+
+12.1 XOR inputs skewed by a buffered splitter
+   A first XOR took a and b through buffers that made each complement, and
+   the two paths differed by 25 to 50 ps. The Gilbert cell now takes a on
+   its quad, with one inverter for the complement, and b on its lower pair
+   against an internal 1.1 V level. The remaining path skew (1.3 to 2.2
+   degrees at tt, 3.3 to 4.6 at ff, design bench mon_xor) is shared by both
+   reads of a pair and cancels in the exchange.
+
+12.2 Low-threshold model bin stops at ff
+   The XOR's 2 um lvt fingers aborted the ff run with the BSIM4 error "Pclm
+   is not positive". The fingers are 3 um.
+
+12.3 Decode nodes kicked by the switching selection
+   Select lines driven only through pass gates moved by 0.2 V as the taps
+   switched next to them, and with far set one path stayed at vdd for 0.6 ns.
+   Every select line now has a static driver.
+
+12.4 Tree mux failed at ss and mismatched
+   The first mux passed each phase through a tree of three tristate stages.
+   Its internal edges took 100 to 150 ps, the tree output swung only 0 to
+   0.72 V at ss, 1.71 V and 125 C, so every ss read sat at the XNOR level,
+   and the pair error under mismatch was 2.04 degrees sigma (2 samples of
+   mon_legs). Because the swap followed the trees, a phase also used a
+   different tree in the two reads of a pair. The mux is now one nand2 leg a
+   tap, a transmission gate from each leg onto bus a and bus b, and one
+   inverter after each bus, with the swap made in the decode. mon_legs: path
+   delay 147 / 183 / 114 ps and nominal pair error within 0.05 degree at tt /
+   ss / ff; 0.62 degree sigma (-1.19 to +1.28) over 6 samples at tt, still
+   over the 0.1 degree sigma that the legs were given (open, listed under
+   mon_mux).
+
+12.5 DAC window short of the near reads at ff
+   With the window's offset at code 176 the near reads fell below code 16 at
+   ff, where the XOR swing shrinks against the window. The offset is now at
+   code 192 (LSB 2.13 / 2.43 / 1.90 mV at tt / ss / ff).
+
+12.6 Monitor bench over its CPU budget
+   With each read a run of its own in one ngspice process (pipe mode) from a
+   preset average, the bench took about 48 CPU-s a read at tt with the tree
+   mux, about 25 CPU-minutes a sample against the 5 minutes of the plan:
+   each read held 1.3 ns for the mux to start, re-preset the averages six to
+   twelve times and walked eight to twelve decisions to bracket the flip. It
+   is not run by the sign-off configuration (open, monitor rows pending).
+
+12.7 Monitor bench read an unsettled ladder
+   With the new mux the bench read 9.2 degrees of error at tt, and the codes
+   of reads with equal averages differed by up to 46. The bench changed the
+   DAC code 0.5 ns before each comparator clock, but the ladder settles in
+   about 7 ns (design bench mon_dac), so each decision saw the codes before
+   it. Every decision is now a fresh run from an operating point with the
+   average preset and the code applied, as the plan had it.
+
+13 Logic flow (flow/)
+==============================================================================
+
+13.1 Flow over its 10-minute budget
+   The stock flow ran pin access up to three times at about 100 s each, and
+   took 11 to 13 minutes on 2 cores. The detailed router now reuses the pin
+   access that global routing found (-no_pin_access) and still ends with 0
+   violations: 8.8 minutes.
+
+14 Crossings
+==============================================================================
+
+14.1 Output buffers stuck high at ss, 1.71 V, -40 C
+   The ring ran at 0.56 V differential peak, but every output stayed at vdd
+   for the whole 22 ns of the phases run. The enable switches between ib and
+   the tail gate sat near cut-off with their source on the 0.96 V bias line,
+   so the tail gate took over 100 ns to charge. The tail is now switched at
+   its source by a 20 um nfet, its gate stays on ib, and an always-on device
+   under the diode keeps the ratio. Alone at that crossing the buffer then
+   switches fully from 0.12 V of input within 30 ns.
+
+14.2 Duty cycle 46.6 % at the same crossing
+   Once switching, the output's rise into 50 fF took 68 ps against 45 ps for
+   its fall, because the pfet is weakest there. The output inverter is now
+   7/18 um, twice the tap's. phases at tt / ss / ff: duty 49.95 to 49.98 /
+   51.29 to 51.38 / 49.25 to 49.26 %; 49.59 to 50.52 % over 10 samples.
+
+14.3 order_det missed setup at the same crossing
+   Its p latch's 0.6 um series pfets missed setup at ss, 1.71 V and -40 C,
+   so rev pulsed every cycle and the oscillator bench read the wanted mode as
+   reversed. Both are 1.2 um, which keeps d and clk loaded alike.
+
+14.4 Loop unsettled at ss, 1.71 V, -40 C
+   The spur bench could not settle the loop there: the pump's net charge
+   stayed near -50 fC a cycle whatever the divider's lag. At the 0.597 V lock
+   point the PMOS follower pair needed 1.1 V of source-gate voltage, its tail
+   kept 26 mV and gave 48 of its 200 uA, and the NMOS pair is off that low,
+   so dump sat 30 mV under out. In the make-before-break overlap the down
+   switches, in triode at low out, join out to the 9 pF on dump, so the error
+   on dump became charge on out, and the pump's gain fell to 0.20 mA
+   (charge against a divider 40 ps early and late). The PMOS pair is now of
+   low-threshold devices, its loads are four times wider, the NMOS pair's
+   loads are long so that they copy their input, and the down switches are
+   half as wide. Idle, dump is within 30 mV of out over 0.45 to 1.25 V at
+   every corner and crossing (31.7 mV at ss, 1.71 V, 125 C, low
+   passives); the gain there is 0.61 mA and the spur bench settles (-65.7
+   dBc). The narrower switches cost charge at 0.45 V: 42.6 / 63.4 / 32.4 fC
+   a cycle at tt / ss / ff in pump_lock, against -3.6 / 32.8 / -21.3 fC
+   before, while at 0.85 V it fell to 7.6 / 29.2 / -4.7 fC.

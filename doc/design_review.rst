@@ -79,13 +79,18 @@ The table below lists the first review's findings.
      - 32 monitor conversions at 200 steps a cycle take hours.
      - high
      - Segmented 4+4 ladder, one short deck per conversion.
-     - monitor bench: pending, the monitor is not built.
+     - The ladder is 14 coarse and 16 fine steps with two 30-pfet trees.
+       The monitor bench keeps one ngspice process a sample and starts
+       every decision from an operating point with the average preset and
+       the code applied. It still takes far over its budget (datasheet
+       section 13), so the sign-off configuration does not run it and the
+       monitor rows are pending. Open.
    * - R7
      - A brick-wall jitter estimate hides 3 to 4 dB of peaking.
      - high
      - In-band and oscillator noise budgets tightened.
-     - ``model``: 0.49 / 0.59 / 0.76 ps at tt / ss / ff (estimate,
-       extracted ring element). The
+     - ``model``: 0.49 / 0.57 / 0.78 ps at tt / ss / ff (estimate,
+       extracted ring element, sign-off run of the monitor step). The
        pump's reference flicker gives about -103 dBc/Hz at 10 kHz, over the
        -113 dBc/Hz in-band budget, and the PTAT ring bias misses the
        -106 dBc/Hz oscillator budget at tt and ff (design notes 3.19),
@@ -101,21 +106,23 @@ The table below lists the first review's findings.
      - 1 ps sigma per output fails the spacing row one seed set in twelve.
      - medium
      - 0.8 ps sigma per output, equal crossings.
-     - Buffers resized (L5): 0.535 ps sigma in design bench buf_match.
-       ``phases``: 0.74 to 1.63 degrees over 10 samples at tt. Closed.
+     - Buffers resized (L5): 0.474 ps sigma in design bench buf_match after
+       the output inverter grew for the slow cold crossing. ``phases``: 0.20
+       to 1.45 degrees over 10 samples at tt. Closed.
    * - R10
      - The kit flip-flops' reset pulse is 0.8 ns at ss.
      - medium
      - Pulse budgeted per corner, pump up and down within 2 %.
      - Reset pulse 0.31 / 0.43 / 0.23 ns and mismatch 0.73 / 1.46 / 0.55 %
-       at tt / ss / ff (pump_pfd, pump_iv). ``spur``: -64.4 dBc worst at the
-       corners, -57.6 dBc over 10 samples. Closed.
+       at tt / ss / ff (pump_pfd, pump_iv). ``spur``: -62.5 dBc worst at the
+       corners, -65.3 dBc over 10 samples. Closed.
    * - R11
      - Calibrated cold and warmed to 125 C, vctrl leaves the pump's range.
      - medium
      - Fine range of 4 steps or more, landing within 0.6 step.
      - The fine range is 4.8 steps at tt, ss and ff (ring_bands, ring_ends).
-       Crossing runs: pending.
+       The crossings were run (``make crossings``, datasheet section 14);
+       the drift after calibration is not simulated. Open.
 
 2 Second review
 ==============================================================================
@@ -177,7 +184,11 @@ each case with the state reached in this design step.
      - high
      - Input-leg mismatch in the monitor budget, legs sized for it, monitor
        bench with fixed-seed mismatch.
-     - Monitor bench: pending, the monitor is not built.
+     - The mux's per-phase devices are one nand2 leg and two transmission
+       gates, and the swap is made in the decode, so a phase uses its own
+       devices in both reads. ``mon_legs``: 0.62 degree sigma of pair error
+       over 6 samples at tt, over the legs' share. The monitor bench's
+       mismatch samples were not run. Open.
    * - S6
      - With a beta multiplier alone, a 4.0 MHz loop at 27 C becomes 3.1 MHz
        at -40 C and 5.3 MHz at 125 C.
@@ -252,8 +263,8 @@ Figures are from the schematic; runs are sign-off benches (``vco``, ``model``,
      - high
      - First inverters four times and second inverters twice their area;
        a pfet beside the tail-gate enable switch.
-     - ``buf_match``: 0.535 ps sigma (10 samples, tt). ``phases``: worst
-       spacing error 0.74 to 1.63 degrees over 10 samples at tt (row
+     - ``buf_match``: 0.474 ps sigma (10 samples, tt). ``phases``: worst
+       spacing error 0.20 to 1.45 degrees over 10 samples at tt (row
        spacing_mismatch met). Closed.
    * - L6
      - Ring gate oxides near 2.4 V at ff.
@@ -261,19 +272,22 @@ Figures are from the schematic; runs are sign-off benches (``vco``, ``model``,
      - Off bank plates lifted to 3/7 vdd from the element's own divider.
      - Own row device_voltage (``vco.device_v_max``, 1.98 V): 2.09 V at ff
        on the gated varactor until the ring tails took the bias's PTAT core
-       current; now 1.84 / 1.76 / 1.97 V at tt / ss / ff. Fast process at
-       125 C is not a corner and reads about 2.18 V (crossing runs,
-       pending).
+       current; now 1.85 / 1.77 / 1.93 V at tt / ss / ff. At the crossing
+       of fast process, 125 C and 1.71 V it reads 1.92 V (``make
+       crossings``). Fast process at 125 C and 1.89 V is not one of the
+       specification's crossings; an earlier run read about 2.18 V there.
+       Closed for the specification's corners and crossings.
    * - L7
      - Pump up/down mismatch never simulated; follower tails too small.
      - medium
      - Reference devices of twice the gate area, 200 uA follower tails,
        make-before-break switch drive.
-     - ``pump_lock``: net charge a cycle within 20 fC at tt and at ff above
-       0.45 V; 33 to 44 fC at ss and -21 fC at ff, 0.45 V (open). ``spur``:
-       -57.6 dBc worst over 10 samples at tt (own row ref_spur_mismatch,
-       -40 dBc), but the static offset spans -46 to +56 ps over the samples
-       (pending item lock_offset_mismatch).
+     - ``pump_lock`` after the pump's mend at the slow cold crossing: 7.6 /
+       29.2 / -4.7 fC a cycle at 0.85 V and 42.6 / 63.4 / 32.4 fC at 0.45 V
+       at tt / ss / ff (open, pending item pump_net_charge). ``spur``:
+       -65.3 dBc worst over 10 samples at tt (own row ref_spur_mismatch,
+       -40 dBc), but the static offset spans -77.2 to +33.1 ps over the
+       samples (pending item lock_offset_mismatch).
    * - L8
      - The two-run route's evidence gated nothing, and its lock figure
        measured the bench's own start.
@@ -284,8 +298,9 @@ Figures are from the schematic; runs are sign-off benches (``vco``, ``model``,
        with the pump held off.
      - ``loop``: 24 cycles in every reference cycle and correction sign 1
        at tt, ss and ff. The lock error counts from the measured crossing:
-       28.9 / 66.4 / 32.3 ps at tt / ss / ff; ss is open (net pump charge
-       and the detector's input timing, design notes 4.17).
+       20.3 / 47.0 / 15.0 ps at tt / ss / ff in the sign-off run of the
+       monitor step, after the pump's mend at the slow cold crossing (row
+       lock_corners met). Closed.
    * - L9
      - The band overlap assumed a rising code.
      - medium
@@ -346,7 +361,10 @@ calculation. The table below gives the state of each finding.
      - The monitor bench cannot fit its CPU budget as planned.
      - high
      - Time one conversion first.
-     - Pending, the monitor is not built.
+     - One 3 ns decision deck took 9.6 s of CPU and 5.3 s to read the
+       netlist, about 3 s a simulated ns in a running process. The bench
+       took about 25 CPU-minutes a sample, over the 5 minutes of the plan,
+       and is a make target outside the sign-off run. Open.
    * - P3
      - The C1 precharge was missing from the cold-start budget.
      - medium

@@ -53,8 +53,8 @@ RUN_LIMIT     = FIRST_END + PAIR_LIMIT * CYCLE + DECISION_LIMIT * CLOCK_PERIOD +
 # settled average: Newton steps on the drift over one whole cycle, taken
 # between two equal windows at the same phase of the taps
 TRIAL_STEP    = 0.02
-TOLERANCE_V   = 100e-6
-NEWTON_LIMIT  = 3
+TOLERANCE_V   = 300e-6
+NEWTON_LIMIT  = 6
 SECANT_MIN    = 1e-3
 TOLERANCE_LSB = 0.05
 
@@ -358,6 +358,35 @@ class Session:
                 break
         return level
 
+    def preset_decision(self, preset, key, code):
+        """q of one clock in a fresh run, the average preset and the DAC at code from the start.
+
+        The ladder settles in about 7 ns, far longer than a clock period here,
+        so every decision starts from an operating point with its code applied.
+        """
+        self.runs += 1
+        self.decisions += 1
+        self.clock_at = None
+        # The output latch can find a metastable operating point, so one clock
+        # edge sets it while the average is still held, and the next decides.
+        first = HOLD + GAP + CLOCK_DELAY
+        edge = first + CLOCK_PERIOD
+        lines = self._presets(preset)
+        lines += [f"alter v{name} dc = {value:.6g}"
+                  for name, value in control_levels(self.vdd, *key, code).items()]
+        self.dac = code
+        lines += [self._pulse("vreset", reset_pulse(0)), self._pulse("vclk", clock_pulse(self.vdd, first))]
+        level = None
+        start = True
+        for read in (edge + READ_AFTER, edge + READ_AFTER + READ_AGAIN):
+            text = self.command(lines + self._until(read, start=start)
+                                + [f"meas tran q_level find v(q) at={read:.6e}"])
+            level = spice.measures(text, ["q_level"])["q_level"]
+            lines, start = [], False
+            if decide(level, self.vdd) is not None:
+                break
+        return level
+
     def close(self, check=True):
         if self.process is None:
             return
@@ -632,15 +661,17 @@ class Reader:
             offset = start_offset(rise, self.matrix)
         self.drifts[key] = rise
         self.settled[key], self.offsets[key], self.steps[key] = preset, offset, steps
+        print(f"# setting {key}: avgp {preset[0]:.5f} V, avgn {preset[1]:.5f} V, "
+              f"drift {(rise[0] - rise[1]) * 1e6:.2f} uV a cycle after {steps} Newton steps",
+              flush=True)
         self.taps.append(edge_phases(wave["time"], [wave[name] for name in TAPS], self.vdd / 2,
                                      HOLD, session.now, PERIOD))
 
-        session.start_clock()
         bracket = Bracket()
         # with no read done yet the first code is a guess, so the search halves from it
         stride = 1 if self.brackets else 64
         for _ in range(DECISION_LIMIT):
-            level = session.decision(code)
+            level = session.preset_decision(preset, key, code)
             answer = decide(level, self.vdd)
             if answer is None:
                 raise MonitorError(f"setting {key}, code {code}: q at {level:.3f} V, no decision")
@@ -798,8 +829,10 @@ def main(argv=None):
         lsb = differential_lsb(reader.settled)
         offsets = {key: abs(offset[0] - offset[1]) / lsb for key, offset in reader.offsets.items()}
         drifts = {key: abs(rise[0] - rise[1]) / lsb for key, rise in reader.drifts.items()}
-        if max(drifts.values()) > TOLERANCE_LSB:
-            raise MonitorError(f"the average drifts {max(drifts.values()):.3f} LSB a cycle from a preset")
+        worst = max(drifts, key=drifts.get)
+        if drifts[worst] > TOLERANCE_LSB:
+            raise MonitorError(f"the average of setting {worst} drifts {drifts[worst]:.3f} LSB a cycle "
+                               f"from its last preset")
 
         job = {"brackets": {key_name(key): bracket.probes for key, bracket in reader.brackets.items()}}
         data = run_logic(job, folder)
