@@ -973,12 +973,83 @@ clocks the comparator with the DAC stepped until two adjacent codes decide
 differently. The reading itself is made by pll_ctrl in Icarus through
 cocotb, which asks the comparator at each reference cycle; the answers come
 from the transistor brackets, simulated at the flip and by monotonicity
-elsewhere. MONRESULT
+elsewhere. Every decision is a run of its own from an operating point with
+the average preset and the code applied, because the ladder settles in
+about 7 ns (design notes 12.7).
 
-The bench takes MONCPU, against the 5 minutes a sample of the plan, so the
-sign-off configuration does not run it, and the rows monitor_error and
-monitor_error_mismatch stand in ``signoff/pending``. It runs by ``make
-monitor`` (tt), and its transfer plot is ``doc/img/monitor_transfer.png``.
+Its run at tt with no mismatch (``make monitor``, this step) decided all 32
+settings on transistors in 116 runs (32 for the averages, 84 decisions) and
+then stopped at its own check of the averages: one setting, far pair 1
+exchanged, drifted 0.052 LSB a cycle from its last preset against the
+bench's 0.05 LSB, so the bench printed no reading. Across the 32 settings the
+comparator's threshold follows the settled average at 0.471 codes a mV
+(LSB 2.12 mV), with 0.38 code rms and 0.91 code at most about a straight
+line. Those 32 brackets were then given to pll_ctrl through the bench's own
+cocotb step, outside the bench, with the spacings measured at the monitor's
+inputs by the previous run of the same deck. The table gives that reading.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pair
+     - Set, degrees
+     - Measured, degrees
+     - Reading, degrees
+     - Error, degrees
+   * - 0
+     - 41
+     - 41.004
+     - 42.352
+     - +1.348
+   * - 1
+     - 49
+     - 48.994
+     - 47.812
+     - -1.181
+   * - 2
+     - 43
+     - 42.989
+     - 43.660
+     - +0.671
+   * - 3
+     - 47
+     - 47.011
+     - 46.066
+     - -0.945
+   * - 4
+     - 45
+     - 45.001
+     - 44.973
+     - -0.028
+   * - 5
+     - 44
+     - 43.998
+     - 44.973
+     - +0.975
+   * - 6
+     - 46
+     - 46.001
+     - 45.410
+     - -0.591
+   * - 7
+     - 45
+     - 45.002
+     - 44.754
+     - -0.248
+
+The worst error is 1.35 degrees against the 1.5 degree limit, with no
+mismatch. The readings are compressed towards 45 degrees by about a third:
+near 45 degrees a read moves by 1.56 codes a degree, against 2.4 codes a
+degree on average between the adjacent and the far pairs, because the
+mux's bus edges round the XOR's 52 ps pulses. The mux legs' own mismatch
+(0.62 degree sigma of pair error, section 13's first table) comes on top, so
+monitor_error_mismatch is not expected to be met. No transfer plot was made,
+because the bench stopped before its plot step. The bench took about 27
+minutes of one core for the sample, against the 5 minutes a sample of the
+plan, so the sign-off configuration does not run it, and the rows
+monitor_error and monitor_error_mismatch stand in ``signoff/pending``. Sharper
+XOR inputs, larger legs and a continuous run across the 32 settings are the
+next steps.
 
 14 Crossings
 ==============================================================================
@@ -1081,9 +1152,12 @@ bandwidth there may fall below 3 MHz (pending item crossings).
 15 Run time
 ==============================================================================
 
-The sign-off run starts every bench at every corner at once on eight cores,
-one worker each. The table gives each bench's CPU time a corner as it printed
-(cpu_s, children included).
+The sign-off run starts every bench at every corner on eight cores, one
+worker each (the flow two threads), and then reruns the rows of the planted
+faults. The table gives each bench's CPU time a corner as it printed in the
+CI run of this step (cpu_s, children included). With eight jobs at once
+every job runs slower than alone (the phases bench took 126 s alone at tt
+and 137 s in the CI run).
 
 .. list-table::
    :header-rows: 1
@@ -1094,49 +1168,85 @@ one worker each. The table gives each bench's CPU time a corner as it printed
      - ff, s
      - Budget a corner
    * - vco
-     - 249
-     - 235
-     - 251
+     - 375
+     - 404
+     - 397
      - 8 min
    * - model
-     - 458
-     - 467
-     - 575
+     - 666
+     - 682
+     - 829
      - 10 min
    * - loop
-     - 1242
-     - 1146
-     - 1304
+     - 1652
+     - 1697
+     - 1881
      - 25 min
    * - phases
-     - 118 (samples 88 to 105)
-     - 113
-     - 113
+     - 137 (samples 118 to 163)
+     - 168
+     - 140
      - 3 min a run
    * - spur
-     - 88 (samples 73 to 106)
-     - 86
-     - 91
+     - 110 (samples 126 to 147)
+     - 117
+     - 132
      - 2 min a run
    * - logic
-     - no corners
+     - 85 (no corners)
      -
      -
      - 3 min
+   * - flow
+     - 1019 on two threads (no corners)
+     -
+     -
+     - 10 min
 
-The extracted element's fingers are merged before the benches simulate it
-(section 5); with each finger as its own device the vco bench took 600 to
-710 s and the loop bench 1557 s at ss. The element's own configuration
-(DRC, LVS, extraction, its fault and the start-up bench) runs first and takes
-about a minute. The whole ``.ci/run`` took 1343 s, 1471 s and 1606 s in three runs on 8 cores, on a clean
-clone.
+The faults rerun the logic bench, the phases bench at three corners and the
+model bench at three corners after the rows; the pump fault's model runs
+are the longest. The monitor bench is not part of the run (section 13). The
+element's own configuration (DRC, LVS, extraction, its fault and the
+start-up bench) runs first and takes about a minute. The whole ``.ci/run``
+on a clean clone took 3389 s on 8 cores (the main rows 2023 s, the faults
+1326 s), over the 45 minutes that the run must stay within. The pump fault's
+three model runs took 11 to 12 minutes each, two at once and then the third,
+and every bench took 40 to 60 % more CPU than in the layout step's CI run
+(pending item ci_time).
 
 16 Sign-off status
 ==============================================================================
 
 The element's configuration (``signoff/ring_element.toml``) ends SIGNOFF
-PASS. The loop's (``signoff/pll.toml``) ends SIGNOFF OPEN, and only SIGNOFF
-PASS is signed off. The rows met are listed in the README. The rows that
-fail, and every bench, cell and fault not built yet, stand in
-``signoff/pending`` with their reasons, which CI prints before and after the
-run.
+PASS. The loop's (``signoff/pll.toml``) ends SIGNOFF OPEN with only the
+monitor's two rows open, and only SIGNOFF PASS is signed off. The three
+planted faults of the loop and the element's layout fault are caught. The
+rows met are listed in the README. The rows that fail, and the project's
+items still open, stand in ``signoff/pending`` with their reasons, which CI
+prints before and after the run.
+
+Each planted fault is a patch under ``tests/faults`` that the sign-off
+applies to a copy of the project; the table gives what it breaks and the row
+that caught it in the CI run of this step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Slip
+     - Caught by
+   * - band_search_skipped_bit
+     - the band search shifts its next trial bit by the step it moves to,
+       so bit 2 is never tried
+     - logic_bench (the logic bench's band-offset, reset and reversed-ring
+       cases fail)
+   * - order_det_taps_swapped
+     - order_det's clock and data taps exchanged in the oscillator level
+     - order_detect at tt, ss and ff
+   * - cp_reference_doubled
+     - the pump's input reference diode drawn with twice its fingers, so
+       the pump runs at about half its current
+     - bandwidth_low (about 2.0 MHz) at tt, ss and ff, a row of the model
+   * - ring_element_bank_via
+     - the bank lines of the drawn element without their via2 to the plates
+     - the element's LVS

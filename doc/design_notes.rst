@@ -1032,7 +1032,19 @@ extracted from 11.6 on), made before the sign-off run unless named.
    DAC code 0.5 ns before each comparator clock, but the ladder settles in
    about 7 ns (design bench mon_dac), so each decision saw the codes before
    it. Every decision is now a fresh run from an operating point with the
-   average preset and the code applied, as the plan had it.
+   average preset and the code applied, as the plan had it. The latch of the
+   comparator's output can sit at a metastable operating point (q at 0.28 V
+   after the first clock), so each run clocks once to set it and decides on
+   the second edge. With both, the 32 thresholds follow the settled
+   averages at 0.471 codes a mV, within 0.91 code of a straight line.
+
+12.8 Readings compressed towards 45 degrees
+   Given the 32 brackets of the tt run, pll_ctrl read the spacings of 41 and
+   49 degrees as 42.35 and 47.81 degrees. Near 45 degrees a read moves 1.56
+   codes a degree, against 2.4 on average between the adjacent and far
+   pairs, because the bus edges round the XOR's 52 ps pulses; the design
+   bench mon_xor, which found a slope ratio of 1.08, drove the XOR with the
+   first mux. The worst error is 1.35 degrees with no mismatch (open).
 
 13 Logic flow (flow/)
 ==============================================================================

@@ -76,7 +76,7 @@ names the run. Each is the worst of tt, ss and ff unless a corner is named. The 
 | Phase margin | at the same points, sampling delay included | 61.3 degrees (ss) | at least 55 degrees | model |
 | Jitter | 10 kHz to 50 MHz, estimate from the ISF and .noise | 0.78 ps rms (ff) | at most 1.5 ps | model, estimate |
 | Phase noise | at 1 MHz offset, estimate | -107.8 dBc/Hz (ff) | -105 dBc/Hz (stretch) | model, estimate |
-| Monitor reading | reading against the spacing measured on the same waveforms, 41 to 49 degrees | not judged by the sign-off; see the datasheet's section 13 | at most 1.5 degrees | monitor (make target) |
+| Monitor reading | reading against the spacing measured on the same waveforms, 41 to 49 degrees | 1.35 degrees at tt with no mismatch, from the bench's transistor decisions read by pll_ctrl after the bench stopped at its drift check; not judged by the sign-off (datasheet section 13) | at most 1.5 degrees | monitor (make target) |
 | Gate voltage | worst gate-drain or gate-source voltage of a 1.8 V ring device | 1.93 V (ff) | at most 1.98 V (own row) | vco |
 | Icp x R | deviation from its design value over -40 to 125 C | 3.2 % (ss) | 10 % (own row) | loop, bias deck |
 | Logic | failed checks in 21 cases; unknown outputs after reset | 0; 0 | 0; 0 | logic |
@@ -101,14 +101,14 @@ sky130_fd_pr, sky130_fd_sc_hd and Magic's sky130A tech). The layout plots (`make
 `make flow-image`) need the klayout Python module.
 
 Tests: the unit tests, then `signoff run signoff/ring_element.toml` and `signoff run signoff/pll.toml`,
-whole, with the pending list printed before and after (`make test`, about 23 minutes on 8 cores). The
+whole, with the pending list printed before and after (`make test`, 56 minutes on 8 cores in the last CI run, over its 45-minute budget). The
 build draws the element (`make layout`, gdstk on the kit's Magic device generators) and extracts it
 (`make extract`):
 
     make setup test
 
 The benches run at tt, ss and ff at once, one worker each, and the mismatch samples at tt. Their CPU
-time a corner is in the datasheet's run-time table; the loop bench is the longest at 19 to 22 minutes.
+time a corner is in the datasheet's run-time table; the loop bench is the longest at 28 to 31 minutes of CPU.
 
 One bench at one corner, while designing:
 
