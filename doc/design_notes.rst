@@ -1046,6 +1046,17 @@ extracted from 11.6 on), made before the sign-off run unless named.
    bench mon_xor, which found a slope ratio of 1.08, drove the XOR with the
    first mux. The worst error is 1.35 degrees with no mismatch (open).
 
+12.9 Benches broken by the tap ports
+   Bringing tap1 to tap7 out of the oscillator level for the monitor left the
+   phases bench saving ``xosc.tap2``, now a top-level net, and the noise
+   bench's ISF deck with the old port list. Both decks were changed to the
+   new ports; the ISF deck still loads its taps without mon_load (open).
+
+12.10 Floating clock pin of the monitor load
+   The first oscillator decks with mon_load gave "singular matrix" at the
+   operating point, because its clock pin hung on a lone 5 fF capacitor.
+   There is no reference in those benches, so the pin now sits at vss.
+
 13 Logic flow (flow/)
 ==============================================================================
 
@@ -1095,3 +1106,9 @@ extracted from 11.6 on), made before the sign-off run unless named.
    dBc). The narrower switches cost charge at 0.45 V: 42.6 / 63.4 / 32.4 fC
    a cycle at tt / ss / ff in pump_lock, against -3.6 / 32.8 / -21.3 fC
    before, while at 0.85 V it fell to 7.6 / 29.2 / -4.7 fC.
+
+14.5 Two crossing runs timed out behind the sign-off run
+   The crossings ran at low priority beside the sign-off run, and the two
+   vco runs at ss_cold and ff_hot_low passed their 30-minute limit before
+   they finished. They were run again alone, and doc/crossings.csv was
+   written from that pair and the first run's other 26.
