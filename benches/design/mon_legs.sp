@@ -2,7 +2,9 @@
 * ============================================================================
 * mon_legs.sp : per-tap delay through the monitor mux, for mismatch samples
 * ============================================================================
-* Each run gives the delay of a tap to a and of the next tap to b. A phase uses the first tree when it leads its pair and the second
+* Each run gives the delay of a tap to a and of the next tap to b, from each
+* tap edge to the first crossing of the path 60 ps or more after it (a and b
+* carry the taps inverted, and the path takes 150 to 250 ps). A phase uses the first tree when it leads its pair and the second
 * when it lags, and the exchange sends it once to a and once to b, so its error
 * is the mean of those two delays. A pair's spacing error is the second
 * phase's error less the first's, taken about the mean of the eight pairs.
@@ -66,10 +68,14 @@ meas tran ia_r when v(in0)=0.9 rise=3
 meas tran ia_f when v(in0)=0.9 fall=3
 meas tran ib_r when v(in1)=0.9 rise=3
 meas tran ib_f when v(in1)=0.9 fall=3
-meas tran ta_r when v(a)=0.9 rise=1 td=$&ia_r
-meas tran ta_f when v(a)=0.9 fall=1 td=$&ia_f
-meas tran tb_r when v(b)=0.9 rise=1 td=$&ib_r
-meas tran tb_f when v(b)=0.9 fall=1 td=$&ib_f
+let wa_r = ia_r + 60e-12
+meas tran ta_r when v(a)=0.9 cross=1 td=$&wa_r
+let wa_f = ia_f + 60e-12
+meas tran ta_f when v(a)=0.9 cross=1 td=$&wa_f
+let wb_r = ib_r + 60e-12
+meas tran tb_r when v(b)=0.9 cross=1 td=$&wb_r
+let wb_f = ib_f + 60e-12
+meas tran tb_f when v(b)=0.9 cross=1 td=$&wb_f
 let da = (ta_r + ta_f - ia_r - ia_f) / 2
 let db = (tb_r + tb_f - ib_r - ib_f) / 2
 set da00 = "$&da"
@@ -83,10 +89,14 @@ meas tran ia_r when v(in1)=0.9 rise=3
 meas tran ia_f when v(in1)=0.9 fall=3
 meas tran ib_r when v(in0)=0.9 rise=3
 meas tran ib_f when v(in0)=0.9 fall=3
-meas tran ta_r when v(a)=0.9 rise=1 td=$&ia_r
-meas tran ta_f when v(a)=0.9 fall=1 td=$&ia_f
-meas tran tb_r when v(b)=0.9 rise=1 td=$&ib_r
-meas tran tb_f when v(b)=0.9 fall=1 td=$&ib_f
+let wa_r = ia_r + 60e-12
+meas tran ta_r when v(a)=0.9 cross=1 td=$&wa_r
+let wa_f = ia_f + 60e-12
+meas tran ta_f when v(a)=0.9 cross=1 td=$&wa_f
+let wb_r = ib_r + 60e-12
+meas tran tb_r when v(b)=0.9 cross=1 td=$&wb_r
+let wb_f = ib_f + 60e-12
+meas tran tb_f when v(b)=0.9 cross=1 td=$&wb_f
 let da = (ta_r + ta_f - ia_r - ia_f) / 2
 let db = (tb_r + tb_f - ib_r - ib_f) / 2
 set da01 = "$&da"
@@ -100,10 +110,14 @@ meas tran ia_r when v(in1)=0.9 rise=3
 meas tran ia_f when v(in1)=0.9 fall=3
 meas tran ib_r when v(in2)=0.9 rise=3
 meas tran ib_f when v(in2)=0.9 fall=3
-meas tran ta_r when v(a)=0.9 rise=1 td=$&ia_r
-meas tran ta_f when v(a)=0.9 fall=1 td=$&ia_f
-meas tran tb_r when v(b)=0.9 rise=1 td=$&ib_r
-meas tran tb_f when v(b)=0.9 fall=1 td=$&ib_f
+let wa_r = ia_r + 60e-12
+meas tran ta_r when v(a)=0.9 cross=1 td=$&wa_r
+let wa_f = ia_f + 60e-12
+meas tran ta_f when v(a)=0.9 cross=1 td=$&wa_f
+let wb_r = ib_r + 60e-12
+meas tran tb_r when v(b)=0.9 cross=1 td=$&wb_r
+let wb_f = ib_f + 60e-12
+meas tran tb_f when v(b)=0.9 cross=1 td=$&wb_f
 let da = (ta_r + ta_f - ia_r - ia_f) / 2
 let db = (tb_r + tb_f - ib_r - ib_f) / 2
 set da10 = "$&da"
@@ -117,10 +131,14 @@ meas tran ia_r when v(in2)=0.9 rise=3
 meas tran ia_f when v(in2)=0.9 fall=3
 meas tran ib_r when v(in1)=0.9 rise=3
 meas tran ib_f when v(in1)=0.9 fall=3
-meas tran ta_r when v(a)=0.9 rise=1 td=$&ia_r
-meas tran ta_f when v(a)=0.9 fall=1 td=$&ia_f
-meas tran tb_r when v(b)=0.9 rise=1 td=$&ib_r
-meas tran tb_f when v(b)=0.9 fall=1 td=$&ib_f
+let wa_r = ia_r + 60e-12
+meas tran ta_r when v(a)=0.9 cross=1 td=$&wa_r
+let wa_f = ia_f + 60e-12
+meas tran ta_f when v(a)=0.9 cross=1 td=$&wa_f
+let wb_r = ib_r + 60e-12
+meas tran tb_r when v(b)=0.9 cross=1 td=$&wb_r
+let wb_f = ib_f + 60e-12
+meas tran tb_f when v(b)=0.9 cross=1 td=$&wb_f
 let da = (ta_r + ta_f - ia_r - ia_f) / 2
 let db = (tb_r + tb_f - ib_r - ib_f) / 2
 set da11 = "$&da"
@@ -134,10 +152,14 @@ meas tran ia_r when v(in2)=0.9 rise=3
 meas tran ia_f when v(in2)=0.9 fall=3
 meas tran ib_r when v(in3)=0.9 rise=3
 meas tran ib_f when v(in3)=0.9 fall=3
-meas tran ta_r when v(a)=0.9 rise=1 td=$&ia_r
-meas tran ta_f when v(a)=0.9 fall=1 td=$&ia_f
-meas tran tb_r when v(b)=0.9 rise=1 td=$&ib_r
-meas tran tb_f when v(b)=0.9 fall=1 td=$&ib_f
+let wa_r = ia_r + 60e-12
+meas tran ta_r when v(a)=0.9 cross=1 td=$&wa_r
+let wa_f = ia_f + 60e-12
+meas tran ta_f when v(a)=0.9 cross=1 td=$&wa_f
+let wb_r = ib_r + 60e-12
+meas tran tb_r when v(b)=0.9 cross=1 td=$&wb_r
+let wb_f = ib_f + 60e-12
+meas tran tb_f when v(b)=0.9 cross=1 td=$&wb_f
 let da = (ta_r + ta_f - ia_r - ia_f) / 2
 let db = (tb_r + tb_f - ib_r - ib_f) / 2
 set da20 = "$&da"
@@ -151,10 +173,14 @@ meas tran ia_r when v(in3)=0.9 rise=3
 meas tran ia_f when v(in3)=0.9 fall=3
 meas tran ib_r when v(in2)=0.9 rise=3
 meas tran ib_f when v(in2)=0.9 fall=3
-meas tran ta_r when v(a)=0.9 rise=1 td=$&ia_r
-meas tran ta_f when v(a)=0.9 fall=1 td=$&ia_f
-meas tran tb_r when v(b)=0.9 rise=1 td=$&ib_r
-meas tran tb_f when v(b)=0.9 fall=1 td=$&ib_f
+let wa_r = ia_r + 60e-12
+meas tran ta_r when v(a)=0.9 cross=1 td=$&wa_r
+let wa_f = ia_f + 60e-12
+meas tran ta_f when v(a)=0.9 cross=1 td=$&wa_f
+let wb_r = ib_r + 60e-12
+meas tran tb_r when v(b)=0.9 cross=1 td=$&wb_r
+let wb_f = ib_f + 60e-12
+meas tran tb_f when v(b)=0.9 cross=1 td=$&wb_f
 let da = (ta_r + ta_f - ia_r - ia_f) / 2
 let db = (tb_r + tb_f - ib_r - ib_f) / 2
 set da21 = "$&da"
@@ -168,10 +194,14 @@ meas tran ia_r when v(in3)=0.9 rise=3
 meas tran ia_f when v(in3)=0.9 fall=3
 meas tran ib_r when v(in4)=0.9 rise=3
 meas tran ib_f when v(in4)=0.9 fall=3
-meas tran ta_r when v(a)=0.9 rise=1 td=$&ia_r
-meas tran ta_f when v(a)=0.9 fall=1 td=$&ia_f
-meas tran tb_r when v(b)=0.9 rise=1 td=$&ib_r
-meas tran tb_f when v(b)=0.9 fall=1 td=$&ib_f
+let wa_r = ia_r + 60e-12
+meas tran ta_r when v(a)=0.9 cross=1 td=$&wa_r
+let wa_f = ia_f + 60e-12
+meas tran ta_f when v(a)=0.9 cross=1 td=$&wa_f
+let wb_r = ib_r + 60e-12
+meas tran tb_r when v(b)=0.9 cross=1 td=$&wb_r
+let wb_f = ib_f + 60e-12
+meas tran tb_f when v(b)=0.9 cross=1 td=$&wb_f
 let da = (ta_r + ta_f - ia_r - ia_f) / 2
 let db = (tb_r + tb_f - ib_r - ib_f) / 2
 set da30 = "$&da"
@@ -185,10 +215,14 @@ meas tran ia_r when v(in4)=0.9 rise=3
 meas tran ia_f when v(in4)=0.9 fall=3
 meas tran ib_r when v(in3)=0.9 rise=3
 meas tran ib_f when v(in3)=0.9 fall=3
-meas tran ta_r when v(a)=0.9 rise=1 td=$&ia_r
-meas tran ta_f when v(a)=0.9 fall=1 td=$&ia_f
-meas tran tb_r when v(b)=0.9 rise=1 td=$&ib_r
-meas tran tb_f when v(b)=0.9 fall=1 td=$&ib_f
+let wa_r = ia_r + 60e-12
+meas tran ta_r when v(a)=0.9 cross=1 td=$&wa_r
+let wa_f = ia_f + 60e-12
+meas tran ta_f when v(a)=0.9 cross=1 td=$&wa_f
+let wb_r = ib_r + 60e-12
+meas tran tb_r when v(b)=0.9 cross=1 td=$&wb_r
+let wb_f = ib_f + 60e-12
+meas tran tb_f when v(b)=0.9 cross=1 td=$&wb_f
 let da = (ta_r + ta_f - ia_r - ia_f) / 2
 let db = (tb_r + tb_f - ib_r - ib_f) / 2
 set da31 = "$&da"
@@ -202,10 +236,14 @@ meas tran ia_r when v(in4)=0.9 rise=3
 meas tran ia_f when v(in4)=0.9 fall=3
 meas tran ib_r when v(in5)=0.9 rise=3
 meas tran ib_f when v(in5)=0.9 fall=3
-meas tran ta_r when v(a)=0.9 rise=1 td=$&ia_r
-meas tran ta_f when v(a)=0.9 fall=1 td=$&ia_f
-meas tran tb_r when v(b)=0.9 rise=1 td=$&ib_r
-meas tran tb_f when v(b)=0.9 fall=1 td=$&ib_f
+let wa_r = ia_r + 60e-12
+meas tran ta_r when v(a)=0.9 cross=1 td=$&wa_r
+let wa_f = ia_f + 60e-12
+meas tran ta_f when v(a)=0.9 cross=1 td=$&wa_f
+let wb_r = ib_r + 60e-12
+meas tran tb_r when v(b)=0.9 cross=1 td=$&wb_r
+let wb_f = ib_f + 60e-12
+meas tran tb_f when v(b)=0.9 cross=1 td=$&wb_f
 let da = (ta_r + ta_f - ia_r - ia_f) / 2
 let db = (tb_r + tb_f - ib_r - ib_f) / 2
 set da40 = "$&da"
@@ -219,10 +257,14 @@ meas tran ia_r when v(in5)=0.9 rise=3
 meas tran ia_f when v(in5)=0.9 fall=3
 meas tran ib_r when v(in4)=0.9 rise=3
 meas tran ib_f when v(in4)=0.9 fall=3
-meas tran ta_r when v(a)=0.9 rise=1 td=$&ia_r
-meas tran ta_f when v(a)=0.9 fall=1 td=$&ia_f
-meas tran tb_r when v(b)=0.9 rise=1 td=$&ib_r
-meas tran tb_f when v(b)=0.9 fall=1 td=$&ib_f
+let wa_r = ia_r + 60e-12
+meas tran ta_r when v(a)=0.9 cross=1 td=$&wa_r
+let wa_f = ia_f + 60e-12
+meas tran ta_f when v(a)=0.9 cross=1 td=$&wa_f
+let wb_r = ib_r + 60e-12
+meas tran tb_r when v(b)=0.9 cross=1 td=$&wb_r
+let wb_f = ib_f + 60e-12
+meas tran tb_f when v(b)=0.9 cross=1 td=$&wb_f
 let da = (ta_r + ta_f - ia_r - ia_f) / 2
 let db = (tb_r + tb_f - ib_r - ib_f) / 2
 set da41 = "$&da"
@@ -236,10 +278,14 @@ meas tran ia_r when v(in5)=0.9 rise=3
 meas tran ia_f when v(in5)=0.9 fall=3
 meas tran ib_r when v(in6)=0.9 rise=3
 meas tran ib_f when v(in6)=0.9 fall=3
-meas tran ta_r when v(a)=0.9 rise=1 td=$&ia_r
-meas tran ta_f when v(a)=0.9 fall=1 td=$&ia_f
-meas tran tb_r when v(b)=0.9 rise=1 td=$&ib_r
-meas tran tb_f when v(b)=0.9 fall=1 td=$&ib_f
+let wa_r = ia_r + 60e-12
+meas tran ta_r when v(a)=0.9 cross=1 td=$&wa_r
+let wa_f = ia_f + 60e-12
+meas tran ta_f when v(a)=0.9 cross=1 td=$&wa_f
+let wb_r = ib_r + 60e-12
+meas tran tb_r when v(b)=0.9 cross=1 td=$&wb_r
+let wb_f = ib_f + 60e-12
+meas tran tb_f when v(b)=0.9 cross=1 td=$&wb_f
 let da = (ta_r + ta_f - ia_r - ia_f) / 2
 let db = (tb_r + tb_f - ib_r - ib_f) / 2
 set da50 = "$&da"
@@ -253,10 +299,14 @@ meas tran ia_r when v(in6)=0.9 rise=3
 meas tran ia_f when v(in6)=0.9 fall=3
 meas tran ib_r when v(in5)=0.9 rise=3
 meas tran ib_f when v(in5)=0.9 fall=3
-meas tran ta_r when v(a)=0.9 rise=1 td=$&ia_r
-meas tran ta_f when v(a)=0.9 fall=1 td=$&ia_f
-meas tran tb_r when v(b)=0.9 rise=1 td=$&ib_r
-meas tran tb_f when v(b)=0.9 fall=1 td=$&ib_f
+let wa_r = ia_r + 60e-12
+meas tran ta_r when v(a)=0.9 cross=1 td=$&wa_r
+let wa_f = ia_f + 60e-12
+meas tran ta_f when v(a)=0.9 cross=1 td=$&wa_f
+let wb_r = ib_r + 60e-12
+meas tran tb_r when v(b)=0.9 cross=1 td=$&wb_r
+let wb_f = ib_f + 60e-12
+meas tran tb_f when v(b)=0.9 cross=1 td=$&wb_f
 let da = (ta_r + ta_f - ia_r - ia_f) / 2
 let db = (tb_r + tb_f - ib_r - ib_f) / 2
 set da51 = "$&da"
@@ -270,10 +320,14 @@ meas tran ia_r when v(in6)=0.9 rise=3
 meas tran ia_f when v(in6)=0.9 fall=3
 meas tran ib_r when v(in7)=0.9 rise=3
 meas tran ib_f when v(in7)=0.9 fall=3
-meas tran ta_r when v(a)=0.9 rise=1 td=$&ia_r
-meas tran ta_f when v(a)=0.9 fall=1 td=$&ia_f
-meas tran tb_r when v(b)=0.9 rise=1 td=$&ib_r
-meas tran tb_f when v(b)=0.9 fall=1 td=$&ib_f
+let wa_r = ia_r + 60e-12
+meas tran ta_r when v(a)=0.9 cross=1 td=$&wa_r
+let wa_f = ia_f + 60e-12
+meas tran ta_f when v(a)=0.9 cross=1 td=$&wa_f
+let wb_r = ib_r + 60e-12
+meas tran tb_r when v(b)=0.9 cross=1 td=$&wb_r
+let wb_f = ib_f + 60e-12
+meas tran tb_f when v(b)=0.9 cross=1 td=$&wb_f
 let da = (ta_r + ta_f - ia_r - ia_f) / 2
 let db = (tb_r + tb_f - ib_r - ib_f) / 2
 set da60 = "$&da"
@@ -287,10 +341,14 @@ meas tran ia_r when v(in7)=0.9 rise=3
 meas tran ia_f when v(in7)=0.9 fall=3
 meas tran ib_r when v(in6)=0.9 rise=3
 meas tran ib_f when v(in6)=0.9 fall=3
-meas tran ta_r when v(a)=0.9 rise=1 td=$&ia_r
-meas tran ta_f when v(a)=0.9 fall=1 td=$&ia_f
-meas tran tb_r when v(b)=0.9 rise=1 td=$&ib_r
-meas tran tb_f when v(b)=0.9 fall=1 td=$&ib_f
+let wa_r = ia_r + 60e-12
+meas tran ta_r when v(a)=0.9 cross=1 td=$&wa_r
+let wa_f = ia_f + 60e-12
+meas tran ta_f when v(a)=0.9 cross=1 td=$&wa_f
+let wb_r = ib_r + 60e-12
+meas tran tb_r when v(b)=0.9 cross=1 td=$&wb_r
+let wb_f = ib_f + 60e-12
+meas tran tb_f when v(b)=0.9 cross=1 td=$&wb_f
 let da = (ta_r + ta_f - ia_r - ia_f) / 2
 let db = (tb_r + tb_f - ib_r - ib_f) / 2
 set da61 = "$&da"
@@ -304,10 +362,14 @@ meas tran ia_r when v(in7)=0.9 rise=3
 meas tran ia_f when v(in7)=0.9 fall=3
 meas tran ib_r when v(in0)=0.9 rise=3
 meas tran ib_f when v(in0)=0.9 fall=3
-meas tran ta_r when v(a)=0.9 rise=1 td=$&ia_r
-meas tran ta_f when v(a)=0.9 fall=1 td=$&ia_f
-meas tran tb_r when v(b)=0.9 rise=1 td=$&ib_r
-meas tran tb_f when v(b)=0.9 fall=1 td=$&ib_f
+let wa_r = ia_r + 60e-12
+meas tran ta_r when v(a)=0.9 cross=1 td=$&wa_r
+let wa_f = ia_f + 60e-12
+meas tran ta_f when v(a)=0.9 cross=1 td=$&wa_f
+let wb_r = ib_r + 60e-12
+meas tran tb_r when v(b)=0.9 cross=1 td=$&wb_r
+let wb_f = ib_f + 60e-12
+meas tran tb_f when v(b)=0.9 cross=1 td=$&wb_f
 let da = (ta_r + ta_f - ia_r - ia_f) / 2
 let db = (tb_r + tb_f - ib_r - ib_f) / 2
 set da70 = "$&da"
@@ -321,10 +383,14 @@ meas tran ia_r when v(in0)=0.9 rise=3
 meas tran ia_f when v(in0)=0.9 fall=3
 meas tran ib_r when v(in7)=0.9 rise=3
 meas tran ib_f when v(in7)=0.9 fall=3
-meas tran ta_r when v(a)=0.9 rise=1 td=$&ia_r
-meas tran ta_f when v(a)=0.9 fall=1 td=$&ia_f
-meas tran tb_r when v(b)=0.9 rise=1 td=$&ib_r
-meas tran tb_f when v(b)=0.9 fall=1 td=$&ib_f
+let wa_r = ia_r + 60e-12
+meas tran ta_r when v(a)=0.9 cross=1 td=$&wa_r
+let wa_f = ia_f + 60e-12
+meas tran ta_f when v(a)=0.9 cross=1 td=$&wa_f
+let wb_r = ib_r + 60e-12
+meas tran tb_r when v(b)=0.9 cross=1 td=$&wb_r
+let wb_f = ib_f + 60e-12
+meas tran tb_f when v(b)=0.9 cross=1 td=$&wb_f
 let da = (ta_r + ta_f - ia_r - ia_f) / 2
 let db = (tb_r + tb_f - ib_r - ib_f) / 2
 set da71 = "$&da"

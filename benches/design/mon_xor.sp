@@ -86,6 +86,11 @@ foreach sw 0 1
     let vx = v(xdut.op) - v(xdut.on)
     meas tran xa avg vx from=1.25n to=2.9166667n
     echo "read swap=$sw phase=$ph avg=$&xa"
+    if $sw = 0
+      set p$ph = "$&xa"
+    else
+      set q$ph = "$&xa"
+    end
     if $ph = 45
       set a45_$sw = "$&xa"
     end
@@ -129,5 +134,32 @@ let xor_path_skew_deg = ($a45_0 - $a45_1) / (2 * s_mean0)
 print xor_path_skew_deg
 let xor_path_skew_deg = ($a90_0 - $a90_1) / (2 * s_mean0)
 print xor_path_skew_deg
+
+* slope of the mean of the two exchanged reads in each segment, mV/degree,
+* and the worst segment from 40 degrees up against their mean
+let xor_seg_30_35_mv = (($p35 + $q35) - ($p30 + $q30)) / 2 / 5 * 1000
+let xor_seg_35_40_mv = (($p40 + $q40) - ($p35 + $q35)) / 2 / 5 * 1000
+let xor_seg_40_45_mv = (($p45 + $q45) - ($p40 + $q40)) / 2 / 5 * 1000
+let xor_seg_45_50_mv = (($p50 + $q50) - ($p45 + $q45)) / 2 / 5 * 1000
+let xor_seg_50_55_mv = (($p55 + $q55) - ($p50 + $q50)) / 2 / 5 * 1000
+let xor_seg_55_60_mv = (($p60 + $q60) - ($p55 + $q55)) / 2 / 5 * 1000
+let xor_seg_60_70_mv = (($p70 + $q70) - ($p60 + $q60)) / 2 / 10 * 1000
+let xor_seg_70_80_mv = (($p80 + $q80) - ($p70 + $q70)) / 2 / 10 * 1000
+let xor_seg_80_90_mv = (($p90 + $q90) - ($p80 + $q80)) / 2 / 10 * 1000
+let xor_seg_90_100_mv = (($p100 + $q100) - ($p90 + $q90)) / 2 / 10 * 1000
+let xor_seg_100_110_mv = (($p110 + $q110) - ($p100 + $q100)) / 2 / 10 * 1000
+print xor_seg_30_35_mv xor_seg_35_40_mv xor_seg_40_45_mv xor_seg_45_50_mv xor_seg_50_55_mv xor_seg_55_60_mv xor_seg_60_70_mv xor_seg_70_80_mv xor_seg_80_90_mv xor_seg_90_100_mv xor_seg_100_110_mv
+let segm = (xor_seg_40_45_mv * 5 + xor_seg_45_50_mv * 5 + xor_seg_50_55_mv * 5 + xor_seg_55_60_mv * 5 + xor_seg_60_70_mv * 10 + xor_seg_70_80_mv * 10 + xor_seg_80_90_mv * 10 + xor_seg_90_100_mv * 10) / 60
+let segd = vector(8)
+let segd[0] = abs(xor_seg_40_45_mv / segm - 1)
+let segd[1] = abs(xor_seg_45_50_mv / segm - 1)
+let segd[2] = abs(xor_seg_50_55_mv / segm - 1)
+let segd[3] = abs(xor_seg_55_60_mv / segm - 1)
+let segd[4] = abs(xor_seg_60_70_mv / segm - 1)
+let segd[5] = abs(xor_seg_70_80_mv / segm - 1)
+let segd[6] = abs(xor_seg_80_90_mv / segm - 1)
+let segd[7] = abs(xor_seg_90_100_mv / segm - 1)
+let xor_seg_dev_pct = vecmax(segd) * 100
+print xor_seg_dev_pct
 .endc
 .end
