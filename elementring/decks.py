@@ -37,7 +37,7 @@ def _vctrl_source(vctrl):
     return [f"vvctrl vctrl_src 0 {vctrl:.5f}", "rvctrl vctrl_src vctrl 100"]
 
 
-def oscillator_core(vdd, enable_at=ENABLE_AT):
+def oscillator_core(vdd, enable_at=ENABLE_AT, instance="xosc"):
     """The oscillator level fed by the bias, started from rest by osc_en.
 
     tap0 carries a div_load in place of the divider, every tap the disabled
@@ -55,7 +55,7 @@ def oscillator_core(vdd, enable_at=ENABLE_AT):
         f"vosc osc_en_src 0 {vdd}" if enable_at is None else
         f"vosc osc_en_src 0 pulse(0 {vdd} {enable_at:.4e} {EDGE:.4e} {EDGE:.4e} 1 2)",
         "rosc osc_en_src osc_en 1k",
-        "xosc " + " ".join(f"out{k}" for k in range(8))
+        f"{instance} " + " ".join(f"out{k}" for k in range(8))
         + " " + " ".join(f"tap{k}" for k in range(8))
         + " rev vctrl b0 b1 b2 b3 ib0 ib1 ib2 ib3 ibuf osc_en vdd 0 oscillator",
         "xload0 tap0 vdd 0 div_load",

@@ -25,6 +25,7 @@ ELEMENTS = 4
 KICKS = 20
 KICK_CHARGE = 10e-15
 FIRST_KICK = 26e-9
+KICK_ENABLE = 2e-9
 KICK_CYCLES = 18
 # The kicks step through 1.45 cycles of phase, not one, so that a whole cycle
 # is covered while the ring's period differs from the target by up to 0.12 %
@@ -54,14 +55,6 @@ SAVE = ("v(xo.ph0)", "v(xo.ph4)", "v(xo.ph3)", "v(xo.ph7)")
 class NoiseError(RuntimeError):
     pass
 
-
-
-def _controls(vdd, band):
-    lines = []
-    for bit, value in enumerate(decks.band_bits(band)):
-        lines.append(f"vb{bit} b{bit}_src 0 {vdd if value else 0}")
-        lines.append(f"rb{bit} b{bit}_src b{bit} 1k")
-    return lines
 
 
 def _check_setting(setting):
@@ -118,22 +111,10 @@ def isf_deck(setting, band, vctrl, times, charges, period):
     vdd = setting["vdd"]
     stop = times[-1] + AFTER[1] + 0.1e-9
     lines = [f"* oscillator kicked into ph0, band {band}, vctrl {vctrl:.4f} V",
-             spice.prolog(setting, levels=("osc_ring.spice", "oscillator.spice")),
-             "vdd vdd 0 {vdd}",
-             "ven en_src 0 {vdd}",
-             "ren en_src en 1k",
-             "xbias vdd 0 en ib0 ib1 ib2 ib3 ibuf icp imon bias",
-             "cicp icp 0 1f",
-             "cimon imon 0 1f",
-             # the ring starts from rest when osc_en rises, after the bias
-             "vosc osc_src 0 pwl(0 0 2n 0 2.1n {vdd})",
-             "rosc osc_src osc_en 1k",
-             "xo out0 out1 out2 out3 out4 out5 out6 out7 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7",
-             "+ rev vctrl b0 b1 b2 b3",
-             "+ ib0 ib1 ib2 ib3 ibuf osc_en vdd 0 oscillator",
-             "xtap0 tap0 vdd 0 div_load"]
-    lines += [f"cout{k} out{k} 0 50f" for k in range(8)]
-    lines += _controls(vdd, band)
+             spice.prolog(setting, levels=decks.OSCILLATOR_LEVELS)]
+    # the ring starts from rest when osc_en rises, after the bias
+    lines += decks.oscillator_core(vdd, enable_at=KICK_ENABLE, instance="xo")
+    lines += decks._controls(vdd, band)
     lines += [f"vvctrl vctrl 0 {vctrl:.5f}",
               kick_source(times, charges, period / STEPS_KICK),
               ".option method=trap",
@@ -349,7 +330,7 @@ def element_deck(setting, band, vctrl, voltages, points):
               "vnin nin 0 dc 0 ac 1",
               "rnin nin 0 1k noisy=0",
               f"vvctrl vctrl 0 {vctrl:.5f}"]
-    lines += _controls(vdd, band)
+    lines += decks._controls(vdd, band)
     tails = tail_mirror(element_roles(setting["netlist"]), setting["netlist"])
     lines += [".control", "set filetype=binary"]
     for j in range(points):
