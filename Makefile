@@ -91,11 +91,10 @@ layout-image:
 # Not part of CI. Every run gets its own folder under build/crossings, with
 # its printout (.log), exit code (.rc) and CPU seconds (.time) beside it.
 CROSSINGS        := ss_cold ff_hot_low ff_rc_high ss_rc_low
-CROSSING_BENCHES := vco phases spur div_tran element div_fmax bias
-# The monitor bench is still being written, so it has no run here yet.
-# CROSSING_BENCHES += monitor
+CROSSING_BENCHES ?= vco phases spur div_tran element div_fmax bias monitor
 CROSSING_DIR     := build/crossings
 CROSSING_CORES   ?= 2
+CROSSING_CSV     ?= doc/crossings.csv
 CROSSING_RUNS    := $(foreach bench,$(CROSSING_BENCHES),$(foreach crossing,$(CROSSINGS),$(CROSSING_DIR)/$(crossing)/$(bench).rc))
 
 crossing_config = $(if $(filter element,$(1)),benches/crossings/element.toml,benches/crossings/crossings.toml)
@@ -107,7 +106,7 @@ crossings:
 	rm -rf $(CROSSING_DIR)
 	$(MAKE) --no-print-directory -j $(CROSSING_CORES) $(CROSSING_RUNS)
 	$(PYTHON) -m elementring.crossings --runs $(CROSSING_DIR) --crossings "$(CROSSINGS)" \
-	  --benches "$(CROSSING_BENCHES)" --out doc/crossings.csv
+	  --benches "$(CROSSING_BENCHES)" --out $(CROSSING_CSV)
 
 $(CROSSING_DIR)/%.rc:
 	@mkdir -p $(@D)
