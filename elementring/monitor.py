@@ -22,48 +22,65 @@ PERIOD        = 1 / decks.F_TARGET
 STEP          = PERIOD / 200             # trap, 200 steps a cycle
 SOURCE_EDGE   = 25e-12
 TAP_WIRE      = "3f"
+# The XOR's tail bias starts from its operating point and settles with a
+# time constant of about 1.5 ns, its 1.1 V reference more slowly, and how far
+# each moves depends on the level of b at t = 0 (the tail sits 0.3 V higher
+# with b high). The taps are therefore advanced for each setting so that the
+# tap on bus b rises at B_PHASE: b is low at the operating point and has the
+# same waveform in every setting, and with spacings of 41 to 49 degrees no
+# selected tap's source edge lies within 20 degrees of t = 0.
+B_PHASE       = 20.0
 Q_LOAD        = "2f"
 CLOCK_EDGE    = 50e-12
 
-# Bench-only switches hold avgp and avgn at a preset level: from the start
-# until HOLD, and for RESET_WIDTH at the start of every later window pair
-# until the average is confirmed. They stand in for .ic, which a running
-# ngspice process cannot change, and are open for every measurement and decision.
-# The mux passes its first tap edge after about 0.5 ns and its delay settles
-# to 0.1 ps from the third edge on, about 1.3 ns after the start.
-# Every release and every clock edge falls at the same phase of the taps,
-# because the settled start of the average depends on the ripple's phase.
+# Bench-only switches hold avgp and avgn at a preset level from the start
+# until HOLD. They stand in for .ic, which a running ngspice process cannot
+# change, and are open for every measurement and decision.
+# The mux passes the first edge of every tap by about 0.57 ns, 18 ps late,
+# and the second within 0.3 ps, so the average is held until then.
+# Because the tail is still settling, every run of a setting has the same
+# timing from t = 0, and the average is settled and decided on in the first
+# window pair after the release, never in a later one.
 HOLD          = 0.6e-9
 GAP           = 20e-12
-RESET_AT      = 5e-12
-RESET_WIDTH   = 20e-12
-CYCLE         = 2 * PERIOD
-WINDOW        = CYCLE - PERIOD - RESET_AT - RESET_WIDTH - GAP
+WINDOW        = 0.2e-9
 PAIR          = PERIOD + WINDOW
-FIRST_END     = HOLD + GAP + PAIR
+PAIR_END      = HOLD + GAP + PAIR
+# A decision run has one clock edge, CLOCK_DELAY after the release. The
+# clock then stays high, as the reference does: a decision at a small
+# overdrive takes up to 0.55 ns, and a 0.25 ns high phase reset the
+# StrongARM before it had decided.
 CLOCK_DELAY   = 20e-12
-CLOCK_PERIOD  = 2 * PERIOD
-CLOCK_HIGH    = 0.25e-9
-READ_AFTER    = 0.3e-9
-READ_AGAIN    = 0.12e-9
-PAIR_LIMIT    = 8
-DECISION_LIMIT = 24
-RUN_LIMIT     = FIRST_END + PAIR_LIMIT * CYCLE + DECISION_LIMIT * CLOCK_PERIOD + 1e-9
+CLOCK_EDGE_AT = HOLD + GAP + CLOCK_DELAY
+REF_PERIOD    = 24 * PERIOD
+CLOCK_HIGH    = REF_PERIOD / 2
+READ_LIMIT    = 1.0e-9
+RUN_LIMIT     = max(PAIR_END, CLOCK_EDGE_AT + READ_LIMIT) + 0.1e-9
 
 # settled average: Newton steps on the drift over one whole cycle, taken
-# between two equal windows at the same phase of the taps
-TRIAL_STEP    = 0.02
+# between two equal windows at the same phase of the taps, one run a step
+TRIAL_STEP    = 0.05
 TOLERANCE_V   = 300e-6
 NEWTON_LIMIT  = 6
-SECANT_MIN    = 1e-3
+SECANT_MIN    = 10e-3
 TOLERANCE_LSB = 0.05
+DECISION_LIMIT = 16
+
+# the latch is set low at the operating point, so q alone cannot tell a 0
+# from no decision; the StrongARM outputs that set and reset it tell
+LATCH_NODES   = ("xdut.xcmp.hq", "xdut.xcmp.hqb")
+SET_NODE      = "xdut.xcmp.ls1"
+RESET_NODE    = "xdut.xcmp.ls2"
+# the ladder spans 240 LSB from vhi to vlo
+DAC_STEPS     = 240
+DAC_NODES     = ("xdut.outp", "xdut.outn", "xdut.vlo")
 
 # DAC window: 256 codes over XOR duty 0.15 to 0.65, that is 90 degrees
 CODES_PER_DEG = 256 / 90
 
 CONTROLS      = ["sel0", "sel1", "sel2", "far", "swap", "en"] + [f"d{bit}" for bit in range(8)]
 TAPS          = [f"in{k}" for k in range(8)]
-SAVE          = ["avgp", "avgn", "q", "clk"] + TAPS
+SAVE          = ["avgp", "avgn", "q", "clk"] + TAPS + list(DAC_NODES)
 WAVE          = "settle.txt"
 # in pipe mode a missing vector is only a warning
 MISSING       = re.compile(r"^.*(?:checkvalid|is not available|no such vector).*$",
@@ -71,6 +88,9 @@ MISSING       = re.compile(r"^.*(?:checkvalid|is not available|no such vector).*
 
 # the logic reads 32 settings: pair k near, near swapped, far, far swapped
 SETTINGS      = [(pair, far, swap) for pair in range(8) for far in (0, 1) for swap in (0, 1)]
+# The bench settles the near pairs first and each exchanged read right after
+# its partner, so that each setting's preset and code can be predicted.
+BENCH_ORDER   = sorted(SETTINGS, key=lambda key: (key[1], key[0], key[2]))
 
 
 class MonitorError(RuntimeError):
@@ -138,8 +158,21 @@ def square_points(lag, period, edge, high, stop):
     return [(time, level(time)) for time in times]
 
 
-def pwl_of_time(points):
-    return "pwl(time, " + ", ".join(f"{t:.6e}, {v:.6g}" for t, v in points) + ")"
+def pwl_of_time(points, argument="time"):
+    return f"pwl({argument}, " + ", ".join(f"{t:.6e}, {v:.6g}" for t, v in points) + ")"
+
+
+def bus_taps(key):
+    """Taps on bus a and bus b for a setting (select, far, swap)."""
+    select, far, swap = key
+    second = (select + 1 + far) % 8
+    return (second, select) if swap else (select, second)
+
+
+def tap_advance(spacings, key):
+    """Time by which every tap is advanced, so that the tap on bus b rises at B_PHASE."""
+    lag = tap_phases(spacings)[bus_taps(key)[1]]
+    return ((lag - B_PHASE) / 360 * PERIOD) % PERIOD
 
 
 # ----------------------------------------------------------------------------
@@ -170,11 +203,12 @@ def deck(setting, spacings, level=LEVEL):
     # real source impedance and real edges. The inverter flips every tap alike.
     # Each square is a table of time in a B source because the corners of a
     # pwl source are breakpoints, and 32 of them a cycle add half the time points.
-    lines += ["", "* taps"]
+    # v(advance) shifts all eight alike for each setting.
+    lines += ["", "* taps", "vadvance advance 0 0"]
     for k, lag in enumerate(phases):
         source_lag = (lag / 360 * PERIOD + PERIOD / 2) % PERIOD
-        points = square_points(source_lag, PERIOD, SOURCE_EDGE, vdd, RUN_LIMIT)
-        lines += [f"bsrc{k} src{k} 0 v = {pwl_of_time(points)}",
+        points = square_points(source_lag, PERIOD, SOURCE_EDGE, vdd, RUN_LIMIT + PERIOD)
+        lines += [f"bsrc{k} src{k} 0 v = {pwl_of_time(points, 'time + v(advance)')}",
                   f"xtn{k} in{k} src{k} 0 0 sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 nf=1 "
                   "ad=1.015 as=1.015 pd=7.58 ps=7.58",
                   f"xtp{k} in{k} src{k} vdd vdd sky130_fd_pr__pfet_01v8 w=8.5 l=0.15 nf=1 "
@@ -186,7 +220,7 @@ def deck(setting, spacings, level=LEVEL):
     lines += ["", "* controls"]
     for name in CONTROLS:
         lines += [f"v{name} {name}_src 0 0", f"r{name} {name}_src {name} 1k"]
-    lines += [f"vclk clk_src 0 {clock_pulse(0, 1e-9)}",
+    lines += [f"vclk clk_src 0 {clock_pulse(vdd)}",
               "rclk clk_src clk 1k",
               f"cq q 0 {Q_LOAD}",
               "",
@@ -194,29 +228,26 @@ def deck(setting, spacings, level=LEVEL):
               f"vpreset_p preset_p 0 {vdd / 2:.4f}",
               f"vpreset_n preset_n 0 {vdd / 2:.4f}",
               f"vhold hold 0 pwl(0 {vdd} {HOLD:.4e} {vdd} {HOLD + 5e-12:.4e} 0)",
-              f"vreset reset 0 {reset_pulse(vdd)}",
               "spreset_p avgp preset_p hold 0 preset_switch",
               "spreset_n avgn preset_n hold 0 preset_switch",
-              "sreset_p avgp preset_p reset 0 preset_switch",
-              "sreset_n avgn preset_n reset 0 preset_switch",
               f".model preset_switch sw vt={vdd / 2:.4f} vh=0 ron=0.1 roff=1e12",
+              "",
+              "* output latch low at the operating point, bench only",
+              f".ic v({LATCH_NODES[0]})=0 v({LATCH_NODES[1]})={vdd}",
               "",
               "xdut " + " ".join(TAPS) + " sel0 sel1 sel2 far swap "
               + " ".join(f"d{bit}" for bit in range(8)) + " clk q imon en avgp avgn vdd 0 monitor",
-              ".option method=trap klu",
+              # The plain Newton start of the operating point never converges on this
+              # deck and cost 0.5 s a run before gmin stepping; the point is the same.
+              ".option method=trap klu noopiter",
               ".save " + " ".join(SAVE),
               ".end", ""]
     return "\n".join(lines)
 
 
-def reset_pulse(high):
-    return (f"pulse(0 {high:.6g} {FIRST_END + RESET_AT:.4e} 2e-12 2e-12 {RESET_WIDTH - 4e-12:.4e} "
-            f"{CYCLE:.4e})")
-
-
-def clock_pulse(high, delay):
-    return (f"pulse(0 {high:.6g} {delay:.4e} {CLOCK_EDGE:.4e} {CLOCK_EDGE:.4e} {CLOCK_HIGH:.4e} "
-            f"{CLOCK_PERIOD:.4e})")
+def clock_pulse(high):
+    return (f"pulse(0 {high:.6g} {CLOCK_EDGE_AT - CLOCK_EDGE / 2:.4e} {CLOCK_EDGE:.4e} {CLOCK_EDGE:.4e} "
+            f"{CLOCK_HIGH:.4e} {REF_PERIOD:.4e})")
 
 
 def control_levels(vdd, select, far, swap, code, enable=1):
@@ -242,7 +273,8 @@ class Session:
     and the standard cells once.
     """
 
-    def __init__(self, text, folder, vdd):
+    def __init__(self, text, folder, vdd, spacings):
+        self.spacings = spacings
         self.folder = Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
         self.vdd = vdd
@@ -253,11 +285,9 @@ class Session:
         self.runs = 0
         self.pairs = 0
         self.decisions = 0
-        self.now = 0.0
-        self.dac = 0
-        self.window_start = None
-        self.clock_at = None
-        self.clocks = 0
+        self.decision_times = []
+        self.simulated = 0.0
+        self.started = False
         self.process = subprocess.Popen(["ngspice", "-p", "monitor.sp"], cwd=self.folder,
                                         stdin=subprocess.PIPE, stdout=subprocess.PIPE,
                                         stderr=subprocess.STDOUT, text=True, bufsize=1)
@@ -292,100 +322,73 @@ class Session:
             raise spice.SimulationError(f"ngspice: {fault.group(0).strip()}")
         return text
 
-    def _pulse(self, name, text):
-        return f"alter @{name}[pulse] = [ " + text[len("pulse("):-1] + " ]"
-
-    def _presets(self, preset):
-        return [f"alter vpreset_p dc = {preset[0]:.9f}", f"alter vpreset_n dc = {preset[1]:.9f}"]
-
-    def _code(self, code):
-        self.dac = code
-        return [f"alter vd{bit} dc = {self.vdd * ((code >> bit) & 1):.6g}" for bit in range(8)]
-
-    def _until(self, time, start=False):
-        self.now = time
-        return ["delete all", f"stop when time > {time:.6e}",
-                f"tran {STEP:.4e} {RUN_LIMIT:.4e} 0 {STEP:.4e}" if start else "resume"]
-
-    def _wave(self):
-        self.command([f"wrdata {WAVE} " + " ".join(SAVE)])
-        return spice.read_table(self.folder / WAVE)
-
-    def begin(self, preset, key, code):
-        """A new run for one setting, held at the preset, up to the end of its first window pair."""
+    def _start(self, preset, key, code, clocked):
+        """Lines that set up a new run: the average held at preset, the setting and DAC code from the operating point."""
         self.runs += 1
-        self.pairs += 1
-        self.window_start = HOLD + GAP
-        self.clock_at = None
-        lines = self._presets(preset)
+        self.started = False
+        pulse = clock_pulse(self.vdd if clocked else 0)
+        lines = [f"alter vpreset_p dc = {preset[0]:.9f}", f"alter vpreset_n dc = {preset[1]:.9f}",
+                 f"alter vadvance dc = {tap_advance(self.spacings, key):.6e}",
+                 "alter @vclk[pulse] = [ " + pulse[len("pulse("):-1] + " ]"]
         lines += [f"alter v{name} dc = {value:.6g}"
                   for name, value in control_levels(self.vdd, *key, code).items()]
-        self.dac = code
-        lines += [self._pulse("vreset", reset_pulse(self.vdd)), self._pulse("vclk", clock_pulse(0, 1e-9))]
-        self.command(lines + self._until(FIRST_END, start=True))
-        return self._wave()
+        return lines
 
-    def preset_again(self, preset, code):
-        """The next window pair, started from another preset."""
-        self.pairs += 1
-        self.window_start = self.now + RESET_AT + RESET_WIDTH + GAP
-        self.command(self._presets(preset) + self._code(code) + self._until(self.now + CYCLE))
-        return self._wave()
+    def _until(self, time, conditions=()):
+        """Run or resume the tran up to time, or until one of the other stop conditions holds."""
+        command = "resume" if self.started else f"tran {STEP:.4e} {RUN_LIMIT:.4e} 0 {STEP:.4e}"
+        self.started = True
+        return ["delete all", f"stop when time > {time:.6e}"] + [f"stop when {text}" for text in conditions] + [command]
 
-    def start_clock(self):
-        """No more presets; the comparator is clocked every CLOCK_PERIOD from now on."""
-        self.clock_at = self.now + CLOCK_DELAY
-        self.clocks = 0
-        self.command([self._pulse("vreset", reset_pulse(0)),
-                      self._pulse("vclk", clock_pulse(self.vdd, self.clock_at))])
+    def _decide(self, lines):
+        """The comparator's answer to the clock edge of this run.
 
-    def decision(self, code):
-        """q of the next clock with the DAC at code, set at least 0.45 ns before it."""
-        if self.clock_at is None:
-            raise MonitorError("the comparator clock has not been started")
-        self.decisions += 1
-        edge = self.clock_at + self.clocks * CLOCK_PERIOD
-        self.clocks += 1
-        lines = self._code(code) if code != self.dac else []
-        level = None
-        for read in (edge + READ_AFTER, edge + READ_AFTER + READ_AGAIN):
-            text = self.command(lines + self._until(read)
-                                + [f"meas tran q_level find v(q) at={read:.6e}"])
-            level = spice.measures(text, ["q_level"])["q_level"]
-            lines = []
-            # a decision at a small overdrive can take longer
-            if decide(level, self.vdd) is not None:
-                break
-        return level
-
-    def preset_decision(self, preset, key, code):
-        """q of one clock in a fresh run, the average preset and the DAC at code from the start.
-
-        The ladder settles in about 7 ns, far longer than a clock period here,
-        so every decision starts from an operating point with its code applied.
+        The run stops as soon as q has risen or the StrongARM has reset the
+        latch, and at the latest READ_LIMIT after the edge.
         """
-        self.runs += 1
         self.decisions += 1
-        self.clock_at = None
-        # The output latch can find a metastable operating point, so one clock
-        # edge sets it while the average is still held, and the next decides.
-        first = HOLD + GAP + CLOCK_DELAY
-        edge = first + CLOCK_PERIOD
-        lines = self._presets(preset)
-        lines += [f"alter v{name} dc = {value:.6g}"
-                  for name, value in control_levels(self.vdd, *key, code).items()]
-        self.dac = code
-        lines += [self._pulse("vreset", reset_pulse(0)), self._pulse("vclk", clock_pulse(self.vdd, first))]
-        level = None
-        start = True
-        for read in (edge + READ_AFTER, edge + READ_AFTER + READ_AGAIN):
-            text = self.command(lines + self._until(read, start=start)
-                                + [f"meas tran q_level find v(q) at={read:.6e}"])
-            level = spice.measures(text, ["q_level"])["q_level"]
-            lines, start = [], False
-            if decide(level, self.vdd) is not None:
-                break
-        return level
+        edge = CLOCK_EDGE_AT
+        full = 0.9 * self.vdd
+        self.command(lines + self._until(edge + READ_LIMIT, [f"v(q) > {full:.4f}",
+                                                             f"v({RESET_NODE}) > {full:.4f}"]))
+        text = self.command(["let stop_time = time[length(time) - 1]", "print stop_time",
+                             "let q_level = v(q)[length(time) - 1]", "print q_level",
+                             f"meas tran set_peak max v({SET_NODE}) from={edge:.6e}",
+                             f"meas tran reset_peak max v({RESET_NODE}) from={edge:.6e}"])
+        levels = spice.measures(text, ["stop_time", "q_level", "set_peak", "reset_peak"])
+        self.decision_times.append(levels["stop_time"] - edge)
+        self.simulated += levels["stop_time"]
+        answer = decide(levels["q_level"], levels["set_peak"], levels["reset_peak"], self.vdd)
+        if answer is None:
+            raise MonitorError(f"no decision {levels['stop_time'] - edge:.3e} s after the clock: "
+                               f"q {levels['q_level']:.3f} V, set {levels['set_peak']:.3f} V, "
+                               f"reset {levels['reset_peak']:.3f} V")
+        return answer
+
+    def settle_run(self, preset, key, code):
+        """One run with the clock held low, up to the end of its window pair; returns the wave.
+
+        A decision in the same run would kick the average inside the window
+        pair by an amount that depends on its answer and on how long it took.
+        """
+        self.pairs += 1
+        self.command(self._start(preset, key, code, clocked=False) + self._until(PAIR_END))
+        wave = spice.read_table(self._write_wave())
+        if wave["time"][-1] < PAIR_END * (1 - 1e-6):
+            raise MonitorError(f"the run ended at {wave['time'][-1]:.4e} s, before its window pair")
+        self.simulated += wave["time"][-1]
+        return wave
+
+    def decision_run(self, preset, key, code):
+        """One run that decides at CLOCK_EDGE_AT, from a preset settled by settle_run."""
+        return self._decide(self._start(preset, key, code, clocked=True))
+
+    def _write_wave(self):
+        path = self.folder / WAVE
+        if path.exists():
+            path.unlink()
+        self.command([f"wrdata {WAVE} " + " ".join(SAVE)])
+        return self.folder / WAVE
 
     def close(self, check=True):
         if self.process is None:
@@ -403,11 +406,11 @@ class Session:
             raise spice.SimulationError(f"ngspice ended with exit code {code}; see session.log")
 
 
-def decide(level, vdd):
-    """q as a bit, or None for a level between the rails."""
-    if level > 0.9 * vdd:
+def decide(q, set_peak, reset_peak, vdd):
+    """q as a bit, or None unless q and exactly one StrongARM output agree at full level."""
+    if q > 0.9 * vdd and set_peak > 0.9 * vdd and reset_peak < 0.5 * vdd:
         return 1
-    if level < 0.1 * vdd:
+    if q < 0.1 * vdd and reset_peak > 0.9 * vdd and set_peak < 0.5 * vdd:
         return 0
     return None
 
@@ -490,6 +493,11 @@ def edge_phases(t, waves, level, start, stop, period):
     return np.array(sums)
 
 
+def undo_advance(phasors, advance, period=PERIOD):
+    """Phasors of a run whose taps were advanced, turned back to the taps' own phases."""
+    return np.asarray(phasors) * np.exp(2j * np.pi * advance / period)
+
+
 def pooled_spacings(phasors):
     """Adjacent spacings in degrees from the runs' phasors, tap k+1 lagging tap k."""
     phases = np.degrees(np.angle(np.sum(np.atleast_2d(phasors), axis=0)))
@@ -555,13 +563,22 @@ class Bracket:
     def closed(self):
         return self.low is not None and self.high is not None and self.high == self.low + 1
 
-    def next_code(self, stride):
+    def next_code(self, guess, tries):
+        """Next code to decide, stepping from the bracket towards guess, the predicted last code of 1.
+
+        The first step goes straight to the guess, the next is one code and
+        later ones double, and an open bracket with both sides known is halved.
+        """
         low, high = self.low, self.high
+        if low is None and high is None:
+            return int(np.clip(guess, 0, 255))
         if low is not None and high is not None:
             return (low + high) // 2
         if high is None:
-            return min(low + stride, 255)
-        return max(high - stride, 0)
+            step = max(1, guess - low) if tries == 0 else 2 ** (tries - 1)
+            return min(low + step, 255)
+        step = max(1, high - 1 - guess) if tries == 0 else 2 ** (tries - 1)
+        return max(high - step, 0)
 
     def answer(self, code):
         """(q, simulated) for a code; raises where the bracket says nothing."""
@@ -574,15 +591,66 @@ class Bracket:
         raise MonitorError(f"code {code} lies inside the bracket {self.low}..{self.high}")
 
 
+def group_fit(angles, values, angle, slope=None):
+    """Value at angle from the settled values of one group, linear in the pair angle.
+
+    With one point the slope is taken from elsewhere; with points at one
+    angle only, their mean is returned.
+    """
+    angles = np.asarray(angles, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if angles.size == 0 or angles.shape != values.shape:
+        raise MonitorError("a group fit needs settled values at known angles")
+    if angles.size >= 2 and np.ptp(angles) >= 1.0:
+        return float(np.polyval(np.polyfit(angles, values, 1), angle))
+    return float(np.mean(values) + (slope or 0.0) * (angle - np.mean(angles)))
+
+
+def threshold_fit(differences, thresholds, difference, codes_per_volt):
+    """Predicted threshold (last code of 1 plus a half) at difference, a line through earlier settings.
+
+    With fewer than two settings, or all at one difference, the line has the
+    ladder's own slope.
+    """
+    differences = np.asarray(differences, dtype=float)
+    thresholds = np.asarray(thresholds, dtype=float)
+    if differences.size == 0 or differences.shape != thresholds.shape:
+        raise MonitorError("a threshold fit needs earlier thresholds")
+    if differences.size >= 2 and np.ptp(differences) > 1e-3:
+        return float(np.polyval(np.polyfit(differences, thresholds, 1), difference))
+    if codes_per_volt is None:
+        raise MonitorError("one earlier threshold and no ladder slope")
+    return float(np.mean(thresholds) + (difference - np.mean(differences)) * codes_per_volt)
+
+
+def ladder_threshold(wave, code, vdd, difference):
+    """Threshold (last code of 1 plus a half) predicted from the ladder alone at difference = avgp - avgn.
+
+    The ladder's level at code is read from the run, and one LSB is its
+    span over DAC_STEPS. Returns (threshold, codes per volt).
+    """
+    t = wave["time"]
+    start, stop = HOLD + GAP, HOLD + GAP + PERIOD
+    reference = window_mean(t, wave[DAC_NODES[0]] - wave[DAC_NODES[1]], start, stop)
+    span = vdd - window_mean(t, wave[DAC_NODES[2]], start, stop)
+    # a working ladder spans about 0.5 V
+    if not span > 0.05 * vdd:
+        raise MonitorError(f"the ladder spans only {span:.4f} V")
+    lsb = span / DAC_STEPS
+    return code + (difference - reference) / lsb, 1 / lsb
+
+
 class Reader:
     """Settled average and comparator bracket of each of the 32 settings.
 
-    Each setting is one run. The average is an RC filter, so its drift over
-    a whole cycle is affine in the preset. The first window pair of a run
-    measures the drift at a predicted preset, a Newton step gives the next
-    preset, and its window pair confirms it. The comparator is then clocked
-    from the settled average until two adjacent codes decide differently.
-    The first run also steps each node once, which gives the map.
+    The average is an RC filter, so its drift over a whole cycle is affine
+    in the preset. A settling run holds the average at a preset, releases
+    it and measures the drift over one window pair with the comparator idle.
+    A Newton step on the drift gives the preset of the next settling run,
+    until a run confirms its own preset. Decision runs from the confirmed
+    preset then close the bracket on two adjacent codes, starting at the
+    code that the earlier settings predict. The first setting also steps
+    each node once, which gives the map that the later settings use.
     """
 
     def __init__(self, session, spacings, vdd):
@@ -590,99 +658,134 @@ class Reader:
         self.spacings = spacings
         self.vdd = vdd
         self.matrix = None
+        self.ladder = None
         self.settled = {}
         self.offsets = {}
         self.steps = {}
         self.drifts = {}
         self.brackets = {}
+        self.predicted = {}
+        self.confirmed_first = 0
         self.taps = []
 
     def predict_preset(self, key):
-        done = list(self.settled)
-        if not done:
+        """Preset predicted from the settled settings.
+
+        A read with the paths exchanged is its partner's settled average plus
+        the shift that the pairs already settled both ways show, a line in the
+        pair angle, because the exchange moves only the shared paths.
+        Otherwise the settings of the same group give a line in the angle.
+        """
+        if not self.settled:
             return np.array([self.vdd / 2, self.vdd / 2])
-        angles = np.array([pair_angle(self.spacings, other) for other in done])
-        presets = np.array([self.settled[other] for other in done])
-        if np.ptp(angles) < 1.0:
-            return presets[-1].copy()
-        fits = [np.polyfit(angles, presets[:, node], 1) for node in range(2)]
-        return np.array([np.polyval(fit, pair_angle(self.spacings, key)) for fit in fits])
-
-    def predict_code(self, key, preset):
-        done = [other for other in self.brackets if other in self.settled]
-        if not done:
-            return 128
-        thresholds = np.array([self.brackets[other].low + 0.5 for other in done])
-        differences = np.array([self.settled[other][0] - self.settled[other][1] for other in done])
-        difference = preset[0] - preset[1]
-        if len(done) >= 2 and np.ptp(differences) > 1e-3:
-            fit = np.polyfit(differences, thresholds, 1)
-            threshold = np.polyval(fit, difference)
-        else:
+        angle = pair_angle(self.spacings, key)
+        partner = (key[0], key[1], 1 - key[2])
+        if partner in self.settled:
+            done = [other for other in self.settled
+                    if other[1:] == key[1:] and (other[0], other[1], 1 - other[2]) in self.settled]
+            if not done:
+                return np.array(self.settled[partner], dtype=float)
             angles = [pair_angle(self.spacings, other) for other in done]
-            threshold = thresholds[-1] + (pair_angle(self.spacings, key) - angles[-1]) * CODES_PER_DEG
-        return int(np.clip(np.round(threshold - 0.5), 0, 255))
+            shifts = np.array([self.settled[other] - self.settled[(other[0], other[1], 1 - other[2])]
+                               for other in done])
+            return np.array([self.settled[partner][node] + group_fit(angles, shifts[:, node], angle)
+                             for node in range(2)])
+        groups = {}
+        for other, preset in self.settled.items():
+            groups.setdefault(other[1:], []).append((pair_angle(self.spacings, other), preset))
+        slopes = []
+        for members in groups.values():
+            angles = np.array([member[0] for member in members])
+            if len(members) >= 2 and np.ptp(angles) >= 1.0:
+                presets = np.array([member[1] for member in members])
+                slopes.append([np.polyfit(angles, presets[:, node], 1)[0] for node in range(2)])
+        slope = np.mean(slopes, axis=0) if slopes else np.zeros(2)
+        members = groups.get(key[1:])
+        if members is None:
+            # first of its group: a line through the other settings of the same swap
+            members = [member for group, others in groups.items() if group[1] == key[2] for member in others]
+            members = members or [member for others in groups.values() for member in others]
+        angles = [member[0] for member in members]
+        return np.array([group_fit(angles, [member[1][node] for member in members], angle, slope[node])
+                         for node in range(2)])
 
-    def _pair(self, preset, code):
-        wave = self.session.preset_again(preset, code)
-        return wave, drift(wave, self.session.window_start)
+    def predict_code(self, preset):
+        """Last code predicted to answer 1 at this preset."""
+        difference = preset[0] - preset[1]
+        done = [key for key in self.brackets if key in self.settled]
+        if done:
+            threshold = threshold_fit([self.settled[key][0] - self.settled[key][1] for key in done],
+                                      [self.brackets[key].low + 0.5 for key in done],
+                                      difference, self.ladder[1] if self.ladder else None)
+        elif self.ladder is not None:
+            threshold = self.ladder[0] + difference * self.ladder[1]
+        else:
+            return 128
+        return int(np.clip(np.floor(threshold), 0, 255))
+
+    def _settle(self, preset, key, code):
+        wave = self.session.settle_run(preset, key, code)
+        return wave, drift(wave, HOLD + GAP)
+
+    def _map(self, key, preset, code):
+        """The first setting's drift map, from one run at the preset and one with each node stepped."""
+        wave, base = self._settle(preset, key, code)
+        stepped = []
+        for node in range(2):
+            moved = np.array(preset, dtype=float)
+            moved[node] += TRIAL_STEP
+            stepped.append(self._settle(moved, key, code)[1])
+        self.matrix = jacobian(base, stepped, TRIAL_STEP)
+        return wave, base
 
     def read(self, key):
-        """One run: settle the average by Newton steps, then clock the comparator."""
-        session = self.session
+        """Settle the average by Newton steps, one run each, then close the bracket from the settled preset."""
         preset = self.predict_preset(key)
-        code = self.predict_code(key, preset)
-        wave = session.begin(preset, key, code)
-        rise = drift(wave, session.window_start)
+        code = self.predict_code(preset)
+        self.predicted[key] = (preset.copy(), code)
 
         if self.matrix is None:
-            stepped = []
-            for node in range(2):
-                moved = np.array(preset, dtype=float)
-                moved[node] += TRIAL_STEP
-                wave, moved_rise = self._pair(moved, code)
-                stepped.append(moved_rise)
-            self.matrix = jacobian(rise, stepped, TRIAL_STEP)
-            preset, rise = moved, stepped[-1]
+            wave, rise = self._map(key, preset, code)
+        else:
+            wave, rise = self._settle(preset, key, code)
+        if self.ladder is None:
+            self.ladder = ladder_threshold(wave, code, self.vdd, 0.0)
 
-        # A one-cycle drift carries a few uV of integration noise, which is
-        # worth about 0.6 mV of preset, so the steps stop at NEWTON_LIMIT and
-        # the last pair must show a drift below TOLERANCE_LSB.
-        offset = start_offset(rise, self.matrix)
         steps = 0
-        while abs(offset[0] - offset[1]) > TOLERANCE_V and steps < NEWTON_LIMIT:
+        offset = start_offset(rise, self.matrix)
+        while abs(offset[0] - offset[1]) > TOLERANCE_V:
+            if steps == NEWTON_LIMIT:
+                raise MonitorError(f"setting {key}: the average is not settled after {steps} Newton steps "
+                                   f"({(offset[0] - offset[1]) * 1e6:.0f} uV from its last preset)")
             steps += 1
             target = newton_step(preset, rise, self.matrix)
-            code = self.predict_code(key, target)
-            wave, target_rise = self._pair(target, code)
+            wave, target_rise = self._settle(target, key, self.predict_code(target))
             if np.max(np.abs(target - preset)) > SECANT_MIN:
                 self.matrix = secant_update(self.matrix, target - preset, target_rise - rise)
             preset, rise = target, target_rise
             offset = start_offset(rise, self.matrix)
+        if steps == 0:
+            self.confirmed_first += 1
         self.drifts[key] = rise
         self.settled[key], self.offsets[key], self.steps[key] = preset, offset, steps
-        print(f"# setting {key}: avgp {preset[0]:.5f} V, avgn {preset[1]:.5f} V, "
-              f"drift {(rise[0] - rise[1]) * 1e6:.2f} uV a cycle after {steps} Newton steps",
-              flush=True)
-        self.taps.append(edge_phases(wave["time"], [wave[name] for name in TAPS], self.vdd / 2,
-                                     HOLD, session.now, PERIOD))
+        phasors = edge_phases(wave["time"], [wave[name] for name in TAPS], self.vdd / 2, HOLD, PAIR_END, PERIOD)
+        self.taps.append(undo_advance(phasors, tap_advance(self.spacings, key)))
 
         bracket = Bracket()
-        # with no read done yet the first code is a guess, so the search halves from it
-        stride = 1 if self.brackets else 64
-        for _ in range(DECISION_LIMIT):
-            level = session.preset_decision(preset, key, code)
-            answer = decide(level, self.vdd)
-            if answer is None:
-                raise MonitorError(f"setting {key}, code {code}: q at {level:.3f} V, no decision")
-            bracket.add(code, answer)
+        guess = self.predict_code(preset)
+        for tries in range(DECISION_LIMIT):
             if bracket.closed:
                 break
-            code = bracket.next_code(stride)
-            stride *= 2
-        else:
+            code = bracket.next_code(guess, max(tries - 1, 0))
+            bracket.add(code, self.session.decision_run(preset, key, code))
+        if not bracket.closed:
             raise MonitorError(f"setting {key}: no bracket after {DECISION_LIMIT} decisions")
         self.brackets[key] = bracket
+        print(f"# setting {key}: avgp {preset[0]:.5f} V, avgn {preset[1]:.5f} V, "
+              f"drift {(rise[0] - rise[1]) * 1e6:.2f} uV a cycle after {steps} Newton steps, "
+              f"bracket {bracket.low}/{bracket.high} from {len(bracket.probes)} decisions (guess {guess}), "
+              f"preset predicted {(self.predicted[key][0][0] - self.predicted[key][0][1] - preset[0] + preset[1]) * 1e3:+.2f} mV off",
+              flush=True)
         return bracket
 
 
@@ -794,10 +897,10 @@ def run_logic(job, folder):
 
 def analog(setting, spacings, level, folder):
     """Settled averages, brackets and tap phases of the 32 settings, in one ngspice process."""
-    session = Session(deck(setting, spacings, level), folder / "spice", setting["vdd"])
+    session = Session(deck(setting, spacings, level), folder / "spice", setting["vdd"], spacings)
     try:
         reader = Reader(session, spacings, setting["vdd"])
-        for key in SETTINGS:
+        for key in BENCH_ORDER:
             reader.read(key)
     except BaseException:
         session.close(check=False)
@@ -876,6 +979,9 @@ def main(argv=None):
     print(f"decks = {session.runs}")
     print(f"window_pairs = {session.pairs}")
     print(f"decisions = {session.decisions}")
+    print(f"settled_at_first_run = {reader.confirmed_first}")
+    print(f"simulated_ns = {session.simulated * 1e9:.2f}")
+    print(f"decision_time_max_ns = {max(session.decision_times) * 1e9:.3f}")
     print(f"decisions_simulated = {data['simulated']}")
     print(f"decisions_inferred = {data['inferred']}")
     print(f"cpu_s = {spice.cpu_seconds():.1f}")

@@ -84,6 +84,46 @@ def test_tap_phases_accumulate_spacings():
     assert monitor.tap_phases([41, 49, 43, 47, 45, 44, 46, 45]) == [0, 41, 90, 133, 180, 225, 269, 315]
 
 
+def test_bus_taps_follow_the_select_far_and_swap():
+    assert monitor.bus_taps((0, 0, 0)) == (0, 1)
+    assert monitor.bus_taps((0, 0, 1)) == (1, 0)
+    assert monitor.bus_taps((6, 1, 0)) == (6, 0)
+    assert monitor.bus_taps((7, 0, 1)) == (0, 7)
+
+
+@pytest.mark.parametrize("spacings", [[41, 49, 43, 47, 45, 44, 46, 45],
+                                      [49, 41, 49, 41, 49, 41, 45, 45]])
+def test_advance_puts_tap_b_at_the_same_phase_and_every_selected_edge_off_zero(spacings):
+    phases = monitor.tap_phases(spacings)
+    for key in monitor.SETTINGS:
+        advance = monitor.tap_advance(spacings, key)
+        assert 0 <= advance < T
+        tap_a, tap_b = monitor.bus_taps(key)
+        # in_k rises at its phase minus the advance
+        rise_b = (phases[tap_b] - advance / T * 360) % 360
+        assert rise_b == pytest.approx(monitor.B_PHASE)
+        for tap in (tap_a, tap_b):
+            edge = (phases[tap] - advance / T * 360) % 180
+            assert min(edge, 180 - edge) >= 20 - 1e-9
+
+
+def test_advanced_runs_pool_to_the_set_spacings():
+    set_spacings = [41, 49, 43, 47, 45, 44, 46, 45]
+    t = np.linspace(0, 3 * T, 6001)
+    delays = [p / 360 * T for p in monitor.tap_phases(set_spacings)]
+    runs = []
+    for key in [(0, 0, 0), (3, 1, 1), (6, 0, 1)]:
+        advance = monitor.tap_advance(set_spacings, key)
+        waves = [square(t, d - advance) for d in delays]
+        phasors = monitor.edge_phases(t, waves, VDD / 2, 0.5 * T, 3 * T, T)
+        runs.append(monitor.undo_advance(phasors, advance))
+    assert np.allclose(monitor.pooled_spacings(runs), set_spacings, atol=0.01)
+    # left advanced, the runs would not add up tap by tap
+    turned = [run * np.exp(-2j * np.pi * monitor.tap_advance(set_spacings, key) / T)
+              for run, key in zip(runs, [(0, 0, 0), (3, 1, 1), (6, 0, 1)])]
+    assert abs(np.angle(np.sum(turned, axis=0)[1] / np.sum(runs, axis=0)[1])) > 0.01
+
+
 # ----------------------------------------------------------------------------
 # spacing measurement
 # ----------------------------------------------------------------------------
@@ -160,7 +200,7 @@ def rc_wave(preset, t):
 
 
 def drift_of(preset):
-    t = np.linspace(0, monitor.FIRST_END, 8001)
+    t = np.linspace(0, monitor.PAIR_END, 8001)
     return monitor.drift(rc_wave(preset, t), monitor.HOLD + monitor.GAP)
 
 
@@ -257,7 +297,7 @@ def test_open_bracket_says_nothing():
     assert not bracket.closed
     with pytest.raises(MonitorError):
         bracket.answer(122)
-    assert bracket.next_code(1) == 122
+    assert bracket.next_code(121, 0) == 122
 
 
 def test_decisions_that_are_not_monotonic_are_refused():
@@ -276,22 +316,160 @@ def test_bracket_at_either_end_of_the_codes():
     assert zeros.closed and zeros.answer(0) == (0, True) and zeros.answer(200) == (0, False)
 
 
-def test_search_steps_outwards_then_halves():
+def test_search_goes_to_the_guess_then_doubles_then_halves():
     bracket = Bracket()
     bracket.add(100, 1)
-    assert bracket.next_code(1) == 101
-    assert bracket.next_code(8) == 108
+    # guess: 103 is the last code of 1, so the first step tries it
+    assert bracket.next_code(103, 0) == 103
+    # a guess at or below the known 1 steps by one
+    assert bracket.next_code(97, 0) == 101
+    assert bracket.next_code(103, 1) == 101
+    assert bracket.next_code(103, 2) == 102
+    assert bracket.next_code(103, 4) == 108
     bracket.add(108, 0)
-    assert bracket.next_code(16) == 104
+    assert bracket.next_code(103, 4) == 104
     high = Bracket()
-    high.add(5, 0)
-    assert high.next_code(64) == 0
+    high.add(50, 0)
+    # guess 45: 46 is the first code of 0
+    assert high.next_code(45, 0) == 46
+    assert high.next_code(60, 0) == 49
+    assert high.next_code(45, 2) == 48
+    low_end = Bracket()
+    low_end.add(3, 0)
+    assert low_end.next_code(0, 7) == 0
+    top_end = Bracket()
+    top_end.add(250, 1)
+    assert top_end.next_code(250, 7) == 255
 
 
-def test_decide_needs_a_full_level():
-    assert monitor.decide(1.75, VDD) == 1
-    assert monitor.decide(0.05, VDD) == 0
-    assert monitor.decide(0.9, VDD) is None
+def test_decide_needs_q_and_one_strongarm_output_at_full_level():
+    assert monitor.decide(1.75, 1.79, 0.01, VDD) == 1
+    assert monitor.decide(0.05, 0.02, 1.78, VDD) == 0
+    # q still rising
+    assert monitor.decide(0.9, 1.79, 0.01, VDD) is None
+    # q low from the operating point but no reset seen: no decision
+    assert monitor.decide(0.0, 0.0, 0.0, VDD) is None
+    # q low although the set output fired
+    assert monitor.decide(0.0, 1.79, 0.0, VDD) is None
+    # both outputs fired
+    assert monitor.decide(1.79, 1.79, 1.79, VDD) is None
+
+
+# ----------------------------------------------------------------------------
+# predictions
+# ----------------------------------------------------------------------------
+
+def test_group_fit_is_a_line_through_its_points():
+    assert monitor.group_fit([41, 49], [1.50, 1.54], 45) == pytest.approx(1.52)
+    assert monitor.group_fit([41, 43, 49], [1.50, 1.51, 1.54], 47) == pytest.approx(1.53)
+    # one point borrows the slope, points at one angle give their mean
+    assert monitor.group_fit([41], [1.50], 45, slope=0.005) == pytest.approx(1.52)
+    assert monitor.group_fit([41], [1.50], 45, slope=-0.005) == pytest.approx(1.48)
+    assert monitor.group_fit([45, 45], [1.50, 1.52], 49) == pytest.approx(1.51)
+    with pytest.raises(MonitorError):
+        monitor.group_fit([], [], 45)
+    with pytest.raises(MonitorError):
+        monitor.group_fit([41, 49], [1.5], 45)
+
+
+def test_threshold_fit_follows_the_earlier_thresholds():
+    # 0.471 codes a mV through (-0.1 V, 120.5)
+    differences = [-0.1, -0.08, -0.05]
+    thresholds = [120.5 + 471 * (d + 0.1) for d in differences]
+    assert monitor.threshold_fit(differences, thresholds, -0.06, 999.0) == pytest.approx(120.5 + 471 * 0.04)
+    # one earlier setting: the ladder's slope, with its sign
+    assert monitor.threshold_fit([-0.1], [120.5], -0.09, 471.0) == pytest.approx(125.21)
+    assert monitor.threshold_fit([-0.1], [120.5], -0.11, 471.0) == pytest.approx(115.79)
+    with pytest.raises(MonitorError):
+        monitor.threshold_fit([], [], -0.1, 471.0)
+
+
+def reader_with(settled, brackets=None, ladder=None):
+    reader = monitor.Reader(None, [41, 49, 43, 47, 45, 44, 46, 45], VDD)
+    reader.settled = {key: np.array(value) for key, value in settled.items()}
+    reader.brackets = brackets or {}
+    reader.ladder = ladder
+    return reader
+
+
+def test_exchanged_read_is_predicted_from_its_partner_and_the_mean_shift():
+    shift = np.array([0.004, -0.003])
+    settled = {(0, 0, 0): (1.47, 1.72), (0, 0, 1): (1.474, 1.717),
+               (1, 0, 0): (1.49, 1.70)}
+    reader = reader_with(settled)
+    assert np.allclose(reader.predict_preset((1, 0, 1)), np.array([1.49, 1.70]) + shift)
+    # a far read takes no shift from the near pairs
+    reader = reader_with({**settled, (0, 1, 0): (1.60, 1.58)})
+    assert np.allclose(reader.predict_preset((0, 1, 1)), [1.60, 1.58])
+
+
+def test_exchange_shift_follows_the_pair_angle():
+    # shifts of 15 and 19 mV on avgp at 41 and 49 degrees, the opposite on avgn
+    settled = {(0, 0, 0): (1.47, 1.72), (0, 0, 1): (1.485, 1.705),
+               (1, 0, 0): (1.49, 1.70), (1, 0, 1): (1.509, 1.681),
+               (2, 0, 0): (1.48, 1.71)}
+    reader = reader_with(settled)
+    assert np.allclose(reader.predict_preset((2, 0, 1)), [1.48 + 0.016, 1.71 - 0.016])
+
+
+def test_unexchanged_read_is_a_line_through_its_group():
+    # avgp rises 2 mV a degree, avgn falls 2 mV a degree
+    settled = {(0, 0, 0): (1.40 + 0.002 * 41, 1.80 - 0.002 * 41),
+               (1, 0, 0): (1.40 + 0.002 * 49, 1.80 - 0.002 * 49)}
+    reader = reader_with(settled)
+    assert np.allclose(reader.predict_preset((2, 0, 0)), [1.40 + 0.002 * 43, 1.80 - 0.002 * 43])
+    assert np.allclose(reader_with({}).predict_preset((0, 0, 0)), [VDD / 2, VDD / 2])
+    # the first far read extends the line of the near reads of its swap, out to 41 + 49 degrees
+    assert np.allclose(reader.predict_preset((0, 1, 0)), [1.40 + 0.002 * 90, 1.80 - 0.002 * 90])
+
+
+def test_code_predicted_from_earlier_thresholds_or_the_ladder():
+    brackets = {}
+    for key, low in (((0, 0, 0), 75), ((1, 0, 0), 85)):
+        brackets[key] = Bracket()
+        brackets[key].add(low, 1)
+        brackets[key].add(low + 1, 0)
+    # thresholds 75.5 and 85.5 at differences -0.2 and -0.18 V: 500 codes a volt
+    reader = reader_with({(0, 0, 0): (1.5, 1.7), (1, 0, 0): (1.51, 1.69)}, brackets)
+    assert reader.predict_code(np.array([1.52, 1.71])) == 80
+    assert reader.predict_code(np.array([1.53, 1.69])) == 95
+    # no bracket yet: the ladder alone, 470 codes a volt through 192 at zero
+    reader = reader_with({}, ladder=(192.0, 470.0))
+    assert reader.predict_code(np.array([1.5, 1.7])) == 98
+    assert reader_with({}).predict_code(np.array([1.5, 1.7])) == 128
+
+
+def ladder_wave(code, lsb, offset_code=192, vlo_ripple=0.0):
+    t = np.linspace(0, monitor.PAIR_END, 4001)
+    ripple = vlo_ripple * np.sin(2 * np.pi * F * t)
+    outn = np.full_like(t, 1.70)
+    return {"time": t, "xdut.outp": outn + (code - offset_code) * lsb + 0.5 * ripple,
+            "xdut.outn": outn - 0.5 * ripple, "xdut.vlo": VDD - monitor.DAC_STEPS * lsb + ripple}
+
+
+def test_ladder_threshold_from_the_level_and_span_of_the_ladder():
+    lsb = 2.13e-3
+    threshold, codes_per_volt = monitor.ladder_threshold(ladder_wave(150, lsb), 150, VDD, -0.1)
+    assert codes_per_volt == pytest.approx(1 / lsb, rel=1e-6)
+    # the ladder crosses -0.1 V at code 192 - 0.1 / lsb
+    assert threshold == pytest.approx(192 - 0.1 / lsb, abs=1e-6)
+    # a ripple at the tap frequency averages out over the window
+    rippled, _ = monitor.ladder_threshold(ladder_wave(150, lsb, vlo_ripple=0.01), 150, VDD, -0.1)
+    assert rippled == pytest.approx(threshold, abs=0.2)
+    # a wider step gives proportionally fewer codes
+    wide, _ = monitor.ladder_threshold(ladder_wave(150, 2 * lsb), 150, VDD, -0.1)
+    assert wide == pytest.approx(192 - 0.05 / lsb, abs=1e-6)
+
+
+def test_ladder_threshold_refuses_a_missing_node_or_a_dead_ladder():
+    wave = ladder_wave(150, 2.13e-3)
+    del wave["xdut.vlo"]
+    with pytest.raises(KeyError):
+        monitor.ladder_threshold(wave, 150, VDD, -0.1)
+    dead = ladder_wave(150, 2.13e-3)
+    dead["xdut.vlo"] = np.full_like(dead["time"], VDD)
+    with pytest.raises(MonitorError):
+        monitor.ladder_threshold(dead, 150, VDD, -0.1)
 
 
 def test_control_levels_of_a_setting_and_code():
