@@ -55,6 +55,7 @@ CLOCK_EDGE_AT = HOLD + GAP + CLOCK_DELAY
 REF_PERIOD    = 24 * PERIOD
 CLOCK_HIGH    = REF_PERIOD / 2
 READ_LIMIT    = 1.0e-9
+READ_AGAIN    = 50e-12
 RUN_LIMIT     = max(PAIR_END, CLOCK_EDGE_AT + READ_LIMIT) + 0.1e-9
 
 # settled average: Newton steps on the drift over one whole cycle, taken
@@ -344,25 +345,31 @@ class Session:
         """The comparator's answer to the clock edge of this run.
 
         The run stops as soon as q has risen or the StrongARM has reset the
-        latch, and at the latest READ_LIMIT after the edge.
+        latch, and is read again every READ_AGAIN until both StrongARM outputs
+        and q have settled, at the latest READ_LIMIT after the edge. At a
+        small overdrive both outputs rise together before one of them wins.
         """
         self.decisions += 1
         edge = CLOCK_EDGE_AT
         full = 0.9 * self.vdd
-        self.command(lines + self._until(edge + READ_LIMIT, [f"v(q) > {full:.4f}",
-                                                             f"v({RESET_NODE}) > {full:.4f}"]))
-        text = self.command(["let stop_time = time[length(time) - 1]", "print stop_time",
-                             "let q_level = v(q)[length(time) - 1]", "print q_level",
-                             f"meas tran set_peak max v({SET_NODE}) from={edge:.6e}",
-                             f"meas tran reset_peak max v({RESET_NODE}) from={edge:.6e}"])
-        levels = spice.measures(text, ["stop_time", "q_level", "set_peak", "reset_peak"])
+        lines = lines + self._until(edge + READ_LIMIT, [f"v(q) > {full:.4f}", f"v({RESET_NODE}) > {full:.4f}"])
+        for _ in range(int(round(READ_LIMIT / READ_AGAIN)) + 1):
+            self.command(lines)
+            text = self.command(["let stop_time = time[length(time) - 1]", "print stop_time",
+                                 "let q_level = v(q)[length(time) - 1]", "print q_level",
+                                 f"let set_level = v({SET_NODE})[length(time) - 1]", "print set_level",
+                                 f"let reset_level = v({RESET_NODE})[length(time) - 1]", "print reset_level"])
+            levels = spice.measures(text, ["stop_time", "q_level", "set_level", "reset_level"])
+            answer = decide(levels["q_level"], levels["set_level"], levels["reset_level"], self.vdd)
+            if answer is not None or levels["stop_time"] >= edge + READ_LIMIT * (1 - 1e-6):
+                break
+            lines = self._until(min(levels["stop_time"] + READ_AGAIN, edge + READ_LIMIT))
         self.decision_times.append(levels["stop_time"] - edge)
         self.simulated += levels["stop_time"]
-        answer = decide(levels["q_level"], levels["set_peak"], levels["reset_peak"], self.vdd)
         if answer is None:
             raise MonitorError(f"no decision {levels['stop_time'] - edge:.3e} s after the clock: "
-                               f"q {levels['q_level']:.3f} V, set {levels['set_peak']:.3f} V, "
-                               f"reset {levels['reset_peak']:.3f} V")
+                               f"q {levels['q_level']:.3f} V, set {levels['set_level']:.3f} V, "
+                               f"reset {levels['reset_level']:.3f} V")
         return answer
 
     def settle_run(self, preset, key, code):
@@ -406,11 +413,11 @@ class Session:
             raise spice.SimulationError(f"ngspice ended with exit code {code}; see session.log")
 
 
-def decide(q, set_peak, reset_peak, vdd):
-    """q as a bit, or None unless q and exactly one StrongARM output agree at full level."""
-    if q > 0.9 * vdd and set_peak > 0.9 * vdd and reset_peak < 0.5 * vdd:
+def decide(q, set_level, reset_level, vdd):
+    """q as a bit, or None unless q and the two StrongARM outputs all stand at the levels of one answer."""
+    if q > 0.9 * vdd and set_level > 0.9 * vdd and reset_level < 0.1 * vdd:
         return 1
-    if q < 0.1 * vdd and reset_peak > 0.9 * vdd and set_peak < 0.5 * vdd:
+    if q < 0.1 * vdd and reset_level > 0.9 * vdd and set_level < 0.1 * vdd:
         return 0
     return None
 

@@ -342,7 +342,7 @@ def test_search_goes_to_the_guess_then_doubles_then_halves():
     assert top_end.next_code(250, 7) == 255
 
 
-def test_decide_needs_q_and_one_strongarm_output_at_full_level():
+def test_decide_needs_q_and_both_strongarm_outputs_at_the_levels_of_one_answer():
     assert monitor.decide(1.75, 1.79, 0.01, VDD) == 1
     assert monitor.decide(0.05, 0.02, 1.78, VDD) == 0
     # q still rising
@@ -351,7 +351,10 @@ def test_decide_needs_q_and_one_strongarm_output_at_full_level():
     assert monitor.decide(0.0, 0.0, 0.0, VDD) is None
     # q low although the set output fired
     assert monitor.decide(0.0, 1.79, 0.0, VDD) is None
-    # both outputs fired
+    # reset has won but the set output is still falling from the common rise
+    assert monitor.decide(0.0, 1.14, 1.62, VDD) is None
+    assert monitor.decide(0.0, 0.3, 1.70, VDD) is None
+    # both outputs high
     assert monitor.decide(1.79, 1.79, 1.79, VDD) is None
 
 
