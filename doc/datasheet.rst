@@ -166,14 +166,15 @@ benches named.
        Icp R), and its PTAT core current for the ring tails
      - bias_dc, bias_start
    * - mon_mux
-     - eight nand2 legs (4/6 um tap devices) gated by en, a transmission
-       gate from each leg onto bus a and bus b, decode of kit cells with the
-       swap made in it, 2.1 mW on
+     - eight nand2 legs (5/10 um tap devices) gated by en, a 4/4 um
+       transmission gate from each leg onto bus a and bus b, two restoring
+       inverters on each bus, decode of kit cells with the swap made in it,
+       3.6 mW on
      - mon_legs
    * - mon_xor
-     - Gilbert cell, lvt quad on a and lower pair on b against 1.1 V, 2 kohm
-       loads, 0.55 V swing, RC average 60 kohm and 0.5 pF a side (32 ns),
-       0.44 mW on
+     - Gilbert cell, lvt quad on a (one inverter and one always-on
+       transmission gate) and lower pair on b against 1.1 V, 2 kohm loads,
+       0.55 V swing, RC average 60 kohm and 0.5 pF a side (32 ns), 0.55 mW on
      - mon_xor, mon_avg
    * - mon_dac
      - res_high_po string from vdd to a window sink of 1/16 of the XOR tail,
@@ -759,8 +760,8 @@ sources from .noise at 24 bias points of the cycle; the pump, filter and bias
 noise from .noise at the locked point, gated by the pump's on-time and shaped
 by the loop. Reference noise lies outside the IP and is excluded, and so are
 the divider, detector and output buffers. The table gives the integrated
-jitter by source at each corner (model bench of the sign-off run of the
-monitor step, estimate).
+jitter by source at each corner (model bench of this step's CI run,
+estimate).
 
 .. list-table::
    :header-rows: 1
@@ -769,48 +770,49 @@ monitor step, estimate).
      - tt, ps
      - ss, ps
      - ff, ps
+   * - Oscillator bias
+     - 0.504
+     - 0.155
+     - 0.742
    * - Pump
      - 0.336
      - 0.461
      - 0.252
-   * - Oscillator bias
-     - 0.286
-     - 0.149
-     - 0.717
    * - Pump bias
      - 0.212
      - 0.296
      - 0.143
    * - Oscillator tail
-     - 0.043
-     - 0.026
-     - 0.104
+     - 0.066
+     - 0.025
+     - 0.107
    * - Filter R1
      - 0.036
      - 0.045
      - 0.028
    * - Oscillator pair
-     - 0.031
-     - 0.038
-     - 0.026
+     - 0.030
+     - 0.036
+     - 0.023
    * - Oscillator coil
      - 0.024
-     - 0.025
-     - 0.020
+     - 0.022
+     - 0.019
    * - Total
-     - 0.494
-     - 0.572
-     - 0.781
+     - 0.647
+     - 0.573
+     - 0.805
 
-Every other source is 0.018 ps or less. The ISF's fundamental is 0.169 /
-0.151 / 0.186 at tt / ss / ff for a kick into one tank node, largest 300 to
-312 degrees into the cycle, against
+Every other source is 0.017 ps or less. The ISF's fundamental is 0.159 /
+0.144 / 0.177 at tt / ss / ff for a kick into one tank node, largest 299 to
+314 degrees into the cycle, against
 1/(2 N cos 45) = 0.177, largest at the input's zero crossing (315 degrees),
 from the paper's equations 5 and 6. Equation 1 gives 1.0465 / 1.0512 /
 1.0425. The pair's own noise by equations 8 and 9 is -125.1 / -123.2 /
--126.9 dBc/Hz at 1 MHz, against -127.2 / -125.5 / -128.8 dBc/Hz from the ISF
-and .noise. The free-running oscillator reads -105.2 / -110.5 / -97.2 dBc/Hz
-at 1 MHz. Its noise is set by the bias shared by the four tails, and since
+-126.9 dBc/Hz at 1 MHz, against -127.4 / -126.1 / -129.8 dBc/Hz from the ISF
+and .noise. The free-running oscillator reads -99.9 / -110.7 / -96.9 dBc/Hz
+at 1 MHz. The ISF deck now has the disabled monitor's load and ib_mon's
+diode, as every other oscillator bench (design notes 3.20). Its noise is set by the bias shared by the four tails, and since
 the ring tails moved to the bias's PTAT core current (for the gate-voltage
 row) that current's noise misses the plan's -106 dBc/Hz oscillator budget at
 tt and ff; filtering the tail mirror's gate is the next step. In band the
@@ -923,8 +925,20 @@ reads of pair k and r90 that of the far pair, so the comparator's offset,
 the window's gain and the paths' skew cancel. The monitor is enabled by
 mon_en only while a reading runs.
 
-The design benches below give each block's share, from its own run at tt
-(``benches/design``, schematic).
+The reading is only as good as the XOR's linearity between the near reads
+(about 45 degrees) and the far reads (about 90 degrees). Each bus is
+therefore restored by a 2/4 um and a 6/12 um inverter, so that a and b
+switch in 23 to 30 ps, and the XOR takes a through one inverter and one
+always-on transmission gate with a weak cross-coupled pair, so that both
+sides of its quad switch together (design notes 12.11). Each phase uses
+its own leg and its own two gates in both reads of a pair, which the
+exchange does not cancel, so the legs and gates are sized for their own
+mismatch (design notes 12.12).
+
+The design benches below give each block's share (``benches/design``,
+schematic). Those marked as the previous step's were not rerun after the
+mux and the XOR's input stage changed; the XOR's tail, loads and average
+did not change.
 
 .. list-table::
    :header-rows: 1
@@ -933,60 +947,101 @@ The design benches below give each block's share, from its own run at tt
      - Value
      - Run
    * - mux path delay, tt / ss / ff
-     - 147 / 183 / 114 ps
+     - 172.6 / 219.7 / 131.2 ps
      - mon_legs
-   * - mux pair error, nominal; under mismatch (6 samples)
-     - 0.05 degree or less; 0.62 degree sigma, -1.19 to +1.28 degrees
+   * - mux pair error, nominal, tt / ss / ff
+     - 0.074 / 0.119 / 0.032 degree or less (pairs 3 and 7)
      - mon_legs
-   * - XOR slope near 45 degrees against the mean slope 45 to 90 degrees
-     - 1.078 at tt, 1.084 at ff (with the first mux)
+   * - mux pair error under mismatch, 6 samples at tt
+     - 0.416 degree sigma, -0.97 to +0.74 degrees
+     - mon_legs
+   * - XOR slope near 45 degrees against the mean slope 45 to 90 degrees,
+       exchanged reads, tt / ss / ff
+     - 1.052 / 0.936 / 1.056
      - mon_xor
-   * - XOR output edge, 20 to 80 %
-     - 8 to 10 ps at tt, 6 to 8 ps at ff
+   * - worst 5 or 10 degree segment from 40 to 100 degrees against the mean
+       slope, tt / ss / ff
+     - 5.2 / 8.6 / 6.6 %
      - mon_xor
+   * - leg input capacitance on a tap, enabled (disabled)
+     - 18.1 (16.8) fF
+     - mon_legcap
    * - RC average: time constant; error 240 ns after a 50 degree step;
        ripple
      - 32.3 ns; 0.084 LSB; 0.27 degree peak to peak
-     - mon_avg
-   * - DAC LSB; DNL / INL
+     - mon_avg, previous step
+   * - DAC LSB at tt; DNL / INL
      - 2.13 mV (0.32 degree); 0.002 / 0.002 LSB at tt, 0.115 / 0.122 at ss,
-       0.101 / 0.143 at ff
+       0.101 / 0.143 at ff (previous step)
      - mon_dac
    * - Comparator offset; decision at 1 mV
      - 1.27 mV or less; 427 / 571 ps
-     - mon_cmp
+     - mon_cmp, previous step
    * - Kickback of eight decisions 40 ns apart
      - 8.5e-5 LSB on avgp - avgn
-     - mon_kick
-   * - Supply power with en high (en low)
-     - mux 2.13 mW (0.2 uW), XOR 0.44 mW, DAC 24 uW, comparator 41 uW (17 uW)
+     - mon_kick, previous step
+   * - Supply power with en high (en low), tt
+     - mux 3.60 mW (0.07 uW), XOR 0.55 mW, DAC 23 uW, comparator 43 uW
      - mon_power
+
+The mux draws 3.60 mW while a reading runs, over its 0.3 mW budget. The
+eight legs toggle on every tap edge whether or not they are selected, so
+that a tap's load does not depend on the selection.
 
 The monitor bench (``elementring/monitor.py``) feeds the eight taps from
 ideal 25 ps edges through inverters of the tap's size, each loaded with a
 div_load, at spacings of 41 to 49 degrees (``tests/cases/monitor``), and
 measures the spacings on the same waveforms at the monitor's inputs. One
-ngspice process holds the sample. For each of the 32 settings it finds the
-settled average by Newton steps on its drift over whole cycles, from presets
-that bench-only switches apply and release before any measurement, and then
-clocks the comparator with the DAC stepped until two adjacent codes decide
-differently. The reading itself is made by pll_ctrl in Icarus through
-cocotb, which asks the comparator at each reference cycle; the answers come
-from the transistor brackets, simulated at the flip and by monotonicity
-elsewhere. Every decision is a run of its own from an operating point with
-the average preset and the code applied, because the ladder settles in
-about 7 ns (design notes 12.7).
+ngspice process holds the sample. Each of the 32 settings is settled by
+Newton steps on the drift of its average over a whole cycle, one 1.24 ns
+run a step with the comparator's clock held low, from presets that
+bench-only switches apply and release before any measurement. The
+comparator is then clocked once in runs of their own from the confirmed
+preset, with the DAC code applied from the operating point on, until two
+adjacent codes decide differently; the flip code is predicted from the
+earlier settings, so most settings take two decisions. Every run releases
+the average and clocks the comparator at the same instants, with the tap on
+bus b rising at the same phase. The reading itself is made by pll_ctrl in
+Icarus through cocotb, which asks the comparator at each reference cycle;
+the answers come from the transistor decisions at the flip and from the
+ladder's monotonic transfer elsewhere.
 
-Its run at tt with no mismatch (``make monitor``, this step) decided all 32
-settings on transistors in 116 runs (32 for the averages, 84 decisions) and
-then stopped at its own check of the averages: one setting, far pair 1
-exchanged, drifted 0.052 LSB a cycle from its last preset against the
-bench's 0.05 LSB, so the bench printed no reading. Across the 32 settings the
-comparator's threshold follows the settled average at 0.471 codes a mV
-(LSB 2.12 mV), with 0.38 code rms and 0.91 code at most about a straight
-line. Those 32 brackets were then given to pll_ctrl through the bench's own
-cocotb step, outside the bench, with the spacings measured at the monitor's
-inputs by the previous run of the same deck. The table gives that reading.
+The table gives the readings of the runs of this step (``make monitor``
+and the same bench through ``benches/crossings/crossings.toml``), schematic,
+with no trim.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Worst error, degrees
+     - Runs
+     - CPU, s
+   * - tt, no mismatch
+     - 0.222
+     - 137
+     - 1076
+   * - ss, no mismatch
+     - 0.755
+     - 134
+     - 1049
+   * - ff, no mismatch
+     - not finished
+     - 28 of 32 settings
+     - stopped at 30 minutes
+   * - tt, mismatch sample 1
+     - 0.552
+     - 158
+     - 1469
+   * - tt, mismatch sample 2
+     - 0.734
+     - 159
+     - 1474
+
+The ff run was stopped by its 30-minute limit with 28 of the 32 settings
+decided, because it ran beside the crossings on a loaded machine. The
+crossings (section 14) read 0.644 and 0.234 degree with fast process. The
+readings at tt with no mismatch are given below.
 
 .. list-table::
    :header-rows: 1
@@ -998,58 +1053,53 @@ inputs by the previous run of the same deck. The table gives that reading.
      - Error, degrees
    * - 0
      - 41
-     - 41.004
-     - 42.352
-     - +1.348
+     - 40.992
+     - 40.934
+     - -0.058
    * - 1
      - 49
-     - 48.994
-     - 47.812
-     - -1.181
+     - 49.002
+     - 49.066
+     - +0.064
    * - 2
      - 43
-     - 42.989
-     - 43.660
-     - +0.671
+     - 43.003
+     - 43.223
+     - +0.220
    * - 3
      - 47
-     - 47.011
-     - 46.066
-     - -0.945
+     - 46.999
+     - 46.777
+     - -0.222
    * - 4
      - 45
-     - 45.001
-     - 44.973
-     - -0.028
+     - 44.998
+     - 45.000
+     - +0.002
    * - 5
      - 44
-     - 43.998
-     - 44.973
-     - +0.975
+     - 43.994
+     - 43.984
+     - -0.010
    * - 6
      - 46
-     - 46.001
-     - 45.410
-     - -0.591
+     - 46.007
+     - 46.016
+     - +0.008
    * - 7
      - 45
-     - 45.002
-     - 44.754
-     - -0.248
+     - 45.005
+     - 45.000
+     - -0.005
 
-The worst error is 1.35 degrees against the 1.5 degree limit, with no
-mismatch. The readings are compressed towards 45 degrees by about a third:
-near 45 degrees a read moves by 1.56 codes a degree, against 2.4 codes a
-degree on average between the adjacent and the far pairs, because the
-mux's bus edges round the XOR's 52 ps pulses. The mux legs' own mismatch
-(0.62 degree sigma of pair error, section 13's first table) comes on top, so
-monitor_error_mismatch is not expected to be met. No transfer plot was made,
-because the bench stopped before its plot step. The bench took about 27
-minutes of one core for the sample, against the 5 minutes a sample of the
-plan, so the sign-off configuration does not run it, and the rows
-monitor_error and monitor_error_mismatch stand in ``signoff/pending``. Sharper
-XOR inputs, larger legs and a continuous run across the 32 settings are the
-next steps.
+The previous mux read the same case with a worst error of 1.35 degrees at
+tt, compressed towards 45 degrees by about a third. The transfer plot of
+the tt run is ``doc/img/monitor_transfer.png``. A sample takes 10 to 18
+CPU-minutes (design notes 12.18), against the 5 minutes of its budget, and
+the sign-off would run eight of them (three corners and five mismatch
+samples). The sign-off configuration therefore does not run the bench, and
+the rows monitor_error and monitor_error_mismatch stand in
+``signoff/pending`` with these figures.
 
 14 Crossings
 ==============================================================================
@@ -1064,9 +1114,12 @@ each (``benches/crossings``), with no mismatch, and writes every figure
 against its row to ``doc/crossings.csv``. The first run found the output
 buffers stuck high and the loop unable to settle at ss_cold, and order_det
 failing there once the buffers switched; each was mended (design notes
-14.1 to 14.4). The table gives the worst figure of the run after the mends
-(all 72 lines met; the two vco runs were repeated alone after they timed out
-behind the sign-off run). The ring element is extracted, the rest schematic.
+14.1 to 14.4). The table gives the worst figure of this step's run, made on
+the mended monitor with its larger legs on the taps (9640 CPU-s on four
+workers). It met 75 of its 76 lines. The monitor bench stopped at ss_cold,
+because its comparator's output latch did not follow the StrongARM in one
+decision (design notes 14.6). The ring element is extracted, the rest
+schematic.
 
 .. list-table::
    :header-rows: 1
@@ -1104,8 +1157,8 @@ behind the sign-off run). The ring element is extracted, the rest schematic.
    * - phases, duty cycle, %
      - 48.57
      - 51.34 to 51.37
-     - 49.83 to 49.92
-     - 50.68 to 50.69
+     - 49.83 to 49.91
+     - 50.68
      - 47 to 53
    * - phases, reversed starts; order_det errors
      - 0; 0
@@ -1143,8 +1196,14 @@ behind the sign-off run). The ring element is extracted, the rest schematic.
      - 2.5
      - 5.7
      - at most 10
+   * - monitor, worst reading error, degrees
+     - stopped, no decision
+     - 0.644
+     - 0.234
+     - 0.255
+     - at most 1.5
 
-The model, loop and monitor benches were not run at the crossings. The spur
+The model and loop benches were not run at the crossings. The spur
 bench's oscillator gain at the reference rate is 89 and 84 MHz/V at ss_cold
 and ff_rc_high, against 123 to 134 MHz/V at the corners, so the loop's
 bandwidth there may fall below 3 MHz (pending item crossings).

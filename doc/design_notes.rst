@@ -311,6 +311,19 @@ named.
    the 1 MHz stretch row are still met, but the plan's -106 dBc/Hz oscillator
    budget is not. An RC on the tail mirrors' gate line is the next step.
 
+3.20 ISF deck without the monitor's load
+   The noise estimate's kicked ISF deck wrote its own oscillator
+   surroundings, with ib_mon on 1 fF and no monitor load on the taps, where
+   every other oscillator bench places the disabled monitor's load and the
+   XOR's bias diode on ib_mon. It now uses the same oscillator core. In the
+   CI run of this step the free-running oscillator reads -99.9 / -110.7 /
+   -96.9 dBc/Hz at 1 MHz at tt / ss / ff, against -105.2 / -110.5 / -97.2
+   dBc/Hz in the previous sign-off run, with the oscillator bias group
+   taking the change at tt (0.50 ps of jitter against 0.29). The legs of the
+   monitor grew in the same step, so part of the move may come from the
+   larger tap load. Jitter is 0.65 / 0.57 / 0.80 ps against 1.5 ps (model
+   bench, estimate, extracted ring element).
+
 4 Loop
 ==============================================================================
 
@@ -1044,18 +1057,94 @@ extracted from 11.6 on), made before the sign-off run unless named.
    codes a degree, against 2.4 on average between the adjacent and far
    pairs, because the bus edges round the XOR's 52 ps pulses; the design
    bench mon_xor, which found a slope ratio of 1.08, drove the XOR with the
-   first mux. The worst error is 1.35 degrees with no mismatch (open).
+   first mux. The worst error is 1.35 degrees with no mismatch. The cause
+   was found later (note 12.11).
 
 12.9 Benches broken by the tap ports
    Bringing tap1 to tap7 out of the oscillator level for the monitor left the
    phases bench saving ``xosc.tap2``, now a top-level net, and the noise
    bench's ISF deck with the old port list. Both decks were changed to the
-   new ports; the ISF deck still loads its taps without mon_load (open).
+   new ports. The ISF deck kept its own surroundings until note 3.20.
 
 12.10 Floating clock pin of the monitor load
    The first oscillator decks with mon_load gave "singular matrix" at the
    operating point, because its clock pin hung on a lone 5 fF capacitor.
    There is no reference in those benches, so the pin now sits at vss.
+
+12.11 Near-pair pulses short of full height
+   Rerun on the nand-leg mux, mon_xor read an exchanged slope ratio of
+   0.695 / 0.739 / 0.876 at tt / ss / ff, with swap 0 at 0.506 at tt. The
+   waveforms of mon_edges at 45 degrees showed why. The buses take 96 to
+   140 ps (20 to 80 %), set by the eight gates' own junctions, the single
+   2/4 um restoring inverter gave a and b edges of 47 to 58 ps, and the
+   XOR's complement of a came 30 ps after a, so the quad switched about
+   20 ps late while b switched the lower pair at once. The near pulses of
+   swap 0 were 26 and 10 ps wide instead of 52 and peaked at 0.24 and
+   0.04 V against 0.49 V. Each bus now has a 2/4 um and a 6/12 um inverter
+   (edges of 23 to 30 ps), and the XOR takes a through one inverter and one
+   always-on transmission gate with a weak cross-coupled pair, so both sides
+   of the quad switch together. mon_xor: exchanged ratio 1.052 / 0.936 /
+   1.056, no 5 or 10 degree segment from 40 to 100 degrees more than 5.2 /
+   8.6 / 6.6 % from the mean slope.
+
+12.12 Leg mismatch above the area law
+   At minimum length the kit's mismatch model multiplies the threshold
+   spread by 2.2 for pfets and 1.42 for nfets over the area law, and the
+   leg's pfet gave the largest share of the pair error. The legs grew to
+   5, 6 and 10 um (were 4, 4 and 6) and the gates to 4/4 um in two fingers
+   with the bus on the shared drain. mon_legs, 6 samples at tt: 0.416 degree
+   sigma, -0.97 to +0.74 degrees (was 0.62, -1.19 to +1.28). A wider gate
+   loads its own bus and raised its sensitivity, and a 0.3 um gate length
+   took the path delay to 227 ps, over half a period. The tap now carries
+   about 18 fF of leg instead of 12, mon_load follows the new devices, and
+   the mux draws 3.60 mW while a reading runs (was 2.13). Still over the
+   0.3 degree sigma aimed for (open).
+
+12.13 Leg bench read the previous edge
+   With path delays of 220 to 227 ps the first crossing after a tap edge
+   was the response to the edge before, which halved the sensitivity that
+   mon_legs read. The bench now looks from 60 ps after each edge on.
+
+12.14 Slope falling over the far reads (open)
+   The slope of the far reads falls by 10 to 20 % from 45 to 100 degrees,
+   most at ff, with ideal inputs on the XOR alone too. Extra load on the
+   outputs, tail, common nodes or tail gate did not change it, and the
+   cause is not found. It keeps the exchanged ratio at 1.056 at ff.
+
+12.15 Comparator clock high too short for the bench
+   A decision near the flip takes 0.35 to 0.83 ns, and the bench's 0.25 ns
+   high phase reset the StrongARM before it decided. That, not the output
+   latch, left q at 0.28 V (note 12.7). The bench's clock now stays high for
+   half a reference period like the reference itself. An .ic on the output
+   latch (a .nodeset had no effect) lets the first edge decide, and a
+   decision is judged on the settled levels of q and both StrongARM outputs,
+   read every 50 ps for up to 1 ns.
+
+12.16 Average chased while the XOR tail settled
+   From the operating point the XOR's tail settles with a time constant of
+   about 1.5 ns and the 1.1 V reference more slowly, so the settled average
+   kept moving by millivolts over the first nanosecond, and presets renewed
+   within one run chased it (the 0.052 LSB drift of the previous bench).
+   Each Newton step is now a run of its own, and every run has its release
+   and its clock at the same instants from t = 0. A first decision carried
+   in the settling run kicked the average by an amount that depended on
+   its answer, and the Newton steps then flipped between two presets
+   1.2 mV apart, so settling runs keep the clock low.
+
+12.17 Settings with b high at the operating point read 45 mV high
+   The XOR tail sits 0.3 V higher with b high, so its transient from the
+   operating point depended on the level of b at t = 0, and the settings
+   that started with b high read about 45 mV high on avgp. The bench now
+   shifts the taps of each setting so that the tap on bus b rises at the
+   same phase, 20 degrees, and b starts low with the same waveform.
+
+12.18 Monitor bench still over its CPU budget (open)
+   One settling run a Newton step and two decisions a setting, each a run
+   from its confirmed preset, bring a sample to 127 runs and 147 simulated
+   ns (about 430 before) and 10 to 16 CPU-minutes, against 5. The deck costs
+   3.7 to 7 CPU-s a simulated ns with the machine idle or shared, and half
+   its devices are the mux's static select decode. The sign-off
+   configuration still does not run it.
 
 13 Logic flow (flow/)
 ==============================================================================
@@ -1112,3 +1201,13 @@ extracted from 11.6 on), made before the sign-off run unless named.
    vco runs at ss_cold and ff_hot_low passed their 30-minute limit before
    they finished. They were run again alone, and doc/crossings.csv was
    written from that pair and the first run's other 26.
+
+14.6 Monitor decision lost at ss_cold (open)
+   In the monitor bench's run at ss_cold (slow process, 1.71 V, -40 C, high
+   passives) the first decision of setting (3, 0, 0), code 143, left q at
+   0.001 V 1 ns after the clock while the StrongARM's set output stood at
+   1.705 V and its reset output at 0.004 V, so the output latch did not
+   follow the StrongARM, and the bench stopped. The six settings before it
+   decided normally. The latch was not examined further in this step. The
+   "Too many iterations without convergence" line after each pause of the
+   bench's runs is how ngspice reports a met stop condition, not a failure.

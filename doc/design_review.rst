@@ -80,11 +80,12 @@ The table below lists the first review's findings.
      - high
      - Segmented 4+4 ladder, one short deck per conversion.
      - The ladder is 14 coarse and 16 fine steps with two 30-pfet trees.
-       The monitor bench keeps one ngspice process a sample and starts
-       every decision from an operating point with the average preset and
-       the code applied. It still takes far over its budget (datasheet
-       section 13), so the sign-off configuration does not run it and the
-       monitor rows are pending. Open.
+       The monitor bench keeps one ngspice process a sample, settles each
+       average in runs of one Newton step and decides in runs of their own
+       from the confirmed preset with the code applied: 127 to 137 runs and
+       about 150 simulated ns a sample, 10 to 18 CPU-minutes. That is over
+       its budget (datasheet section 13), so the sign-off configuration does
+       not run it and the monitor rows are pending. Open.
    * - R7
      - A brick-wall jitter estimate hides 3 to 4 dB of peaking.
      - high
@@ -186,9 +187,11 @@ each case with the state reached in this design step.
        bench with fixed-seed mismatch.
      - The mux's per-phase devices are one nand2 leg and two transmission
        gates, and the swap is made in the decode, so a phase uses its own
-       devices in both reads. ``mon_legs``: 0.62 degree sigma of pair error
-       over 6 samples at tt, over the legs' share. The monitor bench's
-       mismatch samples were not run. Open.
+       devices in both reads. The legs and gates grew for their own
+       mismatch: ``mon_legs``, 0.416 degree sigma of pair error over 6
+       samples at tt (0.62 before), still over the legs' share. The monitor
+       bench's mismatch samples 1 and 2 at tt read 0.55 and 0.73 degree (make target,
+       outside the sign-off). Open.
    * - S6
      - With a beta multiplier alone, a 4.0 MHz loop at 27 C becomes 3.1 MHz
        at -40 C and 5.3 MHz at 125 C.
@@ -362,9 +365,11 @@ calculation. The table below gives the state of each finding.
      - high
      - Time one conversion first.
      - One 3 ns decision deck took 9.6 s of CPU and 5.3 s to read the
-       netlist, about 3 s a simulated ns in a running process. The bench
-       took about 25 CPU-minutes a sample, over the 5 minutes of the plan,
-       and is a make target outside the sign-off run. Open.
+       netlist, about 3 s a simulated ns in a running process, and a 2 ns
+       run of the whole bench deck 7.4 s. The bench took about 25
+       CPU-minutes a sample at first and 10 to 18 after this step's cut
+       (design notes 12.15 to 12.18), over the 5 minutes of the plan, and
+       is a make target outside the sign-off run. Open.
    * - P3
      - The C1 precharge was missing from the cold-start budget.
      - medium

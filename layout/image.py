@@ -23,14 +23,15 @@ STYLE = {
 }
 
 
-def main(gds, png, width=1000):
+def render(gds, png, style, width, text, scale_um, gap_um):
+    """Top cell of gds in the given layer style, with a scale bar gap_um under it."""
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
-    view.set_config("text-visible", "true")
+    view.set_config("text-visible", "true" if text else "false")
     index = view.load_layout(gds)
     layout = view.cellview(index).layout()
-    for (layer, datatype), (fill, frame, dither) in STYLE.items():
+    for (layer, datatype), (fill, frame, dither) in style.items():
         props = lay.LayerPropertiesNode()
         props.source = f"{layer}/{datatype}@1"
         props.fill_color = fill
@@ -40,19 +41,23 @@ def main(gds, png, width=1000):
         view.insert_layer(view.end_layers(), props)
     view.max_hier()
 
-    # 20 um scale bar under the lower left corner
+    # scale bar under the lower left corner
     box = layout.top_cell().dbbox()
     ruler = lay.Annotation()
-    ruler.p1 = db.DPoint(box.left, box.bottom - 3.0)
-    ruler.p2 = db.DPoint(box.left + 20.0, box.bottom - 3.0)
+    ruler.p1 = db.DPoint(box.left, box.bottom - gap_um)
+    ruler.p2 = db.DPoint(box.left + scale_um, box.bottom - gap_um)
     ruler.style = lay.Annotation.StyleRuler
-    ruler.fmt = "20 um"
+    ruler.fmt = f"{scale_um:g} um"
     view.insert_annotation(ruler)
 
-    frame = box.enlarged(2.0, 6.0)
+    frame = box.enlarged(gap_um * 2 / 3, gap_um * 2)
     view.zoom_box(frame)
     height = int(width * frame.height() / frame.width())
     view.save_image(png, width, height)
+
+
+def main(gds, png):
+    render(gds, png, STYLE, width=1000, text=True, scale_um=20.0, gap_um=3.0)
 
 
 if __name__ == "__main__":

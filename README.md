@@ -39,15 +39,17 @@ extraction, its start-up gain and a layout fault) ends SIGNOFF PASS. The loop's 
 line reads SIGNOFF PASS. Every loop bench simulates the extracted element in all four positions. Met at
 every corner: the range and band overlap, transistor lock (tt, ss and ff), the lock count and
 correction sign, power at tt, the model's agreement with the transistors on a 30 degree step, the
-model's cold start, bandwidth, margin and jitter, the outputs' spacing and duty cycle (also under
-mismatch), the mode from rest and after a restart, the order detector, the reference spur (also under
-mismatch), the logic's bench and reset test, the logic's OpenROAD flow (slack, routing, derate), and
-the project's own rows on Icp x R over temperature and the ring's gate voltage. Three planted faults
-(logic, order detector, pump) and the layout fault are caught. Open: the phase-spacing monitor's two
-rows, because its bench takes far longer than its budget and is not run by the sign-off (its cells, level
-and bench are built; see the datasheet's section 13), and the project's items on the pending list,
-among them the pump's small-signal gain in lock, which is 55 to 70 % of the DC current that the
-bandwidth row uses. The crossings were run outside CI (`make crossings`, datasheet section 14).
+model's cold start and jitter, the outputs' spacing and duty cycle (also under mismatch), the mode from
+rest and after a restart, the order detector, the reference spur (also under mismatch), the logic's
+bench and reset test, the logic's OpenROAD flow (slack, routing, derate), and the project's own rows
+on Icp x R over temperature and the ring's gate voltage. Three planted faults (logic, order detector,
+pump) and the layout fault are caught. The bandwidth and margin rows print their figures from the
+pump's DC current, while their definition asks for the pump's measured gain in lock, which is 55 to
+70 % of it, so those figures are not the rows' figures and stand on the pending list. The
+phase-spacing monitor reads within 0.22 / 0.76 degree at tt / ss and 0.55 / 0.73 degree on two
+mismatch samples, but its bench takes 10 to 18 CPU-minutes a sample, over its budget, so the sign-off
+does not run it and its two rows stay pending (datasheet section 13). The crossings were run outside
+CI (`make crossings`, datasheet section 14); the monitor failed a decision at ss_cold there.
 
 ## 2 Results
 
@@ -72,11 +74,11 @@ names the run. Each is the worst of tt, ss and ff unless a corner is named. The 
 | Mode | starts from rest or restarts in the reversed mode; order_det disagreeing with the mode | 0; 0 | 0; 0 | phases |
 | Reference spur | from vctrl's 100 MHz ripple and the measured gain | -62.5 dBc (ss); -65.3 dBc over 10 samples at tt | at most -40 dBc | spur |
 | Cold start | reset to lock declared, band search included, logic through cocotb | 14.8 us (ss) | at most 20 us | model |
-| Bandwidth | open-loop unity-gain frequency at both ends of the landing window, DC pump current | 3.60 to 3.99 MHz | 3 to 5 MHz | model |
-| Phase margin | at the same points, sampling delay included | 61.3 degrees (ss) | at least 55 degrees | model |
+| Bandwidth | open-loop unity-gain frequency at both ends of the landing window, DC pump current | 3.60 to 3.99 MHz; on the pump's measured gain in lock, which the row asks for, about 2.0 to 2.8 MHz by calculation (pending) | 3 to 5 MHz | model |
+| Phase margin | at the same points, sampling delay included, DC pump current | 61.3 degrees (ss); not yet computed on the measured gain (pending) | at least 55 degrees | model |
 | Jitter | 10 kHz to 50 MHz, estimate from the ISF and .noise | 0.78 ps rms (ff) | at most 1.5 ps | model, estimate |
 | Phase noise | at 1 MHz offset, estimate | -107.8 dBc/Hz (ff) | -105 dBc/Hz (stretch) | model, estimate |
-| Monitor reading | reading against the spacing measured on the same waveforms, 41 to 49 degrees | 1.35 degrees at tt with no mismatch, from the bench's transistor decisions read by pll_ctrl after the bench stopped at its drift check; not judged by the sign-off (datasheet section 13) | at most 1.5 degrees | monitor (make target) |
+| Monitor reading | reading against the spacing measured on the same waveforms, 41 to 49 degrees, no trim | 0.22 degree at tt, 0.76 degree at ss; 0.55 and 0.73 degree on mismatch samples 1 and 2 at tt; not judged by the sign-off (datasheet section 13) | at most 1.5 degrees | monitor (make target) |
 | Gate voltage | worst gate-drain or gate-source voltage of a 1.8 V ring device | 1.93 V (ff) | at most 1.98 V (own row) | vco |
 | Icp x R | deviation from its design value over -40 to 125 C | 3.2 % (ss) | 10 % (own row) | loop, bias deck |
 | Logic | failed checks in 21 cases; unknown outputs after reset | 0; 0 | 0; 0 | logic |
@@ -127,8 +129,8 @@ Design benches of single blocks run one at a time, for example
 Three longer jobs stay outside CI and their results are recorded in the datasheet: the logic's flow
 alone (`make flow`, about 11 minutes on two threads; `make flow-image` copies its picture), the crossings
 (`make crossings`, each block's shortest bench at four crossings of process, passives, supply and
-temperature, written to `doc/crossings.csv`) and the monitor bench (`make monitor`, one sample at tt;
-`make monitor-images` copies its transfer plot).
+temperature, written to `doc/crossings.csv`) and the monitor bench (`make monitor CORNER=tt`, one
+sample, 10 to 18 CPU-minutes; `make monitor-images` copies its transfer plot).
 
 ## 4 Contents
 
