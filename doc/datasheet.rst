@@ -760,8 +760,10 @@ sources from .noise at 24 bias points of the cycle; the pump, filter and bias
 noise from .noise at the locked point, gated by the pump's on-time and shaped
 by the loop. Reference noise lies outside the IP and is excluded, and so are
 the divider, detector and output buffers. The table gives the integrated
-jitter by source at each corner (model bench of this step's CI run,
-estimate).
+jitter by source at each corner (model bench of this step's second CI run,
+estimate). That run's mon_load carried the monitor's grown legs, which
+mon_load no longer does (design notes 12.19), so the landed figures can
+differ slightly.
 
 .. list-table::
    :header-rows: 1
@@ -1115,8 +1117,9 @@ against its row to ``doc/crossings.csv``. The first run found the output
 buffers stuck high and the loop unable to settle at ss_cold, and order_det
 failing there once the buffers switched; each was mended (design notes
 14.1 to 14.4). The table gives the worst figure of this step's run, made on
-the mended monitor with its larger legs on the taps (9640 CPU-s on four
-workers). It met 75 of its 76 lines. The monitor bench stopped at ss_cold,
+the mended monitor with mon_load carrying its larger legs on the taps (9640
+CPU-s on four workers); mon_load was returned to the previous legs after it
+(design notes 12.19). It met 75 of its 76 lines. The monitor bench stopped at ss_cold,
 because its comparator's output latch did not follow the StrongARM in one
 decision (design notes 14.6). The ring element is extracted, the rest
 schematic.
@@ -1214,7 +1217,10 @@ bandwidth there may fall below 3 MHz (pending item crossings).
 The sign-off run starts every bench at every corner on eight cores, one
 worker each (the flow two threads), and then reruns the rows of the planted
 faults. The table gives each bench's CPU time a corner as it printed in the
-CI run of this step (cpu_s, children included). With eight jobs at once
+CI run of the monitor step (cpu_s, children included). This step's two CI
+runs on a clean clone did not finish: in the first, other jobs on the
+machine slowed the loop bench past its 45-minute limit at tt, and the second
+stopped at the loop bench's settling check at ff (design notes 12.19). With eight jobs at once
 every job runs slower than alone (the phases bench took 126 s alone at tt
 and 137 s in the CI run).
 

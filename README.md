@@ -49,7 +49,9 @@ pump's DC current, while their definition asks for the pump's measured gain in l
 phase-spacing monitor reads within 0.22 / 0.76 degree at tt / ss and 0.55 / 0.73 degree on two
 mismatch samples, but its bench takes 10 to 18 CPU-minutes a sample, over its budget, so the sign-off
 does not run it and its two rows stay pending (datasheet section 13). The crossings were run outside
-CI (`make crossings`, datasheet section 14); the monitor failed a decision at ss_cold there.
+CI (`make crossings`, datasheet section 14); the monitor failed a decision at ss_cold there. The
+disabled monitor's load that the oscillator benches place on the taps still models the previous,
+smaller legs, because with the grown ones the loop bench's settling run at ff did not settle (pending).
 
 ## 2 Results
 
