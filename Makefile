@@ -42,10 +42,10 @@ test: pending-before build unit signoff pending-after
 
 # ---- main job: the whole loop on transistors at one corner ----
 # The bench writes a line with each run's CPU time as the run ends; tail shows them.
-LOOP_DIR := $(RUNS)/design.sim.loop_full/spec/loop_full/$(CORNER)
+LOOP_DIR := $(RUNS)/loop.sim.loop_full/spec/loop_full/$(CORNER)
 
 loop: build
-	signoff sim benches/design/design.toml loop_full --corner $(CORNER) & pid=$$!; \
+	signoff sim benches/loop/loop.toml loop_full --corner $(CORNER) & pid=$$!; \
 	  sleep 5; tail -n +1 -F --pid=$$pid $(LOOP_DIR)/command.log 2>/dev/null; wait $$pid
 	@echo "plot: $(LOOP_DIR)/lock_transient.png"
 

@@ -23,8 +23,9 @@ FILTER_KEYS = ("r1", "c1", "c2", "r3", "c3")
 PUMP_STEP = 20e-12
 # osc_en low this long lets the tanks decay, so the next start is from rest
 REST_TIME = 20e-9
-# the band search lands within this fraction of a band step
-LANDING = 0.6
+# The final counts gate 256 reference cycles (band_search.sv), so a count is
+# the target frequency over 256.
+FINAL_GATE = 256
 
 
 class ModelError(ValueError):
@@ -775,17 +776,20 @@ def band_step_volts(params, band, target):
     return float(np.mean(steps))
 
 
-def landing_window(params, band, target=None, landing=LANDING):
+def landing_window(params, band, target=None):
     """Ends of the vctrl window in which the band search can leave the lock point.
 
-    The search counts with vctrl held at vmid and lands within `landing` of a
-    band step, so the lock point lies within that many steps of vmid. The
-    window is widened to hold the tuned vctrl where that lies outside.
+    The search counts with vctrl held at vmid and keeps the nearer of the
+    chosen band and its neighbour by two final counts, each up to one count
+    off, so the kept band lies within half a band step plus one count of the
+    target. The window is widened to hold the tuned vctrl where that lies
+    outside.
     """
     target = params.divide * params.ref_hz if target is None else target
     step = band_step_volts(params, band, target)
-    low = params.vmid - landing * step
-    high = params.vmid + landing * step
+    count = target / FINAL_GATE / Curve(params.tuning[band]).slope(params.vmid)
+    low = params.vmid - step / 2 - count
+    high = params.vmid + step / 2 + count
     if params.vctrl_tuned is not None:
         low = min(low, params.vctrl_tuned)
         high = max(high, params.vctrl_tuned)

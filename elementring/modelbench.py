@@ -12,7 +12,6 @@ import traceback
 import numpy as np
 
 from . import decks, measure, model, spice
-from .pump import cycle_charge
 
 TARGET = decks.F_TARGET
 # 1 MHz of tuning error moves the lock point by about 8 mV of vctrl
@@ -327,132 +326,39 @@ def pump_range(table, vctrl, tolerance=0.05):
     return spans
 
 
-# On a lone pulse of the 30 degree step the pump gives the filter about two
-# thirds of its DC charge, because the falling cpo drags the sink's cascode
-# gate and its own capacitance with it. The model takes the charge from this run.
-PULSE_DECK = """* lone pump pulses from lock, charge into the filter
-{prolog}
-vdd    vdd    0      {vdd}
-vbias  bias_s 0      {vdd}
-rbias  bias_s bias_en 1k
-vcpen  cpen_s 0      pwl(0 0 1n 0 1.1n {vdd})
-rcpen  cpen_s cp_en  1k
-vhold  hold   0      0
-vholdb holdb  0      {vdd}
-xbias  vdd 0 bias_en ib0 ib1 ib2 ib3 ibuf icp imon bias
-rb0    ib0    0      7k
-rb1    ib1    0      7k
-rb2    ib2    0      7k
-rb3    ib3    0      7k
-rbuf   ibuf   0      1.7k
-rmon   imon   0      7k
-
-* reference and divider, 40 ps edges through 200 ohm
-vref   refs   0      pwl({ref})
-vdiv   divs   0      pwl({div})
-rref   refs   ref    200
-rdiv   divs   div    200
-cref   ref    0      5f
-cdiv   div    0      5f
-
-* detector inputs as in pll_top
-xrefbuf ref   0 0 vdd vdd ref_d sky130_fd_sc_hd__buf_2
-xdivd  div    0 0 vdd vdd div_d sky130_fd_sc_hd__buf_2
-xlock  ref_d div_d inwin vdd 0 lock_det
-xpfd   ref_d div_d cp_en up upb dn dnb vdd 0 pfd
-xcp    up upb dn dnb out icp bias_en vdd 0 cp
-vprobe out    cpo    0
-xlf    cpo vctrl hold holdb vmid 0 lf
-xvmid  vdd 0 bias_en vmid vmid_buf
-cvar   vctrl  0      {cvar:.4e}
-
-* wire load, as in pll_top
-cw_refd ref_d 0      5f
-cw_divd div_d 0      5f
-cw_win inwin  0      5f
-cw_vc  vctrl  0      20f
-cw_cpo cpo    0      10f
-cw_vm  vmid   0      20f
-
-.ic v(cpo)={vpoint:.5f} v(vctrl)={vpoint:.5f} v(xlf.zero)={vpoint:.5f} v(xcp.dump)={vpoint:.5f}
-.options klu
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-tran {step:.3e} {stop:.4e} 0 {step:.3e}
-wrdata {wave} i(vprobe) v(cpo)
-.endc
-.end
-"""
-
-# lone pulses: divider edge this far ahead (down) or behind (up) the reference
-PULSE_WIDTHS = (0.3e-9, 0.6e-9, 0.9e-9)
-PULSE_FIRST = 3e-9
-PULSE_LOCKED = 3
-# cycles from one pulse to the next, so that cpo is back beside vctrl
-PULSE_SPACING = 2
-PULSE_EDGE = 40e-12
-PULSE_STEP = 10e-12
-# a cycle's charge is taken from this long before its reference edge
-PULSE_LEAD = 2.5e-9
+# Divider skews of the pump runs in lock. The small ones give the gain at each
+# point of the window, and at the tuned point the wide ones give the model the
+# charge of lone pulses.
+GAIN_SKEWS = (-20e-12, 0.0, 20e-12)
+PULSE_SKEWS = (-20e-12, -10e-12, 0.0, 10e-12, 20e-12, -100e-12, 100e-12, -300e-12, 300e-12,
+               -600e-12, 600e-12, -900e-12, 900e-12)
+# narrower pulses are left to the fit, since a cycle's charge is good to about 1 fC
+PULSE_NARROWEST = 10e-12
 
 
-def pulse_schedule(widths=PULSE_WIDTHS, period=1 / decks.REF_HZ):
-    """Reference edges, divider offsets (positive: divider late) and the cycles that carry a pulse."""
-    offsets = [0.0] * PULSE_LOCKED
-    events = []
-    for width in widths:
-        for sign in (-1, 1):
-            events.append((len(offsets), sign * width))
-            offsets += [sign * width] + [0.0] * (PULSE_SPACING - 1)
-    edges = PULSE_FIRST + period * np.arange(len(offsets))
-    return edges, np.array(offsets), events
+def lone_pulses(table, narrowest=PULSE_NARROWEST):
+    """(width, q_up, q_dn) rows from a transfer table, the locked cycle's charge taken off."""
+    zero = [q for skew, q in table if skew == 0.0]
+    if len(zero) != 1:
+        raise measure.MeasureError("the transfer needs exactly one zero skew")
+    return pulse_table([(skew, q - zero[0]) for skew, q in table if abs(skew) >= narrowest * (1 - 1e-9)])
 
 
-def _clock(edges, period, vdd):
-    points = [(0.0, 0.0)]
-    for edge in edges:
-        fall = edge + period / 2
-        points += [(edge, 0.0), (edge + PULSE_EDGE, vdd), (fall, vdd), (fall + PULSE_EDGE, 0.0)]
-    return " ".join(f"{t:.5e} {v:.4g}" for t, v in points)
-
-
-def pulse_charges(t, current, cpo, edges, events, c_cpo, period):
-    """Charge (C) of every pulse cycle beyond the locked cycle before the first pulse.
-
-    The model's pump drives the filter and its own capacitance on one node,
-    so the charge left on c_cpo over the cycle is added to the probe's.
-    """
-    def cycle(index):
-        start = edges[index] - PULSE_LEAD
-        stop = start + period
-        held = c_cpo * (np.interp(stop, t, cpo) - np.interp(start, t, cpo))
-        return cycle_charge(t, current, start, stop) + held
-
-    locked = cycle(PULSE_LOCKED - 1)
-    return [(offset, cycle(index) - locked) for index, offset in events], locked
-
-
-def pump_pulses(setting, vctrl, c_vctrl, c_cpo):
-    """Charge of a lone up or down pulse against its width, from the locked state at vctrl.
-
-    Rows are (width, charge of an up pulse, charge of a down pulse), the
-    locked cycle's net charge taken off, down charge counted positive.
-    """
-    period = 1 / decks.REF_HZ
-    edges, offsets, events = pulse_schedule()
-    vdd = setting["vdd"]
-    deck = PULSE_DECK.format(prolog=spice.prolog(setting), vdd=f"{vdd:.4f}",
-                             ref=_clock(edges, period, vdd), div=_clock(edges + offsets, period, vdd),
-                             cvar=c_vctrl, vpoint=vctrl, step=PULSE_STEP,
-                             stop=edges[events[-1][0]] + period - PULSE_LEAD + 0.1e-9,
-                             wave=decks.WAVE_OUT)
-    folder = spice.run(deck, setting["dir"] / "pump_pulse")
-    wave = spice.read_table(folder / decks.WAVE_OUT)
-    charges, _ = pulse_charges(wave["time"], wave["i(vprobe)"], wave["v(cpo)"], edges, events, c_cpo,
-                               period)
-    return pulse_table(charges)
+def pump_in_lock(setting, pump, points, vctrl, loads, c_cpo):
+    """Gain in lock at each point; net charge, reset pulse and lone pulses at the tuned point."""
+    gains = {}
+    for v in points:
+        tuned = v == vctrl
+        table, _, wave = pump.transfer(setting, v, loads[v], c_cpo, PULSE_SKEWS if tuned else GAIN_SKEWS,
+                                       f"pump_lock_{v * 1e3:.0f}mv")
+        gains[v], _ = pump.small_gain(*zip(*table))
+        if tuned:
+            q_net = [q for skew, q in table if skew == 0.0][0]
+            t_reset = pump.reset_pulse(wave, setting["vdd"])
+            pulses = lone_pulses(table)
+    icp_up, icp_dn = pump.currents(setting, vctrl)
+    lock = {"icp_up": icp_up, "icp_dn": icp_dn, "q_net": q_net, "t_reset": t_reset}
+    return gains, _values(lock, ("icp_up", "icp_dn", "q_net", "t_reset")), pulses
 
 
 def pulse_table(charges):
@@ -537,20 +443,18 @@ def measure_params(setting, workers, log=print):
     log(f"# band {band}: " + ", ".join(f"{v:.4f} V {f / 1e9:.5f} GHz" for v, f in curve))
     log(f"# at vmid the band search finds band {search_band(table, vmid)} nearest in the model")
 
-    # Pump charge and reset pulse come from a locked transient at the tuned
-    # point; the window ends need only the currents, read off the DC sweep.
-    lock = _values(pump.charge(setting, vctrl), ("icp_up", "icp_dn", "q_net", "t_reset"))
     compliance = pump_compliance(setting)
     log("# pump range (DC, current within 5 % of its value at the tuned vctrl): "
         + ", ".join(f"{name} {start:.2f} to {stop:.2f} V"
                     for name, (start, stop) in pump_range(compliance, vctrl).items()))
-    sweep = np.array(compliance)
     points = sorted({low, vctrl, high})
-    pump_points = [(v, float(np.interp(v, sweep[:, 0], sweep[:, 1])),
-                    float(np.interp(v, sweep[:, 0], sweep[:, 2]))) for v in points]
     loads = {v: varactor_load(setting, band, v) for v in points}
     load_points = list(loads.items())
-    pulses = pump_pulses(setting, vctrl, loads[vctrl], filter_values["c_cpo"])
+
+    # The loop's gain is the slope of a settled cycle's charge against a small
+    # skew, which in lock lies well below the DC current.
+    gains, lock, pulses = pump_in_lock(setting, pump, points, vctrl, loads, filter_values["c_cpo"])
+    pump_points = [(v, gains[v], gains[v]) for v in points]
 
     t_start, f_start, start_wave = ring_start(setting, band, vctrl)
     t_bias, bias_wave = bias_time(setting)
@@ -815,7 +719,8 @@ def main(argv=None):
     print(f"t_bias_ns = {params.t_bias * 1e9:.1f}")
     print("# filter " + ", ".join(f"{key} {value:.4g}" for key, value in params.filter.items()))
     for v, up, down in params.pump_points:
-        print(f"# pump at {v:.4f} V (DC): up {up * 1e6:.1f} uA, down {down * 1e6:.1f} uA")
+        print(f"# pump gain in lock at {v:.4f} V: {up * 1e6:.1f} uA (DC current {params.icp_up * 1e6:.1f} "
+              f"and {params.icp_dn * 1e6:.1f} uA at the tuned point)")
     for v, load in params.c_vctrl_points:
         print(f"# varactors at {v:.4f} V: {load * 1e12:.3f} pF")
     for width, q_up, q_dn in params.pump_pulse:
@@ -829,7 +734,7 @@ def main(argv=None):
     # small-signal loop at both ends of the landing window
     rows = attempt("margins", lambda: loop_figures(params))
     for row in rows or []:
-        print(f"# {row['end']}: vctrl {row['vctrl']:.4f} V, Icp {row['icp'] * 1e6:.1f} uA, "
+        print(f"# {row['end']}: vctrl {row['vctrl']:.4f} V, pump gain {row['icp'] * 1e6:.1f} uA, "
               f"Kvco {row['kvco'] / 1e6:.1f} MHz/V, varactors {row['c_var'] * 1e12:.3f} pF, "
               f"unity gain {row['crossing'] / 1e6:.3f} MHz, margin {row['margin']:.2f} deg")
         if row["end"] != "tuned":

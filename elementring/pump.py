@@ -273,3 +273,178 @@ def parts(log_text):
         if not value > 0:
             raise MeasureError(f"{name} = {value} is not a positive value")
     return values
+
+
+# ----------------------------------------------------------------------------
+# Pulse deck
+# ----------------------------------------------------------------------------
+
+# The detector sees ref and div through the loop's own input buffers and lock
+# detector, and the pump drives the filter with the varactors' load on vctrl.
+PULSE_DECK = """* pump pulses from lock, charge into the filter
+{prolog}
+vdd    vdd    0      {vdd}
+vbias  bias_s 0      {vdd}
+rbias  bias_s bias_en 1k
+vcpen  cpen_s 0      pwl(0 0 1n 0 1.1n {vdd})
+rcpen  cpen_s cp_en  1k
+vhold  hold   0      0
+vholdb holdb  0      {vdd}
+xbias  vdd 0 bias_en ib0 ib1 ib2 ib3 ibuf icp imon bias
+rb0    ib0    0      7k
+rb1    ib1    0      7k
+rb2    ib2    0      7k
+rb3    ib3    0      7k
+rbuf   ibuf   0      1.7k
+rmon   imon   0      7k
+
+* reference and divider, 40 ps edges through 200 ohm
+vref   refs   0      pwl({ref})
+vdiv   divs   0      pwl({div})
+rref   refs   ref    200
+rdiv   divs   div    200
+cref   ref    0      5f
+cdiv   div    0      5f
+
+* detector inputs as in pll_top
+xrefbuf ref   0 0 vdd vdd ref_d sky130_fd_sc_hd__buf_2
+xdivd  div    0 0 vdd vdd div_d sky130_fd_sc_hd__buf_2
+xlock  ref_d div_d inwin vdd 0 lock_det
+xpfd   ref_d div_d cp_en up upb dn dnb vdd 0 pfd
+xcp    up upb dn dnb out icp bias_en vdd 0 cp
+vprobe out    cpo    0
+xlf    cpo vctrl hold holdb vmid 0 lf
+xvmid  vdd 0 bias_en vmid vmid_buf
+cvar   vctrl  0      {cvar:.4e}
+
+* wire load, as in pll_top
+cw_refd ref_d 0      5f
+cw_divd div_d 0      5f
+cw_win inwin  0      5f
+cw_vc  vctrl  0      20f
+cw_cpo cpo    0      10f
+cw_vm  vmid   0      20f
+{grid}
+.ic v(cpo)={vpoint:.5f} v(vctrl)={vpoint:.5f} v(xlf.zero)={vpoint:.5f} v(xcp.dump)={vpoint:.5f}
+.options klu
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran {step:.3e} {stop:.4e} 0 {step:.3e}
+wrdata {wave} i(vprobe) v(cpo) v(xcp.dump) v(xpfd.rstb)
+.endc
+.end
+"""
+
+CLOCK_EDGE = 40e-12
+# the pulses and their hand-overs lie within this span of the reference edge
+GRID_SPAN = (-0.35e-9, 1.2e-9)
+
+
+def clock_wave(edges, period, vdd):
+    """pwl points of a clock that rises at each of the given edges."""
+    points = [(0.0, 0.0)]
+    for edge in edges:
+        fall = edge + period / 2
+        points += [(edge, 0.0), (edge + CLOCK_EDGE, vdd), (fall, vdd), (fall + CLOCK_EDGE, 0.0)]
+    return " ".join(f"{t:.5e} {v:.4g}" for t, v in points)
+
+
+def grid_source(edges, spacing, span=GRID_SPAN):
+    """A bench-only source whose pwl corners put a time point every `spacing` around each edge."""
+    count = int(round((span[1] - span[0]) / spacing))
+    points = [0.0]
+    for edge in edges:
+        points += list(edge + span[0] + spacing * np.arange(count))
+    values = " ".join(f"{t:.6e} {1e-3 * (k % 2):g}" for k, t in enumerate(points))
+    return f"* time points around the pulses\nvgrid  grid   0      pwl({values})\nrgrid  grid   0      1meg\n"
+
+
+def pulse_deck(setting, edges, offsets, c_vctrl, vctrl, step, stop, period=REF_PERIOD, grid=None):
+    """The pulse deck with the divider offset from each reference edge (positive: late).
+
+    With grid, time points come every `grid` seconds around each edge and
+    `step` bounds the step elsewhere.
+    """
+    vdd = setting["vdd"]
+    return PULSE_DECK.format(prolog=spice.prolog(setting), vdd=f"{vdd:.4f}",
+                             ref=clock_wave(edges, period, vdd),
+                             div=clock_wave(np.asarray(edges) + np.asarray(offsets), period, vdd),
+                             cvar=c_vctrl, vpoint=vctrl, step=step, stop=stop, wave=WAVE,
+                             grid=grid_source(edges, grid) if grid else "")
+
+
+# ----------------------------------------------------------------------------
+# Transfer in lock
+# ----------------------------------------------------------------------------
+
+TRANSFER_FIRST = 3e-9
+TRANSFER_LOCKED = 3
+# a cycle's charge is taken from this long before its reference edge
+TRANSFER_LEAD = 2.5e-9
+# After each pwl corner ngspice steps at about a sixth of the gap, so a 20 ps
+# grid gives about 3 ps steps through the pulses and 50 ps elsewhere. Against
+# a 4 ps step throughout this moves a cycle's charge by about 1 fC and the
+# slope by 1 %, at a fifth of the CPU.
+TRANSFER_STEP = 50e-12
+TRANSFER_GRID = 20e-12
+GAIN_SPAN = 20e-12
+
+
+def transfer_schedule(skews, locked=TRANSFER_LOCKED, period=REF_PERIOD):
+    """Reference edges, divider offsets and the cycle of each skew.
+
+    Every skewed cycle is followed by a locked one, so that each starts from
+    the state of lock.
+    """
+    offsets = [0.0] * locked
+    cycles = []
+    for skew in skews:
+        cycles.append(len(offsets))
+        offsets += [skew, 0.0]
+    edges = TRANSFER_FIRST + period * np.arange(len(offsets))
+    return edges, np.array(offsets), cycles
+
+
+def transfer_charges(t, current, cpo, edges, cycles, c_cpo, period=REF_PERIOD):
+    """Charge (C) into the filter in each given cycle, the pump's own capacitance included."""
+    charges = []
+    for index in cycles:
+        start = edges[index] - TRANSFER_LEAD
+        stop = start + period
+        held = c_cpo * (np.interp(stop, t, cpo) - np.interp(start, t, cpo))
+        charges.append(cycle_charge(t, current, start, stop) + held)
+    return charges
+
+
+def small_gain(skews, charges, span=GAIN_SPAN):
+    """Least-squares slope (A) of charge against skew within +-span, and its zero-skew charge."""
+    skews = np.asarray(skews, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    near = np.abs(skews) <= span * (1 + 1e-9)
+    if np.count_nonzero(near) < 3 or not np.any(skews[near] < 0) or not np.any(skews[near] > 0):
+        raise MeasureError("the gain needs skews on both sides of zero within its span")
+    slope, intercept = np.polyfit(skews[near], charges[near], 1)
+    if not slope > 0:
+        raise MeasureError(f"the charge falls as the divider lags ({slope:.3e} A)")
+    return float(slope), float(intercept)
+
+
+def transfer(setting, vctrl, c_vctrl, c_cpo, skews, name):
+    """Charge of one settled cycle at each skew, from lock at vctrl, in one run."""
+    edges, offsets, cycles = transfer_schedule(skews)
+    stop = edges[-1] + REF_PERIOD - TRANSFER_LEAD + 0.1e-9
+    deck = pulse_deck(setting, edges, offsets, c_vctrl, vctrl, TRANSFER_STEP, stop, grid=TRANSFER_GRID)
+    folder = spice.run(deck, setting["dir"] / name)
+    wave = spice.read_table(folder / WAVE)
+    charges = transfer_charges(wave["time"], wave["i(vprobe)"], wave["v(cpo)"], edges, cycles, c_cpo)
+    locked = transfer_charges(wave["time"], wave["i(vprobe)"], wave["v(cpo)"], edges,
+                              [index + 1 for index in cycles], c_cpo)
+    return list(zip(skews, charges)), locked, wave
+
+
+def reset_pulse(wave, vdd):
+    """Width (s) of the detector's reset pulse in the last locked cycle before the skews."""
+    after = TRANSFER_FIRST + (TRANSFER_LOCKED - 1) * REF_PERIOD - 0.1e-9
+    return low_pulse(wave["time"], wave["v(xpfd.rstb)"], vdd / 2, after)

@@ -3,11 +3,13 @@
 # ============================================================================
 import json
 import math
+import re
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from elementring import loopfilter, model, modelbench
+from elementring import loopfilter, model, modelbench, pump
 from elementring.measure import MeasureError
 from elementring.model import ModelError, Params, Plant
 
@@ -286,36 +288,19 @@ def test_bad_pulse_table_fails(table):
         params(pump_pulse=table)
 
 
-def test_pulse_charges_from_a_probe_current():
-    period = PERIOD
-    edges, offsets, events = modelbench.pulse_schedule(widths=(0.3e-9, 0.6e-9), period=period)
-    assert [offset for _, offset in events] == pytest.approx([-0.3e-9, 0.3e-9, -0.6e-9, 0.6e-9])
-    assert np.count_nonzero(offsets) == 4
-    # locked cycles carry 5 fC; a pulse of width w carries 1.2 mA w (up) or 1.0 mA w (down)
-    t = np.arange(0.0, edges[-1] + 0.5 * period, 1e-12)
-    current = np.zeros_like(t)
-    for edge, offset in zip(edges, offsets):
-        inside = (t >= edge) & (t < edge + 0.5e-9)
-        current[inside] += 5e-15 / 0.5e-9
-        lone = (t >= edge + min(offset, 0.0)) & (t < edge + abs(offset) + min(offset, 0.0))
-        current[lone] += 1.2e-3 if offset > 0 else -1.0e-3
-    cpo = np.full_like(t, 0.9)
-    charges, locked = modelbench.pulse_charges(t, current, cpo, edges, events, 0.4e-12, period)
-    assert locked == pytest.approx(5e-15, rel=1e-3)
-    table = modelbench.pulse_table(charges)
-    assert [row[0] for row in table] == pytest.approx([0.3e-9, 0.6e-9])
-    assert [row[1] for row in table] == pytest.approx([0.36e-12, 0.72e-12], rel=1e-2)
-    assert [row[2] for row in table] == pytest.approx([0.30e-12, 0.60e-12], rel=1e-2)
+def test_lone_pulses_from_a_transfer_table():
+    # locked cycles carry 5 fC; a lag w carries 1.2 mA w more (up), a lead 1.0 mA w less (down)
+    skews = modelbench.PULSE_SKEWS
+    table = [(s, 5e-15 + (1.2e-3 if s > 0 else 1.0e-3) * s) for s in skews]
+    rows = modelbench.lone_pulses(table)
+    assert [row[0] for row in rows] == pytest.approx([10e-12, 20e-12, 100e-12, 300e-12, 600e-12, 900e-12])
+    assert [row[1] for row in rows] == pytest.approx([1.2e-3 * row[0] for row in rows])
+    assert [row[2] for row in rows] == pytest.approx([1.0e-3 * row[0] for row in rows])
 
 
-def test_pulse_charges_count_the_pump_capacitance():
-    edges, offsets, events = modelbench.pulse_schedule(widths=(0.3e-9,), period=PERIOD)
-    t = np.arange(0.0, edges[-1] + 0.5 * PERIOD, 1e-12)
-    # no probe current, cpo 0.1 V lower after the down pulse's cycle
-    index, _ = events[0]
-    cpo = np.where(t > edges[index], 0.8, 0.9)
-    charges, _ = modelbench.pulse_charges(t, np.zeros_like(t), cpo, edges, events, 0.4e-12, PERIOD)
-    assert charges[0][1] == pytest.approx(-0.04e-12)
+def test_lone_pulses_need_one_zero_skew():
+    with pytest.raises(MeasureError):
+        modelbench.lone_pulses([(-20e-12, -1e-14), (20e-12, 1e-14)])
 
 
 def test_pulse_table_refuses_charge_of_the_wrong_sign():
@@ -400,10 +385,19 @@ def test_band_offset_moves_every_band():
 
 
 def test_landing_window_from_band_step():
-    # 30 MHz between bands at 128 MHz/V is a step of 0.234 V
+    # 30 MHz between bands at 128 MHz/V is a step of 0.234 V; one count of the
+    # final 256-cycle gate is 9.375 MHz, 0.0732 V
     low, high, step = model.landing_window(params(vctrl_tuned=None), 6)
     assert step == pytest.approx(30 / 128, rel=1e-6)
-    assert (low, high) == pytest.approx((0.846 - 0.6 * step, 0.846 + 0.6 * step))
+    count = 2.4e9 / 256 / 128e6
+    assert (low, high) == pytest.approx((0.846 - step / 2 - count, 0.846 + step / 2 + count), rel=1e-3)
+
+
+def test_final_gate_is_the_logic_own():
+    text = (Path(__file__).resolve().parent.parent / "rtl" / "band_search.sv").read_text()
+    gates = re.search(r"assign count_gate = .*\? 9'd(\d+) : 9'd(\d+);", text)
+    assert gates, "band_search.sv no longer sets count_gate in one line"
+    assert int(gates.group(2)) == model.FINAL_GATE
 
 
 # ----------------------------------------------------------------------------
@@ -572,8 +566,22 @@ class StandIn:
     def window(self, setting):
         return 60e-12
 
-    def charge(self, setting, vctrl):
-        return dict(icp_up=2.0e-3 - 0.02e-3 * vctrl, icp_dn=2.0e-3, q_net=5e-15, t_reset=0.3e-9)
+    def currents(self, setting, vctrl):
+        return 2.0e-3 - 0.02e-3 * vctrl, 2.0e-3
+
+    def reset_pulse(self, wave, vdd):
+        return 0.3e-9
+
+    @staticmethod
+    def gain(vctrl):
+        return 1.0e-3 + 0.6e-3 * vctrl
+
+    def transfer(self, setting, vctrl, c_vctrl, c_cpo, skews, name):
+        table = [(s, 5e-15 + self.gain(vctrl) * s) for s in skews]
+        return table, [5e-15] * len(skews), None
+
+    def small_gain(self, skews, charges):
+        return pump.small_gain(skews, charges)
 
     # logicbench
     def cold_start(self, params, folder):
@@ -602,7 +610,6 @@ def run_bench(tmp_path, monkeypatch, capsys, stand_in):
     monkeypatch.setattr(modelbench, "ring_start", lambda setting, band, v: (13e-9, 2.4e9, None))
     monkeypatch.setattr(modelbench, "bias_time", lambda setting: (150e-9, None))
     monkeypatch.setattr(modelbench, "plot_blocks", lambda params, waves, corner, path: None)
-    monkeypatch.setattr(modelbench, "pump_pulses", lambda setting, v, load, c_cpo: PULSES)
     monkeypatch.setattr(modelbench, "pump_compliance", lambda setting: [
         (v, 2e-3 * min(1.0, (1.8 - v) / 0.4) - 2e-5 * v, 2e-3 * min(1.0, v / 0.3))
         for v in np.arange(0, 1.81, 0.02)])
@@ -629,8 +636,9 @@ def test_bench_prints_both_window_ends(tmp_path, monkeypatch, capsys):
     expected = [model.margins(params, v) for v in (low, high)]
     assert figures["bandwidth_mhz"] == pytest.approx([e[0] / 1e6 for e in expected], rel=1e-4)
     assert figures["phase_margin_deg"] == pytest.approx([e[1] for e in expected], abs=1e-3)
-    # the pump's current falls with vctrl, so the two ends differ
-    assert params.pump_points[0][1] != params.pump_points[-1][1]
+    # the bandwidth takes the pump's gain in lock, never its DC current
+    for v, up, down in params.pump_points:
+        assert up == down == pytest.approx(StandIn.gain(v), rel=1e-9)
     assert (tmp_path / "phase_noise.png").exists()
 
 

@@ -234,3 +234,63 @@ def test_pump_capacitance_adds_to_c2():
     _, without = loopfilter.margin(bare, 2e-3, 129e6, 2.6e-12)
     assert with_pump == pytest.approx(by_hand, abs=1e-6)
     assert with_pump < without - 1
+
+
+# ----------------------------------------------------------------------------
+# transfer in lock
+# ----------------------------------------------------------------------------
+
+def test_every_skewed_cycle_is_followed_by_a_locked_one():
+    edges, offsets, cycles = pump.transfer_schedule((-20e-12, 0.0, 20e-12), locked=3)
+    assert list(offsets) == pytest.approx([0, 0, 0, -20e-12, 0, 0, 0, 20e-12, 0])
+    assert cycles == [3, 5, 7]
+    assert np.diff(edges) == pytest.approx([10e-9] * 8)
+
+
+def test_cycle_charges_of_square_pulses():
+    edges, offsets, cycles = pump.transfer_schedule((-100e-12, 100e-12), locked=1)
+    t = np.linspace(0, edges[-1] + 8e-9, 400001)
+    current = np.zeros_like(t)
+    for edge, offset in zip(edges, offsets):
+        # up (positive) current for the divider's lag
+        inside = (t >= edge) & (t < edge + abs(offset))
+        current[inside] = 2e-3 * np.sign(offset)
+    cpo = np.full_like(t, 0.85)
+    charges = pump.transfer_charges(t, current, cpo, edges, cycles, c_cpo=0.4e-12)
+    assert charges == pytest.approx([-200e-15, 200e-15], rel=1e-3)
+
+
+def test_cycle_charges_count_the_pump_capacitance():
+    edges, _, cycles = pump.transfer_schedule((-300e-12,), locked=1)
+    t = np.linspace(0, edges[-1] + 8e-9, 20001)
+    # no probe current, cpo 0.1 V lower after the down pulse's edge
+    cpo = np.where(t > edges[cycles[0]], 0.8, 0.9)
+    charges = pump.transfer_charges(t, np.zeros_like(t), cpo, edges, cycles, c_cpo=0.4e-12)
+    assert charges[0] == pytest.approx(-0.04e-12)
+
+
+def test_small_gain_fits_within_its_span():
+    skews = [-300e-12, -20e-12, -10e-12, 0.0, 10e-12, 20e-12, 300e-12]
+    charges = [1.5e-3 * s + 8e-15 for s in skews]
+    charges[0] += 50e-15
+    gain, intercept = pump.small_gain(skews, charges)
+    assert gain == pytest.approx(1.5e-3)
+    assert intercept == pytest.approx(8e-15)
+
+
+@pytest.mark.parametrize("skews, charges", [
+    ([0.0, 10e-12, 20e-12], [0.0, 1e-14, 2e-14]),
+    ([-20e-12, 0.0, 20e-12], [1e-14, 0.0, -1e-14]),
+])
+def test_small_gain_refuses_a_one_sided_or_falling_sweep(skews, charges):
+    with pytest.raises(MeasureError):
+        pump.small_gain(skews, charges)
+
+
+def test_grid_puts_corners_around_each_edge():
+    text = pump.grid_source([3e-9, 13e-9], 20e-12, span=(-0.1e-9, 0.1e-9))
+    values = text.split("pwl(")[1].split(")")[0].split()
+    times = [float(v) for v in values[::2]]
+    assert len(times) == 1 + 2 * 10
+    assert times[1] == pytest.approx(2.9e-9) and times[-1] == pytest.approx(13.08e-9)
+    assert np.all(np.diff(times) > 0)

@@ -1,0 +1,120 @@
+# ============================================================================
+# pumpbench.py : pump charge against phase error in lock
+# ============================================================================
+import argparse
+import json
+import os
+import sys
+import time
+
+import numpy as np
+
+from . import pump, spice
+from .measure import MeasureError
+
+# The landing window of the logic's counts (half a band step and one count of
+# the final gate about vmid) runs from about 0.63 V at ss to 1.05 V at ff over
+# the model bench's tuning of the monitor step's sign-off run.
+ENDS = (0.62, 1.06)
+# Each wide skew disturbs the cycles after it by a few fC, so the small ones
+# come first.
+SKEWS = (-20e-12, -10e-12, -5e-12, 0.0, 5e-12, 10e-12, 20e-12, -100e-12, 100e-12, -300e-12, 300e-12)
+SAMPLE_SKEWS = (-20e-12, 0.0, 20e-12)
+# varactor load on vctrl, mid-way between the window ends' 2.16 and 2.71 pF
+C_VCTRL = 2.4e-12
+
+
+def end_figures(vctrl, table, locked, icp_up, icp_dn):
+    skews, charges = zip(*table)
+    gain, intercept = pump.small_gain(skews, charges)
+    zero = [q for s, q in table if s == 0.0]
+    if not zero:
+        raise MeasureError("the sweep has no zero skew")
+    offset = zero[0]
+    icp = (icp_up + icp_dn) / 2
+    return {"vctrl": vctrl, "gain": gain, "ratio": gain / icp, "offset": offset,
+            "intercept": intercept, "static_offset": -offset / gain, "icp_up": icp_up,
+            "icp_dn": icp_dn, "locked": locked, "table": table}
+
+
+def plot(corner, ends, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, (whole, near) = plt.subplots(1, 2, figsize=(8, 3.2))
+    for end, colour in zip(ends, ("tab:blue", "tab:orange")):
+        skews, charges = zip(*end["table"])
+        skews = np.array(skews) * 1e12
+        charges = np.array(charges) * 1e15
+        whole.plot(skews, charges, "o-", color=colour, markersize=3, label=f"vctrl {end['vctrl']:.2f} V")
+        inside = np.abs(skews) <= 20.5
+        near.plot(skews[inside], charges[inside], "o", color=colour, markersize=3)
+        grid = np.linspace(-20, 20, 3)
+        near.plot(grid, end["gain"] * grid * 1e3 + end["intercept"] * 1e15, color=colour,
+                  label=f"{end['gain'] * 1e3:.2f} mA, {end['ratio']:.2f} of DC")
+    whole.set_xlabel("divider lag (ps)")
+    whole.set_ylabel("charge a cycle (fC)")
+    whole.legend(fontsize=7)
+    near.set_xlabel("divider lag (ps)")
+    near.legend(fontsize=7)
+    for axis in (whole, near):
+        axis.grid(alpha=0.3)
+    figure.suptitle(f"pump transfer in lock at {corner}", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+    plt.close(figure)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="pump transfer bench")
+    parser.parse_args(argv)
+    setting = spice.corner()
+    wall = time.time()
+    started = spice.cpu_seconds()
+    sample = os.environ.get("SIGNOFF_SEED")
+    skews = SAMPLE_SKEWS if sample else SKEWS
+
+    try:
+        c_cpo = pump.filter_values(setting)["c_cpo"]
+        ends = []
+        for vctrl in ENDS:
+            icp_up, icp_dn = pump.currents(setting, vctrl)
+            table, locked, _ = pump.transfer(setting, vctrl, C_VCTRL, c_cpo, skews,
+                                             f"transfer_{vctrl * 1e3:.0f}mv")
+            ends.append(end_figures(vctrl, table, locked, icp_up, icp_dn))
+    except (spice.SimulationError, MeasureError, OSError, KeyError, ValueError) as failure:
+        print(f"pump bench cannot run: {failure}", file=sys.stderr)
+        print(f"cpu_s = {spice.cpu_seconds() - started:.1f}")
+        return 2
+
+    for end in ends:
+        order = np.argsort([s for s, _ in end["table"]])
+        end["table"] = [end["table"][k] for k in order]
+        end["locked"] = [end["locked"][k] for k in order]
+        print(f"# vctrl {end['vctrl']:.2f} V: DC up {end['icp_up'] * 1e3:.3f} mA, down "
+              f"{end['icp_dn'] * 1e3:.3f} mA; slope within 20 ps {end['gain'] * 1e3:.3f} mA "
+              f"({end['ratio']:.3f} of DC); zero-skew charge {end['offset'] * 1e15:.2f} fC, "
+              f"settles at {end['static_offset'] * 1e12:.2f} ps")
+        print("#   skew (ps) " + " ".join(f"{s * 1e12:8.0f}" for s, _ in end["table"]))
+        print("#   q (fC)    " + " ".join(f"{q * 1e15:8.2f}" for _, q in end["table"]))
+        print("#   locked cycles after them (fC) " + " ".join(f"{q * 1e15:.2f}" for q in end["locked"]))
+    if sample:
+        print(f"# mismatch sample {sample}: the DC currents come from their own deck, so the ratio "
+              f"mixes two draws; the offset and its skew come from the transfer run alone")
+    print(f"gain_ma = {min(end['gain'] for end in ends) * 1e3:.4f}")
+    print(f"gain_ratio = {min(end['ratio'] for end in ends):.4f}")
+    print(f"offset_fc = {max((end['offset'] for end in ends), key=abs) * 1e15:.3f}")
+    print(f"static_offset_ps = {max((end['static_offset'] for end in ends), key=abs) * 1e12:.3f}")
+    print(f"cpu_s = {spice.cpu_seconds() - started:.1f}")
+    print(f"# wall time {time.time() - wall:.0f} s")
+
+    record = {"corner": setting["name"], "sample": sample,
+              "ends": [{key: value for key, value in end.items()} for end in ends]}
+    (setting["dir"] / "pump.json").write_text(json.dumps(record, indent=1))
+    plot(setting["name"], ends, setting["dir"] / "pump_transfer.png")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

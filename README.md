@@ -121,7 +121,7 @@ One bench at one corner, while designing:
 
 The whole transistor loop from a 0.5 ns error at one corner is a longer job outside CI (about 40
 minutes of CPU at tt). It prints each run as it starts and its CPU time as it ends, and writes its plot
-under `build/signoff/design.sim.loop_full/`; `make loop-images` copies it to doc/img:
+under `build/signoff/loop.sim.loop_full/`; `make loop-images` copies it to doc/img:
 
     make loop CORNER=tt
 
