@@ -6,7 +6,7 @@ CONFIG  := signoff/pll.toml
 CORNER  ?= tt
 RUNS    := build/signoff
 
-.PHONY: all setup build rtl unit signoff pending-before pending-after test \
+.PHONY: all setup build rtl unit signoff pending-before pending-after test pump pump-images \
         loop loop-images vco vco-images model design layout extract layout-image clean
 
 all: build
@@ -87,11 +87,24 @@ layout-image:
 	mkdir -p doc/img
 	$${PYTHON_EXE:-python3} layout/image.py build/gds/ring_element.gds doc/img/ring_element_layout.png
 
+# ---- pump: transfer in lock at the three corners, from the last pump runs ----
+PUMP_DIR := $(RUNS)/pll.sim.pump/spec/pump
+
+pump: build
+	signoff sim $(CONFIG) pump --corner tt,ss,ff --samples 0 -j 3
+
+pump-images:
+	mkdir -p doc/img
+	$(PYTHON) -m elementring.pumpbench --plot $(PUMP_DIR)/tt/pump.json $(PUMP_DIR)/ss/pump.json \
+	  $(PUMP_DIR)/ff/pump.json --out doc/img/pump_transfer.png
+
 # ---- crossings: each block's shortest bench at the crossings ----
 # Not part of CI. Every run gets its own folder under build/crossings, with
 # its printout (.log), exit code (.rc) and CPU seconds (.time) beside it.
 CROSSINGS        := ss_cold ff_hot_low ff_rc_high ss_rc_low
-CROSSING_BENCHES ?= vco phases spur div_tran element div_fmax bias monitor
+CROSSING_BENCHES ?= vco phases spur div_tran element div_fmax bias monitor pump model
+# KEEP=--keep keeps the other benches' lines of the earlier table
+KEEP             ?=
 CROSSING_DIR     := build/crossings
 CROSSING_CORES   ?= 2
 CROSSING_CSV     ?= doc/crossings.csv
@@ -106,7 +119,7 @@ crossings:
 	rm -rf $(CROSSING_DIR)
 	$(MAKE) --no-print-directory -j $(CROSSING_CORES) $(CROSSING_RUNS)
 	$(PYTHON) -m elementring.crossings --runs $(CROSSING_DIR) --crossings "$(CROSSINGS)" \
-	  --benches "$(CROSSING_BENCHES)" --out $(CROSSING_CSV)
+	  --benches "$(CROSSING_BENCHES)" --out $(CROSSING_CSV) $(KEEP)
 
 $(CROSSING_DIR)/%.rc:
 	@mkdir -p $(@D)

@@ -5,11 +5,12 @@
 .subckt lf cpo vctrl hold holdb vmid vss
 
 * ----------------------------------------------------------------------------
-* Filter values for 2.0 mA, checked with elementring.loopfilter: 3.5 to 4.2 MHz
-* and 60 degrees or more at every corner, with 1.3 to 2.6 pF of varactors on
-* vctrl and the pump's 0.4 pF on cpo
+* Filter values for the pump's gain in lock, 1.3 to 2.1 mA over the corners
+* and the landing window (pump bench), not its 2.0 mA DC current: 3.5 to
+* 4.3 MHz and 59 degrees or more at every corner by elementring.loopfilter,
+* with 2.0 to 2.7 pF of varactors on vctrl and the pump's 0.2 pF on cpo
 * ----------------------------------------------------------------------------
-.param r1 = 2.36k
+.param r1 = 2.83k
 .param c1 = 212p
 .param c2 = 1.0p
 .param r3 = 335

@@ -24,28 +24,30 @@ xen_inv    en vss vss vdd vdd enb                sky130_fd_sc_hd__inv_1
 * ----------------------------------------------------------------------------
 * Up outputs
 * ----------------------------------------------------------------------------
-* The out switch (upb) closes before the dump switch (up) opens and opens
-* after it closes, so psw never floats. buf_2 sets the overlap.
-xup_late   qup vss vss vdd vdd qupd              sky130_fd_sc_hd__buf_2
-xup_n1     qup vss vss vdd vdd qupn              sky130_fd_sc_hd__inv_2
-xup_n2     qupd vss vss vdd vdd qupdn            sky130_fd_sc_hd__inv_2
-* x4 gates and inv_12 drivers for the 160 um switches
-xup_g      qup qupd vss vss vdd vdd upg          sky130_fd_sc_hd__nand2_4
-xup_o      upg vss vss vdd vdd up                sky130_fd_sc_hd__inv_12
-xupb_g     qupn qupdn vss vss vdd vdd upbg       sky130_fd_sc_hd__nand2_4
-xupb_o     upbg vss vss vdd vdd upb              sky130_fd_sc_hd__inv_12
+* No delay copy. The inv_12 rise into the 160 um gates is about twice as
+* slow as its fall, so the out switch (upb) still closes before the dump switch
+* (up) opens and opens after it closes, and psw never floats. A buf_2 copy of Q
+* gave overlaps of 125 and 218 ps, and over that time both switches in triode
+* tied out to dump and took a third of the small-signal gain.
+xup_n      qup vss vss vdd vdd qupn              sky130_fd_sc_hd__inv_8
+* tied x8 gates and paired inv_12 drivers for the 160 um switches
+xup_g      qup qup vss vss vdd vdd upg           sky130_fd_sc_hd__nand2_8
+xup_o1     upg vss vss vdd vdd up                sky130_fd_sc_hd__inv_12
+xup_o2     upg vss vss vdd vdd up                sky130_fd_sc_hd__inv_12
+xupb_g     qupn qupn vss vss vdd vdd upbg        sky130_fd_sc_hd__nand2_8
+xupb_o1    upbg vss vss vdd vdd upb              sky130_fd_sc_hd__inv_12
+xupb_o2    upbg vss vss vdd vdd upb              sky130_fd_sc_hd__inv_12
 
 * ----------------------------------------------------------------------------
 * Down outputs
 * ----------------------------------------------------------------------------
-* mirror of the up side, dn closes before dnb opens
-xdn_late   qdn vss vss vdd vdd qdnd              sky130_fd_sc_hd__buf_2
-xdn_n1     qdn vss vss vdd vdd qdnn              sky130_fd_sc_hd__inv_2
-xdn_n2     qdnd vss vss vdd vdd qdndn            sky130_fd_sc_hd__inv_2
-* as on the up side, for the 64 um switches
-xdn_g      qdn qdnd vss vss vdd vdd dng          sky130_fd_sc_hd__nor2_4
+* No delay copy either. The slow rise of the nor2 outputs keeps dn closed
+* while dnb changes, by about 120 ps at the start and 25 ps at the end at tt.
+xdn_n      qdn vss vss vdd vdd qdnn              sky130_fd_sc_hd__inv_8
+* tied x8 gates, for the 32 um switches
+xdn_g      qdn qdn vss vss vdd vdd dng           sky130_fd_sc_hd__nor2_8
 xdn_o      dng vss vss vdd vdd dn                sky130_fd_sc_hd__inv_12
-xdnb_g     qdnn qdndn vss vss vdd vdd dnbg       sky130_fd_sc_hd__nor2_4
+xdnb_g     qdnn qdnn vss vss vdd vdd dnbg        sky130_fd_sc_hd__nor2_8
 xdnb_o     dnbg vss vss vdd vdd dnb              sky130_fd_sc_hd__inv_12
 
 * wire load

@@ -145,16 +145,16 @@ benches named.
        dlygate4sd1_1; window +-150 ps at tt, +-210 ps at ss, +-130 ps at ff
      - lockdet_window
    * - pfd
-     - two dfrtp_4 with a buf/nor reset path held by cp_en,
-       make-before-break switch drive, inv_12 drivers; equal buf_2 on ref
-       and div_clk, buf_4 on the divider's output
-     - pump_lock, pump_open
+     - two dfrtp_4 with a buf/nor reset path held by cp_en, x8 gates and
+       inv_12 drivers whose slow rises give the make-before-break overlap;
+       equal buf_2 on ref and div_clk, buf_4 on the divider's output
+     - pump, pump_lock, pump_open
    * - cp
      - 2.0 mA cascoded mirrors at 20:1, 160/32 um up/down switches, dump node
        held by NMOS and low-threshold PMOS followers with 200 uA tails
-     - pump_lock, pump_iv, pump_gain
+     - pump, pump_lock, pump_iv, pump_gain
    * - lf
-     - R1 2.36 kohm, C1 212 pF, C2 1.0 pF, R3 335 ohm, C3 0.5 pF, low-
+     - R1 2.83 kohm, C1 212 pF, C2 1.0 pF, R3 335 ohm, C3 0.5 pF, low-
        threshold hold switches on cpo, C1 and vctrl
      - pump_lf
    * - vmid_buf
@@ -501,52 +501,66 @@ because the longer of the two pump pulses sets the ripple.
 8 Detector, pump, filter and hold level
 ==============================================================================
 
-The net charge that the pump puts into cpo in one locked cycle, with the
-reference and divider edges coincident at the detector, sets the static
-phase error (charge over the pump's gain). The table gives it (design bench
-``pump_lock``, last of six cycles, schematic, after the pump's mend at the
-slow cold crossing) with the up and down currents of the model bench's DC
-run in the sign-off run of the monitor step.
+The loop's gain is the pump's charge a reference cycle against the phase
+error at the detector, measured in lock. The pump bench runs the detector,
+pump, filter, hold level and bias from lock, with ref and div through the
+detector's kit buffers and lock_det as in pll_core and 2.4 pF of varactor
+load on vctrl. Each divider skew gets one reference cycle, followed by a
+locked one, and the charge of that whole cycle into the filter is taken
+from the pump's output current. The runs sit at 0.62 and 1.06 V, which
+hold the landing window of every corner. The table below gives the slope
+of charge against skew within +-20 ps (the gain in lock), its ratio to the
+DC current, the charge of a locked cycle (zero skew) and the skew at which
+a cycle carries no net charge (the pump's static offset, divider late
+positive). Figures are from ``make pump`` of this step (schematic, the
+ring element does not enter).
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - 0.45 V
-     - 0.85 V
-     - 1.25 V
-     - up / down at the lock point
+     - DC current
+     - Gain at 0.62 / 1.06 V
+     - Ratio to DC
+     - Locked cycle
+     - Static offset
    * - tt
-     - +42.6 fC
-     - +7.6 fC
-     - +14.3 fC
-     - 1.986 / 1.993 mA
+     - 1.988 mA
+     - 1.618 / 1.670 mA
+     - 0.814 / 0.840
+     - -20.5 / +7.8 fC
+     - +12.7 / -4.7 ps
    * - ss
-     - +63.4 fC
-     - +29.2 fC
-     - +20.6 fC
-     - 1.674 / 1.679 mA
+     - 1.675 mA
+     - 1.404 / 1.297 mA
+     - 0.838 / 0.774
+     - +7.7 / +26.7 fC
+     - -5.5 / -20.6 ps
    * - ff
-     - +32.4 fC
-     - -4.7 fC
-     - +3.6 fC
-     - 2.374 / 2.378 mA
+     - 2.375 mA
+     - 1.883 / 2.077 mA
+     - 0.793 / 0.874
+     - -24.2 / -6.8 fC
+     - +12.8 / +3.3 ps
 
-The 20 fC budget is missed at ss and at 0.45 V. The half-width down switches
-that let the loop settle at ss, 1.71 V and -40 C (section 14) cost charge at
-the low end of the range. With cp_en low both detector flip-flops are held
-in reset: opening the loop with up high leaves up and down below 1 mV
-(design bench ``pump_open``).
+.. image:: img/pump_transfer.png
+   :width: 100%
 
-In lock both currents are on through the reset pulse, and a phase error
-moves the pulse edge that falls in the switches' make-before-break overlap,
-where the dump switch already carries part of the current. The charge a
-cycle therefore moves by 1.40 mA times the error at tt (1.15 / 1.11 mA at
-ss / ff before the mend), not by the 2.0 mA DC current (design bench
-``pump_gain``, divider 20 ps early and late). The model's bandwidth and
-margin rows use the DC current. With the small-signal gain the filter gives
-about 2.0 to 2.6 MHz by calculation, under the 3 MHz limit (pending item
-small_pulse_gain, design notes 4.19).
+The own row pump_gain_ratio asks for 0.9 and is not met (pending). While
+both switches of a pair are closed in triode they join out to the 9 pF dump
+node, so part of the charge that an error puts on C2 goes to dump. The
+detector now drives the switches without delay copies (design notes 4.22),
+which raised the ratio from 0.46 / 0.72 at tt, but about 110 to 120 ps of
+overlap remain at one end of each pulse. The own row pump_gain (at least
+1.0 mA, below which the filter gives 3 MHz or less at every corner) is met,
+and the filter's R1 is sized for the gain in lock (section 10). The 20 fC
+budget for a locked cycle is missed at three of the six points (pending item
+pump_net_charge); the static offset stays within 21 ps, and under
+fixed-seed mismatch at tt it spread from -25.9 to +48.9 ps over ten samples
+in a run of this step before R1 was raised (own row static_offset_mismatch,
+50 ps). With cp_en low both detector flip-flops are held in reset: opening
+the loop with up high leaves up and down below 1 mV (design bench
+``pump_open``).
 
 vmid_buf holds vmid at 0.469 to 0.471 vdd. With hold engaged, cpo, C1 and
 vctrl settle to within 5 mV of vmid from a rail in 0.52 / 0.74 us at tt,
@@ -704,12 +718,19 @@ into the dividend).
 ==============================================================================
 
 The model bench measures the blocks at its corner (tuning of the chosen band
-and its neighbours, Kvco, the varactor load on vctrl, pump currents, net
-charge and the charge of lone pulses, hold settling, the lock window), builds
-the edge-by-edge model from them and runs a cold start with the logic through
-cocotb. Bandwidth and margin are taken at both ends of the landing window (the
-search lands within 0.6 of a band step). Its figures are below (``model``
-bench of the sign-off run of the monitor step, extracted ring element).
+and its neighbours, Kvco, the varactor load on vctrl, the pump's DC currents,
+hold settling, the lock window), builds the edge-by-edge model from them and
+runs a cold start with the logic through cocotb. The pump enters as it works
+in lock: runs of the pump bench's deck at the tuned point and at both ends
+of the landing window give the gain in lock (the slope of a settled cycle's
+charge within +-20 ps of skew), and at the tuned point the net charge of a
+locked cycle and the charge of lone pulses of 10 ps to 0.9 ns, which the
+model's pump follows. Bandwidth and margin use that gain, never the DC
+current. The landing window follows from the logic: the search keeps the
+nearer of two bands by two 256-cycle counts, each up to one count off, so
+the lock point lies within half a band step plus one count (9.4 MHz) of
+vmid, 0.683 to 1.012 V at tt. Its figures are below (``model`` bench, runs
+of this step at each corner, extracted ring element).
 
 .. list-table::
    :header-rows: 1

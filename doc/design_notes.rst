@@ -493,7 +493,7 @@ named.
    error fell from 24.3 to 3.3 % at tt, 27.3 to 5.9 % at ss and 31.0 to 8.4
    % at ff.
 
-4.19 Small-signal pump gain below the DC current (open)
+4.19 Small-signal pump gain below the DC current (mended in part, 4.22)
    The first 0.3 ns of a lone pulse delivers 1.4 mA on average at tt, not
    2.0 mA, and the bandwidth and phase margin rows use the DC current. The
    expectation was that a small phase error lengthens a pulse whose current
@@ -510,8 +510,67 @@ named.
    ``elementring.loopfilter`` with 1.1 to 1.3 mA the unity-gain frequency
    is about 2.0 to 2.6 MHz, under the 3 MHz limit that the model meets with
    the DC current. The mend is a drive whose turn-off overlap is short
-   against the pulse, or a pump current raised to match; it is not made in
-   this step (pending item small_pulse_gain).
+   against the pulse, or a pump current raised to match. Notes 4.21 to 4.24
+   follow it up.
+
+4.21 Pump bench at a 4 ps step took 12 minutes a corner
+   The pump bench runs the detector, pump and filter from lock with each
+   skew in its own reference cycle and a locked cycle after it. At a fixed
+   4 ps step the two 250 ns runs took 699 CPU-s at tt. A 20 ps step took a
+   fifth of that but moved single cycles by up to 3.4 fC, and tightening
+   trtol made the small skews noisier. ngspice steps at about a sixth of the
+   gap after each pwl corner, so a bench-only source with corners every
+   20 ps from 0.35 ns before to 1.2 ns after each reference edge now gives
+   about 3 ps steps through the pulses and 50 ps between them. Against the
+   4 ps run the charges move by about 1 fC and the slope by 1 %, for 192
+   CPU-s a corner. The first sweep also put the wide skews first: the
+   -20 ps cycle then read -9.8 fC after a -100 ps cycle and -5.8 fC after
+   locked ones, so the small skews now come first.
+
+4.22 Detector drive without the delay copies
+   With the pump bench the small-signal gain at tt was 0.91 mA (0.46 of the
+   DC current) at 0.62 V and 1.44 mA (0.72) at 1.06 V. While both switches
+   of a pair are closed in triode they join out to the 9 pF dump node, and
+   the charge that the error puts on C2 leaks into dump. At 0.62 V the NMOS
+   pair is deep in triode (0.11 V across it) and ties hardest. The buf_2
+   delay copies added about 114 ps of overlap, and the inv_12 and nor2_4
+   rises into the switch gates (110 to 150 ps against 40 to 53 ps falls)
+   added the rest. Adding 0.5 pF on psw and nsw raised the gain slightly,
+   so the node capacitance is not the cause. Attempts, by a helper's decks
+   copied from ``pump_gain`` (4 ps step, divider 20 ps early and late, ratio
+   at 0.68 / 1.00 V): delay copies shorted, 0.78 / 0.89 at tt, 0.82 / 0.83
+   at ss, 0.69 / 0.88 at ff; that plus nor2_8 down gates, 0.70 / 0.85 at tt,
+   but dn opened 16 ps before dnb closed, nsw fell from 0.57 to 0.36 V and
+   the net charge went to +30 to +109 fC; with inv_16 drivers the same
+   float; the committed drive (no delay copies, inv_8 and tied nand2_8 on
+   the up side with paired inv_12 drivers, inv_8 and tied nor2_8 on the
+   down side), 0.87 / 0.88 at tt; nor2_4 or and2_4 back on a down gate,
+   0.77 to 0.80 and -34 to -100 fC. With the committed drive the pump bench
+   reads 0.818 / 0.842 at tt, 0.841 / 0.777 at ss and 0.796 / 0.876 at ff
+   (0.62 / 1.06 V), short of the 0.9 of the own row pump_gain_ratio. The
+   down side still overlaps for about 120 ps at the start of its pulse and
+   the up side for about 110 ps at its end, and nsw dips by about 100 mV at
+   the end of a down pulse at tt and ff, so that hand-over has little
+   margin. The net charge a locked cycle moved to -20.4 / +7.8 fC at tt,
+   +7.7 / +26.5 fC at ss and -24.0 / -6.7 fC at ff.
+
+4.23 Landing window narrower than the logic allows
+   The model took the landing window as vmid plus or minus 0.6 of a band
+   step. The search keeps the nearer of the chosen band and its neighbour by
+   two 256-cycle counts, each up to one count (9.4 MHz of the oscillator)
+   off, so the kept band can lie half a step plus one count from the target
+   (review finding G4). The window now follows from that: 0.683 to 1.012 V
+   at tt in place of 0.738 to 0.957 V, and about 0.63 to 1.05 V over the
+   corners, so the pump bench measures at 0.62 and 1.06 V.
+
+4.24 Bandwidth under 3 MHz on the gain in lock
+   On the pump's measured gain the model bench gave 1.96 MHz at the low end
+   of the window and 3.03 MHz at the high end at tt before the drive of
+   4.22, and about 3.0 to 3.4 MHz after it, against 3.69 to 3.94 MHz on the
+   DC current. R1 is raised from 2.36 to 2.83 kohm, which by
+   ``elementring.loopfilter`` with the pump bench's gains and the model
+   bench's oscillator gains puts the loop at 3.5 to 4.3 MHz with 59 degrees
+   or more at every corner.
 
 4.20 Settling run stopped after the detector buffers went in
    With the kit buffer added after the behavioural divider, the settling run

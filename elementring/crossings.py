@@ -204,6 +204,20 @@ def collect(runs, crossings, benches, configs=CONFIGS, root=ROOT):
     return lines
 
 
+def kept_lines(path, benches):
+    """Lines of an earlier table for the benches that this run leaves out."""
+    path = Path(path)
+    if not path.exists():
+        return []
+    text = path.read_text().splitlines()
+    if not text or text[0] != HEADER:
+        raise CrossingError(f"{path} was not written by this collector")
+    rows = list(csv.DictReader(io.StringIO("\n".join(text[1:]))))
+    if rows and set(rows[0]) != set(COLUMNS):
+        raise CrossingError(f"{path} has other columns")
+    return [row for row in rows if row["bench"] not in benches]
+
+
 def write_csv(lines, path):
     buffer = io.StringIO()
     buffer.write(HEADER + "\n")
@@ -234,15 +248,20 @@ def main(argv=None):
     parser.add_argument("--benches", required=True, help="bench names, spaces between them")
     parser.add_argument("--config", action="append", help="configuration (default: both of benches/crossings)")
     parser.add_argument("--out", default="doc/crossings.csv")
+    parser.add_argument("--keep", action="store_true",
+                        help="keep the lines of the other benches from the earlier table")
     args = parser.parse_args(argv)
 
     crossings, benches = args.crossings.split(), args.benches.split()
     try:
         lines = collect(args.runs, crossings, benches, args.config or CONFIGS)
+        kept = kept_lines(args.out, benches) if args.keep else []
     except CrossingError as error:
         print(f"crossings: {error}", file=sys.stderr)
         return 2
-    write_csv(lines, args.out)
+    write_csv(kept + lines, args.out)
+    if kept:
+        print(f"kept {len(kept)} lines of other benches from the earlier {args.out}")
 
     for item in lines:
         value = f"{item['value']} {item['unit']}" if item["value"] else "-"

@@ -179,13 +179,13 @@ def model_params(setting, band, vctrl, points, c_vctrl):
     are left at zero.
     """
     pump, filter_values, hold, window = modelbench.pump_blocks(setting)
-    charge = pump.charge(setting, vctrl)
     compliance = modelbench.pump_compliance(setting)
-    # the step's long pulses take the charge that a lone pulse delivers
-    pulses = modelbench.pump_pulses(setting, vctrl, c_vctrl, filter_values["c_cpo"])
+    # the step's pulses take the charge that settled cycles deliver in lock
+    gains, charge, pulses = modelbench.pump_in_lock(setting, pump, [vctrl], vctrl, {vctrl: c_vctrl},
+                                                    filter_values["c_cpo"])
     return model.Params(
         setting["name"], tuning={band: points}, icp_up=charge["icp_up"], icp_dn=charge["icp_dn"],
-        q_net=charge["q_net"], t_reset=charge["t_reset"],
+        q_net=charge["q_net"], t_reset=charge["t_reset"], pump_points=[(vctrl, gains[vctrl], gains[vctrl])],
         filter={key: filter_values[key] for key in model.FILTER_KEYS}, c_vctrl=c_vctrl,
         c_cpo=filter_values["c_cpo"], vmid=hold["vmid"], hold_tau=modelbench.hold_constant(hold),
         window=window, t_start=0.0, t_bias=0.0, supply=setting["vdd"], band_tuned=band,

@@ -2,11 +2,11 @@
 # pump.py : pump charge, hold settling, lock window, filter values
 # ============================================================================
 """Block measurements of the detector, pump, filter, hold level and lock
-detector at one corner, for the model bench.
+detector at one corner, for the model and pump benches.
 
-Each function takes the circuit of its design bench under benches/design,
-replaces the bench's analysis with its own and runs it in its own folder
-under setting["dir"].
+Most functions take the circuit of their design bench under benches/design
+and replace its analysis with their own; the runs in lock use the pulse deck
+below. Each runs in its own folder under setting["dir"].
 """
 import re
 
@@ -18,11 +18,6 @@ from .measure import MeasureError
 BENCHES = spice.ROOT / "benches" / "design"
 WAVE = "wave.txt"
 REF_PERIOD = 10e-9
-
-# lock deck: reference edges at 3 ns plus whole periods, last cycle measured
-LOCK_STOP = 64e-9
-LOCK_CYCLE = (51e-9, 61e-9)
-LOCK_STEP = 4e-12
 
 # window deck, the divider sliding past the reference
 WINDOW_PERIOD = 5e-9
@@ -200,21 +195,6 @@ def currents(setting, vctrl):
         if not 0.5e-3 < value < 5e-3:
             raise MeasureError(f"{name} = {value:.3e} A is no pump current")
     return values["icp_up"], values["icp_dn"]
-
-
-def charge(setting, vctrl):
-    """Pump currents, net charge a cycle in lock and reset pulse at vctrl."""
-    icp_up, icp_dn = currents(setting, vctrl)
-
-    analysis = [f"tran {LOCK_STEP:.3e} {LOCK_STOP:.3e} 0 {LOCK_STEP:.3e}",
-                f"wrdata {WAVE} i(vprobe) v(xpfd.rstb)"]
-    folder = setting["dir"] / f"pump_lock_{vctrl * 1e3:.0f}mv"
-    params = {"vpoint": vctrl, "tref": REF_PERIOD}
-    spice.run(deck(setting, "pump_lock", analysis, params, TRANSIENT), folder)
-    wave = spice.read_table(folder / WAVE)
-    q_net = cycle_charge(wave["time"], wave["i(vprobe)"], *LOCK_CYCLE)
-    t_reset = low_pulse(wave["time"], wave["v(xpfd.rstb)"], setting["vdd"] / 2, LOCK_CYCLE[0])
-    return {"icp_up": icp_up, "icp_dn": icp_dn, "q_net": q_net, "t_reset": t_reset}
 
 
 def hold(setting):

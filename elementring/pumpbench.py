@@ -66,9 +66,38 @@ def plot(corner, ends, path):
     plt.close(figure)
 
 
+def plot_corners(records, path):
+    """Transfer at each corner's two window ends, one panel a corner, from the runs' pump.json."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(1, len(records), figsize=(3.2 * len(records), 3.0), sharey=True)
+    for axis, record in zip(np.atleast_1d(axes), records):
+        for end, colour in zip(record["ends"], ("tab:blue", "tab:orange")):
+            skews, charges = zip(*sorted(end["table"]))
+            axis.plot(np.array(skews) * 1e12, np.array(charges) * 1e15, "o-", color=colour, markersize=3,
+                      label=f"{end['vctrl']:.2f} V: {end['gain'] * 1e3:.2f} mA, {end['ratio']:.2f} of DC")
+        axis.set_title(f"{record['corner']}", fontsize=9)
+        axis.set_xlabel("divider lag (ps)")
+        axis.grid(alpha=0.3)
+        axis.legend(fontsize=7)
+    np.atleast_1d(axes)[0].set_ylabel("charge a cycle (fC)")
+    figure.suptitle("pump charge a settled cycle in lock (pump bench, schematic)", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(path, dpi=80)
+    plt.close(figure)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="pump transfer bench")
-    parser.parse_args(argv)
+    parser.add_argument("--plot", nargs="+", metavar="PUMP_JSON",
+                        help="draw the transfer of earlier runs into --out and run nothing")
+    parser.add_argument("--out", default="doc/img/pump_transfer.png")
+    options = parser.parse_args(argv)
+    if options.plot:
+        plot_corners([json.loads(open(path).read()) for path in options.plot], options.out)
+        return 0
     setting = spice.corner()
     wall = time.time()
     started = spice.cpu_seconds()

@@ -216,3 +216,19 @@ def test_csv_starts_with_its_origin(project, tmp_path):
     table = list(csv.DictReader(rest))
     assert [(row["row"], row["limit"], row["status"]) for row in table] == [
         ("freq_high", ">= 2.45", "met"), ("device_voltage", "<= 1.98", "not measured")]
+
+
+def test_keep_holds_the_other_benches_lines(tmp_path):
+    table = tmp_path / "crossings.csv"
+    old = [dict(zip(crossings.COLUMNS, (crossing, bench, "row", "x.y", "1", "V", "<= 2", "met", "")))
+           for crossing in ("ss_cold", "ff_hot_low") for bench in ("vco", "spur")]
+    crossings.write_csv(old, table)
+    kept = crossings.kept_lines(table, ["spur"])
+    assert [(line["crossing"], line["bench"]) for line in kept] == [("ss_cold", "vco"), ("ff_hot_low", "vco")]
+
+
+def test_keep_refuses_a_foreign_table(tmp_path):
+    table = tmp_path / "crossings.csv"
+    table.write_text("crossing,bench\nss_cold,vco\n")
+    with pytest.raises(crossings.CrossingError):
+        crossings.kept_lines(table, ["spur"])
