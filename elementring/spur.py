@@ -4,12 +4,13 @@
 import argparse
 import json
 import math
+import os
 import sys
 import time
 
 import numpy as np
 
-from . import decks, loop, loopdecks, measure, modelbench, pump, spice, vco
+from . import decks, loop, loopdecks, measure, model, modelbench, pump, spice, vco
 
 TARGET          = decks.F_TARGET
 PERIOD          = 1 / decks.REF_HZ
@@ -36,7 +37,7 @@ FIRST_WARM_UP   = 3e-9
 STEP_SETTLE     = 1.2e-9
 COUNT_CYCLES    = 4
 SLOWEST         = 2.1e9
-OSCILLATOR_RUNS = 3
+OSCILLATOR_RUNS = 4
 OSC_SAVE        = ("vctrl",) + tuple(f"xosc.ph{k}" for k in range(8))
 
 # ---- loop ----
@@ -63,6 +64,32 @@ SAME_DRAW       = ("v(icp)", "v(vmid)", "v(xcp.pgate)")
 Q_SETTLED       = 3e-15
 DRIFT_LIMIT     = 0.2e-3
 HARMONICS       = (1, 2, 3, 4, 5)
+
+# ---- step from lock ----
+# Every run from lock goes on after its window with the reference delayed by
+# REF_STEP, because a run is known to be settled only once it has ended. At tt
+# the error crosses zero 11 to 12 cycles after the step and overshoots by 5 to
+# 9 % of it, peaking 17 to 22 (transistors) and 25 (model) cycles after the
+# step. Both then decay along the R1 C1 tail of about 50 cycles, so 30 edges
+# hold the whole response. Each costs about 2.8 s of CPU.
+REF_STEP        = 20e-12
+STEP_CYCLES     = 30
+# the mean error over this many edges before the step is each response's zero
+BEFORE_CYCLES   = 5
+# the lock before the step must be steadier than this share of the step
+BEFORE_SPREAD   = 0.1
+MODEL_SETTLE    = 300
+TUNING_SPACING  = 0.025
+# The model's lone pulses in this step stay well under 100 ps, so the pump's
+# transfer runs the model bench's skews up to there only. They come first in
+# PULSE_SKEWS, so the run is the model bench's up to its 17th cycle, for about
+# 60 % of the CPU.
+WIDEST_PULSE    = 100e-12
+STEP_SKEWS      = tuple(skew for skew in modelbench.PULSE_SKEWS if abs(skew) <= WIDEST_PULSE)
+# Hold and lock_det play no part in a step from lock (hold low, inwin not
+# read), so the model takes these in place of their block runs.
+HOLD_STAND_IN   = 1e-6
+WINDOW_STAND_IN = 1e-9
 
 
 class SpurError(measure.MeasureError):
@@ -287,14 +314,30 @@ def predicted_band(band, frequency, target=TARGET, share=BAND_SHARE):
     return code, at(code)
 
 
+def nearer_band(points, hold, target=TARGET, share=BAND_SHARE):
+    """Band step (-1, 0 or 1) towards the band that holds the target nearest the hold level.
+
+    A band step moves the frequency by about half the band share, so a
+    neighbour lies nearer once this band misses the target there by more
+    than a quarter of it. Returns the step and the miss (Hz).
+    """
+    middle, a0, a1, a2 = quadratic(points)
+    x = hold - middle
+    miss = a0 + a1 * x + a2 * x ** 2 - target
+    if abs(miss) <= target * share / 4:
+        return 0, miss
+    return (-1 if miss > 0 else 1), miss
+
+
 def oscillator(setting):
     """Band, lock point, gain and curvature of the oscillator at the corner.
 
     One point of FIRST_BAND at the hold level predicts the band that holds
     the target nearest there. That band is stepped around the predicted
-    vctrl, and once more if the target lies outside its points. The steps
-    are much shorter than the coupled varactor's 41 ns bias constant, so the
-    gain is the one that the reference ripple sees.
+    vctrl, and once more if the target lies outside its points or if its
+    neighbour holds the target nearer the hold level, as the band search
+    would find. The steps are much shorter than the coupled varactor's 41 ns
+    bias constant, so the gain is the one that the reference ripple sees.
     Returns (band, v_lock, k1, k2).
     """
     hold = HOLD_SHARE * setting["vdd"]
@@ -304,18 +347,37 @@ def oscillator(setting):
     print(f"# band {FIRST_BAND}: {hold:.3f} V {first / 1e9:.5f} GHz, band {band} predicted",
           flush=True)
 
+    best = None
+    tried = set()
     for attempt in range(OSCILLATOR_RUNS - 1):
         points = stepped_run(setting, band, levels(centre), f"osc_{attempt + 1}")
+        tried.add(band)
         print(f"# band {band}: " + ", ".join(f"{v:.3f} V {f / 1e9:.5f} GHz" for v, f in points),
               flush=True)
+        middle, a0, a1, a2 = quadratic(points)
         try:
-            return (band,) + lock_point(points)
+            found = (band,) + lock_point(points)
         except OutOfReach as error:
+            found = None
             print(f"# {error}", flush=True)
+        step, miss = nearer_band(points, hold)
+        if found and (best is None or abs(miss) < best[0]):
+            best = (abs(miss), found)
 
-        # around the target in this band, or in its neighbour past a range end,
-        # which lies about half the band share of the frequency away
-        middle, a0, a1, _ = quadratic(points)
+        if step and band + step not in tried and 0 <= band + step <= 15:
+            # the neighbour's curve lies about half the band share of the frequency away
+            print(f"# band {band} lies {miss / 1e6:+.1f} MHz from the target at {hold:.3f} V, "
+                  f"so band {band + step} is run", flush=True)
+            slope = a1 + 2 * a2 * (hold - middle)
+            if slope <= 0:
+                raise SpurError(f"band {band}: frequency does not rise with vctrl at {hold:.3f} V")
+            centre = hold - (miss + step * TARGET * BAND_SHARE / 2) / slope
+            band += step
+            continue
+        if found:
+            break
+
+        # around the target in this band, or in its neighbour past a range end
         centre = middle + (TARGET - a0) / a1
         low, high = VCTRL_RANGE
         if not low <= centre <= high:
@@ -324,29 +386,37 @@ def oscillator(setting):
             centre -= step * TARGET * BAND_SHARE / 2 / a1
             if not 0 <= band <= 15:
                 raise SpurError(f"no band reaches {TARGET / 1e9:.4f} GHz")
-    raise SpurError(f"{OSCILLATOR_RUNS} oscillator runs did not bracket {TARGET / 1e9:.4f} GHz")
+    if best is None:
+        raise SpurError(f"{OSCILLATOR_RUNS} oscillator runs did not bracket "
+                        f"{TARGET / 1e9:.4f} GHz")
+    if best[1][0] != band:
+        print(f"# band {best[1][0]} kept", flush=True)
+    return best[1]
 
 
 # ----------------------------------------------------------------------------
 # loop in lock
 # ----------------------------------------------------------------------------
 
-def locked_run(setting, fit, c_vctrl, error, cycles, name):
+def locked_run(setting, fit, c_vctrl, error, cycles, name, step=0.0, after=0):
     """Settling deck of the loop bench from lock, divider `error` after the reference.
 
+    After `cycles` cycles the reference is delayed by `step`, and the run
+    goes on for `after` cycles more.
     Returns the wave, the reference edges and divider-minus-reference times.
     """
     v_lock = fit[0]
     charges = {"vctrl": v_lock, "cpo": v_lock, "xlf.zero": v_lock}
-    deck = loopdecks.behavioural_loop(setting, fit, c_vctrl, charges, error, cycles, 0.0, 0,
+    deck = loopdecks.behavioural_loop(setting, fit, c_vctrl, charges, error, cycles, step, after,
                                       LOOP_SAVE + SAME_DRAW, max_step=MAX_STEP)
     folder = setting["dir"] / name
     spice.run(deck, folder)
     wave = spice.read_table(folder / decks.WAVE_OUT)
     ref, errors = measure.phase_errors(wave["time"], wave["v(ref)"], wave["v(div)"],
                                        setting["vdd"] / 2)
-    if ref.size < cycles + 1:
-        raise SpurError(f"{name}: {ref.size} reference edges, {cycles + 1} needed")
+    needed = cycles + 1 + (after + 1 if step else 0)
+    if ref.size < needed:
+        raise SpurError(f"{name}: {ref.size} reference edges, {needed} needed")
     if np.any(np.abs(errors) > 0.25 * PERIOD):
         raise SpurError(f"{name}: the divider lies {np.max(np.abs(errors)) * 1e12:.0f} ps "
                         "from the reference, so the loop is not in lock")
@@ -380,6 +450,27 @@ def lock_offset(errors, charges, icp):
     if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(charges))):
         raise SpurError("an edge time or charge is not a number")
     return errors[1:charges.size + 1] - charges / icp
+
+
+def split_step(wave, ref, errors, cycles, step):
+    """Lock part and step part of a run whose reference is delayed by `step` after edge `cycles`.
+
+    The lock part reads as the same run without the step. It ends half a
+    cycle after the first stepped edge, which is put back by the step with
+    the error that it would have had, because the later reference edge does
+    not move the divider edge before it. The step part holds the edges from
+    the first stepped one on.
+    """
+    if ref.size < cycles + 2 or errors.size != ref.size:
+        raise SpurError(f"{ref.size} reference edges, a step after edge {cycles} needs {cycles + 2}")
+    last = cycles + 1
+    lock_ref = ref[:last + 1].copy()
+    lock_errors = errors[:last + 1].copy()
+    lock_ref[last] -= step
+    lock_errors[last] += step
+    inside = wave["time"] <= lock_ref[last] + PERIOD / 2
+    lock_wave = {name: values[inside] for name, values in wave.items()}
+    return (lock_wave, lock_ref, lock_errors), (ref[last:], errors[last:])
 
 
 def same_draw(first, second):
@@ -426,13 +517,16 @@ def locked_figures(wave, ref, errors, c1, kvco):
     return figures, amplitudes, (start, stop)
 
 
-def lock(setting, fit, c_vctrl, c1, icp, clock):
+def lock(setting, fit, c_vctrl, c1, icp, clock, step=0.0, after=0):
     """Runs from lock until one holds no more than Q_SETTLED a cycle over its window.
 
     The probe run starts near lock and finds the offset at which the pump
     leaves no net charge. Every later run starts at that offset, so that C1
     carries no settling charge into the window, and a run that is still
-    settling gives the next one a better offset.
+    settling gives the next one a better offset. With a step, each later
+    run goes on after its window with the reference delayed by `step` for
+    `after` cycles, and the edges of the accepted run from the first
+    stepped one on are returned as well.
     """
     error = ERROR_GUESS
     wave, ref, errors = locked_run(setting, fit, c_vctrl, error, PROBE_CYCLES, "lock_probe")
@@ -443,11 +537,15 @@ def lock(setting, fit, c_vctrl, c1, icp, clock):
     print(f"# probe run: started at {errors[0] * 1e12:.2f} ps, lock offset {target * 1e12:.2f} ps",
           flush=True)
 
+    cycles = SETTLE_CYCLES + WINDOW_CYCLES
     for attempt in range(1, LOOP_RUNS):
         error += target - errors[0]
-        wave, ref, errors = locked_run(setting, fit, c_vctrl, error, SETTLE_CYCLES + WINDOW_CYCLES,
-                                       f"lock_{attempt}")
+        wave, ref, errors = locked_run(setting, fit, c_vctrl, error, cycles, f"lock_{attempt}",
+                                       step, after)
         clock.lap(f"loop run {attempt}")
+        stepped = None
+        if step:
+            (wave, ref, errors), stepped = split_step(wave, ref, errors, cycles, step)
         same_draw(first, wave)
         start, stop = window(ref)
         q_net = window_charge(wave, start, stop, c1)
@@ -456,15 +554,101 @@ def lock(setting, fit, c_vctrl, c1, icp, clock):
         if abs(q_net) <= Q_SETTLED:
             try:
                 figures, amplitudes, span = locked_figures(wave, ref, errors, c1, fit[2])
-                return figures, amplitudes, (wave, ref, errors, span)
+                return figures, amplitudes, (wave, ref, errors, span), stepped
             except Unsettled as refusal:
                 reason = str(refusal)
         else:
             reason = f"{q_net * 1e15:.2f} fC a cycle left in C1, {Q_SETTLED * 1e15:.1f} fC allowed"
         print(f"# run {attempt} refused: {reason}", flush=True)
-        charges = cycle_charges(wave["time"], wave["v(xlf.zero)"], ref, c1)
+        # the middle after the last edge lies past the end of a run without the step
+        charges = cycle_charges(wave["time"], wave["v(xlf.zero)"], ref[:cycles + 1], c1)
         target = float(np.mean(lock_offset(errors, charges, icp)[-WINDOW_CYCLES:]))
     raise SpurError(f"no run from lock settled: {reason}")
+
+
+# ----------------------------------------------------------------------------
+# step from lock against the model
+# ----------------------------------------------------------------------------
+
+def tuning_points(fit, span=KVCO_SPAN, spacing=TUNING_SPACING):
+    """(vctrl, frequency) points of the fitted oscillator over +-span around the lock point."""
+    v_lock, f_lock, k1, k2 = fit
+    count = int(round(span / spacing))
+    if count < 1:
+        raise SpurError(f"a span of {span} V at {spacing} V spacing holds no points")
+    volts = v_lock + spacing * np.arange(-count, count + 1)
+    if np.any(k1 + 2 * k2 * (volts - v_lock) <= 0):
+        raise SpurError(f"the fitted frequency does not rise with vctrl over "
+                        f"{volts[0]:.3f} to {volts[-1]:.3f} V")
+    return [(float(v), float(f_lock + k1 * (v - v_lock) + k2 * (v - v_lock) ** 2)) for v in volts]
+
+
+def pump_lock(setting, v_lock, c_vctrl, c_cpo, icp_up, icp_dn, skews=STEP_SKEWS):
+    """The pump in lock at v_lock from one transfer run, as the model bench measures it."""
+    table, _, wave = pump.transfer(setting, v_lock, c_vctrl, c_cpo, skews,
+                                   f"pump_lock_{v_lock * 1e3:.0f}mv")
+    gain, _ = pump.small_gain(*zip(*table))
+    zero = [charge for skew, charge in table if skew == 0.0]
+    if len(zero) != 1:
+        raise SpurError("the transfer needs exactly one zero skew")
+    return {"icp_up": icp_up, "icp_dn": icp_dn, "q_net": zero[0],
+            "t_reset": pump.reset_pulse(wave, setting["vdd"]), "gain": gain,
+            "pulses": modelbench.lone_pulses(table)}
+
+
+def model_params(name, vdd, band, fit, c_vctrl, filter_values, lock):
+    """The model around this bench's loop: fitted oscillator, filter, varactors, pump in lock."""
+    v_lock = fit[0]
+    return model.Params(
+        name, tuning={band: tuning_points(fit)}, icp_up=lock["icp_up"], icp_dn=lock["icp_dn"],
+        q_net=lock["q_net"], t_reset=lock["t_reset"],
+        filter={key: filter_values[key] for key in model.FILTER_KEYS}, c_vctrl=c_vctrl,
+        c_cpo=filter_values["c_cpo"], vmid=HOLD_SHARE * vdd, hold_tau=HOLD_STAND_IN,
+        window=WINDOW_STAND_IN, t_start=0.0, t_bias=0.0, supply=vdd, band_tuned=band,
+        vctrl_tuned=v_lock, c_vctrl_points=[(v_lock, c_vctrl)],
+        pump_points=[(v_lock, lock["gain"], lock["gain"])], pump_pulse=lock["pulses"])
+
+
+def model_response(params, step, cycles, before=BEFORE_CYCLES, settle=MODEL_SETTLE):
+    """The model's errors at its last `before` edges in lock and at `cycles` edges after a step.
+
+    The model settles from the lock point with no charge and no phase error.
+    Each lone pulse must stay within the widest one of the pump's table,
+    beyond which the model would take the DC current.
+    """
+    band, v = params.band_tuned, params.vctrl_tuned
+    plant = model.Plant(params)
+    plant.set_state(v, v, v, 0.0, band=band)
+    for _ in range(settle):
+        plant.cycle(band, False, True, True)
+    locked = [plant.cycle(band, False, True, True).phase_error for _ in range(before)]
+    plant.step_reference(step)
+    stepped = [plant.cycle(band, False, True, True).phase_error for _ in range(cycles)]
+    if not (np.all(np.isfinite(locked)) and np.all(np.isfinite(stepped))):
+        raise SpurError("the model lost the divider")
+    widest = max((row[0] for row in params.pump_pulse), default=0.0)
+    reach = float(np.max(np.abs(np.concatenate((locked, stepped)))))
+    if reach >= widest:
+        raise SpurError(f"the model's pulses reach {reach * 1e12:.1f} ps, past the pump's "
+                        f"table of {widest * 1e12:.0f} ps")
+    return np.array(locked), np.array(stepped)
+
+
+def step_agreement(locked, stepped, model_locked, model_stepped, step, spread=BEFORE_SPREAD):
+    """Each response from its own mean in lock, and their largest difference in percent of the step.
+
+    Both lock parts must hold still within `spread` of the step.
+    """
+    for name, values in (("transistor", locked), ("model", model_locked)):
+        values = np.asarray(values, dtype=float)
+        if values.size < 1 or not np.all(np.isfinite(values)):
+            raise SpurError(f"the {name} loop gives no errors before the step")
+        if np.ptp(values) > spread * abs(step):
+            raise SpurError(f"the {name} loop moves {np.ptp(values) * 1e12:.2f} ps over its "
+                            f"last {values.size} edges before the step")
+    measured = np.asarray(stepped, dtype=float) - np.mean(locked)
+    predicted = np.asarray(model_stepped, dtype=float) - np.mean(model_locked)
+    return measured, predicted, loop.step_error_pct(measured, predicted, step)
 
 
 # ----------------------------------------------------------------------------
@@ -512,9 +696,57 @@ def plot(corner, data, amplitudes, figures, path):
     plt.close(figure)
 
 
+def plot_step(corner, step, measured, predicted, difference, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    edges = np.arange(measured.size)
+    figure, axis = plt.subplots(figsize=(7, 3.6))
+    axis.plot(edges, measured * 1e12, "o-", ms=3, lw=0.8, label="transistors")
+    axis.plot(edges, predicted * 1e12, "s--", ms=3, lw=0.8, label="model")
+    axis.plot(edges, (measured - predicted) * 1e12, lw=0.8, color="0.4", label="difference")
+    axis.axhline(0.0, color="0.5", lw=0.6)
+    axis.set_xlabel("reference edge after the step")
+    axis.set_ylabel("div - ref from its lock mean (ps)")
+    axis.set_title(f"{step * 1e12:.0f} ps reference step from lock at {corner}, behavioural "
+                   f"oscillator: largest difference {difference:.1f} % of the step", fontsize=9)
+    axis.legend(fontsize=8)
+    axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+    plt.close(figure)
+
+
 # ----------------------------------------------------------------------------
 # bench
 # ----------------------------------------------------------------------------
+
+def small_step(setting, band, fit, c_vctrl, filter_values, currents, lock_errors, stepped, clock):
+    """The accepted run's step against the model's, in percent of the step."""
+    v_lock = fit[0]
+    pumped = pump_lock(setting, v_lock, c_vctrl, filter_values["c_cpo"], *currents)
+    clock.lap("pump transfer at the lock point")
+    print(f"# pump in lock at {v_lock:.4f} V: gain {pumped['gain'] * 1e3:.3f} mA, zero-skew "
+          f"charge {pumped['q_net'] * 1e15:.2f} fC, reset pulse {pumped['t_reset'] * 1e12:.0f} ps",
+          flush=True)
+
+    params = model_params(setting["name"], setting["vdd"], band, fit, c_vctrl, filter_values, pumped)
+    model_locked, model_stepped = model_response(params, REF_STEP, STEP_CYCLES)
+    clock.lap("model step")
+
+    last = SETTLE_CYCLES + WINDOW_CYCLES
+    locked = lock_errors[last - BEFORE_CYCLES + 1:last + 1]
+    measured, predicted, difference = step_agreement(locked, stepped[1][:STEP_CYCLES],
+                                                     model_locked, model_stepped, REF_STEP)
+    print(f"# lock before the step, mean of {BEFORE_CYCLES} edges: transistors "
+          f"{np.mean(locked) * 1e12:.2f} ps, model {np.mean(model_locked) * 1e12:.2f} ps")
+    print(f"# step {REF_STEP * 1e12:.1f} ps, error from the lock mean at each edge after it (ps), "
+          f"transistors: " + " ".join(f"{e * 1e12:.2f}" for e in measured))
+    print("# model: " + " ".join(f"{e * 1e12:.2f}" for e in predicted))
+    plot_step(setting["name"], REF_STEP, measured, predicted, difference,
+              setting["dir"] / "small_step.png")
+    return difference
+
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="reference spur bench")
@@ -538,15 +770,23 @@ def main(argv=None):
         # Pump current and C1 only scale the offset estimate. Their decks draw
         # their own mismatch, so the sample's pump is measured in the loop deck.
         icp_up, icp_dn = pump.currents(setting, v_lock)
-        c1 = pump.filter_values(setting)["c1"]
+        filter_values = pump.filter_values(setting)
         clock.lap("varactor, pump and filter")
 
+        # the step and its model cost CPU, so a mismatch sample runs without them
+        stepping = not os.environ.get("SIGNOFF_SEED")
+        step, after = (REF_STEP, STEP_CYCLES - 1) if stepping else (0.0, 0)
         fit = (v_lock, TARGET, k1, k2)
-        figures, amplitudes, data = lock(setting, fit, c_vctrl, c1, (icp_up + icp_dn) / 2, clock)
+        figures, amplitudes, data, stepped = lock(setting, fit, c_vctrl, filter_values["c1"],
+                                                  (icp_up + icp_dn) / 2, clock, step, after)
         values.update(figures)
         for harmonic in sorted(amplitudes):
             print(f"# harmonic {harmonic}: {amplitudes[harmonic] * 1e3:.4f} mV")
         plot(setting["name"], data, amplitudes, figures, setting["dir"] / "spur.png")
+
+        if stepping:
+            values["small_step_err_pct"] = small_step(setting, band, fit, c_vctrl, filter_values,
+                                                      (icp_up, icp_dn), data[2], stepped, clock)
     except Exception:
         loop.report(values)
         print(f"cpu_s = {spice.cpu_seconds() - started:.1f}")

@@ -6,7 +6,7 @@ import math
 import numpy as np
 import pytest
 
-from elementring import spur
+from elementring import model, modelbench, spur
 from elementring.measure import MeasureError
 
 PERIOD = 10e-9
@@ -322,8 +322,8 @@ def test_band_walk_takes_two_runs_when_the_band_share_holds(walk, at_band8):
 
 
 # 2.05 % a band is what the ring without wire loads gave at ff; the span still covers it
-@pytest.mark.parametrize("share, at_band8, count", [(0.0205, 2.586e9, 2), (0.026, 2.58e9, 3),
-                                                   (0.014, 2.25e9, 3)])
+@pytest.mark.parametrize("share, at_band8, count", [(0.0205, 2.586e9, 2), (0.026, 2.58e9, 4),
+                                                   (0.014, 2.25e9, 3), (0.0225, 2.29e9, 3)])
 def test_band_walk_recentres_when_the_share_is_off(walk, share, at_band8, count):
     use, runs = walk
     frequency = synthetic_ring(share, at_band8)
@@ -331,9 +331,49 @@ def test_band_walk_recentres_when_the_share_is_off(walk, share, at_band8, count)
     assert len(runs) == count
     assert frequency(band, v_lock) == pytest.approx(2.4e9, abs=10.0)
     assert spur.VCTRL_RANGE[0] <= v_lock <= spur.VCTRL_RANGE[1]
+    # the band that the band search keeps at the hold level, 0.846 V
+    assert band == min(range(16), key=lambda code: abs(frequency(code, 0.846) - 2.4e9))
 
 
-def test_band_walk_gives_up_after_three_runs(walk):
+def kinked_ring(share=0.0201, at_band8=2.2947e9):
+    """The ring at ss_cold: about 102 MHz/V below 0.73 V and 149 MHz/V above (0.804 V hold)."""
+    def frequency(band, v):
+        base = at_band8 / math.sqrt(1 - share * (band - 8))
+        return base + 102e6 * (v - 0.804) + 47e6 * max(v - 0.73, 0.0)
+    return frequency
+
+
+def test_band_walk_moves_to_the_neighbour_nearer_the_hold_level(walk):
+    use, runs = walk
+    frequency = kinked_ring()
+    setting = use(frequency)
+    setting["vdd"] = 1.71
+    band, v_lock, k1, _ = spur.oscillator(setting)
+    # band 13 reaches the target within its points, 0.19 V under the hold level;
+    # band 12 holds it 0.02 V from there, on the steeper part of the curve
+    assert runs[1:] == [(13, pytest.approx(0.734, abs=0.01)), (12, pytest.approx(0.82, abs=0.05))]
+    assert band == 12
+    # the quadratic through a kinked curve misses it by a fraction of a MHz
+    assert frequency(12, v_lock) == pytest.approx(2.4e9, abs=0.5e6)
+    assert abs(v_lock - 0.804) < 0.05
+    # against about 89 MHz/V at band 13's lock point, 0.61 V
+    assert 130e6 < k1 <= 149e6
+
+
+def test_nearer_band_by_the_miss_at_the_hold_level():
+    points = [(v, 2.4e9 + 130e6 * (v - 0.85)) for v in (0.7, 0.85, 1.0)]
+    step, miss = spur.nearer_band(points, 0.85)
+    assert step == 0 and miss == pytest.approx(0.0, abs=1.0)
+    # a quarter of the band share of 2.4 GHz is 10.8 MHz
+    step, miss = spur.nearer_band(points, 0.95)
+    assert step == -1 and miss == pytest.approx(13e6)
+    step, miss = spur.nearer_band(points, 0.77)
+    assert step == 0 and miss == pytest.approx(-10.4e6)
+    step, miss = spur.nearer_band(points, 0.75)
+    assert step == 1 and miss == pytest.approx(-13e6)
+
+
+def test_band_walk_gives_up_after_its_runs(walk):
     use, runs = walk
     # a ring whose bands are all far above the target
     with pytest.raises(MeasureError):
@@ -354,3 +394,181 @@ def test_a_drift_refusal_is_a_settling_refusal():
     t = uneven_grid(0.0, 12 * PERIOD)
     with pytest.raises(spur.Unsettled):
         spur.ripple(t, tones(t, drift=1e-3), PERIOD, 11 * PERIOD, PERIOD)
+
+
+# ----------------------------------------------------------------------------
+# step from lock against the model
+# ----------------------------------------------------------------------------
+
+FIT = (0.88, 2.4e9, 127.6e6, 29e6)
+
+
+def test_tuning_points_follow_the_fitted_curve():
+    points = spur.tuning_points(FIT)
+    volts = np.array([p[0] for p in points])
+    assert volts.size == 13
+    assert volts[0] == pytest.approx(0.73) and volts[-1] == pytest.approx(1.03)
+    assert (0.88, 2.4e9) in [(round(v, 12), f) for v, f in points]
+    for v, f in points:
+        assert f == pytest.approx(2.4e9 + 127.6e6 * (v - 0.88) + 29e6 * (v - 0.88) ** 2, abs=1e-3)
+    # the model's curve through them keeps the fitted gain at the lock point
+    assert model.Curve(points).slope(0.88) == pytest.approx(127.6e6, rel=1e-4)
+
+
+def test_tuning_points_refuse_a_fit_that_turns_down_within_the_span():
+    # the gain 10 + 2 x 100 (v - v_lock) MHz/V is negative below v_lock - 0.05 V
+    with pytest.raises(MeasureError, match="does not rise"):
+        spur.tuning_points((0.88, 2.4e9, 10e6, 100e6))
+
+
+def stepped_run(cycles=11, after=6, step=20e-12, lock=-15e-12):
+    """A run's wave, edges and errors with the reference delayed by `step` after edge `cycles`."""
+    t = np.linspace(0.0, (cycles + after + 3) * PERIOD, 20001)
+    wave = {"time": t, "v(vctrl)": np.full_like(t, 0.9)}
+    ref = 1e-9 + PERIOD * np.arange(cycles + after + 2)
+    ref[cycles + 1:] += step
+    errors = np.full(ref.size, lock)
+    errors[cycles + 1:] = lock - step * 0.8 ** np.arange(after + 1)
+    return wave, ref, errors
+
+
+def test_split_step_gives_the_run_without_the_step_and_the_stepped_edges():
+    wave, ref, errors = stepped_run()
+    (lock_wave, lock_ref, lock_errors), (step_ref, step_errors) = \
+        spur.split_step(wave, ref, errors, 11, 20e-12)
+    assert lock_ref == pytest.approx(1e-9 + PERIOD * np.arange(13), abs=1e-18)
+    assert lock_errors == pytest.approx(np.full(13, -15e-12), abs=1e-18)
+    assert lock_wave["time"][-1] <= lock_ref[-1] + PERIOD / 2
+    assert lock_wave["time"][-1] > lock_ref[-1] + PERIOD / 2 - 1e-10
+    assert lock_wave["v(vctrl)"].size == lock_wave["time"].size
+    assert step_ref == pytest.approx(ref[12:]) and step_errors == pytest.approx(errors[12:])
+    assert step_errors[0] == pytest.approx(-35e-12)
+    # the window of the lock part is the one of a run without the step
+    start, stop = spur.window(lock_ref)
+    assert stop == pytest.approx(1e-9 + 11.5 * PERIOD)
+
+
+def test_split_step_refuses_a_run_that_ends_before_the_step():
+    wave, ref, errors = stepped_run()
+    with pytest.raises(MeasureError, match="needs"):
+        spur.split_step(wave, ref[:12], errors[:12], 11, 20e-12)
+
+
+def test_step_agreement_of_known_responses():
+    step = 20e-12
+    response = -step * 0.8 ** np.arange(30)
+    locked = np.array([-15.1, -15.0, -14.9, -15.0, -15.0]) * 1e-12
+    predicted_response = response.copy()
+    predicted_response[3] += 1e-12
+    measured, predicted, difference = spur.step_agreement(
+        locked, -15e-12 + response, np.full(5, -4e-12), -4e-12 + predicted_response, step)
+    assert measured == pytest.approx(response, abs=1e-18)
+    assert predicted == pytest.approx(predicted_response, abs=1e-18)
+    # 1 ps of a 20 ps step
+    assert difference == pytest.approx(5.0, rel=1e-9)
+
+
+def test_step_agreement_refuses_a_lock_that_still_moves():
+    step = 20e-12
+    response = -step * 0.8 ** np.arange(30)
+    moving = np.array([-18.0, -17.0, -16.0, -15.0, -14.0]) * 1e-12
+    with pytest.raises(MeasureError, match="moves"):
+        spur.step_agreement(moving, response, np.zeros(5), response, step)
+    with pytest.raises(MeasureError, match="moves"):
+        spur.step_agreement(np.zeros(5), response, moving, response, step)
+    with pytest.raises(MeasureError):
+        spur.step_agreement(np.zeros(5), response, np.zeros(5), response[:-1], step)
+
+
+def pump_in_lock(pulses=((10e-12, 14.5e-15, 13.7e-15), (20e-12, 28.5e-15, 29.0e-15),
+                         (100e-12, 128.6e-15, 147.0e-15))):
+    return {"icp_up": 1.986e-3, "icp_dn": 1.993e-3, "q_net": 6.0e-15, "t_reset": 541e-12,
+            "gain": 1.431e-3, "pulses": list(pulses)}
+
+
+def tt_params(**pump):
+    filter_values = {"r1": 2359.3, "c1": 212.2e-12, "c2": 1.027e-12, "r3": 343.0, "c3": 0.522e-12,
+                     "c_cpo": 0.232e-12}
+    return spur.model_params("tt", 1.8, 8, FIT, 2.306e-12, filter_values, pump_in_lock(**pump))
+
+
+def test_step_skews_open_the_model_bench_schedule():
+    # the transfer run is then the model bench's own up to its last cycle
+    count = len(spur.STEP_SKEWS)
+    assert spur.STEP_SKEWS == modelbench.PULSE_SKEWS[:count]
+    assert 0.0 in spur.STEP_SKEWS and max(spur.STEP_SKEWS) == spur.WIDEST_PULSE
+    assert min(spur.STEP_SKEWS) == -spur.WIDEST_PULSE
+
+
+def test_model_params_take_the_bench_values():
+    params = tt_params()
+    assert params.band_tuned == 8 and params.vctrl_tuned == 0.88
+    assert model.Curve(params.tuning[8])(0.88) == pytest.approx(2.4e9)
+    assert params.c_cpo == 0.232e-12 and params.filter["c1"] == 212.2e-12
+    assert params.q_net == 6.0e-15 and params.t_reset == 541e-12
+    assert params.pump_pulse[1] == (20e-12, 28.5e-15, 29.0e-15)
+    assert model.loop_values(params, 0.88) == pytest.approx((1.431e-3, 127.6e6, 2.306e-12), rel=1e-4)
+
+
+def test_model_response_from_its_own_lock():
+    step = 20e-12
+    locked, stepped = spur.model_response(tt_params(), step, 30)
+    assert locked.size == 5 and stepped.size == 30
+    assert np.ptp(locked) < 1e-15
+    # the divider leads in lock, so the first stepped edge meets the whole step
+    assert locked.mean() < 0
+    assert stepped[0] - locked.mean() == pytest.approx(-step, abs=1e-15)
+    # the loop pulls the error back through zero and overshoots by a tenth of the step or less
+    relative = stepped - locked.mean()
+    assert np.all(np.diff(relative[:10]) > 0)
+    assert 0 < relative[-1] < 0.1 * step
+
+
+def test_model_response_refuses_pulses_past_the_pump_table():
+    # lock sits about 4 ps from the reference, so the step's pulses pass 20 ps
+    narrow = ((10e-12, 14.5e-15, 13.7e-15), (20e-12, 28.5e-15, 29.0e-15))
+    with pytest.raises(MeasureError, match="past the pump's table"):
+        spur.model_response(tt_params(pulses=narrow), 20e-12, 30)
+
+
+@pytest.fixture
+def bench(monkeypatch, tmp_path):
+    """main() with every run replaced, recording the step that lock() is given."""
+    calls = {}
+    for name, value in (("SIGNOFF_CORNER", "tt"), ("SIGNOFF_VDD", "1.8"), ("SIGNOFF_TEMP", "27"),
+                        ("SIGNOFF_HEADER", "h"), ("SIGNOFF_NETLIST", "n"),
+                        ("SIGNOFF_DIR", str(tmp_path))):
+        monkeypatch.setenv(name, value)
+    monkeypatch.delenv("SIGNOFF_SEED", raising=False)
+    monkeypatch.setattr(spur, "oscillator", lambda setting: (8, 0.88, 127.6e6, 29e6))
+    monkeypatch.setattr(spur.modelbench, "varactor_load", lambda setting, band, v: 2.3e-12)
+    monkeypatch.setattr(spur.pump, "currents", lambda setting, v: (1.99e-3, 1.99e-3))
+    monkeypatch.setattr(spur.pump, "filter_values", lambda setting: {"c1": 212e-12})
+    monkeypatch.setattr(spur, "plot", lambda *args: None)
+
+    def lock(setting, fit, c_vctrl, c1, icp, clock, step=0.0, after=0):
+        calls["lock"] = (step, after)
+        return {"ref_spur_dbc": -77.0}, {1: 0.2e-3}, (None, None, np.zeros(13), None), None
+
+    def small_step(*args):
+        calls["small_step"] = True
+        return 4.7
+
+    monkeypatch.setattr(spur, "lock", lock)
+    monkeypatch.setattr(spur, "small_step", small_step)
+    return monkeypatch, calls
+
+
+def test_the_nominal_run_steps_and_prints_the_agreement(bench, capsys):
+    _, calls = bench
+    assert spur.main([]) == 0
+    assert calls["lock"] == (spur.REF_STEP, spur.STEP_CYCLES - 1)
+    assert "small_step_err_pct = 4.7000" in capsys.readouterr().out
+
+
+def test_a_mismatch_sample_runs_without_the_step(bench, capsys):
+    monkeypatch, calls = bench
+    monkeypatch.setenv("SIGNOFF_SEED", "3")
+    assert spur.main([]) == 0
+    assert calls["lock"] == (0.0, 0) and "small_step" not in calls
+    assert "small_step_err_pct" not in capsys.readouterr().out
