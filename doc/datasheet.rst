@@ -741,34 +741,39 @@ of this step at each corner, extracted ring element).
      - ff
      - Limit
    * - Cold-start lock time, us
-     - 14.62
-     - 14.83
-     - 14.71
+     - 14.44
+     - 14.52
+     - 14.61
      - at most 20
+   * - Gain in lock at the window ends, mA
+     - 1.654 / 1.696
+     - 1.372 / 1.271
+     - 1.897 / 2.071
+     -
    * - Bandwidth at the window ends, MHz
-     - 3.69 / 3.94
-     - 3.71 / 3.79
-     - 3.60 / 3.99
+     - 3.61 / 4.03
+     - 3.54 / 3.42
+     - 3.43 / 4.27
      - 3 to 5
    * - Phase margin at the window ends, degrees
-     - 64.21 / 64.33
-     - 61.29 / 62.87
-     - 65.80 / 65.32
+     - 62.66 / 62.83
+     - 59.37 / 63.18
+     - 65.54 / 63.82
      - at least 55
    * - Jitter 10 kHz to 50 MHz, ps rms (estimate)
-     - 0.49
-     - 0.57
-     - 0.78
+     - 0.67
+     - 0.64
+     - 0.73
      - at most 1.5
    * - Phase noise at 1 MHz, dBc/Hz (estimate)
-     - -113.0
-     - -112.2
-     - -107.8
+     - -110.0
+     - -111.5
+     - -108.4
      - -105 (stretch)
 
-The bandwidth and margin use the pump's DC current, as the row defines them.
-The pump's small-signal gain in lock is lower (section 8), so the loop's
-small-signal bandwidth is lower than this table gives.
+The gain in lock is 0.75 to 0.87 of the DC current (section 8), so R1 is
+2.83 kohm, 1.2 times its value for the DC current. At the four crossings the
+model bench gives 3.20 to 4.64 MHz and 58.2 degrees or more (section 14).
 
 11 Phase noise and jitter
 ==============================================================================
@@ -781,10 +786,8 @@ sources from .noise at 24 bias points of the cycle; the pump, filter and bias
 noise from .noise at the locked point, gated by the pump's on-time and shaped
 by the loop. Reference noise lies outside the IP and is excluded, and so are
 the divider, detector and output buffers. The table gives the integrated
-jitter by source at each corner (model bench of this step's second CI run,
-estimate). That run's mon_load carried the monitor's grown legs, which
-mon_load no longer does (design notes 12.19), so the landed figures can
-differ slightly.
+jitter by source at each corner (model bench, runs of this step at each
+corner, extracted ring element, estimate).
 
 .. list-table::
    :header-rows: 1
@@ -794,37 +797,37 @@ differ slightly.
      - ss, ps
      - ff, ps
    * - Oscillator bias
-     - 0.504
-     - 0.155
-     - 0.742
+     - 0.506
+     - 0.157
+     - 0.645
    * - Pump
-     - 0.336
-     - 0.461
-     - 0.252
+     - 0.367
+     - 0.515
+     - 0.288
    * - Pump bias
-     - 0.212
-     - 0.296
-     - 0.143
+     - 0.232
+     - 0.331
+     - 0.162
    * - Oscillator tail
-     - 0.066
+     - 0.067
      - 0.025
-     - 0.107
+     - 0.095
    * - Filter R1
-     - 0.036
-     - 0.045
-     - 0.028
+     - 0.038
+     - 0.049
+     - 0.031
    * - Oscillator pair
      - 0.030
      - 0.036
-     - 0.023
-   * - Oscillator coil
      - 0.024
+   * - Oscillator coil
+     - 0.025
      - 0.022
-     - 0.019
+     - 0.023
    * - Total
-     - 0.647
-     - 0.573
-     - 0.805
+     - 0.672
+     - 0.636
+     - 0.732
 
 Every other source is 0.017 ps or less. The ISF's fundamental is 0.159 /
 0.144 / 0.177 at tt / ss / ff for a kick into one tank node, largest 299 to
@@ -833,7 +836,7 @@ Every other source is 0.017 ps or less. The ISF's fundamental is 0.159 /
 from the paper's equations 5 and 6. Equation 1 gives 1.0465 / 1.0512 /
 1.0425. The pair's own noise by equations 8 and 9 is -125.1 / -123.2 /
 -126.9 dBc/Hz at 1 MHz, against -127.4 / -126.1 / -129.8 dBc/Hz from the ISF
-and .noise. The free-running oscillator reads -99.9 / -110.7 / -96.9 dBc/Hz
+and .noise. The free-running oscillator reads -99.8 / -110.7 / -98.4 dBc/Hz
 at 1 MHz. The ISF deck now has the disabled monitor's load and ib_mon's
 diode, as every other oscillator bench (design notes 3.20). Its noise is set by the bias shared by the four tails, and since
 the ring tails moved to the bias's PTAT core current (for the gate-voltage

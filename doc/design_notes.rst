@@ -967,6 +967,43 @@ run.
    band, which missed by 0.16 V at ff. The steps now span +-0.15 V around the
    predicted point.
 
+10.8 Spur bench locked a band that the search would not keep
+   At ss_cold the spur bench's gain read 88.6 MHz/V against 122 to 144
+   MHz/V in the model bench. It guessed the band from one band 8 point with
+   1.8 % a band (about 2.0 % there) and never checked the guess, so it
+   locked band 13 at 0.614 V, 22 MHz above the target at the 0.804 V hold
+   level where band 12 is 4 MHz below. Its quadratic, read near the edge of
+   its span across a kink of the curve near 0.73 V, gave 88.6 MHz/V against
+   101.9 MHz/V from points started from rest. The bench now runs the
+   neighbour band when the measured band misses the target at the hold
+   level by more than a quarter of the band share, and locks band 12 at
+   0.831 V with 151.1 MHz/V. At ff_rc_high the low gain is real: band 13,
+   the band that the search keeps, reads 87 to 90 MHz/V from rest near its
+   lock point and steepens to 154 MHz/V above 1 V. The model bench's tuning
+   walk keeps the band whose lock point lies nearest mid-range (band 12 at
+   1.035 V there), not the band that the search keeps, so its window there
+   misses the flat part (pending item crossings).
+
+10.9 Small step model refused at 0.61 V
+   The first small-step runs at ss_cold, in the band of 10.8, could not
+   build the model: at 0.614 V the charges for -20 to +20 ps of skew were
+   -9.50, -3.48, 3.29, -4.88 and 2.89 fC, and a 100 ps up pulse gave 35.5 fC
+   against 80 fC down, so the lone-pulse table was refused. With the band
+   choice mended the lock lies at 0.831 V, where the transfer rises
+   monotonically. The up side's weak narrow pulses at 0.61 V are left (the
+   pump bench's gain ratio at 0.62 V, pending).
+
+10.10 Small step against the model at ss_cold
+   On this step's circuits the 20 ps step agrees within 9.2 / 7.6 / 8.3 %
+   at tt / ss / ff, but reads 24.6 % at ss_cold. There the model settles
+   with the divider 10.4 ps late and the transistor loop 7.4 ps early, so
+   the two work on different slopes of a pump whose charge is not linear in
+   skew near the locked cycle. At every corner and crossing the model's lock
+   sits 8 to 18 ps later than the transistor loop's (spur bench, each
+   error's mean over the five edges before the step). The cause is not
+   found; the pump bench drives ref and div through the same buffers, but
+   from ideal clock edges (pending item crossings).
+
 11 Output buffer, order detector and phases bench (elementring/phases.py)
 ==============================================================================
 

@@ -379,9 +379,10 @@ calculation. The table below gives the state of each finding.
    * - P4
      - Margin near 55 degrees at ss with the first filter.
      - medium
-     - Icp 2.0 mA, R1 2.36 kohm, C1 212 pF, C2 1.0 pF.
-     - ``model``: 62.2 to 65.9 degrees over the landing window at every
-       corner. Closed.
+     - Icp 2.0 mA, R1 2.36 kohm, C1 212 pF, C2 1.0 pF; R1 later 2.83 kohm
+       for the pump's gain in lock (G1).
+     - ``model`` on the gain in lock, runs of the pump step: 59.4 to 65.5
+       degrees over the landing window at every corner. Closed.
    * - P5
      - Mode margin at ff and repeated restarts.
      - medium
@@ -390,3 +391,62 @@ calculation. The table below gives the state of each finding.
        logic bench's reversed cases; ``phases``: the restart after an
        established reversed mode came up wanted at every corner and in
        every sample. Closed.
+
+5 Review of the built loop
+==============================================================================
+
+The loop as landed after the drawn element was reviewed once more, with a
+whole sign-off run, the pump's charge against phase error and an event model
+fitted to the loop bench's step. The table below gives the state of each
+finding. G2, G3, G5 and G6 are taken up in the next step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, state
+   * - G1
+     - The pump's gain in lock is about two thirds of the DC current that
+       the bandwidth rows used.
+     - high
+     - Detector drive without delay copies; R1 2.83 kohm; the model's
+       bandwidth and margin on the measured gain.
+     - ``pump`` at every corner: gain 1.30 to 2.08 mA, 0.77 to 0.87 of the
+       DC current, so pump_gain_ratio (0.9) is open; pump_gain and
+       static_offset_mismatch met. ``model`` on that gain: 3.42 to 4.27 MHz
+       and 59.4 degrees or more at the corners, 3.20 to 4.64 MHz and 58.2
+       degrees or more at the crossings (``make crossings``). ``spur``
+       small_step_agreement against the model. Open in part.
+   * - G2
+     - The ring's phase order is guarded at start-up only.
+     - medium
+     - rev watched in every state after the run check.
+     - Not built yet (next step). Open.
+   * - G3
+     - The monitor reads the taps, not the outputs.
+     - medium
+     - Monitor legs on out0..out7.
+     - Not built yet (next step). Open.
+   * - G4
+     - The model's landing window is narrower than the band search allows.
+     - medium
+     - The window follows from the logic: half a band step plus one count
+       of the final 256-cycle gate about vmid.
+     - ``model``: window 0.683 to 1.012 V at tt (0.738 to 0.957 V before),
+       unit test of the gate against band_search.sv. The logic bench case
+       at the worst decision is not built. Open in part.
+   * - G5
+     - bias_en is a top pin that the logic does not drive.
+     - medium
+     - pll_ctrl drives bias_en, or the bias wait counts from it.
+     - Not built yet (next step). Open.
+   * - G6
+     - Closing the loop at a random phase drives vctrl to the rail.
+     - medium
+     - Close at phase alignment; own row on the cold start's vctrl range.
+     - Not built yet (next step). Open.
+

@@ -42,16 +42,18 @@ correction sign, power at tt, the model's agreement with the transistors on a 30
 model's cold start and jitter, the outputs' spacing and duty cycle (also under mismatch), the mode from
 rest and after a restart, the order detector, the reference spur (also under mismatch), the logic's
 bench and reset test, the logic's OpenROAD flow (slack, routing, derate), and the project's own rows
-on Icp x R over temperature and the ring's gate voltage. Three planted faults (logic, order detector,
-pump) and the layout fault are caught. The bandwidth and margin rows print their figures from the
-pump's DC current, while their definition asks for the pump's measured gain in lock, which is 55 to
-70 % of it, so those figures are not the rows' figures and stand on the pending list. The
-phase-spacing monitor reads within 0.22 / 0.76 degree at tt / ss and 0.55 / 0.73 degree on two
-mismatch samples, but its bench takes 10 to 18 CPU-minutes a sample, over its budget, so the sign-off
-does not run it and its two rows stay pending (datasheet section 13). The crossings were run outside
-CI (`make crossings`, datasheet section 14); the monitor failed a decision at ss_cold there. The
-disabled monitor's load that the oscillator benches place on the taps still models the previous,
-smaller legs, because with the grown ones the loop bench's settling run at ff did not settle (pending).
+on Icp x R over temperature and the ring's gate voltage. The pump bench measures the charge of a
+settled cycle against phase error in lock at every corner, and the model's bandwidth and margin rows
+use that gain, never the DC current; the filter's R1 is sized for it, and a 20 ps reference step of
+the spur bench's transistor loop follows the model. The pump's gain in lock is 0.77 to 0.87 of its DC
+current, short of the project's own 0.9 row (pending). Three planted faults (logic, order detector,
+pump) and the layout fault are caught. The phase-spacing monitor reads within 0.22 / 0.76 degree at
+tt / ss and 0.55 / 0.73 degree on two mismatch samples, but its bench takes 10 to 18 CPU-minutes a
+sample, over its budget, so the sign-off does not run it and its two rows stay pending (datasheet
+section 13). The crossings were run outside CI (`make crossings`, datasheet section 14); the monitor
+failed a decision at ss_cold there. The disabled monitor's load that the oscillator benches place on
+the taps still models the previous, smaller legs, because with the grown ones the loop bench's
+settling run at ff did not settle (pending).
 
 ## 2 Results
 
