@@ -462,8 +462,14 @@ by 0.15 V either side of the lock point in the band that holds 2.4 GHz and
 reading each level within 4.6 ns, before the coupled varactor slice's bias
 follows. The measured run starts at the offset where the pump leaves no net
 charge in C1, and its last ten reference cycles give vctrl's component V1 at
-100 MHz. The spur is 20 log10(Kvco V1 / (2 f_ref)). The figures below are
-from the ``spur`` bench of the sign-off run of the monitor step (schematic).
+100 MHz. The spur is 20 log10(Kvco V1 / (2 f_ref)). When the measured band
+misses the target at the hold level by more than a quarter of a band step,
+the bench runs the neighbour band, as the band search would keep it. Without
+mismatch the run from lock goes on for 30 cycles after a 20 ps reference
+step, and the model, built from the bench's own oscillator fit, filter,
+varactor load and a pump run in lock at the lock point, takes the same step
+(own row small_step_agreement). The figures below are from the ``spur``
+bench of the first CI run of this step (schematic).
 
 .. list-table::
    :header-rows: 1
@@ -479,24 +485,33 @@ from the ``spur`` bench of the sign-off run of the monitor step (schematic).
      - 123.4
      - 127.3 to 129.9
    * - V1 at 100 MHz, mV
-     - 0.218
-     - 1.120
-     - 0.158
-     - 0.022 to 0.844
+     - 0.150
+     - 0.807
+     - 0.092
+     - 0.104 to 0.847
    * - Static offset, div minus ref, ps
-     - -15.6
-     - -47.9
-     - -4.1
-     - -77.2 to 33.1
+     - -8.7
+     - -24.5
+     - -1.8
+     - -42.1 to 36.1
    * - Reference spur, dBc
-     - -77.1
-     - -62.5
-     - -80.2
-     - -97.2 to -65.3
+     - -80.4
+     - -65.3
+     - -85.0
+     - -83.6 to -65.3
+   * - 20 ps step, largest difference from the model, % of the step
+     - 9.2
+     - 7.6
+     - 8.3
+     - not run
 
 The limit is -40 dBc at every corner (row ref_spur) and under mismatch (the
 project's row ref_spur_mismatch). The spur grows with the static offset,
-because the longer of the two pump pulses sets the ripple.
+because the longer of the two pump pulses sets the ripple. After the step
+the transistor loop crosses zero within about eight cycles and leads the
+model by up to 1.8 ps at tt (``small_step.png`` in the run folder). The
+model's lock sits 8 to 18 ps later than the transistor loop's at every
+corner and crossing (design notes 10.10).
 
 8 Detector, pump, filter and hold level
 ==============================================================================
@@ -862,8 +877,10 @@ lock, and then the same step. Both steps are compared edge by edge with the
 model started from the same state. The transistor run simulates pll_core,
 which is pll_top without the monitor, with the disabled monitor's input load
 (mon_load) on the taps, the reference and the bias. The figures are below
-(``loop`` bench of the sign-off run of the monitor step, extracted ring
-element).
+(``loop`` bench of the first CI run of this step, extracted ring element).
+At ff the bench did not finish within that run's 45-minute limit (design
+notes 4.25), and a run of it alone was stopped to free the machine for the
+final CI run, so its ff figures are not recorded here.
 
 .. list-table::
    :header-rows: 1
@@ -876,64 +893,68 @@ element).
    * - Tuned band, vctrl, frequency
      - 8, 0.881 V, 2.39999 GHz
      - 12, 0.928 V, 2.39999 GHz
-     - 4, 0.759 V, 2.39996 GHz
+     - not finished
      - within 0.1 MHz
    * - Settled offset, div - ref, ps (settling run)
-     - -20.56
-     - -48.16
-     - -16.47
+     - -11.56
+     - -39.07
+     - not finished
      -
    * - Lock error, ten cycles in lock, ps (transistor run)
-     - 20.31
-     - 46.95
-     - 15.03
+     - 11.44
+     - 38.39
+     - not finished
      - at most 50
    * - Oscillator cycles per reference cycle
      - 24 to 24
      - 24 to 24
-     - 24 to 24
+     - not finished
      - 24
    * - Correction sign
      - 1
      - 1
-     - 1
+     - not finished
      - 1
    * - Step error, settling / transistor run, % of the step
      - 2.2 / 2.8
-     - 3.0 / 5.5
-     - 3.5 / 1.5
+     - 2.7 / 5.3
+     - not finished
      - at most 20
    * - Power in lock, mW
-     - 53.50
-     - 49.50
-     - 60.89
+     - 53.56
+     - 49.56
+     - not finished
      - at most 60 at tt (ff printed only)
    * - Locked vctrl against tuned, mV
-     - 0.2
-     - -0.4
-     - 0.2
+     - 0.3
+     - 0.1
+     - not finished
      - within 20
    * - Worst adjacent output spacing error, degrees (T/50)
-     - 0.049
-     - 0.023
-     - 0.007
+     - 0.051
+     - 0.037
+     - not finished
      -
 
 The static phase error comes from the pump's net charge a locked cycle over
-its small-signal gain, and from the detector's input buffer, about 19 ps
-slower on div_clk's edge than on the reference's sharper edge at ss. The
-pump's mend at the slow cold crossing (low-threshold PMOS followers and
-half-width down switches, section 14) brought the lock error at ss from
-64.6 ps to 47.0 ps, so lock_corners is met, with 3 ps of margin. The spacing
-figure comes from 8.3 ps steps and mean edge phases; section 6 gives the
-phases bench's figures at T/200. The larger output inverters and the pump's
-followers added about 2.7 mW at tt, and power at ff (60.9 mW, a stretch row
-that is printed only) is over 60 mW. The lock transient and step at tt are
-in ``img/lock_transient_tt.png``, from the sign-off run of the monitor step.
+its gain in lock, and from the detector's input buffer, about 19 ps slower
+on div_clk's edge than on the reference's sharper edge at ss. With the
+detector drive of this step and R1 2.83 kohm the lock error at ss fell from
+47.0 to 38.4 ps and at tt from 20.3 to 11.4 ps. The spacing figure comes
+from 8.3 ps steps and mean edge phases; section 6 gives the phases bench's
+figures at T/200. Power at ff (a stretch row that is printed only) is over
+60 mW. The lock transient and step at tt are in
+``img/lock_transient_tt.png``, from a loop bench run of this step at tt
+(the same figures as the CI run).
 
-The whole transistor loop from a 0.5 ns error (``make loop``) was run once at
-tt in this design step (schematic), before the pump's detector buffers and the ring's
-PTAT bias: after 0.5 us it was still settling, at 75 ps.
+The whole transistor loop from a 0.5 ns error (``make loop``) now runs from
+its own configuration (``benches/loop/loop.toml``), which takes the
+sign-off's library, so it simulates the extracted element. In this step it
+was started twice at tt and finished neither time: the first run stopped at
+the bench's 90-minute limit with its closed run at 84 CPU-minutes on a
+machine shared with other runs, and the second, cut to 80 reference cycles
+and given 150 minutes, was stopped to free the machine for CI. Its figures
+are therefore not recorded here (pending item loop_full_run).
 
 13 Phase-spacing monitor
 ==============================================================================
@@ -1140,13 +1161,14 @@ each (``benches/crossings``), with no mismatch, and writes every figure
 against its row to ``doc/crossings.csv``. The first run found the output
 buffers stuck high and the loop unable to settle at ss_cold, and order_det
 failing there once the buffers switched; each was mended (design notes
-14.1 to 14.4). The table gives the worst figure of this step's run, made on
-the mended monitor with mon_load carrying its larger legs on the taps (9640
-CPU-s on four workers); mon_load was returned to the previous legs after it
-(design notes 12.19). It met 75 of its 76 lines. The monitor bench stopped at ss_cold,
-because its comparator's output latch did not follow the StrongARM in one
-decision (design notes 14.6). The ring element is extracted, the rest
-schematic.
+14.1 to 14.4). The table gives the worst figure of each bench's last run.
+The spur, pump and model benches were run in this step, on its detector
+drive and R1 (``make crossings CROSSING_BENCHES="spur pump model"
+KEEP=--keep``, 6495 CPU-s on four workers, and the spur bench once more
+with its band choice of design notes 10.8, 2234 CPU-s); the other benches' lines are kept from the
+monitor step's run, on circuits that they see unchanged, made with mon_load
+carrying the monitor's larger legs (design notes 12.19). The table holds 118
+of 124 lines met. The ring element is extracted, the rest schematic.
 
 .. list-table::
    :header-rows: 1
@@ -1194,17 +1216,53 @@ schematic.
      - 0; 0
      - 0; 0
    * - spur, reference spur, dBc
-     - -65.5
-     - -60.5
-     - -76.0
-     - -56.6
+     - -59.4
+     - -64.3
+     - -84.2
+     - -57.6
      - at most -40
    * - spur, static offset, ps
-     - -16.7
-     - -39.6
-     - 14.4
-     - -45.9
+     - -6.9
+     - -19.6
+     - 10.9
+     - -37.4
      -
+   * - spur, band and oscillator gain at the lock point, MHz/V
+     - 12, 151.1
+     - 5, 131.5
+     - 13, 83.7
+     - 3, 127.9
+     -
+   * - spur, 20 ps step against the model, %
+     - 24.6
+     - 4.1
+     - 12.7
+     - 3.6
+     - at most 20
+   * - pump, gain in lock, mA; ratio to DC
+     - 1.235; 0.704
+     - 1.424; 0.662
+     - 1.442; 0.825
+     - 1.754; 0.765
+     - at least 1.0; 0.9
+   * - model, bandwidth at the window ends, MHz
+     - 3.22 / 4.51
+     - 3.51 / 3.44
+     - 3.20 / 4.64
+     - 3.71 / 3.69
+     - 3 to 5
+   * - model, phase margin, degrees
+     - 63.4 / 60.1
+     - 64.0 / 66.2
+     - 63.8 / 58.2
+     - 62.8 / 65.0
+     - at least 55
+   * - model, cold start, us; jitter, ps
+     - 14.33; 0.52
+     - 14.96; 0.46
+     - 14.47; 0.64
+     - 17.19; 0.64
+     - at most 20; 1.5
    * - element, start-up gain
      - 2.70
      - 4.61
@@ -1230,10 +1288,15 @@ schematic.
      - 0.255
      - at most 1.5
 
-The model and loop benches were not run at the crossings. The spur
-bench's oscillator gain at the reference rate is 89 and 84 MHz/V at ss_cold
-and ff_rc_high, against 123 to 134 MHz/V at the corners, so the loop's
-bandwidth there may fall below 3 MHz (pending item crossings).
+The pump's gain ratio is missed at every crossing, the small step at
+ss_cold, where the model settles on the other side of the reference from the
+transistor loop (design notes 10.10), and the monitor stopped at ss_cold.
+The bandwidth stays within 3 to 5 MHz at every crossing. At ff_rc_high the
+model bench's tuning keeps band 12 at 1.035 V, while the band search and the
+spur bench keep band 13, whose gain near its lock point is 84 to 90 MHz/V,
+so the model's bandwidth there is not that of the band that the logic keeps
+(design notes 10.8, pending item crossings). The loop bench was not run at
+the crossings.
 
 15 Run time
 ==============================================================================
@@ -1241,12 +1304,11 @@ bandwidth there may fall below 3 MHz (pending item crossings).
 The sign-off run starts every bench at every corner on eight cores, one
 worker each (the flow two threads), and then reruns the rows of the planted
 faults. The table gives each bench's CPU time a corner as it printed in the
-CI run of the monitor step (cpu_s, children included). This step's two CI
-runs on a clean clone did not finish: in the first, other jobs on the
-machine slowed the loop bench past its 45-minute limit at tt, and the second
-stopped at the loop bench's settling check at ff (design notes 12.19). With eight jobs at once
-every job runs slower than alone (the phases bench took 126 s alone at tt
-and 137 s in the CI run).
+first CI run of this step (cpu_s, children included), on a machine that
+also ran the whole transistor loop (``make loop``) for the run's first 45
+minutes and the ff loop bench after it. With more jobs at once every job
+runs slower (the loop bench took 2168 CPU-s at tt beside two other runs and
+2390 CPU-s in the CI run).
 
 .. list-table::
    :header-rows: 1
@@ -1257,58 +1319,63 @@ and 137 s in the CI run).
      - ff, s
      - Budget a corner
    * - vco
-     - 375
-     - 404
-     - 397
+     - 608
+     - 632
+     - 651
      - 8 min
    * - model
-     - 666
-     - 682
-     - 829
+     - 1097
+     - 1160
+     - 1266
      - 10 min
    * - loop
-     - 1652
-     - 1697
-     - 1881
+     - 2390
+     - 2361
+     - did not finish in 45 minutes
      - 25 min
    * - phases
-     - 137 (samples 118 to 163)
-     - 168
-     - 140
+     - 214 (samples 197 to 225)
+     - 231
+     - 240
      - 3 min a run
    * - spur
-     - 110 (samples 126 to 147)
-     - 117
-     - 132
+     - 524 (samples 165 to 244)
+     - 781
+     - 482
      - 2 min a run
+   * - pump
+     - 305 (samples 107 to 128)
+     - 299
+     - 307
+     - 3 min
    * - logic
-     - 85 (no corners)
+     - 147 for cocotb (no corners)
      -
      -
      - 3 min
    * - flow
-     - 1019 on two threads (no corners)
+     - 1075 on two threads (no corners)
      -
      -
      - 10 min
 
-The faults rerun the logic bench, the phases bench at three corners and the
-model bench at three corners after the rows; the pump fault's model runs
-are the longest. The monitor bench is not part of the run (section 13). The
-element's own configuration (DRC, LVS, extraction, its fault and the
-start-up bench) runs first and takes about a minute. The whole ``.ci/run``
-on a clean clone took 3389 s on 8 cores (the main rows 2023 s, the faults
-1326 s), over the 45 minutes that the run must stay within. The pump fault's
-three model runs took 11 to 12 minutes each, two at once and then the third,
-and every bench took 40 to 60 % more CPU than in the layout step's CI run
-(pending item ci_time).
+The main rows took 3161 s, so the run is over the 45 minutes that it must
+stay within, and the loop bench, the longest at about 40 minutes of wall
+time, now has a 60-minute limit. The pump's planted fault reruns the short
+pump bench at three corners instead of the model bench. The model, spur and
+loop benches are over their budgets: the model and spur benches run the pump
+in lock at their corner, and the spur bench's 20 ps step adds 30 cycles to
+every run from lock (pending item ci_time). The monitor bench is not part of
+the run (section 13). The element's own configuration (DRC, LVS, extraction,
+its fault and the start-up bench) runs first and takes about a minute.
 
 16 Sign-off status
 ==============================================================================
 
 The element's configuration (``signoff/ring_element.toml``) ends SIGNOFF
-PASS. The loop's (``signoff/pll.toml``) ends SIGNOFF OPEN with only the
-monitor's two rows open, and only SIGNOFF PASS is signed off. The three
+PASS. The loop's (``signoff/pll.toml``) ends SIGNOFF OPEN with the
+monitor's two rows and the pump's gain ratio open, and only SIGNOFF PASS is
+signed off. The three
 planted faults of the loop and the element's layout fault are caught. The
 rows met are listed in the README. The rows that fail, and the project's
 items still open, stand in ``signoff/pending`` with their reasons, which CI
@@ -1316,7 +1383,7 @@ prints before and after the run.
 
 Each planted fault is a patch under ``tests/faults`` that the sign-off
 applies to a copy of the project; the table gives what it breaks and the row
-that caught it in the CI run of this step.
+that caught it in the first CI run of this step.
 
 .. list-table::
    :header-rows: 1
@@ -1335,7 +1402,9 @@ that caught it in the CI run of this step.
    * - cp_reference_doubled
      - the pump's input reference diode drawn with twice its fingers, so
        the pump runs at about half its current
-     - bandwidth_low (about 2.0 MHz) at tt, ss and ff, a row of the model
+     - pump_gain, a row of the pump bench, at tt and ss (0.69 mA at ss); at
+       ff the gain reads 1.05 mA, over the 1.0 mA limit (the model bench's
+       bandwidth row caught it in earlier steps)
    * - ring_element_bank_via
      - the bank lines of the drawn element without their via2 to the plates
      - the element's LVS

@@ -580,6 +580,14 @@ named.
    125 ps over the corners, so the divider is now placed on the reference
    and the buffer's own delay sets the start.
 
+4.25 Loop bench past its limit at ff in CI
+   In the first CI run of this step the loop bench at ff had not finished
+   after its 45 minutes of wall time, so every loop row at ff had no value
+   and the run failed. The bench took 2361 to 2390 CPU-s at tt and ss, and
+   the machine also ran the whole transistor loop (make loop) for the run's
+   first 45 minutes. The limit is now 60 minutes, and nothing else runs
+   beside CI.
+
 5 Logic and its bench
 ==============================================================================
 

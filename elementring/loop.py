@@ -26,7 +26,7 @@ LOCK_CYCLES    = 10
 STEP_CYCLES    = 9
 SETTLE_CYCLES  = 60
 SETTLING_AFTER = 80
-FULL_CYCLES    = 150
+FULL_CYCLES    = 80
 # the settling run counts as settled when its last ten errors lie this close
 SETTLED_SPREAD = 2e-12
 

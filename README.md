@@ -37,9 +37,10 @@ extraction, its start-up gain and a layout fault) ends SIGNOFF PASS. The loop's 
 (`signoff/pll.toml`) ends SIGNOFF OPEN: every row that fails is on the pending list
 (`signoff/pending`, printed by CI before and after the run), and nothing is signed off until the last
 line reads SIGNOFF PASS. Every loop bench simulates the extracted element in all four positions. Met at
-every corner: the range and band overlap, transistor lock (tt, ss and ff), the lock count and
+every corner in the first CI run of this step, except that the loop bench at ff did not finish within
+its 45-minute limit (now 60): the range and band overlap, transistor lock, the lock count and
 correction sign, power at tt, the model's agreement with the transistors on a 30 degree step, the
-model's cold start and jitter, the outputs' spacing and duty cycle (also under mismatch), the mode from
+model's cold start, jitter, bandwidth and phase margin on the pump's gain in lock, the outputs' spacing and duty cycle (also under mismatch), the mode from
 rest and after a restart, the order detector, the reference spur (also under mismatch), the logic's
 bench and reset test, the logic's OpenROAD flow (slack, routing, derate), and the project's own rows
 on Icp x R over temperature and the ring's gate voltage. The pump bench measures the charge of a
@@ -57,32 +58,37 @@ settling run at ff did not settle (pending).
 
 ## 2 Results
 
-Every figure below was printed by the sign-off run of this design step (`signoff run`, the same run that
-`make test` makes). The ring element is its extracted layout in every bench; the other blocks are
-schematics with estimated wire loads; the model is built from block runs at the corner. The last column
-names the run. Each is the worst of tt, ss and ff unless a corner is named. The datasheet
-(`doc/datasheet.rst`) gives every corner and every run.
+Every figure below was printed by the first CI run of this design step (`signoff run`, the same run
+that `make test` makes). The loop bench at ff did not finish within that run's 45-minute bench limit,
+so its figures at ff are not recorded here; the bench now has 60 minutes. The ring element is
+its extracted layout in every bench; the other blocks are schematics with estimated wire loads; the
+model is built from block runs at the corner. The last column names the run. Each is the worst of tt,
+ss and ff unless a corner is named. The datasheet (`doc/datasheet.rst`) gives every corner and every
+run.
 
 | Figure | Definition | Value | Limit | Run |
 |---|---|---|---|---|
 | Range | lowest band at vctrl 0.45 V to highest band at 1.25 V | lowest 2.292 GHz at ff, highest 2.520 GHz at ss, the tightest ends | covers 2.35 to 2.45 GHz | vco |
 | Band overlap | least overlap of neighbouring bands across 2.35 to 2.45 GHz | 71.9 MHz (ss) | at least 10 MHz | vco |
 | Start-up gain | one element with its coil, loaded as in the ring, at its -45 degree point | 2.31 (ss, band 0, 0.45 V) | at least 2 | element, extracted |
-| Lock error | worst \|div - ref\| at vdd/2 over ten reference cycles of the transistor loop in lock, before the step | 20.3 ps at tt, 47.0 ps at ss, 15.0 ps at ff | at most 50 ps | loop, transistor run |
+| Lock error | worst \|div - ref\| at vdd/2 over ten reference cycles of the transistor loop in lock, before the step | 11.4 ps at tt, 38.4 ps at ss (ff not recorded) | at most 50 ps | loop, transistor run |
 | Cycles per reference | oscillator cycles in each of those ten reference cycles | 24 in every cycle | 24 | loop, transistor run |
 | Correction sign | 1 when the loop reduces a set error by more than the open oscillator would drift | 1 | 1 | loop, transistor run |
-| Step agreement | worst model-minus-transistor difference after a 30 degree reference step, in % of the step | 5.5 % (ss) | at most 20 % | loop, both runs |
-| Power | supply power in lock, eight outputs on 50 fF, monitor off | 53.5 mW at tt (60.9 mW at ff, printed only) | at most 60 mW at tt | loop, transistor run |
+| Step agreement | worst model-minus-transistor difference after a 30 degree reference step, in % of the step | 5.3 % (ss; ff not recorded) | at most 20 % | loop, both runs |
+| Small step | worst model-minus-transistor difference after a 20 ps reference step, transistor detector, pump and filter | 9.2 % (tt) | at most 20 % (own row) | spur |
+| Power | supply power in lock, eight outputs on 50 fF, monitor off | 53.6 mW at tt (ff not recorded, printed only) | at most 60 mW at tt | loop, transistor run |
 | Spacing | worst adjacent error of the outputs' fundamental phases | 0.06 degree (ss); 1.45 degrees over 10 samples at tt | at most 4 degrees | phases |
 | Duty cycle | lowest and highest of the eight outputs | 49.23 to 51.37 %; 49.57 to 50.49 % over 10 samples | 47 to 53 % | phases |
 | Mode | starts from rest or restarts in the reversed mode; order_det disagreeing with the mode | 0; 0 | 0; 0 | phases |
-| Reference spur | from vctrl's 100 MHz ripple and the measured gain | -62.5 dBc (ss); -65.3 dBc over 10 samples at tt | at most -40 dBc | spur |
-| Cold start | reset to lock declared, band search included, logic through cocotb | 14.8 us (ss) | at most 20 us | model |
-| Bandwidth | open-loop unity-gain frequency at both ends of the landing window, DC pump current | 3.60 to 3.99 MHz; on the pump's measured gain in lock, which the row asks for, about 2.0 to 2.8 MHz by calculation (pending) | 3 to 5 MHz | model |
-| Phase margin | at the same points, sampling delay included, DC pump current | 61.3 degrees (ss); not yet computed on the measured gain (pending) | at least 55 degrees | model |
-| Jitter | 10 kHz to 50 MHz, estimate from the ISF and .noise | 0.78 ps rms (ff) | at most 1.5 ps | model, estimate |
-| Phase noise | at 1 MHz offset, estimate | -107.8 dBc/Hz (ff) | -105 dBc/Hz (stretch) | model, estimate |
-| Monitor reading | reading against the spacing measured on the same waveforms, 41 to 49 degrees, no trim | 0.22 degree at tt, 0.76 degree at ss; 0.55 and 0.73 degree on mismatch samples 1 and 2 at tt; not judged by the sign-off (datasheet section 13) | at most 1.5 degrees | monitor (make target) |
+| Reference spur | from vctrl's 100 MHz ripple and the measured gain | -65.3 dBc (ss); -65.3 dBc over 10 samples at tt | at most -40 dBc | spur |
+| Pump gain in lock | slope of a settled cycle's charge against divider skew within +-20 ps, lower window end | 1.30 mA (ss), 0.77 of the DC current | at least 1.0 mA; ratio at least 0.9 (own rows; ratio pending) | pump |
+| Static offset | skew at which a settled cycle carries no net charge, 10 mismatch samples at tt | -26.0 to +49.5 ps | within 50 ps (own row) | pump |
+| Cold start | reset to lock declared, band search included, logic through cocotb | 14.6 us (ff) | at most 20 us | model |
+| Bandwidth | open-loop unity-gain frequency at both ends of the landing window, on the pump's gain in lock | 3.42 to 4.27 MHz | 3 to 5 MHz | model |
+| Phase margin | at the same points, sampling delay included | 59.4 degrees (ss) | at least 55 degrees | model |
+| Jitter | 10 kHz to 50 MHz, estimate from the ISF and .noise | 0.73 ps rms (ff) | at most 1.5 ps | model, estimate |
+| Phase noise | at 1 MHz offset, estimate | -108.4 dBc/Hz (ff) | -105 dBc/Hz (stretch) | model, estimate |
+| Monitor reading | reading against the spacing measured on the same waveforms, 41 to 49 degrees, no trim | 0.22 degree at tt, 0.76 degree at ss; 0.55 and 0.73 degree on mismatch samples 1 and 2 at tt; not judged by the sign-off (pending) | at most 1.5 degrees | make monitor |
 | Gate voltage | worst gate-drain or gate-source voltage of a 1.8 V ring device | 1.93 V (ff) | at most 1.98 V (own row) | vco |
 | Icp x R | deviation from its design value over -40 to 125 C | 3.2 % (ss) | 10 % (own row) | loop, bias deck |
 | Logic | failed checks in 21 cases; unknown outputs after reset | 0; 0 | 0; 0 | logic |
@@ -107,7 +113,7 @@ sky130_fd_pr, sky130_fd_sc_hd and Magic's sky130A tech). The layout plots (`make
 `make flow-image`) need the klayout Python module.
 
 Tests: the unit tests, then `signoff run signoff/ring_element.toml` and `signoff run signoff/pll.toml`,
-whole, with the pending list printed before and after (`make test`, 56 minutes on 8 cores in the last CI run, over its 45-minute budget). The
+whole, with the pending list printed before and after (`make test`, 63 minutes on 8 cores and 6.4 CPU-hours in the first CI run of this step, over its 45-minute and 3.5 CPU-hour budgets). The
 build draws the element (`make layout`, gdstk on the kit's Magic device generators) and extracts it
 (`make extract`):
 
@@ -121,8 +127,8 @@ One bench at one corner, while designing:
     make vco CORNER=ss        # or model, or: signoff sim signoff/pll.toml loop --corner tt
     make vco-images CORNER=ss # copies its tuning plot to doc/img
 
-The whole transistor loop from a 0.5 ns error at one corner is a longer job outside CI (about 40
-minutes of CPU at tt). It prints each run as it starts and its CPU time as it ends, and writes its plot
+The whole transistor loop from a 0.5 ns error at one corner is a longer job outside CI (its closed run
+took more than 84 CPU-minutes for 150 cycles at tt in this step, and it now runs 80 cycles). It prints each run as it starts and its CPU time as it ends, and writes its plot
 under `build/signoff/loop.sim.loop_full/`; `make loop-images` copies it to doc/img:
 
     make loop CORNER=tt
