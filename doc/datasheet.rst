@@ -571,9 +571,9 @@ overlap remain at one end of each pulse. The own row pump_gain (at least
 and the filter's R1 is sized for the gain in lock (section 10). The 20 fC
 budget for a locked cycle is missed at three of the six points (pending item
 pump_net_charge); the static offset stays within 21 ps, and under
-fixed-seed mismatch at tt it spread from -25.9 to +48.9 ps over ten samples
-in a run of this step before R1 was raised (own row static_offset_mismatch,
-50 ps). With cp_en low both detector flip-flops are held in reset: opening
+fixed-seed mismatch at tt it spread from -26.0 to +49.5 ps over ten samples
+in the first CI run of this step (own row static_offset_mismatch, 50 ps,
+met with 0.5 ps to spare). With cp_en low both detector flip-flops are held in reset: opening
 the loop with up high leaves up and down below 1 mV (design bench
 ``pump_open``).
 
@@ -877,10 +877,10 @@ lock, and then the same step. Both steps are compared edge by edge with the
 model started from the same state. The transistor run simulates pll_core,
 which is pll_top without the monitor, with the disabled monitor's input load
 (mon_load) on the taps, the reference and the bias. The figures are below
-(``loop`` bench of the first CI run of this step, extracted ring element).
-At ff the bench did not finish within that run's 45-minute limit (design
-notes 4.25), and a run of it alone was stopped to free the machine for the
-final CI run, so its ff figures are not recorded here.
+(``loop`` bench of the first CI run of this step at tt and ss, extracted
+ring element). At ff the bench did not finish within that run's 45-minute
+limit (design notes 4.25); the ff column is from the final CI run of this
+step, with the 60-minute limit, whose tt and ss figures are the same.
 
 .. list-table::
    :header-rows: 1
@@ -893,47 +893,47 @@ final CI run, so its ff figures are not recorded here.
    * - Tuned band, vctrl, frequency
      - 8, 0.881 V, 2.39999 GHz
      - 12, 0.928 V, 2.39999 GHz
-     - not finished
+     - 4, 0.759 V, 2.39996 GHz
      - within 0.1 MHz
    * - Settled offset, div - ref, ps (settling run)
      - -11.56
      - -39.07
-     - not finished
+     - 3.51
      -
    * - Lock error, ten cycles in lock, ps (transistor run)
      - 11.44
      - 38.39
-     - not finished
+     - 7.33
      - at most 50
    * - Oscillator cycles per reference cycle
      - 24 to 24
      - 24 to 24
-     - not finished
+     - 24 to 24
      - 24
    * - Correction sign
      - 1
      - 1
-     - not finished
+     - 1
      - 1
    * - Step error, settling / transistor run, % of the step
      - 2.2 / 2.8
      - 2.7 / 5.3
-     - not finished
+     - 2.2 / 2.3
      - at most 20
    * - Power in lock, mW
      - 53.56
      - 49.56
-     - not finished
+     - 60.96
      - at most 60 at tt (ff printed only)
    * - Locked vctrl against tuned, mV
      - 0.3
      - 0.1
-     - not finished
+     - 1.4
      - within 20
    * - Worst adjacent output spacing error, degrees (T/50)
      - 0.051
      - 0.037
-     - not finished
+     - 0.018
      -
 
 The static phase error comes from the pump's net charge a locked cycle over
@@ -1331,7 +1331,7 @@ runs slower (the loop bench took 2168 CPU-s at tt beside two other runs and
    * - loop
      - 2390
      - 2361
-     - did not finish in 45 minutes
+     - did not finish in 45 minutes (2488 in the final CI run)
      - 25 min
    * - phases
      - 214 (samples 197 to 225)

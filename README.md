@@ -37,8 +37,8 @@ extraction, its start-up gain and a layout fault) ends SIGNOFF PASS. The loop's 
 (`signoff/pll.toml`) ends SIGNOFF OPEN: every row that fails is on the pending list
 (`signoff/pending`, printed by CI before and after the run), and nothing is signed off until the last
 line reads SIGNOFF PASS. Every loop bench simulates the extracted element in all four positions. Met at
-every corner in the first CI run of this step, except that the loop bench at ff did not finish within
-its 45-minute limit (now 60): the range and band overlap, transistor lock, the lock count and
+every corner in the CI runs of this step (the loop bench at ff in the final one, after it passed its
+first run's 45-minute limit; now 60): the range and band overlap, transistor lock, the lock count and
 correction sign, power at tt, the model's agreement with the transistors on a 30 degree step, the
 model's cold start, jitter, bandwidth and phase margin on the pump's gain in lock, the outputs' spacing and duty cycle (also under mismatch), the mode from
 rest and after a restart, the order detector, the reference spur (also under mismatch), the logic's
@@ -60,7 +60,7 @@ settling run at ff did not settle (pending).
 
 Every figure below was printed by the first CI run of this design step (`signoff run`, the same run
 that `make test` makes). The loop bench at ff did not finish within that run's 45-minute bench limit,
-so its figures at ff are not recorded here; the bench now has 60 minutes. The ring element is
+so its figures at ff come from the final CI run of this step, with a 60-minute limit. The ring element is
 its extracted layout in every bench; the other blocks are schematics with estimated wire loads; the
 model is built from block runs at the corner. The last column names the run. Each is the worst of tt,
 ss and ff unless a corner is named. The datasheet (`doc/datasheet.rst`) gives every corner and every
@@ -71,12 +71,12 @@ run.
 | Range | lowest band at vctrl 0.45 V to highest band at 1.25 V | lowest 2.292 GHz at ff, highest 2.520 GHz at ss, the tightest ends | covers 2.35 to 2.45 GHz | vco |
 | Band overlap | least overlap of neighbouring bands across 2.35 to 2.45 GHz | 71.9 MHz (ss) | at least 10 MHz | vco |
 | Start-up gain | one element with its coil, loaded as in the ring, at its -45 degree point | 2.31 (ss, band 0, 0.45 V) | at least 2 | element, extracted |
-| Lock error | worst \|div - ref\| at vdd/2 over ten reference cycles of the transistor loop in lock, before the step | 11.4 ps at tt, 38.4 ps at ss (ff not recorded) | at most 50 ps | loop, transistor run |
+| Lock error | worst \|div - ref\| at vdd/2 over ten reference cycles of the transistor loop in lock, before the step | 11.4 ps at tt, 38.4 ps at ss, 7.3 ps at ff | at most 50 ps | loop, transistor run |
 | Cycles per reference | oscillator cycles in each of those ten reference cycles | 24 in every cycle | 24 | loop, transistor run |
 | Correction sign | 1 when the loop reduces a set error by more than the open oscillator would drift | 1 | 1 | loop, transistor run |
-| Step agreement | worst model-minus-transistor difference after a 30 degree reference step, in % of the step | 5.3 % (ss; ff not recorded) | at most 20 % | loop, both runs |
+| Step agreement | worst model-minus-transistor difference after a 30 degree reference step, in % of the step | 5.3 % (ss) | at most 20 % | loop, both runs |
 | Small step | worst model-minus-transistor difference after a 20 ps reference step, transistor detector, pump and filter | 9.2 % (tt) | at most 20 % (own row) | spur |
-| Power | supply power in lock, eight outputs on 50 fF, monitor off | 53.6 mW at tt (ff not recorded, printed only) | at most 60 mW at tt | loop, transistor run |
+| Power | supply power in lock, eight outputs on 50 fF, monitor off | 53.6 mW at tt (61.0 mW at ff, printed only) | at most 60 mW at tt | loop, transistor run |
 | Spacing | worst adjacent error of the outputs' fundamental phases | 0.06 degree (ss); 1.45 degrees over 10 samples at tt | at most 4 degrees | phases |
 | Duty cycle | lowest and highest of the eight outputs | 49.23 to 51.37 %; 49.57 to 50.49 % over 10 samples | 47 to 53 % | phases |
 | Mode | starts from rest or restarts in the reversed mode; order_det disagreeing with the mode | 0; 0 | 0; 0 | phases |
