@@ -255,13 +255,7 @@ PUMP_IV_DECK = """* pump output current against cpo, up alone and down alone
 {prolog}
 vdd    vdd    0      {vdd}
 ven    en     0      {vdd}
-xbias  vdd 0 en ib0 ib1 ib2 ib3 ibuf icp imon bias
-rb0    ib0    0      7k
-rb1    ib1    0      7k
-rb2    ib2    0      7k
-rb3    ib3    0      7k
-rbuf   ibuf   0      1.7k
-rmon   imon   0      7k
+{bias}
 
 vup    up     0      {vdd}
 vupb   upb    0      0
@@ -290,7 +284,8 @@ def pump_compliance(setting, step=0.02):
     """Up and down output current (A) against cpo over the whole supply, DC."""
     folder = setting["dir"] / "pump_iv"
     vdd = setting["vdd"]
-    deck = PUMP_IV_DECK.format(prolog=spice.prolog(setting), vdd=f"{vdd:.4f}", step=step)
+    deck = PUMP_IV_DECK.format(prolog=spice.prolog(setting), vdd=f"{vdd:.4f}", step=step,
+                               bias=_module("pump").bias_loads("en"))
     spice.run(deck, folder)
     up = spice.read_table(folder / "iv_up.txt")
     down = spice.read_table(folder / "iv_down.txt")
@@ -344,12 +339,12 @@ def lone_pulses(table, narrowest=PULSE_NARROWEST):
     return pulse_table([(skew, q - zero[0]) for skew, q in table if abs(skew) >= narrowest * (1 - 1e-9)])
 
 
-def pump_in_lock(setting, pump, points, vctrl, loads, c_cpo):
+def pump_in_lock(setting, pump, points, vctrl, loads, c_cpo, pulse_skews=PULSE_SKEWS):
     """Gain in lock at each point; net charge, reset pulse and lone pulses at the tuned point."""
     gains = {}
     for v in points:
         tuned = v == vctrl
-        table, _, wave = pump.transfer(setting, v, loads[v], c_cpo, PULSE_SKEWS if tuned else GAIN_SKEWS,
+        table, _, wave = pump.transfer(setting, v, loads[v], c_cpo, pulse_skews if tuned else GAIN_SKEWS,
                                        f"pump_lock_{v * 1e3:.0f}mv")
         gains[v], _ = pump.small_gain(*zip(*table))
         if tuned:

@@ -259,6 +259,21 @@ def parts(log_text):
 # Pulse deck
 # ----------------------------------------------------------------------------
 
+# The bias feeds the pump; its other legs go into resistors near their
+# working points.
+BIAS_LOADS = """xbias  vdd 0 {enable} ib0 ib1 ib2 ib3 ibuf icp imon bias
+rb0    ib0    0      7k
+rb1    ib1    0      7k
+rb2    ib2    0      7k
+rb3    ib3    0      7k
+rbuf   ibuf   0      1.7k
+rmon   imon   0      7k"""
+
+
+def bias_loads(enable):
+    return BIAS_LOADS.format(enable=enable)
+
+
 # The detector sees ref and div through the loop's own input buffers and lock
 # detector, and the pump drives the filter with the varactors' load on vctrl.
 PULSE_DECK = """* pump pulses from lock, charge into the filter
@@ -270,13 +285,7 @@ vcpen  cpen_s 0      pwl(0 0 1n 0 1.1n {vdd})
 rcpen  cpen_s cp_en  1k
 vhold  hold   0      0
 vholdb holdb  0      {vdd}
-xbias  vdd 0 bias_en ib0 ib1 ib2 ib3 ibuf icp imon bias
-rb0    ib0    0      7k
-rb1    ib1    0      7k
-rb2    ib2    0      7k
-rb3    ib3    0      7k
-rbuf   ibuf   0      1.7k
-rmon   imon   0      7k
+{bias}
 
 * reference and divider, 40 ps edges through 200 ohm
 vref   refs   0      pwl({ref})
@@ -348,7 +357,7 @@ def pulse_deck(setting, edges, offsets, c_vctrl, vctrl, step, stop, period=REF_P
     `step` bounds the step elsewhere.
     """
     vdd = setting["vdd"]
-    return PULSE_DECK.format(prolog=spice.prolog(setting), vdd=f"{vdd:.4f}",
+    return PULSE_DECK.format(prolog=spice.prolog(setting), vdd=f"{vdd:.4f}", bias=bias_loads("bias_en"),
                              ref=clock_wave(edges, period, vdd),
                              div=clock_wave(np.asarray(edges) + np.asarray(offsets), period, vdd),
                              cvar=c_vctrl, vpoint=vctrl, step=step, stop=stop, wave=WAVE,

@@ -583,17 +583,11 @@ def tuning_points(fit, span=KVCO_SPAN, spacing=TUNING_SPACING):
     return [(float(v), float(f_lock + k1 * (v - v_lock) + k2 * (v - v_lock) ** 2)) for v in volts]
 
 
-def pump_lock(setting, v_lock, c_vctrl, c_cpo, icp_up, icp_dn, skews=STEP_SKEWS):
+def pump_lock(setting, v_lock, c_vctrl, c_cpo, skews=STEP_SKEWS):
     """The pump in lock at v_lock from one transfer run, as the model bench measures it."""
-    table, _, wave = pump.transfer(setting, v_lock, c_vctrl, c_cpo, skews,
-                                   f"pump_lock_{v_lock * 1e3:.0f}mv")
-    gain, _ = pump.small_gain(*zip(*table))
-    zero = [charge for skew, charge in table if skew == 0.0]
-    if len(zero) != 1:
-        raise SpurError("the transfer needs exactly one zero skew")
-    return {"icp_up": icp_up, "icp_dn": icp_dn, "q_net": zero[0],
-            "t_reset": pump.reset_pulse(wave, setting["vdd"]), "gain": gain,
-            "pulses": modelbench.lone_pulses(table)}
+    gains, lock, pulses = modelbench.pump_in_lock(setting, pump, [v_lock], v_lock, {v_lock: c_vctrl}, c_cpo,
+                                                  skews)
+    return lock | {"gain": gains[v_lock], "pulses": pulses}
 
 
 def model_params(name, vdd, band, fit, c_vctrl, filter_values, lock):
@@ -721,10 +715,10 @@ def plot_step(corner, step, measured, predicted, difference, path):
 # bench
 # ----------------------------------------------------------------------------
 
-def small_step(setting, band, fit, c_vctrl, filter_values, currents, lock_errors, stepped, clock):
+def small_step(setting, band, fit, c_vctrl, filter_values, lock_errors, stepped, clock):
     """The accepted run's step against the model's, in percent of the step."""
     v_lock = fit[0]
-    pumped = pump_lock(setting, v_lock, c_vctrl, filter_values["c_cpo"], *currents)
+    pumped = pump_lock(setting, v_lock, c_vctrl, filter_values["c_cpo"])
     clock.lap("pump transfer at the lock point")
     print(f"# pump in lock at {v_lock:.4f} V: gain {pumped['gain'] * 1e3:.3f} mA, zero-skew "
           f"charge {pumped['q_net'] * 1e15:.2f} fC, reset pulse {pumped['t_reset'] * 1e12:.0f} ps",
@@ -786,7 +780,7 @@ def main(argv=None):
 
         if stepping:
             values["small_step_err_pct"] = small_step(setting, band, fit, c_vctrl, filter_values,
-                                                      (icp_up, icp_dn), data[2], stepped, clock)
+                                                      data[2], stepped, clock)
     except Exception:
         loop.report(values)
         print(f"cpu_s = {spice.cpu_seconds() - started:.1f}")
