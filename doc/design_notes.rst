@@ -120,6 +120,22 @@ named.
 
    Fixed by the bias (note 3.16): the ring tails now take a PTAT current.
 
+1.19 Switched-off bank plates below ground after a band change (open)
+   The band_switch bench switches the bank of the running ring 15 times
+   (search steps, band 0 to 15 and back three times) with vctrl at vmid.
+   The ring kept the wanted mode and rev stayed low at tt, ss and ff, but
+   after each switch element 0's bottom plates take tens of ns to reach
+   their new DC level, since they are biased through 41 kohm from the lift
+   inverters on the element's own divider vmid. A plate just switched off
+   still sits near 0 V while it carries the tank swing, so it swings down
+   to -0.53 / -0.64 / -0.65 V at ss / tt / ff and forward-biases the off
+   switch's junctions for a few ns, and the element's vmid moves between
+   0.45 and 1.03 V. The slow part also moves the frequency: at ss band 0
+   read 2.1517 GHz on its first visit and 2.1363 GHz on its fourth, about
+   0.7 of a band step (8 MHz at tt, 3 MHz at ff). The search waits 200 ns
+   after each band change; how long the drift lasts was not measured, so
+   a count that starts before it ends is not excluded. Not mended.
+
 2 Output buffer, dividers and order detector
 ==============================================================================
 
