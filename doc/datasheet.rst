@@ -947,14 +947,50 @@ figures at T/200. Power at ff (a stretch row that is printed only) is over
 ``img/lock_transient_tt.png``, from a loop bench run of this step at tt
 (the same figures as the CI run).
 
-The whole transistor loop from a 0.5 ns error (``make loop``) now runs from
-its own configuration (``benches/loop/loop.toml``), which takes the
-sign-off's library, so it simulates the extracted element. In this step it
-was started twice at tt and finished neither time: the first run stopped at
-the bench's 90-minute limit with its closed run at 84 CPU-minutes on a
-machine shared with other runs, and the second, cut to 80 reference cycles
-and given 150 minutes, was stopped to free the machine for CI. Its figures
-are therefore not recorded here (pending item loop_full_run).
+The whole transistor loop from a 0.5 ns error (``make loop CORNER=tt``)
+runs from its own configuration (``benches/loop/loop.toml``), which takes
+the sign-off's library, so it simulates the extracted element. The ring
+starts from rest with the filter charged to the tuned vctrl, and at 71 ns the
+loop closes with the divider 0.5 ns after the reference. The run of this
+step (tt, 80 reference cycles) gave the figures below, and its transient is
+in ``img/lock_full_tt.png``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (``make loop CORNER=tt``, extracted ring element)
+     - Value
+   * - Tuned band, vctrl
+     - 8, 0.8812 V
+   * - Error at the first closed edge, ps
+     - 499.9
+   * - Error after 1, 2, 3 cycles, ps
+     - 436.3, 344.4, 251.7
+   * - First cycle within 50 ps, ps
+     - 17.7 after 7 cycles
+   * - Largest overshoot, ps
+     - -43.4 after 13 cycles
+   * - Lock error, last ten cycles, ps
+     - 21.1 (-21.5 to -19.4, still falling by about 0.2 ps a cycle)
+   * - vctrl after closing, lowest and highest
+     - 0.873 and 1.124 V
+   * - Oscillator cycles per reference cycle
+     - 24 to 24
+   * - Power in lock, mW
+     - 53.55
+   * - CPU time
+     - 3492 s (3400 s of it the closed run), wall 3478 s
+
+The loop acts from the first closed reference edge, and the error falls by
+63.7, 91.9 and 92.7 ps in the first three cycles. An earlier run of the main
+job (previous step, schematic element, waveforms not kept) had moved less
+than 2 ps in the three cycles after cp_en. In this run the divider drifts
+by less than 1 ps a cycle in the open segment before the probe, which is
+the size of that still stretch, so the earlier record most likely began
+before the loop was closed. That run is not repeated and the cause is not
+established. The slow tail after the overshoot is C1 charging through R1
+(R1 C1 = 0.6 us), and it ends near the two-run route's settled offset of
+-11.6 ps at tt.
 
 13 Phase-spacing monitor
 ==============================================================================

@@ -127,8 +127,8 @@ One bench at one corner, while designing:
     make vco CORNER=ss        # or model, or: signoff sim signoff/pll.toml loop --corner tt
     make vco-images CORNER=ss # copies its tuning plot to doc/img
 
-The whole transistor loop from a 0.5 ns error at one corner is a longer job outside CI (its closed run
-took more than 84 CPU-minutes for 150 cycles at tt in this step, and it now runs 80 cycles). It prints each run as it starts and its CPU time as it ends, and writes its plot
+The whole transistor loop from a 0.5 ns error at one corner is a longer job outside CI: 80 reference
+cycles at tt took 3492 s of CPU and 58 minutes on a shared machine. It prints each run as it starts and its CPU time as it ends, and writes its plot
 under `build/signoff/loop.sim.loop_full/`; `make loop-images` copies it to doc/img:
 
     make loop CORNER=tt
