@@ -20,8 +20,8 @@ rref    ref_src ref 100
 xpll ref out0 out1 out2 out3 out4 out5 out6 out7 vctrl b0 b1 b2 b3
 +    hold cp_en osc_en bias_en div rev inwin tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7
 +    mon_clk imon vdd 0 pll_core
-* the monitor, off in lock, as its input load
-xmonload tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 mon_clk imon vdd 0 mon_load
+* the monitor, off in lock, as its input load on the outputs
+xmonload out0 out1 out2 out3 out4 out5 out6 out7 mon_clk imon vdd 0 mon_load
 cout0   out0    0   50f
 cout1   out1    0   50f
 cout2   out2    0   50f

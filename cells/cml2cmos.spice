@@ -66,8 +66,11 @@ xmkbn  a2    b2    vss   vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as
 xmkbp  a2    b2    vdd   vdd  sky130_fd_pr__pfet_01v8 w=4.8 l=0.15 nf=1 ad=1.392 as=1.392 pd=10.18 ps=10.18
 
 * output and tap inverters on a2
+* out carries 50 fF and a monitor leg (about 17 fF), the tap the divider or its replica and
+* an order_det pin
 * 7/18 um, twice the tap's: the pfet is weakest against the nfet at ss and -40 C, and with the
-* tap's size out's slow rise into 50 fF took its duty cycle down to 46.5 % there
+* tap's size out's slow rise into 50 fF took its duty cycle down to 46.5 % there; with the
+* leg added it reads 48.0 % there, so the size stays
 xmon   out   a2    vss   vss  sky130_fd_pr__nfet_01v8 w=7 l=0.15 nf=2 ad=1.015 as=2.03 pd=7.58 ps=15.16
 xmop   out   a2    vdd   vdd  sky130_fd_pr__pfet_01v8 w=18 l=0.15 nf=2 ad=2.61 as=5.22 pd=18.58 ps=37.16
 * 3.5/8.5 um into div_load and order_det

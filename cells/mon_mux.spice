@@ -1,12 +1,12 @@
 * ============================================================================
-* mon_mux.spice : tap legs and pair selection for the monitor
+* mon_mux.spice : input legs and pair selection for the monitor
 * ============================================================================
-* Every tap drives one leg, gated by en alone, so the tap load does not depend
-* on the selection. Each leg reaches bus a and bus b through its own
-* transmission gate, and the swap is made in the decode, so a phase takes its
+* Every output (out0..out7) drives one leg, gated by en alone, so its load
+* does not depend on the selection. Each leg reaches bus a and bus b through
+* its own transmission gate, and the swap is made in the decode, so a phase takes its
 * a gate in one read of a pair and its b gate in the other. A phase's own
 * devices are therefore its leg and its two gates, sized below for matching.
-* Two inverters restore each bus, so a and b carry the taps inverted, which
+* Two inverters restore each bus, so a and b carry the inputs inverted, which
 * the XOR does not see (a xor b is not-a xor not-b).
 
 .subckt mon_mux in0 in1 in2 in3 in4 in5 in6 in7 sel0 sel1 sel2 far swap a b en vdd vss
@@ -75,12 +75,12 @@ xeb7n     eb7   vss vss vdd vdd eb7n sky130_fd_sc_hd__inv_1
 * ----------------------------------------------------------------------------
 * Input legs
 * ----------------------------------------------------------------------------
-* nand2 of the tap and en, the tap nfet at vss so that its channel does not
+* nand2 of the input and en, the input nfet at vss so that its channel does not
 * change with en. The leg's own mismatch is not cancelled by the exchange;
 * with the pfet at minimum length its threshold spread is 2.2 times the
 * area law, and the pfet's rising edge gave the largest share of the pair
 * error, so the pfet is 10 um (was 6) and the nfets 5 and 6 um (were 4): the
-* tap sees about 16 fF instead of 12 (design bench mon_legcap). The en pfet
+* input sees about 16 fF instead of 12 (design bench mon_legcap). The en pfet
 * only holds the leg high while disabled.
 xl0n     l0x     in0     vss     vss  sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16
 xl0e     l0      en      l0x     vss  sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16

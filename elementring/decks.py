@@ -40,10 +40,10 @@ def _vctrl_source(vctrl):
 def oscillator_core(vdd, enable_at=ENABLE_AT, instance="xosc"):
     """The oscillator level fed by the bias, started from rest by osc_en.
 
-    tap0 carries a div_load in place of the divider, every tap the disabled
-    monitor's load and every output 50 fF, so each tap and output is loaded as
-    in pll_top. enable_at None holds
-    osc_en high from the start, for AC runs at the bias point.
+    tap0 carries a div_load in place of the divider, and every output 50 fF
+    and the disabled monitor's leg, so each tap and output is loaded as in
+    pll_top. enable_at None holds osc_en high from the start, for AC runs at
+    the bias point.
     """
     lines = [
         "vdd vdd 0 {vdd}",
@@ -60,7 +60,7 @@ def oscillator_core(vdd, enable_at=ENABLE_AT, instance="xosc"):
         + " rev vctrl b0 b1 b2 b3 ib0 ib1 ib2 ib3 ibuf osc_en vdd 0 oscillator",
         "xload0 tap0 vdd 0 div_load",
         # no reference here, so the monitor's clock pin sits low
-        "xmonload " + " ".join(f"tap{k}" for k in range(8)) + " 0 imon vdd 0 mon_load",
+        "xmonload " + " ".join(f"out{k}" for k in range(8)) + " 0 imon vdd 0 mon_load",
     ]
     lines += [f"cout{k} out{k} 0 {OUTPUT_LOAD}" for k in range(8)]
     return lines

@@ -21,7 +21,6 @@ LEVEL         = ROOT / "levels" / "monitor.spice"
 PERIOD        = 1 / decks.F_TARGET
 STEP          = PERIOD / 200             # trap, 200 steps a cycle
 SOURCE_EDGE   = 25e-12
-TAP_WIRE      = "3f"
 # The XOR's tail bias starts from its operating point and settles with a
 # time constant of about 1.5 ns, its 1.1 V reference more slowly, and how far
 # each moves depends on the level of b at t = 0 (the tail sits 0.3 V higher
@@ -181,14 +180,14 @@ def tap_advance(spacings, key):
 # ----------------------------------------------------------------------------
 
 def deck(setting, spacings, level=LEVEL):
-    """The sample's one netlist: taps, bias, controls and the monitor level.
+    """The sample's one netlist: outputs, bias, controls and the monitor level.
 
     Every run of a sample is a tran of this netlist in one process, so all
     of them see the same devices and the same mismatch draw.
     """
     vdd = setting["vdd"]
     phases = tap_phases(spacings)
-    lines = [f"* monitor bench, taps at {decks.F_TARGET / 1e9:.1f} GHz, spacings "
+    lines = [f"* monitor bench, outputs at {decks.F_TARGET / 1e9:.1f} GHz, spacings "
              + " ".join(f"{value:g}" for value in spacings) + " degrees",
              spice.prolog(setting),
              f".include {level}",
@@ -200,22 +199,23 @@ def deck(setting, spacings, level=LEVEL):
              "xbias vdd 0 bias_en ib0 ib1 ib2 ib3 ibuf icp imon bias"]
     lines += [f"c{name} {name} 0 1f" for name in ("ib0", "ib1", "ib2", "ib3", "ibuf", "icp")]
 
-    # Ideal squares drive the tap inverter of cml2cmos, so every input sees a
-    # real source impedance and real edges. The inverter flips every tap alike.
+    # Ideal squares drive the output inverter of cml2cmos, which carries the
+    # mixers' 50 fF beside the leg as out0..out7 do, so every input sees the
+    # outputs' own source impedance and edges and the spacings below are the
+    # outputs'. The inverter flips every output alike.
     # Each square is a table of time in a B source because the corners of a
     # pwl source are breakpoints, and 32 of them a cycle add half the time points.
     # v(advance) shifts all eight alike for each setting.
-    lines += ["", "* taps", "vadvance advance 0 0"]
+    lines += ["", "* outputs", "vadvance advance 0 0"]
     for k, lag in enumerate(phases):
         source_lag = (lag / 360 * PERIOD + PERIOD / 2) % PERIOD
         points = square_points(source_lag, PERIOD, SOURCE_EDGE, vdd, RUN_LIMIT + PERIOD)
         lines += [f"bsrc{k} src{k} 0 v = {pwl_of_time(points, 'time + v(advance)')}",
-                  f"xtn{k} in{k} src{k} 0 0 sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 nf=1 "
-                  "ad=1.015 as=1.015 pd=7.58 ps=7.58",
-                  f"xtp{k} in{k} src{k} vdd vdd sky130_fd_pr__pfet_01v8 w=8.5 l=0.15 nf=1 "
-                  "ad=2.465 as=2.465 pd=17.58 ps=17.58",
-                  f"xload{k} in{k} vdd 0 div_load",
-                  f"cwire{k} in{k} 0 {TAP_WIRE}"]
+                  f"xon{k} in{k} src{k} 0 0 sky130_fd_pr__nfet_01v8 w=7 l=0.15 nf=2 "
+                  "ad=1.015 as=2.03 pd=7.58 ps=15.16",
+                  f"xop{k} in{k} src{k} vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=0.15 nf=2 "
+                  "ad=2.61 as=5.22 pd=18.58 ps=37.16",
+                  f"cout{k} in{k} 0 {decks.OUTPUT_LOAD}"]
 
     # logic outputs reach the monitor through 1 kohm
     lines += ["", "* controls"]
@@ -853,7 +853,7 @@ def plot(measured, reading, title, path):
         axis.annotate(f"{k}", (x, y), textcoords="offset points", xytext=(5, -10), fontsize=8)
     axis.set_xlim(40.5, 49.5)
     axis.set_ylim(40.5, 49.5)
-    axis.set_xlabel("spacing measured at the monitor inputs (deg)")
+    axis.set_xlabel("spacing measured at the outputs (deg)")
     axis.set_ylabel("monitor reading, 45 + deviation (deg)")
     axis.set_title(title, fontsize=9)
     axis.grid(alpha=0.3)
@@ -977,7 +977,7 @@ def main(argv=None):
     for k in range(8):
         print(f"#   {k:>4} {spacings[k]:8.3f} {measured[k]:10.3f} {reading[k]:8.3f} "
               f"{reading[k] - measured[k]:8.3f}")
-    print(f"# taps measured over {len(reader.taps)} runs, largest spread between runs "
+    print(f"# outputs measured over {len(reader.taps)} runs, largest spread between runs "
           f"{float(np.max(np.ptp(per_run, axis=0))):.4f} deg")
     print(f"# presets: drift at most {max(drifts.values()):.4f} LSB a cycle, estimated offset from the "
           f"settled average at most {max(offsets.values()):.4f} LSB (LSB {lsb * 1e3:.4f} mV of avgp - avgn)")

@@ -2,8 +2,8 @@
 * oscillator.spice : ring, output buffers and equal tap loads
 * ============================================================================
 * tap0 leaves the level for the divider (pll_top) or its replica (oscillator
-* benches), so every tap carries the same load in both. All eight taps also
-* leave the level for the monitor's input legs in pll_top.
+* benches), so every tap carries the same load in both. The monitor's input
+* legs hang on out0..out7 in pll_top, never on the taps.
 
 .subckt oscillator out0 out1 out2 out3 out4 out5 out6 out7 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7
 + rev vctrl b0 b1 b2 b3 ib0 ib1 ib2 ib3 ibuf osc_en vdd vss

@@ -1,9 +1,9 @@
 * ============================================================================
 * pll_core.spice : loop, oscillator and bias, without the monitor
 * ============================================================================
-* pll_top adds the monitor on the taps. The loop bench runs this level with
-* mon_load, the monitor's input load, because the monitor is off in lock and
-* would add about half again as many devices to the longest run.
+* pll_top adds the monitor on the outputs. The loop bench runs this level with
+* mon_load, the monitor's input load, on out0..out7, because the monitor is
+* off in lock and would add about half again as many devices to the longest run.
 
 .subckt pll_core ref out0 out1 out2 out3 out4 out5 out6 out7 vctrl b0 b1 b2 b3
 + hold cp_en osc_en bias_en div_clk rev inwin
