@@ -1267,7 +1267,7 @@ extracted from 11.6 on), made before the sign-off run unless named.
    its devices are the mux's static select decode. The sign-off
    configuration still does not run it.
 
-12.19 Loop settling at ff with the grown legs' load (open)
+12.19 Loop settling at ff with the grown legs' load
    With mon_load carrying the grown legs' tap devices, the loop bench's
    settling run at ff moved 2.30 ps in its last ten cycles, over the bench's
    settled spread, and the bench stopped, in both CI runs of this step on a
@@ -1276,6 +1276,29 @@ extracted from 11.6 on), made before the sign-off run unless named.
    legs (4/6 um tap devices, about 6 fF less a tap than the monitor now
    has), as in the landed loop, and the difference stands in the pending
    list (item mon_load_legs).
+
+   With the legs moved to the outputs (note 12.20), mon_load carries the
+   grown 5/10 um devices on out0..out7, and the loop bench at ff settled to
+   a spread of 0.05 ps (one run, sign-off library). The settling run has no
+   mon_load of its own, so the legs reach it only through the oscillator
+   fit of the tuning walk. Why it failed with the legs on the taps is still
+   not known.
+
+12.20 Monitor reading the taps instead of the outputs
+   Each cml2cmos drives out and tap from separate inverters on one node,
+   and the monitor's legs hung on the taps, so under mismatch the outputs'
+   own inverters moved the spacing that the mixers see without the monitor
+   seeing it (review G3: 0.30 degree sigma between tap and output spacings).
+   The legs now hang on out0..out7, and mon_load stands for them there in
+   every oscillator and loop deck. An output carries 50 fF and about 17 fF
+   of disabled leg, and the output inverter (7/18 um) keeps its size: the
+   lowest duty cycle is 48.00 % at the ss_cold crossing (was 48.57 %) and
+   the power at ff rose from 60.96 to 61.34 mW (loop bench, ff). The
+   monitor bench now drives its inputs from the output inverter into 50 fF
+   and reads 0.253 degree at tt without mismatch against the output
+   spacings. The design benches of the monitor (mon_xor, mon_edges,
+   mon_power, mon_legs) still feed it from tap-sized inverters and were not
+   rerun.
 
 13 Logic flow (flow/)
 ==============================================================================
