@@ -10,7 +10,9 @@ elementring is an eight-phase 2.4 GHz integer-N clock generator in SKY130 for
 inversion is locked at 24 times a 100 MHz reference by a tristate detector, a
 current-steering pump and a passive third-order filter. Eight CML-to-CMOS
 buffers give outputs 45 degrees apart, each with an equal tap, so the divider,
-its replicas and the order detector load every phase alike. The logic
+its replicas and the order detector load every phase alike. The
+phase-spacing monitor's input legs hang on the outputs themselves, so it reads
+the spacing that the mixers see. The logic
 (pll_ctrl) starts the ring, checks its mode, searches the band, closes the
 loop and declares lock.
 
@@ -166,7 +168,7 @@ benches named.
        Icp R), and its PTAT core current for the ring tails
      - bias_dc, bias_start
    * - mon_mux
-     - eight nand2 legs (5/10 um tap devices) gated by en, a 4/4 um
+     - eight nand2 legs (5/10 um input devices on out0..out7) gated by en, a 4/4 um
        transmission gate from each leg onto bus a and bus b, two restoring
        inverters on each bus, decode of kit cells with the swap made in it,
        3.6 mW on
@@ -190,8 +192,8 @@ benches named.
 ==============================================================================
 
 The oscillator bench runs the oscillator level of pll_top (ring, eight
-buffers on 50 fF, divider replicas, order_det and its dummies, tap0 on a
-divider replica) fed by the bias cell. Every point starts from rest through
+buffers on 50 fF and the disabled monitor's legs, divider replicas,
+order_det and its dummies, tap0 on a divider replica) fed by the bias cell. Every point starts from rest through
 osc_en, is measured once the ring runs, and fails the bench if the ring comes
 up reversed, or if order_det reads reversed at the end of a run of 12 ns or
 more. Its figures are below (``vco`` bench of the sign-off run of the
@@ -876,7 +878,7 @@ reference aligned on its own measured crossing, ten reference cycles run in
 lock, and then the same step. Both steps are compared edge by edge with the
 model started from the same state. The transistor run simulates pll_core,
 which is pll_top without the monitor, with the disabled monitor's input load
-(mon_load) on the taps, the reference and the bias. The figures are below
+(mon_load) on the outputs, the reference and the bias. The figures are below
 (``loop`` bench of the first CI run of this step at tt and ss, extracted
 ring element). At ff the bench did not finish within that run's 45-minute
 limit (design notes 4.25); the ff column is from the final CI run of this
@@ -996,7 +998,7 @@ established. The slow tail after the overshoot is C1 charging through R1
 ==============================================================================
 
 The monitor measures the eight spacings for a self-test. mon_mux routes a
-pair of taps, adjacent (k, k+1) or far (k, k+2), onto paths a and b, and
+pair of outputs, adjacent (k, k+1) or far (k, k+2), onto paths a and b, and
 mon_xor's CML XOR of the two is averaged on its RC nodes avgp and avgn. The
 logic's successive approximation sets mon_dac[7:0], and mon_cmp, clocked by
 the reference, compares the average with the ladder's level. Each pair is
@@ -1046,7 +1048,7 @@ did not change.
        slope, tt / ss / ff
      - 5.2 / 8.6 / 6.6 %
      - mon_xor
-   * - leg input capacitance on a tap, enabled (disabled)
+   * - leg input capacitance on an output, enabled (disabled)
      - 18.1 (16.8) fF
      - mon_legcap
    * - RC average: time constant; error 240 ns after a 50 degree step;
@@ -1068,12 +1070,17 @@ did not change.
      - mon_power
 
 The mux draws 3.60 mW while a reading runs, over its 0.3 mW budget. The
-eight legs toggle on every tap edge whether or not they are selected, so
-that a tap's load does not depend on the selection.
+eight legs toggle on every output edge whether or not they are selected, so
+that an output's load does not depend on the selection. An output carries
+50 fF and about 17 fF of leg, and its 7/18 um inverter keeps its size: the
+lowest duty cycle is 48.00 % at the ss_cold crossing (phases bench through
+the crossings' configuration, this step). The design benches of the monitor
+(mon_xor, mon_edges, mon_power, mon_legs) still feed it from tap-sized
+inverters and were not rerun after the legs moved.
 
-The monitor bench (``elementring/monitor.py``) feeds the eight taps from
-ideal 25 ps edges through inverters of the tap's size, each loaded with a
-div_load, at spacings of 41 to 49 degrees (``tests/cases/monitor``), and
+The monitor bench (``elementring/monitor.py``) feeds the eight inputs from
+ideal 25 ps edges through the output inverter of cml2cmos (7/18 um), each
+loaded with 50 fF, at spacings of 41 to 49 degrees (``tests/cases/monitor``), and
 measures the spacings on the same waveforms at the monitor's inputs. One
 ngspice process holds the sample. Each of the 32 settings is settled by
 Newton steps on the drift of its average over a whole cycle, one 1.24 ns
@@ -1083,7 +1090,7 @@ comparator is then clocked once in runs of their own from the confirmed
 preset, with the DAC code applied from the operating point on, until two
 adjacent codes decide differently; the flip code is predicted from the
 earlier settings, so most settings take two decisions. Every run releases
-the average and clocks the comparator at the same instants, with the tap on
+the average and clocks the comparator at the same instants, with the input on
 bus b rising at the same phase. The reading itself is made by pll_ctrl in
 Icarus through cocotb, which asks the comparator at each reference cycle;
 the answers come from the transistor decisions at the flip and from the
@@ -1091,7 +1098,9 @@ ladder's monotonic transfer elsewhere.
 
 The table gives the readings of the runs of this step (``make monitor``
 and the same bench through ``benches/crossings/crossings.toml``), schematic,
-with no trim.
+with no trim. Only the first row has the legs on the outputs, judged against
+the output spacings; the others are from the previous step, with the legs on
+the taps.
 
 .. list-table::
    :header-rows: 1
@@ -1100,6 +1109,10 @@ with no trim.
      - Worst error, degrees
      - Runs
      - CPU, s
+   * - tt, no mismatch, legs on the outputs
+     - 0.253
+     - 138
+     - 1125
    * - tt, no mismatch
      - 0.222
      - 137
@@ -1124,7 +1137,7 @@ with no trim.
 The ff run was stopped by its 30-minute limit with 28 of the 32 settings
 decided, because it ran beside the crossings on a loaded machine. The
 crossings (section 14) read 0.644 and 0.234 degree with fast process. The
-readings at tt with no mismatch are given below.
+readings at tt with no mismatch, legs on the taps, are given below.
 
 .. list-table::
    :header-rows: 1
