@@ -287,6 +287,54 @@ devices, low resistors and 125 C. At the crossing of fast devices, 125 C and
 the specification's crossings, an earlier 45 ns run read about 2.18 V on the
 gated varactor.
 
+
+The band search switches the bank of the running ring four to six times, so
+the ``band_switch`` bench starts the ring from rest at band 8 with vctrl
+held at vmid and switches its band 15 times, 5.25 ns apart: the search's
+steps 8, 12, 10 and 11, band 0 to 15 and back three times, and the steps 8,
+4, 6, 7 and 8, the last of which changes all four bits. A window of three
+cycles 3 ns after each switch is an order error if any element's lag leaves
+25 to 65 degrees or if rev rises above vdd/2 at any time from the switch on.
+The figures below are from that bench's runs of this step (extracted ring
+element).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Order errors (own row band_switch_order, 0)
+     - Longest rev high after start-up settling, ns
+     - Lowest amplitude after a switch, V
+     - Slowest recovery to 5 %, ns
+     - CPU, s
+   * - tt
+     - 0
+     - 0
+     - 0.679
+     - 2.01
+     - 146
+   * - ss
+     - 0
+     - 0
+     - 0.572
+     - 2.47
+     - 143
+   * - ff
+     - 0
+     - 0
+     - 0.802
+     - 1.86
+     - 161
+
+Every lag reads 44.4 to 45.6 degrees in every window, and rev, which settles
+9.1 / 13.1 / 6.6 ns after the start at tt / ss / ff, stays below 0.07 V
+through every switch. A slow part follows each large switch: element 0's
+switched-off plates reach their new level through 41 kohm over tens of ns,
+swinging to -0.65 V meanwhile, and the frequency moves with them (band 0
+read 2.1517 GHz on its first visit and 2.1363 GHz on its fourth at ss). How
+long this lasts against the search's 200 ns wait was not measured (design
+notes 1.19, pending item band_switch_drift).
+
 5 Ring element layout
 ==============================================================================
 
