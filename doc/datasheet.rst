@@ -287,7 +287,6 @@ devices, low resistors and 125 C. At the crossing of fast devices, 125 C and
 the specification's crossings, an earlier 45 ns run read about 2.18 V on the
 gated varactor.
 
-
 The band search switches the bank of the running ring four to six times, so
 the ``band_switch`` bench starts the ring from rest at band 8 with vctrl
 held at vmid and switches its band 15 times, 5.25 ns apart: the search's
