@@ -398,7 +398,7 @@ calculation. The table below gives the state of each finding.
 The loop as landed after the drawn element was reviewed once more, with a
 whole sign-off run, the pump's charge against phase error and an event model
 fitted to the loop bench's step. The table below gives the state of each
-finding. G2, G3, G5 and G6 are taken up in the next step.
+finding.
 
 .. list-table::
    :header-rows: 1
@@ -425,12 +425,19 @@ finding. G2, G3, G5 and G6 are taken up in the next step.
      - The ring's phase order is guarded at start-up only.
      - medium
      - rev watched in every state after the run check.
-     - Not built yet (next step). Open.
+     - ``band_switch`` at every corner: 15 switches of the running ring's
+       bank, 0 order errors and rev low at tt, ss and ff (own row
+       band_switch_order). The logic's guard: see below. Open in part.
    * - G3
      - The monitor reads the taps, not the outputs.
      - medium
      - Monitor legs on out0..out7.
-     - Not built yet (next step). Open.
+     - Built: the legs and mon_load hang on the outputs; ``phases`` and
+       ``vco`` at every corner and ``loop`` at ff met their rows with them
+       (design notes 12.20); the monitor bench, outside the sign-off, reads
+       0.253 degree at tt against the output spacings. monitor_error and
+       monitor_error_mismatch are not judged by the sign-off (pending).
+       Open in part.
    * - G4
      - The model's landing window is narrower than the band search allows.
      - medium
