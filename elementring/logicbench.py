@@ -5,6 +5,7 @@ import argparse
 import json
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -172,6 +173,13 @@ def run_all(folder):
     return rows
 
 
+def cpu_seconds():
+    """CPU time of this process and its waited-for children."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
 def report(rows, unknown, seconds):
     width = max(len(row["name"]) for row in rows)
     print(f"{'case':<{width}}  result  failed/checks  figures")
@@ -188,7 +196,7 @@ def report(rows, unknown, seconds):
                 print(f"{'':<{width}}    failed: {check['check']} {check['detail']}")
         if row.get("error"):
             print(f"{'':<{width}}    error: {row['error']}")
-    print(f"# {versions()}, run time {seconds:.1f} s")
+    print(f"# {versions()}, run time {seconds:.1f} s, CPU {cpu_seconds():.1f} s")
     print(f"failures = {failures}")
     print(f"unknown_outputs = {unknown}")
     return failures
@@ -252,9 +260,11 @@ def plot_trace(trace, image):
 def cold_start(params, folder, seed=1):
     """Cold start of the logic around the model with these Params.
 
-    Returns the lock time in seconds from reset, the final band and the time
-    of entry into each sequencer state and search step. Raises when the
-    simulation cannot run or the loop does not lock.
+    Returns the lock time in seconds from reset, the final band, the lowest
+    and highest vctrl from closing to lock (pump pulses included), whether
+    the closing timed out, and the time of entry into each sequencer state
+    and search step. Raises when the simulation cannot run or the loop does
+    not lock.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -269,8 +279,13 @@ def cold_start(params, folder, seed=1):
     if entry.get("error") or "lock_time_s" not in entry["figures"]:
         raise LogicBenchError(f"cold start at {params.corner} did not lock: "
                               f"{entry.get('error') or [c['check'] for c in failed]}")
-    return {"lock_time_s": entry["figures"]["lock_time_s"],
-            "band": entry["figures"]["band"],
+    figures = entry["figures"]
+    return {"lock_time_s": figures["lock_time_s"],
+            "band": figures["band"],
+            "closing_vctrl_min_v": figures["closing_vctrl_min_v"],
+            "closing_vctrl_max_v": figures["closing_vctrl_max_v"],
+            "align_cycles": figures.get("align_cycles"),
+            "closed_late": figures.get("closed_late"),
             "states": entry.get("states", {}),
             "failed_checks": [c["check"] for c in failed]}
 

@@ -23,6 +23,10 @@ FILTER_KEYS = ("r1", "c1", "c2", "r3", "c3")
 PUMP_STEP = 20e-12
 # osc_en low this long lets the tanks decay, so the next start is from rest
 REST_TIME = 20e-9
+# vctrl is sampled this often inside a cycle while the pump can act
+TRACK_STEP = 20e-12
+# a count slip falls this many cycles into a band's dwell, inside its count
+SLIP_CYCLE = 40
 # The final counts gate 256 reference cycles (band_search.sv), so a count is
 # the target frequency over 256.
 FINAL_GATE = 256
@@ -291,6 +295,16 @@ class Filter:
         area = modes * first + drive * second
         return self.to_nodes @ end, float(self.to_nodes[2] @ area)
 
+    def vctrl_at(self, x, current, times, hold_rate=0.0, hold_level=0.0):
+        """vctrl at each of the times (an array) after x under a constant source."""
+        source = np.array([current / self.capacitance[0], 0.0, 0.0]) + hold_rate * hold_level
+        rates = self.rates - hold_rate
+        modes = self.to_modes @ x
+        drive = self.to_modes @ source
+        first, _ = _phi(rates[:, None], np.asarray(times, dtype=float)[None, :])
+        end = np.exp(rates[:, None] * times[None, :]) * modes[:, None] + drive[:, None] * first
+        return self.to_nodes[2] @ end
+
 
 # ----------------------------------------------------------------------------
 # plant
@@ -303,22 +317,47 @@ class CycleOut:
     inwin: bool
     vctrl: float
     phase_error: float
+    vctrl_low: float = math.nan
+    vctrl_high: float = math.nan
 
 
 class Plant:
     """pfd, cp, lf, vmid_buf, oscillator, div24, order_det and lock_det, edge by edge.
 
-    Time zero is power-up and a reference rising edge. The bias is ready at
-    t_bias, and the hold switches pull towards vmid only from then on, because
-    vmid_buf runs from the bias. A start from rest reaches full amplitude
-    t_start after osc_en rises (or after the bias, if later), and the divider
-    then begins at phase0 the first time and at a seeded random phase after.
+    Time zero is power-up and a reference rising edge. The bias is ready
+    t_bias (plus bias_delay) after bias_en rises, and bias_en is taken as high
+    from time zero unless a cycle says otherwise. The hold switches pull
+    towards vmid only while the bias is ready, because vmid_buf runs from the
+    bias. A start from rest reaches full amplitude t_start after osc_en rises
+    (or after the bias, if later), and the divider then begins at phase0 the
+    first time and at a seeded random phase after.
+
+    release_delay is the time after a reference edge at which a rising cp_en
+    frees the detector (the logic releases it on the falling reference edge).
+
+    Faults for the logic bench: reverse_at flips the running ring into the
+    reversed mode at that time (reverse() does it at once), and count_slips
+    maps a band to an edge (+1) added to or (-1) dropped from what the
+    divider shows during each open-loop dwell in that band, so that its
+    count reads one off.
     """
 
     def __init__(self, params, *, seed=1, band_offset_hz=0.0, reversed_starts=0,
-                 div_dead=False, pump_dead=False, phase0=0.0):
+                 div_dead=False, pump_dead=False, phase0=0.0, bias_delay=0.0,
+                 reverse_at=None, count_slips=None, release_delay=0.0):
         if not _finite(phase0) or not _finite(band_offset_hz):
             raise ModelError("phase0 and band_offset_hz must be numbers")
+        if not _finite(release_delay) or not 0 <= release_delay < 1 / params.ref_hz:
+            raise ModelError("release_delay must lie within one reference period")
+        if not _finite(bias_delay) or bias_delay < 0:
+            raise ModelError("bias_delay must be a number of seconds, 0 or more")
+        if reverse_at is not None and not _finite(reverse_at):
+            raise ModelError("reverse_at must be a time in seconds")
+        slips = {}
+        for band, edges in (count_slips or {}).items():
+            if int(edges) not in (-1, 1) or int(band) not in params.tuning:
+                raise ModelError(f"count slip {band!r}: {edges!r} needs a tuned band and +1 or -1")
+            slips[int(band)] = int(edges)
         self.params = params
         self.period = 1 / params.ref_hz
         self.curves = {band: Curve(points) for band, points in params.tuning.items()}
@@ -328,6 +367,11 @@ class Plant:
         self.pump_dead = pump_dead
         self.random = np.random.default_rng(seed)
         self.filter = Filter(params)
+        self.bias_delay = float(bias_delay)
+        self.release_delay = float(release_delay)
+        self.reverse_at = None if reverse_at is None else float(reverse_at)
+        self.count_slips = slips
+        self.dwell = 0
         self.compliance = None
         if params.pump_iv:
             volts, up, down = (np.array(column) for column in zip(*params.pump_iv))
@@ -346,7 +390,8 @@ class Plant:
         self.phase = float(phase0) % 1.0
         self.index = 0
         self.band = None
-        self.bias_at = params.t_bias
+        self.bias_on = True
+        self.bias_at = params.t_bias + self.bias_delay
         self.osc_en = False
         self.running_at = math.inf
         self.ringing = False
@@ -366,6 +411,8 @@ class Plant:
         self.shifts = [(0, 0.0)]
         self.recent = []
         self.charge = 0.0
+        self.tracking = False
+        self.low = self.high = math.nan
 
     # ---- present state ----
     @property
@@ -466,16 +513,39 @@ class Plant:
         if not 0 <= self.phase <= 1:
             raise ModelError("phase_error is beyond one divider period")
 
+    # ---- faults ----
+    def reverse(self):
+        """Flip the running ring into the reversed mode, which then sustains."""
+        if self.ringing:
+            self.reversed = True
+
     # ---- one reference cycle ----
-    def cycle(self, band, hold, cp_en, osc_en):
+    def cycle(self, band, hold, cp_en, osc_en, bias_en=True):
         """Advance one reference period with the controls held for the whole of it."""
         if isinstance(band, bool) or not isinstance(band, (int, np.integer)) or band not in self.curves:
             raise ModelError(f"band {band!r} has no tuning curve")
+        open_dwell = band == self.band and hold and not cp_en
+        self.dwell = self.dwell + 1 if open_dwell else 0
         self.band = int(band)
         start = self.time
         stop = (self.index + 1) * self.period
+        if self.reverse_at is not None and start >= self.reverse_at and self.ringing:
+            self.reverse_at = None
+            self.reverse()
 
-        # controls at the reference edge
+        # bias, then the ring's controls at the reference edge
+        if not bias_en and self.bias_on:
+            self.bias_on = False
+            self.bias_at = math.inf
+            if self.osc_en:
+                self.running_at = math.inf
+                self.ringing = False
+                self.off_since = start
+        elif bias_en and not self.bias_on:
+            self.bias_on = True
+            self.bias_at = start + self.params.t_bias + self.bias_delay
+            if self.osc_en and osc_en:
+                self._osc_on(start)
         if osc_en and not self.osc_en:
             self._osc_on(start)
         elif not osc_en and self.osc_en:
@@ -483,6 +553,8 @@ class Plant:
             self.ringing = False
             self.off_since = start
         self.osc_en = bool(osc_en)
+        self.tracking = bool(cp_en)
+        self.low = self.high = self.vctrl
         if not cp_en:
             self.up = self.down = False
             self.reset_end = None
@@ -491,7 +563,7 @@ class Plant:
         # cp_en follows this edge by the logic's clock-to-output delay, so a
         # detector released now misses the reference edge that released it
         pending = [self.reference_edge(edge) for edge in (self.index, self.index + 1)]
-        first = start if cp_en and not self.cp_en else start - 1.0
+        first = start + self.release_delay if cp_en and not self.cp_en else start - 1.0
         pending = [t for t in pending if start <= t < stop and t > first]
         self.cp_en = bool(cp_en)
         edges = []
@@ -539,16 +611,27 @@ class Plant:
             if not self.div_dead:
                 edges.append(float(edge - start))
                 self.recent.append(edge)
-                if cp_en:
+                if cp_en and edge > first:
                     self._detector(edge, "div")
 
         if self.ringing:
             self.rev = self.reversed
         error = self._phase_error()
         self.index += 1
+        slip = self.count_slips.get(self.band) if self.dwell == SLIP_CYCLE else None
+        if slip is not None and edges:
+            edges = self._slip(edges, slip)
         return CycleOut(div_edges=edges, rev=bool(self.rev),
                         inwin=bool(np.isfinite(error) and abs(error) < self.params.window),
-                        vctrl=self.vctrl, phase_error=error)
+                        vctrl=self.vctrl, phase_error=error,
+                        vctrl_low=min(self.low, self.vctrl), vctrl_high=max(self.high, self.vctrl))
+
+    def _slip(self, edges, slip):
+        """The cycle's divider edges with one dropped or one added half a period on."""
+        if slip < 0:
+            return edges[1:]
+        extra = (edges[0] + 0.5 * self.period) % self.period
+        return sorted(edges + [extra])
 
     # ---- ring start ----
     def _osc_on(self, t):
@@ -628,6 +711,7 @@ class Plant:
         dt = horizon - t
         x_end, area = self._propagate(current, holding, dt)
         if not self.ringing:
+            self._track(current, holding, dt)
             self.x = self._clip(x_end)
             return None
 
@@ -643,6 +727,7 @@ class Plant:
 
         if phase_at(area, dt) < 1.0:
             self.phase = phase_at(area, dt)
+            self._track(current, holding, dt)
             self.x = self._clip(x_end)
             return None
 
@@ -669,10 +754,25 @@ class Plant:
         if t + tau >= horizon:
             # an edge that rounds onto the horizon belongs to the next interval
             self.phase = 1.0
+            self._track(current, holding, dt)
             self.x = self._clip(x_end)
             return None
+        self._track(current, holding, tau)
         self.x = self._clip(self._propagate(current, holding, tau)[0])
         return t + tau
+
+    def _track(self, current, holding, span):
+        """Lowest and highest vctrl inside a step, pump pulses included."""
+        if not self.tracking or span <= 0:
+            return
+        times = np.linspace(0.0, span, max(2, math.ceil(span / TRACK_STEP)) + 1)[1:]
+        if holding:
+            v = self.filter.vctrl_at(self.x, current, times, 1 / self.params.hold_tau, self.params.vmid)
+        else:
+            v = self.filter.vctrl_at(self.x, current, times)
+        v = np.clip(v, 0.0, self.params.supply)
+        self.low = min(self.low, float(v.min()))
+        self.high = max(self.high, float(v.max()))
 
     def _clip(self, x):
         return np.clip(x, 0.0, self.params.supply)

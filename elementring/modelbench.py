@@ -539,6 +539,9 @@ def cold_start(params, folder):
         raise BenchError(f"the cold start gave no lock time ({sorted(result)})")
     if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
         raise BenchError(f"the cold start gave lock time {value!r}")
+    low, high = result.get("closing_vctrl_min_v"), result.get("closing_vctrl_max_v")
+    if not all(isinstance(x, (int, float)) and math.isfinite(x) for x in (low, high)) or low > high:
+        raise BenchError(f"the cold start gave no vctrl range from closing to lock ({low!r}, {high!r})")
     return float(value), result
 
 
@@ -648,6 +651,11 @@ def plot_cold_start(folder, corner, path):
     top.step(time_us, band, where="post", lw=0.8)
     top.set_ylabel("band")
     middle.plot(time_us, vctrl, lw=0.8)
+    if rows[0].get("vctrl_low") not in ("", None):
+        low = np.array([float(row["vctrl_low"]) for row in rows])
+        high = np.array([float(row["vctrl_high"]) for row in rows])
+        middle.fill_between(time_us, low, high, color="C0", alpha=0.3, lw=0, label="within the cycle")
+        middle.legend(loc="upper left", fontsize=7)
     middle.set_ylabel("vctrl (V)")
     bottom.plot(time_us, np.clip(error, -5000, 5000), lw=0.6)
     bottom.set_ylabel("div - ref (ps)")
@@ -770,6 +778,10 @@ def main(argv=None):
         if result.get("failed_checks"):
             failures.append(f"cold start checks failed: {result['failed_checks']}")
         print(f"lock_time_us = {lock_time:.3f}")
+        late = "after the timeout" if result.get("closed_late") else "at alignment"
+        print(f"# cold start: closed {late}, {result.get('align_cycles')} cycles after the walk band settled")
+        print(f"closing_vctrl_min_v = {result['closing_vctrl_min_v']:.4f}")
+        print(f"closing_vctrl_max_v = {result['closing_vctrl_max_v']:.4f}")
         draw("cold start plot", lambda: plot_cold_start(folder / "cold_start", setting["name"],
                                                         folder / "cold_start.png"))
 

@@ -8,6 +8,7 @@ from pathlib import Path
 
 import cocotb
 from cocotb.clock import Clock
+from cocotb.handle import Force
 from cocotb.triggers import ReadOnly, RisingEdge, Timer
 from cocotb.types import Logic
 
@@ -172,6 +173,8 @@ async def reading(dut):
         loop = ComparatorLoop(dut, load_brackets(job))
         loop.start()
         await h.reset()
+        # No loop runs here, and a reading starts only in lock, so lock is forced.
+        dut.u_lock.lock.value = Force(1)
         await h.cycles(5)
         loop.check()
         raw = await take_reading(h, loop)

@@ -26,7 +26,7 @@ set_timing_derate -late  1.05
 set register_inputs  [get_ports {reg_addr[*] reg_wdata[*] reg_we rst_n}]
 set register_outputs [get_ports {reg_rdata[*]}]
 set analog_inputs    [get_ports {rev inwin mon_q}]
-set analog_outputs   [get_ports {band[*] hold cp_en osc_en mon_sel[*] mon_far mon_swap mon_dac[*] mon_en}]
+set analog_outputs   [get_ports {band[*] bias_en hold cp_en osc_en mon_sel[*] mon_far mon_swap mon_dac[*] mon_en}]
 
 # ---- drive and load ----
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]

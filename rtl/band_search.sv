@@ -10,6 +10,7 @@ module band_search #(
     input  logic              ref_clk,
     input  logic              rst_n,
     input  logic              start,
+    input  logic              abort,
     input  logic              force_enable,
     input  logic [3:0]        force_code,
 
@@ -202,6 +203,14 @@ module band_search #(
 
                 default: state <= IDLE;
             endcase
+
+            // the sequencer drops the search when the ring must restart
+            if (abort) begin
+                state       <= IDLE;
+                count_start <= 1'b0;
+                done        <= 1'b0;
+                fail        <= 1'b0;
+            end
         end
     end
 

@@ -17,17 +17,17 @@ module lock_detect #(
     input  logic       count_fail,
     input  logic [9:0] count_value,
 
+    output logic       inwin_sync,
     output logic       lock,
-    output logic       loss_of_lock
+    output logic       loss_of_lock,
+    output logic       lost
 );
 
-    logic       inwin_sync;
     logic [6:0] high_run;
     logic [2:0] low_run;
     logic       pending;
     logic       window_locked;
     logic       drifted;
-    logic       lost;
 
     sync2 u_inwin (
         .clk   (ref_clk),

@@ -8,6 +8,7 @@ module mon_sar #(
     input  logic          ref_clk,
     input  logic          rst_n,
     input  logic          start,
+    input  logic          abort,
     input  logic          mon_q,
 
     output logic [2:0]    mon_sel,
@@ -139,6 +140,17 @@ module mon_sar #(
 
                 default: state <= IDLE;
             endcase
+
+            // reading dropped on loss of lock or a reversal
+            if (abort) begin
+                state      <= IDLE;
+                reads_done <= 1'b0;
+                mon_en     <= 1'b0;
+                mon_sel    <= '0;
+                mon_far    <= 1'b0;
+                mon_swap   <= 1'b0;
+                mon_dac    <= '0;
+            end
         end
     end
 

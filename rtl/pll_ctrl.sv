@@ -10,6 +10,7 @@ module pll_ctrl (
     input  logic        mon_q,
 
     output logic [3:0]  band,
+    output logic        bias_en,
     output logic        hold,
     output logic        cp_en,
     output logic        osc_en,
@@ -42,7 +43,11 @@ module pll_ctrl (
 
     logic [3:0] state;
     logic       searching;
+    logic       walking;
     logic       closed;
+    logic       inwin_sync;
+    logic       lost;
+    logic       recalibrate;
 
     // one client at a time, chosen by the sequencer state
     assign count_start = sequencer_count_start | search_count_start | lock_count_start;
@@ -64,6 +69,7 @@ module pll_ctrl (
     // start-up, search and closing
     // ------------------------------------------------------------------------
     logic        search_start;
+    logic        search_abort;
     logic        search_done;
     logic        search_fail;
     logic        cal_fail;
@@ -74,33 +80,46 @@ module pll_ctrl (
     logic [3:0]  searched_band;
     logic [2:0]  search_phase;
     logic [7:0]  final_error;
+    logic        rev_seen;
+    logic        closed_late;
+    logic        pump_enable;
 
     sequencer u_sequencer (
         .ref_clk      (ref_clk),
         .rst_n        (rst_n),
         .rev          (rev),
+        .inwin_sync   (inwin_sync),
+        .lost         (lost),
+        .recalibrate  (recalibrate),
         .count_start  (sequencer_count_start),
+        .count_busy   (count_busy),
         .count_done   (count_done),
         .count_fail   (count_fail),
         .count_value  (count_value),
         .search_start (search_start),
+        .search_abort (search_abort),
         .search_done  (search_done),
         .search_fail  (search_fail),
         .state        (state),
+        .bias_en      (bias_en),
         .hold         (hold),
-        .cp_en        (cp_en),
+        .cp_en        (pump_enable),
         .osc_en       (osc_en),
         .searching    (searching),
+        .walking      (walking),
         .closed       (closed),
         .cal_fail     (cal_fail),
         .rev_fail     (rev_fail),
-        .restarts     (restarts)
+        .restarts     (restarts),
+        .rev_seen     (rev_seen),
+        .closed_late  (closed_late)
     );
 
     band_search u_search (
         .ref_clk      (ref_clk),
         .rst_n        (rst_n),
         .start        (search_start),
+        .abort        (search_abort),
         .force_enable (force_enable),
         .force_code   (force_code),
         .count_start  (search_count_start),
@@ -115,8 +134,28 @@ module pll_ctrl (
         .final_error  (final_error)
     );
 
+    // The pfd is released halfway between reference edges, so that its first
+    // pulse is the phase error at closing, whatever its sign. Released on the
+    // reference edge, a divider edge just after it would start a down pulse
+    // of nearly a whole period.
+    always_ff @(negedge ref_clk or negedge rst_n) begin
+        if (!rst_n)
+            cp_en <= 1'b0;
+        else
+            cp_en <= pump_enable;
+    end
+
+    // Before closing, div slips against the reference on the neighbour band
+    // on the side that the final count points to, so alignment comes within
+    // a band step's slip, and the searched band returns as the loop closes.
+    logic [3:0] walk_band;
+    logic       walk_up;
+
+    assign walk_up   = (searched_band == 4'd0) || (!final_error[7] && searched_band != 4'd15);
+    assign walk_band = walk_up ? searched_band + 4'd1 : searched_band - 4'd1;
+
     // forced code takes effect at once, in any state
-    assign band = force_enable ? force_code : searched_band;
+    assign band = force_enable ? force_code : walking ? walk_band : searched_band;
 
     // ------------------------------------------------------------------------
     // lock detection
@@ -135,14 +174,23 @@ module pll_ctrl (
         .count_done   (count_done),
         .count_fail   (count_fail),
         .count_value  (count_value),
+        .inwin_sync   (inwin_sync),
         .lock         (lock),
-        .loss_of_lock (loss_of_lock)
+        .loss_of_lock (loss_of_lock),
+        .lost         (lost)
     );
 
     // ------------------------------------------------------------------------
     // spacing monitor
     // ------------------------------------------------------------------------
     logic          monitor_start;
+    logic          monitor_allowed;
+    logic          monitor_idle;
+    logic          monitor_accept;
+    logic          monitor_refuse;
+    logic          monitor_abort;
+    logic          monitor_refused;
+    logic          arithmetic_fail;
     logic          reads_busy;
     logic          reads_done;
     logic [71:0]   near_sums;
@@ -154,10 +202,19 @@ module pll_ctrl (
     logic          monitor_done;
     logic [127:0]  deviations;
 
+    // a reading needs lock and the wanted mode from its start to its end
+    assign monitor_allowed = lock && !rev_seen;
+    assign monitor_idle    = !reads_busy && !arithmetic_busy;
+    assign monitor_accept  = monitor_start && monitor_idle && monitor_allowed;
+    assign monitor_refuse  = monitor_start && monitor_idle && !monitor_allowed;
+    assign monitor_abort   = !monitor_idle && !monitor_allowed;
+    assign monitor_fail    = arithmetic_fail || monitor_refused;
+
     mon_sar u_sar (
         .ref_clk    (ref_clk),
         .rst_n      (rst_n),
-        .start      (monitor_start && !arithmetic_busy),
+        .start      (monitor_accept),
+        .abort      (monitor_abort),
         .mon_q      (mon_q),
         .mon_sel    (mon_sel),
         .mon_far    (mon_far),
@@ -180,17 +237,25 @@ module pll_ctrl (
         .far_total  (far_total),
         .busy       (arithmetic_busy),
         .done       (arithmetic_done),
-        .fail       (monitor_fail),
+        .fail       (arithmetic_fail),
         .deviations (deviations)
     );
 
+    // A refused or dropped reading ends at once with monitor_fail. One that
+    // loses lock in its arithmetic runs to the end, flagged as failed.
     always_ff @(posedge ref_clk or negedge rst_n) begin
-        if (!rst_n)
-            monitor_done <= 1'b0;
-        else if (monitor_start && !reads_busy && !arithmetic_busy)
-            monitor_done <= 1'b0;
-        else if (arithmetic_done)
+        if (!rst_n) begin
+            monitor_done    <= 1'b0;
+            monitor_refused <= 1'b0;
+        end else if (monitor_accept) begin
+            monitor_done    <= 1'b0;
+            monitor_refused <= 1'b0;
+        end else if (monitor_refuse || monitor_abort) begin
+            monitor_done    <= monitor_refuse || reads_busy || monitor_done;
+            monitor_refused <= 1'b1;
+        end else if (arithmetic_done) begin
             monitor_done <= 1'b1;
+        end
     end
 
     // ------------------------------------------------------------------------
@@ -207,6 +272,8 @@ module pll_ctrl (
         .loss_of_lock  (loss_of_lock),
         .cal_fail      (cal_fail),
         .rev_fail      (rev_fail),
+        .rev           (rev_seen),
+        .closed_late   (closed_late),
         .monitor_busy  (reads_busy || arithmetic_busy),
         .monitor_done  (monitor_done),
         .monitor_fail  (monitor_fail),
@@ -223,7 +290,8 @@ module pll_ctrl (
         .force_enable  (force_enable),
         .force_code    (force_code),
         .monitor_start (monitor_start),
-        .clear_loss    (clear_loss)
+        .clear_loss    (clear_loss),
+        .recalibrate   (recalibrate)
     );
 
 endmodule

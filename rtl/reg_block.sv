@@ -13,6 +13,8 @@ module reg_block (
     input  logic        loss_of_lock,
     input  logic        cal_fail,
     input  logic        rev_fail,
+    input  logic        rev,
+    input  logic        closed_late,
     input  logic        monitor_busy,
     input  logic        monitor_done,
     input  logic        monitor_fail,
@@ -30,7 +32,8 @@ module reg_block (
     output logic        force_enable,
     output logic [3:0]  force_code,
     output logic        monitor_start,
-    output logic        clear_loss
+    output logic        clear_loss,
+    output logic        recalibrate
 );
 
     localparam logic [4:0] STATUS   = 5'h00;
@@ -40,6 +43,7 @@ module reg_block (
     localparam logic [4:0] MON_NEAR = 5'h04;
     localparam logic [4:0] MON_FAR  = 5'h05;
     localparam logic [4:0] COUNT    = 5'h06;
+    localparam logic [4:0] CONTROL  = 5'h07;
     localparam logic [4:0] MON_DEV  = 5'h08;
 
     // writes
@@ -49,6 +53,7 @@ module reg_block (
             force_code    <= '0;
             monitor_start <= 1'b0;
             clear_loss    <= 1'b0;
+            recalibrate   <= 1'b0;
         end else begin
             monitor_start <= 1'b0;
             clear_loss    <= 1'b0;
@@ -63,6 +68,7 @@ module reg_block (
                         monitor_start <= reg_wdata[0];
                         clear_loss    <= reg_wdata[1];
                     end
+                    CONTROL: recalibrate <= reg_wdata[0];
                     default: ;
                 endcase
             end
@@ -78,13 +84,14 @@ module reg_block (
                 reg_rdata <= deviations[reg_addr[2:0]*16 +: 16];
             else begin
                 case (reg_addr)
-                    STATUS:   reg_rdata <= {state, 2'b0, restarts, 1'b0, monitor_fail, monitor_done,
+                    STATUS:   reg_rdata <= {state, 1'b0, closed_late, restarts, rev, monitor_fail, monitor_done,
                                             monitor_busy, rev_fail, cal_fail, loss_of_lock, lock};
                     BAND:     reg_rdata <= {final_error, searched_band, band};
                     FORCE:    reg_rdata <= {8'b0, force_code, 3'b0, force_enable};
                     MON_NEAR: reg_rdata <= {4'b0, near_total};
                     MON_FAR:  reg_rdata <= {4'b0, far_total};
                     COUNT:    reg_rdata <= {1'b0, search_phase, 2'b0, count};
+                    CONTROL:  reg_rdata <= {15'b0, recalibrate};
                     default:  reg_rdata <= '0;
                 endcase
             end

@@ -168,6 +168,39 @@ def test_hold_waits_for_the_bias():
     assert out.vctrl == 0.0
 
 
+def test_bias_counts_from_bias_en_and_its_delay():
+    p = params(t_bias=0.0, hold_tau=0.1e-6)
+    # bias_en low for 20 cycles, then a bias 0.1 us late: the hold starts at 0.3 us
+    plant = Plant(p, bias_delay=0.1e-6)
+    trace = [plant.cycle(7, True, False, False, bias_en=k >= 20).vctrl for k in range(50)]
+    assert trace[29] == 0.0
+    assert trace[39] == pytest.approx(p.vmid * (1 - math.exp(-1)), rel=0.01)
+    on_time = Plant(p)
+    trace = [on_time.cycle(7, True, False, False, bias_en=k >= 20).vctrl for k in range(50)]
+    assert trace[29] == pytest.approx(p.vmid * (1 - math.exp(-1)), rel=0.01)
+
+
+def test_bias_off_stops_the_ring():
+    plant = Plant(params(t_bias=0.0, t_start=0.0))
+    for _ in range(5):
+        out = plant.cycle(7, True, False, True)
+    assert out.div_edges
+    out = plant.cycle(7, True, False, True, bias_en=False)
+    out = plant.cycle(7, True, False, True, bias_en=False)
+    assert not out.div_edges
+
+
+def test_plant_option_refused():
+    with pytest.raises(ModelError):
+        Plant(params(), bias_delay=-1e-9)
+    with pytest.raises(ModelError):
+        Plant(params(), release_delay=PERIOD)
+    with pytest.raises(ModelError):
+        Plant(params(), count_slips={7: 2})
+    with pytest.raises(ModelError):
+        Plant(params(), reverse_at=float("nan"))
+
+
 # ----------------------------------------------------------------------------
 # detector and pump
 # ----------------------------------------------------------------------------
@@ -207,6 +240,51 @@ def test_released_detector_misses_the_releasing_edge():
     plant.cycle(5, False, False, True)
     plant.cycle(5, False, True, True)
     assert plant.charge == pytest.approx(-1.5e-3 * 3e-9, rel=1e-4)
+
+
+def test_detector_released_halfway_sees_the_error():
+    # Released on the reference edge, a divider 3 ns late gives 7 ns of down
+    # in every cycle. Released halfway, the first pulse is the 3 ns of up.
+    for delay, charges in ((0.0, (-1.5e-3 * 7e-9, -1.5e-3 * 7e-9)), (0.5 * PERIOD, (0.0, 1.0e-3 * 3e-9))):
+        p = flat((1.0e-3, 1.5e-3, 0.0))
+        plant = Plant(p, release_delay=delay)
+        volts = model.Curve(p.tuning[5]).inverse(24 * REF)
+        plant.set_state(volts, volts, volts, 3e-9, band=5)
+        plant.cycle(5, False, False, True)
+        seen = []
+        for _ in range(2):
+            plant.charge = 0.0
+            plant.cycle(5, False, True, True)
+            seen.append(plant.charge)
+        assert seen == pytest.approx(charges, rel=1e-3, abs=1e-16), delay
+
+
+def test_vctrl_at_matches_the_exact_step():
+    p = params()
+    network = model.Filter(p)
+    x = np.array([1.2, 0.8, 0.9])
+    times = np.array([0.1e-9, 1e-9, 3e-9, 9e-9])
+    for current, rate in ((1.6e-3, 0.0), (-1.0e-3, 1 / p.hold_tau)):
+        at = network.vctrl_at(x, current, times, rate, p.vmid)
+        expected = [network.step(x, current, t, rate, p.vmid)[0][2] for t in times]
+        assert at == pytest.approx(expected, rel=1e-9)
+
+
+def test_vctrl_extremes_inside_the_cycle():
+    # a 0.3 ns up pulse after each reference edge lifts vctrl through a peak
+    # between the edges, which the values at the edges miss
+    p = flat((1.0e-3, 1.0e-3, 0.0))
+    plant = locked(p, 5, error=0.3e-9)
+    edges, highs = [plant.vctrl], []
+    for _ in range(3):
+        out = plant.cycle(5, False, True, True)
+        edges.append(out.vctrl)
+        highs.append(out.vctrl_high)
+        assert out.vctrl_low <= min(edges[-2:]) + 1e-12 and out.vctrl_high >= max(edges[-2:]) - 1e-12
+    assert max(highs) > max(edges) + 0.03
+    # with the pump off only the edges count
+    out = plant.cycle(5, False, False, True)
+    assert (out.vctrl_low, out.vctrl_high) == (min(edges[-1], out.vctrl), max(edges[-1], out.vctrl))
 
 
 def test_no_charge_when_pump_is_off_or_dead():
@@ -337,6 +415,33 @@ def test_ring_starts_after_bias_and_start_time():
             first = k * PERIOD + out.div_edges[0]
     # osc_en at 20 ns waits for the bias at 50 ns, then 25 ns to full amplitude
     assert 75e-9 <= first < 75e-9 + 24 / 2.2e9 * 1.01
+
+
+def test_reversal_at_a_time_and_on_demand():
+    p = params(t_bias=0.0, t_start=0.0, reversed_ratio=0.913)
+    plant = Plant(p, reverse_at=30 * PERIOD)
+    outs = [plant.cycle(7, True, False, True) for _ in range(40)]
+    assert not any(out.rev for out in outs[:30]) and all(out.rev for out in outs[30:])
+    assert plant.frequency(7) == pytest.approx(0.913 * model.Curve(p.tuning[7])(plant.vctrl))
+    plant = Plant(p)
+    plant.cycle(7, True, False, True)
+    plant.reverse()
+    assert plant.cycle(7, True, False, True).rev
+
+
+def test_count_slip_moves_one_count_each_way():
+    tuning = {band: [(0.0, 2.4e9), (1.8, 2.4e9 + 1e-3)] for band in range(16)}
+    p = params(tuning=tuning, t_bias=0.0, t_start=0.0, vctrl_tuned=None)
+    counts = {}
+    for slip in (-1, 0, 1):
+        plant = Plant(p, count_slips={5: slip} if slip else None)
+        edges = [len(plant.cycle(5, True, False, True).div_edges) for _ in range(100)]
+        counts[slip] = sum(edges[model.SLIP_CYCLE - 5:model.SLIP_CYCLE + 50])
+        assert all(0 <= e < PERIOD for out in [plant.cycle(5, True, False, True)] for e in out.div_edges)
+    assert counts[-1] == counts[0] - 1 and counts[1] == counts[0] + 1
+    # another band and the closed loop are left alone
+    plant = Plant(p, count_slips={6: 1})
+    assert sum(len(plant.cycle(5, True, False, True).div_edges) for _ in range(100)) == 100
 
 
 def test_reversed_start_then_restart_from_rest():
@@ -588,7 +693,10 @@ class StandIn:
         if self.fail == "cold_start":
             raise RuntimeError("cocotb stopped")
         Params.from_json(params.to_json())
-        return {"lock_time_us": self.lock_time * 1e6}
+        if self.fail == "range":
+            return {"lock_time_us": self.lock_time * 1e6}
+        return {"lock_time_us": self.lock_time * 1e6, "closing_vctrl_min_v": 0.62,
+                "closing_vctrl_max_v": 1.04, "align_cycles": 24, "closed_late": 0}
 
     # noise
     def estimate(self, setting, band, vctrl, loop):
@@ -628,6 +736,8 @@ def test_bench_prints_both_window_ends(tmp_path, monkeypatch, capsys):
     assert code == 0, out
     assert len(figures["bandwidth_mhz"]) == 2 and len(figures["phase_margin_deg"]) == 2
     assert figures["lock_time_us"] == [12.5]
+    assert figures["closing_vctrl_min_v"] == [0.62]
+    assert figures["closing_vctrl_max_v"] == [1.04]
     assert figures["jitter_rms_ps"] == [0.8]
     assert "cpu_s" in figures
 
@@ -647,6 +757,24 @@ def test_bench_fails_without_cold_start(tmp_path, monkeypatch, capsys):
     assert code != 0
     assert "lock_time_us" not in figures
     assert "cold start" in out
+
+
+def test_bench_fails_without_closing_range(tmp_path, monkeypatch, capsys):
+    code, out, figures = run_bench(tmp_path, monkeypatch, capsys, StandIn(fail="range"))
+    assert code != 0
+    assert "closing_vctrl_min_v" not in figures
+    assert "vctrl range" in out
+
+
+def test_closing_rows_hold_the_oscillator_range():
+    import tomllib
+    from elementring import vco
+    config = tomllib.loads((Path(__file__).parent.parent / "signoff" / "pll.toml").read_text())
+    rows = {row["name"]: row for row in config["spec"]}
+    low, high = rows["closing_vctrl_min"], rows["closing_vctrl_max"]
+    assert low["figure"] == "model.closing_vctrl_min_v" and "max" not in low
+    assert high["figure"] == "model.closing_vctrl_max_v" and "min" not in high
+    assert (low["min"], high["max"]) == vco.VCTRL_ENDS
 
 
 def test_pump_range_in_both_directions():

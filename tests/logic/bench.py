@@ -11,17 +11,23 @@ import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import ClockCycles, FallingEdge, ReadOnly, RisingEdge, Timer
 
-from elementring.model import Params, Plant
+from elementring import vco
+from elementring.model import Params, Plant, landing_window
 
 REF_PERIOD_PS = 10_000
 EDGE_GUARD_PS = 1
+# pll_ctrl releases the pump on the falling reference edge
+RELEASE_PS = REF_PERIOD_PS // 2
 FLAG_DELAY_PS = 1_000
 COUNT_TOLERANCE = 1
 FINAL_WINDOW = 3
 LOCK_LIMIT = 20e-6
 
 STATES = {0: "bias", 1: "start", 2: "run_check", 3: "restart", 4: "settle", 5: "search",
-          6: "close_wait", 7: "closed", 8: "cal_fail", 9: "rev_fail"}
+          6: "close_wait", 7: "closed", 8: "cal_fail", 9: "rev_fail", 10: "align"}
+# sequencer.sv parameters
+ALIGN_LIMIT = 150
+HOLD_SETTLE = 48
 SEARCH_STEPS = {0: "bit3", 1: "bit2", 2: "bit1", 3: "bit0", 4: "chosen", 5: "neighbour",
                 6: "decide", 7: "idle"}
 
@@ -33,6 +39,7 @@ COMMAND = 0x03
 MON_NEAR = 0x04
 MON_FAR = 0x05
 COUNT = 0x06
+CONTROL = 0x07
 MON_DEV = 0x08
 
 LOCK_BIT = 1 << 0
@@ -42,6 +49,8 @@ REV_FAIL_BIT = 1 << 3
 MON_BUSY_BIT = 1 << 4
 MON_DONE_BIT = 1 << 5
 MON_FAIL_BIT = 1 << 6
+REV_BIT = 1 << 7
+LATE_BIT = 1 << 10
 
 
 class BenchError(RuntimeError):
@@ -147,8 +156,11 @@ class Harness:
             record = {
                 "cycle": self.cycle,
                 "band": self._read(dut.band),
+                "bias_en": self._read(dut.bias_en),
                 "hold": self._read(dut.hold),
-                "cp_en": self._read(dut.cp_en),
+                # the value that the pin takes at the next falling edge
+                "cp_en": self._read(dut.u_sequencer.cp_en),
+                "cp_en_pin": self._read(dut.cp_en),
                 "osc_en": self._read(dut.osc_en),
                 "mon": (self._read(dut.mon_sel), self._read(dut.mon_far),
                         self._read(dut.mon_swap), self._read(dut.mon_dac)),
@@ -162,16 +174,19 @@ class Harness:
 
             out = None
             if self.plant is not None and self.release is not None:
-                controls = (record["band"], record["hold"], record["cp_en"], record["osc_en"])
+                controls = (record["band"], record["hold"], record["cp_en"], record["osc_en"],
+                            record["bias_en"])
                 if None in controls:
                     raise BenchError(f"unknown control at cycle {self.cycle}: {controls}")
                 out = self.plant.cycle(int(controls[0]), bool(controls[1]), bool(controls[2]),
-                                       bool(controls[3]))
+                                       bool(controls[3]), bias_en=bool(controls[4]))
                 record["inwin"] = out.inwin
                 record["rev"] = out.rev
                 record["div_edges"] = len(out.div_edges)
                 record["phase_error"] = out.phase_error
                 record["vctrl"] = out.vctrl
+                record["vctrl_low"] = out.vctrl_low
+                record["vctrl_high"] = out.vctrl_high
                 record["settled"] = float(max(abs(x - self.plant.params.vmid) for x in self.plant.x))
 
             decision = None
@@ -314,10 +329,18 @@ def load_params(case, folder):
     return Params.from_json(json.dumps(data["params"] if "params" in data else data))
 
 
+def across(plant, band):
+    """The band's neighbour on the other side of the target."""
+    above = band_frequencies(plant)[band] > target(plant.params)
+    return band - 1 if above else band + 1
+
+
 def make_plant(case, params):
     options = dict(case.get("plant", {}))
     steps = options.pop("band_offset_steps", None)
     land = options.pop("land_offset_hz", None)
+    decision = options.pop("landing_decision", None)
+    options.setdefault("release_delay", RELEASE_PS * 1e-12)
     plant = Plant(params, **options)
     if steps is not None:
         base = nearest_band(plant)
@@ -326,6 +349,21 @@ def make_plant(case, params):
         # shift every band so the nearest one sits this far from the target
         base = nearest_band(plant)
         plant.band_offset_hz = target(params) + land - band_frequencies(plant)[base] + plant.band_offset_hz
+    if decision is not None:
+        # The target sits just nearer to one band than to its neighbour, and
+        # both final counts slip one count the same way: the nearer band reads
+        # one count farther, the neighbour one count nearer.
+        base = nearest_band(plant)
+        other = across(plant, base)
+        frequencies = band_frequencies(plant)
+        spread = abs(frequencies[other] - frequencies[base])
+        margin = decision["margin_counts"] * target(params) / 256
+        below = frequencies[base] < target(params)
+        distance = spread / 2 - margin
+        wanted = target(params) - distance if below else target(params) + distance
+        plant.band_offset_hz += wanted - frequencies[base]
+        slip = -1 if below else 1
+        plant.count_slips = {base: slip, other: slip}
     return plant
 
 
@@ -334,6 +372,9 @@ def make_plant(case, params):
 # ============================================================================
 def check_outputs_known(h):
     h.check("no unknown output in any cycle", h.unknown == 0, f"{h.unknown} unknown reads")
+    records = h.since_release() if h.release is not None else []
+    late = sum(1 for before, after in zip(records, records[1:]) if after["cp_en_pin"] != before["cp_en"])
+    h.check("cp_en pin follows the sequencer at the falling edge", late == 0, f"{late} cycles differ")
 
 
 def check_reset_outputs(h):
@@ -344,13 +385,22 @@ def check_reset_outputs(h):
 
 
 def check_bias_wait(h):
+    bias = h.first(lambda r: r["bias_en"] == 1)
+    h.check("bias_en high from the first cycle after reset", bias is not None and bias["cycle"] == h.release,
+            None if bias is None else bias["cycle"] - h.release)
     rise = h.first(lambda r: r["osc_en"] == 1)
-    if rise is None:
-        h.check("osc_en raised after the bias wait", False, "osc_en never rose")
+    if rise is None or bias is None:
+        h.check("osc_en raised after the bias wait", False, "osc_en or bias_en never rose")
         return
-    t = h.seconds(rise["cycle"])
+    t = h.seconds(rise["cycle"]) - h.seconds(bias["cycle"])
     h.check("osc_en raised after the bias wait", t >= h.plant.params.t_bias,
-            f"{t * 1e6:.2f} us, bias {h.plant.params.t_bias * 1e6:.2f} us")
+            f"{t * 1e6:.2f} us after bias_en, bias {h.plant.params.t_bias * 1e6:.2f} us")
+
+
+def closing_excursion(h, closing, lock):
+    """Lowest and highest vctrl from closing to lock, inside the cycles too."""
+    span = [r for r in h.log if closing["cycle"] <= r["cycle"] <= lock["cycle"]]
+    return (min(r["vctrl_low"] for r in span), max(r["vctrl_high"] for r in span))
 
 
 def check_first_count(h):
@@ -440,6 +490,9 @@ async def finish_lock(h, lock_limit=LOCK_LIMIT, hold_cycles=600):
         return None
     t_lock = h.seconds(lock["cycle"])
     h.figures["lock_time_s"] = t_lock
+    low, high = closing_excursion(h, closing, lock)
+    h.figures["closing_vctrl_min_v"] = low
+    h.figures["closing_vctrl_max_v"] = high
     h.check("lock within the cold-start limit", t_lock <= lock_limit, f"{t_lock * 1e6:.2f} us")
     check_lock_window(h, lock)
     check_nearest_band(h, closing["band"])
@@ -460,6 +513,9 @@ async def finish_lock(h, lock_limit=LOCK_LIMIT, hold_cycles=600):
     await check_status(h, True, False, False, 7)
     status = await h.read(STATUS)
     h.check("no loss of lock", not status & LOSS_BIT)
+    align = h.first(lambda r: r["state"] == 10)
+    h.figures["align_cycles"] = None if align is None else closing["cycle"] - align["cycle"]
+    h.figures["closed_late"] = int(bool(status & LATE_BIT))
     return lock
 
 
@@ -771,6 +827,9 @@ async def run_monitor(h, spacings, offset, skew, limit=2500):
 
 async def case_monitor(h, case):
     await h.reset()
+    if case.get("lock_first") == "forced":
+        # the nearest band forced, so lock comes without a search
+        await h.write(FORCE, 1 | (nearest_band(h.plant) << 4))
     if case.get("lock_first"):
         await h.wait_for(lambda r: r["lock"] == 1 or r["state"] in (8, 9), 3000)
         h.check("lock declared before the reading", lock_record(h) is not None)
@@ -784,6 +843,281 @@ async def case_monitor(h, case):
         h.check("lock held through the readings", bool(after) and all(r["lock"] == 1 for r in after))
 
 
+# ---- order guard ----
+async def reverse_ring(h, point):
+    """Wait for the point of the sequence, reverse the ring, and return the cycle."""
+    if point["at"] == "search":
+        step = int(point.get("step", 2))
+        reached = await h.wait_for(lambda r: r["step"] == step and r["state"] == 5, 4000)
+        h.check(f"search reached step {step} before the reversal", reached is not None)
+        await h.cycles(int(point.get("after", 30)))
+    else:
+        reached = await h.wait_for(lambda r: r["lock"] == 1 or r["state"] in (8, 9), 4000)
+        h.check("lock declared before the reversal", reached is not None and h.log[-1]["lock"] == 1)
+        await h.cycles(int(point.get("after", 100)))
+    h.plant.reverse()
+    return h.cycle
+
+
+def check_opened(h, cycle, label):
+    """The loop opens and the ring stops within a few cycles of a reversal."""
+    after = [r for r in h.log if r["cycle"] > cycle]
+    opened = next((r for r in after if r["hold"] == 1 and r["cp_en"] == 0), None)
+    stopped = next((r for r in after if r["osc_en"] == 0 or r["state"] == 9), None)
+    delay = None if opened is None else opened["cycle"] - cycle
+    h.check(f"loop open within 10 cycles of the reversal {label}", delay is not None and delay <= 10, delay)
+    h.check(f"ring stopped or rev_fail within 10 cycles of the reversal {label}",
+            stopped is not None and stopped["cycle"] - cycle <= 10,
+            None if stopped is None else stopped["cycle"] - cycle)
+    h.figures.setdefault("open_cycles", []).append(delay)
+
+
+async def case_reversal(h, case):
+    await h.reset()
+    expect = case.get("expect", "lock")
+    for index, point in enumerate(case["reversals"]):
+        cycle = await reverse_ring(h, point)
+        await h.cycles(12)
+        check_opened(h, cycle, f"{index + 1} ({point['at']})")
+        if point["at"] == "lock":
+            status = await h.read(STATUS)
+            h.figures["loss_of_lock_flag"] = int(bool(status & LOSS_BIT))
+
+    if expect == "lock":
+        # the last restart must search again and lock in the nearest band
+        begin = h.cycle
+        waited = await h.wait_for(lambda r: r["lock"] == 1 or r["state"] in (8, 9), 4000)
+        h.check("lock after the restart", waited is not None and h.log[-1]["lock"] == 1)
+        searched = [r for r in h.log if r["cycle"] > begin and r["search_count"] == 1]
+        h.check("band searched again after the restart", len(searched) >= 4, f"{len(searched)} counts")
+        closing = h.first(lambda r: r["state"] == 7, [r for r in h.log if r["cycle"] > begin])
+        if closing is not None:
+            check_nearest_band(h, closing["band"])
+        await h.cycles(200)
+        after = [r for r in h.log if r["cycle"] > h.log[-200]["cycle"]]
+        h.check("lock held after the restart", all(r["lock"] == 1 for r in after))
+        status = await check_status(h, True, False, False, 7)
+        h.check("rev reads 0 in STATUS", not status & REV_BIT, f"{status:#06x}")
+    else:
+        waited = await h.wait_for(lambda r: r["state"] == 9, 200)
+        h.check("rev_fail reached", waited is not None)
+        await h.cycles(50)
+        final = [r for r in h.log if r["cycle"] > h.log[-50]["cycle"]]
+        h.check("loop stays open in rev_fail", all(r["hold"] == 1 and r["cp_en"] == 0 for r in final))
+        status = await check_status(h, False, False, True, 9)
+        h.check("rev reads 1 in STATUS", bool(status & REV_BIT), f"{status:#06x}")
+
+    drops = osc_drops(h)
+    restarts = int(case["restarts"])
+    h.check(f"{restarts} restarts of at least 20 ns", len(drops) == restarts and all(d >= 2 for d in drops),
+            f"osc_en low runs {drops}")
+    status = await h.read(STATUS)
+    h.check(f"restart count reads {restarts}", (status >> 8) & 3 == restarts, (status >> 8) & 3)
+
+
+async def case_recalibration(h, case):
+    await h.reset()
+    await h.write(CONTROL, 1)
+    read = await h.read(CONTROL)
+    h.check("control register reads back", read == 1, f"{read:#06x}")
+    await h.wait_for(lambda r: r["lock"] == 1 or r["state"] in (8, 9), 3000)
+    h.check("lock declared", h.log[-1]["lock"] == 1)
+    await h.cycles(50)
+
+    # inwin held low for eight cycles loses lock, which starts the search again
+    begin = h.cycle
+    h.inwin_stuck = False
+    await h.cycles(8)
+    h.inwin_stuck = None
+    opened = h.first(lambda r: r["hold"] == 1, [r for r in h.log if r["cycle"] > begin])
+    h.check("loop opened after the loss of lock", opened is not None and opened["cycle"] - begin <= 8,
+            None if opened is None else opened["cycle"] - begin)
+    await h.wait_for(lambda r: r["lock"] == 1 or r["state"] in (8, 9), 3000)
+    h.check("lock after the new search", h.log[-1]["lock"] == 1)
+    searched = [r for r in h.log if r["cycle"] > begin and r["search_count"] == 1]
+    h.check("band searched again", len(searched) >= 4, f"{len(searched)} counts")
+    h.check("ring kept running", not osc_drops(h), osc_drops(h))
+    closing = h.first(lambda r: r["state"] == 7, [r for r in h.log if r["cycle"] > begin])
+    if closing is not None:
+        check_nearest_band(h, closing["band"])
+    status = await h.read(STATUS)
+    h.check("loss of lock recorded", bool(status & LOSS_BIT) and bool(status & LOCK_BIT), f"{status:#06x}")
+
+
+# ---- monitor gating ----
+async def wait_monitor_end(h, limit=2500):
+    status = 0
+    for _ in range(limit // 10):
+        await h.cycles(8)
+        status = await h.read(STATUS)
+        if status & MON_DONE_BIT and not status & MON_BUSY_BIT:
+            break
+    return status
+
+
+async def refused_reading(h, label):
+    begin = h.cycle
+    await h.write(COMMAND, 0x1)
+    await h.cycles(3)
+    status = await h.read(STATUS)
+    h.check(f"reading refused {label}", bool(status & MON_FAIL_BIT) and bool(status & MON_DONE_BIT)
+            and not status & MON_BUSY_BIT, f"{status:#06x}")
+    h.check(f"monitor stays disabled {label}",
+            all(r["mon_en"] == 0 for r in h.log if r["cycle"] >= begin))
+
+
+async def case_monitor_unlocked(h, case):
+    await h.reset()
+    reached = await h.wait_for(lambda r: r["state"] == 5 and r["step"] == 2, 3000)
+    h.check("search running", reached is not None)
+    await refused_reading(h, "during the search")
+    reached = await h.wait_for(lambda r: r["state"] == 7 or r["state"] in (8, 9), 3000)
+    h.check("loop closed", reached is not None and h.log[-1]["state"] == 7)
+    await h.cycles(4)
+    h.check("lock not yet declared", h.log[-1]["lock"] == 0)
+    await refused_reading(h, "after closing, before lock")
+    await h.wait_for(lambda r: r["lock"] == 1 or r["state"] in (8, 9), 500)
+    h.check("lock declared", h.log[-1]["lock"] == 1)
+    await finish_monitor_in_lock(h, case)
+
+
+async def finish_monitor_in_lock(h, case):
+    """A reading in lock after a refused or dropped one completes and is valid."""
+    reading = case["readings"][0]
+    await run_monitor(h, reading["spacings"], reading["offset_codes"], reading["skew_degrees"])
+
+
+async def dropped_reading(h, reading, disturb, label):
+    h.comparator = Comparator(reading["spacings"], reading["offset_codes"], reading["skew_degrees"])
+    h.pending_mon = None
+    await h.write(COMMAND, 0x1)
+    await h.cycles(int(reading.get("into_cycles", 300)))
+    status = await h.read(STATUS)
+    h.check(f"reading busy before {label}", bool(status & MON_BUSY_BIT), f"{status:#06x}")
+    begin = h.cycle
+    disturb()
+    status = await wait_monitor_end(h, 200)
+    h.check(f"reading ends with monitor_fail after {label}",
+            bool(status & MON_FAIL_BIT) and bool(status & MON_DONE_BIT) and not status & MON_BUSY_BIT,
+            f"{status:#06x}")
+    off = next((r for r in h.log if r["cycle"] > begin and r["mon_en"] == 0), None)
+    delay = None if off is None else off["cycle"] - begin
+    h.check(f"monitor disabled within 12 cycles of {label}", delay is not None and delay <= 12, delay)
+    h.comparator = None
+    return begin
+
+
+async def case_monitor_dropped(h, case):
+    await h.reset()
+    await h.wait_for(lambda r: r["lock"] == 1 or r["state"] in (8, 9), 3000)
+    h.check("lock declared", h.log[-1]["lock"] == 1)
+    reading = case["readings"][0]
+
+    # reversal: the ring restarts and locks again
+    cycle = await dropped_reading(h, reading, h.plant.reverse, "a reversal")
+    check_opened(h, cycle, "during the reading")
+    await h.wait_for(lambda r: r["lock"] == 1 or r["state"] in (8, 9), 4000)
+    h.check("lock after the restart", h.log[-1]["lock"] == 1)
+
+    # loss of lock: inwin held low until the reading has ended
+    def out_of_window():
+        h.inwin_stuck = False
+    await dropped_reading(h, reading, out_of_window, "a loss of lock")
+    h.inwin_stuck = None
+    await h.wait_for(lambda r: r["lock"] == 1, 500)
+    h.check("lock again after the loss", h.log[-1]["lock"] == 1)
+    await finish_monitor_in_lock(h, case)
+
+
+# ---- bias ----
+async def case_bias_late(h, case):
+    await h.reset()
+    await h.wait_for(lambda r: r["lock"] == 1 or r["state"] in (8, 9), int(case.get("limit_cycles", 3000)))
+    params = h.plant.params
+    ready = params.t_bias + h.plant.bias_delay + params.t_start
+    rise = h.first(lambda r: r["osc_en"] == 1)
+    h.check("osc_en raised before the late bias is ready", rise is not None and h.seconds(rise["cycle"]) < ready,
+            None if rise is None else f"{h.seconds(rise['cycle']) * 1e6:.2f} us, ready {ready * 1e6:.2f} us")
+    first = h.first(lambda r: r["search_count"] == 1)
+    margin = HOLD_SETTLE * REF_PERIOD_PS * 1e-12
+    h.check("first band count a hold settling after the ring runs",
+            first is not None and h.seconds(first["cycle"]) >= ready + margin,
+            None if first is None else f"{h.seconds(first['cycle']) * 1e6:.2f} us")
+    await finish_lock(h, hold_cycles=int(case.get("hold_cycles", 100)))
+    h.check("no restart", not osc_drops(h), osc_drops(h))
+
+
+# ---- closing ----
+async def case_closing(h, case):
+    await h.reset()
+    if case.get("inwin_low_until_closed"):
+        h.inwin_stuck = False
+    reached = await h.wait_for(lambda r: r["state"] in (7, 8, 9), 3000)
+    h.inwin_stuck = None
+    closing = h.log[-1] if reached is not None else None
+    if not h.check("loop closed", closing is not None and closing["state"] == 7):
+        return
+    align = h.first(lambda r: r["state"] == 10)
+    wait = None if align is None else closing["cycle"] - align["cycle"]
+    h.figures["align_cycles"] = wait
+    status = await h.read(STATUS)
+    if case.get("inwin_low_until_closed"):
+        h.check(f"closed after the {ALIGN_LIMIT}-cycle timeout", wait == ALIGN_LIMIT, wait)
+        h.check("late closing flagged in STATUS", bool(status & LATE_BIT), f"{status:#06x}")
+    else:
+        # the closing edge follows inwin's rise by the synchroniser and one flop
+        before = [r for r in h.log if closing["cycle"] - 3 <= r["cycle"] < closing["cycle"]]
+        error = closing["phase_error"]
+        h.figures["closing_error_ps"] = error * 1e12
+        h.check("closed within three cycles of inwin", wait is not None and wait < ALIGN_LIMIT
+                and any(r.get("inwin") for r in before), wait)
+        h.check("phase error at closing under 0.5 ns", abs(error) < 0.5e-9, f"{error * 1e12:.0f} ps")
+        h.check("closing at alignment in STATUS", not status & LATE_BIT, f"{status:#06x}")
+
+    await h.wait_for(lambda r: r["lock"] == 1 or r["state"] in (8, 9), 1500)
+    lock = await finish_lock(h, hold_cycles=int(case.get("hold_cycles", 100)))
+    if lock is not None and not case.get("inwin_low_until_closed"):
+        low, high = h.figures["closing_vctrl_min_v"], h.figures["closing_vctrl_max_v"]
+        h.check("vctrl within the oscillator's checked range from closing to lock",
+                vco.VCTRL_ENDS[0] <= low and high <= vco.VCTRL_ENDS[1], f"{low:.3f} to {high:.3f} V")
+
+
+# ---- band decision ----
+async def case_landing(h, case):
+    await h.reset()
+    await h.wait_for(lambda r: r["lock"] == 1 or r["state"] in (8, 9), 3000)
+    plant = h.plant
+    slipped = sorted(plant.count_slips)
+    frequencies = band_frequencies(plant)
+    nearer = min(slipped, key=lambda band: abs(frequencies[band] - target(plant.params)))
+    farther = max(slipped, key=lambda band: abs(frequencies[band] - target(plant.params)))
+    closing = h.first(lambda r: r["state"] == 7)
+    kept = None if closing is None else closing["band"]
+    h.figures["kept_band"] = kept
+    h.figures["kept_error_counts"] = None if kept is None else \
+        (frequencies[kept] - target(plant.params)) / (target(plant.params) / 256)
+    h.check("the slipped counts keep the farther band", kept == farther,
+            f"kept {kept}, nearer {nearer}, farther {farther}")
+    spread = abs(frequencies[farther] - frequencies[nearer])
+    if kept is not None:
+        error = abs(frequencies[kept] - target(plant.params))
+        h.check("kept band within half a step and one count", error <= spread / 2 + target(plant.params) / 256,
+                f"{error / 1e6:.2f} MHz, step {spread / 1e6:.2f} MHz")
+    lock = await finish_lock(h, hold_cycles=int(case.get("hold_cycles", 200)))
+    if lock is not None:
+        # The window is the model's, from the tuning with the plant's band offset.
+        vctrl = h.log[-1]["vctrl"]
+        params = Params.from_json(plant.params.to_json())
+        params.tuning = {band: [(v, f + plant.band_offset_hz) for v, f in points]
+                         for band, points in plant.params.tuning.items()}
+        params.vctrl_tuned = None
+        low, high, _ = landing_window(params, kept)
+        h.figures["lock_vctrl_v"] = vctrl
+        h.figures["landing_window_v"] = [low, high]
+        h.check("vctrl in lock inside the model's landing window", low <= vctrl <= high,
+                f"{vctrl:.3f} V in {low:.3f} to {high:.3f} V")
+
+
 KINDS = {
     "cold_start": case_cold_start,
     "div_dies": case_div_dies,
@@ -793,6 +1127,13 @@ KINDS = {
     "drift": case_drift,
     "registers": case_registers,
     "monitor": case_monitor,
+    "reversal": case_reversal,
+    "recalibration": case_recalibration,
+    "monitor_unlocked": case_monitor_unlocked,
+    "monitor_dropped": case_monitor_dropped,
+    "bias_late": case_bias_late,
+    "closing": case_closing,
+    "landing": case_landing,
 }
 
 
@@ -800,7 +1141,7 @@ KINDS = {
 # Test entry
 # ============================================================================
 TRACE_COLUMNS = ("cycle", "rst_n", "state", "step", "band", "hold", "cp_en", "osc_en", "lock",
-                 "div_edges", "rev", "inwin", "vctrl", "phase_error")
+                 "div_edges", "rev", "inwin", "vctrl", "phase_error", "bias_en", "vctrl_low", "vctrl_high")
 
 
 def write_trace(h, path):
