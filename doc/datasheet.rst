@@ -644,8 +644,8 @@ pll_ctrl holds the sequencer, the band search with its frequency counter (in
 the div_clk domain behind two-flop synchronisers and a toggle handshake), the
 lock detector, the register block and the monitor's successive
 approximation. Synthesised by Yosys it has 3399 generic cells, 566 of them
-flip-flops. The sequence from reset is below; every count is in reference
-cycles.
+flip-flops (before the guards of this step). The sequence from reset is
+below; every count is in reference cycles.
 
 .. list-table::
    :header-rows: 1
@@ -654,7 +654,8 @@ cycles.
      - Action
      - Count
    * - bias
-     - hold high, cp_en and osc_en low, wait for the bias
+     - bias_en rises on the first reference edge after reset; hold high,
+       cp_en and osc_en low, wait for the bias from that rise
      - 64
    * - start
      - osc_en high, wait, then count div_clk to see the ring run
@@ -663,19 +664,44 @@ cycles.
      - read rev; if high drop osc_en and restart from rest, at most twice,
        then rev_fail
      - osc_en low for 4
+   * - settle
+     - C1 precharge and hold level: the first count starts 160 or more after
+       bias_en and 48 or more after the ring is seen running
+     - 160, 48
    * - search
-     - first count 160 or more after reset; bits 3 to 0 from the top, 128
-       cycles (256 in the last two); 20 cycles after every band change
+     - bits 3 to 0 from the top, 128 cycles (256 in the last two); 20 cycles
+       after every band change
      - 128, 256
    * - neighbour
      - count the chosen band for 256 cycles (reused from the last step when
        it kept its bit) and its neighbour when the count is not exact; keep
        the nearer; a final count more than 3 off its window gives cal_fail
      - 256
+   * - align
+     - run on the kept band's neighbour on the side that its final count
+       points to, so that div slips against the reference by at least a band
+       step; after 20 cycles wait for inwin (synchronised)
+     - 20, at most 150
    * - close
-     - hold low, cp_en high; lock after inwin high for 64 cycles; loss of
-       lock after 4 cycles low or a drift of 2 counts in 256
+     - on inwin, or after 150 cycles with closed_late set, the kept band
+       returns, hold falls and cp_en rises half a reference period later (a
+       falling-edge flop, so the detector is released between edges); lock
+       after inwin high for 64 cycles; loss of lock after 4 cycles low or a
+       drift of 2 counts in 256
      - 64, 4, 256
+
+From the settle step on, rev (synchronised) is watched in every state. Four
+consecutive cycles of it raise hold, drop cp_en, stop the search and
+restart the ring from rest on the same restart count, or give rev_fail once
+the count is spent; rev's settling after a start (up to 13 ns at ss) is
+over before the guard is armed. A loss of lock sets its flag, and with
+CONTROL bit 0 set it also reopens the loop and searches again. The bit is
+low from reset, because a short disturbance (a reference glitch or a supply
+step) is pulled back by the loop within about a microsecond on its own band,
+while a recalibration opens the loop for about 13 us and may move the band;
+the flag tells the host, which can set the bit. A monitor reading starts
+only in lock with rev low, and a loss of lock or a reversal during it ends it
+with monitor_fail.
 
 Every wait on the div_clk domain has a timeout of 32 reference cycles, and a
 dead div_clk or a count that never completes gives cal_fail with the loop
@@ -693,7 +719,9 @@ reg_we high, and reg_rdata shows the addressed register one cycle later.
      - STATUS
      - R
      - 0 lock, 1 loss of lock (held until cleared), 2 cal_fail, 3 rev_fail,
-       4 mon_busy, 5 mon_done, 6 mon_fail, 9:8 restarts, 15:12 state
+       4 mon_busy, 5 mon_done, 6 mon_fail (also for a refused or ended
+       reading), 7 rev (synchronised, while the guard is armed or in
+       rev_fail), 9:8 restarts, 10 closed_late, 15:12 state
    * - 0x01
      - BAND
      - R
@@ -701,7 +729,8 @@ reg_we high, and reg_rdata shows the addressed register one cycle later.
    * - 0x02
      - FORCE
      - R/W
-     - 0 force enable, 7:4 forced band
+     - 0 force enable, 7:4 forced band (it also overrides the align step's
+       neighbour)
    * - 0x03
      - COMMAND
      - W
@@ -714,6 +743,10 @@ reg_we high, and reg_rdata shows the addressed register one cycle later.
      - COUNT
      - R
      - 9:0 last div_clk count, 14:12 search step
+   * - 0x07
+     - CONTROL
+     - R/W
+     - 0 recalibrate on loss of lock (0 from reset)
    * - 0x08 to 0x0F
      - MON_DEV0 to MON_DEV7
      - R
@@ -721,19 +754,63 @@ reg_we high, and reg_rdata shows the addressed register one cycle later.
        1/256 degree
 
 The state codes are 0 bias, 1 start, 2 run check, 3 restart, 4 settle,
-5 search, 6 close wait, 7 closed, 8 cal_fail and 9 rev_fail.
+5 search, 6 close wait, 7 closed, 8 cal_fail, 9 rev_fail and 10 align.
 
 The logic bench (``logic``, cocotb on Icarus around the edge-by-edge model)
-runs 21 named cases: cold start with each corner's parameters, a band offset
+runs 31 named cases: cold start with each corner's parameters, a band offset
 swept across one band step, no band reaching (fast and slow), div_clk dead
 and dying inside a count, a ring reversed once and always, reset in the
 middle of a count, a dead pump (twice), a pump failure after lock with
 recovery, a drift with inwin stuck high, register writes, reads and band
 force, and the SAR against a comparator model with known spacings, offset
-and path skew. The last sign-off run printed 0 failed checks,
-and the Icarus reset test 0 unknown outputs. The corner
-parameter files in ``tests/cases`` are typed in from the model bench's runs
-and say which. The bench took 110 s in the sign-off run of the monitor step.
+and path skew. The cases of this step are below (a run of the bench on the
+changed logic, before the sign-off run).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - What it checks
+     - Result
+   * - reversed during the search
+     - the loop opens one cycle after the reversal, one restart, a new search
+     - lock on band 7
+   * - reversed in lock
+     - opens after 7 cycles, one restart, loss of lock flagged
+     - lock on band 8
+   * - reversal beyond the restart count
+     - a reversed start, a reversal in the search, then one in lock
+     - rev_fail, restarts 2, rev bit 1
+   * - reading while unlocked
+     - readings refused in the search and after closing before lock
+     - refused; the reading after lock is within 0.13 degree
+   * - reversal during a reading
+     - a reversal, then inwin held low, each during a reading
+     - monitor_fail and mon_en low within 12 cycles each; then a valid reading
+   * - bias late
+     - the bias ready 1.2 us after bias_en
+     - first count 48 cycles or more after the ring runs; lock at 14.85 us
+   * - closing at alignment
+     - closing on inwin after the walk, vctrl from closing to lock
+     - aligned after 24 cycles, -331 ps at closing, vctrl 0.610 to
+       0.848 V, lock at 17.25 us
+   * - closing timeout
+     - inwin forced low during the align step
+     - closes after exactly 150 cycles, closed_late set, lock at 18.60 us
+   * - landing decision
+     - final counts slipped one count each way at the worst neighbour
+       decision (review G4)
+     - keeps the farther band (+1.64 counts); vctrl in lock 0.732 V,
+       inside the model's window of 0.685 to 1.011 V
+   * - recalibration after loss of lock
+     - CONTROL bit 0 set, then a loss of lock
+     - search again without a ring restart, relock
+
+Every check of the bench's run of this step passed (31 cases), and the
+Icarus reset test printed 0 unknown outputs. The corner parameter files in
+``tests/cases`` are typed in from the model bench's runs and say which. The
+bench took 216 s of wall time and 410 s of CPU in that run, on a loaded
+machine (110 s in the sign-off run of the monitor step, with 21 cases).
 
 The logic is placed and routed by the stock OpenROAD flow on sky130hd
 (``flow/config.mk``, run by ``make flow`` and by the sign-off bench

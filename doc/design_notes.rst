@@ -665,6 +665,32 @@ named.
    check now holds the cycles counted while the loop is closed to 64 to 68
    and the whole run in window to 64 or more.
 
+5.9 Closing on inwin still railed vctrl
+   With cp_en raised on the reference edge at which inwin was first seen,
+   the detector, released just after that edge, missed it. When the
+   divider's edge fell just after, a down pulse of nearly a whole period
+   began, and the band-7 cases at tt closed at +15 to +40 ps and still took
+   vctrl down to 0.019 V. cp_en now leaves a falling-edge flop, so the
+   detector is released half a period before the next pair of edges and the
+   first pulse equals the phase error, whatever its sign.
+
+5.10 Waiting for alignment on the kept band was too slow
+   The kept band lies within about a count of the target, so div slipped a
+   whole period against the reference only every few microseconds. With a
+   150-cycle limit, 6 of 25 closings timed out (at ss and ff among them) and
+   vctrl fell to 0.02 to 0.15 V. During the wait the ring now runs on the
+   neighbour band on the side that the final count points to, which slips
+   by at least a band step (about 19.5 MHz or more, so 123 cycles or fewer),
+   and the kept band returns on the closing edge. Every case then aligned
+   within 48 cycles (14 with a forced band). No transistor run covers the
+   band's return at the moment cp_en is released (pending item
+   closing_band_return).
+
+5.11 A monitor case read with no lock
+   The case monitor_open read the spacings with the loop never locked,
+   which the new gating refuses. It now forces the nearest band and locks
+   first, then takes the same two readings.
+
 6 Model and model bench
 ==============================================================================
 
