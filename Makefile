@@ -7,7 +7,7 @@ CORNER  ?= tt
 RUNS    := build/signoff
 
 .PHONY: all setup build rtl unit signoff pending-before pending-after test pump pump-images \
-        loop loop-images vco vco-images model design layout extract layout-image clean
+        loop loop-images band-drift vco vco-images model design layout extract layout-image clean
 
 all: build
 
@@ -52,6 +52,11 @@ loop: build
 loop-images:
 	mkdir -p doc/img
 	cp $(LOOP_DIR)/lock_transient.png doc/img/lock_full_$(CORNER).png
+
+# ---- frequency drift after a band switch (outside CI, about 15 CPU-minutes) ----
+band-drift: build
+	signoff sim benches/oscillator/oscillator.toml band_drift --corner $(CORNER) \
+	  --out build/signoff/band_drift_$(CORNER)
 
 # ---- oscillator and model benches at one corner ----
 vco: build

@@ -822,8 +822,9 @@ fastest band at ff), in asynchronous groups, because every crossing passes
 a two-flop synchroniser or the toggle handshake. rst_n is timed as an input
 with 4 ns of input delay, so the chip must release it in step with ref_clk.
 The flow's own LVS step is not used, because it fails as installed. The
-figures below come from the flow's reports in the ``flow`` bench of the sign-off run of the monitor step
-(931 s of CPU, 675 s of wall time on two threads).
+figures below come from the flow's reports in a run of the ``flow`` bench on
+the logic of this step, with its guards (2054 s of CPU, 1188 s of wall time
+on two threads, on a machine half loaded).
 
 .. list-table::
    :header-rows: 1
@@ -832,10 +833,10 @@ figures below come from the flow's reports in the ``flow`` bench of the sign-off
      - Value
      - Limit
    * - Worst setup slack, slow / fast corner
-     - 0.654 ns (slow) / 4.422 ns (fast)
+     - 0.257 ns (slow) / 1.362 ns (fast)
      - 0 ns or more
    * - Worst hold slack, slow / fast corner
-     - 0.306 ns (slow) / 0.123 ns (fast)
+     - 0.292 ns (slow) / 0.115 ns (fast)
      - 0 ns or more
    * - Detailed-routing and antenna violations
      - 0 and 0
@@ -844,16 +845,17 @@ figures below come from the flow's reports in the ``flow`` bench of the sign-off
      - 5 %
      - 5 % or more
    * - Instances, utilisation, die
-     - 4,768 instances, 41 % of the core (38,277 um2 of cells), die 316 by
-       316 um
+     - 4,955 instances, 41 % of the core, die 321 by 321 um
      -
-   * - Clock tree
-     - 61 buffers on ref_clk and 3 on div_clk, skew 0.39 ns
+   * - Clock skew after the clock tree, setup
+     - 0.59 ns on ref_clk, 0.23 ns on div_clk
      -
 
 The routed block is in ``doc/img/logic_routed.png``. The worst setup path
-runs through the monitor's deviation arithmetic (the far-minus-near total
-into the dividend).
+at the slow corner is the half-cycle path from cp_en's falling-edge flop to
+the cp_en output; before it the worst ran through the monitor's deviation
+arithmetic (0.654 ns). The detailed router needed eight rounds instead of
+six on this logic.
 
 10 Model
 ==============================================================================

@@ -120,7 +120,7 @@ named.
 
    Fixed by the bias (note 3.16): the ring tails now take a PTAT current.
 
-1.19 Switched-off bank plates below ground after a band change (open)
+1.19 Switched-off bank plates below ground after a band change
    The band_switch bench switches the bank of the running ring 15 times
    (search steps, band 0 to 15 and back three times) with vctrl at vmid.
    The ring kept the wanted mode and rev stayed low at tt, ss and ff, but
@@ -130,11 +130,13 @@ named.
    still sits near 0 V while it carries the tank swing, so it swings down
    to -0.53 / -0.64 / -0.65 V at ss / tt / ff and forward-biases the off
    switch's junctions for a few ns, and the element's vmid moves between
-   0.45 and 1.03 V. The slow part also moves the frequency: at ss band 0
-   read 2.1517 GHz on its first visit and 2.1363 GHz on its fourth, about
-   0.7 of a band step (8 MHz at tt, 3 MHz at ff). The search waits 200 ns
-   after each band change; how long the drift lasts was not measured, so
-   a count that starts before it ends is not excluded. Not mended.
+   0.45 and 1.03 V. The frequency follows the plates. After one switch from
+   band 15 to band 0 (make band-drift, extracted element) it is 8.9 / 20.4
+   MHz above its final value 2 to 12 ns after the switch at tt / ss, 0.7 /
+   2.4 MHz 22 ns after it, and within 0.005 / 0.025 MHz from 170 ns on. The
+   search waits 200 ns after each band change, and one count of its gate is
+   9.4 MHz, so its counts do not see the drift. The closing's band return
+   does (note 5.10).
 
 2 Output buffer, dividers and order detector
 ==============================================================================
@@ -1334,6 +1336,16 @@ extracted from 11.6 on), made before the sign-off run unless named.
    took 11 to 13 minutes on 2 cores. The detailed router now reuses the pin
    access that global routing found (-no_pin_access) and still ends with 0
    violations: 8.8 minutes.
+
+13.2 Longer detailed routing with the guards
+   With the order guard, the align step and the falling-edge cp_en flop the
+   block grew from 4,768 to 4,955 instances, and the detailed router needed
+   eight rounds instead of six. The flow took 1188 s of wall time against
+   803 s in the previous CI run, close to its 25-minute bench limit on a
+   fully loaded machine. A core utilisation of 30 % instead of 35 % routed
+   in 8 minutes instead of 12, but the router then stopped with "Guide is
+   not connected to design" (DRT-0218), so the floorplan stays and the
+   bench's limit is 40 minutes.
 
 14 Crossings
 ==============================================================================

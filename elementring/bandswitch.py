@@ -252,15 +252,79 @@ def plot(wave, result, title, path):
 
 
 # ----------------------------------------------------------------------------
+# frequency drift after one switch
+# ----------------------------------------------------------------------------
+
+DRIFT_FROM   = 15
+DRIFT_TO     = 0
+DRIFT_AT     = 30e-9
+DRIFT_STOP   = 430e-9
+DRIFT_WINDOW = 10e-9
+DRIFT_SAVE   = ["xosc.ph0", "xosc.ph4"] + PLATES
+
+
+def drift_deck(setting, vctrl):
+    vdd = setting["vdd"]
+    lines = [f"* band {DRIFT_FROM} to {DRIFT_TO} on the running ring, vctrl {vctrl:.4f} V",
+             spice.prolog(setting, levels=decks.OSCILLATOR_LEVELS)]
+    lines += decks.oscillator_core(vdd)
+    for bit, (before, after) in enumerate(zip(decks.band_bits(DRIFT_FROM), decks.band_bits(DRIFT_TO))):
+        lines += [f"vb{bit} b{bit}_src 0 pwl(0 {vdd * before} {DRIFT_AT:.4e} {vdd * before} "
+                  f"{DRIFT_AT + BIT_EDGE:.4e} {vdd * after})",
+                  f"rb{bit} b{bit}_src b{bit} 1k"]
+    lines += decks._vctrl_source(vctrl)
+    step = decks.STEP_FREQUENCY
+    lines += [".option method=trap klu",
+              ".save " + " ".join(DRIFT_SAVE),
+              ".control",
+              "set wr_singlescale", "set wr_vecnames",
+              f"tran {step:.4e} {DRIFT_STOP:.4e} 0 {step:.4e}",
+              f"wrdata {WAVE_OUT} " + " ".join(DRIFT_SAVE),
+              ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def drift_table(t, tank, switch=DRIFT_AT, stop=DRIFT_STOP, width=DRIFT_WINDOW):
+    """(window start after the switch, frequency) over back-to-back windows from 2 ns after it."""
+    rows = []
+    start = switch + 2e-9
+    while start + width <= stop:
+        rows.append((start - switch, window_frequency(t, tank, start, start + width)))
+        start += width
+    return rows
+
+
+def drift(setting, vctrl):
+    folder = setting["dir"] / "band_drift"
+    spice.run(drift_deck(setting, vctrl), folder)
+    wave = spice.read_table(Path(folder) / WAVE_OUT)
+    t = wave["time"]
+    rows = drift_table(t, wave["xosc.ph0"] - wave["xosc.ph4"])
+    final = rows[-1][1]
+    for after, frequency in rows:
+        print(f"# {after * 1e9:6.1f} ns after the switch  {frequency / 1e9:.5f} GHz  "
+              f"{(frequency - final) / 1e6:+8.3f} MHz")
+    left = [abs(frequency - final) for after, frequency in rows if after >= 170e-9]
+    print(f"drift_first_mhz = {(rows[0][1] - final) / 1e6:.3f}")
+    print(f"drift_after_200ns_mhz = {max(left) / 1e6:.4f}")
+    print(f"cpu_s = {spice.cpu_seconds():.1f}")
+    return 0
+
+
+# ----------------------------------------------------------------------------
 # bench
 # ----------------------------------------------------------------------------
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="band switch bench")
-    parser.parse_args(argv)
+    parser.add_argument("--drift", action="store_true",
+                        help=f"frequency after one switch from band {DRIFT_FROM} to {DRIFT_TO}")
+    options = parser.parse_args(argv)
     setting = spice.corner()
     vdd = setting["vdd"]
     vctrl = VMID_RATIO * vdd
+    if options.drift:
+        return drift(setting, vctrl)
 
     folder = setting["dir"] / "band_switch"
     spice.run(deck(setting, vctrl), folder)

@@ -144,3 +144,14 @@ def test_deck_holds_the_oscillator_level_as_decks_builds_it():
     for name in bandswitch.BITS:
         assert f"r{name} {name}_src {name} 1k" in lines
     assert "method=trap" in text
+
+
+def test_drift_table_windows_follow_the_switch():
+    t = np.linspace(0, 100e-9, 200001)
+    # 2.2 GHz, 20 MHz high just after the switch, decaying with 10 ns
+    frequency = 2.2e9 + 20e6 * np.exp(-np.clip(t - 30e-9, 0, None) / 10e-9) * (t >= 30e-9)
+    phase = np.cumsum(frequency) * (t[1] - t[0])
+    rows = bandswitch.drift_table(t, np.sin(2 * np.pi * phase), switch=30e-9, stop=100e-9)
+    assert [round(after * 1e9) for after, _ in rows] == [2, 12, 22, 32, 42, 52]
+    assert rows[0][1] > rows[1][1] > rows[-1][1]
+    assert abs(rows[-1][1] - 2.2e9) < 0.1e6
