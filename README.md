@@ -21,12 +21,12 @@ x = (1/Q + sqrt(1/Q^2 + 4))/2, after "A Rigorous Phase Noise Analysis of Tuned R
                   ^                                     tap0, tap2 --> order_det --> rev
                   +--buf-- div_clk (also into the pfd)
 
-            tap0..tap7 --> mon_mux --a,b--> mon_xor (RC average) --> mon_cmp --> mon_q
+            out0..out7 --> mon_mux --a,b--> mon_xor (RC average) --> mon_cmp --> mon_q
                            ^ mon_sel, far, swap, en      mon_dac --^   ^ ref (clock)
 
  pll_ctrl (SystemVerilog, ref_clk domain): sequencer, band search, lock detection, registers and the
- monitor SAR; reads div_clk, rev, inwin and mon_q, drives band[3:0], hold, cp_en, osc_en and the
- monitor lines (mon_sel[2:0], mon_far, mon_swap, mon_en, mon_dac[7:0])
+ monitor SAR; reads div_clk, rev, inwin and mon_q, drives bias_en, band[3:0], hold, cp_en, osc_en and
+ the monitor lines (mon_sel[2:0], mon_far, mon_swap, mon_en, mon_dac[7:0])
  bias (beta multiplier with a Vgs/R term, mirrors) feeds the ring tails, buffers, pump and monitor
 ```
 
@@ -48,13 +48,20 @@ settled cycle against phase error in lock at every corner, and the model's bandw
 use that gain, never the DC current; the filter's R1 is sized for it, and a 20 ps reference step of
 the spur bench's transistor loop follows the model. The pump's gain in lock is 0.77 to 0.87 of its DC
 current, short of the project's own 0.9 row (pending). Three planted faults (logic, order detector,
-pump) and the layout fault are caught. The phase-spacing monitor reads within 0.22 / 0.76 degree at
-tt / ss and 0.55 / 0.73 degree on two mismatch samples, but its bench takes 10 to 18 CPU-minutes a
-sample, over its budget, so the sign-off does not run it and its two rows stay pending (datasheet
-section 13). The crossings were run outside CI (`make crossings`, datasheet section 14); the monitor
-failed a decision at ss_cold there. The disabled monitor's load that the oscillator benches place on
-the taps still models the previous, smaller legs, because with the grown ones the loop bench's
-settling run at ff did not settle (pending).
+pump) and the layout fault are caught.
+
+The logic guards the ring's order in every state after its first run check, restarting the ring and
+searching again on a reversal; it drives bias_en and counts the bias wait and C1's precharge from it;
+and it closes the loop at phase alignment, after running the ring on the neighbour band so that the
+divider slips quickly, with a timeout. The model's cold start reports vctrl's range from closing to
+lock (own rows closing_vctrl_min and closing_vctrl_max), and a bench switches the band of the running
+ring 15 times at every corner with no order error (own row band_switch_order). The phase-spacing
+monitor's legs hang on the outputs, so it reads the spacing that the mixers see; it reads within
+0.25 degree at tt against the output spacings, but its bench takes 10 to 18 CPU-minutes a sample,
+over its budget, so the sign-off does not run it and its two rows stay pending (datasheet section
+13). The crossings were run outside CI (`make crossings`, datasheet section 14); the monitor failed a
+decision at ss_cold there. The whole transistor loop from a 0.5 ns error at tt (`make loop`) locks to
+21.1 ps (datasheet section 12).
 
 ## 2 Results
 
