@@ -58,7 +58,8 @@ The analog top level ``pll_top`` has the ports below.
      - enables the ring and the buffers; the ring starts from rest
    * - bias_en
      - in
-     - enables the bias, the pump's mirrors and vmid_buf
+     - enables the bias, the pump's mirrors and vmid_buf; driven by
+       pll_ctrl's bias_en, high from the first reference edge after reset
    * - div_clk
      - out
      - divided clock, 100 MHz in lock
