@@ -425,9 +425,13 @@ finding.
      - The ring's phase order is guarded at start-up only.
      - medium
      - rev watched in every state after the run check.
-     - ``band_switch`` at every corner: 15 switches of the running ring's
-       bank, 0 order errors and rev low at tt, ss and ff (own row
-       band_switch_order). The logic's guard: see below. Open in part.
+     - Built: the sequencer watches rev in every state from the settle step
+       on, restarts the ring and searches again, and rev stands in STATUS.
+       ``logic`` cases "reversed during the search", "reversed in lock",
+       "reversal beyond the restart count", "reading while unlocked" and
+       "reversal during a reading" pass. ``band_switch`` at every corner: 15
+       switches of the running ring's bank, 0 order errors and rev low at
+       tt, ss and ff (own row band_switch_order). Closed.
    * - G3
      - The monitor reads the taps, not the outputs.
      - medium
@@ -444,16 +448,27 @@ finding.
      - The window follows from the logic: half a band step plus one count
        of the final 256-cycle gate about vmid.
      - ``model``: window 0.683 to 1.012 V at tt (0.738 to 0.957 V before),
-       unit test of the gate against band_search.sv. The logic bench case
-       at the worst decision is not built. Open in part.
+       unit test of the gate against band_search.sv. ``logic`` case
+       "landing decision" (final counts one count off each way) keeps the
+       farther band with vctrl in lock at 0.732 V, inside the window.
+       Closed.
    * - G5
      - bias_en is a top pin that the logic does not drive.
      - medium
      - pll_ctrl drives bias_en, or the bias wait counts from it.
-     - Not built yet (next step). Open.
+     - Built: pll_ctrl drives bias_en from the first reference edge after
+       reset, and the bias wait and C1's precharge count from it (and 48
+       cycles from the ring seen running). ``logic`` case "bias late" (bias
+       ready 1.2 us late) locks at 14.85 us. Closed.
    * - G6
      - Closing the loop at a random phase drives vctrl to the rail.
      - medium
      - Close at phase alignment; own row on the cold start's vctrl range.
-     - Not built yet (next step). Open.
+     - Built: the align step runs the ring on the neighbour band until inwin
+       rises (150 cycles at most, then closed_late), and cp_en leaves a
+       falling-edge flop. ``logic`` cases "closing at alignment" (vctrl 0.610
+       to 0.848 V) and "closing timeout" pass; ``model`` rows
+       closing_vctrl_min and closing_vctrl_max at every corner. No
+       transistor run covers the band's return at closing (pending
+       closing_band_return). Open in part.
 
