@@ -873,8 +873,14 @@ model's pump follows. Bandwidth and margin use that gain, never the DC
 current. The landing window follows from the logic: the search keeps the
 nearer of two bands by two 256-cycle counts, each up to one count off, so
 the lock point lies within half a band step plus one count (9.4 MHz) of
-vmid, 0.683 to 1.012 V at tt. Its figures are below (``model`` bench, runs
-of this step at each corner, extracted ring element).
+vmid, 0.683 to 1.012 V at tt. The cold start closes the loop at phase
+alignment (section 9), and the model reports the lowest and highest vctrl
+from closing to lock with the pump pulses inside each cycle; before the
+align step it fell to about 0.1 V at tt and 0.02 V at ss. Its figures are
+below (``model`` bench of the CI run of this step, extracted ring element).
+At ff the jitter estimate rose from 0.73 to 0.87 ps and the phase noise from
+-108.4 to -106.8 dBc/Hz against the runs of the pump step, with the
+monitor's legs moved to the outputs; the cause was not examined.
 
 .. list-table::
    :header-rows: 1
@@ -885,34 +891,39 @@ of this step at each corner, extracted ring element).
      - ff
      - Limit
    * - Cold-start lock time, us
-     - 14.44
-     - 14.52
-     - 14.61
+     - 14.69
+     - 14.72
+     - 14.14
      - at most 20
+   * - vctrl from closing to lock, lowest and highest, V
+     - 0.800 / 0.895
+     - 0.649 / 0.802
+     - 0.891 / 1.009
+     - 0.45 / 1.25 (own rows)
    * - Gain in lock at the window ends, mA
      - 1.654 / 1.696
      - 1.372 / 1.271
-     - 1.897 / 2.071
+     - 1.894 / 2.073
      -
    * - Bandwidth at the window ends, MHz
      - 3.61 / 4.03
      - 3.54 / 3.42
-     - 3.43 / 4.27
+     - 3.42 / 4.27
      - 3 to 5
    * - Phase margin at the window ends, degrees
      - 62.66 / 62.83
-     - 59.37 / 63.18
-     - 65.54 / 63.82
+     - 59.38 / 63.18
+     - 65.56 / 63.79
      - at least 55
    * - Jitter 10 kHz to 50 MHz, ps rms (estimate)
      - 0.67
      - 0.64
-     - 0.73
+     - 0.87
      - at most 1.5
    * - Phase noise at 1 MHz, dBc/Hz (estimate)
      - -110.0
      - -111.5
-     - -108.4
+     - -106.8
      - -105 (stretch)
 
 The gain in lock is 0.75 to 0.87 of the DC current (section 8), so R1 is
@@ -930,8 +941,11 @@ sources from .noise at 24 bias points of the cycle; the pump, filter and bias
 noise from .noise at the locked point, gated by the pump's on-time and shaped
 by the loop. Reference noise lies outside the IP and is excluded, and so are
 the divider, detector and output buffers. The table gives the integrated
-jitter by source at each corner (model bench, runs of this step at each
-corner, extracted ring element, estimate).
+jitter by source at each corner (model bench, runs of the pump step at
+each corner, extracted ring element, estimate). The CI run of the closing
+step, with the monitor's legs on the outputs, printed totals of 0.67 / 0.64
+/ 0.87 ps at tt / ss / ff (section 10); its split by source is not in this
+table.
 
 .. list-table::
    :header-rows: 1
@@ -1480,11 +1494,8 @@ the crossings.
 The sign-off run starts every bench at every corner on eight cores, one
 worker each (the flow two threads), and then reruns the rows of the planted
 faults. The table gives each bench's CPU time a corner as it printed in the
-first CI run of this step (cpu_s, children included), on a machine that
-also ran the whole transistor loop (``make loop``) for the run's first 45
-minutes and the ff loop bench after it. With more jobs at once every job
-runs slower (the loop bench took 2168 CPU-s at tt beside two other runs and
-2390 CPU-s in the CI run).
+CI run of this step on a clean clone (cpu_s, children included), with
+nothing else running on the machine.
 
 .. list-table::
    :header-rows: 1
@@ -1495,55 +1506,62 @@ runs slower (the loop bench took 2168 CPU-s at tt beside two other runs and
      - ff, s
      - Budget a corner
    * - vco
-     - 608
-     - 632
-     - 651
+     - 638
+     - 674
+     - 646
      - 8 min
    * - model
-     - 1097
-     - 1160
-     - 1266
+     - 1060
+     - 1076
+     - 1076
      - 10 min
    * - loop
-     - 2390
-     - 2361
-     - did not finish in 45 minutes (2488 in the final CI run)
+     - 2252
+     - 2256
+     - 2542 (2693 s of wall time)
      - 25 min
    * - phases
-     - 214 (samples 197 to 225)
-     - 231
-     - 240
+     - 194 (samples 170 to 204)
+     - 195
+     - 185
      - 3 min a run
    * - spur
-     - 524 (samples 165 to 244)
-     - 781
-     - 482
+     - 441 (samples 146 to 260)
+     - 650
+     - 409
      - 2 min a run
    * - pump
-     - 305 (samples 107 to 128)
-     - 299
-     - 307
+     - 351 (samples 112 to 141)
+     - 336
+     - 337
      - 3 min
+   * - band_switch
+     - 177
+     - 174
+     - 208
+     - 4 min
    * - logic
-     - 147 for cocotb (no corners)
+     - 297 for cocotb, 31 cases (no corners)
      -
      -
      - 3 min
    * - flow
-     - 1075 on two threads (no corners)
+     - 1884 on two threads, 1180 s of wall time (no corners)
      -
      -
      - 10 min
 
-The main rows took 3161 s, so the run is over the 45 minutes that it must
-stay within, and the loop bench, the longest at about 40 minutes of wall
-time, now has a 60-minute limit. The pump's planted fault reruns the short
-pump bench at three corners instead of the model bench. The model, spur and
-loop benches are over their budgets: the model and spur benches run the pump
-in lock at their corner, and the spur bench's 20 ps step adds 30 cycles to
-every run from lock (pending item ci_time). The monitor bench is not part of
-the run (section 13). The element's own configuration (DRC, LVS, extraction,
-its fault and the start-up bench) runs first and takes about a minute.
+The run took 3929 s of wall time and 7.08 CPU-hours: the main rows 3100 s,
+set by the loop bench at ff, and the faults 768 s. It is over the 45
+minutes that it must stay within, and over the 3.5 CPU-hours that a
+two-core machine holds in CI's 120 minutes (pending item ci_time). The
+model, spur, loop and flow benches are over their budgets: the model and
+spur benches run the pump in lock at their corner, the spur bench's 20 ps
+step adds 30 cycles to every run from lock, and the flow's router needs
+eight rounds on the guarded logic (design notes 13.2), so the flow's limit
+is 40 minutes. The monitor bench is not part of the run (section 13). The
+element's own configuration (DRC, LVS, extraction, its fault and the
+start-up bench) runs first and takes about a minute.
 
 16 Sign-off status
 ==============================================================================
@@ -1559,7 +1577,7 @@ prints before and after the run.
 
 Each planted fault is a patch under ``tests/faults`` that the sign-off
 applies to a copy of the project; the table gives what it breaks and the row
-that caught it in the first CI run of this step.
+that caught it in the CI runs of this step.
 
 .. list-table::
    :header-rows: 1
@@ -1580,7 +1598,8 @@ that caught it in the first CI run of this step.
        the pump runs at about half its current
      - pump_gain, a row of the pump bench, at tt and ss (0.69 mA at ss); at
        ff the gain reads 1.05 mA, over the 1.0 mA limit (the model bench's
-       bandwidth row caught it in earlier steps)
+       bandwidth row caught it in earlier steps; the same in the CI run of
+       this step)
    * - ring_element_bank_via
      - the bank lines of the drawn element without their via2 to the plates
      - the element's LVS

@@ -37,13 +37,13 @@ extraction, its start-up gain and a layout fault) ends SIGNOFF PASS. The loop's 
 (`signoff/pll.toml`) ends SIGNOFF OPEN: every row that fails is on the pending list
 (`signoff/pending`, printed by CI before and after the run), and nothing is signed off until the last
 line reads SIGNOFF PASS. Every loop bench simulates the extracted element in all four positions. Met at
-every corner in the CI runs of this step (the loop bench at ff in the final one, after it passed its
-first run's 45-minute limit; now 60): the range and band overlap, transistor lock, the lock count and
+every corner in the CI run of this step: the range and band overlap, transistor lock, the lock count and
 correction sign, power at tt, the model's agreement with the transistors on a 30 degree step, the
 model's cold start, jitter, bandwidth and phase margin on the pump's gain in lock, the outputs' spacing and duty cycle (also under mismatch), the mode from
 rest and after a restart, the order detector, the reference spur (also under mismatch), the logic's
 bench and reset test, the logic's OpenROAD flow (slack, routing, derate), and the project's own rows
-on Icp x R over temperature and the ring's gate voltage. The pump bench measures the charge of a
+on Icp x R over temperature, the ring's gate voltage, the order after band switches and vctrl's range
+while the loop closes. The pump bench measures the charge of a
 settled cycle against phase error in lock at every corner, and the model's bandwidth and margin rows
 use that gain, never the DC current; the filter's R1 is sized for it, and a 20 ps reference step of
 the spur bench's transistor loop follows the model. The pump's gain in lock is 0.77 to 0.87 of its DC
@@ -65,9 +65,8 @@ decision at ss_cold there. The whole transistor loop from a 0.5 ns error at tt (
 
 ## 2 Results
 
-Every figure below was printed by the first CI run of this design step (`signoff run`, the same run
-that `make test` makes). The loop bench at ff did not finish within that run's 45-minute bench limit,
-so its figures at ff come from the final CI run of this step, with a 60-minute limit. The ring element is
+Every figure below was printed by the CI run of this design step on a clean clone (`signoff run`, the
+same run that `make test` makes), except the whole transistor loop (`make loop`). The ring element is
 its extracted layout in every bench; the other blocks are schematics with estimated wire loads; the
 model is built from block runs at the corner. The last column names the run. Each is the worst of tt,
 ss and ff unless a corner is named. The datasheet (`doc/datasheet.rst`) gives every corner and every
@@ -78,28 +77,31 @@ run.
 | Range | lowest band at vctrl 0.45 V to highest band at 1.25 V | lowest 2.292 GHz at ff, highest 2.520 GHz at ss, the tightest ends | covers 2.35 to 2.45 GHz | vco |
 | Band overlap | least overlap of neighbouring bands across 2.35 to 2.45 GHz | 71.9 MHz (ss) | at least 10 MHz | vco |
 | Start-up gain | one element with its coil, loaded as in the ring, at its -45 degree point | 2.31 (ss, band 0, 0.45 V) | at least 2 | element, extracted |
-| Lock error | worst \|div - ref\| at vdd/2 over ten reference cycles of the transistor loop in lock, before the step | 11.4 ps at tt, 38.4 ps at ss, 7.3 ps at ff | at most 50 ps | loop, transistor run |
+| Lock error | worst \|div - ref\| at vdd/2 over ten reference cycles of the transistor loop in lock, before the step | 11.6 ps at tt, 38.4 ps at ss, 7.4 ps at ff | at most 50 ps | loop, transistor run |
+| Whole loop | the transistor loop from a 0.5 ns error at tt, 80 reference cycles | within 50 ps after 7 cycles, 21.1 ps over the last ten | at most 50 ps | make loop, extracted element |
 | Cycles per reference | oscillator cycles in each of those ten reference cycles | 24 in every cycle | 24 | loop, transistor run |
 | Correction sign | 1 when the loop reduces a set error by more than the open oscillator would drift | 1 | 1 | loop, transistor run |
 | Step agreement | worst model-minus-transistor difference after a 30 degree reference step, in % of the step | 5.3 % (ss) | at most 20 % | loop, both runs |
 | Small step | worst model-minus-transistor difference after a 20 ps reference step, transistor detector, pump and filter | 9.2 % (tt) | at most 20 % (own row) | spur |
-| Power | supply power in lock, eight outputs on 50 fF, monitor off | 53.6 mW at tt (61.0 mW at ff, printed only) | at most 60 mW at tt | loop, transistor run |
-| Spacing | worst adjacent error of the outputs' fundamental phases | 0.06 degree (ss); 1.45 degrees over 10 samples at tt | at most 4 degrees | phases |
-| Duty cycle | lowest and highest of the eight outputs | 49.23 to 51.37 %; 49.57 to 50.49 % over 10 samples | 47 to 53 % | phases |
+| Power | supply power in lock, eight outputs on 50 fF and the disabled monitor's legs | 53.9 mW at tt (61.3 mW at ff, printed only) | at most 60 mW at tt | loop, transistor run |
+| Spacing | worst adjacent error of the outputs' fundamental phases | 0.06 degree (ss); 1.47 degrees over 10 samples at tt | at most 4 degrees | phases |
+| Duty cycle | lowest and highest of the eight outputs | 48.99 to 51.34 %; 49.37 to 50.30 % over 10 samples | 47 to 53 % | phases |
+| Band switching | windows out of the wanted mode or with rev high after 15 band switches of the running ring | 0 at every corner | 0 (own row) | band_switch |
 | Mode | starts from rest or restarts in the reversed mode; order_det disagreeing with the mode | 0; 0 | 0; 0 | phases |
 | Reference spur | from vctrl's 100 MHz ripple and the measured gain | -65.3 dBc (ss); -65.3 dBc over 10 samples at tt | at most -40 dBc | spur |
 | Pump gain in lock | slope of a settled cycle's charge against divider skew within +-20 ps, lower window end | 1.30 mA (ss), 0.77 of the DC current | at least 1.0 mA; ratio at least 0.9 (own rows; ratio pending) | pump |
 | Static offset | skew at which a settled cycle carries no net charge, 10 mismatch samples at tt | -26.0 to +49.5 ps | within 50 ps (own row) | pump |
-| Cold start | reset to lock declared, band search included, logic through cocotb | 14.6 us (ff) | at most 20 us | model |
+| Cold start | reset to lock declared, band search included, logic through cocotb | 14.72 us (ss) | at most 20 us | model |
+| Closing | lowest and highest vctrl from closing to lock in the cold start, pump pulses included | 0.649 V (ss) to 1.009 V (ff) | 0.45 to 1.25 V (own rows) | model |
 | Bandwidth | open-loop unity-gain frequency at both ends of the landing window, on the pump's gain in lock | 3.42 to 4.27 MHz | 3 to 5 MHz | model |
 | Phase margin | at the same points, sampling delay included | 59.4 degrees (ss) | at least 55 degrees | model |
-| Jitter | 10 kHz to 50 MHz, estimate from the ISF and .noise | 0.73 ps rms (ff) | at most 1.5 ps | model, estimate |
-| Phase noise | at 1 MHz offset, estimate | -108.4 dBc/Hz (ff) | -105 dBc/Hz (stretch) | model, estimate |
-| Monitor reading | reading against the spacing measured on the same waveforms, 41 to 49 degrees, no trim | 0.22 degree at tt, 0.76 degree at ss; 0.55 and 0.73 degree on mismatch samples 1 and 2 at tt; not judged by the sign-off (pending) | at most 1.5 degrees | make monitor |
+| Jitter | 10 kHz to 50 MHz, estimate from the ISF and .noise | 0.87 ps rms (ff) | at most 1.5 ps | model, estimate |
+| Phase noise | at 1 MHz offset, estimate | -106.8 dBc/Hz (ff) | -105 dBc/Hz (stretch) | model, estimate |
+| Monitor reading | reading against the spacing measured on the same waveforms at the outputs, 41 to 49 degrees, no trim | 0.25 degree at tt; not judged by the sign-off (pending) | at most 1.5 degrees | monitor bench, outside the sign-off |
 | Gate voltage | worst gate-drain or gate-source voltage of a 1.8 V ring device | 1.93 V (ff) | at most 1.98 V (own row) | vco |
 | Icp x R | deviation from its design value over -40 to 125 C | 3.2 % (ss) | 10 % (own row) | loop, bias deck |
-| Logic | failed checks in 21 cases; unknown outputs after reset | 0; 0 | 0; 0 | logic |
-| Logic flow | worst setup and hold slack at the slow and fast corners, 5 % derate; routing and antenna violations | 0.654 ns; 0.123 ns; 0 | 0 ns or more; 0 | flow |
+| Logic | failed checks in 31 cases; unknown outputs after reset | 0; 0 | 0; 0 | logic |
+| Logic flow | worst setup and hold slack at the slow and fast corners, 5 % derate; routing and antenna violations | 0.257 ns; 0.115 ns; 0 | 0 ns or more; 0 | flow |
 
 The tuning curves at each corner are in `doc/img/tuning_tt.png`, `tuning_ss.png` and `tuning_ff.png`,
 the lock transient and step at tt in `doc/img/lock_transient_tt.png` and the phase noise by source at
@@ -120,7 +122,7 @@ sky130_fd_pr, sky130_fd_sc_hd and Magic's sky130A tech). The layout plots (`make
 `make flow-image`) need the klayout Python module.
 
 Tests: the unit tests, then `signoff run signoff/ring_element.toml` and `signoff run signoff/pll.toml`,
-whole, with the pending list printed before and after (`make test`, 63 minutes on 8 cores and 6.4 CPU-hours in the first CI run of this step, over its 45-minute and 3.5 CPU-hour budgets). The
+whole, with the pending list printed before and after (`make test`, 65 minutes on 8 cores and 7.1 CPU-hours in the CI run of this step, over its 45-minute and 3.5 CPU-hour budgets). The
 build draws the element (`make layout`, gdstk on the kit's Magic device generators) and extracts it
 (`make extract`):
 
