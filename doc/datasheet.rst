@@ -1020,10 +1020,7 @@ lock, and then the same step. Both steps are compared edge by edge with the
 model started from the same state. The transistor run simulates pll_core,
 which is pll_top without the monitor, with the disabled monitor's input load
 (mon_load) on the outputs, the reference and the bias. The figures are below
-(``loop`` bench of the first CI run of this step at tt and ss, extracted
-ring element). At ff the bench did not finish within that run's 45-minute
-limit (design notes 4.25); the ff column is from the final CI run of this
-step, with the 60-minute limit, whose tt and ss figures are the same.
+(``loop`` bench of the CI run of this step, extracted ring element).
 
 .. list-table::
    :header-rows: 1
@@ -1036,17 +1033,17 @@ step, with the 60-minute limit, whose tt and ss figures are the same.
    * - Tuned band, vctrl, frequency
      - 8, 0.881 V, 2.39999 GHz
      - 12, 0.928 V, 2.39999 GHz
-     - 4, 0.759 V, 2.39996 GHz
+     - 4, 0.760 V, 2.39996 GHz
      - within 0.1 MHz
    * - Settled offset, div - ref, ps (settling run)
      - -11.56
-     - -39.07
-     - 3.51
+     - -39.08
+     - 3.52
      -
    * - Lock error, ten cycles in lock, ps (transistor run)
-     - 11.44
-     - 38.39
-     - 7.33
+     - 11.56
+     - 38.44
+     - 7.40
      - at most 50
    * - Oscillator cycles per reference cycle
      - 24 to 24
@@ -1064,9 +1061,9 @@ step, with the 60-minute limit, whose tt and ss figures are the same.
      - 2.2 / 2.3
      - at most 20
    * - Power in lock, mW
-     - 53.56
-     - 49.56
-     - 60.96
+     - 53.90
+     - 49.87
+     - 61.34
      - at most 60 at tt (ff printed only)
    * - Locked vctrl against tuned, mV
      - 0.3
@@ -1074,9 +1071,9 @@ step, with the 60-minute limit, whose tt and ss figures are the same.
      - 1.4
      - within 20
    * - Worst adjacent output spacing error, degrees (T/50)
-     - 0.051
-     - 0.037
-     - 0.018
+     - 0.041
+     - 0.053
+     - 0.024
      -
 
 The static phase error comes from the pump's net charge a locked cycle over
@@ -1086,7 +1083,8 @@ detector drive of this step and R1 2.83 kohm the lock error at ss fell from
 47.0 to 38.4 ps and at tt from 20.3 to 11.4 ps. The spacing figure comes
 from 8.3 ps steps and mean edge phases; section 6 gives the phases bench's
 figures at T/200. Power at ff (a stretch row that is printed only) is over
-60 mW. The lock transient and step at tt are in
+60 mW. With the monitor's legs on the outputs power rose by 0.34 mW at tt
+and 0.38 mW at ff. The lock transient and step at tt are in
 ``img/lock_transient_tt.png``, from a loop bench run of this step at tt
 (the same figures as the CI run).
 
