@@ -437,8 +437,10 @@ establishes the reversed mode with a stimulus of its own (sources in the
 reversed order through 10 fF on every tank node, removed before the mode is
 checked), shows that it holds alone and that rev is high, drops osc_en for
 40 ns and restarts. Spacing is the difference of the outputs' fundamental
-phases. The figures below are from the ``phases`` bench of the sign-off run
-of the monitor step (extracted ring element, schematic buffers).
+phases. The figures below are from the ``phases`` bench of the CI run of
+this step, with the monitor's legs on the outputs (extracted ring element,
+schematic buffers); the rev settling times are from the sign-off run of the
+monitor step.
 
 .. list-table::
    :header-rows: 1
@@ -457,21 +459,21 @@ of the monitor step (extracted ring element, schematic buffers).
      -
    * - Worst adjacent spacing error, degrees
      - 0.032
-     - 0.057
-     - 0.011
-     - 0.20 to 1.45
+     - 0.059
+     - 0.012
+     - 0.18 to 1.47
      - at most 4
    * - Lowest duty cycle, %
-     - 49.93
-     - 51.28
-     - 49.23
-     - 49.57
+     - 49.72
+     - 51.26
+     - 48.99
+     - 49.37
      - at least 47
    * - Highest duty cycle, %
-     - 49.96
-     - 51.37
-     - 49.24
-     - 50.49
+     - 49.76
+     - 51.34
+     - 49.00
+     - 50.30
      - at most 53
    * - Starts in the reversed mode (from rest, restart)
      - 0
