@@ -80,23 +80,28 @@ def _band_controls(vdd):
     return lines
 
 
-def deck(setting, vctrl):
+def _run_deck(setting, vctrl, title, controls, save, stop):
+    """The oscillator level with the given band controls, one transient to stop."""
     vdd = setting["vdd"]
-    lines = [f"* band switches on the running ring, vctrl {vctrl:.4f} V, "
-             f"{len(SCHEDULE)} switches from band {BAND_START}",
-             spice.prolog(setting, levels=decks.OSCILLATOR_LEVELS)]
+    lines = [title, spice.prolog(setting, levels=decks.OSCILLATOR_LEVELS)]
     lines += decks.oscillator_core(vdd)
-    lines += _band_controls(vdd)
+    lines += controls
     lines += decks._vctrl_source(vctrl)
     step = decks.STEP_FREQUENCY
     lines += [".option method=trap klu",
-              ".save " + " ".join(SAVE),
+              ".save " + " ".join(save),
               ".control",
               "set wr_singlescale", "set wr_vecnames",
-              f"tran {step:.4e} {stop_time():.4e} 0 {step:.4e}",
-              f"wrdata {WAVE_OUT} " + " ".join(SAVE),
+              f"tran {step:.4e} {stop:.4e} 0 {step:.4e}",
+              f"wrdata {WAVE_OUT} " + " ".join(save),
               ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def deck(setting, vctrl):
+    title = (f"* band switches on the running ring, vctrl {vctrl:.4f} V, "
+             f"{len(SCHEDULE)} switches from band {BAND_START}")
+    return _run_deck(setting, vctrl, title, _band_controls(setting["vdd"]), SAVE, stop_time())
 
 
 # ----------------------------------------------------------------------------
@@ -265,23 +270,13 @@ DRIFT_SAVE   = ["xosc.ph0", "xosc.ph4"] + PLATES
 
 def drift_deck(setting, vctrl):
     vdd = setting["vdd"]
-    lines = [f"* band {DRIFT_FROM} to {DRIFT_TO} on the running ring, vctrl {vctrl:.4f} V",
-             spice.prolog(setting, levels=decks.OSCILLATOR_LEVELS)]
-    lines += decks.oscillator_core(vdd)
+    controls = []
     for bit, (before, after) in enumerate(zip(decks.band_bits(DRIFT_FROM), decks.band_bits(DRIFT_TO))):
-        lines += [f"vb{bit} b{bit}_src 0 pwl(0 {vdd * before} {DRIFT_AT:.4e} {vdd * before} "
-                  f"{DRIFT_AT + BIT_EDGE:.4e} {vdd * after})",
-                  f"rb{bit} b{bit}_src b{bit} 1k"]
-    lines += decks._vctrl_source(vctrl)
-    step = decks.STEP_FREQUENCY
-    lines += [".option method=trap klu",
-              ".save " + " ".join(DRIFT_SAVE),
-              ".control",
-              "set wr_singlescale", "set wr_vecnames",
-              f"tran {step:.4e} {DRIFT_STOP:.4e} 0 {step:.4e}",
-              f"wrdata {WAVE_OUT} " + " ".join(DRIFT_SAVE),
-              ".endc", ".end", ""]
-    return "\n".join(lines)
+        controls += [f"vb{bit} b{bit}_src 0 pwl(0 {vdd * before} {DRIFT_AT:.4e} {vdd * before} "
+                     f"{DRIFT_AT + BIT_EDGE:.4e} {vdd * after})",
+                     f"rb{bit} b{bit}_src b{bit} 1k"]
+    title = f"* band {DRIFT_FROM} to {DRIFT_TO} on the running ring, vctrl {vctrl:.4f} V"
+    return _run_deck(setting, vctrl, title, controls, DRIFT_SAVE, DRIFT_STOP)
 
 
 def drift_table(t, tank, switch=DRIFT_AT, stop=DRIFT_STOP, width=DRIFT_WINDOW):
