@@ -521,7 +521,7 @@ mismatch the run from lock goes on for 30 cycles after a 20 ps reference
 step, and the model, built from the bench's own oscillator fit, filter,
 varactor load and a pump run in lock at the lock point, takes the same step
 (own row small_step_agreement). The figures below are from the ``spur``
-bench of the first CI run of this step (schematic).
+bench of the first CI run of the pump step (schematic).
 
 .. list-table::
    :header-rows: 1
@@ -624,7 +624,7 @@ and the filter's R1 is sized for the gain in lock (section 10). The 20 fC
 budget for a locked cycle is missed at three of the six points (pending item
 pump_net_charge); the static offset stays within 21 ps, and under
 fixed-seed mismatch at tt it spread from -26.0 to +49.5 ps over ten samples
-in the first CI run of this step (own row static_offset_mismatch, 50 ps,
+in the first CI run of the pump step (own row static_offset_mismatch, 50 ps,
 met with 0.5 ps to spare). With cp_en low both detector flip-flops are held in reset: opening
 the loop with up high leaves up and down below 1 mV (design bench
 ``pump_open``).

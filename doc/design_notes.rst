@@ -599,7 +599,7 @@ named.
    and the buffer's own delay sets the start.
 
 4.25 Loop bench past its limit at ff in CI
-   In the first CI run of this step the loop bench at ff had not finished
+   In the first CI run of the pump step the loop bench at ff had not finished
    after its 45 minutes of wall time, so every loop row at ff had no value
    and the run failed. The bench took 2361 to 2390 CPU-s at tt and ss, and
    the machine also ran the whole transistor loop (make loop) for the run's
