@@ -138,6 +138,17 @@ named.
    9.4 MHz, so its counts do not see the drift. The closing's band return
    does (note 5.10).
 
+1.20 Band switch bench read rev before it had settled
+   The bench's first switch at 16 ns came before rev's settling after the
+   start (the ring starts at 4.3 ns at tt, and rev settles up to 13 ns
+   later at ss), so a healthy ring would have counted order errors. The
+   first switch is now at 22 ns, and the bench stops with a message when
+   the ring starts too late for it. The shared frequency helper also read
+   the last edges of the whole run rather than of one window, so the bench
+   has a windowed frequency of its own, and its rev-high timer counted a
+   time sample twice when the settling time fell exactly on it, which its
+   unit test found.
+
 2 Output buffer, dividers and order detector
 ==============================================================================
 
@@ -892,6 +903,13 @@ named.
 
    Fixed: margin() now unwraps the phase from low frequencies, where the
    loop is two integrators, and the test is an ordinary one.
+
+8.6 Two make targets at once broke the layout build
+   make band-drift at tt and ss started together both ran make build, and
+   each removed build/layout while the other's Magic run was writing into
+   it, so one stopped with an error. Targets that rebuild the layout are
+   started one at a time, or the second bench is started with signoff sim
+   once the first build has ended.
 
 9 Ring element layout (layout/ring_element.py)
 ==============================================================================
