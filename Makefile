@@ -144,12 +144,12 @@ flow-image:
 	cp build/flow/logic_routed.png doc/img/logic_routed.png
 
 # ---- monitor: the logic's reading on transistor decisions ----
-MONITOR_DIR := $(RUNS)/crossings.sim.monitor/spec/monitor/$(CORNER)
+MONITOR_DIR := $(RUNS)/pll.sim.monitor/spec/monitor/$(CORNER)
 
 .PHONY: monitor monitor-images
 
 monitor:
-	signoff sim benches/crossings/crossings.toml monitor --corner $(CORNER) --samples 0 -j 1
+	signoff sim $(CONFIG) monitor --corner $(CORNER) --samples 0 -j 1
 
 monitor-images:
 	@test -s $(MONITOR_DIR)/monitor_transfer.png || { echo "no $(MONITOR_DIR)/monitor_transfer.png: run make monitor first"; exit 1; }

@@ -10,7 +10,8 @@
 xff_ref    ref vdd rstb vss vss vdd vdd qup      sky130_fd_sc_hd__dfrtp_4
 xff_div    div vdd rstb vss vss vdd vdd qdn      sky130_fd_sc_hd__dfrtp_4
 xboth      qup qdn vss vss vdd vdd both          sky130_fd_sc_hd__and2_1
-* buffer and nor set the reset pulse, 0.42 to 0.74 ns over the corners
+* buffer and nor set the reset pulse: rstb low for 0.59 / 0.82 / 0.45 ns
+* at tt / ss / ff (design bench pump_pfd, at half supply)
 xdelay1    both vss vss vdd vdd late             sky130_fd_sc_hd__buf_1
 xdelay2    late enb vss vss vdd vdd rstb         sky130_fd_sc_hd__nor2_1
 

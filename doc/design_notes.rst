@@ -1412,12 +1412,24 @@ extracted from 11.6 on), made before the sign-off run unless named.
    they finished. They were run again alone, and doc/crossings.csv was
    written from that pair and the first run's other 26.
 
-14.6 Monitor decision lost at ss_cold (open)
+14.6 Monitor decision lost at ss_cold
    In the monitor bench's run at ss_cold (slow process, 1.71 V, -40 C, high
-   passives) the first decision of setting (3, 0, 0), code 143, left q at
-   0.001 V 1 ns after the clock while the StrongARM's set output stood at
-   1.705 V and its reset output at 0.004 V, so the output latch did not
-   follow the StrongARM, and the bench stopped. The six settings before it
-   decided normally. The latch was not examined further in this step. The
-   "Too many iterations without convergence" line after each pause of the
-   bench's runs is how ngspice reports a met stop condition, not a failure.
+   passives) the first decision of setting (0, 0, 1) stopped the bench: 1 ns
+   after the clock q stood at -0.03 V while the StrongARM's set output stood
+   at 1.71 V and its reset output at 0.004 V. The waveforms of the rerun with
+   the comparator's nodes saved show the cause. The preamplifier's outputs
+   differed by about 0.1 mV, the StrongARM's ly1 and ly2 fell together to
+   0.8 V and parted only about 0.6 ns after the edge, because at -40 C on
+   slow devices both halves of each cross-coupled inverter are barely on at
+   that level. ls1 passed half supply 0.75 ns after the edge and hq 0.83 ns,
+   and q had not risen at 1 ns, the end of the bench's read window. The
+   circuit decided correctly. The
+   window was the bench's own choice, while the logic clocks the comparator
+   from the reference and samples q through sync2 on the next rising edge,
+   and the output latch holds q after the StrongARM resets on the falling
+   edge. The bench now reads for up to 0.5 ns less than the high phase
+   (4.5 ns). The ss_cold run then finished: 0.232 degree, slowest decision
+   1.203 ns, 130 runs, 388 CPU-s (monitor bench through the crossings'
+   configuration, schematic). The "Too many iterations without convergence"
+   line after each pause of the bench's runs is how ngspice reports a met
+   stop condition, not a failure.

@@ -114,9 +114,11 @@ The table below lists the first review's findings.
      - The kit flip-flops' reset pulse is 0.8 ns at ss.
      - medium
      - Pulse budgeted per corner, pump up and down within 2 %.
-     - Reset pulse 0.31 / 0.43 / 0.23 ns and mismatch 0.73 / 1.46 / 0.55 %
-       at tt / ss / ff (pump_pfd, pump_iv). ``spur``: -62.5 dBc worst at the
-       corners, -65.3 dBc over 10 samples. Closed.
+     - Reset pulse (rstb low at half supply) 0.59 / 0.82 / 0.45 ns at tt /
+       ss / ff (design bench pump_pfd on the present detector, whose enable
+       nor2 lengthened the 0.31 / 0.43 / 0.23 ns first measured with an
+       inverter), mismatch 0.73 / 1.46 / 0.55 % (pump_iv). ``spur``: -62.5
+       dBc worst at the corners, -65.3 dBc over 10 samples. Closed.
    * - R11
      - Calibrated cold and warmed to 125 C, vctrl leaves the pump's range.
      - medium
