@@ -232,3 +232,16 @@ def test_keep_refuses_a_foreign_table(tmp_path):
     table.write_text("crossing,bench\nss_cold,vco\n")
     with pytest.raises(crossings.CrossingError):
         crossings.kept_lines(table, ["spur"])
+
+
+def test_model_gain_lines_carry_their_caveat(tmp_path):
+    row = {"name": "bandwidth_low", "figure": "model.bandwidth_mhz", "min": 3}
+    runs = tmp_path / "runs"
+    make_run(runs, "ss_cold", "model", values=HEADER + "bandwidth_low,ss_cold,3.4,MHz,layout\n")
+    [line] = crossings.collect_run(runs, "ss_cold", "model", [row])
+    assert line["status"] == "met"
+    assert "G8" in line["note"]
+    other = {"name": "jitter", "figure": "model.jitter_rms_ps", "max": 1.5}
+    make_run(runs, "ff_rc_high", "model", values=HEADER + "jitter,ff_rc_high,0.7,ps,layout\n")
+    [line] = crossings.collect_run(runs, "ff_rc_high", "model", [other])
+    assert line["note"] == ""
