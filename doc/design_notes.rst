@@ -1305,13 +1305,20 @@ extracted from 11.6 on), made before the sign-off run unless named.
    shifts the taps of each setting so that the tap on bus b rises at the
    same phase, 20 degrees, and b starts low with the same waveform.
 
-12.18 Monitor bench still over its CPU budget (open)
+12.18 Monitor bench over its CPU budget
    One settling run a Newton step and two decisions a setting, each a run
    from its confirmed preset, bring a sample to 127 runs and 147 simulated
    ns (about 430 before) and 10 to 16 CPU-minutes, against 5. The deck costs
    3.7 to 7 CPU-s a simulated ns with the machine idle or shared, and half
-   its devices are the mux's static select decode. The sign-off
-   configuration still does not run it.
+   its devices are the mux's static select decode. The sign-off now runs the
+   bench at tt, ss and ff and on five mismatch samples at tt, on a machine
+   about twice as fast as the one that gave those minutes. There the tt run
+   took 364 CPU-s (138 runs) and the samples 409 to 499 CPU-s (147 to 176
+   runs), still over 5 minutes (``signoff sim`` of the monitor bench at tt,
+   three at once). The samples take more runs than the corner because fewer
+   of their presets are confirmed at the first run (0 to 2 of 32, against
+   16), since the legs' mismatch moves each setting off the line through the
+   others.
 
 12.19 Loop settling at ff with the grown legs' load
    With mon_load carrying the grown legs' tap devices, the loop bench's
