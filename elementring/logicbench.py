@@ -261,9 +261,10 @@ def cold_start(params, folder, seed=1):
     """Cold start of the logic around the model with these Params.
 
     Returns the lock time in seconds from reset, the final band, the lowest
-    and highest vctrl from closing to lock (pump pulses included), whether
-    the closing timed out, and the time of entry into each sequencer state
-    and search step. Raises when the simulation cannot run or the loop does
+    and highest vctrl from closing to lock (pump pulses included), the
+    acquisition time in reference cycles from closing to lock declared,
+    whether the closing timed out, and the time of entry into each sequencer
+    state and search step. Raises when the simulation cannot run or the loop does
     not lock.
     """
     folder = Path(folder)
@@ -284,6 +285,7 @@ def cold_start(params, folder, seed=1):
             "band": figures["band"],
             "closing_vctrl_min_v": figures["closing_vctrl_min_v"],
             "closing_vctrl_max_v": figures["closing_vctrl_max_v"],
+            "acquisition_cycles": figures.get("acquisition_cycles"),
             "align_cycles": figures.get("align_cycles"),
             "closed_late": figures.get("closed_late"),
             "states": entry.get("states", {}),

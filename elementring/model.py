@@ -30,6 +30,9 @@ SLIP_CYCLE = 40
 # The final counts gate 256 reference cycles (band_search.sv), so a count is
 # the target frequency over 256.
 FINAL_GATE = 256
+# A closed loop that has not declared lock within this many reference cycles
+# counts as a loss of lock (lock_detect.sv's ACQ_LIMIT, review G7).
+ACQUISITION_LIMIT = 512
 
 
 class ModelError(ValueError):

@@ -777,6 +777,14 @@ def main(argv=None):
         print(f"# cold start: closed {late}, {result.get('align_cycles')} cycles after the walk band settled")
         print(f"closing_vctrl_min_v = {result['closing_vctrl_min_v']:.4f}")
         print(f"closing_vctrl_max_v = {result['closing_vctrl_max_v']:.4f}")
+        acquisition = result.get("acquisition_cycles")
+        if isinstance(acquisition, int) and acquisition > 0:
+            # closing to lock declared, against lock_detect.sv's acquisition limit
+            print(f"# cold start: acquisition limit {model.ACQUISITION_LIMIT} reference cycles")
+            print(f"acquisition_cycles = {acquisition}")
+            print(f"acquisition_margin = {model.ACQUISITION_LIMIT / acquisition:.3f}")
+        else:
+            failures.append(f"cold start gave no acquisition time ({acquisition!r})")
         draw("cold start plot", lambda: plot_cold_start(folder / "cold_start", setting["name"],
                                                         folder / "cold_start.png"))
 

@@ -162,6 +162,7 @@ module pll_ctrl (
     // ------------------------------------------------------------------------
     logic lock;
     logic loss_of_lock;
+    logic acq_fail;
     logic clear_loss;
 
     lock_detect u_lock (
@@ -177,6 +178,7 @@ module pll_ctrl (
         .inwin_sync   (inwin_sync),
         .lock         (lock),
         .loss_of_lock (loss_of_lock),
+        .acq_fail     (acq_fail),
         .lost         (lost)
     );
 
@@ -270,6 +272,7 @@ module pll_ctrl (
         .reg_rdata     (reg_rdata),
         .lock          (lock),
         .loss_of_lock  (loss_of_lock),
+        .acq_fail      (acq_fail),
         .cal_fail      (cal_fail),
         .rev_fail      (rev_fail),
         .rev           (rev_seen),

@@ -11,6 +11,7 @@ module reg_block (
 
     input  logic        lock,
     input  logic        loss_of_lock,
+    input  logic        acq_fail,
     input  logic        cal_fail,
     input  logic        rev_fail,
     input  logic        rev,
@@ -84,7 +85,7 @@ module reg_block (
                 reg_rdata <= deviations[reg_addr[2:0]*16 +: 16];
             else begin
                 case (reg_addr)
-                    STATUS:   reg_rdata <= {state, 1'b0, closed_late, restarts, rev, monitor_fail, monitor_done,
+                    STATUS:   reg_rdata <= {state, acq_fail, closed_late, restarts, rev, monitor_fail, monitor_done,
                                             monitor_busy, rev_fail, cal_fail, loss_of_lock, lock};
                     BAND:     reg_rdata <= {final_error, searched_band, band};
                     FORCE:    reg_rdata <= {8'b0, force_code, 3'b0, force_enable};

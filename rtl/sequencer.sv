@@ -188,9 +188,11 @@ module sequencer #(
                     end
 
                     // C1 precharge from bias_en, and the hold settled after the ring
-                    // is seen running, which also covers a bias slower than its wait
+                    // is seen running, which also covers a bias slower than its wait;
+                    // after a loss of lock the drift count still running must end
+                    // first, or the search would read its 256-cycle count as its own
                     SETTLE: begin
-                        if (timer == 8'd0 && uptime >= 8'(PRECHARGE)) begin
+                        if (timer == 8'd0 && uptime >= 8'(PRECHARGE) && !count_busy) begin
                             search_start <= 1'b1;
                             state        <= SEARCH;
                         end
@@ -226,6 +228,8 @@ module sequencer #(
                         end
                     end
 
+                    // left on a loss of lock with recalibrate set; the acquisition
+                    // limit and a failed drift count are losses of lock as well
                     CLOSED: begin
                         if (lost && recalibrate) begin
                             hold  <= 1'b1;

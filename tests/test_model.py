@@ -505,6 +505,15 @@ def test_final_gate_is_the_logic_own():
     assert int(gates.group(2)) == model.FINAL_GATE
 
 
+def test_acquisition_limit_is_the_logic_own():
+    rtl = Path(__file__).resolve().parent.parent / "rtl"
+    limit = re.search(r"parameter int ACQ_LIMIT\s*=\s*(\d+)", (rtl / "lock_detect.sv").read_text())
+    assert limit, "lock_detect.sv no longer has an ACQ_LIMIT parameter"
+    assert int(limit.group(1)) == model.ACQUISITION_LIMIT
+    # pll_ctrl takes lock_detect's own value
+    assert "ACQ_LIMIT" not in (rtl / "pll_ctrl.sv").read_text()
+
+
 # ----------------------------------------------------------------------------
 # parameters
 # ----------------------------------------------------------------------------
@@ -695,8 +704,12 @@ class StandIn:
         Params.from_json(params.to_json())
         if self.fail == "range":
             return {"lock_time_us": self.lock_time * 1e6}
-        return {"lock_time_us": self.lock_time * 1e6, "closing_vctrl_min_v": 0.62,
-                "closing_vctrl_max_v": 1.04, "align_cycles": 24, "closed_late": 0}
+        result = {"lock_time_us": self.lock_time * 1e6, "closing_vctrl_min_v": 0.62,
+                  "closing_vctrl_max_v": 1.04, "align_cycles": 24, "closed_late": 0,
+                  "acquisition_cycles": 80}
+        if self.fail == "acquisition":
+            del result["acquisition_cycles"]
+        return result
 
     # noise
     def estimate(self, setting, band, vctrl, loop):
@@ -738,6 +751,8 @@ def test_bench_prints_both_window_ends(tmp_path, monkeypatch, capsys):
     assert figures["lock_time_us"] == [12.5]
     assert figures["closing_vctrl_min_v"] == [0.62]
     assert figures["closing_vctrl_max_v"] == [1.04]
+    assert figures["acquisition_cycles"] == [80]
+    assert figures["acquisition_margin"] == [model.ACQUISITION_LIMIT / 80]
     assert figures["jitter_rms_ps"] == [0.8]
     assert "cpu_s" in figures
 
@@ -764,6 +779,13 @@ def test_bench_fails_without_closing_range(tmp_path, monkeypatch, capsys):
     assert code != 0
     assert "closing_vctrl_min_v" not in figures
     assert "vctrl range" in out
+
+
+def test_bench_fails_without_acquisition_time(tmp_path, monkeypatch, capsys):
+    code, out, figures = run_bench(tmp_path, monkeypatch, capsys, StandIn(fail="acquisition"))
+    assert code != 0
+    assert "acquisition_margin" not in figures
+    assert "acquisition time" in out
 
 
 def test_closing_rows_hold_the_oscillator_range():

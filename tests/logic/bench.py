@@ -12,7 +12,7 @@ from cocotb.clock import Clock
 from cocotb.triggers import ClockCycles, FallingEdge, ReadOnly, RisingEdge, Timer
 
 from elementring import vco
-from elementring.model import Params, Plant, landing_window
+from elementring.model import ACQUISITION_LIMIT, Params, Plant, landing_window
 
 REF_PERIOD_PS = 10_000
 EDGE_GUARD_PS = 1
@@ -51,6 +51,7 @@ MON_DONE_BIT = 1 << 5
 MON_FAIL_BIT = 1 << 6
 REV_BIT = 1 << 7
 LATE_BIT = 1 << 10
+ACQ_BIT = 1 << 11
 
 
 class BenchError(RuntimeError):
@@ -169,6 +170,9 @@ class Harness:
                 "step": self._read(dut.u_search.phase),
                 "search_count": self._read(dut.u_search.count_start),
                 "lock": self._read(dut.u_lock.lock),
+                "loss": self._read(dut.u_lock.loss_of_lock),
+                "acq_fail": self._read(dut.u_lock.acq_fail),
+                "count_busy": self._read(dut.u_count.busy),
                 "rst_n": self._read(dut.rst_n),
             }
 
@@ -490,6 +494,7 @@ async def finish_lock(h, lock_limit=LOCK_LIMIT, hold_cycles=600):
         return None
     t_lock = h.seconds(lock["cycle"])
     h.figures["lock_time_s"] = t_lock
+    h.figures["acquisition_cycles"] = lock["cycle"] - closing["cycle"]
     low, high = closing_excursion(h, closing, lock)
     h.figures["closing_vctrl_min_v"] = low
     h.figures["closing_vctrl_max_v"] = high
@@ -513,6 +518,7 @@ async def finish_lock(h, lock_limit=LOCK_LIMIT, hold_cycles=600):
     await check_status(h, True, False, False, 7)
     status = await h.read(STATUS)
     h.check("no loss of lock", not status & LOSS_BIT)
+    h.check("acquisition limit not reached", not status & ACQ_BIT, f"{status:#06x}")
     align = h.first(lambda r: r["state"] == 10)
     h.figures["align_cycles"] = None if align is None else closing["cycle"] - align["cycle"]
     h.figures["closed_late"] = int(bool(status & LATE_BIT))
@@ -642,6 +648,142 @@ async def case_dead_pump(h, case):
     h.figures["longest_inwin_run"] = longest
     status = await h.read(STATUS)
     h.check("lock bit reads 0", not status & LOCK_BIT)
+    closing = h.first(lambda r: r["state"] == 7)
+    if closing is not None and int(case.get("hold_cycles", 1000)) > ACQUISITION_LIMIT:
+        check_acquisition_limit(h, closing)
+        h.check("acquisition limit and loss of lock in STATUS",
+                bool(status & ACQ_BIT) and bool(status & LOSS_BIT), f"{status:#06x}")
+        after = [r for r in h.log if r["cycle"] >= closing["cycle"]]
+        h.check("loop kept closed without recalibration",
+                all(r["state"] == 7 and r["hold"] == 0 and r["cp_en"] == 1 for r in after))
+        await h.write(COMMAND, 0x2)
+        await h.cycles(4)
+        status = await h.read(STATUS)
+        h.check("both flags cleared by the command, and not raised again",
+                not status & (ACQ_BIT | LOSS_BIT), f"{status:#06x}")
+
+
+def check_acquisition_limit(h, closing):
+    """The acquisition-limit flag and loss of lock rise ACQUISITION_LIMIT cycles after closing."""
+    after = [r for r in h.log if r["cycle"] >= closing["cycle"]]
+    flag = h.first(lambda r: r["acq_fail"] == 1, after)
+    loss = h.first(lambda r: r["loss"] == 1, after)
+    wait = None if flag is None else flag["cycle"] - closing["cycle"]
+    h.figures["acquisition_limit_cycles"] = wait
+    h.check(f"acquisition limit flagged {ACQUISITION_LIMIT} cycles after closing",
+            wait == ACQUISITION_LIMIT, wait)
+    h.check("loss of lock raised with it or before", loss is not None and flag is not None
+            and loss["cycle"] <= flag["cycle"], None if loss is None else loss["cycle"] - closing["cycle"])
+    return flag
+
+
+async def case_acquisition(h, case):
+    """A dead pump after closing: the acquisition limit reopens the loop and the
+    search runs again; with the pump then healthy the part locks."""
+    await h.reset()
+    await h.write(CONTROL, 1)
+    closed = await h.wait_for(lambda r: r["state"] in (7, 8, 9), 3000)
+    closing = h.log[-1] if closed is not None else None
+    if not h.check("loop closed", closing is not None and closing["state"] == 7):
+        return
+    check_nearest_band(h, closing["band"])
+    opened = await h.wait_for(lambda r: r["hold"] == 1 or r["lock"] == 1, ACQUISITION_LIMIT + 50)
+    h.check("lock never declared with a dead pump",
+            all(r["lock"] == 0 for r in h.log if r["cycle"] >= closing["cycle"]))
+    if not h.check("loop reopened", opened is not None and h.log[-1]["hold"] == 1):
+        return
+    reopen = h.log[-1]
+    check_acquisition_limit(h, closing)
+    h.figures["reopen_cycles"] = reopen["cycle"] - closing["cycle"]
+    h.check("hold high, cp_en low and settle on the loss",
+            reopen["state"] == 4 and reopen["cp_en"] == 0 and reopen["cycle"] - closing["cycle"]
+            == ACQUISITION_LIMIT, (STATES.get(reopen["state"]), reopen["cp_en"],
+                                   reopen["cycle"] - closing["cycle"]))
+    status = await h.read(STATUS)
+    h.check("acquisition limit and loss of lock in STATUS, no lock",
+            bool(status & ACQ_BIT) and bool(status & LOSS_BIT) and not status & LOCK_BIT, f"{status:#06x}")
+
+    if case.get("pump_recovers", True):
+        h.plant.pump_dead = False
+    begin = reopen["cycle"]
+    await h.wait_for(lambda r: r["lock"] == 1 or r["state"] in (8, 9), 3000)
+    later = [r for r in h.log if r["cycle"] >= begin]
+    counts = [r for r in later if r["search_count"] == 1]
+    h.check("band searched again", len(counts) >= 4, f"{len(counts)} counts")
+    h.check("the new search's first count starts on an idle counter",
+            bool(counts) and counts[0]["count_busy"] == 0,
+            None if not counts else f"{counts[0]['cycle'] - begin} cycles after the loss")
+    h.check("ring kept running", not osc_drops(h), osc_drops(h))
+    relock = h.first(lambda r: r["lock"] == 1, later)
+    if not h.check("lock after the new search with the pump healthy", relock is not None):
+        return
+    again = h.first(lambda r: r["state"] == 7, later)
+    check_nearest_band(h, again["band"])
+    h.figures["acquisition_cycles"] = relock["cycle"] - again["cycle"]
+    h.figures["relock_time_s"] = h.seconds(relock["cycle"])
+    await h.cycles(int(case.get("hold_cycles", 200)))
+    h.check("lock held after the relock", all(r["lock"] == 1 for r in h.log if r["cycle"] >= relock["cycle"]))
+    status = await h.read(STATUS)
+    h.check("both flags stay set until cleared", bool(status & ACQ_BIT) and bool(status & LOSS_BIT)
+            and bool(status & LOCK_BIT), f"{status:#06x}")
+    await h.write(COMMAND, 0x2)
+    status = await h.read(STATUS)
+    h.check("both flags cleared by the command", not status & (ACQ_BIT | LOSS_BIT) and bool(status & LOCK_BIT),
+            f"{status:#06x}")
+
+
+async def case_ring_stops(h, case):
+    """div_clk dies after closing, before lock: the failed drift count or the
+    acquisition limit raises loss of lock."""
+    recalibrate = bool(case.get("recalibrate", False))
+    await h.reset()
+    if recalibrate:
+        await h.write(CONTROL, 1)
+    closed = await h.wait_for(lambda r: r["state"] in (7, 8, 9), 3000)
+    closing = h.log[-1] if closed is not None else None
+    if not h.check("loop closed", closing is not None and closing["state"] == 7):
+        return
+    await h.cycles(int(case.get("after_cycles", 10)))
+    h.check("no lock yet when the ring stops", h.log[-1]["lock"] == 0)
+    h.plant.div_dead = True
+    begin = h.cycle
+    raised = await h.wait_for(lambda r: r["loss"] == 1, ACQUISITION_LIMIT + 50)
+    loss = h.log[-1] if raised is not None else None
+    delay = None if loss is None else loss["cycle"] - begin
+    h.figures["loss_cycles"] = delay
+    h.check("loss of lock raised within the acquisition limit of closing",
+            loss is not None and loss["cycle"] - closing["cycle"] <= ACQUISITION_LIMIT,
+            None if loss is None else f"{delay} cycles after div_clk stopped, "
+            f"{loss['cycle'] - closing['cycle']} after closing")
+    if loss is None:
+        return
+    # a drift count fails within its 256-cycle gate and the 32-cycle timeout
+    h.figures["by_count_fail"] = int(not loss["acq_fail"])
+    h.check("raised by the failed drift count", not loss["acq_fail"] and delay <= 256 + 32 + 8, delay)
+    h.check("lock never declared", all(r["lock"] == 0 for r in h.since_release()))
+
+    if recalibrate:
+        opened = h.first(lambda r: r["hold"] == 1, [r for r in h.log if r["cycle"] >= loss["cycle"]])
+        h.check("loop opened on the loss", opened is not None and opened["cycle"] == loss["cycle"]
+                and opened["cp_en"] == 0, None if opened is None else opened["cycle"] - loss["cycle"])
+        waited = await h.wait_for(lambda r: r["state"] in (7, 8, 9), 1500)
+        h.check("the new search ends in cal_fail with the ring stopped",
+                waited is not None and h.log[-1]["state"] == 8,
+                None if waited is None else STATES[h.log[-1]["state"]])
+        await h.cycles(20)
+        after = [r for r in h.log if r["cycle"] >= loss["cycle"]]
+        h.check("loop stays open", all(r["hold"] == 1 and r["cp_en"] == 0 for r in after))
+        status = await check_status(h, False, True, False, 8)
+        h.check("loss of lock in STATUS", bool(status & LOSS_BIT), f"{status:#06x}")
+    else:
+        # still closed, so the acquisition limit follows
+        await h.wait_for(lambda r: r["acq_fail"] == 1, ACQUISITION_LIMIT + 50)
+        check_acquisition_limit(h, closing)
+        h.check("loop kept closed without recalibration",
+                all(r["state"] == 7 for r in h.log if r["cycle"] >= closing["cycle"]))
+        status = await check_status(h, False, False, False, 7)
+        h.check("loss of lock and acquisition limit in STATUS",
+                bool(status & LOSS_BIT) and bool(status & ACQ_BIT), f"{status:#06x}")
 
 
 async def case_pump_failure(h, case):
@@ -936,6 +1078,10 @@ async def case_recalibration(h, case):
     h.check("lock after the new search", h.log[-1]["lock"] == 1)
     searched = [r for r in h.log if r["cycle"] > begin and r["search_count"] == 1]
     h.check("band searched again", len(searched) >= 4, f"{len(searched)} counts")
+    # the drift count running at the loss must end before the search counts
+    h.check("the new search's first count starts on an idle counter",
+            bool(searched) and searched[0]["count_busy"] == 0,
+            None if not searched else f"{searched[0]['cycle'] - begin} cycles after the loss")
     h.check("ring kept running", not osc_drops(h), osc_drops(h))
     closing = h.first(lambda r: r["state"] == 7, [r for r in h.log if r["cycle"] > begin])
     if closing is not None:
@@ -1123,6 +1269,8 @@ KINDS = {
     "div_dies": case_div_dies,
     "reset_mid_count": case_reset_mid_count,
     "dead_pump": case_dead_pump,
+    "acquisition": case_acquisition,
+    "ring_stops": case_ring_stops,
     "pump_failure": case_pump_failure,
     "drift": case_drift,
     "registers": case_registers,
@@ -1141,7 +1289,8 @@ KINDS = {
 # Test entry
 # ============================================================================
 TRACE_COLUMNS = ("cycle", "rst_n", "state", "step", "band", "hold", "cp_en", "osc_en", "lock",
-                 "div_edges", "rev", "inwin", "vctrl", "phase_error", "bias_en", "vctrl_low", "vctrl_high")
+                 "div_edges", "rev", "inwin", "vctrl", "phase_error", "bias_en", "vctrl_low", "vctrl_high",
+                 "loss", "acq_fail")
 
 
 def write_trace(h, path):
