@@ -690,8 +690,9 @@ below; every count is in reference cycles.
        returns, hold falls and cp_en rises half a reference period later (a
        falling-edge flop, so the detector is released between edges); lock
        after inwin high for 64 cycles; loss of lock after 4 cycles low or a
-       drift of 2 counts in 256
-     - 64, 4, 256
+       drift of 2 counts in 256; with no lock 512 cycles after closing,
+       acq_fail and a loss of lock
+     - 64, 4, 256, 512
 
 From the settle step on, rev (synchronised) is watched in every state. Four
 consecutive cycles of it raise hold, drop cp_en, stop the search and
@@ -702,14 +703,22 @@ CONTROL bit 0 set it also reopens the loop and searches again. The bit is
 low from reset, because a short disturbance (a reference glitch or a supply
 step) is pulled back by the loop within about a microsecond on its own band,
 while a recalibration opens the loop for about 13 us and may move the band;
-the flag tells the host, which can set the bit. A monitor reading starts
+the flag tells the host, which can set the bit. A closed loop that has not
+declared lock within 512 reference cycles (the acquisition limit; the
+model's cold start acquires in 64 to 84 cycles at the corners and crossings)
+sets acq_fail, held until cleared with loss of lock, and counts as a loss of
+lock; so does a drift count that fails, locked or not, as when the ring
+stops after closing (review G7). The limit counts the cycles closed with
+lock low, so it also covers a relock after a loss of lock, and fires once in
+each such run. A monitor reading starts
 only in lock with rev low, and a loss of lock or a reversal during it ends it
 with monitor_fail.
 
 Every wait on the div_clk domain has a timeout of 32 reference cycles, and a
 dead div_clk or a count that never completes gives cal_fail with the loop
-open. The registers are below; a write takes effect at the ref_clk edge with
-reg_we high, and reg_rdata shows the addressed register one cycle later.
+open before closing, and a loss of lock after it. The registers are below; a
+write takes effect at the ref_clk edge with reg_we high, and reg_rdata shows
+the addressed register one cycle later.
 
 .. list-table::
    :header-rows: 1
@@ -724,7 +733,8 @@ reg_we high, and reg_rdata shows the addressed register one cycle later.
      - 0 lock, 1 loss of lock (held until cleared), 2 cal_fail, 3 rev_fail,
        4 mon_busy, 5 mon_done, 6 mon_fail (also for a refused or ended
        reading), 7 rev (synchronised, while the guard is armed or in
-       rev_fail), 9:8 restarts, 10 closed_late, 15:12 state
+       rev_fail), 9:8 restarts, 10 closed_late, 11 acq_fail (no lock within
+       512 cycles of closing; held until cleared), 15:12 state
    * - 0x01
      - BAND
      - R
@@ -737,7 +747,7 @@ reg_we high, and reg_rdata shows the addressed register one cycle later.
    * - 0x03
      - COMMAND
      - W
-     - 0 start a monitor reading, 1 clear loss of lock
+     - 0 start a monitor reading, 1 clear loss of lock and acq_fail
    * - 0x04, 0x05
      - MON_NEAR, MON_FAR
      - R
@@ -760,11 +770,13 @@ The state codes are 0 bias, 1 start, 2 run check, 3 restart, 4 settle,
 5 search, 6 close wait, 7 closed, 8 cal_fail, 9 rev_fail and 10 align.
 
 The logic bench (``logic``, cocotb on Icarus around the edge-by-edge model)
-runs 31 named cases: cold start with each corner's parameters, a band offset
+runs 34 named cases: cold start with each corner's parameters, a band offset
 swept across one band step, no band reaching (fast and slow), div_clk dead
 and dying inside a count, a ring reversed once and always, reset in the
-middle of a count, a dead pump (twice), a pump failure after lock with
-recovery, a drift with inwin stuck high, register writes, reads and band
+middle of a count, a dead pump (twice, with the acquisition limit flagged
+and the loop kept closed), a dead pump after closing with recalibration, the
+ring stopping after closing (with and without recalibration), a pump
+failure after lock with recovery, a drift with inwin stuck high, register writes, reads and band
 force, and the SAR against a comparator model with known spacings, offset
 and path skew. The cases of this step are below (a run of the bench on the
 changed logic, before the sign-off run).
@@ -813,7 +825,35 @@ Every check of the bench's run of this step passed (31 cases), and the
 Icarus reset test printed 0 unknown outputs. The corner parameter files in
 ``tests/cases`` are typed in from the model bench's runs and say which. The
 bench took 216 s of wall time and 410 s of CPU in that run, on a loaded
-machine (110 s in the sign-off run of the monitor step, with 21 cases).
+machine (110 s in the sign-off run of the monitor step, with 21 cases). On
+the logic with the acquisition limit (review G7) a run of the bench alone
+(``signoff sim signoff/pll.toml logic``) passed every check of 34 cases with
+0 unknown outputs, in 178 s of wall time and 192 s of CPU. Its new cases:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - What it checks
+     - Result
+   * - dead pump after closing
+     - CONTROL bit 0 set, the pump dead from the start; the pump healthy
+       again once the loop reopens
+     - acq_fail and loss of lock 512 cycles after closing, the loop reopens
+       at once, a new search on an idle counter, relock on band 8 after 86
+       cycles closed (37.6 us from reset)
+   * - ring stops after closing
+     - div_clk stops 10 cycles after closing, before lock
+     - loss of lock from the failed drift count 283 cycles later, the loop
+       kept closed, acq_fail 512 cycles after closing
+   * - ring stops after closing, recalibrate
+     - the same with CONTROL bit 0 set
+     - loss of lock after 283 cycles, the loop reopens at once, cal_fail
+       after the new search
+   * - dead_pump, dead_pump_close (extended)
+     - the pump dead, no recalibration
+     - acq_fail and loss of lock 512 cycles after closing, the loop kept
+       closed, both flags cleared by COMMAND bit 1
 
 The logic is placed and routed by the stock OpenROAD flow on sky130hd
 (``flow/config.mk``, run by ``make flow`` and by the sign-off bench

@@ -704,6 +704,49 @@ named.
    which the new gating refuses. It now forces the nearest band and locks
    first, then takes the same two readings.
 
+5.12 A loop that closed but never locked waited in state 7 (review G7)
+   lock_detect's loss of lock required a declared lock, so a loop that
+   reached CLOSED and never held inwin for 64 cycles (a dead pump, a ring
+   stopped after closing) stayed in state 7 with every flag low, and the
+   recalibration of CONTROL bit 0 could not be reached. lock_detect now
+   counts the cycles closed with lock low; at ACQ_LIMIT (512) it sets
+   acq_fail (STATUS bit 11, cleared with loss of lock by COMMAND bit 1) and
+   counts as a loss of lock, so with recalibration the loop reopens and the
+   band is searched again. The count holds at the limit, so the flag fires
+   once in each run of lock low, and it also covers a relock after a loss of
+   lock. A failed drift count in CLOSED is a loss of lock whether or not
+   lock was declared: a ring that stops after closing is caught by the
+   count's 256-cycle gate and 32-cycle timeout, 283 cycles after it stops in
+   the case "ring stops after closing", before the limit. The limit stands
+   above the model's acquisition (closing to lock declared) of 64 / 73 / 84
+   cycles at tt / ss / ff (model cold start, printed as acquisition_cycles
+   and acquisition_margin, own row acquisition_margin at least 2; 6.10 at
+   ff), of 64 to 82 at the four crossings (the model bench of
+   benches/crossings/crossings.toml, run by hand) and the logic bench's 68
+   to 97 (97 after the align timeout); lock cannot come sooner than 64
+   cycles, so a limit of 256 would have left only 2.6 times the slowest
+   case, while 512 costs a 10-bit counter and reports a dead pump 5.12 us
+   after closing. model.ACQUISITION_LIMIT is held to the RTL parameter by a
+   unit test. Copies of the RTL without the limit, without the failed count
+   as a loss, and without the wait of 5.13 each fail at least one check of
+   the new or extended cases.
+
+5.13 Search after a loss of lock read the drift count as its own
+   The drift counts run back to back while the loop is closed. After a loss
+   of lock with recalibration the settle step waited 48 cycles and the
+   search asked for its first 128-cycle count while a 256-cycle drift count
+   was still running; the counter ignored the request, and the search took
+   that count's answer as its own. In the case "recalibration after loss of
+   lock" the first step then lasted 70 cycles instead of 136, and the search
+   ended on band 7 rather than band 8, both within the case's nearest-band
+   tolerance. A 256-cycle count read against a 128-cycle target always reads
+   fast, so the top bit is always dropped: a part whose band lies above 8
+   would recalibrate into cal_fail. The settle step now also waits for the
+   counter to be idle, as the start step already did, and the recalibration
+   and dead-pump-after-closing cases check that the new search's first count
+   starts on an idle counter. The cold start does not pass this wait busy,
+   so its timing is unchanged.
+
 6 Model and model bench
 ==============================================================================
 

@@ -471,4 +471,27 @@ finding.
        closing_vctrl_min and closing_vctrl_max at every corner. No
        transistor run covers the band's return at closing (pending
        closing_band_return). Open in part.
-
+   * - G7
+     - A loop that never locks after closing hangs silently in state 7.
+     - medium
+     - An acquisition limit of 512 reference cycles closed with lock low
+       sets acq_fail (STATUS bit 11, sticky) and counts as a loss of lock; a
+       failed drift count in CLOSED is a loss of lock, locked or not; the
+       settle step waits for a drift count still running (design notes 5.12
+       and 5.13).
+     - Built: ``logic`` cases "dead pump after closing" (flag and loss of
+       lock 512 cycles after closing, the loop reopens, the search runs
+       again and the healthy pump locks), "ring stops after closing" with and
+       without recalibration (loss of lock from the failed drift count 283
+       cycles after div_clk stops; cal_fail after the new search, or the
+       limit follows with the loop kept closed), and dead_pump and
+       dead_pump_close (flag raised, loop kept closed, flags cleared by the
+       command) pass, 34 cases in all. ``model`` at tt, ss and ff:
+       acquisition 64 / 73 / 84 cycles (lock at 14.69 / 14.72 / 14.14 us), own
+       row acquisition_margin (at least 2) met with 8.00 / 7.01 / 6.10, every
+       other row as before the change; unit test of the limit against
+       lock_detect.sv. ``flow`` on the changed logic: setup slack 0.286 / 1.349 ns and hold
+       slack 0.315 / 0.127 ns at the slow / fast corner, 0 routing and
+       antenna violations. The model bench of benches/crossings/crossings.toml
+       at the four crossings, outside CI: 64 / 75 / 82 / 64 cycles at
+       ss_cold / ff_hot_low / ff_rc_high / ss_rc_low. Closed.
