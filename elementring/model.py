@@ -31,7 +31,7 @@ SLIP_CYCLE = 40
 # the target frequency over 256.
 FINAL_GATE = 256
 # A closed loop that has not declared lock within this many reference cycles
-# counts as a loss of lock (lock_detect.sv's ACQ_LIMIT, review G7).
+# counts as a loss of lock (lock_detect.sv's ACQ_LIMIT).
 ACQUISITION_LIMIT = 512
 
 

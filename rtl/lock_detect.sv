@@ -47,7 +47,7 @@ module lock_detect #(
 
     // A closed loop that has not declared lock within ACQ_LIMIT cycles, and a
     // failed drift count whether or not lock was declared, count as a loss of
-    // lock too (review G7): the acquisition limit fires once per run of lock low.
+    // lock too. The acquisition limit fires once per run of lock low.
     assign acq_expired = enable && !lock && (acq_run == ACQ_WIDTH'(ACQ_LIMIT - 1));
 
     assign lost = (lock && ((!inwin_sync && low_run == 3'(LOSS_CYCLES - 1)) ||
