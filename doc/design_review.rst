@@ -497,3 +497,17 @@ finding.
        antenna violations. The model bench of benches/crossings/crossings.toml
        at the four crossings, outside CI: 64 / 75 / 82 / 64 cycles at
        ss_cold / ff_hot_low / ff_rc_high / ss_rc_low. Closed.
+   * - G8
+     - The oscillator's gain moves with vctrl, process, temperature and the
+       passives, and the model judges bandwidth and margin on the band of
+       its tuning walk through four or five points. At ff_rc_high the search
+       keeps band 13, which locks near 0.81 V with about 95 MHz/V, so the
+       loop crosses at 2.5 to 2.75 MHz, while the model evaluates band 12.
+     - high
+     - The model to judge the band that the logic keeps, on a tuning curve
+       resolved over its landing window; then the loop gain held over every
+       corner and crossing by a flatter varactor, a loop-gain calibration in
+       the logic, or both.
+     - Not built. The bandwidth and margin rows and doc/crossings.csv still
+       use the tuning walk's band, and the crossings table labels those
+       lines so. Open.
