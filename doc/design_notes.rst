@@ -1421,3 +1421,20 @@ extracted from 11.6 on), made before the sign-off run unless named.
    decided normally. The latch was not examined further in this step. The
    "Too many iterations without convergence" line after each pause of the
    bench's runs is how ngspice reports a met stop condition, not a failure.
+
+15 Sign-off run time
+==============================================================================
+
+Each cut below was run with ``signoff sim`` at one corner before and after,
+on the schematic blocks and the extracted ring element, with the machine
+shared by two other workers. A cut is kept only where every judged figure
+agrees as printed.
+
+15.1 Pump samples ran the DC currents and a cycle nobody read
+   A mismatch sample of the pump bench is judged on static_offset_ps alone,
+   but it ran the DC currents at both window ends for the gain ratio, whose
+   row has no samples and which mixes two draws under mismatch, and a locked
+   cycle after its last skew that was only printed. A sample now runs
+   neither and prints no gain_ratio. Samples 1 and 2 at tt read the same
+   charges to the last bit (static offset -15.241 and -16.143 ps, gain 1.729
+   and 1.667 mA), for 33.5 and 37.4 CPU-s instead of 38.5 and 42.1.

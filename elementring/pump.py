@@ -381,17 +381,20 @@ TRANSFER_GRID = 20e-12
 GAIN_SPAN = 20e-12
 
 
-def transfer_schedule(skews, locked=TRANSFER_LOCKED, period=REF_PERIOD):
+def transfer_schedule(skews, locked=TRANSFER_LOCKED, period=REF_PERIOD, trailing=True):
     """Reference edges, divider offsets and the cycle of each skew.
 
     Every skewed cycle is followed by a locked one, so that each starts from
-    the state of lock.
+    the state of lock. Without trailing the run ends with the last skew,
+    whose locked cycle would only be printed.
     """
     offsets = [0.0] * locked
     cycles = []
     for skew in skews:
         cycles.append(len(offsets))
         offsets += [skew, 0.0]
+    if not trailing and cycles:
+        offsets.pop()
     edges = TRANSFER_FIRST + period * np.arange(len(offsets))
     return edges, np.array(offsets), cycles
 
@@ -420,16 +423,20 @@ def small_gain(skews, charges, span=GAIN_SPAN):
     return float(slope), float(intercept)
 
 
-def transfer(setting, vctrl, c_vctrl, c_cpo, skews, name):
-    """Charge of one settled cycle at each skew, from lock at vctrl, in one run."""
-    edges, offsets, cycles = transfer_schedule(skews)
+def transfer(setting, vctrl, c_vctrl, c_cpo, skews, name, trailing=True):
+    """Charge of one settled cycle at each skew, from lock at vctrl, in one run.
+
+    The locked cycles after the skews come in their order; without trailing
+    the last skew has none.
+    """
+    edges, offsets, cycles = transfer_schedule(skews, trailing=trailing)
     stop = edges[-1] + REF_PERIOD - TRANSFER_LEAD + 0.1e-9
     deck = pulse_deck(setting, edges, offsets, c_vctrl, vctrl, TRANSFER_STEP, stop, grid=TRANSFER_GRID)
     folder = spice.run(deck, setting["dir"] / name)
     wave = spice.read_table(folder / WAVE)
     charges = transfer_charges(wave["time"], wave["i(vprobe)"], wave["v(cpo)"], edges, cycles, c_cpo)
     locked = transfer_charges(wave["time"], wave["i(vprobe)"], wave["v(cpo)"], edges,
-                              [index + 1 for index in cycles], c_cpo)
+                              [index + 1 for index in cycles if index + 1 < edges.size], c_cpo)
     return list(zip(skews, charges)), locked, wave
 
 

@@ -24,17 +24,19 @@ SAMPLE_SKEWS = (-20e-12, 0.0, 20e-12)
 C_VCTRL = 2.4e-12
 
 
-def end_figures(vctrl, table, locked, icp_up, icp_dn):
+def end_figures(vctrl, table, locked, icp_up=None, icp_dn=None):
+    """Gain, offset and static offset of one window end; the ratio only with the DC currents."""
     skews, charges = zip(*table)
     gain, intercept = pump.small_gain(skews, charges)
     zero = [q for s, q in table if s == 0.0]
     if not zero:
         raise MeasureError("the sweep has no zero skew")
     offset = zero[0]
-    icp = (icp_up + icp_dn) / 2
-    return {"vctrl": vctrl, "gain": gain, "ratio": gain / icp, "offset": offset,
-            "intercept": intercept, "static_offset": -offset / gain, "icp_up": icp_up,
-            "icp_dn": icp_dn, "locked": locked, "table": table}
+    figures = {"vctrl": vctrl, "gain": gain, "offset": offset, "intercept": intercept,
+               "static_offset": -offset / gain, "locked": locked, "table": table}
+    if icp_up is not None and icp_dn is not None:
+        figures.update(icp_up=icp_up, icp_dn=icp_dn, ratio=gain / ((icp_up + icp_dn) / 2))
+    return figures
 
 
 def plot(corner, ends, path):
@@ -52,7 +54,8 @@ def plot(corner, ends, path):
         near.plot(skews[inside], charges[inside], "o", color=colour, markersize=3)
         grid = np.linspace(-20, 20, 3)
         near.plot(grid, end["gain"] * grid * 1e3 + end["intercept"] * 1e15, color=colour,
-                  label=f"{end['gain'] * 1e3:.2f} mA, {end['ratio']:.2f} of DC")
+                  label=f"{end['gain'] * 1e3:.2f} mA"
+                  + (f", {end['ratio']:.2f} of DC" if "ratio" in end else ""))
     whole.set_xlabel("divider lag (ps)")
     whole.set_ylabel("charge a cycle (fC)")
     whole.legend(fontsize=7)
@@ -104,14 +107,16 @@ def main(argv=None):
     sample = os.environ.get("SIGNOFF_SEED")
     skews = SAMPLE_SKEWS if sample else SKEWS
 
+    # A sample's row judges the static offset alone, so it runs neither the DC
+    # currents of the ratio nor the locked cycle after its last skew.
     try:
         c_cpo = pump.filter_values(setting)["c_cpo"]
         ends = []
         for vctrl in ENDS:
-            icp_up, icp_dn = pump.currents(setting, vctrl)
+            currents = () if sample else pump.currents(setting, vctrl)
             table, locked, _ = pump.transfer(setting, vctrl, C_VCTRL, c_cpo, skews,
-                                             f"transfer_{vctrl * 1e3:.0f}mv")
-            ends.append(end_figures(vctrl, table, locked, icp_up, icp_dn))
+                                             f"transfer_{vctrl * 1e3:.0f}mv", trailing=not sample)
+            ends.append(end_figures(vctrl, table, locked, *currents))
     except (spice.SimulationError, MeasureError, OSError, KeyError, ValueError) as failure:
         print(f"pump bench cannot run: {failure}", file=sys.stderr)
         print(f"cpu_s = {spice.cpu_seconds() - started:.1f}")
@@ -120,19 +125,23 @@ def main(argv=None):
     for end in ends:
         order = np.argsort([s for s, _ in end["table"]])
         end["table"] = [end["table"][k] for k in order]
-        end["locked"] = [end["locked"][k] for k in order]
-        print(f"# vctrl {end['vctrl']:.2f} V: DC up {end['icp_up'] * 1e3:.3f} mA, down "
-              f"{end['icp_dn'] * 1e3:.3f} mA; slope within 20 ps {end['gain'] * 1e3:.3f} mA "
-              f"({end['ratio']:.3f} of DC); zero-skew charge {end['offset'] * 1e15:.2f} fC, "
+        end["locked"] = [end["locked"][k] if k < len(end["locked"]) else None for k in order]
+        dc = (f"DC up {end['icp_up'] * 1e3:.3f} mA, down {end['icp_dn'] * 1e3:.3f} mA; "
+              if "ratio" in end else "")
+        ratio = f" ({end['ratio']:.3f} of DC)" if "ratio" in end else ""
+        print(f"# vctrl {end['vctrl']:.2f} V: {dc}slope within 20 ps {end['gain'] * 1e3:.3f} mA{ratio}; "
+              f"zero-skew charge {end['offset'] * 1e15:.2f} fC, "
               f"settles at {end['static_offset'] * 1e12:.2f} ps")
         print("#   skew (ps) " + " ".join(f"{s * 1e12:8.0f}" for s, _ in end["table"]))
         print("#   q (fC)    " + " ".join(f"{q * 1e15:8.2f}" for _, q in end["table"]))
-        print("#   locked cycles after them (fC) " + " ".join(f"{q * 1e15:.2f}" for q in end["locked"]))
+        print("#   locked cycles after them (fC) "
+              + " ".join("none" if q is None else f"{q * 1e15:.2f}" for q in end["locked"]))
     if sample:
-        print(f"# mismatch sample {sample}: the DC currents come from their own deck, so the ratio "
-              f"mixes two draws; the offset and its skew come from the transfer run alone")
+        print(f"# mismatch sample {sample}: the offset and its skew come from the transfer run alone; "
+              f"the gain ratio is judged without mismatch only, so no DC currents were run")
     print(f"gain_ma = {min(end['gain'] for end in ends) * 1e3:.4f}")
-    print(f"gain_ratio = {min(end['ratio'] for end in ends):.4f}")
+    if not sample:
+        print(f"gain_ratio = {min(end['ratio'] for end in ends):.4f}")
     print(f"offset_fc = {max((end['offset'] for end in ends), key=abs) * 1e15:.3f}")
     print(f"static_offset_ps = {max((end['static_offset'] for end in ends), key=abs) * 1e12:.3f}")
     print(f"cpu_s = {spice.cpu_seconds() - started:.1f}")

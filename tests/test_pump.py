@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from elementring import pump
+from elementring import pump, pumpbench
 from elementring.measure import MeasureError
 
 BENCH = """* title line
@@ -245,6 +245,32 @@ def test_every_skewed_cycle_is_followed_by_a_locked_one():
     assert list(offsets) == pytest.approx([0, 0, 0, -20e-12, 0, 0, 0, 20e-12, 0])
     assert cycles == [3, 5, 7]
     assert np.diff(edges) == pytest.approx([10e-9] * 8)
+
+
+def test_without_trailing_the_run_ends_on_the_last_skew():
+    edges, offsets, cycles = pump.transfer_schedule((-20e-12, 0.0, 20e-12), locked=3, trailing=False)
+    assert list(offsets) == pytest.approx([0, 0, 0, -20e-12, 0, 0, 0, 20e-12])
+    assert cycles == [3, 5, 7] and edges.size == 8
+    # the cycles before it are those of the whole schedule
+    whole, _, _ = pump.transfer_schedule((-20e-12, 0.0, 20e-12), locked=3)
+    assert edges == pytest.approx(whole[:8])
+    edges, offsets, cycles = pump.transfer_schedule((), locked=2, trailing=False)
+    assert list(offsets) == [0.0, 0.0] and cycles == []
+
+
+def test_sample_end_figures_need_no_dc_currents():
+    table = [(-20e-12, -20e-15), (0.0, 10e-15), (20e-12, 40e-15)]
+    sample = pumpbench.end_figures(0.62, table, [10e-15, 10e-15])
+    assert sample["gain"] == pytest.approx(1.5e-3)
+    assert sample["static_offset"] == pytest.approx(-10e-15 / 1.5e-3)
+    assert "ratio" not in sample and "icp_up" not in sample
+    corner = pumpbench.end_figures(0.62, table, [10e-15] * 3, 2.0e-3, 1.0e-3)
+    assert corner["ratio"] == pytest.approx(1.0)
+    assert corner["static_offset"] == sample["static_offset"]
+    with pytest.raises(MeasureError, match="no zero skew"):
+        pumpbench.end_figures(0.62, [(-20e-12, -20e-15), (10e-12, 25e-15), (20e-12, 40e-15)], [])
+    with pytest.raises(MeasureError):
+        pumpbench.end_figures(0.62, table[:2], [])
 
 
 def test_cycle_charges_of_square_pulses():
