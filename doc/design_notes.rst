@@ -1438,3 +1438,16 @@ agrees as printed.
    neither and prints no gain_ratio. Samples 1 and 2 at tt read the same
    charges to the last bit (static offset -15.241 and -16.143 ps, gain 1.729
    and 1.667 mA), for 33.5 and 37.4 CPU-s instead of 38.5 and 42.1.
+
+15.2 Loop bench ran hold and lock_det for a model that never reads them
+   The loop bench's model starts from set_state with hold low and does not
+   read inwin, yet its block runs included the hold settling (3 us) and the
+   lock detector's window, as the model bench needs them for the cold start.
+   The model now takes the stand-ins that the spur bench already used (vmid
+   0.47 vdd, hold 1 us, window 1 ns), and a unit test holds the step to them.
+   At tt every printed figure is unchanged (lock_err_ps 11.5644,
+   power_mw 53.9049, model_step_err_pct 2.8097, settling_step_err_pct
+   2.2457). The two runs took 8 and 9 s of wall time before. The block runs
+   took 82 and 77 CPU-s, and the bench 780 and 838 CPU-s, because its
+   transistor run took 382 and 444 s on a machine more loaded the second
+   time.

@@ -21,6 +21,12 @@ PHASE_ERROR    = 0.5e-9
 # buffer adds 70 to 125 ps over the corners, so the run starts that far from lock.
 SETTLING_ERROR = 0.0
 
+# Hold and lock_det play no part in a step from lock (hold low, inwin not
+# read), so the model takes these in place of their block runs.
+HOLD_STAND_IN   = 1e-6
+WINDOW_STAND_IN = 1e-9
+VMID_SHARE      = 0.47
+
 # cycles of each segment
 LOCK_CYCLES    = 10
 STEP_CYCLES    = 9
@@ -176,9 +182,9 @@ def model_params(setting, band, vctrl, points, c_vctrl):
     """The model's parameters at the corner, from the model bench's block runs.
 
     Start and bias times do not enter a run started from set_state, so they
-    are left at zero.
+    are left at zero, and hold and lock_det take their stand-ins.
     """
-    pump, filter_values, hold, window = modelbench.pump_blocks(setting)
+    pump, filter_values = modelbench.filter_blocks(setting)
     compliance = modelbench.pump_compliance(setting)
     # the step's pulses take the charge that settled cycles deliver in lock
     gains, charge, pulses = modelbench.pump_in_lock(setting, pump, [vctrl], vctrl, {vctrl: c_vctrl},
@@ -187,8 +193,8 @@ def model_params(setting, band, vctrl, points, c_vctrl):
         setting["name"], tuning={band: points}, icp_up=charge["icp_up"], icp_dn=charge["icp_dn"],
         q_net=charge["q_net"], t_reset=charge["t_reset"], pump_points=[(vctrl, gains[vctrl], gains[vctrl])],
         filter={key: filter_values[key] for key in model.FILTER_KEYS}, c_vctrl=c_vctrl,
-        c_cpo=filter_values["c_cpo"], vmid=hold["vmid"], hold_tau=modelbench.hold_constant(hold),
-        window=window, t_start=0.0, t_bias=0.0, supply=setting["vdd"], band_tuned=band,
+        c_cpo=filter_values["c_cpo"], vmid=VMID_SHARE * setting["vdd"], hold_tau=HOLD_STAND_IN,
+        window=WINDOW_STAND_IN, t_start=0.0, t_bias=0.0, supply=setting["vdd"], band_tuned=band,
         vctrl_tuned=vctrl, pump_iv=compliance, pump_pulse=pulses)
 
 

@@ -376,9 +376,13 @@ def pulse_table(charges):
     return table
 
 
-def pump_blocks(setting):
+def filter_blocks(setting):
     pump = _module("pump")
-    filter_values = _values(pump.filter_values(setting), ("r1", "c1", "c2", "r3", "c3", "c_cpo"))
+    return pump, _values(pump.filter_values(setting), ("r1", "c1", "c2", "r3", "c3", "c_cpo"))
+
+
+def pump_blocks(setting):
+    pump, filter_values = filter_blocks(setting)
     hold = _values(pump.hold(setting), ("tau", "t_5mv", "vmid"))
     window = pump.window(setting)
     window = window["window"] if isinstance(window, dict) else window

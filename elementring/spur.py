@@ -86,10 +86,6 @@ TUNING_SPACING  = 0.025
 # 60 % of the CPU.
 WIDEST_PULSE    = 100e-12
 STEP_SKEWS      = tuple(skew for skew in modelbench.PULSE_SKEWS if abs(skew) <= WIDEST_PULSE)
-# Hold and lock_det play no part in a step from lock (hold low, inwin not
-# read), so the model takes these in place of their block runs.
-HOLD_STAND_IN   = 1e-6
-WINDOW_STAND_IN = 1e-9
 
 
 class SpurError(measure.MeasureError):
@@ -597,8 +593,8 @@ def model_params(name, vdd, band, fit, c_vctrl, filter_values, lock):
         name, tuning={band: tuning_points(fit)}, icp_up=lock["icp_up"], icp_dn=lock["icp_dn"],
         q_net=lock["q_net"], t_reset=lock["t_reset"],
         filter={key: filter_values[key] for key in model.FILTER_KEYS}, c_vctrl=c_vctrl,
-        c_cpo=filter_values["c_cpo"], vmid=HOLD_SHARE * vdd, hold_tau=HOLD_STAND_IN,
-        window=WINDOW_STAND_IN, t_start=0.0, t_bias=0.0, supply=vdd, band_tuned=band,
+        c_cpo=filter_values["c_cpo"], vmid=HOLD_SHARE * vdd, hold_tau=loop.HOLD_STAND_IN,
+        window=loop.WINDOW_STAND_IN, t_start=0.0, t_bias=0.0, supply=vdd, band_tuned=band,
         vctrl_tuned=v_lock, c_vctrl_points=[(v_lock, c_vctrl)],
         pump_points=[(v_lock, lock["gain"], lock["gain"])], pump_pulse=lock["pulses"])
 

@@ -204,6 +204,27 @@ def test_model_step_follows_the_band_offset():
     assert errors[0] == pytest.approx(-STEP - PERIOD * 1e6 / 2.4e9, abs=0.2e-12)
 
 
+def test_model_step_takes_no_hold_or_window():
+    # the stand-ins replace measured hold and lock_det values, and the step must not see them
+    measured = still_params()
+    standing = model.Params("tt", tuning=measured.tuning, icp_up=1.6e-3, icp_dn=1.6e-3, q_net=2e-15,
+                            t_reset=0.3e-9, filter=measured.filter, c_vctrl=2e-12, c_cpo=0.5e-12,
+                            vmid=loop.VMID_SHARE * 1.8, hold_tau=loop.HOLD_STAND_IN,
+                            window=loop.WINDOW_STAND_IN, t_start=0.0, t_bias=0.0, band_tuned=7,
+                            vctrl_tuned=0.85)
+    measured.q_net = 2e-15
+    volts = model.Curve(measured.tuning[7]).inverse(2.4e9)
+    state = {"cpo": volts, "c1": volts + 1e-3, "vctrl": volts, "phase_error": -5e-12}
+    first = loop.model_step(measured, 7, state, STEP, 20)
+    second = loop.model_step(standing, 7, state, STEP, 20)
+    assert np.array_equal(first, second)
+    # a hold engaged would pull vctrl to vmid, so the same state with hold gives another answer
+    plant = model.Plant(standing)
+    plant.set_state(state["cpo"], state["c1"], state["vctrl"], state["phase_error"], band=7)
+    held = [plant.cycle(7, hold=True, cp_en=True, osc_en=True).phase_error for _ in range(20)]
+    assert not np.allclose(held[-5:], first[-5:], atol=1e-12)
+
+
 def test_time_mean_weighs_by_time():
     # 1 V for 9 ns on two samples and 0 V for 1 ns on many
     t = np.concatenate(([0.0, 9e-9], np.linspace(9.001e-9, 10e-9, 500)))
