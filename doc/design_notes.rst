@@ -1451,3 +1451,21 @@ agrees as printed.
    took 82 and 77 CPU-s, and the bench 780 and 838 CPU-s, because its
    transistor run took 382 and 444 s on a machine more loaded the second
    time.
+
+15.3 Pump in lock ran a cycle after its last skew for nothing
+   The pump in lock is measured once in each of the loop, model and spur
+   benches, and each reads only the skewed cycles and the reset pulse
+   before them, so the locked cycle that followed the last skew was run
+   and never read. The spur bench also ran the DC currents at its lock
+   point twice. Both are gone: the transfer runs at tt had 4936 / 15981 /
+   4916 time points in the model bench (0.683 / 0.880 / 1.012 V), 15963 in
+   the loop bench and 9326 in the spur bench before, and 4394 / 15440 /
+   4376, 15422 and 8785 after. Every
+   printed figure of the loop, model and spur benches at tt is unchanged
+   (bandwidth 3.6141 and 4.0330 MHz, jitter 0.6723 ps, lock time 14.690 us,
+   small_step_err_pct 9.1593, ref_spur_dbc -80.4090). The benches took 342
+   and 396 CPU-s (model) and 150 and 179 CPU-s (spur) because the machine
+   was more loaded for the second runs, and their transfer runs took 58 and
+   64 s (model, tuned point) and 34 and 35 s (spur) of wall time. The loop
+   bench's block runs for the model took 77 CPU-s before and 65 after,
+   though its settling run took 266 and 318 s on the same deck.

@@ -339,19 +339,24 @@ def lone_pulses(table, narrowest=PULSE_NARROWEST):
     return pulse_table([(skew, q - zero[0]) for skew, q in table if abs(skew) >= narrowest * (1 - 1e-9)])
 
 
-def pump_in_lock(setting, pump, points, vctrl, loads, c_cpo, pulse_skews=PULSE_SKEWS):
-    """Gain in lock at each point; net charge, reset pulse and lone pulses at the tuned point."""
+def pump_in_lock(setting, pump, points, vctrl, loads, c_cpo, pulse_skews=PULSE_SKEWS, currents=None):
+    """Gain in lock at each point; net charge, reset pulse and lone pulses at the tuned point.
+
+    currents, the DC up and down currents at vctrl, are measured here unless
+    the bench has them already.
+    """
     gains = {}
     for v in points:
         tuned = v == vctrl
+        # no locked cycle after the last skew, since nothing here reads it
         table, _, wave = pump.transfer(setting, v, loads[v], c_cpo, pulse_skews if tuned else GAIN_SKEWS,
-                                       f"pump_lock_{v * 1e3:.0f}mv")
+                                       f"pump_lock_{v * 1e3:.0f}mv", trailing=False)
         gains[v], _ = pump.small_gain(*zip(*table))
         if tuned:
             q_net = [q for skew, q in table if skew == 0.0][0]
             t_reset = pump.reset_pulse(wave, setting["vdd"])
             pulses = lone_pulses(table)
-    icp_up, icp_dn = pump.currents(setting, vctrl)
+    icp_up, icp_dn = currents or pump.currents(setting, vctrl)
     lock = {"icp_up": icp_up, "icp_dn": icp_dn, "q_net": q_net, "t_reset": t_reset}
     return gains, _values(lock, ("icp_up", "icp_dn", "q_net", "t_reset")), pulses
 

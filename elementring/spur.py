@@ -579,10 +579,10 @@ def tuning_points(fit, span=KVCO_SPAN, spacing=TUNING_SPACING):
     return [(float(v), float(f_lock + k1 * (v - v_lock) + k2 * (v - v_lock) ** 2)) for v in volts]
 
 
-def pump_lock(setting, v_lock, c_vctrl, c_cpo, skews=STEP_SKEWS):
+def pump_lock(setting, v_lock, c_vctrl, c_cpo, currents, skews=STEP_SKEWS):
     """The pump in lock at v_lock from one transfer run, as the model bench measures it."""
     gains, lock, pulses = modelbench.pump_in_lock(setting, pump, [v_lock], v_lock, {v_lock: c_vctrl}, c_cpo,
-                                                  skews)
+                                                  skews, currents)
     return lock | {"gain": gains[v_lock], "pulses": pulses}
 
 
@@ -711,10 +711,10 @@ def plot_step(corner, step, measured, predicted, difference, path):
 # bench
 # ----------------------------------------------------------------------------
 
-def small_step(setting, band, fit, c_vctrl, filter_values, lock_errors, stepped, clock):
+def small_step(setting, band, fit, c_vctrl, filter_values, currents, lock_errors, stepped, clock):
     """The accepted run's step against the model's, in percent of the step."""
     v_lock = fit[0]
-    pumped = pump_lock(setting, v_lock, c_vctrl, filter_values["c_cpo"])
+    pumped = pump_lock(setting, v_lock, c_vctrl, filter_values["c_cpo"], currents)
     clock.lap("pump transfer at the lock point")
     print(f"# pump in lock at {v_lock:.4f} V: gain {pumped['gain'] * 1e3:.3f} mA, zero-skew "
           f"charge {pumped['q_net'] * 1e15:.2f} fC, reset pulse {pumped['t_reset'] * 1e12:.0f} ps",
@@ -776,7 +776,7 @@ def main(argv=None):
 
         if stepping:
             values["small_step_err_pct"] = small_step(setting, band, fit, c_vctrl, filter_values,
-                                                      data[2], stepped, clock)
+                                                      (icp_up, icp_dn), data[2], stepped, clock)
     except Exception:
         loop.report(values)
         print(f"cpu_s = {spice.cpu_seconds() - started:.1f}")

@@ -681,9 +681,9 @@ class StandIn:
     def gain(vctrl):
         return 1.0e-3 + 0.6e-3 * vctrl
 
-    def transfer(self, setting, vctrl, c_vctrl, c_cpo, skews, name):
+    def transfer(self, setting, vctrl, c_vctrl, c_cpo, skews, name, trailing=True):
         table = [(s, 5e-15 + self.gain(vctrl) * s) for s in skews]
-        return table, [5e-15] * len(skews), None
+        return table, [5e-15] * (len(skews) - (not trailing)), None
 
     def small_gain(self, skews, charges):
         return pump.small_gain(skews, charges)
@@ -783,3 +783,45 @@ def test_pump_range_in_both_directions():
     spans = modelbench.pump_range(table, 0.85, tolerance=0.04)
     assert spans["up"] == pytest.approx((0.0, 1.40))
     assert spans["down"] == pytest.approx((0.30, 1.8))
+
+
+class RecordingPump:
+    """Transfer runs with a known gain; records what pump_in_lock asks for."""
+
+    def __init__(self):
+        self.transfers = []
+        self.currents_at = []
+
+    def transfer(self, setting, vctrl, c_vctrl, c_cpo, skews, name, trailing=True):
+        self.transfers.append((vctrl, tuple(skews), trailing))
+        return [(s, -6e-15 + 1.7e-3 * s) for s in skews], [], None
+
+    def small_gain(self, skews, charges):
+        return pump.small_gain(skews, charges)
+
+    def reset_pulse(self, wave, vdd):
+        return 0.6e-9
+
+    def currents(self, setting, vctrl):
+        self.currents_at.append(vctrl)
+        return 1.99e-3, 1.98e-3
+
+
+def test_pump_in_lock_runs_no_cycle_after_its_skews_and_reuses_given_currents():
+    fake = RecordingPump()
+    setting = {"vdd": 1.8}
+    points = [0.68, 0.88, 1.01]
+    loads = dict.fromkeys(points, 2.3e-12)
+    gains, lock, pulses = modelbench.pump_in_lock(setting, fake, points, 0.88, loads, 0.23e-12)
+    assert [run[2] for run in fake.transfers] == [False] * 3
+    assert fake.transfers[1][1] == modelbench.PULSE_SKEWS
+    assert fake.transfers[0][1] == modelbench.GAIN_SKEWS
+    assert fake.currents_at == [0.88]
+    assert gains[0.68] == pytest.approx(1.7e-3) and lock["q_net"] == pytest.approx(-6e-15)
+    assert lock["icp_up"] == 1.99e-3 and pulses[0][0] == pytest.approx(10e-12)
+
+    # a bench that has the DC currents at the tuned point passes them on
+    fake = RecordingPump()
+    _, lock, _ = modelbench.pump_in_lock(setting, fake, [0.88], 0.88, loads, 0.23e-12,
+                                         currents=(2.01e-3, 2.02e-3))
+    assert fake.currents_at == [] and (lock["icp_up"], lock["icp_dn"]) == (2.01e-3, 2.02e-3)
