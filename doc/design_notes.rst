@@ -1469,3 +1469,21 @@ agrees as printed.
    64 s (model, tuned point) and 34 and 35 s (spur) of wall time. The loop
    bench's block runs for the model took 77 CPU-s before and 65 after,
    though its settling run took 266 and 318 s on the same deck.
+
+15.4 Refused runs from lock carried the spur bench's step
+   Without mismatch every run from lock went on for 30 cycles after its
+   20 ps reference step, and a refused run's step was thrown away. At ss the
+   first run is refused (its cycle mean drifts 0.207 mV a cycle against
+   0.200 mV), so its step cost about 70 CPU-s for nothing. The run now
+   pauses before the step in an ngspice pipe session, the part so far is
+   judged as the whole run would be (the window's closing edge is put one
+   period on), and the step is resumed only for a run that would be
+   accepted. The commands and the deck are those of the batch run, so an
+   accepted run is the same run. A gate inside the deck on C1's charge alone
+   would not have helped, because the refusal at ss is for drift and by
+   3.5 %. Every printed figure is unchanged at tt (run 1 accepted, 150 and
+   177 CPU-s for the bench) and at ss (ref_spur_dbc -65.3363,
+   small_step_err_pct 7.5986), where run 1 took 99 CPU-s before and 26
+   after and the bench 267 and 206 CPU-s. Mismatch samples 1 and 2 at tt,
+   which run no step and so no session, print the same figures as before
+   (ref_spur_dbc -67.7771 and -74.82 dBc).

@@ -161,3 +161,21 @@ def behavioural_loop(setting, fit, c_vctrl, charges, error, cycles, step, after,
               "delete all",
               "resume"]
     return "\n".join(lines + _footer(save))
+
+
+def session_parts(deck):
+    """A settling deck split for a pipe session: circuit, run to the step, the step, the write.
+
+    The circuit keeps every line outside .control, so the session runs the
+    same commands as the batch deck.
+    """
+    lines = deck.splitlines()
+    try:
+        begin, end = lines.index(".control"), lines.index(".endc")
+        control = lines[begin + 1:end]
+        step = next(index for index, line in enumerate(control) if line.startswith("let step_td"))
+        write = next(index for index, line in enumerate(control) if line.startswith("wrdata"))
+    except (ValueError, StopIteration):
+        raise ValueError("the deck has no step between .control and .endc") from None
+    circuit = "\n".join(lines[:begin] + [line for line in lines[end + 1:]]) + "\n"
+    return circuit, control[:step], control[step:write], control[write:]

@@ -82,6 +82,80 @@ def run(deck, folder, name="run"):
     return folder
 
 
+class Session:
+    """One deck in ngspice's pipe mode, fed its control lines a batch at a time.
+
+    The deck holds no .control block. Each batch ends with an echoed marker,
+    and what ngspice printed up to it is checked as run() checks a log.
+    """
+
+    def __init__(self, deck, folder, name="run"):
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        (self.folder / ".spiceinit").write_text(SPICEINIT)
+        (self.folder / f"{name}.sp").write_text(deck)
+        self.log = open(self.folder / f"{name}.log", "w")
+        self.batches = 0
+        self.process = subprocess.Popen(["ngspice", "-p", f"{name}.sp"], cwd=self.folder,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                        stderr=subprocess.STDOUT, text=True, bufsize=1)
+
+    def command(self, lines):
+        """Send lines; return what ngspice printed in answer."""
+        if self.process is None:
+            raise SimulationError("the ngspice session is closed")
+        self.batches += 1
+        marker = f"batch_done_{self.batches}"
+        try:
+            self.process.stdin.write("\n".join(list(lines) + [f"echo {marker}"]) + "\n")
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            raise SimulationError(f"ngspice exited; see {self.log.name}") from None
+        printed = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                self.log.write("".join(printed))
+                raise SimulationError(f"ngspice exited in the middle of a batch; see {self.log.name}")
+            if line.strip() == marker:
+                break
+            printed.append(line)
+        text = "".join(printed)
+        self.log.write(text)
+        self.log.flush()
+        fault = FATAL.search(text) or MEASURE_FAILED.search(text)
+        if fault:
+            raise SimulationError(f"{self.folder}: {fault.group(0).strip()}")
+        return text
+
+    def close(self):
+        if self.process is None:
+            return
+        process, self.process = self.process, None
+        try:
+            process.stdin.write("quit\n")
+            process.stdin.close()
+        except BrokenPipeError:
+            pass
+        self.log.write(process.stdout.read())
+        self.log.close()
+        if process.wait() != 0:
+            raise SimulationError(f"{self.folder}: ngspice ended with exit code {process.returncode}")
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, value, trace):
+        if kind is None:
+            self.close()
+        elif self.process is not None:
+            self.process.kill()
+            self.process.wait()
+            self.process = None
+            self.log.close()
+        return False
+
+
 def read_table(path):
     """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
     path = Path(path)

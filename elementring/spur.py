@@ -394,23 +394,51 @@ def oscillator(setting):
 # loop in lock
 # ----------------------------------------------------------------------------
 
-def locked_run(setting, fit, c_vctrl, error, cycles, name, step=0.0, after=0):
+def locked_run(setting, fit, c_vctrl, error, cycles, name, step=0.0, after=0, accept=None):
     """Settling deck of the loop bench from lock, divider `error` after the reference.
 
     After `cycles` cycles the reference is delayed by `step`, and the run
-    goes on for `after` cycles more.
-    Returns the wave, the reference edges and divider-minus-reference times.
+    goes on for `after` cycles more. With accept, the run pauses before the
+    step in a pipe session and takes the step only if accept(wave, ref,
+    errors) of the part so far is true.
+    Returns the wave, the reference edges, divider-minus-reference times and
+    whether the step was taken.
     """
     v_lock = fit[0]
     charges = {"vctrl": v_lock, "cpo": v_lock, "xlf.zero": v_lock}
     deck = loopdecks.behavioural_loop(setting, fit, c_vctrl, charges, error, cycles, step, after,
                                       LOOP_SAVE + SAME_DRAW, max_step=MAX_STEP)
     folder = setting["dir"] / name
-    spice.run(deck, folder)
+    stepped = bool(step)
+    if not (step and accept):
+        spice.run(deck, folder)
+        return _edges(setting, folder, name, cycles, after if stepped else None) + (stepped,)
+
+    circuit, running, stepping, writing = loopdecks.session_parts(deck)
+    with spice.Session(circuit, folder) as session:
+        session.command(running)
+        _write(session, folder, writing)
+        wave, ref, errors = _edges(setting, folder, name, cycles, None)
+        stepped = bool(accept(wave, ref, errors))
+        if stepped:
+            session.command(stepping)
+            _write(session, folder, writing)
+    if stepped:
+        wave, ref, errors = _edges(setting, folder, name, cycles, after)
+    return wave, ref, errors, stepped
+
+
+def _write(session, folder, writing):
+    (folder / decks.WAVE_OUT).unlink(missing_ok=True)
+    session.command(writing)
+
+
+def _edges(setting, folder, name, cycles, after):
+    """The wave of a run, its reference edges and errors, `after` stepped cycles included."""
     wave = spice.read_table(folder / decks.WAVE_OUT)
     ref, errors = measure.phase_errors(wave["time"], wave["v(ref)"], wave["v(div)"],
                                        setting["vdd"] / 2)
-    needed = cycles + 1 + (after + 1 if step else 0)
+    needed = cycles + 1 + (after + 1 if after is not None else 0)
     if ref.size < needed:
         raise SpurError(f"{name}: {ref.size} reference edges, {needed} needed")
     if np.any(np.abs(errors) > 0.25 * PERIOD):
@@ -513,19 +541,40 @@ def locked_figures(wave, ref, errors, c1, kvco):
     return figures, amplitudes, (start, stop)
 
 
+def closed(ref, errors):
+    """Edges and errors of a run stopped before its step, with the edge that closes its window.
+
+    That edge is put one period on, and its error, which no figure reads, is
+    the last one repeated.
+    """
+    return np.append(ref, ref[-1] + PERIOD), np.append(errors, errors[-1])
+
+
+def settled(wave, ref, errors, c1, kvco):
+    """Net charge a cycle over the window, and the window's figures or the reason for refusing it."""
+    start, stop = window(ref)
+    q_net = window_charge(wave, start, stop, c1)
+    if abs(q_net) > Q_SETTLED:
+        return q_net, None, f"{q_net * 1e15:.2f} fC a cycle left in C1, {Q_SETTLED * 1e15:.1f} fC allowed"
+    try:
+        return q_net, locked_figures(wave, ref, errors, c1, kvco), None
+    except Unsettled as refusal:
+        return q_net, None, str(refusal)
+
+
 def lock(setting, fit, c_vctrl, c1, icp, clock, step=0.0, after=0):
     """Runs from lock until one holds no more than Q_SETTLED a cycle over its window.
 
     The probe run starts near lock and finds the offset at which the pump
     leaves no net charge. Every later run starts at that offset, so that C1
     carries no settling charge into the window, and a run that is still
-    settling gives the next one a better offset. With a step, each later
-    run goes on after its window with the reference delayed by `step` for
-    `after` cycles, and the edges of the accepted run from the first
-    stepped one on are returned as well.
+    settling gives the next one a better offset. With a step, a later run
+    that would be accepted goes on after its window with the reference
+    delayed by `step` for `after` cycles, and the edges of the accepted run
+    from the first stepped one on are returned as well.
     """
     error = ERROR_GUESS
-    wave, ref, errors = locked_run(setting, fit, c_vctrl, error, PROBE_CYCLES, "lock_probe")
+    wave, ref, errors, _ = locked_run(setting, fit, c_vctrl, error, PROBE_CYCLES, "lock_probe")
     clock.lap("loop probe run")
     first = wave
     offsets = lock_offset(errors, cycle_charges(wave["time"], wave["v(xlf.zero)"], ref, c1), icp)
@@ -533,28 +582,32 @@ def lock(setting, fit, c_vctrl, c1, icp, clock, step=0.0, after=0):
     print(f"# probe run: started at {errors[0] * 1e12:.2f} ps, lock offset {target * 1e12:.2f} ps",
           flush=True)
 
+    # A refused run's step would be thrown away, so the step is taken only
+    # once the run before it would be accepted.
+    def accept(wave, ref, errors):
+        return settled(wave, *closed(ref, errors), c1, fit[2])[1] is not None
+
     cycles = SETTLE_CYCLES + WINDOW_CYCLES
     for attempt in range(1, LOOP_RUNS):
         error += target - errors[0]
-        wave, ref, errors = locked_run(setting, fit, c_vctrl, error, cycles, f"lock_{attempt}",
-                                       step, after)
+        wave, ref, errors, taken = locked_run(setting, fit, c_vctrl, error, cycles, f"lock_{attempt}",
+                                              step, after, accept)
         clock.lap(f"loop run {attempt}")
         stepped = None
-        if step:
+        if taken:
             (wave, ref, errors), stepped = split_step(wave, ref, errors, cycles, step)
         same_draw(first, wave)
-        start, stop = window(ref)
-        q_net = window_charge(wave, start, stop, c1)
+        whole = (ref, errors) if taken or not step else closed(ref, errors)
+        q_net, accepted, reason = settled(wave, *whole, c1, fit[2])
         print(f"# run {attempt}: started at {errors[0] * 1e12:.2f} ps, "
               f"net charge {q_net * 1e15:.2f} fC a cycle", flush=True)
-        if abs(q_net) <= Q_SETTLED:
-            try:
-                figures, amplitudes, span = locked_figures(wave, ref, errors, c1, fit[2])
-                return figures, amplitudes, (wave, ref, errors, span), stepped
-            except Unsettled as refusal:
-                reason = str(refusal)
-        else:
-            reason = f"{q_net * 1e15:.2f} fC a cycle left in C1, {Q_SETTLED * 1e15:.1f} fC allowed"
+        if accepted is not None:
+            if step and not taken:
+                raise SpurError(f"run {attempt} was stopped before its step but is settled")
+            figures, amplitudes, span = accepted
+            return figures, amplitudes, (wave, ref, errors, span), stepped
+        if step and not taken:
+            print(f"# run {attempt} stopped before its step", flush=True)
         print(f"# run {attempt} refused: {reason}", flush=True)
         # the middle after the last edge lies past the end of a run without the step
         charges = cycle_charges(wave["time"], wave["v(xlf.zero)"], ref[:cycles + 1], c1)

@@ -170,6 +170,25 @@ def test_behavioural_divider_starts_at_the_set_error():
     assert "v(theta)=0.850000" in deck
 
 
+def test_session_parts_are_the_batch_commands():
+    setting = {"vdd": 1.8, "header": "h.spice", "netlist": "n.spice"}
+    deck = loopdecks.behavioural_loop(setting, (0.9, 2.4e9, 1.3e8, 0.0), 2e-12, {"vctrl": 0.9},
+                                      -7e-12, 11, 20e-12, 29, ("v(ref)", "v(div)"))
+    circuit, running, stepping, writing = loopdecks.session_parts(deck)
+    lines = deck.splitlines()
+    control = lines[lines.index(".control") + 1:lines.index(".endc")]
+    assert running + stepping + writing == control
+    assert running[-1].startswith("tran ") and running[-2].startswith("stop when time")
+    assert stepping[0].startswith("let step_td") and stepping[-1] == "resume"
+    assert writing == ["wrdata wave.txt v(ref) v(div)"]
+    assert ".control" not in circuit and ".endc" not in circuit
+    assert circuit.splitlines() == lines[:lines.index(".control")] + [".end"]
+    with pytest.raises(ValueError):
+        loopdecks.session_parts(deck.replace("let step_td", "let other"))
+    with pytest.raises(ValueError):
+        loopdecks.session_parts(deck.replace(".endc\n", ""))
+
+
 # ----------------------------------------------------------------------------
 # model bookkeeping
 # ----------------------------------------------------------------------------

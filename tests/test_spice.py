@@ -2,6 +2,7 @@
 # test_spice.py : reading ngspice logs and wrdata tables
 # ============================================================================
 import subprocess
+import sys
 
 import pytest
 
@@ -196,6 +197,62 @@ def test_run_fails_on_a_bad_log(tmp_path, monkeypatch, log, code):
     monkeypatch.setattr(spice.subprocess, "run", stub(log, code))
     with pytest.raises(SimulationError):
         spice.run("* deck\n.end\n", tmp_path / "run")
+
+
+# A stand-in for ngspice's pipe mode: it answers each echo with its text, and
+# prints what a line starting with "say" asks for, with ~ for a space.
+PIPE = """
+import sys
+for line in sys.stdin:
+    word = line.strip()
+    if word == "quit":
+        sys.exit(int(sys.argv[1]))
+    if word == "die":
+        sys.exit(3)
+    if word.startswith("say "):
+        print(word[4:].replace("~", " "), flush=True)
+    if word.startswith("echo "):
+        print(word[5:], flush=True)
+"""
+
+
+def pipe(code=0):
+    real = subprocess.Popen
+
+    def fake(command, **options):
+        assert command[:2] == ["ngspice", "-p"] and options["cwd"].exists()
+        return real([sys.executable, "-c", PIPE, str(code)], **options)
+    return fake
+
+
+def test_session_returns_what_each_batch_printed(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice.subprocess, "Popen", pipe())
+    with spice.Session("* deck\n.end\n", tmp_path / "run") as session:
+        assert session.command(["say stepped~=~1"]) == "stepped = 1\n"
+        assert measures(session.command(["say q_gate~=~2.5e-15"]), ["q_gate"])["q_gate"] == 2.5e-15
+        assert session.command(["tran 1p 1n"]) == ""
+    assert (tmp_path / "run" / "run.sp").read_text() == "* deck\n.end\n"
+    assert "stepped = 1" in (tmp_path / "run" / "run.log").read_text()
+
+
+@pytest.mark.parametrize("lines", [["say Error:~no~such~vector~v(div)"],
+                                   ["say doAnalyses:~TRAN:~~Timestep~too~small"],
+                                   ["say q~=~failed"], ["die"]])
+def test_session_fails_on_a_bad_batch(tmp_path, monkeypatch, lines):
+    monkeypatch.setattr(spice.subprocess, "Popen", pipe())
+    with pytest.raises(SimulationError):
+        with spice.Session("* deck\n.end\n", tmp_path / "run") as session:
+            session.command(lines)
+
+
+def test_session_fails_on_its_exit_code(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice.subprocess, "Popen", pipe(code=1))
+    session = spice.Session("* deck\n.end\n", tmp_path / "run")
+    session.command(["say fine"])
+    with pytest.raises(SimulationError, match="exit code 1"):
+        session.close()
+    with pytest.raises(SimulationError, match="closed"):
+        session.command(["say more"])
 
 
 def test_corner_needs_the_signoff_variables(monkeypatch):

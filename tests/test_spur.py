@@ -277,6 +277,33 @@ def test_locked_figures_of_a_known_tone():
     assert figures["static_offset_ps"] == pytest.approx(-20.0)
 
 
+def test_settled_accepts_a_quiet_window_and_names_each_refusal():
+    wave, ref, errors = locked_wave(tone=1e-3, ramp=0.01e-3)
+    q_net, accepted, reason = spur.settled(wave, ref, errors, 212e-12, 130e6)
+    assert q_net == pytest.approx(2.12e-15, rel=1e-6) and reason is None
+    assert accepted[0]["ripple_v1_mv"] == pytest.approx(1.0, rel=1e-3)
+    # 21 fC a cycle is left in C1
+    wave, ref, errors = locked_wave(ramp=0.1e-3)
+    q_net, accepted, reason = spur.settled(wave, ref, errors, 212e-12, 130e6)
+    assert accepted is None and "21.20 fC a cycle left in C1" in reason
+    # C1 still, but vctrl's cycle mean drifting
+    wave, ref, errors = locked_wave()
+    wave["v(vctrl)"] = wave["v(vctrl)"] + 0.5e-3 * wave["time"] / PERIOD
+    q_net, accepted, reason = spur.settled(wave, ref, errors, 212e-12, 130e6)
+    assert q_net == 0.0 and accepted is None and "drifts 0.500 mV" in reason
+    with pytest.raises(MeasureError):
+        spur.settled(wave, ref[:11], errors[:11], 212e-12, 130e6)
+
+
+def test_a_run_stopped_before_its_step_reads_as_the_whole():
+    wave, ref, errors = locked_wave(tone=1e-3, ramp=0.01e-3)
+    whole = spur.settled(wave, ref, errors, 212e-12, 130e6)
+    cut = {name: values[wave["time"] <= ref[-2] + 0.75 * PERIOD] for name, values in wave.items()}
+    stopped = spur.settled(cut, *spur.closed(ref[:-1], errors[:-1]), 212e-12, 130e6)
+    assert stopped[0] == pytest.approx(whole[0], rel=1e-9)
+    assert stopped[1][0] == pytest.approx(whole[1][0], rel=1e-9)
+
+
 def test_locked_figures_refuse_a_run_without_settling():
     wave, ref, errors = locked_wave()
     with pytest.raises(MeasureError, match="too short"):
