@@ -1487,3 +1487,46 @@ agrees as printed.
    after and the bench 267 and 206 CPU-s. Mismatch samples 1 and 2 at tt,
    which run no step and so no session, print the same figures as before
    (ref_spur_dbc -67.7771 and -74.82 dBc).
+
+15.5 Settling run's 20 ps step not settled at its printed precision (not cut)
+   The loop bench's settling run (141 reference cycles, 73037 time points
+   at tt) takes about a third of the bench. Its deck from the tt run was
+   rerun alone with three other time grids. The table gives the settling
+   figures and the largest change of a divider error after the 30 degree
+   step, with ngspice's own CPU time.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Time grid
+        - CPU, s
+        - settling_lock_err_ps
+        - settling_offset_ps
+        - Step response moved by
+      * - 20 ps maximum (the bench)
+        - 269
+        - 11.6979
+        - -11.5609
+        -
+      * - 40 ps maximum
+        - 155
+        - 15.9787
+        - -15.7713
+        - 13.05 ps (1.57 % of the step)
+      * - 100 ps maximum, pwl corners every 40 ps around each edge
+        - 189
+        - 12.0994
+        - -11.3717
+        - 3.55 ps (0.43 %)
+      * - 20 ps maximum, pwl corners every 20 ps around each edge
+        - 413
+        - 11.8062
+        - -11.3514
+        - 2.18 ps (0.26 %)
+
+   The corners ran from 0.35 ns before to 1.2 ns after each reference edge,
+   and from 1.18 ns before once the step had moved the divider ahead. Even
+   the finer grid moves the figures by tenths of a picosecond, so the
+   bench's own grid is not settled to the four decimals that the bench
+   prints, and every coarser grid moves the judged figures (through the
+   transistor run's starting state as well). The step was kept at 20 ps.
