@@ -1483,3 +1483,112 @@ extracted from 11.6 on), made before the sign-off run unless named.
    configuration, schematic). The "Too many iterations without convergence"
    line after each pause of the bench's runs is how ngspice reports a met
    stop condition, not a failure.
+
+15 Sign-off run time
+==============================================================================
+
+Each cut below was run with ``signoff sim`` at one corner before and after,
+on the schematic blocks and the extracted ring element, with the machine
+shared by two other workers. A cut is kept only where every judged figure
+agrees as printed.
+
+15.1 Pump samples ran the DC currents and a cycle nobody read
+   A mismatch sample of the pump bench is judged on static_offset_ps alone,
+   but it ran the DC currents at both window ends for the gain ratio, whose
+   row has no samples and which mixes two draws under mismatch, and a locked
+   cycle after its last skew that was only printed. A sample now runs
+   neither and prints no gain_ratio. Samples 1 and 2 at tt read the same
+   charges to the last bit (static offset -15.241 and -16.143 ps, gain 1.729
+   and 1.667 mA), for 33.5 and 37.4 CPU-s instead of 38.5 and 42.1.
+
+15.2 Loop bench ran hold and lock_det for a model that never reads them
+   The loop bench's model starts from set_state with hold low and does not
+   read inwin, yet its block runs included the hold settling (3 us) and the
+   lock detector's window, as the model bench needs them for the cold start.
+   The model now takes the stand-ins that the spur bench already used (vmid
+   0.47 vdd, hold 1 us, window 1 ns), and a unit test holds the step to them.
+   At tt every printed figure is unchanged (lock_err_ps 11.5644,
+   power_mw 53.9049, model_step_err_pct 2.8097, settling_step_err_pct
+   2.2457). The two runs took 8 and 9 s of wall time before. The block runs
+   took 82 and 77 CPU-s, and the bench 780 and 838 CPU-s, because its
+   transistor run took 382 and 444 s on a machine more loaded the second
+   time.
+
+15.3 Pump in lock ran a cycle after its last skew for nothing
+   The pump in lock is measured once in each of the loop, model and spur
+   benches, and each reads only the skewed cycles and the reset pulse
+   before them, so the locked cycle that followed the last skew was run
+   and never read. The spur bench also ran the DC currents at its lock
+   point twice. Both are gone: the transfer runs at tt had 4936 / 15981 /
+   4916 time points in the model bench (0.683 / 0.880 / 1.012 V), 15963 in
+   the loop bench and 9326 in the spur bench before, and 4394 / 15440 /
+   4376, 15422 and 8785 after. Every
+   printed figure of the loop, model and spur benches at tt is unchanged
+   (bandwidth 3.6141 and 4.0330 MHz, jitter 0.6723 ps, lock time 14.690 us,
+   small_step_err_pct 9.1593, ref_spur_dbc -80.4090). The benches took 342
+   and 396 CPU-s (model) and 150 and 179 CPU-s (spur) because the machine
+   was more loaded for the second runs, and their transfer runs took 58 and
+   64 s (model, tuned point) and 34 and 35 s (spur) of wall time. The loop
+   bench's block runs for the model took 77 CPU-s before and 65 after,
+   though its settling run took 266 and 318 s on the same deck.
+
+15.4 Refused runs from lock carried the spur bench's step
+   Without mismatch every run from lock went on for 30 cycles after its
+   20 ps reference step, and a refused run's step was thrown away. At ss the
+   first run is refused (its cycle mean drifts 0.207 mV a cycle against
+   0.200 mV), so its step cost about 70 CPU-s for nothing. The run now
+   pauses before the step in an ngspice pipe session, the part so far is
+   judged as the whole run would be (the window's closing edge is put one
+   period on), and the step is resumed only for a run that would be
+   accepted. The commands and the deck are those of the batch run, so an
+   accepted run is the same run. A gate inside the deck on C1's charge alone
+   would not have helped, because the refusal at ss is for drift and by
+   3.5 %. Every printed figure is unchanged at tt (run 1 accepted, 150 and
+   177 CPU-s for the bench) and at ss (ref_spur_dbc -65.3363,
+   small_step_err_pct 7.5986), where run 1 took 99 CPU-s before and 26
+   after and the bench 267 and 206 CPU-s. Mismatch samples 1 and 2 at tt,
+   which run no step and so no session, print the same figures as before
+   (ref_spur_dbc -67.7771 and -74.82 dBc).
+
+15.5 Settling run's 20 ps step not settled at its printed precision (not cut)
+   The loop bench's settling run (141 reference cycles, 73037 time points
+   at tt) takes about a third of the bench. Its deck from the tt run was
+   rerun alone with three other time grids. The table gives the settling
+   figures and the largest change of a divider error after the 30 degree
+   step, with ngspice's own CPU time.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Time grid
+        - CPU, s
+        - settling_lock_err_ps
+        - settling_offset_ps
+        - Step response moved by
+      * - 20 ps maximum (the bench)
+        - 269
+        - 11.6979
+        - -11.5609
+        -
+      * - 40 ps maximum
+        - 155
+        - 15.9787
+        - -15.7713
+        - 13.05 ps (1.57 % of the step)
+      * - 100 ps maximum, pwl corners every 40 ps around each edge
+        - 189
+        - 12.0994
+        - -11.3717
+        - 3.55 ps (0.43 %)
+      * - 20 ps maximum, pwl corners every 20 ps around each edge
+        - 413
+        - 11.8062
+        - -11.3514
+        - 2.18 ps (0.26 %)
+
+   The corners ran from 0.35 ns before to 1.2 ns after each reference edge,
+   and from 1.18 ns before once the step had moved the divider ahead. Even
+   the finer grid moves the figures by tenths of a picosecond, so the
+   bench's own grid is not settled to the four decimals that the bench
+   prints, and every coarser grid moves the judged figures (through the
+   transistor run's starting state as well). The step was kept at 20 ps.
