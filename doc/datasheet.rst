@@ -1391,14 +1391,15 @@ each (``benches/crossings``), with no mismatch, and writes every figure
 against its row to ``doc/crossings.csv``. The first run found the output
 buffers stuck high and the loop unable to settle at ss_cold, and order_det
 failing there once the buffers switched; each was mended (design notes
-14.1 to 14.4). The table gives the worst figure of each bench's last run.
-The spur, pump and model benches were run in this step, on its detector
-drive and R1 (``make crossings CROSSING_BENCHES="spur pump model"
-KEEP=--keep``, 6495 CPU-s on four workers, and the spur bench once more
-with its band choice of design notes 10.8, 2234 CPU-s); the other benches' lines are kept from the
-monitor step's run, on circuits that they see unchanged, made with mon_load
-carrying the monitor's larger legs (design notes 12.19). The table holds 118
-of 124 lines met. The ring element is extracted, the rest schematic.
+14.1 to 14.4). The table gives the worst figure of each bench in the
+crossing runs of the monitor sign-off step, on its circuits and logic
+(``make crossings`` with the monitor, vco, spur, pump, phases, div_tran,
+element, div_fmax and bias benches, 4522 CPU-s on two to four workers, then
+``make crossings
+CROSSING_BENCHES=model KEEP=--keep``, 1624 CPU-s on four workers).
+``doc/crossings.csv`` holds 131 of its 136 lines met. The ring element is
+extracted, the rest schematic. The loop and band_switch benches were not
+run at the crossings.
 
 .. list-table::
    :header-rows: 1
@@ -1428,16 +1429,16 @@ of 124 lines met. The ring element is extracted, the rest schematic.
      - 1.833
      - at most 1.98
    * - phases, worst spacing error, degrees
-     - 0.013
-     - 0.019
-     - 0.072
-     - 0.013
+     - 0.015
+     - 0.021
+     - 0.059
+     - 0.017
      - at most 4
    * - phases, duty cycle, %
-     - 48.57
+     - 48.00 to 48.01
      - 51.34 to 51.37
-     - 49.83 to 49.91
-     - 50.68
+     - 49.62 to 49.70
+     - 50.64 to 50.65
      - 47 to 53
    * - phases, reversed starts; order_det errors
      - 0; 0
@@ -1448,7 +1449,7 @@ of 124 lines met. The ring element is extracted, the rest schematic.
    * - spur, reference spur, dBc
      - -59.4
      - -64.3
-     - -84.2
+     - -84.3
      - -57.6
      - at most -40
    * - spur, static offset, ps
@@ -1458,15 +1459,15 @@ of 124 lines met. The ring element is extracted, the rest schematic.
      - -37.4
      -
    * - spur, band and oscillator gain at the lock point, MHz/V
-     - 12, 151.1
+     - 12, 151.2
      - 5, 131.5
-     - 13, 83.7
+     - 13, 83.6
      - 3, 127.9
      -
    * - spur, 20 ps step against the model, %
      - 24.6
      - 4.1
-     - 12.7
+     - 11.8
      - 3.6
      - at most 20
    * - pump, gain in lock, mA; ratio to DC
@@ -1475,24 +1476,36 @@ of 124 lines met. The ring element is extracted, the rest schematic.
      - 1.442; 0.825
      - 1.754; 0.765
      - at least 1.0; 0.9
-   * - model, bandwidth at the window ends, MHz
-     - 3.22 / 4.51
+   * - model, bandwidth at the window ends, MHz (tuning walk's band, G8)
+     - 3.22 / 4.49
      - 3.51 / 3.44
-     - 3.20 / 4.64
+     - 3.17 / 4.65
      - 3.71 / 3.69
      - 3 to 5
-   * - model, phase margin, degrees
-     - 63.4 / 60.1
+   * - model, phase margin, degrees (tuning walk's band, G8)
+     - 63.4 / 60.2
      - 64.0 / 66.2
-     - 63.8 / 58.2
+     - 63.9 / 58.1
      - 62.8 / 65.0
      - at least 55
    * - model, cold start, us; jitter, ps
-     - 14.33; 0.52
-     - 14.96; 0.46
-     - 14.47; 0.64
-     - 17.19; 0.64
+     - 14.28; 0.52
+     - 14.54; 0.46
+     - 14.33; 0.56
+     - 16.95; 0.64
      - at most 20; 1.5
+   * - model, vctrl from closing to lock, V
+     - 0.753 to 0.843
+     - 0.796 to 0.922
+     - 0.674 to 0.891
+     - 0.799 to 0.912
+     - 0.45 to 1.25
+   * - model, acquisition limit over acquisition
+     - 8.00
+     - 6.83
+     - 6.24
+     - 8.00
+     - at least 2
    * - element, start-up gain
      - 2.70
      - 4.61
@@ -1512,21 +1525,21 @@ of 124 lines met. The ring element is extracted, the rest schematic.
      - 5.7
      - at most 10
    * - monitor, worst reading error, degrees
-     - stopped, no decision
-     - 0.644
-     - 0.234
-     - 0.255
+     - 0.232
+     - 0.548
+     - 0.172
+     - 0.309
      - at most 1.5
 
-The pump's gain ratio is missed at every crossing, the small step at
+The pump's gain ratio is missed at every crossing, and the small step at
 ss_cold, where the model settles on the other side of the reference from the
-transistor loop (design notes 10.10), and the monitor stopped at ss_cold.
-The bandwidth stays within 3 to 5 MHz at every crossing. At ff_rc_high the
-model bench's tuning keeps band 12 at 1.035 V, while the band search and the
-spur bench keep band 13, whose gain near its lock point is 84 to 90 MHz/V,
-so the model's bandwidth there is not that of the band that the logic keeps
-(design notes 10.8, pending item crossings). The loop bench was not run at
-the crossings.
+transistor loop (design notes 10.10). The monitor reads within 0.55 degree
+at every crossing, ss_cold included since its bench reads the comparator
+over the reference's high phase (design notes 14.6). The model's bandwidth
+and margin are those of the band of its tuning walk, not of the band that
+the logic keeps: at ff_rc_high the search and the spur bench keep band 13,
+whose gain near its lock point is about 84 MHz/V, so the bandwidth there is
+not the loop's (design review G8, pending item bandwidth_kept_band).
 
 15 Run time
 ==============================================================================
