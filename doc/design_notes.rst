@@ -1396,6 +1396,17 @@ extracted from 11.6 on), made before the sign-off run unless named.
    mon_power, mon_legs) still feed it from tap-sized inverters and were not
    rerun.
 
+12.21 Monitor samples filling the machine's memory
+   The first sign-off run with the monitor bench in it was stopped after 25
+   minutes with four monitor processes at 4.2 to 5.4 GB each and 3 GB of
+   the machine's 23 GB left, and a run of the bench beside it stopped when
+   ngspice reached its data limit of 5.8 GB. ngspice keeps the plot of
+   every tran, about 40 MB of one run of this deck with the read window of
+   note 14.6, and a sample makes 130 to 180 runs. Four settings read with
+   the RSS printed after each grew from 0.82 to 1.54 GB over 28 runs. Each
+   run now frees the plots before it starts, and the same four settings
+   stayed at 0.46 to 0.47 GB.
+
 13 Logic flow (flow/)
 ==============================================================================
 

@@ -6,7 +6,6 @@ import csv
 import json
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -267,7 +266,7 @@ def control_levels(vdd, select, far, swap, code, enable=1):
 # ngspice session
 # ----------------------------------------------------------------------------
 
-class Session:
+class Session(spice.Session):
     """One ngspice process in pipe mode that holds the sample's netlist.
 
     Separate ngspice processes with the same header and seed do give the same
@@ -280,52 +279,22 @@ class Session:
     """
 
     def __init__(self, text, folder, vdd, spacings):
+        super().__init__(text, folder, name="monitor")
         self.spacings = spacings
-        self.folder = Path(folder)
-        self.folder.mkdir(parents=True, exist_ok=True)
         self.vdd = vdd
-        (self.folder / ".spiceinit").write_text(spice.SPICEINIT)
-        (self.folder / "monitor.sp").write_text(text)
-        self.log = open(self.folder / "session.log", "w")
-        self.batches = 0
         self.runs = 0
         self.pairs = 0
         self.decisions = 0
         self.decision_times = []
         self.simulated = 0.0
         self.started = False
-        self.process = subprocess.Popen(["ngspice", "-p", "monitor.sp"], cwd=self.folder,
-                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE,
-                                        stderr=subprocess.STDOUT, text=True, bufsize=1)
         self.command(["set wr_singlescale", "set wr_vecnames"])
 
     def command(self, lines):
-        """Send lines, return what ngspice printed until the batch's marker."""
-        if self.process is None:
-            raise spice.SimulationError("the ngspice session is closed")
-        self.batches += 1
-        marker = f"batch_done_{self.batches}"
-        try:
-            self.process.stdin.write("\n".join(list(lines) + [f"echo {marker}"]) + "\n")
-            self.process.stdin.flush()
-        except BrokenPipeError:
-            raise spice.SimulationError("ngspice exited; see session.log") from None
-        printed = []
-        while True:
-            line = self.process.stdout.readline()
-            if not line:
-                self.log.write("".join(printed))
-                self.log.flush()
-                raise spice.SimulationError("ngspice exited in the middle of a batch; see session.log")
-            if line.strip() == marker:
-                break
-            printed.append(line)
-        text = "".join(printed)
-        self.log.write(text)
-        self.log.flush()
-        fault = spice.FATAL.search(text) or spice.MEASURE_FAILED.search(text) or MISSING.search(text)
-        if fault:
-            raise spice.SimulationError(f"ngspice: {fault.group(0).strip()}")
+        text = super().command(lines)
+        missing = MISSING.search(text)
+        if missing:
+            raise spice.SimulationError(f"{self.folder}: {missing.group(0).strip()}")
         return text
 
     def _start(self, preset, key, code, clocked):
@@ -333,7 +302,10 @@ class Session:
         self.runs += 1
         self.started = False
         pulse = clock_pulse(self.vdd if clocked else 0)
-        lines = [f"alter vpreset_p dc = {preset[0]:.9f}", f"alter vpreset_n dc = {preset[1]:.9f}",
+        # ngspice keeps every run's plot, about 40 MB each, and a sample runs
+        # up to 180 of them, so the last run's plot is freed first
+        lines = ["destroy all",
+                 f"alter vpreset_p dc = {preset[0]:.9f}", f"alter vpreset_n dc = {preset[1]:.9f}",
                  f"alter vadvance dc = {tap_advance(self.spacings, key):.6e}",
                  "alter @vclk[pulse] = [ " + pulse[len("pulse("):-1] + " ]"]
         lines += [f"alter v{name} dc = {value:.6g}"
@@ -401,21 +373,6 @@ class Session:
             path.unlink()
         self.command([f"wrdata {WAVE} " + " ".join(SAVE)])
         return self.folder / WAVE
-
-    def close(self, check=True):
-        if self.process is None:
-            return
-        process, self.process = self.process, None
-        try:
-            process.stdin.write("quit\n")
-            process.stdin.close()
-        except BrokenPipeError:
-            pass
-        process.stdout.read()
-        code = process.wait()
-        self.log.close()
-        if check and code != 0:
-            raise spice.SimulationError(f"ngspice ended with exit code {code}; see session.log")
 
 
 def decide(q, set_level, reset_level, vdd):
@@ -909,15 +866,10 @@ def run_logic(job, folder):
 
 def analog(setting, spacings, level, folder):
     """Settled averages, brackets and tap phases of the 32 settings, in one ngspice process."""
-    session = Session(deck(setting, spacings, level), folder / "spice", setting["vdd"], spacings)
-    try:
+    with Session(deck(setting, spacings, level), folder / "spice", setting["vdd"], spacings) as session:
         reader = Reader(session, spacings, setting["vdd"])
         for key in BENCH_ORDER:
             reader.read(key)
-    except BaseException:
-        session.close(check=False)
-        raise
-    session.close()
     return reader, session
 
 

@@ -56,12 +56,16 @@ and it closes the loop at phase alignment, after running the ring on the neighbo
 divider slips quickly, with a timeout. The model's cold start reports vctrl's range from closing to
 lock (own rows closing_vctrl_min and closing_vctrl_max), and a bench switches the band of the running
 ring 15 times at every corner with no order error (own row band_switch_order). The phase-spacing
-monitor's legs hang on the outputs, so it reads the spacing that the mixers see; it reads within
-0.25 degree at tt against the output spacings, but its bench takes 10 to 18 CPU-minutes a sample,
-over its budget, so the sign-off does not run it and its two rows stay pending (datasheet section
-13). The crossings were run outside CI (`make crossings`, datasheet section 14); the monitor failed a
-decision at ss_cold there. The whole transistor loop from a 0.5 ns error at tt (`make loop`) locks to
-21.1 ps (datasheet section 12).
+monitor's legs hang on the outputs, so it reads the spacing that the mixers see. The sign-off runs its
+bench at every corner and on five mismatch samples, and it reads within 1.5 degrees of the output
+spacings in every one (datasheet section 13). A closed loop that has not declared lock within 512
+reference cycles sets acq_fail and counts as a loss of lock, and a failed drift count in CLOSED is a
+loss of lock whether or not lock was declared, so a dead pump or a stopped ring is reported and, with
+recalibration on, searched again. The crossings were run outside CI on this step's circuits and logic
+(`make crossings`, datasheet section 14). The whole transistor loop from a 0.5 ns error at tt (`make
+loop`) locks to 21.1 ps (datasheet section 12). The model judges bandwidth and margin on the band of
+its tuning walk rather than the band that the search keeps, so those three rows are not yet the loop's
+as it works in lock (pending bandwidth_kept_band).
 
 ## 2 Results
 
@@ -145,11 +149,12 @@ under `build/signoff/loop.sim.loop_full/`; `make loop-images` copies it to doc/i
 Design benches of single blocks run one at a time, for example
 `make design BENCH=ring_gain CORNER=ff`.
 
-Three longer jobs stay outside CI and their results are recorded in the datasheet: the logic's flow
-alone (`make flow`, about 11 minutes on two threads; `make flow-image` copies its picture), the crossings
-(`make crossings`, each block's shortest bench at four crossings of process, passives, supply and
-temperature, written to `doc/crossings.csv`) and the monitor bench (`make monitor CORNER=tt`, one
-sample, 10 to 18 CPU-minutes; `make monitor-images` copies its transfer plot).
+Two longer jobs stay outside CI and their results are recorded in the datasheet: the logic's flow
+alone (`make flow`, about 8 minutes on two threads; `make flow-image` copies its picture) and the
+crossings (`make crossings`, each block's shortest bench at four crossings of process, passives, supply
+and temperature, written to `doc/crossings.csv`, about 1.7 CPU-hours). The monitor bench at one corner
+with no mismatch is `make monitor CORNER=tt` (6 to 10 CPU-minutes; `make monitor-images` copies its
+transfer plot).
 
 ## 4 Contents
 
