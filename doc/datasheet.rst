@@ -646,9 +646,10 @@ run of the monitor step, own row icp_r_temperature, limit 10 %).
 pll_ctrl holds the sequencer, the band search with its frequency counter (in
 the div_clk domain behind two-flop synchronisers and a toggle handshake), the
 lock detector, the register block and the monitor's successive
-approximation. Synthesised by Yosys it has 3399 generic cells, 566 of them
-flip-flops (before the guards of this step). The sequence from reset is
-below; every count is in reference cycles.
+approximation. Synthesised by Yosys (``make rtl``) it has 3637 generic
+cells, 584 of them flip-flops, with the acquisition limit of the monitor
+sign-off step. The sequence from reset is below; every count is in
+reference cycles.
 
 .. list-table::
    :header-rows: 1

@@ -420,8 +420,9 @@ finding.
      - ``pump`` at every corner: gain 1.30 to 2.08 mA, 0.77 to 0.87 of the
        DC current, so pump_gain_ratio (0.9) is open; pump_gain and
        static_offset_mismatch met. ``model`` on that gain: 3.42 to 4.27 MHz
-       and 59.4 degrees or more at the corners, 3.20 to 4.64 MHz and 58.2
-       degrees or more at the crossings (``make crossings``). ``spur``
+       and 59.4 degrees or more at the corners, 3.17 to 4.65 MHz and 58.1
+       degrees or more at the crossings (``make crossings`` of the monitor
+       sign-off step), both on the tuning walk's band (G8). ``spur``
        small_step_agreement against the model. Open in part.
    * - G2
      - The ring's phase order is guarded at start-up only.

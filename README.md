@@ -39,11 +39,12 @@ extraction, its start-up gain and a layout fault) ends SIGNOFF PASS. The loop's 
 line reads SIGNOFF PASS. Every loop bench simulates the extracted element in all four positions. Met at
 every corner in the CI run of this step: the range and band overlap, transistor lock, the lock count and
 correction sign, power at tt, the model's agreement with the transistors on a 30 degree step, the
-model's cold start, jitter, bandwidth and phase margin on the pump's gain in lock, the outputs' spacing and duty cycle (also under mismatch), the mode from
-rest and after a restart, the order detector, the reference spur (also under mismatch), the logic's
-bench and reset test, the logic's OpenROAD flow (slack, routing, derate), and the project's own rows
-on Icp x R over temperature, the ring's gate voltage, the order after band switches and vctrl's range
-while the loop closes. The pump bench measures the charge of a
+model's cold start, jitter, bandwidth and phase margin on the pump's gain in lock (on the band of the
+model's tuning walk, pending bandwidth_kept_band), the outputs' spacing and duty cycle (also under mismatch), the mode from
+rest and after a restart, the order detector, the reference spur (also under mismatch), the monitor's
+reading (also under mismatch), the logic's bench and reset test, the logic's OpenROAD flow (slack, routing, derate), and the project's own rows
+on Icp x R over temperature, the ring's gate voltage, the order after band switches, vctrl's range
+while the loop closes and the acquisition limit's margin. The pump bench measures the charge of a
 settled cycle against phase error in lock at every corner, and the model's bandwidth and margin rows
 use that gain, never the DC current; the filter's R1 is sized for it, and a 20 ps reference step of
 the spur bench's transistor loop follows the model. The pump's gain in lock is 0.77 to 0.87 of its DC
@@ -101,11 +102,12 @@ run.
 | Phase margin | at the same points, sampling delay included | 59.4 degrees (ss) | at least 55 degrees | model |
 | Jitter | 10 kHz to 50 MHz, estimate from the ISF and .noise | 0.87 ps rms (ff) | at most 1.5 ps | model, estimate |
 | Phase noise | at 1 MHz offset, estimate | -106.8 dBc/Hz (ff) | -105 dBc/Hz (stretch) | model, estimate |
-| Monitor reading | reading against the spacing measured on the same waveforms at the outputs, 41 to 49 degrees, no trim | 0.25 degree at tt; not judged by the sign-off (pending) | at most 1.5 degrees | monitor bench, outside the sign-off |
+| Monitor reading | reading against the spacing measured on the same waveforms at the outputs, 41 to 49 degrees, no trim | 0.58 degree (ss); 0.94 degree over 5 samples at tt | at most 1.5 degrees | monitor |
 | Gate voltage | worst gate-drain or gate-source voltage of a 1.8 V ring device | 1.93 V (ff) | at most 1.98 V (own row) | vco |
 | Icp x R | deviation from its design value over -40 to 125 C | 3.2 % (ss) | 10 % (own row) | loop, bias deck |
-| Logic | failed checks in 31 cases; unknown outputs after reset | 0; 0 | 0; 0 | logic |
-| Logic flow | worst setup and hold slack at the slow and fast corners, 5 % derate; routing and antenna violations | 0.257 ns; 0.115 ns; 0 | 0 ns or more; 0 | flow |
+| Logic | failed checks in 34 cases; unknown outputs after reset | 0; 0 | 0; 0 | logic |
+| Acquisition limit | 512 reference cycles over the cold start's acquisition from closing to lock | 6.10 (ff) | at least 2 (own row) | model |
+| Logic flow | worst setup and hold slack at the slow and fast corners, 5 % derate; routing and antenna violations | 0.287 ns; 0.127 ns; 0 | 0 ns or more; 0 | flow |
 
 The tuning curves at each corner are in `doc/img/tuning_tt.png`, `tuning_ss.png` and `tuning_ff.png`,
 the lock transient and step at tt in `doc/img/lock_transient_tt.png` and the phase noise by source at
@@ -126,14 +128,14 @@ sky130_fd_pr, sky130_fd_sc_hd and Magic's sky130A tech). The layout plots (`make
 `make flow-image`) need the klayout Python module.
 
 Tests: the unit tests, then `signoff run signoff/ring_element.toml` and `signoff run signoff/pll.toml`,
-whole, with the pending list printed before and after (`make test`, 65 minutes on 8 cores and 7.1 CPU-hours in the CI run of this step, over its 45-minute and 3.5 CPU-hour budgets). The
+whole, with the pending list printed before and after (`make test`, 31 minutes on 8 cores and 3.77 CPU-hours in the CI run of this step, over the 3.5 CPU-hours that a two-core machine holds in CI's 120 minutes). The
 build draws the element (`make layout`, gdstk on the kit's Magic device generators) and extracts it
 (`make extract`):
 
     make setup test
 
 The benches run at tt, ss and ff at once, one worker each, and the mismatch samples at tt. Their CPU
-time a corner is in the datasheet's run-time table; the loop bench is the longest at 28 to 31 minutes of CPU.
+time a corner is in the datasheet's run-time table; the loop bench is the longest at 16 to 19 minutes of CPU.
 
 One bench at one corner, while designing:
 
