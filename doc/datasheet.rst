@@ -866,9 +866,9 @@ fastest band at ff), in asynchronous groups, because every crossing passes
 a two-flop synchroniser or the toggle handshake. rst_n is timed as an input
 with 4 ns of input delay, so the chip must release it in step with ref_clk.
 The flow's own LVS step is not used, because it fails as installed. The
-figures below come from the flow's reports in a run of the ``flow`` bench on
-the logic of this step, with its guards (2054 s of CPU, 1188 s of wall time
-on two threads, on a machine half loaded).
+figures below come from the flow's reports in the ``flow`` bench of the CI
+run of the monitor sign-off step, on the logic with its acquisition limit
+(662 s of CPU, 429 s of wall time on two threads).
 
 .. list-table::
    :header-rows: 1
@@ -877,10 +877,10 @@ on two threads, on a machine half loaded).
      - Value
      - Limit
    * - Worst setup slack, slow / fast corner
-     - 0.257 ns (slow) / 1.362 ns (fast)
+     - 0.286 ns (slow) / 1.349 ns (fast)
      - 0 ns or more
    * - Worst hold slack, slow / fast corner
-     - 0.292 ns (slow) / 0.115 ns (fast)
+     - 0.315 ns (slow) / 0.127 ns (fast)
      - 0 ns or more
    * - Detailed-routing and antenna violations
      - 0 and 0
@@ -889,17 +889,18 @@ on two threads, on a machine half loaded).
      - 5 %
      - 5 % or more
    * - Instances, utilisation, die
-     - 4,955 instances, 41 % of the core, die 321 by 321 um
+     - 5,111 instances, 40 % of the core, die 325 by 325 um
      -
    * - Clock skew after the clock tree, setup
-     - 0.59 ns on ref_clk, 0.23 ns on div_clk
+     - 0.41 ns (setup), 0.35 ns (hold), worst of the clocks
      -
 
-The routed block is in ``doc/img/logic_routed.png``. The worst setup path
-at the slow corner is the half-cycle path from cp_en's falling-edge flop to
-the cp_en output; before it the worst ran through the monitor's deviation
-arithmetic (0.654 ns). The detailed router needed eight rounds instead of
-six on this logic.
+The routed block of the same run is in ``doc/img/logic_routed.png``, on a
+die of 325 by 325 um. The detailed router ran seven rounds in that run,
+against eight on the logic of the closing step. In the closing step's run
+the worst setup path at the slow corner was the half-cycle path from
+cp_en's falling-edge flop to the cp_en output; the paths of this run were
+not read.
 
 10 Model
 ==============================================================================
