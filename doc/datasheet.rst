@@ -1279,11 +1279,13 @@ Icarus through cocotb, which asks the comparator at each reference cycle;
 the answers come from the transistor decisions at the flip and from the
 ladder's monotonic transfer elsewhere.
 
-The table gives the readings of the runs of this step (``make monitor``
-and the same bench through ``benches/crossings/crossings.toml``), schematic,
-with no trim. Only the first row has the legs on the outputs, judged against
-the output spacings; the others are from the previous step, with the legs on
-the taps.
+The sign-off runs the bench at tt, ss and ff and on five fixed-seed
+mismatch samples at tt (rows monitor_error and monitor_error_mismatch). The
+comparator is read over the reference's high phase, during which the logic
+accepts a decision (design notes 14.6). The table gives the runs of the CI
+run of the monitor sign-off step, schematic, with no trim, each judged
+against the output spacings measured on its own waveforms, and the crossing
+runs of the same step (section 14).
 
 .. list-table::
    :header-rows: 1
@@ -1291,36 +1293,62 @@ the taps.
    * - Run
      - Worst error, degrees
      - Runs
+     - Slowest decision, ns
      - CPU, s
-   * - tt, no mismatch, legs on the outputs
+   * - tt
      - 0.253
      - 138
-     - 1125
-   * - tt, no mismatch
-     - 0.222
-     - 137
-     - 1076
-   * - ss, no mismatch
-     - 0.755
-     - 134
-     - 1049
-   * - ff, no mismatch
-     - not finished
-     - 28 of 32 settings
-     - stopped at 30 minutes
+     - 0.668
+     - 370
+   * - ss
+     - 0.584
+     - 131
+     - 0.889
+     - 345
+   * - ff
+     - 0.204
+     - 135
+     - 0.470
+     - 513
    * - tt, mismatch sample 1
-     - 0.552
-     - 158
-     - 1469
+     - 0.942
+     - 168
+     - 0.759
+     - 439
    * - tt, mismatch sample 2
-     - 0.734
-     - 159
-     - 1474
+     - 0.434
+     - 154
+     - 0.645
+     - 432
+   * - tt, mismatch sample 3
+     - 0.725
+     - 147
+     - 0.668
+     - 396
+   * - tt, mismatch sample 4
+     - 0.806
+     - 153
+     - 0.666
+     - 400
+   * - tt, mismatch sample 5
+     - 0.576
+     - 176
+     - 0.595
+     - 448
+   * - ss_cold, ff_hot_low, ff_rc_high, ss_rc_low (crossings)
+     - 0.232, 0.548, 0.172, 0.309
+     - 130, 173, 144, 122
+     - 1.203, 0.603, 0.476, 0.822
+     - 438, 548, 625, 399
 
-The ff run was stopped by its 30-minute limit with 28 of the 32 settings
-decided, because it ran beside the crossings on a loaded machine. The
-crossings (section 14) read 0.644 and 0.234 degree with fast process. The
-readings at tt with no mismatch, legs on the taps, are given below.
+Under mismatch the errors change sign along the ring (sample 1: +0.43,
++0.08, -0.48, +0.30, +0.51, -0.46, +0.57, -0.94 degree), because a phase's
+own leg moves the two spacings beside it in opposite directions, and the
+legs' mismatch is over its share (mon_legs in the table above). At ss the
+reading is compressed towards 45 degrees by about 13 % (41.58 degrees read
+at the 41 degree pair, 48.55 at the 49 degree pair), in line with the XOR's
+lower slope near 45 degrees at ss (0.936, mon_xor). The readings at tt with
+no mismatch are given below.
 
 .. list-table::
    :header-rows: 1
@@ -1332,53 +1360,48 @@ readings at tt with no mismatch, legs on the taps, are given below.
      - Error, degrees
    * - 0
      - 41
-     - 40.992
-     - 40.934
-     - -0.058
+     - 40.993
+     - 41.191
+     - +0.199
    * - 1
      - 49
-     - 49.002
-     - 49.066
-     - +0.064
+     - 49.004
+     - 49.063
+     - +0.059
    * - 2
      - 43
-     - 43.003
-     - 43.223
-     - +0.220
+     - 43.000
+     - 42.969
+     - -0.031
    * - 3
      - 47
-     - 46.999
-     - 46.777
-     - -0.222
+     - 47.001
+     - 47.031
+     - +0.030
    * - 4
      - 45
-     - 44.998
-     - 45.000
-     - +0.002
+     - 44.999
+     - 44.746
+     - -0.253
    * - 5
      - 44
-     - 43.994
+     - 43.993
      - 43.984
-     - -0.010
+     - -0.009
    * - 6
      - 46
-     - 46.007
+     - 46.008
      - 46.016
      - +0.008
    * - 7
      - 45
-     - 45.005
+     - 45.003
      - 45.000
-     - -0.005
+     - -0.003
 
-The previous mux read the same case with a worst error of 1.35 degrees at
-tt, compressed towards 45 degrees by about a third. The transfer plot of
-the tt run is ``doc/img/monitor_transfer.png``. A sample takes 10 to 18
-CPU-minutes (design notes 12.18), against the 5 minutes of its budget, and
-the sign-off would run eight of them (three corners and five mismatch
-samples). The sign-off configuration therefore does not run the bench, and
-the rows monitor_error and monitor_error_mismatch stand in
-``signoff/pending`` with these figures.
+The transfer plot of the tt run is ``doc/img/monitor_transfer.png``. A run
+takes 6 to 9 CPU-minutes on the CI machine of this step, over the 5 minutes
+of its budget (design notes 12.18, pending item ci_time).
 
 14 Crossings
 ==============================================================================
