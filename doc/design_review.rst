@@ -83,9 +83,11 @@ The table below lists the first review's findings.
        The monitor bench keeps one ngspice process a sample, settles each
        average in runs of one Newton step and decides in runs of their own
        from the confirmed preset with the code applied: 127 to 137 runs and
-       about 150 simulated ns a sample, 10 to 18 CPU-minutes. That is over
-       its budget (datasheet section 13), so the sign-off configuration does
-       not run it and the monitor rows are pending. Open.
+       about 150 simulated ns a sample. The sign-off runs it at tt, ss and ff
+       and on five samples: 131 to 176 runs and 345 to 513 CPU-s a run in
+       the CI run of the monitor sign-off step, whose whole run took 31
+       minutes. A run is still over the 5 CPU-minutes of its budget (pending
+       item ci_time). Open in part.
    * - R7
      - A brick-wall jitter estimate hides 3 to 4 dB of peaking.
      - high
@@ -191,9 +193,10 @@ each case with the state reached in this design step.
        gates, and the swap is made in the decode, so a phase uses its own
        devices in both reads. The legs and gates grew for their own
        mismatch: ``mon_legs``, 0.416 degree sigma of pair error over 6
-       samples at tt (0.62 before), still over the legs' share. The monitor
-       bench's mismatch samples 1 and 2 at tt read 0.55 and 0.73 degree (make target,
-       outside the sign-off). Open.
+       samples at tt (0.62 before), still over the legs' share (pending
+       item mon_mux). ``monitor`` in the sign-off: monitor_error_mismatch met
+       with 0.43 to 0.94 degree over five samples at tt (CI run of the
+       monitor sign-off step). Open in part.
    * - S6
      - With a beta multiplier alone, a 4.0 MHz loop at 27 C becomes 3.1 MHz
        at -40 C and 5.3 MHz at 125 C.
@@ -369,9 +372,11 @@ calculation. The table below gives the state of each finding.
      - One 3 ns decision deck took 9.6 s of CPU and 5.3 s to read the
        netlist, about 3 s a simulated ns in a running process, and a 2 ns
        run of the whole bench deck 7.4 s. The bench took about 25
-       CPU-minutes a sample at first and 10 to 18 after this step's cut
-       (design notes 12.15 to 12.18), over the 5 minutes of the plan, and
-       is a make target outside the sign-off run. Open.
+       CPU-minutes a sample at first and 10 to 18 after the cut of design
+       notes 12.15 to 12.18, on a slower machine. In the sign-off run of the
+       monitor sign-off step a run took 345 to 513 CPU-s, still over the 5
+       minutes of the plan, and the whole run 31 minutes and 3.77
+       CPU-hours (pending item ci_time). Open in part.
    * - P3
      - The C1 precharge was missing from the cold-start budget.
      - medium
@@ -441,10 +446,12 @@ finding.
      - Monitor legs on out0..out7.
      - Built: the legs and mon_load hang on the outputs; ``phases`` and
        ``vco`` at every corner and ``loop`` at ff met their rows with them
-       (design notes 12.20); the monitor bench, outside the sign-off, reads
-       0.253 degree at tt against the output spacings. monitor_error and
-       monitor_error_mismatch are not judged by the sign-off (pending).
-       Open in part.
+       (design notes 12.20). ``monitor`` in the sign-off, judged against
+       the output spacings: monitor_error 0.253 / 0.584 / 0.204 degree at tt
+       / ss / ff and monitor_error_mismatch 0.43 to 0.94 degree over five
+       samples (CI run of the monitor sign-off step); 0.17 to 0.55 degree at
+       the four crossings. No transistor run covers the band's return at
+       closing (G6). Closed.
    * - G4
      - The model's landing window is narrower than the band search allows.
      - medium
