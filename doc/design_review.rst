@@ -450,8 +450,7 @@ finding.
        the output spacings: monitor_error 0.253 / 0.584 / 0.204 degree at tt
        / ss / ff and monitor_error_mismatch 0.43 to 0.94 degree over five
        samples (CI run of the monitor sign-off step); 0.17 to 0.55 degree at
-       the four crossings. No transistor run covers the band's return at
-       closing (G6). Closed.
+       the four crossings. Closed.
    * - G4
      - The model's landing window is narrower than the band search allows.
      - medium
