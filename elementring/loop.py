@@ -25,7 +25,8 @@ SETTLING_ERROR = 0.0
 # read), so the model takes these in place of their block runs.
 HOLD_STAND_IN   = 1e-6
 WINDOW_STAND_IN = 1e-9
-VMID_SHARE      = 0.47
+# the band search counts at the hold level, 0.47 vdd
+HOLD_SHARE      = 0.47
 
 # cycles of each segment
 LOCK_CYCLES    = 10
@@ -178,24 +179,31 @@ def fitted(fit, v):
 # model
 # ----------------------------------------------------------------------------
 
-def model_params(setting, band, vctrl, points, c_vctrl):
-    """The model's parameters at the corner, from the model bench's block runs.
+def step_params(name, vdd, band, vctrl, points, c_vctrl, filter_values, lock, **more):
+    """The model for a step from lock at vctrl, with the pump as it runs in lock.
 
     Start and bias times do not enter a run started from set_state, so they
     are left at zero, and hold and lock_det take their stand-ins.
     """
+    return model.Params(
+        name, tuning={band: points}, icp_up=lock["icp_up"], icp_dn=lock["icp_dn"],
+        q_net=lock["q_net"], t_reset=lock["t_reset"], pump_points=[(vctrl, lock["gain"], lock["gain"])],
+        filter={key: filter_values[key] for key in model.FILTER_KEYS}, c_vctrl=c_vctrl,
+        c_cpo=filter_values["c_cpo"], vmid=HOLD_SHARE * vdd, hold_tau=HOLD_STAND_IN,
+        window=WINDOW_STAND_IN, t_start=0.0, t_bias=0.0, supply=vdd, band_tuned=band,
+        vctrl_tuned=vctrl, pump_pulse=lock["pulses"], **more)
+
+
+def model_params(setting, band, vctrl, points, c_vctrl):
+    """The model's parameters at the corner, from the model bench's block runs."""
     pump, filter_values = modelbench.filter_blocks(setting)
     compliance = modelbench.pump_compliance(setting)
     # the step's pulses take the charge that settled cycles deliver in lock
     gains, charge, pulses = modelbench.pump_in_lock(setting, pump, [vctrl], vctrl, {vctrl: c_vctrl},
                                                     filter_values["c_cpo"])
-    return model.Params(
-        setting["name"], tuning={band: points}, icp_up=charge["icp_up"], icp_dn=charge["icp_dn"],
-        q_net=charge["q_net"], t_reset=charge["t_reset"], pump_points=[(vctrl, gains[vctrl], gains[vctrl])],
-        filter={key: filter_values[key] for key in model.FILTER_KEYS}, c_vctrl=c_vctrl,
-        c_cpo=filter_values["c_cpo"], vmid=VMID_SHARE * setting["vdd"], hold_tau=HOLD_STAND_IN,
-        window=WINDOW_STAND_IN, t_start=0.0, t_bias=0.0, supply=setting["vdd"], band_tuned=band,
-        vctrl_tuned=vctrl, pump_iv=compliance, pump_pulse=pulses)
+    lock = charge | {"gain": gains[vctrl], "pulses": pulses}
+    return step_params(setting["name"], setting["vdd"], band, vctrl, points, c_vctrl, filter_values, lock,
+                       pump_iv=compliance)
 
 
 def model_step(params, band, state, step, cycles, band_offset_hz=0.0):

@@ -17,8 +17,6 @@ PERIOD          = 1 / decks.REF_HZ
 
 # ---- oscillator ----
 FIRST_BAND      = 8
-# the band search counts at the hold level, 0.47 vdd
-HOLD_SHARE      = 0.47
 # 1/f^2 falls by 1.6 to 1.9 % a band (oscillator bench band tables, all corners)
 BAND_SHARE      = 0.018
 VCTRL_RANGE     = (0.45, 1.25)
@@ -336,7 +334,7 @@ def oscillator(setting):
     bias constant, so the gain is the one that the reference ripple sees.
     Returns (band, v_lock, k1, k2).
     """
-    hold = HOLD_SHARE * setting["vdd"]
+    hold = loop.HOLD_SHARE * setting["vdd"]
     (_, first), = stepped_run(setting, FIRST_BAND, [hold, hold], "osc_first", FIRST_WARM_UP)
     band, predicted = predicted_band(FIRST_BAND, first)
     centre = hold + (TARGET - predicted) / KVCO_GUESS
@@ -642,14 +640,8 @@ def pump_lock(setting, v_lock, c_vctrl, c_cpo, currents, skews=STEP_SKEWS):
 def model_params(name, vdd, band, fit, c_vctrl, filter_values, lock):
     """The model around this bench's loop: fitted oscillator, filter, varactors, pump in lock."""
     v_lock = fit[0]
-    return model.Params(
-        name, tuning={band: tuning_points(fit)}, icp_up=lock["icp_up"], icp_dn=lock["icp_dn"],
-        q_net=lock["q_net"], t_reset=lock["t_reset"],
-        filter={key: filter_values[key] for key in model.FILTER_KEYS}, c_vctrl=c_vctrl,
-        c_cpo=filter_values["c_cpo"], vmid=HOLD_SHARE * vdd, hold_tau=loop.HOLD_STAND_IN,
-        window=loop.WINDOW_STAND_IN, t_start=0.0, t_bias=0.0, supply=vdd, band_tuned=band,
-        vctrl_tuned=v_lock, c_vctrl_points=[(v_lock, c_vctrl)],
-        pump_points=[(v_lock, lock["gain"], lock["gain"])], pump_pulse=lock["pulses"])
+    return loop.step_params(name, vdd, band, v_lock, tuning_points(fit), c_vctrl, filter_values, lock,
+                            c_vctrl_points=[(v_lock, c_vctrl)])
 
 
 def model_response(params, step, cycles, before=BEFORE_CYCLES, settle=MODEL_SETTLE):

@@ -228,7 +228,7 @@ def test_model_step_takes_no_hold_or_window():
     measured = still_params()
     standing = model.Params("tt", tuning=measured.tuning, icp_up=1.6e-3, icp_dn=1.6e-3, q_net=2e-15,
                             t_reset=0.3e-9, filter=measured.filter, c_vctrl=2e-12, c_cpo=0.5e-12,
-                            vmid=loop.VMID_SHARE * 1.8, hold_tau=loop.HOLD_STAND_IN,
+                            vmid=loop.HOLD_SHARE * 1.8, hold_tau=loop.HOLD_STAND_IN,
                             window=loop.WINDOW_STAND_IN, t_start=0.0, t_bias=0.0, band_tuned=7,
                             vctrl_tuned=0.85)
     measured.q_net = 2e-15
