@@ -28,6 +28,8 @@ START_TOLERANCE = 0.01
 HOLD_SETTLED = 5e-3
 # tuning points closer than this are merged, see merge_points
 MERGE_SPACING = 0.05
+# the kept band's curve is run from rest on a grid this fine over its landing window
+GRID_SPACING = 0.05
 
 
 class BenchError(RuntimeError):
@@ -409,16 +411,68 @@ def hold_constant(hold):
 # parameters and loop figures
 # ----------------------------------------------------------------------------
 
+def grid(low, high, spacing=GRID_SPACING):
+    """Points from low to high, both included, no farther apart than spacing."""
+    if not high > low:
+        raise measure.MeasureError(f"the window {low:.4f} to {high:.4f} V is empty")
+    count = int(math.ceil((high - low) / spacing - 1e-9)) + 1
+    return [float(v) for v in np.linspace(low, high, count)]
+
+
+def resolved_curve(setting, band, low, high, workers):
+    """The band's tuning curve from rest on a grid over low to high, each point read to 0.1 MHz.
+
+    The grid reaches one spacing beyond each end, within the oscillator's
+    vctrl range, so that the slope at an end comes from points on both
+    sides of it.
+    """
+    vco = _module("vco")
+    ends = (max(vco.VCTRL_ENDS[0], low - GRID_SPACING), min(vco.VCTRL_ENDS[1], high + GRID_SPACING))
+    volts = [round(v, 4) for v in grid(*ends)]
+    found = vco.sweep(setting, [(band, v) for v in volts], workers, f"gain_b{band}", "tune")
+    return sorted((v, float(found[(band, v)]["frequency"])) for v in volts)
+
+
+def dc_current(table, vctrl):
+    """Mean of the DC up and down currents at vctrl, from the pump's I-V table."""
+    volts = [row[0] for row in table]
+    return 0.5 * (float(np.interp(vctrl, volts, [row[1] for row in table]))
+                  + float(np.interp(vctrl, volts, [row[2] for row in table])))
+
+
+def kept_band(setting, table, band, vctrl, vmid, hold_tau, window, filter_values, compliance,
+              t_start, t_bias, folder):
+    """The band that the logic's search keeps, from a cold start of the model through the logic.
+
+    The search runs with the pump held off and vctrl held at vmid, so the
+    pump's values of this first model (its DC current, no net charge) do not
+    enter the band it keeps; the loop that closes after it is not judged.
+    """
+    current = dc_current(compliance, vmid)
+    first = model.Params(
+        setting["name"], tuning=table, icp_up=current, icp_dn=current, q_net=0.0, t_reset=0.5e-9,
+        filter={key: filter_values[key] for key in model.FILTER_KEYS}, c_vctrl=2e-12,
+        c_cpo=filter_values["c_cpo"], vmid=vmid, hold_tau=hold_tau, window=window, t_start=t_start,
+        t_bias=t_bias, supply=setting["vdd"], band_tuned=band, vctrl_tuned=vctrl)
+    result = _module("logicbench").cold_start(first, folder)
+    kept = result.get("band") if isinstance(result, dict) else None
+    if isinstance(kept, bool) or not isinstance(kept, int) or not 0 <= kept <= 15:
+        raise BenchError(f"the cold start for the kept band gave band {kept!r}")
+    return kept
+
+
 def measure_params(setting, workers, log=print):
     vdd = setting["vdd"]
+    target = TARGET
     pump, filter_values, hold, window = pump_blocks(setting)
     vmid = hold["vmid"]
     log(f"# hold: tau {hold['tau'] * 1e9:.1f} ns, 5 mV after {hold['t_5mv'] * 1e9:.1f} ns, "
         f"vmid {vmid:.4f} V")
 
-    band, vctrl, frequency, curve, others = tuning(setting, workers, vmid)
+    walked, walk_vctrl, walk_frequency, walk_curve, others = tuning(setting, workers, vmid)
     for code, (v, f) in others.items():
         log(f"# band {code} at {v:.4f} V: {f / 1e9:.5f} GHz (measured)")
+    log(f"# tuning walk: band {walked} at {walk_vctrl:.4f} V, {walk_frequency / 1e9:.5f} GHz")
 
     q = float(os.environ.get("SIGNOFF_COIL_Q", "nan"))
     if not math.isfinite(q):
@@ -426,7 +480,27 @@ def measure_params(setting, workers, log=print):
     wanted = (1 / q + math.sqrt(1 / q ** 2 + 4)) / 2
     reversed_ratio = (-1 / q + math.sqrt(1 / q ** 2 + 4)) / 2 / wanted
 
-    def window_ends():
+    compliance = pump_compliance(setting)
+    t_bias, bias_wave = bias_time(setting)
+    t_start, _, _ = ring_start(setting, walked, walk_vctrl)
+
+    # The band that the logic keeps: its search decides at vmid on the
+    # measured points of the bands around the target.
+    walk_table = band_table(walked, walk_curve, others)
+    band = kept_band(setting, walk_table, walked, walk_vctrl, vmid,
+                     hold_constant(hold), window, filter_values, compliance, t_start, t_bias,
+                     setting["dir"] / "kept_band")
+    log(f"# the logic's search keeps band {band} (cold start through the logic)")
+    if band != walked:
+        others = dict(others)
+        others.pop(band, None)
+        others[walked] = min(walk_curve, key=lambda point: abs(point[0] - vmid))
+        for code in (band - 1, band + 1):
+            if 0 <= code <= 15 and code not in others:
+                others[code] = (vmid, _module("vco").point((setting, code, vmid,
+                                                              setting["dir"] / f"neighbour_b{code}")))
+
+    def window_ends(curve, vctrl):
         provisional = model.Params(
             setting["name"], tuning=band_table(band, curve, others), icp_up=1.0, icp_dn=1.0,
             q_net=0.0, t_reset=1e-10, filter={key: filter_values[key] for key in model.FILTER_KEYS},
@@ -434,21 +508,32 @@ def measure_params(setting, workers, log=print):
             t_start=0.0, t_bias=0.0, supply=vdd, band_tuned=band, vctrl_tuned=vctrl)
         return model.landing_window(provisional, band)
 
-    # The gain at the window ends sets the bandwidth there, so the tuned band
-    # is run at each end that lies away from its points.
-    vco = _module("vco")
-    for v in window_ends()[:2]:
-        if all(abs(v - point[0]) >= MERGE_SPACING for point in curve):
-            folder = setting["dir"] / f"window_b{band}_v{v:.3f}"
-            curve = merge_points(curve + [(v, vco.point((setting, band, v, folder)))],
-                                 (vctrl, frequency))
-    low, high, step = window_ends()
+    # The kept band's curve from rest on a grid over its landing window. The
+    # window is first placed on the walk's points, and the grid is extended if
+    # the resolved curve moves an end beyond it.
+    low, high, _ = window_ends(walk_table[band], None)
+    curve = resolved_curve(setting, band, low, high, workers)
+    for _ in range(2):
+        vctrl = model.Curve(curve).inverse(target)
+        low, high, step = window_ends(curve, vctrl)
+        if low >= curve[0][0] and high <= curve[-1][0]:
+            break
+        more = resolved_curve(setting, band, min(low, curve[0][0]), max(high, curve[-1][0]), workers)
+        curve = merge_points(curve + more, more[0], spacing=1e-3)
+    else:
+        raise measure.MeasureError(f"band {band}: the landing window {low:.3f} to {high:.3f} V "
+                                   "lies beyond the oscillator's range")
+    spacing = max(b[0] - a[0] for a, b in zip(curve, curve[1:]))
+    if spacing > GRID_SPACING + 1e-6:
+        raise measure.MeasureError(f"band {band}: points {spacing:.3f} V apart in the window")
+    frequency = model.Curve(curve)(vctrl)
     table = band_table(band, curve, others)
     log(f"# band {band}: " + ", ".join(f"{v:.4f} V {f / 1e9:.5f} GHz" for v, f in curve))
+    log(f"# band {band} reaches the target at {vctrl:.4f} V on its resolved curve; landing window "
+        f"{low:.4f} to {high:.4f} V")
     log(f"# at vmid the band search finds band {search_band(table, vmid)} nearest in the model")
 
-    compliance = pump_compliance(setting)
-    log("# pump range (DC, current within 5 % of its value at the tuned vctrl): "
+    log("# pump range (DC, current within 5 % of its value at the lock point): "
         + ", ".join(f"{name} {start:.2f} to {stop:.2f} V"
                     for name, (start, stop) in pump_range(compliance, vctrl).items()))
     points = sorted({low, vctrl, high})
@@ -461,7 +546,6 @@ def measure_params(setting, workers, log=print):
     pump_points = [(v, gains[v], gains[v]) for v in points]
 
     t_start, f_start, start_wave = ring_start(setting, band, vctrl)
-    t_bias, bias_wave = bias_time(setting)
     log(f"# start from rest at band {band}, {vctrl:.4f} V: {f_start / 1e9:.5f} GHz, wanted mode")
 
     params = model.Params(
@@ -479,13 +563,22 @@ def measure_params(setting, workers, log=print):
 
 
 def loop_figures(params):
-    """Bandwidth and margin at both ends of the landing window and at the tuned point."""
-    low, high, _ = model.landing_window(params, params.band_tuned)
+    """Bandwidth and margin over the landing window of the kept band.
+
+    Every point of the band's resolved curve inside the window is taken, with
+    both window ends and the lock point; the pump's gain in lock and the
+    varactor load are interpolated between their measured points.
+    """
+    band = params.band_tuned
+    low, high, _ = model.landing_window(params, band)
+    inside = [v for v, _ in params.tuning[band] if low < v < high]
     rows = []
-    for name, v in (("low", low), ("tuned", params.vctrl_tuned), ("high", high)):
+    for v in sorted(set([low, high, params.vctrl_tuned] + inside)):
         icp, kvco, c_var = model.loop_values(params, v)
         crossing, margin = model.margins(params, v)
-        rows.append(dict(end=name, vctrl=v, icp=icp, kvco=kvco, c_var=c_var, crossing=crossing,
+        end = "low" if v == low else "high" if v == high else \
+            "lock" if v == params.vctrl_tuned else "inside"
+        rows.append(dict(end=end, vctrl=v, icp=icp, kvco=kvco, c_var=c_var, crossing=crossing,
                          margin=margin))
     return rows
 
@@ -715,6 +808,7 @@ def main(argv=None):
     # measured parameters
     print(f"band_tuned = {params.band_tuned}")
     print(f"vctrl_tuned_v = {params.vctrl_tuned:.4f}")
+    print(f"# band_tuned is the band that the logic keeps, vctrl_tuned its lock point on its curve")
     print(f"f_tuned_ghz = {frequency / 1e9:.5f}")
     print(f"band_step_v = {step:.4f}")
     print(f"kvco_mhz_per_v = {model.loop_values(params, params.vctrl_tuned)[1] / 1e6:.2f}")
@@ -745,13 +839,17 @@ def main(argv=None):
 
     # small-signal loop at both ends of the landing window
     rows = attempt("margins", lambda: loop_figures(params))
+    # every point of the kept band's landing window is judged, the lock point too
     for row in rows or []:
         print(f"# {row['end']}: vctrl {row['vctrl']:.4f} V, pump gain {row['icp'] * 1e6:.1f} uA, "
               f"Kvco {row['kvco'] / 1e6:.1f} MHz/V, varactors {row['c_var'] * 1e12:.3f} pF, "
               f"unity gain {row['crossing'] / 1e6:.3f} MHz, margin {row['margin']:.2f} deg")
-        if row["end"] != "tuned":
-            print(f"bandwidth_mhz = {row['crossing'] / 1e6:.4f}")
-            print(f"phase_margin_deg = {row['margin']:.3f}")
+        print(f"bandwidth_mhz = {row['crossing'] / 1e6:.4f}")
+        print(f"phase_margin_deg = {row['margin']:.3f}")
+    if rows:
+        gains = [row["kvco"] for row in rows]
+        print(f"# Kvco over the landing window {min(gains) / 1e6:.1f} to {max(gains) / 1e6:.1f} MHz/V, "
+              f"ratio {max(gains) / min(gains):.3f}")
 
     # step response of the model, for the plot
     stepped = attempt("model step", lambda: model_step(params))
@@ -778,7 +876,10 @@ def main(argv=None):
         lock_time, result = started
         for name, when in sorted(result.get("states", {}).items(), key=lambda item: item[1]):
             print(f"# cold start: {name} at {when * 1e6:.2f} us")
-        print(f"# cold start: band {result.get('band')}, tuned band {params.band_tuned}")
+        print(f"# cold start: band {result.get('band')}, model's band {params.band_tuned}")
+        if result.get("band") != params.band_tuned:
+            failures.append(f"the cold start kept band {result.get('band')}, while the figures "
+                            f"judge band {params.band_tuned}")
         if result.get("failed_checks"):
             failures.append(f"cold start checks failed: {result['failed_checks']}")
         print(f"lock_time_us = {lock_time:.3f}")

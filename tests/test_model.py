@@ -670,6 +670,11 @@ class StandIn:
         _, band, v, _ = args
         return lc_frequency(band, v)
 
+    VCTRL_ENDS = (0.45, 1.25)
+
+    def sweep(self, setting, points, workers, tag, grade):
+        return {(band, v): {"frequency": lc_frequency(band, v)} for band, v in points}
+
     # pump
     def filter_values(self, setting):
         return dict(r1=2.36e3, c1=212e-12, c2=1.0e-12, r3=335.0, c3=0.5e-12, c_cpo=0.6e-12)
@@ -703,8 +708,8 @@ class StandIn:
             raise RuntimeError("cocotb stopped")
         Params.from_json(params.to_json())
         if self.fail == "range":
-            return {"lock_time_us": self.lock_time * 1e6}
-        result = {"lock_time_us": self.lock_time * 1e6, "closing_vctrl_min_v": 0.62,
+            return {"lock_time_us": self.lock_time * 1e6, "band": params.band_tuned}
+        result = {"lock_time_us": self.lock_time * 1e6, "band": params.band_tuned, "closing_vctrl_min_v": 0.62,
                   "closing_vctrl_max_v": 1.04, "align_cycles": 24, "closed_late": 0,
                   "acquisition_cycles": 80}
         if self.fail == "acquisition":
@@ -744,10 +749,9 @@ def run_bench(tmp_path, monkeypatch, capsys, stand_in):
     return code, out, figures
 
 
-def test_bench_prints_both_window_ends(tmp_path, monkeypatch, capsys):
+def test_bench_judges_the_kept_band_over_its_window(tmp_path, monkeypatch, capsys):
     code, out, figures = run_bench(tmp_path, monkeypatch, capsys, StandIn())
     assert code == 0, out
-    assert len(figures["bandwidth_mhz"]) == 2 and len(figures["phase_margin_deg"]) == 2
     assert figures["lock_time_us"] == [12.5]
     assert figures["closing_vctrl_min_v"] == [0.62]
     assert figures["closing_vctrl_max_v"] == [1.04]
@@ -758,7 +762,13 @@ def test_bench_prints_both_window_ends(tmp_path, monkeypatch, capsys):
 
     params = Params.from_json((tmp_path / "params.json").read_text())
     low, high, _ = model.landing_window(params, 7)
-    expected = [model.margins(params, v) for v in (low, high)]
+    # the kept band's curve lies on a grid no coarser than 0.05 V over the window
+    volts = [v for v, _ in params.tuning[7]]
+    assert volts[0] < low and volts[-1] > high
+    assert max(b - a for a, b in zip(volts, volts[1:])) <= modelbench.GRID_SPACING + 1e-9
+    judged = sorted({low, high, params.vctrl_tuned} | {v for v in volts if low < v < high})
+    assert len(judged) >= 6
+    expected = [model.margins(params, v) for v in judged]
     assert figures["bandwidth_mhz"] == pytest.approx([e[0] / 1e6 for e in expected], rel=1e-4)
     assert figures["phase_margin_deg"] == pytest.approx([e[1] for e in expected], abs=1e-3)
     # the bandwidth takes the pump's gain in lock, never its DC current
@@ -771,7 +781,8 @@ def test_bench_fails_without_cold_start(tmp_path, monkeypatch, capsys):
     code, out, figures = run_bench(tmp_path, monkeypatch, capsys, StandIn(fail="cold_start"))
     assert code != 0
     assert "lock_time_us" not in figures
-    assert "cold start" in out
+    # the first cold start, which finds the kept band, stops the bench
+    assert "cocotb stopped" in out
 
 
 def test_bench_fails_without_closing_range(tmp_path, monkeypatch, capsys):
