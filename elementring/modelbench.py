@@ -8,6 +8,7 @@ import os
 import sys
 import time
 import traceback
+from pathlib import Path
 
 import numpy as np
 
@@ -482,56 +483,83 @@ def measure_params(setting, workers, log=print):
 
     compliance = pump_compliance(setting)
     t_bias, bias_wave = bias_time(setting)
-    t_start, _, _ = ring_start(setting, walked, walk_vctrl)
+    hold_tau = hold_constant(hold)
+    vco = _module("vco")
 
-    # The band that the logic keeps: its search decides at vmid on the
-    # measured points of the bands around the target.
-    walk_table = band_table(walked, walk_curve, others)
-    band = kept_band(setting, walk_table, walked, walk_vctrl, vmid,
-                     hold_constant(hold), window, filter_values, compliance, t_start, t_bias,
-                     setting["dir"] / "kept_band")
-    log(f"# the logic's search keeps band {band} (cold start through the logic)")
-    if band != walked:
-        others = dict(others)
-        others.pop(band, None)
-        others[walked] = min(walk_curve, key=lambda point: abs(point[0] - vmid))
+    def decide(table, band, vctrl, t_start, name):
+        return kept_band(setting, table, band, vctrl, vmid, hold_tau, window, filter_values,
+                         compliance, t_start, t_bias, setting["dir"] / name)
+
+    # single points of the other bands, run at vmid where the resolved curve
+    # does not reach the walk's point
+    pool = dict(others)
+    pool[walked] = min(walk_curve, key=lambda point: abs(point[0] - vmid))
+
+    def neighbours(band, curve):
         for code in (band - 1, band + 1):
-            if 0 <= code <= 15 and code not in others:
-                others[code] = (vmid, _module("vco").point((setting, code, vmid,
-                                                              setting["dir"] / f"neighbour_b{code}")))
+            if 0 <= code <= 15 and code not in pool:
+                pool[code] = (vmid, vco.point((setting, code, vmid, setting["dir"] / f"neighbour_b{code}")))
+        chosen = {}
+        for code, (v, f) in pool.items():
+            if code == band:
+                continue
+            if not curve[0][0] <= v <= curve[-1][0]:
+                if abs(code - band) > 1:
+                    continue
+                pool[code] = (vmid, vco.point((setting, code, vmid, setting["dir"] / f"neighbour_b{code}")))
+            chosen[code] = pool[code]
+        return chosen
 
-    def window_ends(curve, vctrl):
+    def window_ends(band, table, vctrl):
         provisional = model.Params(
-            setting["name"], tuning=band_table(band, curve, others), icp_up=1.0, icp_dn=1.0,
+            setting["name"], tuning=table, icp_up=1.0, icp_dn=1.0,
             q_net=0.0, t_reset=1e-10, filter={key: filter_values[key] for key in model.FILTER_KEYS},
             c_vctrl=1e-12, c_cpo=filter_values["c_cpo"], vmid=vmid, hold_tau=1.0, window=window,
             t_start=0.0, t_bias=0.0, supply=vdd, band_tuned=band, vctrl_tuned=vctrl)
         return model.landing_window(provisional, band)
 
-    # The kept band's curve from rest on a grid over its landing window. The
-    # window is first placed on the walk's points, and the grid is extended if
-    # the resolved curve moves an end beyond it.
-    low, high, _ = window_ends(walk_table[band], None)
-    curve = resolved_curve(setting, band, low, high, workers)
-    for _ in range(2):
-        vctrl = model.Curve(curve).inverse(target)
-        low, high, step = window_ends(curve, vctrl)
-        if low >= curve[0][0] and high <= curve[-1][0]:
-            break
-        more = resolved_curve(setting, band, min(low, curve[0][0]), max(high, curve[-1][0]), workers)
-        curve = merge_points(curve + more, more[0], spacing=1e-3)
-    else:
+    def resolve(band, guess):
+        """The band's curve on a grid over its landing window, the window placed first on guess."""
+        low, high, _ = window_ends(band, guess, None)
+        curve = resolved_curve(setting, band, low, high, workers)
+        for _ in range(2):
+            around = neighbours(band, curve)
+            table = band_table(band, curve, around)
+            vctrl = model.Curve(curve).inverse(target)
+            low, high, step = window_ends(band, table, vctrl)
+            if low >= curve[0][0] and high <= curve[-1][0]:
+                return curve, around, table, vctrl, (low, high, step)
+            more = resolved_curve(setting, band, min(low, curve[0][0]), max(high, curve[-1][0]), workers)
+            curve = merge_points(curve + more, more[0], spacing=1e-3)
         raise measure.MeasureError(f"band {band}: the landing window {low:.3f} to {high:.3f} V "
                                    "lies beyond the oscillator's range")
+
+    # The band that the logic keeps: its search decides at vmid on the
+    # measured points of the bands around the target. It is decided again on
+    # the resolved curve, which moves the kept band's point at vmid a little.
+    t_start, _, _ = ring_start(setting, walked, walk_vctrl)
+    table = band_table(walked, walk_curve, others)
+    band = decide(table, walked, walk_vctrl, t_start, "kept_band")
+    log(f"# the logic's search keeps band {band} (cold start through the logic on the walk's points)")
+    for attempt in range(3):
+        curve, others, table, vctrl, (low, high, step) = resolve(band, table)
+        t_start, f_start, start_wave = ring_start(setting, band, vctrl)
+        again = decide(table, band, vctrl, t_start, f"kept_band_{attempt + 1}")
+        log(f"# the logic's search keeps band {again} on band {band}'s resolved curve")
+        if again == band:
+            break
+        band = again
+    else:
+        raise measure.MeasureError("the band that the search keeps does not settle in the model")
     spacing = max(b[0] - a[0] for a, b in zip(curve, curve[1:]))
     if spacing > GRID_SPACING + 1e-6:
         raise measure.MeasureError(f"band {band}: points {spacing:.3f} V apart in the window")
     frequency = model.Curve(curve)(vctrl)
-    table = band_table(band, curve, others)
     log(f"# band {band}: " + ", ".join(f"{v:.4f} V {f / 1e9:.5f} GHz" for v, f in curve))
     log(f"# band {band} reaches the target at {vctrl:.4f} V on its resolved curve; landing window "
         f"{low:.4f} to {high:.4f} V")
     log(f"# at vmid the band search finds band {search_band(table, vmid)} nearest in the model")
+    log(f"# start from rest at band {band}, {vctrl:.4f} V: {f_start / 1e9:.5f} GHz, wanted mode")
 
     log("# pump range (DC, current within 5 % of its value at the lock point): "
         + ", ".join(f"{name} {start:.2f} to {stop:.2f} V"
@@ -545,14 +573,11 @@ def measure_params(setting, workers, log=print):
     gains, lock, pulses = pump_in_lock(setting, pump, points, vctrl, loads, filter_values["c_cpo"])
     pump_points = [(v, gains[v], gains[v]) for v in points]
 
-    t_start, f_start, start_wave = ring_start(setting, band, vctrl)
-    log(f"# start from rest at band {band}, {vctrl:.4f} V: {f_start / 1e9:.5f} GHz, wanted mode")
-
     params = model.Params(
         setting["name"], tuning=table, icp_up=lock["icp_up"], icp_dn=lock["icp_dn"],
         q_net=lock["q_net"], t_reset=lock["t_reset"],
         filter={key: filter_values[key] for key in model.FILTER_KEYS}, c_vctrl=loads[vctrl],
-        c_cpo=filter_values["c_cpo"], vmid=vmid, hold_tau=hold_constant(hold), window=window,
+        c_cpo=filter_values["c_cpo"], vmid=vmid, hold_tau=hold_tau, window=window,
         t_start=t_start, t_bias=t_bias, supply=vdd, reversed_ratio=reversed_ratio,
         measured_bands=sorted([band] + list(others)), band_tuned=band, vctrl_tuned=vctrl,
         c_vctrl_points=load_points, pump_points=pump_points, pump_iv=compliance,
@@ -667,6 +692,50 @@ def plot_step(times, errors, linear, vctrl, corner, path):
     plt.close(figure)
 
 
+def gain_points(params):
+    """(vctrl, Kvco, unity gain) along the kept band's resolved curve, and the window's ends."""
+    band = params.band_tuned
+    low, high, _ = model.landing_window(params, band)
+    curve = model.Curve(params.tuning[band])
+    volts = np.linspace(curve.low, curve.high, 121)
+    rows = [(float(v), curve.slope(v), model.margins(params, v)[0]) for v in volts]
+    return rows, (low, high)
+
+
+def plot_gain(paths, out):
+    """Kvco and unity gain against vctrl on the kept band of each run's params.json."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5), sharex=True)
+    for path in paths:
+        params = model.Params.from_json(Path(path).read_text())
+        rows, (low, high) = gain_points(params)
+        volts, gains, crossings = (np.array(column) for column in zip(*rows))
+        label = f"{params.corner}, band {params.band_tuned}"
+        line, = top.plot(volts, gains / 1e6, lw=0.8, label=label)
+        inside = (volts >= low) & (volts <= high)
+        top.plot(volts[inside], gains[inside] / 1e6, lw=2.2, color=line.get_color())
+        top.plot([v for v, _ in params.tuning[params.band_tuned]],
+                 [model.Curve(params.tuning[params.band_tuned]).slope(v) / 1e6
+                  for v, _ in params.tuning[params.band_tuned]], ".", ms=3, color=line.get_color())
+        bottom.plot(volts[inside], crossings[inside] / 1e6, lw=1.2, color=line.get_color(), label=label)
+        bottom.plot([params.vctrl_tuned], [model.margins(params, params.vctrl_tuned)[0] / 1e6], "o",
+                    ms=4, color=line.get_color())
+    top.set_ylabel("Kvco (MHz/V)")
+    top.set_title("Kept band from rest, landing window bold, dots at the run points", fontsize=9)
+    bottom.axhspan(3, 5, color="0.9", zorder=0)
+    bottom.set_ylabel("unity gain (MHz)")
+    bottom.set_xlabel("vctrl (V)")
+    bottom.set_title("Loop unity gain over the landing window, lock point marked", fontsize=9)
+    for axis in (top, bottom):
+        axis.grid(alpha=0.3)
+        axis.legend(fontsize=6)
+    figure.tight_layout()
+    figure.savefig(out, dpi=90)
+    plt.close(figure)
+
+
 def plot_blocks(params, waves, corner, path, source="schematic"):
     """Tuning used by the model, pump compliance, bias start and ring start."""
     import matplotlib
@@ -776,7 +845,13 @@ def plot_cold_start(folder, corner, path):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="model bench")
     parser.add_argument("--workers", type=int, default=1)
+    parser.add_argument("--gain-plot", nargs="+", metavar="PARAMS_JSON",
+                        help="draw the kept band's gain from these runs' params.json, and run nothing")
+    parser.add_argument("--out", default="gain.png")
     options = parser.parse_args(argv)
+    if options.gain_plot:
+        plot_gain(options.gain_plot, options.out)
+        return 0
     setting = spice.corner()
     folder = setting["dir"]
     wall = time.time()
