@@ -240,7 +240,7 @@ def test_model_gain_lines_carry_their_caveat(tmp_path):
     make_run(runs, "ss_cold", "model", values=HEADER + "bandwidth_low,ss_cold,3.4,MHz,layout\n")
     [line] = crossings.collect_run(runs, "ss_cold", "model", [row])
     assert line["status"] == "met"
-    assert "G8" in line["note"]
+    assert "kept band" in line["note"]
     other = {"name": "jitter", "figure": "model.jitter_rms_ps", "max": 1.5}
     make_run(runs, "ff_rc_high", "model", values=HEADER + "jitter,ff_rc_high,0.7,ps,layout\n")
     [line] = crossings.collect_run(runs, "ff_rc_high", "model", [other])
