@@ -100,8 +100,10 @@ xfixd2 outn  outp sky130_fd_pr__cap_mim_m3_1 w=9.0 l=9.0
 
 * The gated slice sees the tank's DC level (vdd) and tunes the upper half of
 * vctrl. The coupled slice is biased at 4/7 vdd (1.03 V), which moves its C-V
-* step about 0.7 V lower, so the two slopes add to a gain that stays within
-* 6 % over 0.45 to 1.25 V. Both are sized for about 130 MHz/V at 2.4 GHz.
+* step about 0.7 V lower. Only the tank swing spreads the two steps until
+* they meet: with 0.53 V at tt the gain stays within 5 % over 0.6 to 1.1 V,
+* but with the 0.33 to 0.41 V of -40 C and res high it dips by a third
+* between the steps. Both are sized for about 130 MHz/V at 2.4 GHz.
 
 * gated slice
 xvap   vctrl outp vctrl vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=5.8 pd=42.32 ps=42.32

@@ -149,6 +149,29 @@ named.
    time sample twice when the settling time fell exactly on it, which its
    unit test found.
 
+1.21 Oscillator gain bent at -40 C with res high
+   Each varactor slice has one steep C-V step: the gated slice where vdd
+   less vctrl reaches its threshold (vctrl 1.10 V at tt, 0.975 V at
+   ss_cold), the coupled slice where vbias less vctrl does (0.475 V, 0.35 V
+   at ss_cold). Nothing tunes between them, and only the tank swing spreads
+   each step until the two meet. At tt the 0.53 V swing keeps the gain
+   within 5 % over 0.6 to 1.1 V, so the element's "within 6 %" holds only
+   near 0.5 V of swing (0.4 V gives 12 %). The ring tails take the PTAT
+   current (note 3.16), which goes as temperature over resistance, so at
+   -40 C with res high the tails carry 1.75 mA against 2.46 mA at tt and
+   the swing falls to 0.33 to 0.41 V. The gain then dips between the steps:
+   114 to 183 MHz/V at ff_rc_high against 166 to 197 MHz/V at ff, whose
+   small-signal steps are the same and whose swing is 0.58 V, and 123 to
+   201 MHz/V at ss_cold. Cold also steepens both steps (about 410 fF/V at
+   -40 C against 323 at tt). The bank bits do not touch dC/dvctrl and act
+   only through the frequency and the swing (design benches ring_swing and
+   ring_cvslice at tt, ss, ff, ff_rc_high and ss_cold, schematic element,
+   band 12; the whole element's dC/dvctrl equals the two slices' sum within
+   0.7 fF/V). Holding the swing near 0.5 V would keep the gain within about
+   9 % (estimate from ring_cvslice), but a tail current that follows 1/R
+   cannot rise at ff_rc_high without rising by the same factor at ff, where
+   the gated slice already reads 1.970 V against its 1.98 V ceiling.
+
 2 Output buffer, dividers and order detector
 ==============================================================================
 
@@ -1603,3 +1626,93 @@ agrees as printed.
    bench's own grid is not settled to the four decimals that the bench
    prints, and every coarser grid moves the judged figures (through the
    transistor run's starting state as well). The step was kept at 20 ps.
+
+16 Loop gain on the kept band
+==============================================================================
+
+16.1 Bandwidth judged on the tuning walk's band through five points
+   The model bench judged bandwidth and margin on the band of its tuning
+   walk (the band whose lock point lies nearest mid-range), on a curve
+   through four or five points, and not on the band that the search keeps.
+   At ff_rc_high it evaluated band 12, locking at 1.037 V with 151 MHz/V,
+   while the search keeps band 13, which locks at 0.815 V with 88 MHz/V.
+   The bench now finds the kept band by a cold start of the model through
+   the logic on the measured points at vmid, runs that band from rest on a
+   grid 0.05 V apart or closer over its landing window (reaching one step
+   beyond each end), decides the band again on that curve, and prints the
+   gain, bandwidth and margin at every grid point inside the window, at
+   both ends and at the lock point. The final cold start must keep the same
+   band, or the bench fails.
+
+16.2 Kept band changed with the resolved curve at ss
+   At ss the first decision, on the walk's points, kept band 12, and the
+   cold start on band 12's resolved curve kept band 13. At vmid (0.802 V)
+   band 12 lies 16.7 MHz below the target and band 13 7.4 MHz above it, so
+   the two 256-cycle counts (9.4 MHz each) read within one count of a tie,
+   and the count phase moved with the curve's value at vmid. The bench now
+   decides again on each resolved curve until the kept band repeats (at
+   most three times), and the final cold start uses the same table, start
+   time and bias time, so that its search sees the same counts.
+
+16.3 Gain over the landing window before any design change
+   With this rule the model bench printed the following (model bench of
+   this step at tt, ss and ff, ``make crossings`` with the model bench at the
+   crossings, extracted ring element, schematic pump and filter).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Setting
+        - Kept band
+        - Landing window, V
+        - Kvco, MHz/V
+        - Bandwidth, MHz
+        - Margin, degrees
+      * - tt
+        - 8
+        - 0.682 to 1.013
+        - 125.1 to 131.8
+        - 3.68 to 3.97
+        - 62.3 or more
+      * - ss
+        - 13
+        - 0.643 to 0.961
+        - 131.8 to 136.9
+        - 3.51 to 3.98
+        - 57.8 or more
+      * - ff
+        - 3
+        - 0.727 to 1.055
+        - 111.6 to 131.3
+        - 3.26 to 4.14
+        - 64.3 or more
+      * - ss_cold
+        - 12
+        - 0.655 to 0.971
+        - 94.1 to 181.0
+        - 2.50 to 5.44
+        - 53.9 or more
+      * - ff_rc_high
+        - 13
+        - 0.683 to 1.099
+        - 87.9 to 166.9
+        - 2.58 to 4.76
+        - 57.8 or more
+      * - ff_hot_low
+        - 4
+        - 0.655 to 0.937
+        - 127.9 to 134.7
+        - 3.33 to 3.65
+        - 63.6 or more
+      * - ss_rc_low
+        - 3
+        - 0.656 to 0.942
+        - 127.3 to 132.0
+        - 3.65 to 4.02
+        - 62.3 or more
+
+   The three corners meet 3 to 5 MHz and 55 degrees over the whole window.
+   At ss_cold and ff_rc_high the gain changes by a factor of 1.9 inside
+   one landing window, and no fixed pump current holds both ends. At
+   ss_cold the margin falls under 55 degrees once the loop crosses above
+   about 4.9 MHz.
