@@ -98,25 +98,33 @@ xfixd2 outn  outp sky130_fd_pr__cap_mim_m3_1 w=9.0 l=9.0
 * Varactor
 * ----------------------------------------------------------------------------
 
-* The gated slice sees the tank's DC level (vdd) and tunes the upper half of
-* vctrl. The coupled slice is biased at 4/7 vdd (1.03 V), which moves its C-V
-* step about 0.7 V lower. Only the tank swing spreads the two steps until
-* they meet: with 0.53 V at tt the gain stays within 5 % over 0.6 to 1.1 V,
-* but with the 0.33 to 0.41 V of -40 C and res high it dips by a third
-* between the steps. Both are sized for about 130 MHz/V at 2.4 GHz.
+* Three slices with their C-V steps spread over vctrl. The gated slice sees
+* the tank's DC level (vdd) and steps near 1.1 V. The coupled slices are
+* biased at 4/7 vdd (1.03 V) and 5/7 vdd (1.29 V), which put their steps near
+* 0.45 V and 0.7 V. With two steps only, the 0.33 to 0.41 V swing of -40 C
+* and res high left a dip of a third between them, and the middle slice
+* fills it. Together they give about 130 MHz/V at 2.4 GHz.
 
-* gated slice
-xvap   vctrl outp vctrl vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=5.8 pd=42.32 ps=42.32
-xvan   vctrl outn vctrl vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=5.8 pd=42.32 ps=42.32
+* gated slice, three quarters of the first cut
+xvap   vctrl outp vctrl vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 nf=6 ad=4.35 as=4.35 pd=32.32 ps=32.32
+xvan   vctrl outn vctrl vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 nf=6 ad=4.35 as=4.35 pd=32.32 ps=32.32
 
-* coupled slice, 0.8 pF is four times the slice at its largest
-xccp   gp    outp sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85
-xccn   gn    outn sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85
-xvbp   vctrl gp   vctrl vss sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=8 ad=6.96 as=6.96 pd=50.32 ps=50.32
-xvbn   vctrl gn   vctrl vss sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=8 ad=6.96 as=6.96 pd=50.32 ps=50.32
+* low slice, 0.47 pF is four times the slice at its largest
+xccp   gp    outp sky130_fd_pr__cap_mim_m3_1 w=15.4 l=15.4
+xccn   gn    outn sky130_fd_pr__cap_mim_m3_1 w=15.4 l=15.4
+xvbp   vctrl gp   vctrl vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 nf=6 ad=4.35 as=4.35 pd=32.32 ps=32.32
+xvbn   vctrl gn   vctrl vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 nf=6 ad=4.35 as=4.35 pd=32.32 ps=32.32
 * 41 kohm, several hundred times the gate node's reactance, so no Q is lost
 xrgp   gp    vbias vss sky130_fd_pr__res_high_po w=0.35 l=40
 xrgn   gn    vbias vss sky130_fd_pr__res_high_po w=0.35 l=40
+
+* middle slice, 0.35 pF coupling, same ratio as the low slice
+xchp   hp    outp sky130_fd_pr__cap_mim_m3_1 w=13.3 l=13.3
+xchn   hn    outn sky130_fd_pr__cap_mim_m3_1 w=13.3 l=13.3
+xvhp   vctrl hp   vctrl vss sky130_fd_pr__nfet_01v8 w=22 l=0.5 nf=4 ad=3.19 as=3.19 pd=24.32 ps=24.32
+xvhn   vctrl hn   vctrl vss sky130_fd_pr__nfet_01v8 w=22 l=0.5 nf=4 ad=3.19 as=3.19 pd=24.32 ps=24.32
+xrhp   hp    vd2   vss sky130_fd_pr__res_high_po w=0.35 l=40
+xrhn   hn    vd2   vss sky130_fd_pr__res_high_po w=0.35 l=40
 
 * bias divider, 12 uA: vbias at 4 of 7 units of 21 kohm, vmid at 3
 xrd1   vdd   vd1   vss sky130_fd_pr__res_high_po w=0.35 l=20
@@ -126,7 +134,8 @@ xrd4   vbias vmid  vss sky130_fd_pr__res_high_po w=0.35 l=20
 xrd5   vmid  vd5   vss sky130_fd_pr__res_high_po w=0.35 l=20
 xrd6   vd5   vd6   vss sky130_fd_pr__res_high_po w=0.35 l=20
 xrd7   vd6   vss   vss sky130_fd_pr__res_high_po w=0.35 l=20
-* 0.2 pF: holds vbias against the gates' second-harmonic current
+* 0.2 pF each: hold vbias and vd2 against the gates' second-harmonic current
 xcbias vbias vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcvd2  vd2   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 .ends ring_element
