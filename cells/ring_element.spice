@@ -109,7 +109,7 @@ xfixd2 outn  outp sky130_fd_pr__cap_mim_m3_1 w=9.0 l=9.0
 xvap   vctrl outp vctrl vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 nf=6 ad=4.35 as=4.35 pd=32.32 ps=32.32
 xvan   vctrl outn vctrl vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 nf=6 ad=4.35 as=4.35 pd=32.32 ps=32.32
 
-* low slice, 0.47 pF is four times the slice at its largest
+* low slice, 0.48 pF is four times the slice at its largest
 xccp   gp    outp sky130_fd_pr__cap_mim_m3_1 w=15.4 l=15.4
 xccn   gn    outn sky130_fd_pr__cap_mim_m3_1 w=15.4 l=15.4
 xvbp   vctrl gp   vctrl vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 nf=6 ad=4.35 as=4.35 pd=32.32 ps=32.32
@@ -118,7 +118,7 @@ xvbn   vctrl gn   vctrl vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 nf=6 ad=4.35 as=4
 xrgp   gp    vbias vss sky130_fd_pr__res_high_po w=0.35 l=40
 xrgn   gn    vbias vss sky130_fd_pr__res_high_po w=0.35 l=40
 
-* middle slice, 0.35 pF coupling, same ratio as the low slice
+* middle slice, 0.36 pF coupling, about the low slice's ratio
 xchp   hp    outp sky130_fd_pr__cap_mim_m3_1 w=13.3 l=13.3
 xchn   hn    outn sky130_fd_pr__cap_mim_m3_1 w=13.3 l=13.3
 xvhp   vctrl hp   vctrl vss sky130_fd_pr__nfet_01v8 w=22 l=0.5 nf=4 ad=3.19 as=3.19 pd=24.32 ps=24.32
