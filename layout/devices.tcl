@@ -58,8 +58,9 @@ nfet switch0_fet 6    0.15 1
 nfet switch1_fet 6    0.15 2 $alternate
 nfet switch2_fet 6    0.15 4 $alternate
 nfet switch3_fet 6    0.15 8 $alternate
-nfet gated_var   5    0.5  8
-nfet coupled_var 6    0.5  8
+# gated and low slices share one cell
+nfet gated_var   5    0.5  6
+nfet middle_var  5.5  0.5  4
 
 # ----------------------------------------------------------------------------
 # Capacitors and resistors
@@ -72,7 +73,8 @@ mim  bit2_mim   8.35  8.35
 mim  bit3_mim   8.35  16.85
 mim  fix_mim    8.1   8.1
 mim  cross_mim  9.0   9.0
-mim  couple_mim 19.85 19.85
+mim  couple_mim 15.4  15.4
+mim  middle_mim 13.3  13.3
 mim  bias_mim   10    10
 
 resistor lift_res 40
@@ -85,9 +87,9 @@ resistor div_res  20
 load devices -quiet
 set column 0
 foreach cell {pair_fet diode_fet tail_fet dsw_fet en_fet inv_nfet inv_pfet
-              switch0_fet switch1_fet switch2_fet switch3_fet gated_var coupled_var
+              switch0_fet switch1_fet switch2_fet switch3_fet gated_var middle_var
               cib_mim bit0_mim bit1_mim bit2_mim bit3_mim fix_mim cross_mim
-              couple_mim bias_mim lift_res div_res} {
+              couple_mim middle_mim bias_mim lift_res div_res} {
     box values ${column}um 0 ${column}um 0
     getcell $cell
     incr column 60

@@ -394,14 +394,19 @@ SW_X       = (-1.5, 1.5, -0.5, 0.5)          # switch gate lines on met3
 SW_JOG_Y   = (96.6, 97.4, 98.2, 99.0)        # their met4 jogs to the inverters
 
 # p side, mirrored for the n side
-GATE_RES_X = -12.4
+GATE_RES_X = -12.4                            # low slice, to vbias
+MID_RES_X  = -14.0                            # middle slice, to vd2
 RES_Y      = 68.0
-CAP_EDGE   = -14.5                            # right edge of the bank plates
+CAP_EDGE   = -15.5                            # right edge of the bank plates
+GATED_X    = -13.0                            # varactor row
+MIDDLE_X   = -20.2
+LOW_X      = -27.0
 SPINE      = Box(-28.5, -5.0, -27.0, 91.0)    # tank node, met4
 TRUNK      = Box(-28.5, 17.5, -3.0, 19.0)     # tank node, met4, to the pair
 
 # shared
 BIAS_Y     = 95.6
+VD2_Y      = 93.0                             # met4, over the lift lines
 VCTRL_Y    = -15.5
 VSS_RAIL   = Box(-46.0, -15.0, 46.0, -12.0)
 EDGE_VSS   = 54.0
@@ -431,12 +436,16 @@ def half(canvas, cells, ports):
     ports["out"] = (MET4, Box(-22.0, TRUNK.y0, -21.0, TRUNK.y1))
     ports["pair"] = pair
 
-    # varactors, both slices to one vctrl bus
-    gated = transistor(canvas, Mos.of(cells["gated_var"]), Frame(-13.0, 10.0), gates="e", joined=True)
-    coupled = transistor(canvas, Mos.of(cells["coupled_var"]), Frame(-22.0, 10.0), gates="w", joined=True)
-    strap(canvas, coupled, gated, 10.0)
+    # varactors, all three slices to one vctrl bus
+    # The low slice sits under the spine, so that its gate can leave west to its coupling capacitor.
+    gated = transistor(canvas, Mos.of(cells["gated_var"]), Frame(GATED_X, 10.0), gates="e", joined=True)
+    middle = transistor(canvas, Mos.of(cells["middle_var"]), Frame(MIDDLE_X, 10.0), gates="e", joined=True)
+    low = transistor(canvas, Mos.of(cells["gated_var"]), Frame(LOW_X, 10.0), gates="w", joined=True)
+    strap(canvas, low, middle, 10.0)
+    strap(canvas, middle, gated, 10.0)
     strap(canvas, gated, pair, 10.0)
-    vctrl_bus = Box(coupled.ports["a"].x0, coupled.ports["a"].y0, gated.ports["a"].x1, gated.ports["a"].y1)
+    buses = [low.ports["a"], middle.ports["a"], gated.ports["a"]]
+    vctrl_bus = Box(buses[0].x0, min(b.y0 for b in buses), buses[-1].x1, max(b.y1 for b in buses))
     canvas.rect(MET2, vctrl_bus)
     exit_gate = gated.ports["ge"]
     drop(canvas, exit_gate, 1, 4)
@@ -447,8 +456,9 @@ def half(canvas, cells, ports):
     canvas.wire(MET3, [(tap.x0 + 0.4, tap.cy), (tap.x0 + 0.4, VCTRL_Y), (0.0, VCTRL_Y)], 0.8)
     ports["vctrl"] = (MET3, Box(-10.0, VCTRL_Y - 0.4, -9.0, VCTRL_Y + 0.4))
 
-    # coupling capacitor: bottom plate on the spine, top plate to the slice's gate and rgp
-    couple = capacitor(canvas, Mim.of(cells["couple_mim"]), Frame(SPINE.x0 - 1.6 - 10.855, 30.0))
+    # low slice coupling capacitor: bottom plate on the spine, top plate to the gate and rgp
+    mim = Mim.of(cells["couple_mim"])
+    couple = capacitor(canvas, mim, Frame(SPINE.x0 - 1.6 - mim.plate.x1, 30.0))
     strip = couple.ports["bottom"]
     canvas.rect(MET4, Box(strip.x0, strip.cy - 1.0, SPINE.x1, strip.cy + 1.0))
     top = couple.ports["top"]
@@ -456,12 +466,29 @@ def half(canvas, cells, ports):
     canvas.rect(MET4, Box(gate_x - 0.5, 13.0, gate_x + 0.5, top.y0 + 0.5))
     canvas.rect(MET4, Box(gate_x - 0.5, top.y1 - 0.5, gate_x + 0.5, 44.9))
     drop(canvas, Box(gate_x - 0.5, 12.6, gate_x + 0.5, 13.6), 1, 4)
-    gate = coupled.ports["gw"]
+    gate = low.ports["gw"]
     canvas.wire(MET1, [(gate_x, 13.1), (gate.cx, 13.1), (gate.cx, gate.cy)], 0.4)
     drop(canvas, Box(gate_x - 0.5, 43.9, gate_x + 0.5, 44.9), 2, 4)
 
+    # middle slice coupling capacitor above the trunk, mirrored so that its bottom plate faces the spine
+    # The gate crosses the trunk on met3 and meets the top plate past the plate's edge.
+    mim = Mim.of(cells["middle_mim"])
+    couple = capacitor(canvas, mim, Frame(-18.5, 28.5, mirror=True))
+    strip = couple.ports["bottom"]
+    canvas.rect(MET4, Box(SPINE.x0, strip.cy - 1.0, strip.x1, strip.cy + 1.0))
+    top = couple.ports["top"]
+    gate = middle.ports["ge"]
+    riser_y = 20.0
+    drop(canvas, gate, 1, 3)
+    canvas.wire(MET3, [(gate.cx, gate.cy), (gate.cx, riser_y)], 0.5)
+    drop(canvas, Box(gate.cx - 0.3, riser_y - 0.3, gate.cx + 0.3, riser_y + 0.3), 3, 4)
+    canvas.rect(MET4, Box(gate.cx - 0.5, riser_y - 0.4, gate.cx + 0.5, top.y0 + 0.5))
+    hp_y = 37.0
+    canvas.rect(MET4, Box(MID_RES_X - 0.5, top.y1 - 0.5, MID_RES_X + 0.5, hp_y + 0.4))
+    drop(canvas, Box(MID_RES_X - 0.3, hp_y - 0.3, MID_RES_X + 0.3, hp_y + 0.3), 3, 4)
+
     # fixed capacitor to vss, mirrored so that its bottom contact faces away from the spine
-    fixed = capacitor(canvas, Mim.of(cells["fix_mim"]), Frame(-37.0, -3.0, mirror=True))
+    fixed = capacitor(canvas, Mim.of(cells["fix_mim"]), Frame(-37.5, -3.0, mirror=True))
     top = fixed.ports["top"]
     canvas.rect(MET4, Box(top.x1 - 1.0, top.cy - 1.0, SPINE.x1, top.cy + 1.0))
     plate = fixed.ports["plate"]
@@ -489,7 +516,7 @@ def half(canvas, cells, ports):
         drop(canvas, Box(x - 0.3, LIFT_Y[k] - 0.3, x + 0.3, LIFT_Y[k] + 0.3), 2, 3)
         canvas.wire(MET2, [(x, LIFT_Y[k]), (0.0, LIFT_Y[k])], 0.5)
 
-    # gate resistor of the coupled slice: low end gp, high end vbias
+    # gate resistor of the low slice: low end gp, high end vbias
     res = resistor(canvas, lift, Frame(GATE_RES_X, RES_Y))
     low, high = res.ports["low"], res.ports["high"]
     drop(canvas, Box(GATE_RES_X - 0.3, low.y0 + 0.2, GATE_RES_X + 0.3, low.y0 + 0.8), 1, 2)
@@ -498,6 +525,16 @@ def half(canvas, cells, ports):
     canvas.wire(MET3, [(GATE_RES_X, high.y1 - 0.5), (GATE_RES_X, BIAS_Y)], 0.5)
     drop(canvas, Box(GATE_RES_X - 0.3, BIAS_Y - 0.3, GATE_RES_X + 0.3, BIAS_Y + 0.3), 2, 3)
     canvas.wire(MET2, [(GATE_RES_X, BIAS_Y), (0.0, BIAS_Y)], 0.5)
+
+    # gate resistor of the middle slice: low end hp, high end vd2, both on met3 past the bank plates
+    res = resistor(canvas, lift, Frame(MID_RES_X, RES_Y))
+    low, high = res.ports["low"], res.ports["high"]
+    drop(canvas, Box(MID_RES_X - 0.3, low.y0 + 0.2, MID_RES_X + 0.3, low.y0 + 0.8), 1, 3)
+    canvas.wire(MET3, [(MID_RES_X, low.y0 + 0.5), (MID_RES_X, hp_y)], 0.5)
+    drop(canvas, Box(MID_RES_X - 0.3, high.y1 - 0.8, MID_RES_X + 0.3, high.y1 - 0.2), 1, 3)
+    canvas.wire(MET3, [(MID_RES_X, high.y1 - 0.5), (MID_RES_X, VD2_Y)], 0.5)
+    drop(canvas, Box(MID_RES_X - 0.3, VD2_Y - 0.3, MID_RES_X + 0.3, VD2_Y + 0.3), 3, 4)
+    canvas.wire(MET4, [(MID_RES_X, VD2_Y), (0.0, VD2_Y)], 0.5)
 
 
 def centre(canvas, cells, ports):
@@ -595,6 +632,7 @@ def centre(canvas, cells, ports):
 LOGIC_Y    = 103.5                            # lift inverter pfets
 DIVIDER_X  = 16.0
 DIVIDER_Y  = 112.0
+VD2_CAP_Y  = 97.0
 
 
 def logic(canvas, cells, ports):
@@ -684,6 +722,19 @@ def divider(canvas, cells, rails):
     canvas.rect(MET3, Box(pad.cx - 0.25, top.y1 - 1.9, pad.cx + 0.25, pad.y1 - 0.5))
     drop(canvas, Box(capm.x1 + 0.5, rails["vss"].y0, plate.x1 - 0.3, rails["vss"].y1), 2, 3)
 
+    # vd2 to the middle slice's resistors on met4, and its filter capacitor below the vbias one
+    # Met3 must stop 1.2 um short of the bank plates, so the tap turns to met4 above them.
+    pad = placed[1].ports["low"]
+    x, y = pad.cx, pad.y0 + 0.5
+    drop(canvas, Box(x - 0.3, y - 0.3, x + 0.3, y + 0.3), 1, 3)
+    canvas.wire(MET3, [(x, y), (x, VD2_Y)], 0.5)
+    drop(canvas, Box(x - 0.3, VD2_Y - 0.3, x + 0.3, VD2_Y + 0.3), 3, 4)
+    cap = capacitor(canvas, Mim.of(cells["bias_mim"]), Frame(DIVIDER_X + 17.0, VD2_CAP_Y))
+    top, plate, capm = cap.ports["top"], cap.ports["plate"], cap.ports["capm"]
+    canvas.wire(MET4, [(MID_RES_X * -1, VD2_Y), (top.x0 + 1.0, VD2_Y)], 0.5)
+    drop(canvas, Box(capm.x1 + 0.5, plate.y1 - 1.5, plate.x1 - 0.3, plate.y1 - 0.7), 2, 3)
+    canvas.rect(MET2, Box(capm.x1 + 0.5, plate.y1 - 1.5, plate.x1 - 0.3, rails["vss"].y1))
+
 
 def supplies(canvas, rails):
     # vss and vdd up the right edge on met3
@@ -717,7 +768,7 @@ def build():
     # break the rpm spacing rule.
     rpm = boxes(cells["lift_res"], (86, 20))[0]
     for sign in (-1, 1):
-        xs = [sign * x for x in (*RES_X, GATE_RES_X)]
+        xs = [sign * x for x in (*RES_X, GATE_RES_X, MID_RES_X)]
         canvas.rect((86, 20), Box(min(xs) + rpm.x0, RES_Y + rpm.y0, max(xs) + rpm.x1, RES_Y + rpm.y1))
 
     centre(canvas, cells, ports)
