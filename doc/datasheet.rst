@@ -125,7 +125,7 @@ benches named.
      - Run
    * - ring_element (x4)
      - NMOS pair 80/0.25 um, 2.5 mA tail, bank of 36 to 289 fF a side with
-       off plates lifted to 3/7 vdd, two varactor slices; drawn (section 5)
+       off plates lifted to 3/7 vdd, three varactor slices; drawn (section 5)
      - ring_gain, ring_tran, element
    * - coil_pi (x4)
      - 3 nH a half, series resistance for Q from the corner, 20 fF an end
@@ -339,24 +339,24 @@ notes 1.19, pending item band_switch_drift).
 ==============================================================================
 
 One ring element (pair, tail and enable, the four-bit bank with its switches
-and lift resistors, both varactor slices, the coupling capacitors and the
+and lift resistors, the three varactor slices, the coupling capacitors and the
 bias divider) is drawn by layout/ring_element.py with gdstk, from device cells
 that the kit's own Magic generators write (layout/devices.tcl). The two
 halves are mirror images about the cell's vertical axis. The coils stay pi
 models outside the cell, and the pair has no gate resistors, because the
 wanted mode's gain is 1.26 times the reversed one's or more without them. The
-cell is 108.3 by 158.3 um (17,147 um2), and the layout is shown in
+cell is 103.9 by 158.3 um (16,442 um2), and the layout is shown in
 ``img/ring_element_layout.png``.
 
 ``make layout`` builds build/gds/ring_element.gds, and ``make extract`` has
 Magic extract it (capacitance only) and merges the parallel fingers of each
 transistor into one device with nf fingers, as in the schematic, leaving every
 capacitance in place. The element's configuration checks DRC (KLayout deck and
-Magic's full rules), LVS (63 devices and 13 ports match) and the extraction,
+Magic's full rules), LVS (70 devices and 13 ports match) and the extraction,
 and every loop bench simulates the merged netlist in all four positions of
 the ring. Antenna and density rules were not run, and wire resistance is not
 extracted. The table below gives the extracted capacitance of the main nets
-(``signoff extract``, 591.7 fF of wiring in all).
+(``signoff extract``, 624.0 fF of wiring in all).
 
 .. list-table::
    :header-rows: 1
@@ -365,26 +365,29 @@ extracted. The table below gives the extracted capacitance of the main nets
      - Total, fF
      - To vss, fF
    * - outp / outn
-     - 135.63 / 135.61
-     - 35.29 / 35.19
+     - 138.03 / 137.79
+     - 34.59 / 33.96
    * - inp / inn
      - 6.12 / 6.12
      - 1.43 / 1.43
-   * - gp / gn (coupled varactor gates)
-     - 51.39 / 51.37
-     - 11.12 / 11.06
+   * - gp / gn (low varactor slice gates)
+     - 34.61 / 34.58
+     - 9.29 / 9.26
+   * - hp / hn (middle varactor slice gates)
+     - 24.00 / 24.00
+     - 4.16 / 4.16
    * - vctrl
-     - 39.61
-     - 21.97
+     - 42.48
+     - 26.12
    * - tail
-     - 52.26
-     - 7.69
+     - 52.24
+     - 7.77
    * - ib
      - 42.66
      - 34.08
    * - bank plates, bit 0 / 3 (p side)
-     - 7.85 / 37.41
-     - 3.22 / 9.04
+     - 7.94 / 37.64
+     - 3.28 / 9.22
 
 About 80 fF of each tank node's capacitance lies between the plates of the
 element's own MIM capacitors, on top of the kit's capacitor model. The
@@ -402,20 +405,20 @@ to 2 or more).
      - band 15, 0.45 V
      - band 15, 1.25 V
    * - tt
-     - 3.65 / 1.280
-     - 4.15 / 1.326
-     - 6.69 / 1.535
-     - 8.50 / 1.630
+     - 3.66 / 1.282
+     - 4.14 / 1.325
+     - 6.73 / 1.538
+     - 8.47 / 1.630
    * - ss
      - 2.31 / 1.258
-     - 2.48 / 1.260
-     - 4.07 / 1.448
-     - 4.90 / 1.522
+     - 2.48 / 1.259
+     - 4.11 / 1.452
+     - 4.90 / 1.523
    * - ff
-     - 6.35 / 1.405
-     - 7.63 / 1.477
-     - 11.60 / 1.649
-     - 16.14 / 1.763
+     - 6.37 / 1.407
+     - 7.59 / 1.476
+     - 11.66 / 1.652
+     - 16.01 / 1.762
 
 6 Output phases
 ==============================================================================
