@@ -6,12 +6,11 @@
 
 * ----------------------------------------------------------------------------
 * Filter values for the pump's gain in lock, 1.3 to 2.1 mA over the corners
-* and the landing window (pump bench), not its 2.0 mA DC current, with 1.2
-* to 2.7 pF of varactors on vctrl and the pump's 0.2 pF on cpo. R1 centres
-* the unity gain over every corner's and crossing's landing window on the
-* kept band, where ss_cold reaches the top and ff_hot_low the bottom.
+* and the landing window (pump bench), not its 2.0 mA DC current: 3.5 to
+* 4.3 MHz and 59 degrees or more at every corner by elementring.loopfilter,
+* with 2.0 to 2.7 pF of varactors on vctrl and the pump's 0.2 pF on cpo
 * ----------------------------------------------------------------------------
-.param r1 = 2.63k
+.param r1 = 2.83k
 .param c1 = 212p
 .param c2 = 1.0p
 .param r3 = 335
