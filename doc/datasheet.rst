@@ -197,9 +197,9 @@ buffers on 50 fF and the disabled monitor's legs, divider replicas,
 order_det and its dummies, tap0 on a divider replica) fed by the bias cell. Every point starts from rest through
 osc_en, is measured once the ring runs, and fails the bench if the ring comes
 up reversed, or if order_det reads reversed at the end of a run of 12 ns or
-more. Its figures are below (``vco`` bench of the sign-off run of the
-monitor step, extracted ring element, the disabled monitor's load on every
-tap).
+more. Its figures are below (``vco`` bench runs of this step with ``signoff
+sim`` at each corner, extracted ring element with three varactor slices, the
+disabled monitor's load on every tap).
 
 .. list-table::
    :header-rows: 1
@@ -210,43 +210,99 @@ tap).
      - ff
      - Limit
    * - Lowest frequency (band 0, 0.45 V), GHz
-     - 2.194
-     - 2.100
-     - 2.292
+     - 2.204
+     - 2.108
+     - 2.303
      - at most 2.35
    * - Highest frequency (band 15, 1.25 V), GHz
-     - 2.630
-     - 2.521
-     - 2.738
+     - 2.644
+     - 2.531
+     - 2.755
      - at least 2.45
    * - Least overlap of neighbouring bands, MHz
-     - 72.03
-     - 71.95
-     - 77.44
+     - 70.88
+     - 65.37
+     - 78.35
      - at least 10
-   * - Band and vctrl for 2.4 GHz
-     - band 8, 0.881 V
-     - band 12, 0.928 V
-     - band 3, 0.941 V
+   * - Band and vctrl for 2.4 GHz (the walk's band)
+     - band 8, 0.762 V
+     - band 12, 0.824 V
+     - band 3, 0.802 V
      -
    * - Oscillator gain there, MHz/V
-     - 130.1
-     - 126.6
      - 129.6
+     - 124.8
+     - 125.9
      -
    * - Worst gate voltage of a 1.8 V ring device, V
-     - 1.849
-     - 1.771
-     - 1.934
+     - 1.851
+     - 1.773
+     - 1.939
      - at most 1.98 (own row)
 
 The range rows are met on the extracted element. Its own wiring lowered the
 range by about 2 % against the schematic with estimated wire loads, and the
 cross capacitors were trimmed from 9.3 to 9.0 um to centre it between the
-slow corner's top (2.9 % above 2.45 GHz) and the fast corner's bottom (2.5 %
+slow corner's top (3.3 % above 2.45 GHz with three varactor slices) and the fast corner's bottom (2.0 %
 below 2.35 GHz). The tuning curves, with
 the bands labelled and the lock point marked, are in ``img/tuning_tt.png``,
 ``img/tuning_ss.png`` and ``img/tuning_ff.png``.
+
+The varactor has three slices whose C-V steps are spread over vctrl: the
+gated slice steps where vdd less vctrl reaches its threshold (near 1.1 V at
+tt), and two slices coupled through MIM capacitors, biased at 4/7 and 5/7
+vdd, step near 0.45 and 0.7 V. The tank swing spreads each step. With two
+slices the swing of -40 C and res high (0.33 to 0.41 V against 0.53 V at
+tt) left a dip between the steps, and the gain on the kept band ran 88 to
+167 MHz/V over one landing window at ff_rc_high and 94 to 181 MHz/V at
+ss_cold (design notes 1.21 and 16.3). The table gives the kept band's gain
+over its landing window, from rest on a grid 0.05 V apart or closer
+(``model`` bench runs of this step, extracted element), and
+``img/kept_band_gain.png`` plots it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Kept band
+     - Landing window, V
+     - Gain, MHz/V
+     - Ratio
+   * - tt
+     - 7
+     - 0.681 to 1.014
+     - 118.1 to 137.4
+     - 1.16
+   * - ss
+     - 12
+     - 0.639 to 0.965
+     - 122.9 to 141.0
+     - 1.15
+   * - ff
+     - 2
+     - 0.738 to 1.045
+     - 115.5 to 131.1
+     - 1.14
+   * - ss_cold
+     - 11
+     - 0.645 to 0.982
+     - 128.4 to 140.2
+     - 1.09
+   * - ff_rc_high
+     - 12
+     - 0.710 to 1.073
+     - 122.9 to 136.5
+     - 1.11
+   * - ff_hot_low
+     - 4
+     - 0.657 to 0.934
+     - 125.0 to 136.3
+     - 1.09
+   * - ss_rc_low
+     - 2
+     - 0.656 to 0.942
+     - 119.8 to 134.0
+     - 1.12
 
 The ring has a reversed mode (each element +45 degrees, below the tank
 centre) that sustains itself once established. From rest the mode with the
@@ -908,26 +964,32 @@ not read.
 10 Model
 ==============================================================================
 
-The model bench measures the blocks at its corner (tuning of the chosen band
-and its neighbours, Kvco, the varactor load on vctrl, the pump's DC currents,
-hold settling, the lock window), builds the edge-by-edge model from them and
-runs a cold start with the logic through cocotb. The pump enters as it works
-in lock: runs of the pump bench's deck at the tuned point and at both ends
-of the landing window give the gain in lock (the slope of a settled cycle's
-charge within +-20 ps of skew), and at the tuned point the net charge of a
-locked cycle and the charge of lone pulses of 10 ps to 0.9 ns, which the
-model's pump follows. Bandwidth and margin use that gain, never the DC
-current. The landing window follows from the logic: the search keeps the
+The model bench measures the blocks at its corner, builds the edge-by-edge
+model from them and runs a cold start with the logic through cocotb. The
+bandwidth and margin rows judge the band that the logic keeps. A first cold
+start of the model through the logic, on the tuning walk's band and single
+points of the bands around it at vmid, gives the kept band. That band is
+then run from rest on a grid 0.05 V apart or closer over its landing window
+(reaching one grid step beyond each end), the band is decided again on that
+curve, and the final cold start must keep the same band. The pump enters as
+it works in lock: runs of the pump bench's deck at the kept band's lock
+point and at both ends of its landing window give the gain in lock (the
+slope of a settled cycle's charge within +-20 ps of skew), and at the lock
+point the net charge of a locked cycle and the charge of lone pulses of 10
+ps to 0.9 ns, which the model's pump follows. Between those points the gain
+in lock and the varactor load are interpolated. Bandwidth and margin are
+printed, and judged, at every grid point inside the window, at both ends
+and at the lock point, never from the DC current. The landing window follows
+from the logic: the search keeps the
 nearer of two bands by two 256-cycle counts, each up to one count off, so
 the lock point lies within half a band step plus one count (9.4 MHz) of
-vmid, 0.683 to 1.012 V at tt. The cold start closes the loop at phase
+vmid, 0.681 to 1.014 V at tt. The cold start closes the loop at phase
 alignment (section 9), and the model reports the lowest and highest vctrl
 from closing to lock with the pump pulses inside each cycle; before the
 align step it fell to about 0.1 V at tt and 0.02 V at ss. Its figures are
-below (``model`` bench of the CI run of this step, extracted ring element).
-At ff the jitter estimate rose from 0.73 to 0.87 ps and the phase noise from
--108.4 to -106.8 dBc/Hz against the runs of the pump step, with the
-monitor's legs moved to the outputs; the cause was not examined.
+below (``model`` bench runs of this step with ``signoff sim`` at each corner,
+extracted ring element with three varactor slices). The jitter and phase
+noise are estimates at the kept band's lock point.
 
 .. list-table::
    :header-rows: 1
@@ -937,41 +999,63 @@ monitor's legs moved to the outputs; the cause was not examined.
      - ss
      - ff
      - Limit
+   * - Kept band, lock point, V
+     - 7, 0.954
+     - 12, 0.824
+     - 2, 0.950
+     -
+   * - Landing window, V
+     - 0.681 to 1.014
+     - 0.639 to 0.965
+     - 0.738 to 1.045
+     -
+   * - Oscillator gain over the window, MHz/V
+     - 118.1 to 137.4
+     - 122.9 to 141.0
+     - 115.5 to 131.1
+     -
+   * - Pump's gain in lock over the window, mA
+     - 1.66 to 1.73
+     - 1.27 to 1.39
+     - 1.90 to 2.08
+     -
+   * - Bandwidth over the window, MHz
+     - 3.59 to 4.01
+     - 3.29 to 3.96
+     - 3.67 to 3.90
+     - 3 to 5
+   * - Phase margin over the window, degrees
+     - 61.0 or more
+     - 57.5 or more
+     - 64.7 or more
+     - at least 55
    * - Cold-start lock time, us
-     - 14.69
-     - 14.72
-     - 14.14
+     - 14.62
+     - 14.48
+     - 14.26
      - at most 20
    * - vctrl from closing to lock, lowest and highest, V
-     - 0.800 / 0.895
-     - 0.649 / 0.802
-     - 0.891 / 1.009
+     - 0.848 / 1.090
+     - 0.802 / 0.880
+     - 0.891 / 1.082
      - 0.45 / 1.25 (own rows)
-   * - Gain in lock at the window ends, mA
-     - 1.654 / 1.696
-     - 1.372 / 1.271
-     - 1.894 / 2.073
-     -
-   * - Bandwidth at the window ends, MHz
-     - 3.61 / 4.03
-     - 3.54 / 3.42
-     - 3.42 / 4.27
-     - 3 to 5
-   * - Phase margin at the window ends, degrees
-     - 62.66 / 62.83
-     - 59.38 / 63.18
-     - 65.56 / 63.79
-     - at least 55
    * - Jitter 10 kHz to 50 MHz, ps rms (estimate)
-     - 0.67
-     - 0.64
-     - 0.87
+     - 0.55
+     - 0.65
+     - 0.51
      - at most 1.5
    * - Phase noise at 1 MHz, dBc/Hz (estimate)
-     - -110.0
-     - -111.5
-     - -106.8
+     - -111.9
+     - -111.4
+     - -112.0
      - -105 (stretch)
+
+The gain against vctrl of the kept band at each corner and at the two
+crossings where it bent most before the third varactor slice, with the
+landing window and the loop's unity gain over it, is in
+``img/kept_band_gain.png`` (model bench runs of this step). The table of
+every setting, with the figures before the change, is in the design notes
+(section 16).
 
 The gain in lock is 0.75 to 0.87 of the DC current (section 8), so R1 is
 2.83 kohm, 1.2 times its value for the DC current. At the four crossings the

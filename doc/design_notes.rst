@@ -1049,6 +1049,16 @@ bench on the extracted element, as each note says.
    to 2.738 GHz at ff (sign-off run, extracted), 2.9 % and 2.5 % inside the
    limits.
 
+9.12 MIM plates too near met3 after the varactor change
+   Adding the middle varactor slice (its 13.3 um capacitor above the trunk,
+   its gate crossing the trunk on met3) broke the 1.2 um spacing between a
+   MIM capacitor's met3 plate and other met3. The bank capacitors were moved
+   1.0 um west and the fixed capacitors 0.5 um west. The middle slice's
+   resistors sit in a new column inside the resistor bank, vd2 runs to the
+   divider on met4, and the planted bank-via fault's patch was regenerated
+   against the new script (it removes the same via). The element signs off
+   with 70 devices and 13 ports matched, and is 103.86 by 158.31 um.
+
 9.11 The noise estimate named schematic devices
    The model bench's noise deck probed xe0.xtail and grouped sources by the
    schematic's names, which the extracted netlist renumbers finger by finger.
@@ -1716,3 +1726,107 @@ agrees as printed.
    one landing window, and no fixed pump current holds both ends. At
    ss_cold the margin falls under 55 degrees once the loop crosses above
    about 4.9 MHz.
+
+16.4 First spread of the varactor slices (not drawn)
+   The cause (note 1.21) points at the gap between the two C-V steps. A
+   third slice on the divider tap vd2 (5/7 vdd), with the gated slice at
+   0.875 and the low slice at 0.75 of their first widths and the new slice
+   at 0.25, was run on the schematic element. The design bench ring_swing
+   (band 12, secants over 0.61 to 1.09 V) read a gain ratio of 1.26 at
+   ff_rc_high and ss_cold against 1.56 and 1.63 before, but 1.17 and 1.18 at
+   tt and ss against 1.10 and 1.12. The model bench on the schematic element
+   gave 3.07 to 4.43 MHz and 61.4 degrees or more at ff_rc_high and 3.92 to
+   4.09 MHz at tt. At ss_cold the kept band read 116 to 167 MHz/V, and the
+   bench stopped at the pump's lone pulses (note 16.7). Scaled from the
+   schematic's ss_cold run before the change, the loop would have crossed
+   at about 3.1 to 5.2 MHz there, so the weights were moved further.
+
+16.5 Middle slice grown (drawn)
+   With the gated and low slices at three quarters of their first widths
+   (w 30 um each, the low slice's coupling 0.48 pF) and the middle slice at
+   w 22 um with 0.36 pF, ring_swing on the schematic read gain ratios of
+   1.13 at ff_rc_high, 1.19 at ss_cold, 1.28 at tt, 1.30 at ss and 1.24 at
+   ff over 0.61 to 1.09 V, and 1.06 to 1.23 over each corner's landing
+   window. The element was redrawn (note 9.12) and signs off. The model
+   bench on the extracted element, with R1 still 2.83 kohm, gave the
+   figures below (kept band at each setting).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Setting
+        - Kept band
+        - Kvco, MHz/V
+        - Gain in lock, mA
+        - Bandwidth, MHz
+        - Margin, degrees
+      * - tt
+        - 7
+        - 118.1 to 137.4
+        - 1.66 to 1.73
+        - 3.59 to 4.01
+        - 61.0 or more
+      * - ss
+        - 12
+        - 122.9 to 141.0
+        - 1.27 to 1.39
+        - 3.29 to 3.96
+        - 57.5 or more
+      * - ff
+        - 2
+        - 115.5 to 131.1
+        - 1.90 to 2.08
+        - 3.67 to 3.90
+        - 64.7 or more
+      * - ss_cold
+        - 11
+        - 128.4 to 140.2
+        - 1.32 to 1.98
+        - 3.34 to 5.24
+        - 57.0 or more
+      * - ff_rc_high
+        - 12
+        - 122.9 to 136.5
+        - 1.41 to 1.48
+        - 3.52 to 3.85
+        - 60.9 or more
+      * - ff_hot_low
+        - 4
+        - 125.0 to 136.3
+        - 1.57 to 1.69
+        - 3.25 to 3.73
+        - 63.5 or more
+      * - ss_rc_low
+        - 2
+        - 119.8 to 134.0
+        - 1.77 to 1.91
+        - 3.44 to 4.00
+        - 62.2 or more
+
+   The oscillator's gain now stays within a ratio of 1.17 inside every
+   landing window. At ss_cold the pump's gain in lock rises from 1.32 to
+   1.98 mA over the window (its DC current is 1.75 mA), so the loop still
+   crosses at 5.24 MHz at the top of the window there.
+
+16.6 R1 lowered to centre the unity gain (reverted)
+   Over all seven settings the unity gain spanned 3.25 to 5.24 MHz, a ratio
+   of 1.61, inside the 1.67 that the limits allow. Scaling R1 in the model on
+   these runs' parameters gave 3.04 to 4.94 MHz at 0.93 times R1, so R1 was
+   set to 2.63 kohm and the model bench run again at every setting. The
+   pump's gain in lock at the top of the ss_cold window, measured with the
+   filter in its deck, rose from 1.98 to 2.06 mA with the smaller R1, and the
+   loop crossed at 3.14 to 5.12 MHz there (58.7 degrees or more), while
+   ff_hot_low fell to 3.05 MHz and ss to 3.09 MHz. No R1 holds every setting
+   while the pump's gain in lock runs from 1.33 to 2.06 mA over one window,
+   and at 2.63 kohm the other six settings sat within 0.1 MHz of the lower
+   limit, so R1 is back at 2.83 kohm. The ss_cold miss stays open with the
+   pump.
+
+16.7 Lone 10 ps pulses of the pump reversed at ss_cold (open)
+   In the model bench at ss_cold on the schematic element of note 16.4, the
+   kept band locked at 0.762 V, and there the pump's transfer gave -10.4 fC
+   for a 10 ps lone up pulse and 42.4 fC for a 10 ps lone down pulse
+   against about 17 fC from the DC current, so the bench refused the pulse
+   table. The transfer is not monotone within 20 ps of zero skew at that
+   point. It was not seen at the extracted element's lock points, and its
+   cause was not examined.

@@ -515,6 +515,21 @@ finding.
        resolved over its landing window; then the loop gain held over every
        corner and crossing by a flatter varactor, a loop-gain calibration in
        the logic, or both.
-     - Not built. The bandwidth and margin rows and doc/crossings.csv still
-       use the tuning walk's band, and the crossings table labels those
-       lines so. Open.
+     - Built in part. The model bench finds the kept band by a cold start
+       through the logic, runs it from rest on a grid 0.05 V apart or closer
+       over its landing window, decides the band again on that curve, and
+       judges bandwidth and margin at every grid point, both ends and the
+       lock point; its final cold start must keep the same band. Design
+       benches ring_swing and ring_cvslice found the cause: two C-V steps
+       0.6 to 0.7 V apart that only the tank swing joins, and the PTAT tail
+       current leaves 0.33 to 0.41 V of swing at -40 C with res high. A
+       third varactor slice on 5/7 vdd was added and drawn; the gain ratio
+       inside a landing window fell from 1.9 to 1.16 or less at every
+       corner and crossing (model bench runs of this step, extracted
+       element), and ff_rc_high went from 2.58 to 3.52 MHz at its lowest.
+       tt, ss and ff cross at 3.29 to 4.01 MHz with 57.5 degrees or more. At
+       ss_cold the pump's gain in lock rises from 1.32 to 1.98 mA over the
+       window and the loop crosses at up to 5.24 MHz; lowering R1 did not
+       bring it under 5 MHz without taking other settings to the lower
+       limit (design notes 16.4 to 16.6). The loop-gain calibration is not
+       built. Open for ss_cold (pending item bandwidth_ss_cold).

@@ -39,8 +39,8 @@ extraction, its start-up gain and a layout fault) ends SIGNOFF PASS. The loop's 
 line reads SIGNOFF PASS. Every loop bench simulates the extracted element in all four positions. Met at
 every corner in the CI run of this step: the range and band overlap, transistor lock, the lock count and
 correction sign, power at tt, the model's agreement with the transistors on a 30 degree step, the
-model's cold start, jitter, bandwidth and phase margin on the pump's gain in lock (on the band of the
-model's tuning walk, pending bandwidth_kept_band), the outputs' spacing and duty cycle (also under mismatch), the mode from
+model's cold start, jitter, bandwidth and phase margin on the pump's gain in lock (on the band that the
+logic keeps, over its landing window), the outputs' spacing and duty cycle (also under mismatch), the mode from
 rest and after a restart, the order detector, the reference spur (also under mismatch), the monitor's
 reading (also under mismatch), the logic's bench and reset test, the logic's OpenROAD flow (slack, routing, derate), and the project's own rows
 on Icp x R over temperature, the ring's gate voltage, the order after band switches, vctrl's range
@@ -64,9 +64,13 @@ reference cycles sets acq_fail and counts as a loss of lock, and a failed drift 
 loss of lock whether or not lock was declared, so a dead pump or a stopped ring is reported and, with
 recalibration on, searched again. The crossings were run outside CI on this step's circuits and logic
 (`make crossings`, datasheet section 14). The whole transistor loop from a 0.5 ns error at tt (`make
-loop`) locks to 21.1 ps (datasheet section 12). The model judges bandwidth and margin on the band of
-its tuning walk rather than the band that the search keeps, so those three rows are not yet the loop's
-as it works in lock (pending bandwidth_kept_band).
+loop`) locks to 21.1 ps (datasheet section 12), a run of the two-slice element. The model judges
+bandwidth and margin on the band that the logic's search keeps, found by a cold start through the
+logic, with that band's gain from rest resolved to 0.05 V over its landing window. The varactor has
+three slices with spread bias points, so the gain stays within a ratio of 1.16 inside every landing
+window at the corners and crossings, where two slices had left 1.9 at -40 C with res high. At ss_cold
+the pump's gain in lock still rises over the window and the loop crosses at up to 5.24 MHz (pending
+bandwidth_ss_cold); the loop-gain calibration is not built.
 
 ## 2 Results
 
