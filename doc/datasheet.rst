@@ -1059,7 +1059,8 @@ every setting, with the figures before the change, is in the design notes
 
 The gain in lock is 0.75 to 0.87 of the DC current (section 8), so R1 is
 2.83 kohm, 1.2 times its value for the DC current. At the four crossings the
-model bench gives 3.20 to 4.64 MHz and 58.2 degrees or more (section 14).
+model bench gives 3.25 to 5.24 MHz and 57.0 degrees or more on the kept
+bands, and ss_cold crosses above 5 MHz at the top of its window (section 14).
 
 11 Phase noise and jitter
 ==============================================================================
@@ -1503,15 +1504,12 @@ each (``benches/crossings``), with no mismatch, and writes every figure
 against its row to ``doc/crossings.csv``. The first run found the output
 buffers stuck high and the loop unable to settle at ss_cold, and order_det
 failing there once the buffers switched; each was mended (design notes
-14.1 to 14.4). The table gives the worst figure of each bench in the
-crossing runs of the monitor sign-off step, on its circuits and logic
-(``make crossings`` with the monitor, vco, spur, pump, phases, div_tran,
-element, div_fmax and bias benches, 4522 CPU-s on two to four workers, then
-``make crossings
-CROSSING_BENCHES=model KEEP=--keep``, 1624 CPU-s on four workers).
-``doc/crossings.csv`` holds 131 of its 136 lines met. The ring element is
-extracted, the rest schematic. The loop and band_switch benches were not
-run at the crossings.
+14.1 to 14.4). The table gives the worst figure of each bench in the crossing runs of
+this step on its circuits and logic (``make crossings`` with every bench
+of the list, 6893 CPU-s on seven workers, extracted ring element with three
+varactor slices, the rest schematic). ``doc/crossings.csv`` holds 220 of
+its 226 lines met. The loop and band_switch benches were not run at the
+crossings.
 
 .. list-table::
    :header-rows: 1
@@ -1523,33 +1521,33 @@ run at the crossings.
      - ss_rc_low
      - Limit
    * - vco, lowest / highest frequency, GHz
-     - 2.110 / 2.553
-     - 2.284 / 2.693
-     - 2.084 / 2.525
-     - 2.301 / 2.718
+     - 2.114 / 2.559
+     - 2.297 / 2.708
+     - 2.089 / 2.538
+     - 2.314 / 2.732
      - 2.35 / 2.45
    * - vco, least band overlap, MHz
-     - 70.5
-     - 76.1
-     - 72.2
-     - 78.2
+     - 68.2
+     - 72.8
+     - 74.0
+     - 74.9
      - at least 10
    * - vco, worst ring gate voltage, V
-     - 1.753
-     - 1.924
-     - 1.934
-     - 1.833
+     - 1.755
+     - 1.930
+     - 1.938
+     - 1.837
      - at most 1.98
    * - phases, worst spacing error, degrees
-     - 0.015
-     - 0.021
+     - 0.016
+     - 0.022
      - 0.059
      - 0.017
      - at most 4
    * - phases, duty cycle, %
      - 48.00 to 48.01
-     - 51.34 to 51.37
-     - 49.62 to 49.70
+     - 51.35 to 51.38
+     - 49.64 to 49.72
      - 50.64 to 50.65
      - 47 to 53
    * - phases, reversed starts; order_det errors
@@ -1559,70 +1557,76 @@ run at the crossings.
      - 0; 0
      - 0; 0
    * - spur, reference spur, dBc
-     - -59.4
-     - -64.3
-     - -84.3
-     - -57.6
+     - -59.1
+     - -63.7
+     - -82.0
+     - -59.5
      - at most -40
    * - spur, static offset, ps
-     - -6.9
-     - -19.6
-     - 10.9
-     - -37.4
+     - -9.8
+     - -20.4
+     - 7.8
+     - -33.2
      -
    * - spur, band and oscillator gain at the lock point, MHz/V
-     - 12, 151.2
-     - 5, 131.5
-     - 13, 83.6
-     - 3, 127.9
+     - 11, 139.0
+     - 4, 127.2
+     - 12, 127.6
+     - 3, 129.1
      -
    * - spur, 20 ps step against the model, %
-     - 24.6
-     - 4.1
-     - 11.8
-     - 3.6
+     - 28.4
+     - 3.5
+     - 6.0
+     - 7.8
      - at most 20
    * - pump, gain in lock, mA; ratio to DC
      - 1.235; 0.704
-     - 1.424; 0.662
+     - 1.423; 0.662
      - 1.442; 0.825
      - 1.754; 0.765
      - at least 1.0; 0.9
-   * - model, bandwidth at the window ends, MHz (tuning walk's band, G8)
-     - 3.22 / 4.49
-     - 3.51 / 3.44
-     - 3.17 / 4.65
-     - 3.71 / 3.69
+   * - model, kept band, landing window, V
+     - 11, 0.6445 to 0.9815
+     - 4, 0.6572 to 0.9344
+     - 12, 0.7100 to 1.0727
+     - 2, 0.6555 to 0.9421
+     -
+   * - model, bandwidth over the landing window, MHz
+     - 3.34 to 5.24
+     - 3.25 to 3.73
+     - 3.52 to 3.85
+     - 3.44 to 4.00
      - 3 to 5
-   * - model, phase margin, degrees (tuning walk's band, G8)
-     - 63.4 / 60.2
-     - 64.0 / 66.2
-     - 63.9 / 58.1
-     - 62.8 / 65.0
+   * - model, phase margin over the landing window, degrees
+     - 57.0 or more
+     - 63.5 or more
+     - 60.9 or more
+     - 62.2 or more
      - at least 55
    * - model, cold start, us; jitter, ps
-     - 14.28; 0.52
-     - 14.54; 0.46
-     - 14.33; 0.56
-     - 16.95; 0.64
+     - 14.46; 0.54
+     - 17.76; 0.48
+     - 14.78; 0.40
+     - 14.06; 0.62
      - at most 20; 1.5
    * - model, vctrl from closing to lock, V
-     - 0.753 to 0.843
-     - 0.796 to 0.922
-     - 0.674 to 0.891
-     - 0.799 to 0.912
+     - 0.813 to 0.979
+     - 0.669 to 0.796
+     - 0.761 to 0.893
+     - 0.799 to 0.974
      - 0.45 to 1.25
    * - model, acquisition limit over acquisition
-     - 8.00
-     - 6.83
-     - 6.24
-     - 8.00
+     - 7.21
+     - 6.92
+     - 7.21
+     - 7.21
      - at least 2
    * - element, start-up gain
      - 2.70
-     - 4.61
+     - 4.64
      - 3.63
-     - 3.26
+     - 3.27
      - at least 2
    * - div_tran, divided period, ns; div_fmax, GHz
      - 10.000; 4.8
@@ -1643,15 +1647,17 @@ run at the crossings.
      - 0.309
      - at most 1.5
 
-The pump's gain ratio is missed at every crossing, and the small step at
-ss_cold, where the model settles on the other side of the reference from the
-transistor loop (design notes 10.10). The monitor reads within 0.55 degree
-at every crossing, ss_cold included since its bench reads the comparator
-over the reference's high phase (design notes 14.6). The model's bandwidth
-and margin are those of the band of its tuning walk, not of the band that
-the logic keeps: at ff_rc_high the search and the spur bench keep band 13,
-whose gain near its lock point is about 84 MHz/V, so the bandwidth there is
-not the loop's (design review G8, pending item bandwidth_kept_band).
+The pump's gain ratio is missed at every crossing. At ss_cold the loop
+crosses at up to 5.24 MHz at the top of the kept band's landing window,
+where the pump's gain in lock reaches 1.98 mA against its 1.75 mA DC
+current, and the small step there reads 28.4 %, where the model settles on
+the other side of the reference from the transistor loop (design notes
+10.10). With three varactor slices ff_rc_high crosses at 3.52 to 3.85 MHz,
+where the two-slice element's kept band crossed at 2.58 to 4.76 MHz. The
+spur bench keeps band 3 at ss_rc_low by its own rule, where the logic keeps
+band 2, whose counts at vmid lie within one count of band 3's; at the other
+crossings both keep the same band. The monitor reads within 0.55 degree at
+every crossing.
 
 15 Run time
 ==============================================================================
@@ -1739,8 +1745,9 @@ The element's configuration (``signoff/ring_element.toml``) ends SIGNOFF
 PASS. The loop's (``signoff/pll.toml``) ends SIGNOFF OPEN with the pump's
 gain ratio open, and only SIGNOFF PASS is signed off. Every row of the
 specification is run by the sign-off, the monitor's two rows included. The
-bandwidth and margin rows are met on the band of the model's tuning walk,
-not the band that the search keeps (pending item bandwidth_kept_band). The
+bandwidth and margin rows are met at tt, ss and ff on the band that the
+logic keeps, over its landing window; at the crossing ss_cold the loop
+crosses above 5 MHz (pending item bandwidth_ss_cold). The
 three planted faults of the loop and the element's layout fault are
 caught. The
 rows met are listed in the README. The rows that fail, and the project's
