@@ -8,7 +8,7 @@
 * Filter values for the pump's gain in lock, 1.3 to 2.1 mA over the corners
 * and the landing window (pump bench), not its 2.0 mA DC current: 3.3 to
 * 4.0 MHz and 57 degrees or more over the kept band's window at every
-* corner, with 1.6 to 2.7 pF of varactors on vctrl and the pump's 0.2 pF on
+* corner, with 1.8 to 2.7 pF of varactors on vctrl and the pump's 0.2 pF on
 * cpo. A smaller R1 does not bring ss_cold's top under 5 MHz.
 * ----------------------------------------------------------------------------
 .param r1 = 2.83k
