@@ -1667,7 +1667,7 @@ agrees as printed.
 16.3 Gain over the landing window before any design change
    With this rule the model bench printed the following (model bench of
    this step at tt, ss and ff, ``make crossings`` with the model bench at the
-   crossings, extracted ring element, schematic pump and filter).
+   crossings, extracted two-slice ring element, schematic pump and filter).
 
    .. list-table::
       :header-rows: 1
