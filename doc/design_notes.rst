@@ -1830,3 +1830,14 @@ agrees as printed.
    table. The transfer is not monotone within 20 ps of zero skew at that
    point. It was not seen at the extracted element's lock points, and its
    cause was not examined.
+
+16.8 Loop bench's settling run unsettled at ff with three slices
+   In the CI run of the three-slice element the loop bench stopped at ff:
+   its settling run (behavioural oscillator and divider, the walk's band 4
+   locking at 0.647 V) moved 2.24 ps over the ten cycles before the 60th,
+   against the bench's 2 ps. The errors had come down to 1.86 ps by cycle
+   48, jumped to 3.12 ps at cycle 49 and to 0.38 ps at cycle 54, and read
+   1.42 to 1.56 ps over the last six. The run now settles for 70 cycles
+   before its step, about 21 CPU-s more a corner. The loop bench still
+   runs the band of its own tuning walk at each corner, not the band that
+   the logic keeps (band 2 at 0.950 V at ff).

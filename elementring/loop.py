@@ -31,7 +31,9 @@ HOLD_SHARE      = 0.47
 # cycles of each segment
 LOCK_CYCLES    = 10
 STEP_CYCLES    = 9
-SETTLE_CYCLES  = 60
+# With three varactor slices ff locks at 0.65 V, where the run was still
+# moving 2.2 ps ten cycles before the 60th, so it settles for 70.
+SETTLE_CYCLES  = 70
 SETTLING_AFTER = 80
 FULL_CYCLES    = 80
 # the settling run counts as settled when its last ten errors lie this close
