@@ -445,8 +445,8 @@ extracted. The table below gives the extracted capacitance of the main nets
      - 7.94 / 37.64
      - 3.28 / 9.22
 
-About 80 fF of each tank node's capacitance lies between the plates of the
-element's own MIM capacitors, on top of the kit's capacitor model. The
+In the two-slice element about 80 fF of each tank node's capacitance lay between the plates of the
+element's own MIM capacitors, on top of the kit's capacitor model (not derived again for three slices). The
 table below gives the start-up gain of the extracted element, loaded as in
 the ring, followed by its wanted-to-reversed gain ratio (``element`` bench of
 ``signoff run signoff/ring_element.toml``, extracted; the row holds the gain
@@ -1752,7 +1752,10 @@ three planted faults of the loop and the element's layout fault are
 caught. The
 rows met are listed in the README. The rows that fail, and the project's
 items still open, stand in ``signoff/pending`` with their reasons, which CI
-prints before and after the run.
+prints before and after the run. The tables of sections 6, 7, 8, 12 and 13
+quote runs of the two-slice element and were not rerun by name; the CI run
+of this step judged every one of their rows on the three-slice element, and
+its worst figures are in the README.
 
 Each planted fault is a patch under ``tests/faults`` that the sign-off
 applies to a copy of the project; the table gives what it breaks and the row

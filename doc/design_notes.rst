@@ -1838,6 +1838,7 @@ agrees as printed.
    against the bench's 2 ps. The errors had come down to 1.86 ps by cycle
    48, jumped to 3.12 ps at cycle 49 and to 0.38 ps at cycle 54, and read
    1.42 to 1.56 ps over the last six. The run now settles for 70 cycles
-   before its step, about 21 CPU-s more a corner. The loop bench still
+   before its step, and at ff its last ten errors then lie within 0.56 ps
+   (loop bench at ff alone, stopped after its settling run). The loop bench still
    runs the band of its own tuning walk at each corner, not the band that
    the logic keeps (band 2 at 0.950 V at ff).

@@ -83,34 +83,34 @@ run.
 
 | Figure | Definition | Value | Limit | Run |
 |---|---|---|---|---|
-| Range | lowest band at vctrl 0.45 V to highest band at 1.25 V | lowest 2.292 GHz at ff, highest 2.520 GHz at ss, the tightest ends | covers 2.35 to 2.45 GHz | vco |
-| Band overlap | least overlap of neighbouring bands across 2.35 to 2.45 GHz | 71.9 MHz (ss) | at least 10 MHz | vco |
+| Range | lowest band at vctrl 0.45 V to highest band at 1.25 V | lowest 2.303 GHz at ff, highest 2.531 GHz at ss, the tightest ends | covers 2.35 to 2.45 GHz | vco |
+| Band overlap | least overlap of neighbouring bands across 2.35 to 2.45 GHz | 65.4 MHz (ss) | at least 10 MHz | vco |
 | Start-up gain | one element with its coil, loaded as in the ring, at its -45 degree point | 2.31 (ss, band 0, 0.45 V) | at least 2 | element, extracted |
 | Lock error | worst \|div - ref\| at vdd/2 over ten reference cycles of the transistor loop in lock, before the step | 11.6 ps at tt, 38.4 ps at ss, 7.4 ps at ff | at most 50 ps | loop, transistor run |
 | Whole loop | the transistor loop from a 0.5 ns error at tt, 80 reference cycles | within 50 ps after 7 cycles, 21.1 ps over the last ten | at most 50 ps | make loop, extracted element |
 | Cycles per reference | oscillator cycles in each of those ten reference cycles | 24 in every cycle | 24 | loop, transistor run |
 | Correction sign | 1 when the loop reduces a set error by more than the open oscillator would drift | 1 | 1 | loop, transistor run |
 | Step agreement | worst model-minus-transistor difference after a 30 degree reference step, in % of the step | 5.3 % (ss) | at most 20 % | loop, both runs |
-| Small step | worst model-minus-transistor difference after a 20 ps reference step, transistor detector, pump and filter | 9.2 % (tt) | at most 20 % (own row) | spur |
+| Small step | worst model-minus-transistor difference after a 20 ps reference step, transistor detector, pump and filter | 7.7 % (ff) | at most 20 % (own row) | spur |
 | Power | supply power in lock, eight outputs on 50 fF and the disabled monitor's legs | 53.9 mW at tt (61.3 mW at ff, printed only) | at most 60 mW at tt | loop, transistor run |
-| Spacing | worst adjacent error of the outputs' fundamental phases | 0.06 degree (ss); 1.47 degrees over 10 samples at tt | at most 4 degrees | phases |
-| Duty cycle | lowest and highest of the eight outputs | 48.99 to 51.34 %; 49.37 to 50.30 % over 10 samples | 47 to 53 % | phases |
+| Spacing | worst adjacent error of the outputs' fundamental phases | 0.06 degree (ss); 1.69 degrees over 10 samples at tt | at most 4 degrees | phases |
+| Duty cycle | lowest and highest of the eight outputs | 48.99 to 51.36 %; 49.43 to 50.22 % over 10 samples | 47 to 53 % | phases |
 | Band switching | windows out of the wanted mode or with rev high after 15 band switches of the running ring | 0 at every corner | 0 (own row) | band_switch |
 | Mode | starts from rest or restarts in the reversed mode; order_det disagreeing with the mode | 0; 0 | 0; 0 | phases |
-| Reference spur | from vctrl's 100 MHz ripple and the measured gain | -65.3 dBc (ss); -65.3 dBc over 10 samples at tt | at most -40 dBc | spur |
+| Reference spur | from vctrl's 100 MHz ripple and the measured gain | -62.6 dBc (ss); -65.8 dBc over 10 samples at tt | at most -40 dBc | spur |
 | Pump gain in lock | slope of a settled cycle's charge against divider skew within +-20 ps, lower window end | 1.30 mA (ss), 0.77 of the DC current | at least 1.0 mA; ratio at least 0.9 (own rows; ratio pending) | pump |
 | Static offset | skew at which a settled cycle carries no net charge, 10 mismatch samples at tt | -26.0 to +49.5 ps | within 50 ps (own row) | pump |
-| Cold start | reset to lock declared, band search included, logic through cocotb | 14.72 us (ss) | at most 20 us | model |
-| Closing | lowest and highest vctrl from closing to lock in the cold start, pump pulses included | 0.649 V (ss) to 1.009 V (ff) | 0.45 to 1.25 V (own rows) | model |
-| Bandwidth | open-loop unity-gain frequency at both ends of the landing window, on the pump's gain in lock | 3.42 to 4.27 MHz | 3 to 5 MHz | model |
-| Phase margin | at the same points, sampling delay included | 59.4 degrees (ss) | at least 55 degrees | model |
-| Jitter | 10 kHz to 50 MHz, estimate from the ISF and .noise | 0.87 ps rms (ff) | at most 1.5 ps | model, estimate |
-| Phase noise | at 1 MHz offset, estimate | -106.8 dBc/Hz (ff) | -105 dBc/Hz (stretch) | model, estimate |
+| Cold start | reset to lock declared, band search included, logic through cocotb | 14.62 us (tt) | at most 20 us | model |
+| Closing | lowest and highest vctrl from closing to lock in the cold start, pump pulses included | 0.802 V (ss) to 1.090 V (tt) | 0.45 to 1.25 V (own rows) | model |
+| Bandwidth | open-loop unity-gain frequency over the landing window of the band that the logic keeps (its gain from rest at points 0.05 V apart or closer), on the pump's gain in lock | 3.29 (ss) to 4.01 MHz (tt) | 3 to 5 MHz | model |
+| Phase margin | at the same points, sampling delay included | 57.5 degrees (ss) | at least 55 degrees | model |
+| Jitter | 10 kHz to 50 MHz, estimate from the ISF and .noise | 0.65 ps rms (ss) | at most 1.5 ps | model, estimate |
+| Phase noise | at 1 MHz offset, estimate | -111.4 dBc/Hz (ss) | -105 dBc/Hz (stretch) | model, estimate |
 | Monitor reading | reading against the spacing measured on the same waveforms at the outputs, 41 to 49 degrees, no trim | 0.58 degree (ss); 0.94 degree over 5 samples at tt | at most 1.5 degrees | monitor |
-| Gate voltage | worst gate-drain or gate-source voltage of a 1.8 V ring device | 1.93 V (ff) | at most 1.98 V (own row) | vco |
+| Gate voltage | worst gate-drain or gate-source voltage of a 1.8 V ring device | 1.94 V (ff) | at most 1.98 V (own row) | vco |
 | Icp x R | deviation from its design value over -40 to 125 C | 3.2 % (ss) | 10 % (own row) | loop, bias deck |
 | Logic | failed checks in 34 cases; unknown outputs after reset | 0; 0 | 0; 0 | logic |
-| Acquisition limit | 512 reference cycles over the cold start's acquisition from closing to lock | 6.10 (ff) | at least 2 (own row) | model |
+| Acquisition limit | 512 reference cycles over the cold start's acquisition from closing to lock | 5.57 (tt) | at least 2 (own row) | model |
 | Logic flow | worst setup and hold slack at the slow and fast corners, 5 % derate; routing and antenna violations | 0.287 ns; 0.127 ns; 0 | 0 ns or more; 0 | flow |
 
 The tuning curves at each corner are in `doc/img/tuning_tt.png`, `tuning_ss.png` and `tuning_ff.png`,
