@@ -1665,9 +1665,8 @@ every crossing.
 The sign-off run starts every bench at every corner on eight cores, one
 worker each (the flow two threads), and then reruns the rows of the planted
 faults. The table gives each bench's CPU time a corner as it printed in the
-CI run of the monitor sign-off step on a clean clone (cpu_s, children
-included), with nothing else running on the machine. That machine runs
-about twice as fast as the one of the earlier steps' tables.
+CI run of this step on a clean clone (cpu_s, children included), with
+nothing else running on the machine.
 
 .. list-table::
    :header-rows: 1
@@ -1678,65 +1677,61 @@ about twice as fast as the one of the earlier steps' tables.
      - ff, s
      - Budget a corner
    * - loop
-     - 1007
-     - 958
-     - 1141
+     - 1048
+     - 1085
+     - 1154
      - 25 min
    * - monitor
-     - 370 (samples 396 to 448)
-     - 345
-     - 513
+     - 394 (samples 406 to 470)
+     - 356
+     - 594
      - 5 min a run
    * - model
-     - 410
-     - 420
-     - 461
+     - 672
+     - 565
+     - 620
      - 10 min
    * - vco
-     - 218
-     - 218
-     - 221
+     - 225
+     - 260
+     - 250
      - 8 min
    * - spur
-     - 201 (samples 73 to 114)
-     - 209
-     - 185
+     - 201 (samples 84 to 119)
+     - 213
+     - 207
      - 2 min a run
    * - pump
-     - 121 (samples 37 to 43)
-     - 117
-     - 122
+     - 111 (samples 33 to 42)
+     - 104
+     - 103
      - 3 min
    * - phases
-     - 67 (samples 71 to 83)
-     - 69
-     - 68
+     - 74 (samples 70 to 98)
+     - 72
+     - 75
      - 3 min a run
    * - band_switch
-     - 59
-     - 60
      - 63
+     - 60
+     - 68
      - 4 min
-   * - logic
-     - 201 for cocotb, 34 cases (no corners)
-     -
-     -
-     - 3 min
    * - flow
-     - 662 on two threads, 429 s of wall time (no corners)
+     - 667 on two threads (no corners)
      -
      -
      - 10 min
 
-The run took 1877 s of wall time and 3.77 CPU-hours: the main rows 1609 s
-and the faults 242 s. It is within CI's 60 minutes but over the 45 minutes
+The run took 2081 s of wall time and 4.08 CPU-hours: the main rows 1820 s
+and the faults 237 s. It is within CI's 60 minutes but over the 45 minutes
 that it aims at, and over the 3.5 CPU-hours that a two-core machine holds in
-CI's 120 minutes (pending item ci_time). The monitor bench, new in the run,
-takes 3343 CPU-s over its eight runs. The cuts of this step (design notes
-15.1 to 15.4) kept every judged figure as printed; the loop bench's settling
-run keeps its 20 ps step, since every coarser grid tried moved its figures
-(design notes 15.5). The element's own configuration (DRC, LVS, extraction,
-its fault and the start-up bench) runs first and takes about a minute.
+CI's 120 minutes (pending item ci_time). The model bench now runs the kept
+band's curve on its grid and a second cold start, about 100 to 150 CPU-s a
+corner, and the loop bench's settling run settles for 70 cycles (design
+notes 16.8). The loop bench's settling run keeps its 20 ps step, since every
+coarser grid tried moved its figures (design notes 15.5). The element's own
+configuration (DRC, LVS, extraction, its fault and the start-up bench) runs
+first and takes about a minute.
 
 16 Sign-off status
 ==============================================================================

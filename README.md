@@ -86,13 +86,13 @@ run.
 | Range | lowest band at vctrl 0.45 V to highest band at 1.25 V | lowest 2.303 GHz at ff, highest 2.531 GHz at ss, the tightest ends | covers 2.35 to 2.45 GHz | vco |
 | Band overlap | least overlap of neighbouring bands across 2.35 to 2.45 GHz | 65.4 MHz (ss) | at least 10 MHz | vco |
 | Start-up gain | one element with its coil, loaded as in the ring, at its -45 degree point | 2.31 (ss, band 0, 0.45 V) | at least 2 | element, extracted |
-| Lock error | worst \|div - ref\| at vdd/2 over ten reference cycles of the transistor loop in lock, before the step | 11.6 ps at tt, 38.4 ps at ss, 7.4 ps at ff | at most 50 ps | loop, transistor run |
-| Whole loop | the transistor loop from a 0.5 ns error at tt, 80 reference cycles | within 50 ps after 7 cycles, 21.1 ps over the last ten | at most 50 ps | make loop, extracted element |
+| Lock error | worst \|div - ref\| at vdd/2 over ten reference cycles of the transistor loop in lock, before the step | 3.8 ps at tt, 30.6 ps at ss, 17.5 ps at ff | at most 50 ps | loop, transistor run |
+| Whole loop | the transistor loop from a 0.5 ns error at tt, 80 reference cycles | within 50 ps after 7 cycles, 21.1 ps over the last ten | at most 50 ps | make loop, extracted two-slice element (not rerun) |
 | Cycles per reference | oscillator cycles in each of those ten reference cycles | 24 in every cycle | 24 | loop, transistor run |
 | Correction sign | 1 when the loop reduces a set error by more than the open oscillator would drift | 1 | 1 | loop, transistor run |
-| Step agreement | worst model-minus-transistor difference after a 30 degree reference step, in % of the step | 5.3 % (ss) | at most 20 % | loop, both runs |
+| Step agreement | worst model-minus-transistor difference after a 30 degree reference step, in % of the step | 7.0 % (ss) | at most 20 % | loop, both runs |
 | Small step | worst model-minus-transistor difference after a 20 ps reference step, transistor detector, pump and filter | 7.7 % (ff) | at most 20 % (own row) | spur |
-| Power | supply power in lock, eight outputs on 50 fF and the disabled monitor's legs | 53.9 mW at tt (61.3 mW at ff, printed only) | at most 60 mW at tt | loop, transistor run |
+| Power | supply power in lock, eight outputs on 50 fF and the disabled monitor's legs | 53.8 mW at tt (61.2 mW at ff, printed only) | at most 60 mW at tt | loop, transistor run |
 | Spacing | worst adjacent error of the outputs' fundamental phases | 0.06 degree (ss); 1.69 degrees over 10 samples at tt | at most 4 degrees | phases |
 | Duty cycle | lowest and highest of the eight outputs | 48.99 to 51.36 %; 49.43 to 50.22 % over 10 samples | 47 to 53 % | phases |
 | Band switching | windows out of the wanted mode or with rev high after 15 band switches of the running ring | 0 at every corner | 0 (own row) | band_switch |
