@@ -462,7 +462,21 @@ def kept_band(setting, table, band, vctrl, vmid, hold_tau, window, filter_values
     return kept
 
 
-def measure_params(setting, workers, log=print):
+class Kept:
+    """The band that the logic keeps, its lock point and the runs that found them."""
+
+    def __init__(self, **values):
+        self.__dict__.update(values)
+
+
+def kept_point(setting, workers, log=print):
+    """The band that the logic's search keeps and its lock point on that band's resolved curve.
+
+    The model's cold start through the logic decides the band on the measured
+    points at vmid; that band is then run from rest over its landing window
+    and decided again until the decision repeats. The loop benches take the
+    band and the lock point from here, so they judge where the part locks.
+    """
     vdd = setting["vdd"]
     target = TARGET
     pump, filter_values, hold, window = pump_blocks(setting)
@@ -474,12 +488,6 @@ def measure_params(setting, workers, log=print):
     for code, (v, f) in others.items():
         log(f"# band {code} at {v:.4f} V: {f / 1e9:.5f} GHz (measured)")
     log(f"# tuning walk: band {walked} at {walk_vctrl:.4f} V, {walk_frequency / 1e9:.5f} GHz")
-
-    q = float(os.environ.get("SIGNOFF_COIL_Q", "nan"))
-    if not math.isfinite(q):
-        raise BenchError("SIGNOFF_COIL_Q is not set")
-    wanted = (1 / q + math.sqrt(1 / q ** 2 + 4)) / 2
-    reversed_ratio = (-1 / q + math.sqrt(1 / q ** 2 + 4)) / 2 / wanted
 
     compliance = pump_compliance(setting)
     t_bias, bias_wave = bias_time(setting)
@@ -560,7 +568,24 @@ def measure_params(setting, workers, log=print):
         f"{low:.4f} to {high:.4f} V")
     log(f"# at vmid the band search finds band {search_band(table, vmid)} nearest in the model")
     log(f"# start from rest at band {band}, {vctrl:.4f} V: {f_start / 1e9:.5f} GHz, wanted mode")
+    return Kept(band=band, vctrl=vctrl, frequency=frequency, curve=curve, others=others, table=table,
+                landing=(low, high, step), walked=walked, walk_vctrl=walk_vctrl,
+                walk_frequency=walk_frequency, pump=pump, filter_values=filter_values, hold=hold,
+                window=window, vmid=vmid, hold_tau=hold_tau, compliance=compliance, t_bias=t_bias,
+                bias_wave=bias_wave, t_start=t_start, f_start=f_start, start_wave=start_wave)
 
+
+def measure_params(setting, workers, log=print):
+    vdd = setting["vdd"]
+    q = float(os.environ.get("SIGNOFF_COIL_Q", "nan"))
+    if not math.isfinite(q):
+        raise BenchError("SIGNOFF_COIL_Q is not set")
+    wanted = (1 / q + math.sqrt(1 / q ** 2 + 4)) / 2
+    reversed_ratio = (-1 / q + math.sqrt(1 / q ** 2 + 4)) / 2 / wanted
+
+    kept = kept_point(setting, workers, log)
+    band, vctrl, (low, high, step) = kept.band, kept.vctrl, kept.landing
+    filter_values, compliance = kept.filter_values, kept.compliance
     log("# pump range (DC, current within 5 % of its value at the lock point): "
         + ", ".join(f"{name} {start:.2f} to {stop:.2f} V"
                     for name, (start, stop) in pump_range(compliance, vctrl).items()))
@@ -570,21 +595,21 @@ def measure_params(setting, workers, log=print):
 
     # The loop's gain is the slope of a settled cycle's charge against a small
     # skew, which in lock lies well below the DC current.
-    gains, lock, pulses = pump_in_lock(setting, pump, points, vctrl, loads, filter_values["c_cpo"])
+    gains, lock, pulses = pump_in_lock(setting, kept.pump, points, vctrl, loads, filter_values["c_cpo"])
     pump_points = [(v, gains[v], gains[v]) for v in points]
 
     params = model.Params(
-        setting["name"], tuning=table, icp_up=lock["icp_up"], icp_dn=lock["icp_dn"],
+        setting["name"], tuning=kept.table, icp_up=lock["icp_up"], icp_dn=lock["icp_dn"],
         q_net=lock["q_net"], t_reset=lock["t_reset"],
         filter={key: filter_values[key] for key in model.FILTER_KEYS}, c_vctrl=loads[vctrl],
-        c_cpo=filter_values["c_cpo"], vmid=vmid, hold_tau=hold_tau, window=window,
-        t_start=t_start, t_bias=t_bias, supply=vdd, reversed_ratio=reversed_ratio,
-        measured_bands=sorted([band] + list(others)), band_tuned=band, vctrl_tuned=vctrl,
+        c_cpo=filter_values["c_cpo"], vmid=kept.vmid, hold_tau=kept.hold_tau, window=kept.window,
+        t_start=kept.t_start, t_bias=kept.t_bias, supply=vdd, reversed_ratio=reversed_ratio,
+        measured_bands=sorted([band] + list(kept.others)), band_tuned=band, vctrl_tuned=vctrl,
         c_vctrl_points=load_points, pump_points=pump_points, pump_iv=compliance,
         pump_pulse=pulses)
-    waves = {"start": start_wave, "bias": bias_wave,
-             "measured": list(curve) + list(others.values())}
-    return params, step, frequency, waves
+    waves = {"start": kept.start_wave, "bias": kept.bias_wave,
+             "measured": list(kept.curve) + list(kept.others.values())}
+    return params, step, kept.frequency, waves
 
 
 def loop_figures(params):
