@@ -44,6 +44,8 @@ module pll_ctrl (
     logic [3:0] state;
     logic       searching;
     logic       walking;
+    logic       walk_wide;
+    logic       zero_reading;
     logic       closed;
     logic       inwin_sync;
     logic       lost;
@@ -91,6 +93,7 @@ module pll_ctrl (
         .inwin_sync   (inwin_sync),
         .lost         (lost),
         .recalibrate  (recalibrate),
+        .walk_widen   (zero_reading),
         .count_start  (sequencer_count_start),
         .count_busy   (count_busy),
         .count_done   (count_done),
@@ -107,6 +110,7 @@ module pll_ctrl (
         .osc_en       (osc_en),
         .searching    (searching),
         .walking      (walking),
+        .walk_wide    (walk_wide),
         .closed       (closed),
         .cal_fail     (cal_fail),
         .rev_fail     (rev_fail),
@@ -148,11 +152,24 @@ module pll_ctrl (
     // Before closing, div slips against the reference on the neighbour band
     // on the side that the final count points to, so alignment comes within
     // a band step's slip, and the searched band returns as the loop closes.
+    // A final count of 0 leaves the error's sign unknown, so that band may lie
+    // within a count of the target. When its walk times out, a second walk
+    // goes two bands, inward at either end. Two bands from the start would
+    // slip up to 6.6 counts a cycle and close up to 0.8 ns off, because
+    // inwin reaches the sequencer three cycles after the edge it measured.
     logic [3:0] walk_band;
     logic       walk_up;
 
-    assign walk_up   = (searched_band == 4'd0) || (!final_error[7] && searched_band != 4'd15);
-    assign walk_band = walk_up ? searched_band + 4'd1 : searched_band - 4'd1;
+    assign zero_reading = (final_error == 8'sd0);
+    assign walk_up      = (zero_reading && walk_wide) ? (searched_band < 4'd14) :
+                          (searched_band == 4'd0) || (!final_error[7] && searched_band != 4'd15);
+
+    always_comb begin
+        if (zero_reading && walk_wide)
+            walk_band = walk_up ? searched_band + 4'd2 : searched_band - 4'd2;
+        else
+            walk_band = walk_up ? searched_band + 4'd1 : searched_band - 4'd1;
+    end
 
     // forced code takes effect at once, in any state
     assign band = force_enable ? force_code : walking ? walk_band : searched_band;

@@ -20,6 +20,7 @@ module sequencer #(
     input  logic       inwin_sync,
     input  logic       lost,
     input  logic       recalibrate,
+    input  logic       walk_widen,
 
     output logic       count_start,
     input  logic       count_busy,
@@ -39,6 +40,7 @@ module sequencer #(
     output logic       osc_en,
     output logic       searching,
     output logic       walking,
+    output logic       walk_wide,
     output logic       closed,
     output logic       cal_fail,
     output logic       rev_fail,
@@ -99,6 +101,7 @@ module sequencer #(
             cp_en        <= 1'b0;
             osc_en       <= 1'b0;
             closed_late  <= 1'b0;
+            walk_wide    <= 1'b0;
             count_start  <= 1'b0;
             search_start <= 1'b0;
             search_abort <= 1'b0;
@@ -202,8 +205,9 @@ module sequencer #(
                         if (search_fail) begin
                             state <= CAL_FAIL;
                         end else if (search_done) begin
-                            timer <= 8'(BAND_WAIT);
-                            state <= CLOSE_WAIT;
+                            timer     <= 8'(BAND_WAIT);
+                            walk_wide <= 1'b0;
+                            state     <= CLOSE_WAIT;
                         end
                     end
 
@@ -218,13 +222,18 @@ module sequencer #(
                     // Close when div's edge passes the reference's, so the first pump
                     // pulses are short. The neighbour band makes div slip by about a
                     // band step, so the wait is short, but it is bounded all the same
-                    // and a late closing is flagged.
+                    // and a late closing is flagged. After a final count of 0 the
+                    // first timeout starts a second walk, two bands away.
                     ALIGN: begin
-                        if (inwin_sync || timer == 8'd1) begin
+                        if (inwin_sync || (timer == 8'd1 && (walk_wide || !walk_widen))) begin
                             hold        <= 1'b0;
                             cp_en       <= 1'b1;
                             closed_late <= !inwin_sync;
                             state       <= CLOSED;
+                        end else if (timer == 8'd1) begin
+                            walk_wide <= 1'b1;
+                            timer     <= 8'(BAND_WAIT);
+                            state     <= CLOSE_WAIT;
                         end
                     end
 

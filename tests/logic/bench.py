@@ -182,6 +182,9 @@ class Harness:
                             record["bias_en"])
                 if None in controls:
                     raise BenchError(f"unknown control at cycle {self.cycle}: {controls}")
+                # divider placed as the walk starts
+                if record["state"] == 6 and isinstance(self.plant, ZeroReadingPlant):
+                    self.plant.start_walk()
                 out = self.plant.cycle(int(controls[0]), bool(controls[1]), bool(controls[2]),
                                        bool(controls[3]), bias_en=bool(controls[4]))
                 record["inwin"] = out.inwin
@@ -339,12 +342,80 @@ def across(plant, band):
     return band - 1 if above else band + 1
 
 
+def count_hz(params):
+    return target(params) / 256
+
+
+def move_band_steps(params, band, step_hz):
+    """Params whose step from band up to band + 1 at vmid is step_hz.
+
+    Every band moves by its distance in codes from band times the change, so
+    band itself stays put and every other step changes by the same amount.
+    """
+    if band + 1 not in params.tuning:
+        raise BenchError(f"band {band} has no band above it")
+    moved = Params.from_json(params.to_json())
+    plant = Plant(params)
+    change = step_hz - (plant.curves[band + 1](params.vmid) - plant.curves[band](params.vmid))
+    moved.tuning = {code: [(v, f + (code - band) * change) for v, f in points]
+                    for code, points in params.tuning.items()}
+    return moved
+
+
+class ZeroReadingPlant(Plant):
+    """The plant with one band whose counts read exactly the target.
+
+    In an open-loop dwell in zero_band the counter sees one div edge in the
+    middle of every reference cycle, while the oscillator keeps its own
+    frequency and phase. At the first cycle of the walk the divider is placed
+    walk_phase of a reference period after the reference edge.
+    """
+
+    def __init__(self, params, *, zero_band, walk_phase, **options):
+        super().__init__(params, **options)
+        if zero_band not in self.curves or not 0 <= walk_phase < 1:
+            raise BenchError("zero_band needs a tuning curve and walk_phase lies in 0 to 1")
+        self.zero_band = zero_band
+        self.walk_phase = walk_phase
+        self.walk_pending = False
+        self.walk_band = None
+
+    def start_walk(self):
+        if self.walk_band is None:
+            self.walk_pending = True
+
+    def cycle(self, band, hold, cp_en, osc_en, bias_en=True):
+        if self.walk_pending and self.ringing:
+            # the next div edge falls walk_phase after this cycle's reference edge
+            rate = self.frequency(band) / self.params.divide
+            self.phase = 1.0 - self.walk_phase * self.period * rate
+            self.walk_pending = False
+            self.walk_band = band
+        out = super().cycle(band, hold, cp_en, osc_en, bias_en=bias_en)
+        if band == self.zero_band and hold and not cp_en and self.ringing and not self.div_dead:
+            out.div_edges = [0.5 * self.period]
+        return out
+
+
 def make_plant(case, params):
     options = dict(case.get("plant", {}))
     steps = options.pop("band_offset_steps", None)
     land = options.pop("land_offset_hz", None)
     decision = options.pop("landing_decision", None)
+    zero = options.pop("zero_reading", None)
     options.setdefault("release_delay", RELEASE_PS * 1e-12)
+    if zero is not None:
+        # The nearest band sits error_counts from the target, the step up from
+        # it is step_counts when given, and its counts read 0 whatever the phase.
+        band = nearest_band(Plant(params))
+        if "step_counts" in zero:
+            params = move_band_steps(params, band, zero["step_counts"] * count_hz(params))
+        plant = ZeroReadingPlant(params, zero_band=band, walk_phase=float(zero["walk_phase"]), **options)
+        wanted = target(params) + zero["error_counts"] * count_hz(params)
+        plant.band_offset_hz = wanted - plant.curves[band](params.vmid)
+        if nearest_band(plant) != band:
+            raise BenchError(f"band {band} is no longer the nearest after the zero_reading offsets")
+        return plant
     plant = Plant(params, **options)
     if steps is not None:
         base = nearest_band(plant)
@@ -1207,6 +1278,9 @@ async def case_closing(h, case):
     wait = None if align is None else closing["cycle"] - align["cycle"]
     h.figures["align_cycles"] = wait
     status = await h.read(STATUS)
+    h.figures["closed_late"] = int(bool(status & LATE_BIT))
+    if isinstance(h.plant, ZeroReadingPlant):
+        await check_zero_reading(h, closing)
     if case.get("inwin_low_until_closed"):
         h.check(f"closed after the {ALIGN_LIMIT}-cycle timeout", wait == ALIGN_LIMIT, wait)
         h.check("late closing flagged in STATUS", bool(status & LATE_BIT), f"{status:#06x}")
@@ -1215,7 +1289,7 @@ async def case_closing(h, case):
         before = [r for r in h.log if closing["cycle"] - 3 <= r["cycle"] < closing["cycle"]]
         error = closing["phase_error"]
         h.figures["closing_error_ps"] = error * 1e12
-        h.check("closed within three cycles of inwin", wait is not None and wait < ALIGN_LIMIT
+        h.check("closed within three cycles of inwin", wait is not None
                 and any(r.get("inwin") for r in before), wait)
         h.check("phase error at closing under 0.5 ns", abs(error) < 0.5e-9, f"{error * 1e12:.0f} ps")
         h.check("closing at alignment in STATUS", not status & LATE_BIT, f"{status:#06x}")
@@ -1226,6 +1300,31 @@ async def case_closing(h, case):
         low, high = h.figures["closing_vctrl_min_v"], h.figures["closing_vctrl_max_v"]
         h.check("vctrl within the oscillator's checked range from closing to lock",
                 vco.VCTRL_ENDS[0] <= low and high <= vco.VCTRL_ENDS[1], f"{low:.3f} to {high:.3f} V")
+
+
+async def check_zero_reading(h, closing):
+    """The kept band is the one whose count reads 0, and the walk's slip."""
+    plant = h.plant
+    frequencies = band_frequencies(plant)
+    count = count_hz(plant.params)
+    band_register = await h.read(BAND)
+    reading = (band_register >> 8) - 256 if band_register >> 15 else band_register >> 8
+    h.figures["final_count_error"] = reading
+    h.figures["kept_error_counts"] = (frequencies[closing["band"]] - target(plant.params)) / count
+    h.check("the zero-reading band kept, its final count reading 0",
+            closing["band"] == plant.zero_band and reading == 0, f"band {closing['band']}, reads {reading}")
+    walks = [r["band"] for r in h.since_release() if r["state"] in (6, 10) and r["cycle"] < closing["cycle"]]
+    bands = [band for index, band in enumerate(walks) if index == 0 or walks[index - 1] != band]
+    h.figures["walk_bands"] = bands
+    if not h.check("divider placed at the start of the walk", plant.walk_band is not None and bool(bands)):
+        return
+    walk = bands[-1]
+    slip = (frequencies[walk] - target(plant.params)) / count
+    step = frequencies[plant.zero_band + 1] - frequencies[plant.zero_band]
+    h.figures["walk_phase"] = plant.walk_phase
+    h.figures["walk_error_counts"] = slip
+    h.check("walk band at least half a band step from the target",
+            abs(slip) * count >= step / 2, f"{slip:.2f} counts, step {step / count:.2f} counts")
 
 
 # ---- band decision ----

@@ -69,3 +69,70 @@ def test_missing_case_folder_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(logicbench, "CASES", tmp_path)
     with pytest.raises(logicbench.LogicBenchError):
         logicbench.case_files()
+
+
+def ff_params():
+    return bench.load_params({"params": "params_ff.json"}, Path(__file__).parent.parent / "cases")
+
+
+def test_move_band_steps_sets_the_step_and_keeps_the_band():
+    params = ff_params()
+    band = bench.nearest_band(bench.Plant(params))
+    step = 1.84 * bench.count_hz(params)
+    moved = bench.move_band_steps(params, band, step)
+    before, after = bench.Plant(params), bench.Plant(moved)
+    vmid = params.vmid
+    assert after.curves[band + 1](vmid) - after.curves[band](vmid) == pytest.approx(step, rel=1e-9)
+    assert after.curves[band](vmid) == pytest.approx(before.curves[band](vmid), rel=1e-12)
+    change = step - (before.curves[band + 1](vmid) - before.curves[band](vmid))
+    for code in (band - 2, band + 3):
+        shift = after.curves[code](vmid) - before.curves[code](vmid)
+        assert shift == pytest.approx((code - band) * change, rel=1e-6)
+
+
+def zero_reading_plant(walk_phase):
+    case = {"plant": {"seed": 1, "zero_reading": {"error_counts": -0.9, "step_counts": 1.84,
+                                                   "walk_phase": walk_phase}}}
+    return bench.make_plant(case, ff_params())
+
+
+def test_zero_reading_plant_offsets():
+    plant = zero_reading_plant(0.25)
+    frequencies = bench.band_frequencies(plant)
+    count = bench.count_hz(plant.params)
+    band = plant.zero_band
+    assert band == bench.nearest_band(plant)
+    assert (frequencies[band] - bench.target(plant.params)) / count == pytest.approx(-0.9, abs=1e-9)
+    assert (frequencies[band + 1] - frequencies[band]) / count == pytest.approx(1.84, abs=1e-9)
+
+
+def run_open(plant, band, cycles):
+    return [plant.cycle(band, True, False, True) for _ in range(cycles)]
+
+
+def test_zero_band_shows_one_edge_mid_cycle():
+    plant = zero_reading_plant(0.0)
+    band = plant.zero_band
+    run_open(plant, band, 400)
+    outs = run_open(plant, band, 300)
+    assert all(out.div_edges == [0.5 * plant.period] for out in outs)
+    # the oscillator keeps its own frequency, 0.9 count slow, so it misses a cycle
+    # about every 284 reference cycles
+    errors = [out.phase_error for out in outs]
+    assert max(errors) - min(errors) > 0.9 * plant.period
+    other = run_open(plant, band + 1, 300)
+    assert sum(len(out.div_edges) for out in other) > 300
+
+
+def test_divider_placed_at_the_walk():
+    for phase in (0.125, 0.625):
+        plant = zero_reading_plant(phase)
+        run_open(plant, plant.zero_band, 400)
+        plant.start_walk()
+        walk = plant.zero_band + 2
+        [out] = run_open(plant, walk, 1)
+        assert plant.walk_band == walk
+        assert out.div_edges[0] == pytest.approx(phase * plant.period, abs=1e-15)
+        plant.start_walk()
+        [again] = run_open(plant, walk, 1)
+        assert again.div_edges[0] < out.div_edges[0]
