@@ -31,6 +31,9 @@ HOLD_SETTLED = 5e-3
 MERGE_SPACING = 0.05
 # the kept band's curve is run from rest on a grid this fine over its landing window
 GRID_SPACING = 0.05
+# A band's value at vmid is taken from its curve when a point lies this near,
+# and is run at vmid before the first decision otherwise, see probe_bands
+PROBE_REACH = 0.025
 
 
 class BenchError(RuntimeError):
@@ -101,6 +104,29 @@ def band_table(band, curve, others, codes=range(16)):
 def search_band(table, vmid, target=TARGET):
     """Band whose frequency at vmid lies nearest the target, as the band search picks it."""
     return min(table, key=lambda code: abs(model.Curve(table[code])(vmid) - target))
+
+
+def probe_bands(table, measured, vmid, target=TARGET, reach=None):
+    """Bands either side of the target at vmid that have no measured point near vmid.
+
+    The search's last counts decide between the two bands that hold the
+    target between them at vmid, and a tie there turns on a few 0.1 MHz.
+    measured maps a band to the points that were run for it.
+    """
+    reach = PROBE_REACH if reach is None else reach
+    if not table or not math.isfinite(vmid):
+        raise measure.MeasureError(f"no band to probe at vmid {vmid!r}")
+    try:
+        at = {code: model.Curve(table[code])(vmid) for code in table}
+    except ValueError as error:
+        raise measure.MeasureError(f"a band's curve cannot be read at vmid ({error})") from None
+    if not all(math.isfinite(f) for f in at.values()):
+        raise measure.MeasureError("a band's frequency at vmid is not a number")
+    below = [code for code in at if at[code] < target]
+    above = [code for code in at if at[code] >= target]
+    pair = ([max(below, key=at.get)] if below else []) + ([min(above, key=at.get)] if above else [])
+    return [code for code in pair
+            if not any(abs(v - vmid) <= reach for v, _ in measured.get(code, ()))]
 
 
 def tuning(setting, workers, vmid):
@@ -473,9 +499,10 @@ def kept_point(setting, workers, log=print):
     """The band that the logic's search keeps and its lock point on that band's resolved curve.
 
     The model's cold start through the logic decides the band on the measured
-    points at vmid; that band is then run from rest over its landing window
-    and decided again until the decision repeats. The loop benches take the
-    band and the lock point from here, so they judge where the part locks.
+    points at vmid, with the two bands around the target there run at vmid
+    first; that band is then run from rest over its landing window and
+    decided again until the decision repeats. The loop benches take the band
+    and the lock point from here, so they judge where the part locks.
     """
     vdd = setting["vdd"]
     target = TARGET
@@ -498,6 +525,14 @@ def kept_point(setting, workers, log=print):
         return kept_band(setting, table, band, vctrl, vmid, hold_tau, window, filter_values,
                          compliance, t_start, t_bias, setting["dir"] / name)
 
+    # points at vmid, each band run there once
+    at_vmid = {code: f for code, (v, f) in others.items() if v == vmid}
+
+    def vmid_point(code):
+        if code not in at_vmid:
+            at_vmid[code] = vco.point((setting, code, vmid, setting["dir"] / f"neighbour_b{code}"))
+        return at_vmid[code]
+
     # single points of the other bands, run at vmid where the resolved curve
     # does not reach the walk's point
     pool = dict(others)
@@ -506,7 +541,7 @@ def kept_point(setting, workers, log=print):
     def neighbours(band, curve):
         for code in (band - 1, band + 1):
             if 0 <= code <= 15 and code not in pool:
-                pool[code] = (vmid, vco.point((setting, code, vmid, setting["dir"] / f"neighbour_b{code}")))
+                pool[code] = (vmid, vmid_point(code))
         chosen = {}
         for code, (v, f) in pool.items():
             if code == band:
@@ -514,7 +549,7 @@ def kept_point(setting, workers, log=print):
             if not curve[0][0] <= v <= curve[-1][0]:
                 if abs(code - band) > 1:
                     continue
-                pool[code] = (vmid, vco.point((setting, code, vmid, setting["dir"] / f"neighbour_b{code}")))
+                pool[code] = (vmid, vmid_point(code))
             chosen[code] = pool[code]
         return chosen
 
@@ -547,8 +582,27 @@ def kept_point(setting, workers, log=print):
     # the resolved curve, which moves the kept band's point at vmid a little.
     t_start, _, _ = ring_start(setting, walked, walk_vctrl)
     table = band_table(walked, walk_curve, others)
+
+    # A band read at vmid off a curve through points far from it can be a
+    # MHz out, enough to turn the search's tie, and a wrong first decision
+    # costs a whole resolved curve. The two bands around the target are
+    # therefore run at vmid first where no point lies near it.
+    measured = {code: [point] for code, point in others.items()}
+    measured[walked] = walk_curve
+    probed = probe_bands(table, measured, vmid)
+    if probed:
+        curve, points = walk_curve, dict(others)
+        for code in probed:
+            frequency = vmid_point(code)
+            log(f"# band {code} at {vmid:.4f} V: {frequency / 1e9:.5f} GHz (measured for the first decision)")
+            if code == walked:
+                curve = merge_points(walk_curve, (vmid, frequency))
+            else:
+                points[code] = (vmid, frequency)
+        table = band_table(walked, curve, points)
     band = decide(table, walked, walk_vctrl, t_start, "kept_band")
-    log(f"# the logic's search keeps band {band} (cold start through the logic on the walk's points)")
+    where = " and at vmid" if probed else ""
+    log(f"# the logic's search keeps band {band} (cold start through the logic on the walk's points{where})")
     for attempt in range(3):
         curve, others, table, vctrl, (low, high, step) = resolve(band, table)
         t_start, f_start, start_wave = ring_start(setting, band, vctrl)

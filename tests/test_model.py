@@ -600,6 +600,31 @@ def test_search_band_picks_the_nearest_at_vmid():
     assert modelbench.search_band(table, 0.85, target=2.4099e9) == 3
 
 
+def test_probe_bands_takes_the_pair_around_the_target():
+    # at 0.846 V band k gives 2.2707 GHz + 30 MHz k: band 4 2.3707, band 5 2.4007
+    table = linear_bands()
+    assert modelbench.probe_bands(table, {}, 0.846) == [4, 5]
+    assert modelbench.probe_bands(table, {}, 0.846, target=2.402e9) == [5, 6]
+    assert modelbench.probe_bands(table, {}, 0.846, target=2.2e9) == [0]
+    assert modelbench.probe_bands(table, {}, 0.846, target=2.8e9) == [15]
+
+
+def test_probe_bands_skips_a_band_measured_near_vmid():
+    table = linear_bands()
+    near = {4: [(0.45, 2.32e9), (0.86, 2.37e9)], 5: [(0.80, 2.39e9)]}
+    assert modelbench.probe_bands(table, near, 0.846) == [5]
+    near = {5: [(0.83, 2.40e9)], 4: [(0.80, 2.37e9)]}
+    assert modelbench.probe_bands(table, near, 0.846) == [4]
+    assert modelbench.probe_bands(table, near, 0.846, reach=0.05) == []
+
+
+@pytest.mark.parametrize("table, vmid", [({}, 0.846), (linear_bands(), float("nan")),
+                                         ({3: [(0.45, float("nan")), (1.25, 2.4e9)]}, 0.846)])
+def test_probe_bands_refuses_garbled_input(table, vmid):
+    with pytest.raises(MeasureError):
+        modelbench.probe_bands(table, {}, vmid)
+
+
 def square(t, edges, high=1.8):
     v = np.zeros_like(t)
     for rise in edges:
@@ -858,3 +883,79 @@ def test_pump_in_lock_runs_no_cycle_after_its_skews_and_reuses_given_currents():
     _, lock, _ = modelbench.pump_in_lock(setting, fake, [0.88], 0.88, loads, 0.23e-12,
                                          currents=(2.01e-3, 2.02e-3))
     assert fake.currents_at == [] and (lock["icp_up"], lock["icp_dn"]) == (2.01e-3, 2.02e-3)
+
+
+# ----------------------------------------------------------------------------
+# kept band with stand-in blocks
+# ----------------------------------------------------------------------------
+
+class Search(StandIn):
+    """Stand-in whose walk ends on band 8 and whose search keeps the nearest band at vmid.
+
+    Every run is recorded: points as (band, vctrl), resolved curves by tag and
+    cold starts by the band that each was given and the table's bands at vmid.
+    """
+
+    def __init__(self, walk_volts=(0.45, 0.75, 1.25)):
+        super().__init__()
+        self.walk_volts = walk_volts
+        self.points, self.curves, self.decisions = [], [], []
+
+    def tune(self, setting, workers, target, tolerance):
+        curve = [(v, lc_frequency(8, v)) for v in self.walk_volts]
+        volts = model.Curve(curve).inverse(target)
+        return 8, volts, target, {8: curve}
+
+    def point(self, args):
+        _, band, v, _ = args
+        self.points.append((band, v))
+        return lc_frequency(band, v)
+
+    def sweep(self, setting, points, workers, tag, grade):
+        self.curves.append(tag)
+        return super().sweep(setting, points, workers, tag, grade)
+
+    def cold_start(self, params, folder):
+        at_vmid = {band: model.Curve(params.tuning[band])(params.vmid) for band in (7, 8)}
+        self.decisions.append((params.band_tuned, at_vmid))
+        return {"band": modelbench.search_band(params.tuning, params.vmid)}
+
+
+def kept_with(stand_in, tmp_path, monkeypatch):
+    setting = {"name": "tt", "vdd": 1.8, "dir": tmp_path}
+    monkeypatch.setattr(modelbench, "_module", lambda name: stand_in)
+    monkeypatch.setattr(modelbench, "ring_start", lambda setting, band, v: (13e-9, 2.4e9, None))
+    monkeypatch.setattr(modelbench, "bias_time", lambda setting: (150e-9, None))
+    monkeypatch.setattr(modelbench, "pump_compliance", lambda setting: [
+        (v, 2e-3, 2e-3) for v in np.arange(0, 1.81, 0.02)])
+    return modelbench.kept_point(setting, 1, log=lambda line: None)
+
+
+def test_first_decision_runs_the_walked_band_at_vmid(tmp_path, monkeypatch):
+    search = Search()
+    kept = kept_with(search, tmp_path, monkeypatch)
+    vmid = search.hold(None)["vmid"]
+    # band 7 holds 2.4 GHz at 0.85 V, so the pair at vmid is 7 and 8; band 7
+    # was run at vmid as the walk's neighbour, and band 8 only for the decision
+    assert search.points.count((8, vmid)) == 1
+    assert search.points.count((7, vmid)) == 1
+    first_band, first_at = search.decisions[0]
+    assert first_band == 8
+    assert first_at[8] == pytest.approx(lc_frequency(8, vmid), rel=1e-12)
+    # the first decision holds, so one curve is resolved and decided once more
+    assert kept.band == 7 and search.curves == ["gain_b7"]
+    assert len(search.decisions) == 2 and search.decisions[1][0] == 7
+    # the final table takes the walk's point, as before the probe
+    assert kept.others[8] == (0.75, lc_frequency(8, 0.75))
+
+
+def test_first_decision_on_the_walk_alone_when_it_has_a_point_near_vmid(tmp_path, monkeypatch):
+    search = Search(walk_volts=(0.45, 0.83, 1.25))
+    kept = kept_with(search, tmp_path, monkeypatch)
+    vmid = search.hold(None)["vmid"]
+    assert (8, vmid) not in search.points
+    walk = [(v, lc_frequency(8, v)) for v in (0.45, 0.83, 1.25)]
+    tuned = model.Curve(walk).inverse(2.4e9)
+    walk = modelbench.merge_points(walk, (tuned, 2.4e9))
+    assert search.decisions[0][1][8] == pytest.approx(model.Curve(walk)(vmid), rel=1e-12)
+    assert kept.band == 7 and search.curves == ["gain_b7"]
