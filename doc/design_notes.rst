@@ -770,6 +770,36 @@ named.
    starts on an idle counter. The cold start does not pass this wait busy,
    so its timing is unchanged.
 
+5.14 Zero final count left the walk within a count of the target (review G9)
+   A final count of 0 means a true error anywhere within one count, and the
+   walk went one band up. With band 2 of the ff parameters 0.9 count slow and
+   its step up moved to 1.84 counts, as at ff_hot_low, band 3 lay 0.94 count
+   from the target and div slipped 37 ps a cycle. In the logic bench cases
+   "closing zero reading 0" to "7" (div placed at eight phases as the walk
+   starts), four phases closed on the 150-cycle timeout on the RTL before
+   the change, with closing errors up to 3.8 ns and vctrl up to 1.835 V. The
+   plant option zero_reading shows the counter one div edge a cycle on that
+   band, so its count reads 0 at any phase.
+
+5.15 Two bands from the start overshot the window
+   Walking two bands on a zero count, as the review proposed, closed every
+   phase of those cases at alignment. But inwin reaches the sequencer three
+   cycles after the edge it measured, and two bands slip up to 6.4 counts a
+   cycle with the steps of ss, so div runs that far past the window before
+   the kept band returns. Over kept-band errors of -0.95 to +0.95 count at
+   eight phases with the tt, ss and ff parameters (168 runs of the logic
+   bench's plant, outside CI), 86 runs closed 0.5 ns or more from alignment
+   (worst 855 ps) and 12 took vctrl below 0.45 V (0.383 V), against 5 and
+   none for the one-band walk. A zero count now walks one band first, and
+   when that walk times out a second walk goes two bands away, inward at
+   bands 14 and 15. A late closing is flagged only after both. Over the same
+   168 runs no run closed late or left 0.45 to 1.25 V, and one closed 507 ps
+   from alignment (the same run as before the change). In the eight zero
+   reading cases four phases align on the first walk and four on the
+   second, 174 to 248 cycles after the walk band settled, with lock by
+   16.58 us and closed_late low. Non-zero counts walk as before, and the
+   sequencer's timer never exceeds 150.
+
 6 Model and model bench
 ==============================================================================
 
@@ -1842,3 +1872,33 @@ agrees as printed.
    (loop bench at ff alone, stopped after its settling run). The loop bench still
    runs the band of its own tuning walk at each corner, not the band that
    the logic keeps (band 2 at 0.950 V at ff).
+
+16.9 Kept band resolved twice at tt
+   At tt the first decision, made on the tuning walk's points, kept band 8,
+   because band 7 was read at vmid from its 0.45 V point and band 8 from a
+   curve through 0.76 and 1.25 V, both about 0.8 MHz out, enough to turn the
+   search's near tie between them. The cold start on band 8's resolved curve
+   then kept band 7, so one resolved curve, a start and a cold start (about
+   130 CPU-s) were thrown away in every bench that finds the kept band.
+   Where neither band about the target has a point within 25 mV of vmid,
+   both are now run at vmid before the first decision, and at tt the first
+   decision keeps band 7. A band's grid is placed from the table decided
+   before it, so the tt grid moved by about 1 mV: lock point 0.9536 to
+   0.9535 V, bandwidth 3.5907 to 4.0141 against 3.5889 to 4.0141 MHz, lowest
+   margin 61.029 against 61.025 degrees, lock time 14.620 to 14.610 us,
+   jitter estimate 0.5544 to 0.5631 ps (model bench at tt before and after,
+   extracted element). At ss and ff the first decision was already right and
+   params.json is the same to the byte. The bench took 778.6 and 681.6 CPU-s
+   at tt with the machine loaded alike.
+
+16.10 Oscillator still settling when read from rest (not cut)
+   One start from rest a band with vctrl stepped over the grid (alter and
+   resume in one run) was tried for the resolved curve, at about 75 CPU-s a
+   curve against 120. It read 0.63 to 0.88 MHz below the points run from rest
+   at tt, ss and ff, and still 0.69 MHz below at tt 55 ns after each step.
+   The coupled slices' gates charge through their 41 kohm bias resistors
+   from about 1012 to 1036 mV over the first 130 ns of running, so a point
+   read 8.5 ns after the start sits up to 0.9 MHz above the settled
+   oscillator (about 5 mV of vctrl). The grid is still run from rest, which
+   is how the benches' ring starts too; the offset stands as a hazard for
+   any lock point read from rest and used long after the start.
