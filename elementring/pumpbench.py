@@ -16,9 +16,9 @@ from .measure import MeasureError
 # the final gate about vmid) runs from about 0.63 V at ss to 1.05 V at ff over
 # the model bench's tuning of the monitor step's sign-off run.
 ENDS = (0.62, 1.06)
-# Each wide skew disturbs the cycles after it by a few fC, so the small ones
-# come first.
-SKEWS = (-20e-12, -10e-12, -5e-12, 0.0, 5e-12, 10e-12, 20e-12, -100e-12, 100e-12, -300e-12, 300e-12)
+# Only skews within the gain's span are run. Wider ones feed no figure here,
+# and the model bench runs them from lock at its tuned point.
+SKEWS = (-20e-12, -10e-12, -5e-12, 0.0, 5e-12, 10e-12, 20e-12)
 SAMPLE_SKEWS = (-20e-12, 0.0, 20e-12)
 # varactor load on vctrl, mid-way between the window ends' 2.16 and 2.71 pF
 C_VCTRL = 2.4e-12
@@ -39,31 +39,40 @@ def end_figures(vctrl, table, locked, icp_up=None, icp_dn=None):
     return figures
 
 
+def worst(ends, sample=False):
+    """Judged figures of a run from its window ends: the lower gain and ratio, the larger offsets."""
+    if len(ends) != len(ENDS):
+        raise MeasureError(f"{len(ends)} window ends measured, {len(ENDS)} needed")
+    for end in ends:
+        names = ("gain", "offset", "static_offset") + (() if sample else ("ratio",))
+        if not all(np.isfinite(end.get(name, np.nan)) for name in names):
+            raise MeasureError(f"vctrl {end.get('vctrl', 0):.2f} V: a figure is missing or not finite")
+    figures = {"gain": min(end["gain"] for end in ends),
+               "offset": max((end["offset"] for end in ends), key=abs),
+               "static_offset": max((end["static_offset"] for end in ends), key=abs)}
+    if not sample:
+        figures["ratio"] = min(end["ratio"] for end in ends)
+    return figures
+
+
 def plot(corner, ends, path):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    figure, (whole, near) = plt.subplots(1, 2, figsize=(8, 3.2))
+    figure, axis = plt.subplots(figsize=(4.5, 3.2))
     for end, colour in zip(ends, ("tab:blue", "tab:orange")):
         skews, charges = zip(*end["table"])
-        skews = np.array(skews) * 1e12
-        charges = np.array(charges) * 1e15
-        whole.plot(skews, charges, "o-", color=colour, markersize=3, label=f"vctrl {end['vctrl']:.2f} V")
-        inside = np.abs(skews) <= 20.5
-        near.plot(skews[inside], charges[inside], "o", color=colour, markersize=3)
+        axis.plot(np.array(skews) * 1e12, np.array(charges) * 1e15, "o", color=colour, markersize=3)
         grid = np.linspace(-20, 20, 3)
-        near.plot(grid, end["gain"] * grid * 1e3 + end["intercept"] * 1e15, color=colour,
-                  label=f"{end['gain'] * 1e3:.2f} mA"
+        axis.plot(grid, end["gain"] * grid * 1e3 + end["intercept"] * 1e15, color=colour,
+                  label=f"vctrl {end['vctrl']:.2f} V: {end['gain'] * 1e3:.2f} mA"
                   + (f", {end['ratio']:.2f} of DC" if "ratio" in end else ""))
-    whole.set_xlabel("divider lag (ps)")
-    whole.set_ylabel("charge a cycle (fC)")
-    whole.legend(fontsize=7)
-    near.set_xlabel("divider lag (ps)")
-    near.legend(fontsize=7)
-    for axis in (whole, near):
-        axis.grid(alpha=0.3)
-    figure.suptitle(f"pump transfer in lock at {corner}", fontsize=9)
+    axis.set_xlabel("divider lag (ps)")
+    axis.set_ylabel("charge a cycle (fC)")
+    axis.legend(fontsize=7)
+    axis.grid(alpha=0.3)
+    axis.set_title(f"pump transfer in lock at {corner}", fontsize=9)
     figure.tight_layout()
     figure.savefig(path, dpi=90)
     plt.close(figure)
@@ -107,16 +116,18 @@ def main(argv=None):
     sample = os.environ.get("SIGNOFF_SEED")
     skews = SAMPLE_SKEWS if sample else SKEWS
 
-    # A sample's row judges the static offset alone, so it runs neither the DC
-    # currents of the ratio nor the locked cycle after its last skew.
+    # A sample's row judges the static offset alone, so it runs no DC currents
+    # for the ratio. No run has a locked cycle after its last skew, which was
+    # only printed.
     try:
         c_cpo = pump.filter_values(setting)["c_cpo"]
         ends = []
         for vctrl in ENDS:
             currents = () if sample else pump.currents(setting, vctrl)
             table, locked, _ = pump.transfer(setting, vctrl, C_VCTRL, c_cpo, skews,
-                                             f"transfer_{vctrl * 1e3:.0f}mv", trailing=not sample)
+                                             f"transfer_{vctrl * 1e3:.0f}mv", trailing=False)
             ends.append(end_figures(vctrl, table, locked, *currents))
+        judged = worst(ends, sample)
     except (spice.SimulationError, MeasureError, OSError, KeyError, ValueError) as failure:
         print(f"pump bench cannot run: {failure}", file=sys.stderr)
         print(f"cpu_s = {spice.cpu_seconds() - started:.1f}")
@@ -139,11 +150,11 @@ def main(argv=None):
     if sample:
         print(f"# mismatch sample {sample}: the offset and its skew come from the transfer run alone; "
               f"the gain ratio is judged without mismatch only, so no DC currents were run")
-    print(f"gain_ma = {min(end['gain'] for end in ends) * 1e3:.4f}")
+    print(f"gain_ma = {judged['gain'] * 1e3:.4f}")
     if not sample:
-        print(f"gain_ratio = {min(end['ratio'] for end in ends):.4f}")
-    print(f"offset_fc = {max((end['offset'] for end in ends), key=abs) * 1e15:.3f}")
-    print(f"static_offset_ps = {max((end['static_offset'] for end in ends), key=abs) * 1e12:.3f}")
+        print(f"gain_ratio = {judged['ratio']:.4f}")
+    print(f"offset_fc = {judged['offset'] * 1e15:.3f}")
+    print(f"static_offset_ps = {judged['static_offset'] * 1e12:.3f}")
     print(f"cpu_s = {spice.cpu_seconds() - started:.1f}")
     print(f"# wall time {time.time() - wall:.0f} s")
 

@@ -320,3 +320,61 @@ def test_grid_puts_corners_around_each_edge():
     assert len(times) == 1 + 2 * 10
     assert times[1] == pytest.approx(2.9e-9) and times[-1] == pytest.approx(13.08e-9)
     assert np.all(np.diff(times) > 0)
+
+
+# ----------------------------------------------------------------------------
+# pump bench figures
+# ----------------------------------------------------------------------------
+
+def _end(vctrl, gain, offset, ratio=None):
+    end = {"vctrl": vctrl, "gain": gain, "offset": offset, "static_offset": -offset / gain}
+    if ratio is not None:
+        end["ratio"] = ratio
+    return end
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_worst_takes_the_lower_gain_and_the_larger_offsets(order):
+    ends = [_end(0.62, 1.62e-3, -20e-15, 0.81), _end(1.06, 1.67e-3, 8e-15, 0.84)]
+    judged = pumpbench.worst([ends[k] for k in order])
+    assert judged["gain"] == 1.62e-3 and judged["ratio"] == 0.81
+    assert judged["offset"] == -20e-15
+    assert judged["static_offset"] == pytest.approx(20e-15 / 1.62e-3)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_worst_keeps_the_sign_of_the_larger_static_offset(order):
+    ends = [_end(0.62, 1.7e-3, 5e-15), _end(1.06, 1.6e-3, -30e-15)]
+    judged = pumpbench.worst([ends[k] for k in order], sample=True)
+    assert judged["static_offset"] == pytest.approx(30e-15 / 1.6e-3)
+    assert judged["gain"] == 1.6e-3 and "ratio" not in judged
+
+
+def test_worst_refuses_a_missing_end_or_ratio():
+    ends = [_end(0.62, 1.62e-3, -20e-15, 0.81), _end(1.06, 1.67e-3, 8e-15)]
+    with pytest.raises(MeasureError, match="window ends"):
+        pumpbench.worst(ends[:1])
+    with pytest.raises(MeasureError, match="missing or not finite"):
+        pumpbench.worst(ends)
+    assert pumpbench.worst(ends, sample=True)["gain"] == 1.62e-3
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_worst_refuses_a_garbled_end(order):
+    ends = [_end(0.62, float("nan"), -20e-15, 0.81), _end(1.06, 1.67e-3, 8e-15, 0.84)]
+    with pytest.raises(MeasureError, match="0.62 V"):
+        pumpbench.worst([ends[k] for k in order])
+
+
+def test_bench_skews_all_feed_the_gain():
+    for skews in (pumpbench.SKEWS, pumpbench.SAMPLE_SKEWS):
+        assert 0.0 in skews and min(skews) < 0 < max(skews)
+        assert all(abs(skew) <= pump.GAIN_SPAN for skew in skews)
+        gain, intercept = pump.small_gain(skews, [1.6e-3 * s - 20e-15 for s in skews])
+        assert gain == pytest.approx(1.6e-3) and intercept == pytest.approx(-20e-15)
+
+
+def test_corner_run_ends_on_its_last_skew():
+    edges, offsets, cycles = pump.transfer_schedule(pumpbench.SKEWS, trailing=False)
+    assert edges.size == pump.TRANSFER_LOCKED + 2 * len(pumpbench.SKEWS) - 1
+    assert offsets[-1] == pumpbench.SKEWS[-1] and cycles[-1] == edges.size - 1
