@@ -1667,6 +1667,32 @@ agrees as printed.
    prints, and every coarser grid moves the judged figures (through the
    transistor run's starting state as well). The step was kept at 20 ps.
 
+15.6 Pump bench ran wide skews and a locked cycle that no figure reads
+   The pump's gain is fitted within +-20 ps, but each window end of a corner
+   run went on to -100, +100, -300 and +300 ps, each with a locked cycle,
+   and then to a locked cycle after the last skew that was only printed.
+   The judged figures read only the cycles before these, so both are gone.
+   The large-signal transfer is still measured by the model bench, which
+   runs its wide skews from lock at its tuned point. A corner run now
+   simulates 16 reference cycles at each end instead of 25 (8796 and 8768
+   time points at tt against 13765 and 13735). At tt every small-skew
+   charge, both DC currents and every printed figure agree to the last bit
+   (gain_ma 1.6179, gain_ratio 0.8139, offset_fc -20.471, static_offset_ps
+   12.653). The run took 119.3 CPU-s before and 65.5 to 86.0 after, with
+   the machine more loaded for the later runs. The mismatch samples, which
+   already ran no trailing cycle, are unchanged.
+
+15.7 Oscillator bench over its budget at ss and ff (not cut)
+   The oscillator bench took 198.7 CPU-s at tt, 226.2 at ss and 215.7 at ff
+   against 200. The 32 band-table runs from rest take about 174 s at tt,
+   each tuning run about 10 s (three at ss) and the tank 2 s. About 45 % of
+   a table run's simulated time passes before the ring is armed (3.2 to
+   6.3 ns at tt), and the frequency is read from the last four cycles before
+   the run ends, 5.64 ns after arming, so no run can be shortened without
+   moving the reading (note 16.10). No point is run twice, because the
+   tuning walk takes its band ends from the table. Ending each run at the
+   last edge read would save 2.2 % of the simulated time.
+
 16 Loop gain on the kept band
 ==============================================================================
 
