@@ -30,13 +30,16 @@ KVCO_GUESS      = 130e6
 # frequency still falls by about 3 MHz from 3 to 5.5 ns after the start, and
 # settles to 0.05 MHz within 1 ns of a step.
 WARM_UP         = 5.5e-9
-# the first run only picks the band, so 2 MHz high is close enough
-FIRST_WARM_UP   = 3e-9
 STEP_SETTLE     = 1.2e-9
 COUNT_CYCLES    = 4
 SLOWEST         = 2.1e9
 OSCILLATOR_RUNS = 4
 OSC_SAVE        = ("vctrl",) + tuple(f"xosc.ph{k}" for k in range(8))
+# The kept band's resolved points are read to 0.1 MHz each, and the fit must
+# meet every point it uses that closely, so that the lock point stays within
+# about 1 mV of vctrl. A span that misses is narrowed a grid step at a time.
+FIT_TOLERANCE   = 0.1e6
+FIT_NARROWING   = 0.05
 
 # ---- loop ----
 # The divider's kit buffer puts its edge 70 to 125 ps after the phase's, and
@@ -55,6 +58,9 @@ MAX_STEP        = 20e-12
 LOOP_SAVE       = ("v(ref)", "v(div)", "v(vctrl)", "v(cpo)", "v(xlf.zero)")
 # nodes whose starting point shows that both loop runs drew the same mismatch
 SAME_DRAW       = ("v(icp)", "v(vmid)", "v(xcp.pgate)")
+# wire loads of benches/loop_settling.sp on cpo and vctrl
+WIRE_CPO        = 10e-15
+WIRE_VCTRL      = 20e-15
 
 # ---- settling ----
 # A net charge left in C1 drains through R1 as a sawtooth on vctrl at the
@@ -64,14 +70,14 @@ DRIFT_LIMIT     = 0.2e-3
 HARMONICS       = (1, 2, 3, 4, 5)
 
 # ---- step from lock ----
-# Every run from lock goes on after its window with the reference delayed by
-# REF_STEP, because a run is known to be settled only once it has ended. At tt
-# the error crosses zero 11 to 12 cycles after the step and overshoots by 5 to
-# 9 % of it, peaking 17 to 22 (transistors) and 25 (model) cycles after the
-# step. Both then decay along the R1 C1 tail of about 50 cycles, so 30 edges
-# hold the whole response. Each costs about 2.8 s of CPU.
+# The accepted run from lock goes on after its window with the reference
+# delayed by REF_STEP. On the kept band at tt, ss and ff the error crosses
+# zero 7 to 9 edges after the step and peaks by edge 17 in both loops, and
+# the largest difference falls on edges 1 to 13. 20 edges hold both peaks.
+# The rest is the R1 C1 tail, where the 20 ps time step alone moves the
+# transistor edges by up to 1 ps at ff. Each edge costs about 2.5 s of CPU.
 REF_STEP        = 20e-12
-STEP_CYCLES     = 30
+STEP_CYCLES     = 20
 # the mean error over this many edges before the step is each response's zero
 BEFORE_CYCLES   = 5
 # the lock before the step must be steadier than this share of the step
@@ -324,27 +330,35 @@ def nearer_band(points, hold, target=TARGET, share=BAND_SHARE):
 
 
 def oscillator(setting):
-    """Band, lock point, gain and curvature of the oscillator at the corner.
+    """Band, lock point, gain and curvature of the oscillator in a mismatch sample.
 
-    One point of FIRST_BAND at the hold level predicts the band that holds
-    the target nearest there. That band is stepped around the predicted
-    vctrl, and once more if the target lies outside its points or if its
-    neighbour holds the target nearer the hold level, as the band search
-    would find. The steps are much shorter than the coupled varactor's 41 ns
-    bias constant, so the gain is the one that the reference ripple sees.
-    Returns (band, v_lock, k1, k2).
+    A sample cannot afford the logic's kept band, so it keeps this rule of
+    its own. FIRST_BAND is stepped around the hold level, and its point there
+    predicts the band that holds the target nearest there. That band is
+    stepped around the predicted vctrl, and once more if the target lies
+    outside its points or if its neighbour holds the target nearer the hold
+    level, as the band search would find. The steps are much shorter than
+    the coupled varactor's 41 ns bias constant, so the gain is the one that
+    the reference ripple sees. Returns (band, v_lock, k1, k2).
     """
     hold = loop.HOLD_SHARE * setting["vdd"]
-    (_, first), = stepped_run(setting, FIRST_BAND, [hold, hold], "osc_first", FIRST_WARM_UP)
-    band, predicted = predicted_band(FIRST_BAND, first)
-    centre = hold + (TARGET - predicted) / KVCO_GUESS
-    print(f"# band {FIRST_BAND}: {hold:.3f} V {first / 1e9:.5f} GHz, band {band} predicted",
+    # Samples run at tt, where the walk ends on FIRST_BAND or next to it, so
+    # the first run is a whole stepped run that the walk can use again.
+    first = stepped_run(setting, FIRST_BAND, levels(hold), "osc_first")
+    spare = {FIRST_BAND: first}
+    held, at_hold = first[-1]
+    band, predicted = predicted_band(FIRST_BAND, at_hold)
+    centre = held + (TARGET - predicted) / KVCO_GUESS
+    print(f"# band {FIRST_BAND}: {held:.3f} V {at_hold / 1e9:.5f} GHz, band {band} predicted",
           flush=True)
 
     best = None
     tried = set()
     for attempt in range(OSCILLATOR_RUNS - 1):
-        points = stepped_run(setting, band, levels(centre), f"osc_{attempt + 1}")
+        if band in spare:
+            points = spare.pop(band)
+        else:
+            points = stepped_run(setting, band, levels(centre), f"osc_{attempt + 1}")
         tried.add(band)
         print(f"# band {band}: " + ", ".join(f"{v:.3f} V {f / 1e9:.5f} GHz" for v, f in points),
               flush=True)
@@ -361,7 +375,7 @@ def oscillator(setting):
         if step and band + step not in tried and 0 <= band + step <= 15:
             # the neighbour's curve lies about half the band share of the frequency away
             print(f"# band {band} lies {miss / 1e6:+.1f} MHz from the target at {hold:.3f} V, "
-                  f"so band {band + step} is run", flush=True)
+                  f"so band {band + step} is tried", flush=True)
             slope = a1 + 2 * a2 * (hold - middle)
             if slope <= 0:
                 raise SpurError(f"band {band}: frequency does not rise with vctrl at {hold:.3f} V")
@@ -386,6 +400,85 @@ def oscillator(setting):
     if best[1][0] != band:
         print(f"# band {best[1][0]} kept", flush=True)
     return best[1]
+
+
+# ----------------------------------------------------------------------------
+# kept band
+# ----------------------------------------------------------------------------
+
+def kept_fit(curve, v_lock, target=TARGET, span=KVCO_SPAN, tolerance=FIT_TOLERANCE,
+             narrowing=FIT_NARROWING):
+    """Gain and curvature of the kept band through its lock point, from its resolved curve.
+
+    The quadratic is held to the target at v_lock and fitted to the points
+    within `span` of it, with at least one on each side and four in all.
+    Where it misses one of them by more than `tolerance`, the span is
+    narrowed by `narrowing` and fitted again. Returns (k1, k2, span, miss).
+    """
+    volts = np.array([p[0] for p in curve], dtype=float)
+    freqs = np.array([p[1] for p in curve], dtype=float)
+    if not (np.all(np.isfinite(volts)) and np.all(np.isfinite(freqs)) and math.isfinite(v_lock)):
+        raise SpurError("a point of the kept band or its lock point is not a number")
+    if volts.size < 3 or np.any(np.diff(volts) <= 0):
+        raise SpurError("the kept band's points are fewer than three or not in rising vctrl")
+
+    best = None
+    while span > 0:
+        near = np.abs(volts - v_lock) <= span + 1e-9
+        x = volts[near] - v_lock
+        # two gains through the lock point leave no check on three points
+        if x.size < 4 or not (np.any(x < 0) and np.any(x > 0)):
+            break
+        (k1, k2), *_ = np.linalg.lstsq(np.column_stack((x, x ** 2)), freqs[near] - target, rcond=None)
+        miss = float(np.max(np.abs(target + k1 * x + k2 * x ** 2 - freqs[near])))
+        if miss <= tolerance:
+            if k1 <= 0:
+                raise SpurError(f"frequency does not rise with vctrl at {v_lock:.4f} V")
+            return float(k1), float(k2), float(span), miss
+        best = miss if best is None else min(best, miss)
+        span -= narrowing
+    if best is None:
+        raise SpurError(f"the kept band's points do not lie on both sides of {v_lock:.4f} V")
+    raise SpurError(f"no quadratic through {target / 1e9:.4f} GHz at {v_lock:.4f} V meets the kept "
+                    f"band's points, {best / 1e6:.2f} MHz off at best")
+
+
+def dc_currents(table, vctrl):
+    """Up and down DC currents (A) at vctrl from the pump's (cpo, up, down) sweep."""
+    rows = np.array(table, dtype=float)
+    if rows.ndim != 2 or rows.shape[1] != 3 or rows.shape[0] < 2 or not np.all(np.isfinite(rows)):
+        raise SpurError("the pump's sweep is not a table of (cpo, up, down) numbers")
+    if np.any(np.diff(rows[:, 0]) <= 0):
+        raise SpurError("the pump's sweep does not rise in cpo")
+    if not (math.isfinite(vctrl) and rows[0, 0] <= vctrl <= rows[-1, 0]):
+        raise SpurError(f"{vctrl!r} V lies outside the pump's sweep")
+    up, down = (float(np.interp(vctrl, rows[:, 0], rows[:, column])) for column in (1, 2))
+    if not (up > 0 and down > 0):
+        raise SpurError(f"the pump gives {up:.3e} A up and {down:.3e} A down at {vctrl:.4f} V")
+    return up, down
+
+
+def check_band(run, kept):
+    if run != kept:
+        raise SpurError(f"band {run} is run, but the logic keeps band {kept}")
+
+
+def kept_oscillator(setting, workers, values, clock):
+    """The band that the logic keeps and the oscillator fitted on it around its lock point.
+
+    Returns the band, (v_lock, k1, k2) and what kept_point measured.
+    """
+    kept = modelbench.kept_point(setting, workers, log)
+    clock.lap("kept band and lock point")
+    values.update({"band_kept": kept.band, "band_walk": kept.walked})
+    k1, k2, span, miss = kept_fit(kept.curve, kept.vctrl)
+    used = [v for v, _ in kept.curve if abs(v - kept.vctrl) <= span + 1e-9]
+    log(f"# tuning walk: band {kept.walked} at {kept.walk_vctrl:.4f} V; the logic keeps band "
+        f"{kept.band}, locking at {kept.vctrl:.4f} V")
+    log(f"# band {kept.band} fitted on {len(used)} resolved points from {used[0]:.4f} to "
+        f"{used[-1]:.4f} V: {k1 / 1e6:.2f} MHz/V, {k2 / 1e6:.2f} MHz/V^2, largest miss "
+        f"{miss / 1e6:.3f} MHz")
+    return kept.band, (kept.vctrl, k1, k2), kept
 
 
 # ----------------------------------------------------------------------------
@@ -455,6 +548,33 @@ def cycle_charges(t, c1_volts, ref, c1):
     if middles.size < 2:
         raise SpurError("fewer than two whole cycles for the charge into C1")
     return c1 * np.diff(np.interp(middles, t, c1_volts))
+
+
+def filter_loads(filter_values, c_vctrl):
+    """Capacitance (F) on each node of the filter that the pump charges, by saved vector."""
+    missing = [name for name in ("c1", "c2", "c3", "c_cpo") if name not in filter_values]
+    if missing:
+        raise SpurError(f"the filter values lack {missing}")
+    loads = {"v(xlf.zero)": filter_values["c1"],
+             "v(cpo)": filter_values["c2"] + filter_values["c_cpo"] + WIRE_CPO,
+             "v(vctrl)": filter_values["c3"] + c_vctrl + WIRE_VCTRL}
+    for net, value in loads.items():
+        if not (math.isfinite(value) and value > 0):
+            raise SpurError(f"the load {value!r} F on {net} is not a capacitance")
+    return loads
+
+
+def filter_charges(wave, ref, loads):
+    """Charge (C) that the pump leaves in the whole filter over each cycle, mid-cycle to mid-cycle.
+
+    While the loop still moves, C2, C3 and the varactors take a few fC a
+    cycle that C1 alone would leave out, and the offset read from C1 alone
+    then misses the lock by up to 6 ps.
+    """
+    missing = [net for net in loads if net not in wave]
+    if missing:
+        raise SpurError(f"the run saved no {missing}")
+    return sum(cycle_charges(wave["time"], wave[net], ref, load) for net, load in loads.items())
 
 
 def lock_offset(errors, charges, icp):
@@ -560,7 +680,7 @@ def settled(wave, ref, errors, c1, kvco):
         return q_net, None, str(refusal)
 
 
-def lock(setting, fit, c_vctrl, c1, icp, clock, step=0.0, after=0):
+def lock(setting, fit, c_vctrl, loads, icp, clock, step=0.0, after=0):
     """Runs from lock until one holds no more than Q_SETTLED a cycle over its window.
 
     The probe run starts near lock and finds the offset at which the pump
@@ -575,7 +695,8 @@ def lock(setting, fit, c_vctrl, c1, icp, clock, step=0.0, after=0):
     wave, ref, errors, _ = locked_run(setting, fit, c_vctrl, error, PROBE_CYCLES, "lock_probe")
     clock.lap("loop probe run")
     first = wave
-    offsets = lock_offset(errors, cycle_charges(wave["time"], wave["v(xlf.zero)"], ref, c1), icp)
+    c1 = loads["v(xlf.zero)"]
+    offsets = lock_offset(errors, filter_charges(wave, ref, loads), icp)
     target = float(np.mean(offsets[-ESTIMATE_CYCLES:]))
     print(f"# probe run: started at {errors[0] * 1e12:.2f} ps, lock offset {target * 1e12:.2f} ps",
           flush=True)
@@ -608,7 +729,7 @@ def lock(setting, fit, c_vctrl, c1, icp, clock, step=0.0, after=0):
             print(f"# run {attempt} stopped before its step", flush=True)
         print(f"# run {attempt} refused: {reason}", flush=True)
         # the middle after the last edge lies past the end of a run without the step
-        charges = cycle_charges(wave["time"], wave["v(xlf.zero)"], ref[:cycles + 1], c1)
+        charges = filter_charges(wave, ref[:cycles + 1], loads)
         target = float(np.mean(lock_offset(errors, charges, icp)[-WINDOW_CYCLES:]))
     raise SpurError(f"no run from lock settled: {reason}")
 
@@ -783,43 +904,59 @@ def small_step(setting, band, fit, c_vctrl, filter_values, currents, lock_errors
     return difference
 
 
+def log(line):
+    print(line, flush=True)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="reference spur bench")
     parser.add_argument("--workers", type=int, default=1,
                         help="every run is sequential, so one ngspice runs at a time")
-    parser.parse_args(argv)
+    options = parser.parse_args(argv)
     setting = spice.corner()
     wall = time.time()
     started = spice.cpu_seconds()
     clock = loop.Clock()
     values = {}
+    # the step and its model cost CPU, so a mismatch sample runs without them
+    sample = bool(os.environ.get("SIGNOFF_SEED"))
 
     try:
-        # oscillator at the corner
-        band, v_lock, k1, k2 = oscillator(setting)
-        clock.lap("oscillator runs")
+        # band and oscillator
+        if sample:
+            # kept_point alone takes several times a sample's budget
+            log("# band_kept not computed in a mismatch sample")
+            band, v_lock, k1, k2 = oscillator(setting)
+            clock.lap("oscillator runs")
+        else:
+            band, (v_lock, k1, k2), kept = kept_oscillator(setting, options.workers, values, clock)
         values.update({"band": band, "vctrl_lock_v": v_lock, "kvco_mhz_per_v": k1 / 1e6})
+        if not sample:
+            check_band(band, kept.band)
         c_vctrl = modelbench.varactor_load(setting, band, v_lock)
         values["c_vctrl_pf"] = c_vctrl * 1e12
 
-        # Pump current and C1 only scale the offset estimate. Their decks draw
-        # their own mismatch, so the sample's pump is measured in the loop deck.
-        icp_up, icp_dn = pump.currents(setting, v_lock)
-        filter_values = pump.filter_values(setting)
+        # Pump current and filter only scale the offset estimate. Their decks
+        # draw their own mismatch, so the sample's pump is measured in the loop deck.
+        if sample:
+            icp_up, icp_dn = pump.currents(setting, v_lock)
+            filter_values = pump.filter_values(setting)
+        else:
+            icp_up, icp_dn = dc_currents(kept.compliance, v_lock)
+            filter_values = kept.filter_values
         clock.lap("varactor, pump and filter")
 
-        # the step and its model cost CPU, so a mismatch sample runs without them
-        stepping = not os.environ.get("SIGNOFF_SEED")
-        step, after = (REF_STEP, STEP_CYCLES - 1) if stepping else (0.0, 0)
+        step, after = (0.0, 0) if sample else (REF_STEP, STEP_CYCLES - 1)
         fit = (v_lock, TARGET, k1, k2)
-        figures, amplitudes, data, stepped = lock(setting, fit, c_vctrl, filter_values["c1"],
-                                                  (icp_up + icp_dn) / 2, clock, step, after)
+        loads = filter_loads(filter_values, c_vctrl)
+        figures, amplitudes, data, stepped = lock(setting, fit, c_vctrl, loads, (icp_up + icp_dn) / 2,
+                                                  clock, step, after)
         values.update(figures)
         for harmonic in sorted(amplitudes):
             print(f"# harmonic {harmonic}: {amplitudes[harmonic] * 1e3:.4f} mV")
         plot(setting["name"], data, amplitudes, figures, setting["dir"] / "spur.png")
 
-        if stepping:
+        if not sample:
             values["small_step_err_pct"] = small_step(setting, band, fit, c_vctrl, filter_values,
                                                       (icp_up, icp_dn), data[2], stepped, clock)
     except Exception:

@@ -249,6 +249,47 @@ def test_cycle_charges_of_a_steady_ramp():
     assert charges == pytest.approx(np.full(11, 21.2e-15), rel=1e-9)
 
 
+FILTER = {"r1": 2829.0, "c1": 212.2e-12, "c2": 1.027e-12, "r3": 343.0, "c3": 0.522e-12,
+          "c_cpo": 0.232e-12}
+
+
+def test_filter_loads_take_every_capacitor_on_its_node():
+    loads = spur.filter_loads(FILTER, 1.9e-12)
+    assert loads["v(xlf.zero)"] == 212.2e-12
+    assert loads["v(cpo)"] == pytest.approx(1.027e-12 + 0.232e-12 + 10e-15, rel=1e-12)
+    assert loads["v(vctrl)"] == pytest.approx(0.522e-12 + 1.9e-12 + 20e-15, rel=1e-12)
+
+
+@pytest.mark.parametrize("bad", ["missing", "nan", "negative"])
+def test_filter_loads_refuse_garbled_values(bad):
+    values, c_vctrl = dict(FILTER), 1.9e-12
+    if bad == "missing":
+        del values["c3"]
+    elif bad == "nan":
+        values["c2"] = float("nan")
+    else:
+        c_vctrl = -3e-12
+    with pytest.raises(MeasureError):
+        spur.filter_loads(values, c_vctrl)
+
+
+def test_filter_charges_add_the_charge_of_every_node():
+    t = np.linspace(0.0, 125e-9, 12501)
+    ref = 1e-9 + PERIOD * np.arange(13)
+    # C1 gains 0.1 mV a cycle while cpo and vctrl fall by 1 mV a cycle
+    wave = {"time": t, "v(xlf.zero)": 0.9 + 0.1e-3 * t / PERIOD,
+            "v(cpo)": 0.9 - 1e-3 * t / PERIOD, "v(vctrl)": 0.9 - 1e-3 * t / PERIOD}
+    loads = spur.filter_loads(FILTER, 1.9e-12)
+    expected = 21.22e-15 - 1e-3 * (loads["v(cpo)"] + loads["v(vctrl)"])
+    charges = spur.filter_charges(wave, ref, loads)
+    assert charges == pytest.approx(np.full(11, expected), rel=1e-9)
+    # C1 alone would count 21.22 fC, against the whole filter's 17.51 fC
+    assert expected == pytest.approx(17.51e-15, abs=0.01e-15)
+    with pytest.raises(MeasureError, match="saved no"):
+        spur.filter_charges({key: value for key, value in wave.items() if key != "v(cpo)"},
+                            ref, loads)
+
+
 def test_same_draw_refuses_different_starts():
     first = {net: np.array([0.5, 0.6]) for net in spur.SAME_DRAW}
     spur.same_draw(first, {net: value.copy() for net, value in first.items()})
@@ -360,6 +401,17 @@ def test_band_walk_recentres_when_the_share_is_off(walk, share, at_band8, count)
     assert spur.VCTRL_RANGE[0] <= v_lock <= spur.VCTRL_RANGE[1]
     # the band that the band search keeps at the hold level, 0.846 V
     assert band == min(range(16), key=lambda code: abs(frequency(code, 0.846) - 2.4e9))
+
+
+def test_band_walk_back_to_the_first_band_reuses_its_run(walk):
+    # as at tt: band 8 is 12.8 MHz high at the hold level, and 1.8 % a band
+    # predicts band 7, which lies 13.9 MHz low there
+    use, runs = walk
+    frequency = synthetic_ring(0.0225, 2.4128e9)
+    band, v_lock, _, _ = spur.oscillator(use(frequency))
+    assert runs == [(8, pytest.approx(0.846, abs=1e-3)), (7, pytest.approx(0.911, abs=0.01))]
+    assert band == 8
+    assert frequency(8, v_lock) == pytest.approx(2.4e9, abs=10.0)
 
 
 def kinked_ring(share=0.0201, at_band8=2.2947e9):
@@ -558,44 +610,221 @@ def test_model_response_refuses_pulses_past_the_pump_table():
         spur.model_response(tt_params(pulses=narrow), 20e-12, 30)
 
 
+# ----------------------------------------------------------------------------
+# kept band
+# ----------------------------------------------------------------------------
+
+def resolved(low=0.60, high=1.10, spacing=0.05, shape=None):
+    shape = shape or (lambda v: curve(v, centre=0.95, at_centre=2.4e9, bow=-40e6))
+    volts = np.round(np.arange(low, high + 1e-9, spacing), 4)
+    return [(float(v), float(shape(v))) for v in volts]
+
+
+@pytest.mark.parametrize("bow", [-40e6, 25e6])
+def test_kept_fit_of_a_known_curve(bow):
+    points = resolved(shape=lambda v: curve(v, centre=0.95, at_centre=2.4e9, bow=bow))
+    k1, k2, span, miss = spur.kept_fit(points, 0.95)
+    assert k1 == pytest.approx(130e6, rel=1e-9) and k2 == pytest.approx(bow, rel=1e-9)
+    assert span == spur.KVCO_SPAN and miss < 1.0
+
+
+def test_kept_fit_through_a_lock_point_between_points():
+    points = resolved()
+    v_lock = model.Curve(points).inverse(2.401e9)
+    k1, _, _, miss = spur.kept_fit(points, v_lock, target=2.401e9)
+    # the quadratic is exact, so the monotone cubic's lock point lies on it
+    assert k1 == pytest.approx(130e6 - 80e6 * (v_lock - 0.95), rel=1e-4)
+    assert miss < 2e3
+
+
+def kinked(v):
+    """About 100 MHz/V below 0.85 V and 150 MHz/V above, as at ss_cold."""
+    return 2.4e9 + 150e6 * (v - 0.95) - 50e6 * max(0.85 - v, 0.0)
+
+
+def test_kept_fit_narrows_its_span_across_a_kink():
+    k1, _, span, miss = spur.kept_fit(resolved(shape=kinked), 0.95)
+    assert span == pytest.approx(spur.KVCO_SPAN - spur.FIT_NARROWING)
+    assert miss <= spur.FIT_TOLERANCE
+    assert k1 == pytest.approx(150e6, rel=1e-6)
+
+
+@pytest.mark.parametrize("side", [-1, 1])
+def test_kept_fit_refuses_a_point_off_the_curve_on_either_side(side):
+    # one point 0.3 MHz off, on each side in turn, next to the lock point
+    points = resolved()
+    index = [round(v, 4) for v, _ in points].index(round(0.95 + side * 0.05, 4))
+    points[index] = (points[index][0], points[index][1] + 0.3e6)
+    with pytest.raises(MeasureError, match="MHz off at best"):
+        spur.kept_fit(points, 0.95)
+
+
+def test_kept_fit_refuses_a_lock_point_off_its_curve():
+    # 10 mV off is 1.3 MHz at the lock point
+    with pytest.raises(MeasureError, match="meets"):
+        spur.kept_fit(resolved(), 0.96)
+
+
+@pytest.mark.parametrize("bad", ["nan", "order", "short", "one side", "falling", "lock nan"])
+def test_kept_fit_refuses_garbled_input(bad):
+    points, v_lock = resolved(), 0.95
+    if bad == "nan":
+        points[3] = (points[3][0], float("nan"))
+    elif bad == "order":
+        points[3], points[4] = points[4], points[3]
+    elif bad == "short":
+        points = points[5:7]
+    elif bad == "one side":
+        points = [p for p in points if p[0] <= 0.95]
+    elif bad == "falling":
+        points = [(v, 4.8e9 - f) for v, f in points]
+    else:
+        v_lock = float("nan")
+    with pytest.raises(MeasureError):
+        spur.kept_fit(points, v_lock)
+
+
+SWEEP = [(0.02 * k, 2.0e-3 - 0.1e-3 * 0.02 * k, 1.9e-3 + 0.2e-3 * 0.02 * k) for k in range(91)]
+
+
+def test_dc_currents_between_sweep_points():
+    up, down = spur.dc_currents(SWEEP, 0.9536)
+    assert up == pytest.approx(2.0e-3 - 0.1e-3 * 0.9536, rel=1e-12)
+    assert down == pytest.approx(1.9e-3 + 0.2e-3 * 0.9536, rel=1e-12)
+
+
+@pytest.mark.parametrize("bad", ["outside", "nan", "columns", "order", "dead"])
+def test_dc_currents_refuse_garbled_input(bad):
+    table, vctrl = [list(row) for row in SWEEP], 0.9536
+    if bad == "outside":
+        vctrl = 1.9
+    elif bad == "nan":
+        table[47][1] = float("nan")
+    elif bad == "columns":
+        table = [row[:2] for row in table]
+    elif bad == "order":
+        table[47], table[48] = table[48], table[47]
+    else:
+        table = [(v, up, 0.0) for v, up, _ in table]
+    with pytest.raises(MeasureError):
+        spur.dc_currents(table, vctrl)
+
+
+def test_check_band_stops_on_another_band():
+    spur.check_band(7, 7)
+    with pytest.raises(MeasureError, match="keeps band 7"):
+        spur.check_band(8, 7)
+    with pytest.raises(MeasureError, match="keeps band 8"):
+        spur.check_band(7, 8)
+
+
+# ----------------------------------------------------------------------------
+# bench
+# ----------------------------------------------------------------------------
+
+def kept(band=7, walked=8):
+    return modelbench.Kept(band=band, vctrl=0.95, frequency=2.4e9, curve=resolved(), walked=walked,
+                           walk_vctrl=0.762, filter_values=dict(FILTER), compliance=SWEEP)
+
+
 @pytest.fixture
 def bench(monkeypatch, tmp_path):
-    """main() with every run replaced, recording the step that lock() is given."""
+    """main() with every run replaced, recording what lock() and the oscillator are given."""
     calls = {}
     for name, value in (("SIGNOFF_CORNER", "tt"), ("SIGNOFF_VDD", "1.8"), ("SIGNOFF_TEMP", "27"),
                         ("SIGNOFF_HEADER", "h"), ("SIGNOFF_NETLIST", "n"),
                         ("SIGNOFF_DIR", str(tmp_path))):
         monkeypatch.setenv(name, value)
     monkeypatch.delenv("SIGNOFF_SEED", raising=False)
-    monkeypatch.setattr(spur, "oscillator", lambda setting: (8, 0.88, 127.6e6, 29e6))
+
+    def oscillator(setting):
+        calls["oscillator"] = True
+        return 8, 0.88, 127.6e6, 29e6
+
+    def kept_point(setting, workers, log):
+        calls["kept_point"] = workers
+        return calls.get("kept", kept())
+
+    def measured_again(*args):
+        raise AssertionError("a block that kept_point measured was run again")
+
+    def sample_pump(name, value):
+        def run(*args):
+            calls[name] = True
+            return value
+        return run
+
+    monkeypatch.setattr(spur, "oscillator", oscillator)
+    monkeypatch.setattr(spur.modelbench, "kept_point", kept_point)
     monkeypatch.setattr(spur.modelbench, "varactor_load", lambda setting, band, v: 2.3e-12)
-    monkeypatch.setattr(spur.pump, "currents", lambda setting, v: (1.99e-3, 1.99e-3))
-    monkeypatch.setattr(spur.pump, "filter_values", lambda setting: {"c1": 212e-12})
+    monkeypatch.setattr(spur.pump, "currents", measured_again)
+    monkeypatch.setattr(spur.pump, "filter_values", measured_again)
     monkeypatch.setattr(spur, "plot", lambda *args: None)
 
-    def lock(setting, fit, c_vctrl, c1, icp, clock, step=0.0, after=0):
+    def lock(setting, fit, c_vctrl, loads, icp, clock, step=0.0, after=0):
         calls["lock"] = (step, after)
+        calls["fit"], calls["icp"], calls["loads"] = fit, icp, loads
         return {"ref_spur_dbc": -77.0}, {1: 0.2e-3}, (None, None, np.zeros(13), None), None
 
-    def small_step(*args):
-        calls["small_step"] = True
+    def small_step(setting, band, fit, c_vctrl, filter_values, currents, *rest):
+        calls["small_step"] = (band, currents)
         return 4.7
 
     monkeypatch.setattr(spur, "lock", lock)
     monkeypatch.setattr(spur, "small_step", small_step)
-    return monkeypatch, calls
+
+    def as_sample():
+        monkeypatch.setenv("SIGNOFF_SEED", "3")
+        monkeypatch.setattr(spur.pump, "currents", sample_pump("currents", (1.99e-3, 1.99e-3)))
+        monkeypatch.setattr(spur.pump, "filter_values", sample_pump("filter", dict(FILTER)))
+
+    return as_sample, calls
 
 
-def test_the_nominal_run_steps_and_prints_the_agreement(bench, capsys):
+def test_the_nominal_run_locks_the_kept_band_and_steps(bench, capsys):
     _, calls = bench
     assert spur.main([]) == 0
+    out = capsys.readouterr().out
+    assert calls["kept_point"] == 1 and "oscillator" not in calls
+    assert "band_kept = 7\n" in out and "band_walk = 8\n" in out and "band = 7\n" in out
+    # the lock point is kept_point's, the gain the resolved curve's there
+    assert calls["fit"] == pytest.approx((0.95, 2.4e9, 130e6, -40e6), rel=1e-9)
+    # the DC currents come from kept_point's sweep of the pump
+    current = 0.5 * sum(spur.dc_currents(SWEEP, 0.95))
+    assert calls["icp"] == pytest.approx(current, rel=1e-12)
+    assert calls["loads"] == spur.filter_loads(FILTER, 2.3e-12)
+    assert calls["small_step"][0] == 7
     assert calls["lock"] == (spur.REF_STEP, spur.STEP_CYCLES - 1)
-    assert "small_step_err_pct = 4.7000" in capsys.readouterr().out
+    assert "small_step_err_pct = 4.7000" in out
 
 
-def test_a_mismatch_sample_runs_without_the_step(bench, capsys):
-    monkeypatch, calls = bench
-    monkeypatch.setenv("SIGNOFF_SEED", "3")
+def test_the_nominal_run_stops_when_the_band_run_is_not_the_kept_one(bench, monkeypatch, capsys):
+    _, calls = bench
+    monkeypatch.setattr(spur, "kept_oscillator",
+                        lambda setting, workers, values, clock: (8, (0.95, 130e6, -40e6), kept()))
+    with pytest.raises(MeasureError, match="keeps band 7"):
+        spur.main([])
+    assert "lock" not in calls
+    assert "band = 8" in capsys.readouterr().out
+
+
+def test_the_nominal_run_fails_on_a_kept_band_it_cannot_fit(bench):
+    _, calls = bench
+    calls["kept"] = kept()
+    calls["kept"].vctrl = 0.97
+    with pytest.raises(MeasureError):
+        spur.main([])
+    assert "lock" not in calls
+
+
+def test_a_mismatch_sample_keeps_its_own_band_rule_without_the_step(bench, capsys):
+    as_sample, calls = bench
+    as_sample()
     assert spur.main([]) == 0
+    out = capsys.readouterr().out
+    assert "kept_point" not in calls and calls["oscillator"]
+    assert calls["currents"] and calls["filter"]
+    assert "# band_kept not computed in a mismatch sample" in out
+    assert "band = 8\n" in out and "band_kept" not in out.replace("# band_kept not", "")
     assert calls["lock"] == (0.0, 0) and "small_step" not in calls
-    assert "small_step_err_pct" not in capsys.readouterr().out
+    assert "small_step_err_pct" not in out
