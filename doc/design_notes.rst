@@ -1180,6 +1180,39 @@ run.
    found; the pump bench drives ref and div through the same buffers, but
    from ideal clock edges (pending item crossings).
 
+10.11 Spur bench on a band that the logic does not keep (review G10)
+   The bench chose its band by a rule of its own and ran band 8 at 0.762 V
+   at tt, while the logic's search keeps band 7, which locks at 0.954 V. It
+   now takes the band and the lock point from kept_point, the model bench's
+   function, and stops if the band run differs. Its behavioural oscillator
+   is a quadratic held to the target at the lock point and fitted to the
+   kept band's resolved points within 0.15 V, which meets each point within
+   0.036 MHz at tt, ss and ff; a tuning point from rest at band 7 and
+   0.9535 V read 2.39998 GHz. The gain of the resolved points lies 0.7 %
+   (tt) and 2.4 % (ss) above that of a stepped run, so the spur reads up to
+   0.2 dB high. On band 7 at tt the spur is -74.91 dBc against -87.84, and
+   the small step agrees within 12.10 % against 6.00 %, because the
+   transistor loop locks 12.8 ps before the model there (note 10.10). A
+   mismatch sample keeps the bench's own rule, because kept_point alone took
+   208 CPU-s on sample 1's mismatch (a one-off run outside the bench, band 7
+   at 0.9530 V), against the sample's budget of 80 (pending item
+   spur_samples_band).
+
+10.12 Lock offset read from C1 alone
+   The probe run read the offset at which the pump leaves no charge from the
+   charge into C1 alone. While the loop still moves, C2, C3 and the
+   varactors take a few fC a cycle as well, so the offset missed by up to
+   6.5 ps, and at ss and in two of ten mismatch samples the first run from
+   lock was refused and a second one was needed. The charge into every
+   filter capacitor is now counted, and over 14 recorded runs the probe
+   misses the accepted run's offset by 2.0 ps at most. The accepted run
+   starts elsewhere, so its figures move: at ss one run instead of two (390
+   against 540 CPU-s), spur -62.3119 against -62.3287 dBc, small step 6.1820
+   against 6.3089 %. At ff the run still starts 1.3 ps off its target,
+   because the first divider edge's delay changes with the start time, and
+   the small step moved from 7.8831 to 9.1348 % and the net charge from 0.11
+   to -1.05 fC a cycle (open).
+
 11 Output buffer, order detector and phases bench (elementring/phases.py)
 ==============================================================================
 
@@ -1692,6 +1725,17 @@ agrees as printed.
    moving the reading (note 16.10). No point is run twice, because the
    tuning walk takes its band ends from the table. Ending each run at the
    last edge read would save 2.2 % of the simulated time.
+
+15.8 Spur bench on the kept band
+   A corner runs no oscillator of its own, because the fit uses kept_point's
+   curve, and the filter values and DC currents come from kept_point. The
+   20 ps step is followed for 20 edges instead of 30: both loops peak by edge
+   17 and the largest difference falls on edges 1 to 13 (edge 7 at tt, 13 at
+   ss, 1 at ff), and at ff every figure printed the same with this cut alone.
+   A mismatch sample reuses its first oscillator run when the band rule
+   returns to that band. At tt the bench took 372 CPU-s, of which kept_point
+   took 237 (172.6 before, on the walk's band), and a sample 62 to 80 CPU-s
+   against 82 before.
 
 16 Loop gain on the kept band
 ==============================================================================
