@@ -42,14 +42,16 @@ test: pending-before build unit signoff pending-after
 
 # ---- main job: the whole loop on transistors at one corner ----
 # The bench writes a line with each run's CPU time as the run ends; tail shows them.
-LOOP_DIR := $(RUNS)/loop.sim.loop_full/spec/loop_full/$(CORNER)
+LOOP_OUT ?= $(RUNS)/loop.sim.loop_full
+LOOP_DIR  = $(LOOP_OUT)/spec/loop_full/$(CORNER)
 
-loop: build
-	signoff sim benches/loop/loop.toml loop_full --corner $(CORNER) & pid=$$!; \
+loop: setup build
+	signoff sim benches/loop/loop.toml loop_full --corner $(CORNER) --out $(LOOP_OUT) & pid=$$!; \
 	  sleep 5; tail -n +1 -F --pid=$$pid $(LOOP_DIR)/command.log 2>/dev/null; wait $$pid
 	@echo "plot: $(LOOP_DIR)/lock_transient.png"
 
 loop-images:
+	@test -s $(LOOP_DIR)/lock_transient.png || { echo "no $(LOOP_DIR)/lock_transient.png: run make loop first"; exit 1; }
 	mkdir -p doc/img
 	cp $(LOOP_DIR)/lock_transient.png doc/img/lock_full_$(CORNER).png
 

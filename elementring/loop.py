@@ -16,10 +16,6 @@ PERIOD         = 1 / decks.REF_HZ
 TOLERANCE      = 0.1e6
 STEP           = PERIOD / 12
 PHASE_ERROR    = 0.5e-9
-# A larger set error charges C1 and leaves a tail of about 1 us, which the
-# settling run cannot afford before its step. The behavioural divider's kit
-# buffer adds 70 to 125 ps over the corners, so the run starts that far from lock.
-SETTLING_ERROR = 0.0
 
 # Hold and lock_det play no part in a step from lock (hold low, inwin not
 # read), so the model takes these in place of their block runs.
@@ -31,11 +27,16 @@ HOLD_SHARE      = 0.47
 # cycles of each segment
 LOCK_CYCLES    = 10
 STEP_CYCLES    = 9
-# With three varactor slices ff locks at 0.65 V, where the run was still
-# moving 2.2 ps ten cycles before the 60th, so it settles for 70.
-SETTLE_CYCLES  = 70
-SETTLING_AFTER = 80
+# The settling run starts from the model's lock, 13 to 17 ps from its own,
+# and its last ten errors lie within 0.6 ps after 25 cycles at tt and ss.
+SETTLE_CYCLES  = 25
+# The model and the settling run differ most 22 to 30 cycles after the step.
+# Past that the difference is the two static offsets, which only shrinks.
+SETTLING_AFTER = 40
 FULL_CYCLES    = 80
+MODEL_CYCLES   = 400
+# the worst step difference must come this many edges before the run ends
+STEP_MARGIN    = 5
 # the settling run counts as settled when its last ten errors lie this close
 SETTLED_SPREAD = 2e-12
 
@@ -89,6 +90,33 @@ def step_error_pct(measured, predicted, step):
     if not (math.isfinite(step) and step != 0):
         raise LoopError(f"step {step!r} cannot scale the error")
     return float(np.max(np.abs(measured - predicted)) / abs(step) * 100)
+
+
+def worst_edge(measured, predicted):
+    """Edge after the step (1 for the first) at which the two responses differ most."""
+    measured = _series(measured, "measured response", 1)
+    predicted = _series(predicted, "model response", 1)
+    if measured.size != predicted.size:
+        raise LoopError(f"{measured.size} measured edges against {predicted.size} from the model")
+    return int(np.argmax(np.abs(measured - predicted))) + 1
+
+
+def print_differences(name, measured, predicted):
+    difference = (np.asarray(measured) - np.asarray(predicted)) * 1e12
+    print(f"# {name}'s step, run minus model by edge (ps): "
+          + " ".join(f"{d:.1f}" for d in difference), flush=True)
+    worst = worst_edge(measured, predicted)
+    print(f"# {name}'s step: worst difference at edge {worst} of {difference.size}", flush=True)
+    return worst
+
+
+def settled_step(measured, predicted, margin=STEP_MARGIN):
+    """Worst edge, refused when it lies within `margin` edges of the end of the run."""
+    worst = worst_edge(measured, predicted)
+    if worst > len(measured) - margin:
+        raise LoopError(f"the step's worst difference is at edge {worst} of {len(measured)}, "
+                        "so the run may end before it")
+    return worst
 
 
 def drift_per_cycle(div_edges, period=PERIOD):
@@ -159,6 +187,48 @@ def locked_figures(setting, wave, start, stop):
 
 
 # ----------------------------------------------------------------------------
+# lock point on the kept band
+# ----------------------------------------------------------------------------
+
+def secant(points, target=TARGET):
+    """vctrl between the nearest measured points below and above the target."""
+    points = [(float(v), float(f)) for v, f in points]
+    if not all(math.isfinite(v) and math.isfinite(f) for v, f in points):
+        raise LoopError("a tuning point holds NaN or infinity")
+    below = [p for p in points if p[1] < target]
+    above = [p for p in points if p[1] > target]
+    if not below or not above:
+        raise LoopError(f"the tuning points do not bracket {target / 1e9:.4f} GHz")
+    (v0, f0), (v1, f1) = max(below, key=lambda p: p[1]), min(above, key=lambda p: p[1])
+    return v0 + (target - f0) * (v1 - v0) / (f1 - f0)
+
+
+def lock_point(setting, kept, tolerance=TOLERANCE, attempts=6):
+    """vctrl and frequency within tolerance of the target, from rest on the kept band.
+
+    The first run is at the lock point on the band's resolved curve, and each
+    measured point replaces the curve's points within 1 mV of it.
+    """
+    band, vctrl = kept.band, kept.vctrl
+    points = [(float(v), float(f)) for v, f in kept.curve]
+    for attempt in range(attempts):
+        frequency = vco.point((setting, band, vctrl, setting["dir"] / f"lock_point_{attempt}"))
+        print(f"# band {band} at {vctrl:.4f} V from rest: {frequency / 1e9:.6f} GHz", flush=True)
+        if abs(frequency - TARGET) <= tolerance:
+            return vctrl, frequency
+        points = [p for p in points if abs(p[0] - vctrl) > 1e-3] + [(vctrl, frequency)]
+        vctrl = secant(points)
+    raise LoopError(f"band {band}: {(frequency - TARGET) / 1e6:.2f} MHz from the target after "
+                    f"{attempts} runs, {tolerance / 1e6:.2f} MHz needed")
+
+
+def check_band(run, kept):
+    if run != kept:
+        raise LoopError(f"the runs use band {run}, the logic keeps band {kept}")
+    return run
+
+
+# ----------------------------------------------------------------------------
 # oscillator fit
 # ----------------------------------------------------------------------------
 
@@ -196,16 +266,15 @@ def step_params(name, vdd, band, vctrl, points, c_vctrl, filter_values, lock, **
         vctrl_tuned=vctrl, pump_pulse=lock["pulses"], **more)
 
 
-def model_params(setting, band, vctrl, points, c_vctrl):
-    """The model's parameters at the corner, from the model bench's block runs."""
-    pump, filter_values = modelbench.filter_blocks(setting)
-    compliance = modelbench.pump_compliance(setting)
+def model_params(setting, band, kept, vctrl, points, c_vctrl):
+    """The model's parameters at the corner, on the blocks that kept_point already ran."""
+    filter_values = kept.filter_values
     # the step's pulses take the charge that settled cycles deliver in lock
-    gains, charge, pulses = modelbench.pump_in_lock(setting, pump, [vctrl], vctrl, {vctrl: c_vctrl},
+    gains, charge, pulses = modelbench.pump_in_lock(setting, kept.pump, [vctrl], vctrl, {vctrl: c_vctrl},
                                                     filter_values["c_cpo"])
     lock = charge | {"gain": gains[vctrl], "pulses": pulses}
     return step_params(setting["name"], setting["vdd"], band, vctrl, points, c_vctrl, filter_values, lock,
-                       pump_iv=compliance)
+                       pump_iv=kept.compliance)
 
 
 def model_step(params, band, state, step, cycles, band_offset_hz=0.0):
@@ -226,14 +295,55 @@ def model_step(params, band, state, step, cycles, band_offset_hz=0.0):
 # settling run
 # ----------------------------------------------------------------------------
 
-def settling(setting, fit, c_vctrl, clock):
-    """Settling run from SETTLING_ERROR, then the step: figures, settled state and edges."""
+def model_lock(params, band, fit, cycles=MODEL_CYCLES):
+    """cpo, C1, vctrl and divider offset of the model settled in lock on the fitted oscillator."""
+    v = lock_voltage(fit)
+    offset = TARGET - model.Curve(params.tuning[band])(v)
+    plant = model.Plant(params, band_offset_hz=offset)
+    plant.set_state(v, v, v, 0.0, band=band)
+    errors = [plant.cycle(band, hold=False, cp_en=True, osc_en=True).phase_error for _ in range(cycles)]
+    errors = _series(errors, "model errors in lock", LOCK_CYCLES)
+    if np.ptp(errors[-LOCK_CYCLES:]) > 0.1 * SETTLED_SPREAD:
+        raise LoopError(f"the model moved {np.ptp(errors[-LOCK_CYCLES:]) * 1e12:.2f} ps in its last "
+                        f"ten of {cycles} cycles")
+    return {"cpo": plant.cpo, "c1": plant.c1, "vctrl": plant.vctrl, "phase_error": float(errors[-1])}
+
+
+def lock_voltage(fit, target=TARGET):
+    """vctrl at which the fitted oscillator reaches the target, nearest the fit's own point."""
+    v0, f0, k1, k2 = fit
+    if k2 == 0:
+        return v0 + (target - f0) / k1
+    roots = np.roots([k2, k1, f0 - target])
+    roots = roots[np.isreal(roots)].real
+    if roots.size == 0:
+        raise LoopError("the fitted oscillator never reaches the target")
+    return float(v0 + roots[np.argmin(np.abs(roots))])
+
+
+def settling(setting, fit, c_vctrl, start, clock):
+    """Settling run from the model's lock, then the step: figures, settled state and edges.
+
+    start holds cpo, c1, vctrl and the divider offset of the model in lock.
+    The divider is placed so that div, behind its kit buffer, sits that far
+    from the reference, as read on the deck's own first edges.
+    """
     vdd = setting["vdd"]
-    v0 = fit[0]
     first_ref = 1e-9
-    deck = loopdecks.behavioural_loop(setting, fit, c_vctrl, {"vctrl": v0, "cpo": v0, "xlf.zero": v0},
-                                      SETTLING_ERROR, SETTLE_CYCLES, STEP, SETTLING_AFTER, SETTLING_SAVE,
-                                      first_ref=first_ref)
+    # cpo starts at C1. The model's state at an edge that the divider led
+    # already holds part of a down pulse, which the deck would deliver again,
+    # and 9 ns after the last pulse cpo sits within a few percent of C1.
+    charges = {"vctrl": start["vctrl"], "cpo": start["c1"], "xlf.zero": start["c1"]}
+    folder = spice.run(loopdecks.first_edges(setting, fit, c_vctrl, charges, first_ref),
+                       setting["dir"] / "settling_edges")
+    edges = spice.measures((folder / "run.log").read_text(), ["ref_lag", "div_delay"])
+    error = edges["ref_lag"] + start["phase_error"] - edges["div_delay"]
+    print(f"# model in lock: cpo {start['cpo']:.4f} V, C1 {start['c1']:.4f} V, vctrl {start['vctrl']:.4f} V, "
+          f"div - ref {start['phase_error'] * 1e12:.2f} ps; reference lag {edges['ref_lag'] * 1e12:.1f} ps, "
+          f"divider buffer {edges['div_delay'] * 1e12:.1f} ps", flush=True)
+
+    deck = loopdecks.behavioural_loop(setting, fit, c_vctrl, charges, error, SETTLE_CYCLES, STEP,
+                                      SETTLING_AFTER, SETTLING_SAVE, first_ref=first_ref)
     folder = setting["dir"] / "settling"
     spice.run(deck, folder)
     clock.lap("settling run")
@@ -247,7 +357,8 @@ def settling(setting, fit, c_vctrl, clock):
     state = {"cpo": nets["cpo"], "c1": nets["xlf.zero"], "vctrl": nets["vctrl"],
              "phase_error": float(errors[SETTLE_CYCLES])}
     mean_cpo = time_mean(wave["time"], wave["v(cpo)"], ref[SETTLE_CYCLES - LOCK_CYCLES], ref[SETTLE_CYCLES])
-    figures = {"settling_lock_err_ps": float(np.max(np.abs(before))) * 1e12,
+    figures = {"settling_start_err_ps": float(errors[0]) * 1e12,
+               "settling_lock_err_ps": float(np.max(np.abs(before))) * 1e12,
                "settling_offset_ps": state["phase_error"] * 1e12,
                "settling_vctrl_v": state["vctrl"],
                "settling_c1_excess_mv": (state["c1"] - mean_cpo) * 1e3}
@@ -258,10 +369,12 @@ def settling(setting, fit, c_vctrl, clock):
 # transistor run
 # ----------------------------------------------------------------------------
 
-def transistor(setting, band, charges, schedule, name, clock):
+def transistor(setting, band, kept_band, charges, schedule, name, clock):
     """Whole transistor loop; the wave, the first closed reference edge and the printed times."""
     folder = setting["dir"] / name
-    spice.run(loopdecks.transistor_loop(setting, band, charges, schedule, SAVE), folder)
+    deck = loopdecks.transistor_loop(setting, band, charges, schedule, SAVE)
+    check_band(loopdecks.deck_band(deck), kept_band)
+    spice.run(deck, folder)
     clock.lap(f"transistor run {name}")
     printed = spice.measures((folder / "run.log").read_text(), ["ref_lag", "closes", "ref_td"])
     wave = spice.read_table(folder / decks.WAVE_OUT)
@@ -273,18 +386,28 @@ def transistor(setting, band, charges, schedule, name, clock):
     return wave, float(after[0]), printed
 
 
-def two_run(setting, band, vctrl_tuned, frequency, table, clock, values):
+def two_run(setting, band, kept, vctrl_tuned, frequency, clock, values):
     """Both runs and their comparison with the model; figures go into values as they come."""
     level = setting["vdd"] / 2
 
-    # behavioural oscillator through the tuned point
-    points = modelbench.merge_points(table[band], (vctrl_tuned, frequency))
+    # behavioural oscillator through the lock point and the kept band's curve
+    points = modelbench.merge_points(kept.curve, (vctrl_tuned, frequency))
     fit = oscillator_fit(points, vctrl_tuned, frequency)
     c_vctrl = modelbench.varactor_load(setting, band, vctrl_tuned)
     values["fit_kvco_mhz_per_v"] = fit[2] / 1e6
     values["c_vctrl_pf"] = c_vctrl * 1e12
 
-    figures, state, mean_cpo, settling_data = settling(setting, fit, c_vctrl, clock)
+    # the model at the corner
+    params = model_params(setting, band, kept, vctrl_tuned, points, c_vctrl)
+    clock.lap("block runs for the model")
+    values["q_net_fc"] = params.q_net * 1e15
+    for width, q_up, q_dn in params.pump_pulse:
+        print(f"# lone pulse of {width * 1e12:.0f} ps from lock: up {q_up * 1e12:.3f} pC, "
+              f"down {q_dn * 1e12:.3f} pC", flush=True)
+    curve = model.Curve(params.tuning[band])
+
+    figures, state, mean_cpo, settling_data = settling(setting, fit, c_vctrl, model_lock(params, band, fit),
+                                                       clock)
     values.update(figures)
 
     # transistor run, started in lock with the settled charges and offset
@@ -293,7 +416,7 @@ def two_run(setting, band, vctrl_tuned, frequency, table, clock, values):
     charges = {"vctrl": state["vctrl"], "xpll.cpo": state["cpo"], "xpll.xlf.zero": mean_cpo}
     schedule = loopdecks.Schedule(probe=PROBE, cycles=LOCK_CYCLES, offset=state["phase_error"],
                                   step=STEP, after=STEP_CYCLES)
-    wave, first, printed = transistor(setting, band, charges, schedule, "locked", clock)
+    wave, first, printed = transistor(setting, band, kept.band, charges, schedule, "locked", clock)
     ref, errors = edge_errors(wave, level, first, LOCK_CYCLES + 1 + STEP_CYCLES)
     values["start_err_ps"] = errors[0] * 1e12
     values["lock_err_ps"] = float(np.max(np.abs(errors[1:LOCK_CYCLES + 1]))) * 1e12
@@ -309,20 +432,13 @@ def two_run(setting, band, vctrl_tuned, frequency, table, clock, values):
     measured = errors[LOCK_CYCLES + 1:]
     values["correction_sign"] = correction_sign(measured - locked, drift)
 
-    # the model at the corner
-    params = model_params(setting, band, vctrl_tuned, points, c_vctrl)
-    clock.lap("block runs for the model")
-    values["q_net_fc"] = params.q_net * 1e15
-    for width, q_up, q_dn in params.pump_pulse:
-        print(f"# lone pulse of {width * 1e12:.0f} ps from lock: up {q_up * 1e12:.3f} pC, "
-              f"down {q_dn * 1e12:.3f} pC", flush=True)
-    curve = model.Curve(params.tuning[band])
-
     # settling run's step, the model's band moved onto the fitted oscillator
     _, s_ref, s_errors = settling_data
     offset = fitted(fit, state["vctrl"]) - curve(state["vctrl"])
     s_predicted = model_step(params, band, state, STEP, SETTLING_AFTER, offset)
     values["settling_step_err_pct"] = step_error_pct(s_errors[SETTLE_CYCLES + 1:], s_predicted, STEP)
+    print_differences("settling run", s_errors[SETTLE_CYCLES + 1:], s_predicted)
+    settled_step(s_errors[SETTLE_CYCLES + 1:], s_predicted)
 
     # transistor run's step, the model's band moved onto the locked vctrl
     nets = values_at(wave, ("xpll.cpo", "xpll.xlf.zero", "vctrl"), ref[LOCK_CYCLES])
@@ -331,6 +447,7 @@ def two_run(setting, band, vctrl_tuned, frequency, table, clock, values):
     offset = TARGET - curve(values["vctrl_v"])
     predicted = model_step(params, band, start, STEP, STEP_CYCLES, offset)
     values["transistor_step_err_pct"] = step_error_pct(measured, predicted, STEP)
+    print_differences("transistor run", measured, predicted)
     values["model_step_err_pct"] = max(values["settling_step_err_pct"],
                                        values["transistor_step_err_pct"])
     return settling_data + (s_predicted,), (wave, ref, errors, predicted)
@@ -340,11 +457,11 @@ def two_run(setting, band, vctrl_tuned, frequency, table, clock, values):
 # route full
 # ----------------------------------------------------------------------------
 
-def full(setting, band, vctrl, clock, values):
+def full(setting, band, kept, vctrl, clock, values):
     level = setting["vdd"] / 2
     charges = {"vctrl": vctrl, "xpll.cpo": vctrl, "xpll.xlf.zero": vctrl}
     schedule = loopdecks.Schedule(probe=PROBE, cycles=FULL_CYCLES, offset=PHASE_ERROR)
-    wave, first, _ = transistor(setting, band, charges, schedule, "closed", clock)
+    wave, first, _ = transistor(setting, band, kept.band, charges, schedule, "closed", clock)
     ref, errors = edge_errors(wave, level, first, FULL_CYCLES + 1)
     values["start_err_ps"] = errors[0] * 1e12
     values["lock_err_ps"] = float(np.max(np.abs(errors[-LOCK_CYCLES:]))) * 1e12
@@ -437,6 +554,10 @@ def bias_spread(setting):
     return spice.measures((folder / "run.log").read_text(), ["cp_ir_dev_pct"])["cp_ir_dev_pct"]
 
 
+def log(line):
+    print(line, flush=True)
+
+
 def report(values):
     for name, value in values.items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
@@ -456,17 +577,24 @@ def main(argv=None):
     values = {}
 
     try:
-        band, vctrl, frequency, table = vco.tune(setting, options.workers, target=TARGET,
-                                                 tolerance=TOLERANCE)
-        clock.lap("tuning")
+        kept = modelbench.kept_point(setting, options.workers, log)
+        clock.lap("kept band")
+        print(f"band_kept = {kept.band}")
+        print(f"band_walk = {kept.walked}")
+        print(f"vctrl_kept_v = {kept.vctrl:.4f}")
+        # the run started in lock needs the oscillator within 0.1 MHz, which
+        # the resolved curve's interpolation does not promise
+        vctrl, frequency = lock_point(setting, kept)
+        clock.lap("lock point")
+        band = kept.band
         print(f"band_2g4 = {band}")
         print(f"vctrl_2g4_v = {vctrl:.4f}")
         print(f"f_tuned_ghz = {frequency / 1e9:.6f}")
         if options.route == "full":
-            data = full(setting, band, vctrl, clock, values)
+            data = full(setting, band, kept, vctrl, clock, values)
             plot_full(setting["name"], data, path, spice.netlist_source(setting["netlist"]))
         else:
-            settling_data, transistor_data = two_run(setting, band, vctrl, frequency, table, clock,
+            settling_data, transistor_data = two_run(setting, band, kept, vctrl, frequency, clock,
                                                      values)
             plot_two_run(setting["name"], settling_data, transistor_data, path)
         values["cp_ir_dev_pct"] = bias_spread(setting)

@@ -1,6 +1,7 @@
 # ============================================================================
 # loopdecks.py : decks of the loop bench
 # ============================================================================
+import re
 from dataclasses import dataclass
 
 from . import decks
@@ -127,33 +128,51 @@ def transistor_loop(setting, band, charges, schedule, save, step=decks.STEP_FREQ
     return "\n".join(lines + _footer(save))
 
 
+def deck_band(deck):
+    """Band code that a transistor deck sets on b0 to b3."""
+    lines = [line for line in deck.splitlines() if line.startswith(".param") and "bit0=" in line]
+    if len(lines) != 1:
+        raise ValueError(f"{len(lines)} lines of band bits in the deck, one expected")
+    found = re.findall(r"\bbit(\d+)=(\S+)", lines[0])
+    bits = dict(found)
+    if len(found) != 4 or sorted(bits) != ["0", "1", "2", "3"] \
+            or not all(bit in ("0", "1") for bit in bits.values()):
+        raise ValueError(f"band bits {found} are not four bits")
+    return sum(int(bits[str(index)]) << index for index in range(4))
+
+
 # ----------------------------------------------------------------------------
 # settling run, behavioural oscillator and divider
 # ----------------------------------------------------------------------------
+
+def _behavioural_circuit(setting, fit, c_vctrl, charges, error, first_ref):
+    v0, f0, k1, k2 = fit
+    # divider edges fall on whole turns of theta
+    theta0 = 1 - (first_ref + error) * f0 / decks.DIVIDE
+    return [f"* settling run, behavioural oscillator, vctrl {v0:.4f} V",
+            prolog(setting),
+            f".param v0={v0:.6f} f0={f0:.6e} k1={k1:.6e} k2={k2:.6e} cvar={c_vctrl:.4e}",
+            f".param ref_delay={first_ref:.6e} enable_at={0.2 * first_ref:.6e}",
+            f".include {ROOT / 'benches' / 'loop_settling.sp'}",
+            _ics({**charges, "theta": theta0})]
+
 
 def behavioural_loop(setting, fit, c_vctrl, charges, error, cycles, step, after, save,
                      first_ref=1e-9, max_step=20e-12):
     """Settling run of benches/loop_settling.sp with the fitted oscillator.
 
-    fit holds (v0, f0, k1, k2). The divider starts `error` seconds after the
-    reference and the loop is closed from the first reference edge. After
-    `cycles` reference cycles the reference is delayed by `step`, and the run
-    goes on for `after` cycles more.
+    fit holds (v0, f0, k1, k2). The behavioural divider's edge (div_out,
+    ahead of its kit buffer) starts `error` seconds after the reference, and
+    the loop is closed from the first reference edge. After `cycles`
+    reference cycles the reference is delayed by `step`, and the run goes on
+    for `after` cycles more.
     """
-    v0, f0, k1, k2 = fit
     vdd = setting["vdd"]
     period = 1 / decks.REF_HZ
-    # divider edges fall on whole turns of theta
-    theta0 = 1 - (first_ref + error) * f0 / decks.DIVIDE
     step_at = first_ref + (cycles + 0.75) * period
     step_td = first_ref + (cycles + 1) * period + step
     stop = step_td + (after + 0.5) * period
-    lines = [f"* settling run, behavioural oscillator, vctrl {v0:.4f} V",
-             prolog(setting),
-             f".param v0={v0:.6f} f0={f0:.6e} k1={k1:.6e} k2={k2:.6e} cvar={c_vctrl:.4e}",
-             f".param ref_delay={first_ref:.6e} enable_at={0.2 * first_ref:.6e}",
-             f".include {ROOT / 'benches' / 'loop_settling.sp'}",
-             _ics({**charges, "theta": theta0})]
+    lines = _behavioural_circuit(setting, fit, c_vctrl, charges, error, first_ref)
     lines += _header(save, step_at)
     lines += [f"tran {max_step:.4e} {stop:.6e} 0 {max_step:.4e}",
               f"let step_td = {step_td:.6e}",
@@ -161,6 +180,27 @@ def behavioural_loop(setting, fit, c_vctrl, charges, error, cycles, step, after,
               "delete all",
               "resume"]
     return "\n".join(lines + _footer(save))
+
+
+def first_edges(setting, fit, c_vctrl, charges, first_ref=1e-9, max_step=20e-12):
+    """The settling deck up to its first edges.
+
+    It prints ref_lag (the reference's crossing after the source's delay)
+    and div_delay (div_out to div through the kit buffer).
+    """
+    half = setting["vdd"] / 2
+    lines = _behavioural_circuit(setting, fit, c_vctrl, charges, 0.0, first_ref)
+    lines += [".option method=trap",
+              ".options klu",
+              ".control",
+              f"tran {max_step:.4e} {first_ref + 1e-9:.6e} 0 {max_step:.4e}",
+              f"meas tran ref_first when v(ref)={half} rise=1",
+              f"meas tran div_buffer trig v(div_out) val={half} rise=1 targ v(div) val={half} rise=1",
+              f"let ref_lag = ref_first - {first_ref:.6e}",
+              "let div_delay = div_buffer",
+              "print ref_lag div_delay",
+              ".endc", ".end", ""]
+    return "\n".join(lines)
 
 
 def session_parts(deck):

@@ -249,3 +249,200 @@ def test_time_mean_weighs_by_time():
     t = np.concatenate(([0.0, 9e-9], np.linspace(9.001e-9, 10e-9, 500)))
     v = np.concatenate(([1.0, 1.0], np.zeros(500)))
     assert loop.time_mean(t, v, 0.0, 10e-9) == pytest.approx(0.9, abs=1e-3)
+
+
+# ----------------------------------------------------------------------------
+# lock point on the kept band
+# ----------------------------------------------------------------------------
+
+def line(v):
+    return 2.4e9 + 125e6 * (v - 0.95)
+
+
+CURVE = [(0.85, line(0.85)), (0.90, line(0.90)), (1.00, line(1.00)), (1.05, line(1.05))]
+
+
+def test_secant_between_the_nearest_points_either_side():
+    assert loop.secant(CURVE) == pytest.approx(0.95, abs=1e-9)
+    # the order of the points does not matter
+    assert loop.secant(CURVE[::-1]) == pytest.approx(0.95, abs=1e-9)
+    # a bent curve: the secant of the two nearest points, not of the outer ones
+    bent = [(0.80, 2.38e9), (0.90, 2.395e9), (1.00, 2.402e9), (1.20, 2.46e9)]
+    assert loop.secant(bent) == pytest.approx(0.9 + 0.1 * 5 / 7, abs=1e-9)
+    assert loop.secant(bent[::-1]) == pytest.approx(0.9 + 0.1 * 5 / 7, abs=1e-9)
+
+
+@pytest.mark.parametrize("points", [CURVE[:2], CURVE[2:], [], [(0.9, np.nan), (1.0, 2.41e9)],
+                                    [(np.nan, 2.39e9), (1.0, 2.41e9)]])
+def test_secant_refuses_points_that_do_not_bracket_the_target(points):
+    with pytest.raises(LoopError):
+        loop.secant(points)
+
+
+class KeptStub:
+    def __init__(self, band=7, vctrl=0.9536, curve=CURVE):
+        self.band, self.vctrl, self.curve = band, vctrl, curve
+
+
+def fake_oscillator(monkeypatch, frequency):
+    runs = []
+
+    def point(args):
+        setting, band, vctrl, folder = args
+        runs.append((band, vctrl, folder.name))
+        return frequency(vctrl)
+
+    monkeypatch.setattr(loop.vco, "point", point)
+    return runs
+
+
+def test_lock_point_steps_from_the_resolved_curve(monkeypatch, tmp_path):
+    # the part runs 0.3 MHz slower than the resolved curve, which is straight
+    runs = fake_oscillator(monkeypatch, lambda v: line(v) - 0.3e6)
+    vctrl, frequency = loop.lock_point({"dir": tmp_path}, KeptStub(vctrl=0.95))
+    assert [run[0] for run in runs] == [7, 7]
+    assert runs[0][1] == 0.95 and runs[0][2] == "lock_point_0"
+    # the measured point below the target and the curve's point above it
+    slope = (line(1.0) - line(0.95) + 0.3e6) / 0.05
+    assert vctrl == pytest.approx(0.95 + 0.3e6 / slope, abs=1e-9)
+    assert abs(frequency - 2.4e9) <= loop.TOLERANCE
+
+
+def test_lock_point_within_tolerance_takes_one_run(monkeypatch, tmp_path):
+    runs = fake_oscillator(monkeypatch, lambda v: line(v) + 0.05e6)
+    assert loop.lock_point({"dir": tmp_path}, KeptStub(vctrl=0.95)) == (0.95, line(0.95) + 0.05e6)
+    assert len(runs) == 1
+
+
+def test_lock_point_fails_when_the_band_never_reaches_the_tolerance(monkeypatch, tmp_path):
+    # a step of 1 MHz in the curve at the target cannot be tuned to 0.1 MHz
+    fake_oscillator(monkeypatch, lambda v: 2.3995e9 if v < 0.95 else 2.4005e9)
+    with pytest.raises(LoopError):
+        loop.lock_point({"dir": tmp_path}, KeptStub(vctrl=0.94))
+
+
+def test_band_run_must_be_the_kept_band():
+    assert loop.check_band(7, 7) == 7
+    with pytest.raises(LoopError):
+        loop.check_band(8, 7)
+    with pytest.raises(LoopError):
+        loop.check_band(7, 8)
+
+
+def transistor_deck(band):
+    setting = {"vdd": 1.8, "header": "h.spice", "netlist": "n.spice"}
+    schedule = loopdecks.Schedule(probe=58e-9, cycles=10, offset=-10e-12, step=STEP, after=9)
+    return loopdecks.transistor_loop(setting, band, {"vctrl": 0.95}, schedule, ("v(div)",))
+
+
+@pytest.mark.parametrize("band", [0, 2, 7, 8, 15])
+def test_band_read_back_from_the_transistor_deck(band):
+    assert loopdecks.deck_band(transistor_deck(band)) == band
+
+
+@pytest.mark.parametrize("change", [("bit3=0", "bit3=x"), ("bit2=", "bitx="), (".param bit0", "* bit0"),
+                                    ("osc_at=", "bit0=1 osc_at=")])
+def test_band_bits_garbled_in_the_deck_fail(change):
+    deck = transistor_deck(7)
+    with pytest.raises(ValueError):
+        loopdecks.deck_band(deck.replace(*change, 1))
+
+
+# ----------------------------------------------------------------------------
+# worst edge after the step
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("where", [0, 3, 8])
+def test_worst_edge_counts_from_one_in_either_order(where):
+    predicted = settling_response()
+    measured = predicted.copy()
+    measured[where] -= 30e-12
+    measured[(where + 4) % 9] += 10e-12
+    assert loop.worst_edge(measured, predicted) == where + 1
+    assert loop.worst_edge(predicted, measured) == where + 1
+
+
+@pytest.mark.parametrize("bad", ["nan", "length", "empty"])
+def test_worst_edge_refuses_garbled_input(bad):
+    measured, predicted = settling_response(), settling_response()
+    if bad == "nan":
+        predicted[4] = np.nan
+    elif bad == "length":
+        measured = measured[:-2]
+    else:
+        measured, predicted = measured[:0], predicted[:0]
+    with pytest.raises(LoopError):
+        loop.worst_edge(measured, predicted)
+
+
+# ----------------------------------------------------------------------------
+# settling run from the model's lock
+# ----------------------------------------------------------------------------
+
+def test_lock_voltage_of_the_fitted_oscillator():
+    # f = 2.3999e9 + 130e6 (v - 0.95) - 40e6 (v - 0.95)^2, solved for 2.4 GHz
+    fit = (0.95, 2.3999e9, 130e6, -40e6)
+    v = loop.lock_voltage(fit)
+    assert loop.fitted(fit, v) == pytest.approx(2.4e9, abs=1.0)
+    assert v == pytest.approx(0.95 + 0.1e6 / 130e6, abs=1e-5)
+    # the root nearer the fit's point, not the one 3.25 V away
+    assert abs(v - 0.95) < 0.01
+    assert loop.lock_voltage((0.95, 2.3999e9, 130e6, 0.0)) == pytest.approx(0.95 + 0.1e6 / 130e6)
+
+
+def test_lock_voltage_fails_where_the_fit_never_reaches_the_target():
+    with pytest.raises(LoopError):
+        loop.lock_voltage((0.95, 2.39e9, 0.0, -40e6))
+
+
+def test_model_lock_without_net_charge_sits_on_the_lock_voltage():
+    params = still_params()
+    curve = model.Curve(params.tuning[7])
+    v = curve.inverse(2.4e9)
+    fit = (v, 2.4e9, 125e6, 0.0)
+    state = loop.model_lock(params, 7, fit, 300)
+    for name in ("cpo", "c1", "vctrl"):
+        assert state[name] == pytest.approx(v, abs=1e-6)
+    assert state["phase_error"] == pytest.approx(0.0, abs=0.01e-12)
+
+
+@pytest.mark.parametrize("q_net", [2e-15, -2e-15])
+def test_model_lock_offset_cancels_the_net_charge(q_net):
+    # 2 fC a cycle against 1.6 mA: the divider settles 1.25 ps early (or late)
+    params = still_params()
+    params.q_net = q_net
+    v = model.Curve(params.tuning[7]).inverse(2.4e9)
+    state = loop.model_lock(params, 7, (v, 2.4e9, 125e6, 0.0), 400)
+    assert state["phase_error"] == pytest.approx(-q_net / 1.6e-3, abs=0.05e-12)
+
+
+def test_model_lock_refuses_a_model_still_moving():
+    params = still_params()
+    params.q_net = 20e-15
+    v = model.Curve(params.tuning[7]).inverse(2.4e9)
+    with pytest.raises(LoopError):
+        loop.model_lock(params, 7, (v, 2.4e9, 125e6, 0.0), 12)
+
+
+def test_first_edges_deck_reads_both_delays():
+    setting = {"vdd": 1.8, "header": "h.spice", "netlist": "n.spice"}
+    deck = loopdecks.first_edges(setting, (0.9, 2.4e9, 1.3e8, 0.0), 2e-12, {"vctrl": 0.9}, first_ref=1e-9)
+    assert "v(theta)=0.900000" in deck
+    assert "div_buffer trig v(div_out) val=0.9 rise=1 targ v(div) val=0.9 rise=1" in deck
+    assert "print ref_lag div_delay" in deck
+
+
+@pytest.mark.parametrize("where, margin, fails", [(30, 5, False), (35, 5, False), (36, 5, True),
+                                                  (40, 5, True), (36, 4, False)])
+def test_step_window_must_outlast_the_worst_difference(where, margin, fails):
+    predicted = -STEP * 0.9 ** np.arange(40)
+    measured = predicted + 1e-12
+    measured[where - 1] += 20e-12
+    if fails:
+        with pytest.raises(LoopError):
+            loop.settled_step(measured, predicted, margin)
+        with pytest.raises(LoopError):
+            loop.settled_step(predicted, measured, margin)
+    else:
+        assert loop.settled_step(measured, predicted, margin) == where
+        assert loop.settled_step(predicted, measured, margin) == where
