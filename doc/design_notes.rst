@@ -1737,6 +1737,29 @@ agrees as printed.
    took 237 (172.6 before, on the walk's band), and a sample 62 to 80 CPU-s
    against 82 before.
 
+15.9 Loop bench's settling run started from the model's lock
+   The settling run started with cpo, C1 and vctrl at the lock point and the
+   behavioural divider on the reference, so the divider's kit buffer (87 to
+   138 ps over the corners) set its start error. That error charged C1,
+   which then drained through R1 for the whole run: after 70 cycles C1 still
+   sat 1.1 mV (tt) and 1.7 mV (ss) above the mean of cpo, and the offset
+   still crept by about 0.07 ps a cycle. The run now starts from the model
+   settled in lock on the fitted oscillator, with cpo at C1, and the divider
+   placed for the buffer's delay and the reference's lag, which a 2 ns run
+   of the same deck reads first. It lies within 0.6 ps over ten cycles after
+   25 cycles, with C1 0.29 / 0.44 / 0.16 mV above cpo at tt / ss / ff. The
+   model and the run differ most 22 to 30 cycles after the 30 degree step, so
+   the run stops 40 cycles after it, and the bench fails if the worst
+   difference lies within five cycles of the end. At tt the settling run
+   took 133 CPU-s instead of 331; lock_err_ps moved from 13.1452 to 12.7593
+   ps and model_step_err_pct from 2.9526 to 2.9235 %, because the transistor
+   run now starts nearer the settled lock (the old run was still heading for
+   the new state). The transistor run keeps its nine cycles after the step,
+   since its difference from the model still rises at the ninth (24.0 ps at
+   tt against the worst, 24.4 ps at the third), and it keeps its start from
+   rest, because closing 20 ns earlier would read the open-loop drift during
+   the start's vctrl kick.
+
 16 Loop gain on the kept band
 ==============================================================================
 
@@ -1972,3 +1995,70 @@ agrees as printed.
    oscillator (about 5 mV of vctrl). The grid is still run from rest, which
    is how the benches' ring starts too; the offset stands as a hazard for
    any lock point read from rest and used long after the start.
+
+16.11 Loop bench on the tuning walk's band (review G10)
+   The loop bench and ``make loop`` took their band from the tuning walk,
+   which keeps the band whose lock point lies nearest mid-range. At tt they
+   ran band 8 at 0.762 V while the logic's search keeps band 7, which locks
+   at 0.954 V, and at ff band 4 at 0.647 V against band 2 at 0.950 V. Both
+   routes now take the band and its lock point from kept_point. The lock
+   point is then refined by secant steps from rest on that band alone,
+   seeded from the resolved curve, until the oscillator reads within 0.1 MHz
+   of the target (one run at each corner). The bench prints band_kept,
+   band_walk and band_2g4, and stops if the band bits of the transistor deck
+   differ from the kept band. The table gives the loop bench's figures on
+   the walk's band and on the kept band (runs of the bench alone at each
+   corner, extracted element, schematic blocks).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Band run (walk's band)
+        - Lock point, V
+        - lock_err_ps
+        - power_mw
+        - model_step_err_pct
+      * - tt before
+        - 8
+        - 0.7622
+        - 3.7577
+        - 53.7971
+        - 4.2955
+      * - tt after
+        - 7 (8)
+        - 0.9535
+        - 12.7593
+        - 53.9327
+        - 2.9235
+      * - ss before
+        - 12
+        - 0.8236
+        - 30.6309
+        - 49.8414
+        - 6.9951
+      * - ss after
+        - 12 (12)
+        - 0.8236
+        - 27.7576
+        - 49.8425
+        - 4.9085
+      * - ff before
+        - 4
+        - 0.6469
+        - 17.4862
+        - 61.1641
+        - 3.9116
+      * - ff after
+        - 2 (4)
+        - 0.9497
+        - 2.6309
+        - 61.5887
+        - 2.4524
+
+   The counts read 24 in every reference cycle and the correction sign 1 at
+   every corner before and after, and cp_ir_dev_pct is unchanged. ``make
+   loop CORNER=tt`` on band 7 at 0.9536 V went from a 500.6 ps error to
+   within 50 ps from the seventh reference cycle (overshoot -45.9 ps) and to
+   25.33 ps over the last ten, against 11.8 ps on band 8; C1's tail still
+   moves it by about 0.2 ps a cycle at the end (2055.5 CPU-s, 34 minutes).
