@@ -533,3 +533,83 @@ finding.
        bring it under 5 MHz without taking other settings to the lower
        limit (design notes 16.4 to 16.6). The loop-gain calibration is not
        built. Open for ss_cold (pending item bandwidth_ss_cold).
+
+6 Review of the monitor sign-off and kept-band steps
+==============================================================================
+
+The landed loop with the monitor in the sign-off was reviewed again from a
+clean clone's CI run, and the revised plan once more. The table below gives
+the state of each finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, state
+   * - G9
+     - A final count of 0 walked one band up, which can lie within a count
+       of the target (0.94 count with ff_hot_low's band step), so div
+       slipped too slowly and the loop closed on the timeout.
+     - medium
+     - A zero count walks one band first; when that walk times out a second
+       walk goes two bands away, inward at bands 14 and 15, and only then is
+       a late closing flagged. Two bands from the start overshot the window
+       by up to 0.86 ns, because inwin arrives three cycles late (design
+       notes 5.14 and 5.15).
+     - ``logic`` cases "closing zero reading 0" to "7" (kept band 0.9 count
+       slow, band step 1.84 counts, div at eight phases): four phases closed
+       late before the change, none after, lock by 16.58 us. ``flow`` on the
+       changed logic. Closed.
+   * - G10
+     - The loop's transistor rows were judged on the tuning walk's band, not
+       on the band that the logic keeps (band 8 at 0.762 V against band 7 at
+       0.954 V at tt, band 4 against band 2 at ff), and the spur bench kept a
+       band rule of its own.
+     - high
+     - One function, kept_point in the model bench, gives the kept band and
+       its lock point on that band's resolved curve; the loop bench, ``make
+       loop`` and the spur bench take it, print band_kept beside the walk's
+       band, and stop if the band they run differs.
+     - ``loop`` and ``spur`` at tt, ss and ff print band_kept equal to the
+       band run, with every lock row met there (design notes 10.11 and
+       16.11); ``make loop CORNER=tt`` on band 7 locks to 25.3 ps. The spur
+       bench's mismatch samples keep its own band rule (pending item
+       spur_samples_band). Closed for the corners.
+   * - G11
+     - Gate oxide over 1.98 V at fast process, 125 C and 1.89 V.
+     - high
+     - Swing limit or vctrl kept out of the range where the stress arises.
+     - Not built.
+   * - G12
+     - Monitor legs grown for matching break duty cycle and power.
+     - high
+     - Legs sized with the output inverter in its real load.
+     - Not built (pending item mon_mux).
+   * - G13
+     - A second trim pass undoes the first, and a dropped reading is applied
+       again.
+     - high
+     - Passes add to the codes held and proceed only on a good reading.
+     - Not built (the trim is not built).
+   * - G14
+     - The gated varactor's stress follows vctrl down to 0 V, and a lost
+       reference drives it there.
+     - high
+     - Floor on vctrl or MIM coupling; a watchdog in the divider's domain.
+     - Not built.
+   * - G15
+     - The pump's tolerances and the static-error budget do not close.
+     - medium
+     - Pump gain within 5 % of its current; static error as measured terms.
+     - Not built (pending items pll:spec:pump_gain_ratio,
+       pump_net_charge).
+   * - G16
+     - A transistor proof of the trim does not fit the CPU budget.
+     - medium
+     - The trim proved in parts in CI; run time cut to 3.0 CPU-hours.
+     - Cuts made (design notes 15.6 to 15.9, 16.9); the trim is not built
+       (pending item ci_time).
