@@ -537,3 +537,73 @@ def test_reading_error_refuses_short_or_garbled_input():
         monitor.reading_error([45.0] * 7 + [float("nan")], [45.0] * 8)
     with pytest.raises(MonitorError):
         monitor.readings([0] * 6)
+
+
+def test_group_threshold_pools_the_slope_and_keeps_each_group_offset():
+    # 500 codes a volt in both groups, the far group 60 codes above the near line
+    near = [(-0.20, 100.5), (-0.18, 110.5), (-0.16, 120.5)]
+    far = [(0.04, 280.5), (0.05, 285.5)]
+    assert monitor.group_threshold({(1, 0): far, (0, 0): near}, 0.06, None) == pytest.approx(290.5)
+    assert monitor.group_threshold({(0, 0): near, (1, 0): far}, -0.17, None) == pytest.approx(115.5)
+    # one member and no spread anywhere: the ladder's slope
+    assert monitor.group_threshold({(1, 1): [(0.05, 200.5)]}, 0.06, 470.0) == pytest.approx(205.2)
+    with pytest.raises(MonitorError):
+        monitor.group_threshold({(1, 1): [(0.05, 200.5)]}, 0.06, None)
+    with pytest.raises(MonitorError):
+        monitor.group_threshold({(1, 1): [], (0, 0): near}, 0.06, None)
+
+
+# ----------------------------------------------------------------------------
+# reader on a stand-in session
+# ----------------------------------------------------------------------------
+
+class StandInSession:
+    """Settling runs from the coupled RC average, decisions from a fixed line of thresholds."""
+
+    def __init__(self, settled):
+        self.settled = settled
+        self.settling_runs = []
+        self.decisions = []
+
+    def settle_run(self, preset, key, code):
+        self.settling_runs.append((key, np.array(preset, dtype=float)))
+        t = np.linspace(0, monitor.PAIR_END, 8001)
+        target = self.settled[key]
+        offset = COUPLING @ (np.asarray(preset) - target)
+        decay = np.exp(-t / TAU)
+        wave = {"time": t, "avgp": target[0] + offset[0] * decay, "avgn": target[1] + offset[1] * decay}
+        lsb = 2.13e-3
+        wave.update({"xdut.outp": np.full_like(t, 1.70 + (code - 192) * lsb),
+                     "xdut.outn": np.full_like(t, 1.70),
+                     "xdut.vlo": np.full_like(t, VDD - monitor.DAC_STEPS * lsb)})
+        for k in range(8):
+            wave[f"in{k}"] = square(t, k * T / 8)
+        return wave
+
+    def decision_run(self, preset, key, code):
+        self.decisions.append((key, code))
+        return int(code <= 192 + (preset[0] - preset[1]) / 2.13e-3)
+
+
+def test_small_newton_steps_are_taken_from_the_map_and_large_ones_are_run():
+    # the third setting lies 2 mV off the line through the first two, the second 38 mV off the first
+    settled = {(0, 0, 0): np.array([1.550, 1.700]), (1, 0, 0): np.array([1.5712, 1.6828]),
+               (2, 0, 0): np.array([1.5573, 1.6937])}
+    session = StandInSession(settled)
+    reader = monitor.Reader(session, [41, 49, 43, 47, 45, 44, 46, 45], VDD)
+    for key in settled:
+        reader.read(key)
+    runs = {key: sum(1 for other, _ in session.settling_runs if other == key) for key in settled}
+    # the first setting builds the map and runs its large step, which sets the map's error
+    assert reader.map_error is not None and reader.map_error < 0.05
+    assert runs[(0, 0, 0)] == 4
+    # a step of tens of mV is run, one of a few mV is taken from the map
+    assert reader.steps[(1, 0, 0)] == 1 and runs[(1, 0, 0)] == 2
+    assert reader.steps[(2, 0, 0)] == 1 and runs[(2, 0, 0)] == 1
+    assert reader.mapped == 1
+    for key, target in settled.items():
+        assert np.allclose(reader.settled[key], target, atol=monitor.TOLERANCE_V / 2)
+        assert reader.offsets[key] <= monitor.TOLERANCE_V
+        bracket = reader.brackets[key]
+        assert bracket.closed
+        assert bracket.low == int(np.floor(192 + (target[0] - target[1]) / 2.13e-3))
