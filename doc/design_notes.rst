@@ -1503,6 +1503,27 @@ extracted from 11.6 on), made before the sign-off run unless named.
    run now frees the plots before it starts, and the same four settings
    stayed at 0.46 to 0.47 GB.
 
+12.22 Monitor bench still over its CPU budget
+   The bench took 324 to 483 CPU-s a run at tt, ss, ff and on two samples at
+   tt (138 to 168 runs, 146 to 192 simulated ns), against 190. A Newton step
+   of at most 10 mV now goes to the decisions without a run of its own: the
+   confirming run had always taken the same preset on, and the map's error
+   on the steps that runs checked is at most 0.8 % of a step. The first code
+   of a search comes from the earlier settings of the same near or far, swap
+   group, because the four groups sit up to five codes off one line, and the
+   first setting of a group searches in steps from two codes. At ff (-40 C)
+   dynamic gmin stepping took up to 5 CPU-s for an operating point, so the
+   deck takes ten fixed steps, which reach the same point within 1 nV.
+   Brackets and readings are unchanged at every corner and on both samples
+   run (reading_err_deg 0.2525 / 0.5841 / 0.2036 at tt / ss / ff, 0.9419 and
+   0.4335 on samples 1 and 2), with 110 to 119 runs of 122 to 136 simulated
+   ns and 318 to 533 CPU-s a run on a loaded machine (``signoff sim`` of the
+   monitor bench). A run is not continued into another code, because one
+   code step kicks the preamplifier by 4 mV for 2 to 3 ns and the XOR tail
+   is still moving. One settling run and two decision runs a setting, about
+   110 ns, are therefore the floor, and the mux's static select decode
+   costs half the CPU of every time point (open, pending item ci_time).
+
 13 Logic flow (flow/)
 ==============================================================================
 
