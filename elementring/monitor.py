@@ -39,10 +39,6 @@ CLOCK_EDGE    = 50e-12
 # Because the tail is still settling, every run of a setting has the same
 # timing from t = 0, and the average is settled and decided on in the first
 # window pair after the release, never in a later one.
-# A run is not resumed into another code or setting: a one-code step of the
-# DAC kicks the preamplifier by 4 mV, which then takes 2 to 3 ns to settle,
-# and the XOR tail takes about 5 ns, against 0.64 ns to the clock edge from
-# the operating point.
 HOLD          = 0.6e-9
 GAP           = 20e-12
 WINDOW        = 0.2e-9
@@ -71,19 +67,8 @@ TRIAL_STEP    = 0.05
 TOLERANCE_V   = 300e-6
 NEWTON_LIMIT  = 6
 SECANT_MIN    = 10e-3
-# A Newton target is taken from the map without a run of its own when the
-# step is small enough not to update the map and the worst error of the map
-# on the steps that runs did check, times the step, leaves the target within
-# a third of the tolerance. A run would only confirm such a target and take
-# the same preset on to the decisions.
-MAP_MARGIN    = 3
 TOLERANCE_LSB = 0.05
 DECISION_LIMIT = 16
-# a group's own thresholds set the slope once they spread over 10 mV of
-# avgp - avgn; the first setting of a group searches with steps from 2 codes,
-# because the groups sit up to five codes off one line
-SPREAD_MIN    = 10e-3
-WIDE_SEARCH   = 2
 
 # the latch is set low at the operating point, so q alone cannot tell a 0
 # from no decision; the StrongARM outputs that set and reset it tell
@@ -259,9 +244,7 @@ def deck(setting, spacings, level=LEVEL):
               + " ".join(f"d{bit}" for bit in range(8)) + " clk q imon en avgp avgn vdd 0 monitor",
               # The plain Newton start of the operating point never converges on this
               # deck and cost 0.5 s a run before gmin stepping; the point is the same.
-              # Dynamic gmin stepping took 0.5 to 5 CPU-s a run at ff (-40 C), ten
-              # fixed steps 0.6 to 1 s, and both reach the same point within 1 nV.
-              ".option method=trap klu noopiter gminsteps=10",
+              ".option method=trap klu noopiter",
               ".save " + " ".join(SAVE),
               ".end", ""]
     return "\n".join(lines)
@@ -609,33 +592,6 @@ def threshold_fit(differences, thresholds, difference, codes_per_volt):
     return float(np.mean(thresholds) + (difference - np.mean(differences)) * codes_per_volt)
 
 
-def group_threshold(members, difference, codes_per_volt):
-    """Predicted threshold at difference from earlier settings of one group and of the others.
-
-    members maps a group to its (difference, threshold) pairs, the group
-    asked for first. The slope is pooled from the spread inside every group,
-    because the groups sit apart by offsets of their own, and the line goes
-    through the mean of the group asked for.
-    """
-    groups = list(members.values())
-    if not groups or not groups[0]:
-        raise MonitorError("a group threshold needs earlier thresholds of the same group")
-    spread, rise = 0.0, 0.0
-    for pairs in groups:
-        pairs = np.asarray(pairs, dtype=float)
-        centred = pairs - pairs.mean(axis=0)
-        spread += float(centred[:, 0] @ centred[:, 0])
-        rise += float(centred[:, 0] @ centred[:, 1])
-    if spread >= SPREAD_MIN ** 2:
-        slope = rise / spread
-    elif codes_per_volt is not None:
-        slope = codes_per_volt
-    else:
-        raise MonitorError("no spread of differences inside the groups and no other slope")
-    own = np.asarray(groups[0], dtype=float)
-    return float(own[:, 1].mean() + slope * (difference - own[:, 0].mean()))
-
-
 def ladder_threshold(wave, code, vdd, difference):
     """Threshold (last code of 1 plus a half) predicted from the ladder alone at difference = avgp - avgn.
 
@@ -679,8 +635,6 @@ class Reader:
         self.brackets = {}
         self.predicted = {}
         self.confirmed_first = 0
-        self.mapped = 0
-        self.map_error = None
         self.taps = []
 
     def predict_preset(self, key):
@@ -738,29 +692,6 @@ class Reader:
             return 128
         return int(np.clip(np.floor(threshold), 0, 255))
 
-    def guess_code(self, key, preset):
-        """First code to decide on: the earlier thresholds of the same near or far, swap group.
-
-        The groups differ by offsets that a single line through every setting
-        misses by up to five codes, so the first setting of a group falls back
-        on that line.
-        """
-        done = [other for other in self.brackets if other in self.settled]
-        if not any(other[1:] == key[1:] for other in done):
-            return self.predict_code(preset)
-        members = {key[1:]: []}
-        for other in done:
-            members.setdefault(other[1:], []).append((self.settled[other][0] - self.settled[other][1],
-                                                      self.brackets[other].low + 0.5))
-        differences = [pair[0] for pairs in members.values() for pair in pairs]
-        thresholds = [pair[1] for pairs in members.values() for pair in pairs]
-        if len(done) >= 2 and np.ptp(differences) > 1e-3:
-            slope = float(np.polyfit(differences, thresholds, 1)[0])
-        else:
-            slope = self.ladder[1] if self.ladder else None
-        threshold = group_threshold(members, preset[0] - preset[1], slope)
-        return int(np.clip(np.floor(threshold), 0, 255))
-
     def _settle(self, preset, key, code):
         wave = self.session.settle_run(preset, key, code)
         return wave, drift(wave, HOLD + GAP)
@@ -790,53 +721,37 @@ class Reader:
             self.ladder = ladder_threshold(wave, code, self.vdd, 0.0)
 
         steps = 0
-        mapped = False
         offset = start_offset(rise, self.matrix)
-        error = abs(offset[0] - offset[1])
-        while error > TOLERANCE_V:
+        while abs(offset[0] - offset[1]) > TOLERANCE_V:
             if steps == NEWTON_LIMIT:
                 raise MonitorError(f"setting {key}: the average is not settled after {steps} Newton steps "
                                    f"({(offset[0] - offset[1]) * 1e6:.0f} uV from its last preset)")
             steps += 1
             target = newton_step(preset, rise, self.matrix)
-            size = float(np.max(np.abs(target - preset)))
-            if (self.map_error is not None and size <= SECANT_MIN
-                    and 2 * self.map_error * size * MAP_MARGIN <= TOLERANCE_V):
-                preset, error, mapped = target, 2 * self.map_error * size, True
-                break
             wave, target_rise = self._settle(target, key, self.predict_code(target))
-            residual = start_offset(target_rise, self.matrix)
-            self.map_error = max(self.map_error or 0.0, float(np.max(np.abs(residual))) / size)
-            if size > SECANT_MIN:
+            if np.max(np.abs(target - preset)) > SECANT_MIN:
                 self.matrix = secant_update(self.matrix, target - preset, target_rise - rise)
             preset, rise = target, target_rise
             offset = start_offset(rise, self.matrix)
-            error = abs(offset[0] - offset[1])
         if steps == 0:
             self.confirmed_first += 1
-        if mapped:
-            self.mapped += 1
-        else:
-            self.drifts[key] = rise
-        self.settled[key], self.offsets[key], self.steps[key] = preset, error, steps
+        self.drifts[key] = rise
+        self.settled[key], self.offsets[key], self.steps[key] = preset, offset, steps
         phasors = edge_phases(wave["time"], [wave[name] for name in TAPS], self.vdd / 2, HOLD, PAIR_END, PERIOD)
         self.taps.append(undo_advance(phasors, tap_advance(self.spacings, key)))
 
         bracket = Bracket()
-        guess = self.guess_code(key, preset)
-        wide = not any(other[1:] == key[1:] for other in self.brackets)
+        guess = self.predict_code(preset)
         for tries in range(DECISION_LIMIT):
             if bracket.closed:
                 break
-            code = bracket.next_code(guess, max(tries - 1, 0) + (WIDE_SEARCH if wide and tries else 0))
+            code = bracket.next_code(guess, max(tries - 1, 0))
             bracket.add(code, self.session.decision_run(preset, key, code))
         if not bracket.closed:
             raise MonitorError(f"setting {key}: no bracket after {DECISION_LIMIT} decisions")
         self.brackets[key] = bracket
         print(f"# setting {key}: avgp {preset[0]:.5f} V, avgn {preset[1]:.5f} V, "
-              f"{'estimated offset' if mapped else 'drift'} "
-              f"{(error if mapped else rise[0] - rise[1]) * 1e6:.2f} uV{'' if mapped else ' a cycle'} "
-              f"after {steps} Newton steps{' (last from the map)' if mapped else ''}, "
+              f"drift {(rise[0] - rise[1]) * 1e6:.2f} uV a cycle after {steps} Newton steps, "
               f"bracket {bracket.low}/{bracket.high} from {len(bracket.probes)} decisions (guess {guess}), "
               f"preset predicted {(self.predicted[key][0][0] - self.predicted[key][0][1] - preset[0] + preset[1]) * 1e3:+.2f} mV off",
               flush=True)
@@ -979,10 +894,10 @@ def main(argv=None):
         measured = pooled_spacings(reader.taps)
         per_run = np.array([pooled_spacings(phasors) for phasors in reader.taps])
         lsb = differential_lsb(reader.settled)
-        offsets = {key: error / lsb for key, error in reader.offsets.items()}
+        offsets = {key: abs(offset[0] - offset[1]) / lsb for key, offset in reader.offsets.items()}
         drifts = {key: abs(rise[0] - rise[1]) / lsb for key, rise in reader.drifts.items()}
-        worst = max(drifts, key=drifts.get, default=None)
-        if worst is not None and drifts[worst] > TOLERANCE_LSB:
+        worst = max(drifts, key=drifts.get)
+        if drifts[worst] > TOLERANCE_LSB:
             raise MonitorError(f"the average of setting {worst} drifts {drifts[worst]:.3f} LSB a cycle "
                                f"from its last preset")
 
@@ -1021,17 +936,14 @@ def main(argv=None):
               f"{reading[k] - measured[k]:8.3f}")
     print(f"# outputs measured over {len(reader.taps)} runs, largest spread between runs "
           f"{float(np.max(np.ptp(per_run, axis=0))):.4f} deg")
-    print(f"# presets: drift at most {max(drifts.values(), default=0.0):.4f} LSB a cycle on the {len(drifts)} confirmed by a run, "
-          f"{reader.mapped} taken from the map (worst map error {reader.map_error or 0:.4f} of a step), "
-          f"estimated offset from the settled average at most {max(offsets.values()):.4f} LSB "
-          f"(LSB {lsb * 1e3:.4f} mV of avgp - avgn)")
+    print(f"# presets: drift at most {max(drifts.values()):.4f} LSB a cycle, estimated offset from the "
+          f"settled average at most {max(offsets.values()):.4f} LSB (LSB {lsb * 1e3:.4f} mV of avgp - avgn)")
     print(f"reading_err_deg = {error:.4f}")
     print(f"spacing_err_max_deg = {spread:.4f}")
     print(f"decks = {session.runs}")
     print(f"window_pairs = {session.pairs}")
     print(f"decisions = {session.decisions}")
     print(f"settled_at_first_run = {reader.confirmed_first}")
-    print(f"presets_from_map = {reader.mapped}")
     print(f"simulated_ns = {session.simulated * 1e9:.2f}")
     print(f"decision_time_max_ns = {max(session.decision_times) * 1e9:.3f}")
     print(f"decisions_simulated = {data['simulated']}")
