@@ -1522,7 +1522,20 @@ extracted from 11.6 on), made before the sign-off run unless named.
    code step kicks the preamplifier by 4 mV for 2 to 3 ns and the XOR tail
    is still moving. One settling run and two decision runs a setting, about
    110 ns, are therefore the floor, and the mux's static select decode
-   costs half the CPU of every time point (open, pending item ci_time).
+   costs half the CPU of every time point. The cut was reverted (note 12.23).
+
+12.23 Monitor sample stopped on a decision run (cut reverted)
+   In the first CI run of this step, with the cuts of note 12.22, the
+   monitor bench stopped at mismatch sample 3 at tt after 19 of its 32
+   settings: a decision run of setting (1, 1, 0) ended in ngspice with "Too
+   many iterations without convergence", the bench's reads of that run
+   failed, and monitor_error_mismatch had no value for that sample, so the
+   sign-off failed. Samples 1, 2, 4 and 5 read 0.434 to 0.942 degree. The
+   fixed gmin steps and the presets taken from the map came in with the
+   cut, and which of them led to that run was not examined. The bench is
+   back to the landed reading, which passed that sample in the CI run of
+   the monitor sign-off step, and the cut is left for a step that reruns
+   the sample alone first.
 
 13 Logic flow (flow/)
 ==============================================================================
