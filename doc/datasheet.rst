@@ -498,8 +498,8 @@ checked), shows that it holds alone and that rev is high, drops osc_en for
 40 ns and restarts. Spacing is the difference of the outputs' fundamental
 phases. The figures below are from the ``phases`` bench of the CI run of
 this step, with the monitor's legs on the outputs (extracted ring element,
-schematic buffers); the rev settling times are from the sign-off run of the
-monitor step.
+schematic buffers). The rev row gives the last change of rev in the run
+from rest, as the bench prints it.
 
 .. list-table::
    :header-rows: 1
@@ -511,28 +511,28 @@ monitor step.
      - tt, 10 samples
      - Limit
    * - Frequency, GHz
-     - 2.392
-     - 2.292
-     - 2.493
-     - 2.389 to 2.393
+     - 2.408
+     - 2.305
+     - 2.512
+     - 2.406 to 2.408
      -
    * - Worst adjacent spacing error, degrees
-     - 0.032
-     - 0.059
-     - 0.012
-     - 0.18 to 1.47
+     - 0.033
+     - 0.062
+     - 0.011
+     - 0.45 to 1.69
      - at most 4
    * - Lowest duty cycle, %
-     - 49.72
-     - 51.26
+     - 49.73
+     - 51.29
      - 48.99
-     - 49.37
+     - 49.43
      - at least 47
    * - Highest duty cycle, %
      - 49.76
-     - 51.34
+     - 51.36
      - 49.00
-     - 50.30
+     - 50.22
      - at most 53
    * - Starts in the reversed mode (from rest, restart)
      - 0
@@ -547,40 +547,56 @@ monitor step.
      - 0
      - 0
    * - rev settled after the start, ns
-     - 9.1
-     - 13.0
-     - 6.6
-     - 9.0 to 9.4
+     - 8.99
+     - 12.54
+     - 6.54
+     - 8.85 to 9.17
      -
 
 The spacing at tt with no mismatch is within 0.04 degree at every output, so
 order_det and its dummies add no systematic error. rev is judged over the last
 cycle of each window, because the sequencer reads it about 200 ns after the
 start. Until the buffers' self-bias has settled the duty cycle is far from
-50 %, and rev settles up to 13 ns after the start at ss. The oscillator bench
+50 %, and rev settles up to 12.5 ns after the start at ss. The oscillator bench
 judges rev only on runs that last 12 ns or more after the start, and the
 phases bench judges it at every corner and sample.
 In the wanted mode rev carries charge-sharing glitches of up to 0.30 V at ss
-(0.11 V at tt) each cycle, well below the synchroniser's threshold.
+(0.11 V at tt) each cycle, well below the synchroniser's threshold (earlier
+runs of the bench, not read again on this step).
 
 7 Reference spur
 ==============================================================================
 
 The spur bench locks the detector, pump, filter, hold level and bias on
-transistors around the loop bench's behavioural oscillator and divider. The
-oscillator's gain at the reference rate is measured first, by stepping vctrl
-by 0.15 V either side of the lock point in the band that holds 2.4 GHz and
-reading each level within 4.6 ns, before the coupled varactor slice's bias
-follows. The measured run starts at the offset where the pump leaves no net
-charge in C1, and its last ten reference cycles give vctrl's component V1 at
-100 MHz. The spur is 20 log10(Kvco V1 / (2 f_ref)). When the measured band
-misses the target at the hold level by more than a quarter of a band step,
-the bench runs the neighbour band, as the band search would keep it. Without
-mismatch the run from lock goes on for 30 cycles after a 20 ps reference
-step, and the model, built from the bench's own oscillator fit, filter,
-varactor load and a pump run in lock at the lock point, takes the same step
-(own row small_step_agreement). The figures below are from the ``spur``
-bench of the first CI run of the pump step (schematic).
+transistors around the loop bench's behavioural oscillator and divider. It
+runs the band that the logic keeps, at that band's lock point on its
+resolved curve, both taken from the model bench's cold start through the
+logic (kept_point, section 10). The bench prints band_kept, band_walk (the
+oscillator bench's tuning walk) and the band it runs, and stops if the band
+run differs from the kept band. The behavioural oscillator is a quadratic
+held to the target at the lock point and fitted to the kept band's resolved
+points within 0.15 V of it, which it meets within 0.036 MHz at tt, ss and
+ff in the CI run of this step. The filter values
+and the pump's DC currents come from the same runs, so a corner runs no
+oscillator of its own. The measured run starts at the offset where the pump
+leaves no net charge in the filter's capacitors, and its last ten reference
+cycles give vctrl's component V1 at 100 MHz. The spur is 20 log10(Kvco V1 /
+(2 f_ref)). Without mismatch the run from lock goes on for 20 cycles after a
+20 ps reference step, and the model, built from the bench's own oscillator
+fit, filter, varactor load and a pump run in lock at the lock point, takes
+the same step (own row small_step_agreement).
+
+A mismatch sample keeps a band rule of its own, because kept_point alone
+takes several times a sample's budget of 80 CPU-s. It steps vctrl by 0.15 V
+either side of the lock point and reads each level within 4.6 ns, before the
+coupled varactor slice's bias follows, and it runs the neighbour band when
+the measured band misses the target at the hold level by more than a
+quarter of a band step (pending item spur_samples_band). A sample runs no
+step.
+
+The figures below are from the ``spur`` bench of the CI run of this step
+(schematic detector, pump, filter and bias, behavioural oscillator fitted
+to the extracted element's runs).
 
 .. list-table::
    :header-rows: 1
@@ -590,39 +606,51 @@ bench of the first CI run of the pump step (schematic).
      - ss
      - ff
      - tt, 10 samples
+   * - Band run (band_kept, band_walk)
+     - 7 (7, 8)
+     - 12 (12, 12)
+     - 2 (2, 4)
+     - 8 (own rule; band_kept not computed)
+   * - Lock point, V
+     - 0.9535
+     - 0.8236
+     - 0.9497
+     - 0.754 to 0.775
    * - Oscillator gain, MHz/V
-     - 127.6
-     - 134.1
      - 123.4
-     - 127.3 to 129.9
+     - 136.0
+     - 122.7
+     - 132.8 to 135.9
    * - V1 at 100 MHz, mV
-     - 0.150
-     - 0.807
-     - 0.092
-     - 0.104 to 0.847
+     - 0.291
+     - 1.127
+     - 0.100
+     - 0.065 to 0.747
    * - Static offset, div minus ref, ps
-     - -8.7
-     - -24.5
-     - -1.8
-     - -42.1 to 36.1
+     - -12.5
+     - -28.8
+     - -2.4
+     - -38.1 to 48.5
    * - Reference spur, dBc
-     - -80.4
-     - -65.3
-     - -85.0
-     - -83.6 to -65.3
+     - -74.9
+     - -62.3
+     - -84.3
+     - -87.2 to -65.9
    * - 20 ps step, largest difference from the model, % of the step
-     - 9.2
-     - 7.6
-     - 8.3
+     - 12.1
+     - 6.2
+     - 9.1
      - not run
 
 The limit is -40 dBc at every corner (row ref_spur) and under mismatch (the
 project's row ref_spur_mismatch). The spur grows with the static offset,
 because the longer of the two pump pulses sets the ripple. After the step
-the transistor loop crosses zero within about eight cycles and leads the
-model by up to 1.8 ps at tt (``small_step.png`` in the run folder). The
-model's lock sits 8 to 18 ps later than the transistor loop's at every
-corner and crossing (design notes 10.10).
+the transistor loop crosses zero 8 or 9 edges later and the model 9 or 10
+(``small_step.png`` in the run folder). The small step agrees within only
+12.1 % at tt, because the transistor loop there locks 12.8 ps before the
+model (-12.78 against 0.00 ps over the five edges before the step). The
+model's lock sits 9.0 to 16.5 ps later than the transistor loop's at every
+corner of this run (design notes 10.10 and 10.11).
 
 8 Detector, pump, filter and hold level
 ==============================================================================
@@ -638,32 +666,35 @@ hold the landing window of every corner. The table below gives the slope
 of charge against skew within +-20 ps (the gain in lock), its ratio to the
 DC current, the charge of a locked cycle (zero skew) and the skew at which
 a cycle carries no net charge (the pump's static offset, divider late
-positive). Figures are from ``make pump`` of this step (schematic, the
-ring element does not enter).
+positive). Figures are from the ``pump`` bench of the CI run of this step
+(schematic, the ring element does not enter). A run now simulates 16
+reference cycles at each end instead of 25, without the wide skews and the
+trailing locked cycle that no figure read (design notes 15.6), and every
+figure below printed as in ``make pump`` before that cut.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - DC current
+     - DC current up / down at 0.62 V
      - Gain at 0.62 / 1.06 V
      - Ratio to DC
      - Locked cycle
      - Static offset
    * - tt
-     - 1.988 mA
+     - 1.987 / 1.989 mA
      - 1.618 / 1.670 mA
      - 0.814 / 0.840
      - -20.5 / +7.8 fC
      - +12.7 / -4.7 ps
    * - ss
-     - 1.675 mA
+     - 1.675 / 1.675 mA
      - 1.404 / 1.297 mA
      - 0.838 / 0.774
      - +7.7 / +26.7 fC
      - -5.5 / -20.6 ps
    * - ff
-     - 2.375 mA
+     - 2.374 / 2.374 mA
      - 1.883 / 2.077 mA
      - 0.793 / 0.874
      - -24.2 / -6.8 fC
@@ -683,7 +714,7 @@ and the filter's R1 is sized for the gain in lock (section 10). The 20 fC
 budget for a locked cycle is missed at three of the six points (pending item
 pump_net_charge); the static offset stays within 21 ps, and under
 fixed-seed mismatch at tt it spread from -26.0 to +49.5 ps over ten samples
-in the first CI run of the pump step (own row static_offset_mismatch, 50 ps,
+in the CI run of this step (own row static_offset_mismatch, 50 ps,
 met with 0.5 ps to spare). With cp_en low both detector flip-flops are held in reset: opening
 the loop with up high leaves up and down below 1 mV (design bench
 ``pump_open``).
@@ -696,19 +727,18 @@ during the bias wait and the first count starts 1.6 us after reset.
 
 The pump's current times a res_high_po resistor, which sets the bandwidth,
 stays within 0.94 / 3.23 / 0.42 % of its design value (0.995 V) at tt / ss /
-ff over -40 to 125 C (``benches/bias.sp`` in the loop bench of the sign-off
-run of the monitor step, own row icp_r_temperature, limit 10 %).
+ff over -40 to 125 C (``benches/bias.sp`` in the loop bench of the CI run
+of this step, own row icp_r_temperature, limit 10 %).
 
 9 Logic
 ==============================================================================
 
 pll_ctrl holds the sequencer, the band search with its frequency counter (in
-the div_clk domain behind two-flop synchronisers and a toggle handshake), the
-lock detector, the register block and the monitor's successive
-approximation. Synthesised by Yosys (``make rtl``) it has 3637 generic
-cells, 584 of them flip-flops, with the acquisition limit of the monitor
-sign-off step. The sequence from reset is below; every count is in
-reference cycles.
+the div_clk domain behind two-flop synchronisers and a toggle handshake),
+the lock detector, the register block and the monitor's successive
+approximation. Synthesised by Yosys (``make rtl`` in the CI run of this
+step) it has 3691 generic cells, 585 of them flip-flops. The sequence from
+reset is below; every count is in reference cycles.
 
 .. list-table::
    :header-rows: 1
@@ -743,15 +773,18 @@ reference cycles.
    * - align
      - run on the kept band's neighbour on the side that its final count
        points to, so that div slips against the reference by at least a band
-       step; after 20 cycles wait for inwin (synchronised)
-     - 20, at most 150
+       step; after 20 cycles wait for inwin (synchronised). A final count of
+       0 gives no side, so the walk goes one band up (down from band 15), and
+       if it times out a second walk goes two bands away (down from bands
+       14 and 15)
+     - 20, at most 150 (twice after a zero count)
    * - close
-     - on inwin, or after 150 cycles with closed_late set, the kept band
-       returns, hold falls and cp_en rises half a reference period later (a
-       falling-edge flop, so the detector is released between edges); lock
-       after inwin high for 64 cycles; loss of lock after 4 cycles low or a
-       drift of 2 counts in 256; with no lock 512 cycles after closing,
-       acq_fail and a loss of lock
+     - on inwin, or on the last walk's timeout with closed_late set, the
+       kept band returns, hold falls and cp_en rises half a reference period
+       later (a falling-edge flop, so the detector is released between
+       edges); lock after inwin high for 64 cycles; loss of lock after 4
+       cycles low or a drift of 2 counts in 256; with no lock 512 cycles
+       after closing, acq_fail and a loss of lock
      - 64, 4, 256, 512
 
 From the settle step on, rev (synchronised) is watched in every state. Four
@@ -830,16 +863,20 @@ The state codes are 0 bias, 1 start, 2 run check, 3 restart, 4 settle,
 5 search, 6 close wait, 7 closed, 8 cal_fail, 9 rev_fail and 10 align.
 
 The logic bench (``logic``, cocotb on Icarus around the edge-by-edge model)
-runs 34 named cases: cold start with each corner's parameters, a band offset
+runs 42 named cases: cold start with each corner's parameters, a band offset
 swept across one band step, no band reaching (fast and slow), div_clk dead
 and dying inside a count, a ring reversed once and always, reset in the
 middle of a count, a dead pump (twice, with the acquisition limit flagged
 and the loop kept closed), a dead pump after closing with recalibration, the
 ring stopping after closing (with and without recalibration), a pump
-failure after lock with recovery, a drift with inwin stuck high, register writes, reads and band
-force, and the SAR against a comparator model with known spacings, offset
-and path skew. The cases of this step are below (a run of the bench on the
-changed logic, before the sign-off run).
+failure after lock with recovery, a drift with inwin stuck high, a final
+count of 0 with div at eight phases as the walk starts, register writes,
+reads and band force, and the SAR against a comparator model with known
+spacings, offset and path skew. In the CI run of this step every check of
+the 42 cases passed, the Icarus reset test printed 0 unknown outputs, and
+the bench took 185.4 s of wall time and 295.2 s of CPU. The cases that
+exercise the sequence's special paths are below, with their results in that
+run.
 
 .. list-table::
    :header-rows: 1
@@ -872,6 +909,17 @@ changed logic, before the sign-off run).
    * - closing timeout
      - inwin forced low during the align step
      - closes after exactly 150 cycles, closed_late set, lock at 18.60 us
+   * - closing zero reading 1 to 4
+     - final count 0 with the kept band 0.9 count slow and a band step of
+       1.84 counts (ff parameters), div at 1/8 to 4/8 of a period as the
+       walk starts (review G9)
+     - aligned on the first walk (band 3) after 14, 48, 82 and 117 cycles,
+       within 18.5 ps of alignment, lock by 15.10 us
+   * - closing zero reading 0, 5, 6, 7
+     - the same at 0, 5/8, 6/8 and 7/8 of a period
+     - the first walk times out, aligned on the second (band 4) after 184,
+       237, 248 and 174 cycles, -269 to -328 ps at closing, vctrl 0.7405
+       to 0.9945 V, closed_late low, lock by 16.58 us
    * - landing decision
      - final counts slipped one count each way at the worst neighbour
        decision (review G4)
@@ -880,22 +928,6 @@ changed logic, before the sign-off run).
    * - recalibration after loss of lock
      - CONTROL bit 0 set, then a loss of lock
      - search again without a ring restart, relock
-
-Every check of the bench's run of this step passed (31 cases), and the
-Icarus reset test printed 0 unknown outputs. The corner parameter files in
-``tests/cases`` are typed in from the model bench's runs and say which. The
-bench took 216 s of wall time and 410 s of CPU in that run, on a loaded
-machine (110 s in the sign-off run of the monitor step, with 21 cases). On
-the logic with the acquisition limit (review G7) a run of the bench alone
-(``signoff sim signoff/pll.toml logic``) passed every check of 34 cases with
-0 unknown outputs, in 178 s of wall time and 192 s of CPU. Its new cases:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Case
-     - What it checks
-     - Result
    * - dead pump after closing
      - CONTROL bit 0 set, the pump dead from the start; the pump healthy
        again once the loop reopens
@@ -910,10 +942,19 @@ the logic with the acquisition limit (review G7) a run of the bench alone
      - the same with CONTROL bit 0 set
      - loss of lock after 283 cycles, the loop reopens at once, cal_fail
        after the new search
-   * - dead_pump, dead_pump_close (extended)
+   * - dead_pump, dead_pump_close
      - the pump dead, no recalibration
      - acq_fail and loss of lock 512 cycles after closing, the loop kept
        closed, both flags cleared by COMMAND bit 1
+
+Before the second walk four of the eight zero-reading cases closed on the
+150-cycle timeout, with closing errors up to 3.8 ns and vctrl up to
+1.835 V (design notes 5.14). A walk of two bands from the start closed
+every case at alignment, but over a wider sweep of the bench's plant it
+closed up to 855 ps from alignment, because inwin reaches the sequencer
+three cycles after the edge it measured (design notes 5.15). The corner
+parameter files in ``tests/cases`` are typed in from the model bench's runs
+and say which.
 
 The logic is placed and routed by the stock OpenROAD flow on sky130hd
 (``flow/config.mk``, run by ``make flow`` and by the sign-off bench
@@ -926,8 +967,8 @@ a two-flop synchroniser or the toggle handshake. rst_n is timed as an input
 with 4 ns of input delay, so the chip must release it in step with ref_clk.
 The flow's own LVS step is not used, because it fails as installed. The
 figures below come from the flow's reports in the ``flow`` bench of the CI
-run of the monitor sign-off step, on the logic with its acquisition limit
-(662 s of CPU, 429 s of wall time on two threads).
+run of this step, on the logic with the second alignment walk (760 s of
+CPU, 519 s of wall time on two threads).
 
 .. list-table::
    :header-rows: 1
@@ -936,10 +977,10 @@ run of the monitor sign-off step, on the logic with its acquisition limit
      - Value
      - Limit
    * - Worst setup slack, slow / fast corner
-     - 0.286 ns (slow) / 1.349 ns (fast)
+     - 0.263 ns (slow) / 1.345 ns (fast)
      - 0 ns or more
    * - Worst hold slack, slow / fast corner
-     - 0.315 ns (slow) / 0.127 ns (fast)
+     - 0.294 ns (slow) / 0.119 ns (fast)
      - 0 ns or more
    * - Detailed-routing and antenna violations
      - 0 and 0
@@ -948,18 +989,19 @@ run of the monitor sign-off step, on the logic with its acquisition limit
      - 5 %
      - 5 % or more
    * - Instances, utilisation, die
-     - 5,111 instances, 40 % of the core, die 325 by 325 um
+     - 5,108 instances, 41 % of the core, die 323.7 by 323.7 um
      -
-   * - Clock skew after the clock tree, setup
-     - 0.41 ns (setup), 0.35 ns (hold), worst of the clocks
+   * - Clock skew after the clock tree
+     - 0.43 ns (setup), 0.36 ns (hold), worst of the clocks
      -
 
-The routed block of the same run is in ``doc/img/logic_routed.png``, on a
-die of 325 by 325 um. The detailed router ran seven rounds in that run,
-against eight on the logic of the closing step. In the closing step's run
-the worst setup path at the slow corner was the half-cycle path from
-cp_en's falling-edge flop to the cp_en output; the paths of this run were
-not read.
+The die comes from the floorplan's log of the same run (35 % utilisation
+asked for in ``flow/config.mk``). The detailed router ran six rounds in
+that run. The routed block in ``doc/img/logic_routed.png`` is from the flow
+run of the monitor sign-off step, and the run of this step writes its own
+picture into ``build/flow``. In the closing step's run the worst setup path
+at the slow corner was the half-cycle path from cp_en's falling-edge flop
+to the cp_en output; the paths of this run were not read.
 
 10 Model
 ==============================================================================
@@ -967,11 +1009,16 @@ not read.
 The model bench measures the blocks at its corner, builds the edge-by-edge
 model from them and runs a cold start with the logic through cocotb. The
 bandwidth and margin rows judge the band that the logic keeps. A first cold
-start of the model through the logic, on the tuning walk's band and single
-points of the bands around it at vmid, gives the kept band. That band is
-then run from rest on a grid 0.05 V apart or closer over its landing window
-(reaching one grid step beyond each end), the band is decided again on that
-curve, and the final cold start must keep the same band. The pump enters as
+start of the model through the logic, on the tuning walk's points, gives the
+kept band. Where neither band about the target has a point within 25 mV of
+vmid, both are run from rest at vmid before that decision, because a band
+read at vmid off a curve through distant points can turn the search's near
+tie between two bands (design notes 16.9). The kept band is then run from
+rest on a grid 0.05 V apart or closer over its landing window (reaching one
+grid step beyond each end), the band is decided again on that curve, and
+the final cold start must keep the same band. The same function
+(kept_point) gives the loop bench, ``make loop`` and the spur bench their
+band and lock point. The pump enters as
 it works in lock: runs of the pump bench's deck at the kept band's lock
 point and at both ends of its landing window give the gain in lock (the
 slope of a settled cycle's charge within +-20 ps of skew), and at the lock
@@ -987,9 +1034,11 @@ vmid, 0.681 to 1.014 V at tt. The cold start closes the loop at phase
 alignment (section 9), and the model reports the lowest and highest vctrl
 from closing to lock with the pump pulses inside each cycle; before the
 align step it fell to about 0.1 V at tt and 0.02 V at ss. Its figures are
-below (``model`` bench runs of this step with ``signoff sim`` at each corner,
-extracted ring element with three varactor slices). The jitter and phase
-noise are estimates at the kept band's lock point.
+below (``model`` bench of the CI run of this step at each corner, extracted
+ring element with three varactor slices, schematic blocks). The jitter and
+phase noise are estimates at the kept band's lock point. Against the model
+runs quoted here before, only the tt column moved, where the kept band's
+grid moved by about 1 mV (design notes 16.9).
 
 .. list-table::
    :header-rows: 1
@@ -1000,9 +1049,9 @@ noise are estimates at the kept band's lock point.
      - ff
      - Limit
    * - Kept band, lock point, V
-     - 7, 0.954
-     - 12, 0.824
-     - 2, 0.950
+     - 7, 0.9535
+     - 12, 0.8236
+     - 2, 0.9497
      -
    * - Landing window, V
      - 0.681 to 1.014
@@ -1010,7 +1059,7 @@ noise are estimates at the kept band's lock point.
      - 0.738 to 1.045
      -
    * - Oscillator gain over the window, MHz/V
-     - 118.1 to 137.4
+     - 118.0 to 137.5
      - 122.9 to 141.0
      - 115.5 to 131.1
      -
@@ -1030,7 +1079,7 @@ noise are estimates at the kept band's lock point.
      - 64.7 or more
      - at least 55
    * - Cold-start lock time, us
-     - 14.62
+     - 14.61
      - 14.48
      - 14.26
      - at most 20
@@ -1040,12 +1089,12 @@ noise are estimates at the kept band's lock point.
      - 0.891 / 1.082
      - 0.45 / 1.25 (own rows)
    * - Jitter 10 kHz to 50 MHz, ps rms (estimate)
-     - 0.55
+     - 0.56
      - 0.65
      - 0.51
      - at most 1.5
    * - Phase noise at 1 MHz, dBc/Hz (estimate)
-     - -111.9
+     - -111.7
      - -111.4
      - -112.0
      - -105 (stretch)
@@ -1141,18 +1190,31 @@ The locked phase noise by source at tt is plotted in
 ==============================================================================
 
 The whole transistor loop costs about 4.7 s of CPU for each simulated ns, so
-the loop bench takes the two-run route. The settling run has bias, detector,
-pump, filter and hold level on transistors, with the oscillator and divider
-replaced by a behavioural phase integrator fitted to the oscillator runs at
-the corner; it settles from near lock, then takes a 30 degree reference step
-(833 ps). The transistor run is the whole of pll_top: the ring starts from
-rest, the loop closes at 60 ns with the charges of the settling run and the
-reference aligned on its own measured crossing, ten reference cycles run in
-lock, and then the same step. Both steps are compared edge by edge with the
-model started from the same state. The transistor run simulates pll_core,
-which is pll_top without the monitor, with the disabled monitor's input load
-(mon_load) on the outputs, the reference and the bias. The figures are below
-(``loop`` bench of the CI run of this step, extracted ring element).
+the loop bench takes the two-run route. Both runs use the band that the
+logic keeps. The model bench's kept_point (section 10) gives the band and
+its lock point on the band's resolved curve, and the lock point is refined
+by secant steps from rest on that band alone until the oscillator reads
+within 0.1 MHz of the target. The bench prints band_kept, band_walk (the
+oscillator bench's tuning walk) and band_2g4 (the band run), and it stops if
+the band bits of the transistor deck differ from the kept band.
+
+The settling run has bias, detector, pump, filter and hold level on
+transistors, with the oscillator and divider replaced by a behavioural phase
+integrator fitted to the kept band's resolved curve through the lock point.
+It starts from the model settled in lock, with cpo at C1 and the divider
+placed for its kit buffer's delay and the reference's lag, which a 2 ns run
+of the same deck reads first. After 25 cycles it takes a 30 degree
+reference step (833 ps) and runs 40 cycles more, and the bench fails if the
+largest difference from the model falls within five cycles of the end. The
+transistor run is the whole of pll_top: the ring starts from rest, the loop
+closes at 60 ns with the charges of the settling run and the reference
+aligned on its own measured crossing, ten reference cycles run in lock, and
+then the same step with nine cycles after it. Both steps are compared edge
+by edge with the model started from the same state. The transistor run
+simulates pll_core, which is pll_top without the monitor, with the disabled
+monitor's input load (mon_load) on the outputs, the reference and the bias.
+The figures are below (``loop`` bench of the CI run of this step, extracted
+ring element, schematic blocks).
 
 .. list-table::
    :header-rows: 1
@@ -1162,20 +1224,25 @@ which is pll_top without the monitor, with the disabled monitor's input load
      - ss
      - ff
      - Limit
-   * - Tuned band, vctrl, frequency
-     - 8, 0.881 V, 2.39999 GHz
-     - 12, 0.928 V, 2.39999 GHz
-     - 4, 0.760 V, 2.39996 GHz
+   * - Band run (band_kept, band_walk)
+     - 7 (7, 8)
+     - 12 (12, 12)
+     - 2 (2, 4)
+     - the kept band
+   * - Lock point, frequency from rest there
+     - 0.9535 V, 2.399990 GHz
+     - 0.8236 V, 2.400002 GHz
+     - 0.9497 V, 2.399996 GHz
      - within 0.1 MHz
    * - Settled offset, div - ref, ps (settling run)
-     - -11.56
-     - -39.08
-     - 3.52
+     - -13.29
+     - -29.01
+     - -3.18
      -
    * - Lock error, ten cycles in lock, ps (transistor run)
-     - 11.56
-     - 38.44
-     - 7.40
+     - 12.76
+     - 27.76
+     - 2.63
      - at most 50
    * - Oscillator cycles per reference cycle
      - 24 to 24
@@ -1188,82 +1255,100 @@ which is pll_top without the monitor, with the disabled monitor's input load
      - 1
      - 1
    * - Step error, settling / transistor run, % of the step
-     - 2.2 / 2.8
-     - 2.7 / 5.3
-     - 2.2 / 2.3
+     - 2.0 / 2.9
+     - 2.7 / 4.9
+     - 1.4 / 2.5
      - at most 20
    * - Power in lock, mW
-     - 53.90
-     - 49.87
-     - 61.34
+     - 53.93
+     - 49.84
+     - 61.59
      - at most 60 at tt (ff printed only)
-   * - Locked vctrl against tuned, mV
-     - 0.3
-     - 0.1
-     - 1.4
+   * - Locked vctrl against the lock point, mV
+     - 1.1
+     - 1.9
+     - 1.0
      - within 20
    * - Worst adjacent output spacing error, degrees (T/50)
-     - 0.041
-     - 0.053
-     - 0.024
+     - 0.038
+     - 0.044
+     - 0.044
      -
 
 The static phase error comes from the pump's net charge a locked cycle over
 its gain in lock, and from the detector's input buffer, about 19 ps slower
-on div_clk's edge than on the reference's sharper edge at ss. With the
-detector drive of this step and R1 2.83 kohm the lock error at ss fell from
-47.0 to 38.4 ps and at tt from 20.3 to 11.4 ps. The spacing figure comes
-from 8.3 ps steps and mean edge phases; section 6 gives the phases bench's
-figures at T/200. Power at ff (a stretch row that is printed only) is over
-60 mW. With the monitor's legs on the outputs power rose by 0.34 mW at tt
-and 0.38 mW at ff. The lock transient and step at tt are in
-``img/lock_transient_tt.png``, from a loop bench run of this step at tt
-(the same figures as the CI run).
+on div_clk's edge than on the reference's sharper edge at ss. The pump's
+charge in lock at the lock point is -0.01 / +15.09 / -13.47 fC a cycle at
+tt / ss / ff (q_net_fc of the same runs). On the walk's band the same bench
+had read 3.76 / 30.63 / 17.49 ps of lock error (runs of the bench alone
+before the change, design notes 16.11). The largest difference from the
+model after the step falls on edge 25, 22 and 30 of the settling run's 40
+and on edge 3, 4 and 3 of the transistor run's 9 at tt, ss and ff. The
+spacing figure comes from 8.3 ps steps and mean edge phases, and section 6
+gives the phases bench's figures at T/200. Power at ff (a stretch row that
+is printed only) is over 60 mW. The lock transient and step at tt in
+``img/lock_transient_tt.png`` are from an earlier step (band 8 and the
+former settling run) and were not replaced. The CI run writes the plot of
+this step into its run folder.
 
 The whole transistor loop from a 0.5 ns error (``make loop CORNER=tt``)
 runs from its own configuration (``benches/loop/loop.toml``), which takes
-the sign-off's library, so it simulates the extracted element. The ring
-starts from rest with the filter charged to the tuned vctrl, and at 71 ns the
-loop closes with the divider 0.5 ns after the reference. The run of this
-step (tt, 80 reference cycles) gave the figures below, and its transient is
-in ``img/lock_full_tt.png``.
+the sign-off's library, so it simulates the extracted element. It takes the
+kept band and its lock point as the loop bench does. The ring starts from
+rest with the filter charged to the lock point, and at 71 ns the loop closes
+with the divider 0.5 ns after the reference. The run of this step (tt, 80
+reference cycles) was made before the model bench ran both bands about the
+target at vmid (design notes 16.9). Its first decision therefore kept band
+8, the cold start on band 8's resolved curve kept band 7, and its lock point
+is 0.9536 V against 0.9535 V in the CI run of this step. It gave the figures
+below, and its transient is in ``img/lock_full_tt.png``. The run prints the
+first and last errors, so the errors after one to three cycles, the cycle
+counts to 50 ps and to the overshoot and the range of vctrl were read from
+its saved waveform (``closed/wave.txt``) with the bench's own edge
+measurement. The other figures are as the run printed them.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure (``make loop CORNER=tt``, extracted ring element)
+   * - Figure (``make loop CORNER=tt`` of this step, extracted ring element)
      - Value
-   * - Tuned band, vctrl
-     - 8, 0.8812 V
+   * - Band run (band_kept, band_walk)
+     - 7 (7, 8)
+   * - Lock point, frequency from rest there
+     - 0.9536 V, 2.399993 GHz
    * - Error at the first closed edge, ps
-     - 499.9
+     - 500.59
    * - Error after 1, 2, 3 cycles, ps
-     - 436.3, 344.4, 251.7
+     - 441.0, 359.6, 277.7
    * - First cycle within 50 ps, ps
-     - 17.7 after 7 cycles
+     - 47.7 after 7 cycles
    * - Largest overshoot, ps
-     - -43.4 after 13 cycles
+     - -45.9 after 16 cycles
    * - Lock error, last ten cycles, ps
-     - 21.1 (-21.5 to -19.4, still falling by about 0.2 ps a cycle)
+     - 25.33 (-25.33 to -23.79, its size still shrinking by 0.16 to 0.19 ps
+       a cycle)
    * - vctrl after closing, lowest and highest
-     - 0.873 and 1.124 V
+     - 0.946 and 1.209 V
+   * - Locked vctrl against the lock point, mV
+     - 1.0
    * - Oscillator cycles per reference cycle
      - 24 to 24
+   * - Worst adjacent output spacing error, degrees (T/50)
+     - 0.046
    * - Power in lock, mW
-     - 53.55
+     - 53.93
    * - CPU time
-     - 3492 s (3400 s of it the closed run), wall 3478 s
+     - 2055.5 s (kept band 466 s, lock point 19 s, closed run 1569 s), wall
+       2063 s (34 minutes)
 
 The loop acts from the first closed reference edge, and the error falls by
-63.7, 91.9 and 92.7 ps in the first three cycles. An earlier run of the main
-job (previous step, schematic element, waveforms not kept) had moved less
-than 2 ps in the three cycles after cp_en. In this run the divider drifts
-by less than 1 ps a cycle in the open segment before the probe, which is
-the size of that still stretch, so the earlier record most likely began
-before the loop was closed. That run is not repeated and the cause is not
-established. The slow tail after the overshoot is C1 charging through R1
-(R1 C1 = 0.6 us), and it ends near the two-run route's settled offset of
--11.6 ps at tt.
+59.6, 81.5 and 81.9 ps in the first three cycles. The highest vctrl, 1.209
+V, comes in the second cycle after closing. The slow tail after the
+overshoot is C1 charging through R1 (R1 C1 = 0.6 us), and it still moves the
+error by 0.16 ps a cycle at the end of the run. On band 8 at 0.8812 V the
+make loop run of the previous step ended at 21.1 ps (-21.5 to -19.4 ps). The
+last error of this run, -23.8 ps, still lies 10.5 ps from the settled offset
+of the loop bench's settling run at tt (-13.29 ps, CI run of this step).
 
 13 Phase-spacing monitor
 ==============================================================================
@@ -1345,7 +1430,7 @@ eight legs toggle on every output edge whether or not they are selected, so
 that an output's load does not depend on the selection. An output carries
 50 fF and about 17 fF of leg, and its 7/18 um inverter keeps its size: the
 lowest duty cycle is 48.00 % at the ss_cold crossing (phases bench through
-the crossings' configuration, this step). The design benches of the monitor
+the crossings' configuration, section 14). The design benches of the monitor
 (mon_xor, mon_edges, mon_power, mon_legs) still feed it from tap-sized
 inverters and were not rerun after the legs moved.
 
@@ -1370,10 +1455,16 @@ ladder's monotonic transfer elsewhere.
 The sign-off runs the bench at tt, ss and ff and on five fixed-seed
 mismatch samples at tt (rows monitor_error and monitor_error_mismatch). The
 comparator is read over the reference's high phase, during which the logic
-accepts a decision (design notes 14.6). The table gives the runs of the CI
-run of the monitor sign-off step, schematic, with no trim, each judged
-against the output spacings measured on its own waveforms, and the crossing
-runs of the same step (section 14).
+accepts a decision (design notes 14.6). The table gives the runs of the
+first CI run of this step, schematic, with no trim, each judged against the
+output spacings measured on its own waveforms. That run's bench carried the
+cuts of design notes 12.22, and it stopped on mismatch sample 3 after 19 of
+its 32 settings, when a decision run ended in ngspice with too many
+iterations without convergence, so that row still gives the CI run of the
+monitor sign-off step. The cuts were then reverted (design notes 12.23).
+They read the same brackets and figures as the landed bench in every run
+that completed with both (tt, ss, ff and samples 1 and 2). The crossing runs are those
+of section 14 and were not rerun on this step.
 
 .. list-table::
    :header-rows: 1
@@ -1381,53 +1472,66 @@ runs of the same step (section 14).
    * - Run
      - Worst error, degrees
      - Runs
+     - Simulated, ns
      - Slowest decision, ns
      - CPU, s
    * - tt
      - 0.253
-     - 138
-     - 0.668
-     - 370
+     - 113
+     - 129.3
+     - 0.664
+     - 406
    * - ss
      - 0.584
-     - 131
-     - 0.889
-     - 345
+     - 110
+     - 135.7
+     - 0.928
+     - 371
    * - ff
      - 0.204
-     - 135
-     - 0.470
-     - 513
+     - 115
+     - 122.3
+     - 0.482
+     - 481
    * - tt, mismatch sample 1
      - 0.942
-     - 168
+     - 119
+     - 135.4
      - 0.759
-     - 439
+     - 414
    * - tt, mismatch sample 2
      - 0.434
-     - 154
+     - 115
+     - 130.8
      - 0.645
-     - 432
-   * - tt, mismatch sample 3
+     - 457
+   * - tt, mismatch sample 3 (monitor sign-off step)
      - 0.725
      - 147
+     - not printed
      - 0.668
      - 396
    * - tt, mismatch sample 4
      - 0.806
-     - 153
-     - 0.666
-     - 400
+     - 115
+     - 130.6
+     - 0.664
+     - 418
    * - tt, mismatch sample 5
      - 0.576
-     - 176
+     - 121
+     - 137.6
      - 0.595
-     - 448
+     - 463
    * - ss_cold, ff_hot_low, ff_rc_high, ss_rc_low (crossings)
      - 0.232, 0.548, 0.172, 0.309
      - 130, 173, 144, 122
+     - not printed
      - 1.203, 0.603, 0.476, 0.822
      - 438, 548, 625, 399
+
+The worst errors are those of the CI run of the monitor sign-off step, with
+110 to 121 runs a sample against 131 to 176 there.
 
 Under mismatch the errors change sign along the ring (sample 1: +0.43,
 +0.08, -0.48, +0.30, +0.51, -0.46, +0.57, -0.94 degree), because a phase's
@@ -1436,7 +1540,7 @@ legs' mismatch is over its share (mon_legs in the table above). At ss the
 reading is compressed towards 45 degrees by about 13 % (41.58 degrees read
 at the 41 degree pair, 48.55 at the 49 degree pair), in line with the XOR's
 lower slope near 45 degrees at ss (0.936, mon_xor). The readings at tt with
-no mismatch are given below.
+no mismatch are given below (CI run of this step).
 
 .. list-table::
    :header-rows: 1
@@ -1454,7 +1558,7 @@ no mismatch are given below.
    * - 1
      - 49
      - 49.004
-     - 49.063
+     - 49.062
      - +0.059
    * - 2
      - 43
@@ -1470,7 +1574,7 @@ no mismatch are given below.
      - 45
      - 44.999
      - 44.746
-     - -0.253
+     - -0.252
    * - 5
      - 44
      - 43.993
@@ -1487,9 +1591,10 @@ no mismatch are given below.
      - 45.000
      - -0.003
 
-The transfer plot of the tt run is ``doc/img/monitor_transfer.png``. A run
-takes 6 to 9 CPU-minutes on the CI machine of this step, over the 5 minutes
-of its budget (design notes 12.18, pending item ci_time).
+The transfer plot in ``doc/img/monitor_transfer.png`` is from the tt run of
+an earlier step. A run took 371 to 481 CPU-s with the cuts in the first CI
+run of this step, over the 190 CPU-s of its budget (design notes 12.22 and
+12.23, pending item ci_time).
 
 14 Crossings
 ==============================================================================
@@ -1653,10 +1758,12 @@ where the pump's gain in lock reaches 1.98 mA against its 1.75 mA DC
 current, and the small step there reads 28.4 %, where the model settles on
 the other side of the reference from the transistor loop (design notes
 10.10). With three varactor slices ff_rc_high crosses at 3.52 to 3.85 MHz,
-where the two-slice element's kept band crossed at 2.58 to 4.76 MHz. The
-spur bench keeps band 3 at ss_rc_low by its own rule, where the logic keeps
-band 2, whose counts at vmid lie within one count of band 3's; at the other
-crossings both keep the same band. The monitor reads within 0.55 degree at
+where the two-slice element's kept band crossed at 2.58 to 4.76 MHz. In
+these runs the spur bench kept band 3 at ss_rc_low by its own rule, where
+the logic keeps band 2, whose counts at vmid lie within one count of band
+3's; at the other crossings both kept the same band. The spur bench now
+runs the band that the logic keeps (section 7), and the crossings were not
+run again after that change. The monitor reads within 0.55 degree at
 every crossing.
 
 15 Run time
@@ -1665,8 +1772,8 @@ every crossing.
 The sign-off run starts every bench at every corner on eight cores, one
 worker each (the flow two threads), and then reruns the rows of the planted
 faults. The table gives each bench's CPU time a corner as it printed in the
-CI run of this step on a clean clone (cpu_s, children included), with
-nothing else running on the machine.
+CI run of this step on a clean clone (cpu_s, children included), on a
+machine shared with other work.
 
 .. list-table::
    :header-rows: 1
@@ -1677,84 +1784,108 @@ nothing else running on the machine.
      - ff, s
      - Budget a corner
    * - loop
-     - 1048
-     - 1085
-     - 1154
+     - 1165
+     - 1144
+     - 1250
      - 25 min
    * - monitor
-     - 394 (samples 406 to 470)
-     - 356
-     - 594
+     - 406 (samples 414 to 463, sample 3 stopped)
+     - 371
+     - 481
      - 5 min a run
    * - model
-     - 672
-     - 565
-     - 620
+     - 614
+     - 591
+     - 678
      - 10 min
    * - vco
-     - 225
-     - 260
-     - 250
+     - 222
+     - 276
+     - 231
      - 8 min
    * - spur
-     - 201 (samples 84 to 119)
-     - 213
-     - 207
+     - 409 (samples 78 to 103)
+     - 443
+     - 477
      - 2 min a run
    * - pump
-     - 111 (samples 33 to 42)
-     - 104
-     - 103
+     - 87 (samples 37 to 45)
+     - 80
+     - 86
      - 3 min
    * - phases
-     - 74 (samples 70 to 98)
-     - 72
-     - 75
+     - 85 (samples 70 to 100)
+     - 87
+     - 79
      - 3 min a run
    * - band_switch
-     - 63
-     - 60
-     - 68
+     - 79
+     - 75
+     - 81
      - 4 min
    * - flow
-     - 667 on two threads (no corners)
+     - 760 on two threads (no corners)
      -
      -
      - 10 min
+   * - logic
+     - 295 (no corners, as cocotb printed it; the bench prints no cpu_s)
+     -
+     -
+     - 10 min (the configuration's limit)
 
-The run took 2081 s of wall time and 4.08 CPU-hours: the main rows 1820 s
-and the faults 237 s. It is within CI's 60 minutes but over the 45 minutes
-that it aims at, and over the 3.5 CPU-hours that a two-core machine holds in
-CI's 120 minutes (pending item ci_time). The model bench now runs the kept
-band's curve on its grid and a second cold start, about 100 to 150 CPU-s a
-corner, and the loop bench's settling run settles for 70 cycles (design
-notes 16.8). The loop bench's settling run keeps its 20 ps step, since every
-coarser grid tried moved its figures (design notes 15.5). The element's own
-configuration (DRC, LVS, extraction, its fault and the start-up bench) runs
-first and takes about a minute.
+At the end of its log ``.ci/run`` printed "ci cpu time: 15701 s (4.36
+CPU-hours)", against 4.08 CPU-hours in the CI run of the previous step. The
+sign-off printed 1924 s for its spec rows and 188 s for the faults. The run
+stopped on the failed spec rows before it printed its wall time, so the
+wall time of this run is not known. It is over the 3.5 CPU-hours that a
+two-core machine holds in CI's 120 minutes (pending item ci_time).
+
+Four benches were cut in this step, each with its runs before and after in
+the design notes (15.6, 15.8, 15.9 and 12.22). The pump bench runs 16
+reference cycles at each end instead of 25, and the spur bench's step is
+followed for 20 edges instead of 30. The loop bench's settling run starts
+from the model's lock and runs 25 cycles before its step and 40 after it
+instead of 70 and 70 (160 to 165 CPU-s a corner in this run). The monitor
+bench takes its last Newton step from the map, its first codes from the
+setting's own group and its operating point in fixed gmin steps, for 110 to
+121 runs and 122 to 138 simulated ns a run against 131 to 176 runs before.
+The loop and spur benches now find the kept band themselves (kept_point, 278
+to 343 CPU-s a corner in this run), so the spur bench takes 409 to 477 CPU-s
+a corner against 201 to 213 on the walk's band in the CI run of the previous
+step, and the loop bench 1144 to 1250 against 1048 to 1154 there. The loop
+bench's settling run keeps its 20 ps step, since every coarser grid tried
+moved its figures (design notes 15.5). The element's own configuration (DRC,
+LVS, extraction, its fault and the start-up bench) runs first, and its items
+took 26 s in this run.
 
 16 Sign-off status
 ==============================================================================
 
-The element's configuration (``signoff/ring_element.toml``) ends SIGNOFF
-PASS. The loop's (``signoff/pll.toml``) ends SIGNOFF OPEN with the pump's
-gain ratio open, and only SIGNOFF PASS is signed off. Every row of the
-specification is run by the sign-off, the monitor's two rows included. The
-bandwidth and margin rows are met at tt, ss and ff on the band that the
-logic keeps, over its landing window; at the crossing ss_cold the loop
-crosses above 5 MHz (pending item bandwidth_ss_cold). The
-three planted faults of the loop and the element's layout fault are
-caught. The
-rows met are listed in the README. The rows that fail, and the project's
-items still open, stand in ``signoff/pending`` with their reasons, which CI
-prints before and after the run. The tables of sections 6, 7, 8, 12 and 13
-quote runs of the two-slice element and were not rerun by name; the CI run
-of this step judged every one of their rows on the three-slice element, and
-its worst figures are in the README.
+In the CI run of this step the element's configuration
+(``signoff/ring_element.toml``) ended SIGNOFF PASS, with 5 passed. The
+loop's (``signoff/pll.toml``) ended "SIGNOFF FAIL pll (not signed off): 1
+passed; failed: spec", with 42 of 44 spec items passed and the faults
+passed, and ``.ci/run`` exited with 2. One item failed on the open pump gain
+ratio (0.774 at ss against 0.9, pending item pump_gain_ratio). The other,
+monitor_error_mismatch, gave no value, because the monitor bench stopped on
+mismatch sample 3 with an ngspice error (section 13). The four samples that
+ran read 0.434 to 0.942 degree against the 1.5 degree limit. Only SIGNOFF
+PASS is signed off. Every row of the specification is run by the sign-off,
+the monitor's two rows included. The bandwidth and margin rows are met at
+tt, ss and ff on the band that the logic keeps, over its landing window, and
+the loop and spur rows are now judged on that band as well (the spur bench's
+mismatch samples excepted, section 7). At the crossing ss_cold the loop
+crosses above 5 MHz (pending item bandwidth_ss_cold). The three planted
+faults of the loop and the element's layout fault are caught. The rows met
+are listed in the README. The rows that fail, and the project's items still
+open, stand in ``signoff/pending`` with their reasons, which CI prints
+before and after the run (this run printed them before only, because it
+stopped on the failed spec rows).
 
 Each planted fault is a patch under ``tests/faults`` that the sign-off
 applies to a copy of the project; the table gives what it breaks and the row
-that caught it in the CI runs of this step.
+that caught it in the CI run of this step.
 
 .. list-table::
    :header-rows: 1
@@ -1765,18 +1896,16 @@ that caught it in the CI runs of this step.
    * - band_search_skipped_bit
      - the band search shifts its next trial bit by the step it moves to,
        so bit 2 is never tried
-     - logic_bench (26 failed checks in the CI run of the monitor sign-off
-       step)
+     - logic_bench (26 failed checks)
    * - order_det_taps_swapped
      - order_det's clock and data taps exchanged in the oscillator level
      - order_detect at tt, ss and ff
    * - cp_reference_doubled
      - the pump's input reference diode drawn with twice its fingers, so
        the pump runs at about half its current
-     - pump_gain, a row of the pump bench, at tt and ss (0.69 mA at ss); at
-       ff the gain reads 1.05 mA, over the 1.0 mA limit (the model bench's
-       bandwidth row caught it in earlier steps; the same in the CI run of
-       this step)
+     - pump_gain, a row of the pump bench, at tt and ss (0.693 mA at ss);
+       at ff the gain reads 1.055 mA, over the 1.0 mA limit (the model
+       bench's bandwidth row caught it in earlier steps)
    * - ring_element_bank_via
      - the bank lines of the drawn element without their via2 to the plates
-     - the element's LVS
+     - the element's LVS (faults 1 of 1 passed)
