@@ -1794,6 +1794,79 @@ agrees as printed.
    rest, because closing 20 ns earlier would read the open-loop drift during
    the start's vctrl kick.
 
+15.10 CPU by bench before and after this step (ci_time open)
+   The table gives each bench's CPU, the sum of the cpu_s lines of its runs,
+   in the CI run of the landed main before this step and in the first CI run
+   of this step on a clean clone (8 cores, every bench loaded at once). The
+   second run still carried the monitor cuts of note 12.22, which were then
+   reverted (note 12.23).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bench
+        - Before, CPU-s
+        - This step, CPU-s
+        - Runs
+      * - loop
+        - 3368
+        - 3559
+        - 3
+      * - monitor
+        - 3665
+        - 3010 (7 of 8 runs)
+        - 8
+      * - spur
+        - 1626
+        - 2228
+        - 13
+      * - model
+        - 1915
+        - 1883
+        - 3
+      * - phases
+        - 1095
+        - 1112
+        - 13
+      * - flow
+        - 648
+        - 760
+        - 1
+      * - vco
+        - 664
+        - 729
+        - 3
+      * - pump
+        - 755
+        - 664
+        - 13
+      * - band_switch
+        - 199
+        - 236
+        - 3
+      * - logic
+        - 170
+        - 295 (cocotb's own figure)
+        - 1
+      * - whole .ci/run
+        - 14826 (4.12 CPU-hours)
+        - 15701 (4.36 CPU-hours)
+        - -
+
+   The kept band costs 278 to 343 CPU-s a corner in each of the loop and
+   spur benches, which the tuning walk (76 to 110 in the loop bench) and the
+   spur's own stepped oscillator runs (18 to 49) did before, so the kept
+   band alone added about 1300 CPU-s. The cuts of this step (notes 15.6,
+   15.8, 15.9 and 16.9) took back about 1000. The three attempts on the
+   larger costs were the kept band resolved once (note 16.9, kept, about 130
+   CPU-s at tt in each of three benches), one start from rest a band for the
+   resolved curve (note 16.10, not kept: 0.63 to 0.88 MHz off the readings
+   from rest), and the monitor's runs (notes 12.22 and 12.23, about 20 % of
+   its CPU, reverted after a decision run did not converge). Running every
+   bench at once on 8 cores also raises each run's CPU: the loop bench took
+   934 to 1103 CPU-s a corner alone with four other jobs and 1144 to 1250 in
+   the CI run.
+
 16 Loop gain on the kept band
 ==============================================================================
 

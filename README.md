@@ -54,7 +54,11 @@ pump) and the layout fault are caught.
 The logic guards the ring's order in every state after its first run check, restarting the ring and
 searching again on a reversal; it drives bias_en and counts the bias wait and C1's precharge from it;
 and it closes the loop at phase alignment, after running the ring on the neighbour band so that the
-divider slips quickly, with a timeout. The model's cold start reports vctrl's range from closing to
+divider slips quickly, with a timeout; a final count of 0, whose sign is unknown, gets a second walk two
+bands away before a late closing is flagged. The loop bench, the spur bench and `make loop` run the
+band that the logic keeps, at its lock point on that band's resolved curve, from the same function as
+the model bench (kept_point), print it as band_kept beside the tuning walk's band, and stop if the
+band they run differs; the spur bench's mismatch samples keep the bench's own band rule (pending). The model's cold start reports vctrl's range from closing to
 lock (own rows closing_vctrl_min and closing_vctrl_max), and a bench switches the band of the running
 ring 15 times at every corner with no order error (own row band_switch_order). The phase-spacing
 monitor's legs hang on the outputs, so it reads the spacing that the mixers see. The sign-off runs its
@@ -63,8 +67,7 @@ spacings in every one (datasheet section 13). A closed loop that has not declare
 reference cycles sets acq_fail and counts as a loss of lock, and a failed drift count in CLOSED is a
 loss of lock whether or not lock was declared, so a dead pump or a stopped ring is reported and, with
 recalibration on, searched again. The crossings were run outside CI on this step's circuits and logic
-(`make crossings`, datasheet section 14). The whole transistor loop from a 0.5 ns error at tt (`make
-loop`) locks to 21.1 ps (datasheet section 12), a run of the two-slice element. The model judges
+(`make crossings`, datasheet section 14). The whole transistor loop from a 0.5 ns error at tt (`make loop`) locks to 25.3 ps on the kept band 7 (datasheet section 12). The model judges
 bandwidth and margin on the band that the logic's search keeps, found by a cold start through the
 logic, with that band's gain from rest resolved to 0.05 V over its landing window. The varactor has
 three slices with spread bias points, so the gain stays within a ratio of 1.16 inside every landing
@@ -86,21 +89,21 @@ run.
 | Range | lowest band at vctrl 0.45 V to highest band at 1.25 V | lowest 2.303 GHz at ff, highest 2.531 GHz at ss, the tightest ends | covers 2.35 to 2.45 GHz | vco |
 | Band overlap | least overlap of neighbouring bands across 2.35 to 2.45 GHz | 65.4 MHz (ss) | at least 10 MHz | vco |
 | Start-up gain | one element with its coil, loaded as in the ring, at its -45 degree point | 2.31 (ss, band 0, 0.45 V) | at least 2 | element, extracted |
-| Lock error | worst \|div - ref\| at vdd/2 over ten reference cycles of the transistor loop in lock, before the step | 3.8 ps at tt, 30.6 ps at ss, 17.5 ps at ff | at most 50 ps | loop, transistor run |
-| Whole loop | the transistor loop from a 0.5 ns error at tt, 80 reference cycles | within 50 ps after 7 cycles, 21.1 ps over the last ten | at most 50 ps | make loop, extracted two-slice element (not rerun) |
+| Lock error | worst \|div - ref\| at vdd/2 over ten reference cycles of the transistor loop in lock, before the step, on the band that the logic keeps | 12.8 ps at tt, 27.8 ps at ss, 2.6 ps at ff | at most 50 ps | loop, transistor run |
+| Whole loop | the transistor loop from a 0.5 ns error at tt, 80 reference cycles, on the kept band 7 | within 50 ps after 7 cycles, 25.3 ps over the last ten | at most 50 ps | make loop of this step, extracted element |
 | Cycles per reference | oscillator cycles in each of those ten reference cycles | 24 in every cycle | 24 | loop, transistor run |
 | Correction sign | 1 when the loop reduces a set error by more than the open oscillator would drift | 1 | 1 | loop, transistor run |
-| Step agreement | worst model-minus-transistor difference after a 30 degree reference step, in % of the step | 7.0 % (ss) | at most 20 % | loop, both runs |
-| Small step | worst model-minus-transistor difference after a 20 ps reference step, transistor detector, pump and filter | 7.7 % (ff) | at most 20 % (own row) | spur |
-| Power | supply power in lock, eight outputs on 50 fF and the disabled monitor's legs | 53.8 mW at tt (61.2 mW at ff, printed only) | at most 60 mW at tt | loop, transistor run |
+| Step agreement | worst model-minus-transistor difference after a 30 degree reference step, in % of the step | 4.9 % (ss) | at most 20 % | loop, both runs |
+| Small step | worst model-minus-transistor difference after a 20 ps reference step, transistor detector, pump and filter | 12.1 % (tt) | at most 20 % (own row) | spur |
+| Power | supply power in lock, eight outputs on 50 fF and the disabled monitor's legs | 53.9 mW at tt (61.6 mW at ff, printed only) | at most 60 mW at tt | loop, transistor run |
 | Spacing | worst adjacent error of the outputs' fundamental phases | 0.06 degree (ss); 1.69 degrees over 10 samples at tt | at most 4 degrees | phases |
 | Duty cycle | lowest and highest of the eight outputs | 48.99 to 51.36 %; 49.43 to 50.22 % over 10 samples | 47 to 53 % | phases |
 | Band switching | windows out of the wanted mode or with rev high after 15 band switches of the running ring | 0 at every corner | 0 (own row) | band_switch |
 | Mode | starts from rest or restarts in the reversed mode; order_det disagreeing with the mode | 0; 0 | 0; 0 | phases |
-| Reference spur | from vctrl's 100 MHz ripple and the measured gain | -62.6 dBc (ss); -65.8 dBc over 10 samples at tt | at most -40 dBc | spur |
+| Reference spur | from vctrl's 100 MHz ripple and the measured gain, on the kept band | -62.3 dBc (ss); -65.9 dBc over 10 samples at tt (on the bench's own band rule) | at most -40 dBc | spur |
 | Pump gain in lock | slope of a settled cycle's charge against divider skew within +-20 ps, lower window end | 1.30 mA (ss), 0.77 of the DC current | at least 1.0 mA; ratio at least 0.9 (own rows; ratio pending) | pump |
 | Static offset | skew at which a settled cycle carries no net charge, 10 mismatch samples at tt | -26.0 to +49.5 ps | within 50 ps (own row) | pump |
-| Cold start | reset to lock declared, band search included, logic through cocotb | 14.62 us (tt) | at most 20 us | model |
+| Cold start | reset to lock declared, band search included, logic through cocotb | 14.61 us (tt) | at most 20 us | model |
 | Closing | lowest and highest vctrl from closing to lock in the cold start, pump pulses included | 0.802 V (ss) to 1.090 V (tt) | 0.45 to 1.25 V (own rows) | model |
 | Bandwidth | open-loop unity-gain frequency over the landing window of the band that the logic keeps (its gain from rest at points 0.05 V apart or closer), on the pump's gain in lock | 3.29 (ss) to 4.01 MHz (tt) | 3 to 5 MHz | model |
 | Phase margin | at the same points, sampling delay included | 57.5 degrees (ss) | at least 55 degrees | model |
@@ -109,9 +112,9 @@ run.
 | Monitor reading | reading against the spacing measured on the same waveforms at the outputs, 41 to 49 degrees, no trim | 0.58 degree (ss); 0.94 degree over 5 samples at tt | at most 1.5 degrees | monitor |
 | Gate voltage | worst gate-drain or gate-source voltage of a 1.8 V ring device | 1.94 V (ff) | at most 1.98 V (own row) | vco |
 | Icp x R | deviation from its design value over -40 to 125 C | 3.2 % (ss) | 10 % (own row) | loop, bias deck |
-| Logic | failed checks in 34 cases; unknown outputs after reset | 0; 0 | 0; 0 | logic |
-| Acquisition limit | 512 reference cycles over the cold start's acquisition from closing to lock | 5.57 (tt) | at least 2 (own row) | model |
-| Logic flow | worst setup and hold slack at the slow and fast corners, 5 % derate; routing and antenna violations | 0.287 ns; 0.127 ns; 0 | 0 ns or more; 0 | flow |
+| Logic | failed checks in 42 cases; unknown outputs after reset | 0; 0 | 0; 0 | logic |
+| Acquisition limit | 512 reference cycles over the cold start's acquisition from closing to lock | 5.63 (tt) | at least 2 (own row) | model |
+| Logic flow | worst setup and hold slack at the slow and fast corners, 5 % derate; routing and antenna violations | 0.263 ns; 0.119 ns; 0 | 0 ns or more; 0 | flow |
 
 The tuning curves at each corner are in `doc/img/tuning_tt.png`, `tuning_ss.png` and `tuning_ff.png`,
 the lock transient and step at tt in `doc/img/lock_transient_tt.png` and the phase noise by source at
@@ -147,7 +150,7 @@ One bench at one corner, while designing:
     make vco-images CORNER=ss # copies its tuning plot to doc/img
 
 The whole transistor loop from a 0.5 ns error at one corner is a longer job outside CI: 80 reference
-cycles at tt took 3492 s of CPU and 58 minutes on a shared machine. It prints each run as it starts and its CPU time as it ends, and writes its plot
+cycles at tt on the kept band took 2056 s of CPU and 34 minutes on a shared machine in this step. It prints each run as it starts and its CPU time as it ends, and writes its plot
 under `build/signoff/loop.sim.loop_full/`; `make loop-images` copies it to doc/img:
 
     make loop CORNER=tt
