@@ -55,8 +55,10 @@ xsbt     bt      vdd     b       vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad
 xsbtp    bt      vss     b       vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xsbn     bc      b       vss     vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
 xsbp     bc      b       vdd     vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-* the dummy's output carries the load of ac: two quad gates
-cbc      bc      vss     6f
+* the dummy's output carries what ac carries at the quad: two gates of the
+* quad's size (3 um lvt), drain, source and body on vss
+xdq1     vss     bc      vss     vss  sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xdq2     vss     bc      vss     vss  sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * ----------------------------------------------------------------------------
 * Gilbert cell
@@ -93,6 +95,7 @@ cwxr     xr      vss     1f
 cwtail   tail    vss     2f
 cwat     at      vss     1.5f
 cwac     ac      vss     1.5f
+cwbc     bc      vss     1.5f
 cwbt     bt      vss     1.5f
 cwvr     vr      vss     2f
 cwavgp   avgp    vss     2f

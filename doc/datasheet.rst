@@ -177,7 +177,7 @@ benches named.
    * - mon_xor
      - Gilbert cell, lvt quad on a (one inverter and one always-on
        transmission gate) and lower pair on b against 1.1 V, 2 kohm loads,
-       0.55 V swing, RC average 60 kohm and 0.5 pF a side (32 ns), 0.55 mW on
+       0.55 V swing, RC average 60 kohm and 0.5 pF a side (32 ns), 0.58 mW on
      - mon_xor, mon_avg
    * - mon_dac
      - res_high_po string from vdd to a window sink of 1/16 of the XOR tail,
@@ -1377,9 +1377,9 @@ exchange does not cancel, so the legs and gates are sized for their own
 mismatch (design notes 12.12).
 
 The design benches below give each block's share (``benches/design``,
-schematic). Those marked as the previous step's were not rerun after the
-mux and the XOR's input stage changed; the XOR's tail, loads and average
-did not change.
+schematic, runs of the present cells). The comparator's row is from a step
+before the mux and the XOR's input stage changed: its rerun on the present
+cells found no edge of q within its measure windows (not examined).
 
 .. list-table::
    :header-rows: 1
@@ -1391,14 +1391,14 @@ did not change.
      - 172.6 / 219.7 / 131.2 ps
      - mon_legs
    * - mux pair error, nominal, tt / ss / ff
-     - 0.074 / 0.119 / 0.032 degree or less (pairs 3 and 7)
+     - 0.074 / 0.118 / 0.032 degree or less (pairs 3 and 7)
      - mon_legs
    * - mux pair error under mismatch, 6 samples at tt
      - 0.416 degree sigma, -0.97 to +0.74 degrees
      - mon_legs
    * - XOR slope near 45 degrees against the mean slope 45 to 90 degrees,
        exchanged reads, tt / ss / ff
-     - 1.052 / 0.936 / 1.056
+     - 1.051 / 0.936 / 1.056
      - mon_xor
    * - worst 5 or 10 degree segment from 40 to 100 degrees against the mean
        slope, tt / ss / ff
@@ -1409,20 +1409,20 @@ did not change.
      - mon_legcap
    * - RC average: time constant; error 240 ns after a 50 degree step;
        ripple
-     - 32.3 ns; 0.084 LSB; 0.27 degree peak to peak
-     - mon_avg, previous step
+     - 32.3 ns; 0.084 LSB; 0.25 degree peak to peak
+     - mon_avg
    * - DAC LSB at tt; DNL / INL
      - 2.13 mV (0.32 degree); 0.002 / 0.002 LSB at tt, 0.115 / 0.122 at ss,
-       0.101 / 0.143 at ff (previous step)
+       0.101 / 0.143 at ff
      - mon_dac
    * - Comparator offset; decision at 1 mV
      - 1.27 mV or less; 427 / 571 ps
      - mon_cmp, previous step
    * - Kickback of eight decisions 40 ns apart
-     - 8.5e-5 LSB on avgp - avgn
-     - mon_kick, previous step
+     - 9.7e-4 LSB on avgp - avgn
+     - mon_kick
    * - Supply power with en high (en low), tt
-     - mux 3.60 mW (0.07 uW), XOR 0.55 mW, DAC 23 uW, comparator 43 uW
+     - mux 3.60 mW (0.07 uW), XOR 0.58 mW, DAC 23 uW, comparator 41 uW
      - mon_power
 
 The mux draws 3.60 mW while a reading runs, over its 0.3 mW budget. The
@@ -1431,8 +1431,8 @@ that an output's load does not depend on the selection. An output carries
 50 fF and about 17 fF of leg, and its 7/18 um inverter keeps its size: the
 lowest duty cycle is 48.00 % at the ss_cold crossing (phases bench through
 the crossings' configuration, section 14). The design benches of the monitor
-(mon_xor, mon_edges, mon_power, mon_legs) still feed it from tap-sized
-inverters and were not rerun after the legs moved.
+(mon_xor, mon_edges, mon_power, mon_legs) feed it from tap-sized
+inverters, not from the outputs' 7/18 um inverters that carry the legs.
 
 The monitor bench (``elementring/monitor.py``) feeds the eight inputs from
 ideal 25 ps edges through the output inverter of cml2cmos (7/18 um), each
@@ -1455,16 +1455,14 @@ ladder's monotonic transfer elsewhere.
 The sign-off runs the bench at tt, ss and ff and on five fixed-seed
 mismatch samples at tt (rows monitor_error and monitor_error_mismatch). The
 comparator is read over the reference's high phase, during which the logic
-accepts a decision (design notes 14.6). The table gives the runs of the
-first CI run of this step, schematic, with no trim, each judged against the
-output spacings measured on its own waveforms. That run's bench carried the
-cuts of design notes 12.22, and it stopped on mismatch sample 3 after 19 of
-its 32 settings, when a decision run ended in ngspice with too many
-iterations without convergence, so that row still gives the CI run of the
-monitor sign-off step. The cuts were then reverted (design notes 12.23).
-They read the same brackets and figures as the landed bench in every run
-that completed with both (tt, ss, ff and samples 1 and 2). The crossing runs are those
-of section 14 and were not rerun on this step.
+accepts a decision (design notes 14.6). The table gives this schematic's
+runs of the bench by ``signoff sim`` at tt (with its five samples), ss and
+ff, with no trim, each judged against the output spacings measured on its
+own waveforms, on a machine shared with up to eight other simulations.
+Over the five samples the 40 pair errors have a sigma of 0.466 degree, so
+the 1.5 degree limit lies 3.2 sigma out. The crossing runs are those of
+section 14, made before mon_xor's dummy complement inverter was loaded by
+two dummy quad gates, and were not rerun.
 
 .. list-table::
    :header-rows: 1
@@ -1476,53 +1474,53 @@ of section 14 and were not rerun on this step.
      - Slowest decision, ns
      - CPU, s
    * - tt
-     - 0.253
-     - 113
-     - 129.3
-     - 0.664
-     - 406
+     - 0.164
+     - 134
+     - 154.3
+     - 0.653
+     - 299
    * - ss
-     - 0.584
-     - 110
-     - 135.7
-     - 0.928
-     - 371
+     - 0.588
+     - 129
+     - 160.0
+     - 0.864
+     - 435
    * - ff
-     - 0.204
-     - 115
-     - 122.3
-     - 0.482
-     - 481
+     - 0.224
+     - 134
+     - 145.6
+     - 0.480
+     - 657
    * - tt, mismatch sample 1
-     - 0.942
-     - 119
-     - 135.4
-     - 0.759
-     - 414
+     - 1.153
+     - 170
+     - 193.3
+     - 0.618
+     - 385
    * - tt, mismatch sample 2
-     - 0.434
-     - 115
-     - 130.8
-     - 0.645
-     - 457
-   * - tt, mismatch sample 3 (monitor sign-off step)
-     - 0.725
-     - 147
-     - not printed
-     - 0.668
-     - 396
-   * - tt, mismatch sample 4
-     - 0.806
-     - 115
-     - 130.6
-     - 0.664
-     - 418
-   * - tt, mismatch sample 5
+     - 0.410
+     - 143
+     - 165.0
      - 0.576
-     - 121
-     - 137.6
-     - 0.595
-     - 463
+     - 326
+   * - tt, mismatch sample 3
+     - 0.545
+     - 152
+     - 176.9
+     - 0.718
+     - 350
+   * - tt, mismatch sample 4
+     - 1.165
+     - 148
+     - 172.1
+     - 0.699
+     - 340
+   * - tt, mismatch sample 5
+     - 0.627
+     - 187
+     - 214.0
+     - 0.645
+     - 425
    * - ss_cold, ff_hot_low, ff_rc_high, ss_rc_low (crossings)
      - 0.232, 0.548, 0.172, 0.309
      - 130, 173, 144, 122
@@ -1530,17 +1528,14 @@ of section 14 and were not rerun on this step.
      - 1.203, 0.603, 0.476, 0.822
      - 438, 548, 625, 399
 
-The worst errors are those of the CI run of the monitor sign-off step, with
-110 to 121 runs a sample against 131 to 176 there.
-
 Under mismatch the errors change sign along the ring (sample 1: +0.43,
-+0.08, -0.48, +0.30, +0.51, -0.46, +0.57, -0.94 degree), because a phase's
++0.14, -0.47, +0.34, +0.54, -0.44, +0.61, -1.15 degree), because a phase's
 own leg moves the two spacings beside it in opposite directions, and the
 legs' mismatch is over its share (mon_legs in the table above). At ss the
 reading is compressed towards 45 degrees by about 13 % (41.58 degrees read
 at the 41 degree pair, 48.55 at the 49 degree pair), in line with the XOR's
 lower slope near 45 degrees at ss (0.936, mon_xor). The readings at tt with
-no mismatch are given below (CI run of this step).
+no mismatch are given below (tt run above).
 
 .. list-table::
    :header-rows: 1
@@ -1553,48 +1548,48 @@ no mismatch are given below (CI run of this step).
    * - 0
      - 41
      - 40.993
-     - 41.191
-     - +0.199
+     - 41.156
+     - +0.164
    * - 1
      - 49
      - 49.004
-     - 49.062
-     - +0.059
+     - 49.035
+     - +0.031
    * - 2
      - 43
      - 43.000
-     - 42.969
-     - -0.031
+     - 42.934
+     - -0.066
    * - 3
      - 47
      - 47.001
-     - 47.031
-     - +0.030
+     - 47.004
+     - +0.003
    * - 4
      - 45
      - 44.999
-     - 44.746
-     - -0.252
+     - 44.969
+     - -0.030
    * - 5
      - 44
      - 43.993
-     - 43.984
-     - -0.009
+     - 43.953
+     - -0.040
    * - 6
      - 46
      - 46.008
-     - 46.016
-     - +0.008
+     - 45.984
+     - -0.024
    * - 7
      - 45
      - 45.003
-     - 45.000
-     - -0.003
+     - 44.969
+     - -0.034
 
 The transfer plot in ``doc/img/monitor_transfer.png`` is from the tt run of
-an earlier step. A run took 371 to 481 CPU-s with the cuts in the first CI
-run of this step, over the 190 CPU-s of its budget (design notes 12.22 and
-12.23, pending item ci_time).
+an earlier step. A run took 299 to 657 CPU-s in the runs above, over the
+190 CPU-s of its budget (design notes 12.22 and 12.23, pending item
+ci_time).
 
 14 Crossings
 ==============================================================================
@@ -1764,7 +1759,7 @@ the logic keeps band 2, whose counts at vmid lie within one count of band
 3's; at the other crossings both kept the same band. The spur bench now
 runs the band that the logic keeps (section 7), and the crossings were not
 run again after that change. The monitor reads within 0.55 degree at
-every crossing.
+every crossing, on mon_xor as it was before its dummy quad gates.
 
 15 Run time
 ==============================================================================

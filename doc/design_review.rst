@@ -613,3 +613,10 @@ the state of each finding.
      - The trim proved in parts in CI; run time cut to 3.0 CPU-hours.
      - Cuts made (design notes 15.6 to 15.9, 16.9); the trim is not built
        (pending item ci_time).
+   * - G17
+     - mon_xor's b-side dummy inverter drove an ideal 6 fF capacitor for
+       two quad gates.
+     - low
+     - Two dummy quad gates (3 um lvt) and a 1.5 fF wire load.
+     - tests/test_kit_devices.py; ``monitor`` at tt, ss, ff, five samples.
+       Closed.

@@ -71,7 +71,7 @@ let lo = 0.2 * {vdd}
 let hi = 0.8 * {vdd}
 let vx = v(xdut.op) - v(xdut.on)
 * rising and falling 20 to 80 % edges of the third period on each node
-foreach nd in0 in1 xmux.l0 xmux.l1 xmux.busa xmux.busb xmux.a1 xmux.b1 a b xdut.at xdut.ac xdut.bt
+foreach nd in0 in1 xmux.l0 xmux.l1 xmux.busa xmux.busb xmux.a1 xmux.b1 a b xdut.at xdut.ac xdut.bt xdut.bc
   meas tran r1 when v($nd)=lo rise=4
   meas tran r2 when v($nd)=hi rise=4
   meas tran f1 when v($nd)=hi fall=4

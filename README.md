@@ -109,7 +109,7 @@ run.
 | Phase margin | at the same points, sampling delay included | 57.5 degrees (ss) | at least 55 degrees | model |
 | Jitter | 10 kHz to 50 MHz, estimate from the ISF and .noise | 0.65 ps rms (ss) | at most 1.5 ps | model, estimate |
 | Phase noise | at 1 MHz offset, estimate | -111.4 dBc/Hz (ss) | -105 dBc/Hz (stretch) | model, estimate |
-| Monitor reading | reading against the spacing measured on the same waveforms at the outputs, 41 to 49 degrees, no trim | 0.58 degree (ss); 0.94 degree over 5 samples at tt | at most 1.5 degrees | monitor |
+| Monitor reading | reading against the spacing measured on the same waveforms at the outputs, 41 to 49 degrees, no trim | 0.59 degree (ss); 1.16 degrees over 5 samples at tt, pair errors 0.47 degree sigma | at most 1.5 degrees | monitor |
 | Gate voltage | worst gate-drain or gate-source voltage of a 1.8 V ring device | 1.94 V (ff) | at most 1.98 V (own row) | vco |
 | Icp x R | deviation from its design value over -40 to 125 C | 3.2 % (ss) | 10 % (own row) | loop, bias deck |
 | Logic | failed checks in 42 cases; unknown outputs after reset | 0; 0 | 0; 0 | logic |
