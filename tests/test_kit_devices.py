@@ -64,7 +64,7 @@ def stand_ins(path, cells):
             if not (target.startswith(KIT) or target in cells):
                 found.append((number, text, f"instance of {target}, neither kit nor product cell"))
             continue
-        if name.startswith("c") and WIRE_LOAD.match(name) and len(words) == 4:
+        if WIRE_LOAD.match(name) and len(words) == 4:
             continue
         found.append((number, text, "element that stands in for devices"))
     return found
