@@ -31,7 +31,7 @@ named.
 
 1.5 Start-up gain of 1.9
    With the pair at l = 0.15 um its output resistance (1.45 kohm) loaded the
-   tank. At w = 80, l = 0.25 um the small-signal gain gm |Z| cos 45 is 3.77.
+   tank. At w = 80, l = 0.25 um the small-signal gain gm \|Z\| cos 45 is 3.77.
 
 1.6 Fine range of 52 to 57 MHz
    The first varactor gave about 70 MHz/V. Two slices, one gated by the tank
@@ -1866,6 +1866,71 @@ agrees as printed.
    bench at once on 8 cores also raises each run's CPU: the loop bench took
    934 to 1103 CPU-s a corner alone with four other jobs and 1144 to 1250 in
    the CI run.
+
+15.11 CPU by bench in the CI run of the kit-device change (ci_time open)
+   The table gives each bench's CPU, the sum of the cpu_s lines of its runs,
+   in the passing CI run of the kept-band step and in the CI run on a clean
+   clone of e468ae1, which loads mon_xor's dummy inverter with two dummy
+   quad gates (8 cores, every bench loaded at once). Only the monitor's
+   circuit changed between them; the loop's lock error and power, the spur,
+   the small step and the model's margins and lock time read the same.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bench
+        - Kept-band step, CPU-s
+        - Kit-device change, CPU-s
+        - Runs
+      * - loop
+        - 3467
+        - 4436
+        - 3
+      * - monitor
+        - 3978
+        - 4100
+        - 8
+      * - spur
+        - 2306
+        - 2545
+        - 13
+      * - model
+        - 1783
+        - 2281
+        - 3
+      * - phases
+        - 1128
+        - 1279
+        - 13
+      * - flow
+        - 778
+        - 719
+        - 1
+      * - vco
+        - 698
+        - 796
+        - 3
+      * - pump
+        - 742
+        - 694
+        - 13
+      * - band_switch
+        - 236
+        - 205
+        - 3
+      * - logic
+        - about 295 (cocotb's own figure)
+        - 248 (cocotb's own figure)
+        - 1
+      * - whole .ci/run
+        - 16323 (4.53 CPU-hours)
+        - 18098 (5.03 CPU-hours)
+        - -
+
+   The loop bench took 1390 to 1610 CPU-s a corner against 1066 to 1290 with
+   the same figures, and the model bench 2281 against 1783, so most of the
+   rise is this machine's, not the change's. Both runs are over the 3.0
+   CPU-hours that a two-core machine needs.
 
 16 Loop gain on the kept band
 ==============================================================================
