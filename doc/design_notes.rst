@@ -1867,70 +1867,86 @@ agrees as printed.
    934 to 1103 CPU-s a corner alone with four other jobs and 1144 to 1250 in
    the CI run.
 
-15.11 CPU by bench in the CI run of the kit-device change (ci_time open)
+15.11 CPU by bench in the CI runs of the kit-device change (ci_time open)
    The table gives each bench's CPU, the sum of the cpu_s lines of its runs,
-   in the passing CI run of the kept-band step and in the CI run on a clean
-   clone of e468ae1, which loads mon_xor's dummy inverter with two dummy
-   quad gates (8 cores, every bench loaded at once). Only the monitor's
-   circuit changed between them; the loop's lock error and power, the spur,
-   the small step and the model's margins and lock time read the same.
+   in the passing CI run of the kept-band step and in two CI runs of the
+   change that loads mon_xor's dummy inverter with two dummy quad gates, on
+   clean clones of e468ae1 and db97db4 (8 cores, every bench loaded at
+   once). Between e468ae1 and db97db4 only a unit test's condition, docs and
+   pending text changed. Only the monitor's circuit changed against the
+   kept-band step; the loop's lock error and power, the spur, the small step
+   and the model's margins and lock time read the same in all three runs.
 
    .. list-table::
       :header-rows: 1
 
       * - Bench
         - Kept-band step, CPU-s
-        - Kit-device change, CPU-s
+        - e468ae1, CPU-s
+        - db97db4, CPU-s
         - Runs
       * - loop
         - 3467
         - 4436
+        - 3242
         - 3
       * - monitor
         - 3978
         - 4100
+        - 3563
         - 8
       * - spur
         - 2306
         - 2545
+        - 2269
         - 13
       * - model
         - 1783
         - 2281
+        - 1750
         - 3
       * - phases
         - 1128
         - 1279
+        - 948
         - 13
       * - flow
         - 778
         - 719
+        - 777
         - 1
       * - vco
         - 698
         - 796
+        - 683
         - 3
       * - pump
         - 742
         - 694
+        - 780
         - 13
       * - band_switch
         - 236
         - 205
+        - 258
         - 3
       * - logic
         - about 295 (cocotb's own figure)
         - 248 (cocotb's own figure)
+        - 227 (cocotb's own figure)
         - 1
       * - whole .ci/run
         - 16323 (4.53 CPU-hours)
         - 18098 (5.03 CPU-hours)
+        - 15388 (4.27 CPU-hours)
         - -
 
-   The loop bench took 1390 to 1610 CPU-s a corner against 1066 to 1290 with
-   the same figures, and the model bench 2281 against 1783, so most of the
-   rise is this machine's, not the change's. Both runs are over the 3.0
-   CPU-hours that a two-core machine needs.
+   The two runs of the same circuits on this machine differ by 2710 CPU-s
+   (the loop bench 1390 to 1610 CPU-s a corner in the first, 1017 to 1127
+   in the second), so a run's CPU moves with the machine's state by more
+   than the change's own cost; the monitor bench, the only one whose
+   circuit changed, took 3563 CPU-s against 3978 in the kept-band step. All
+   three runs are over the 3.0 CPU-hours that a two-core machine needs.
 
 16 Loop gain on the kept band
 ==============================================================================

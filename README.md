@@ -135,7 +135,7 @@ sky130_fd_pr, sky130_fd_sc_hd and Magic's sky130A tech). The layout plots (`make
 `make flow-image`) need the klayout Python module.
 
 Tests: the unit tests, then `signoff run signoff/ring_element.toml` and `signoff run signoff/pll.toml`,
-whole, with the pending list printed before and after (`make test`, 40 minutes on 8 cores and 5.03 CPU-hours in the passing CI run on a clean clone of e468ae1, over the 3.0 CPU-hours that a two-core machine needs to finish within CI's 120 minutes; pending item ci_time). The
+whole, with the pending list printed before and after (`make test`, 34 minutes on 8 cores and 4.27 CPU-hours in the passing CI run on a clean clone of db97db4 (5.03 in the one before it with the same circuits, design notes 15.11), over the 3.0 CPU-hours that a two-core machine needs to finish within CI's 120 minutes; pending item ci_time). The
 build draws the element (`make layout`, gdstk on the kit's Magic device generators) and extracts it
 (`make extract`):
 
